@@ -1,0 +1,96 @@
+.subckt cp vdd vss en hold up upb dn dnb tr0 tr1 tr2 tr3 vctrl
+* run when enabled and not held
+xmhbn hold_n hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; static control, minimum size
+xmhbp hold_n hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrn0 run_s en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmrn1 run_n hold_n run_s vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmrp0 run_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmrp1 run_n hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmrun run run_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmrup run run_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt0n tr0_n tr0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmt0p tr0_n tr0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt1n tr1_n tr1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmt1p tr1_n tr1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt2n tr2_n tr2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmt2p tr2_n tr2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt3n tr3_n tr3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmt3p tr3_n tr3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* hold divider and switch
+xrh1 vdd vhalf vss sky130_fd_pr__res_high_po w=0.35 l=39.23 ; 40 k each
+xrh2 vhalf vss vss sky130_fd_pr__res_high_po w=0.35 l=39.23
+xmhn vhalf hold vctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small next to the 20 k divider
+xmhp vhalf hold_n vctrl vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reference voltage
+xrv1 vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=107.78 ; vref just under vdd/2 sets 430 uA at code 8
+xrv2 vref vss vss sky130_fd_pr__res_high_po w=0.35 l=99.53
+xcv vref vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
+* amplifier bias
+xmbs bias_top run_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrb bias_top nbias vss sky130_fd_pr__res_high_po w=0.35 l=99.53 ; about 11 uA
+xmbd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbo nbias run_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmbm pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* reference current from vref across rref
+xmat ref_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xma1 ref_diode ref_top ref_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm/id 18 (l=0.5 table) for a small offset
+xma2 pgate vref ref_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmal1 ref_diode ref_diode vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmal2 pgate ref_diode vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcc pgate vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF dominant pole
+xmoff pgate run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref ref_top pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=10 ad=1.595 as=1.595 pd=14.19 ps=14.19 ; ten units, gm/id 7.7 (l=1 table)
+xrr0 ref_top rref1 vss sky130_fd_pr__res_high_po w=0.35 l=9.08 ; four filter resistor units so icp times r tracks
+xrr1 rref1 rref2 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
+xrr2 rref2 rref3 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
+xrr3 rref3 vss vss sky130_fd_pr__res_high_po w=0.35 l=9.08
+
+* trim units of 5% each
+xmu unit_base pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=12 ad=1.885 as=1.885 pd=16.77 ps=16.77 ; twelve fixed units
+xmus itrim vss unit_base vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; dummy switch matches the trim legs
+xmu0 unit0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms0 itrim tr0_n unit0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmu1 unit1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=2 ad=0.435 as=0.435 pd=3.87 ps=3.87
+xms1 itrim tr1_n unit1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu2 unit2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=4 ad=0.725 as=0.725 pd=6.45 ps=6.45
+xms2 itrim tr2_n unit2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu3 unit3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=8 ad=1.305 as=1.305 pd=11.61 ps=11.61
+xms3 itrim tr3_n unit3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* current mirrors
+xmnd itrim itrim vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45 ; diode of the down sink
+xmnoff itrim run_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnp pmirror itrim vss vss sky130_fd_pr__nfet_01v8 w=16.4 l=1 nf=4 ad=2.972 as=2.972 pd=21.95 ps=21.95 ; 2.5% wider for the lower vds of this leg and of the up source
+xmpd pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61 ; diode of the up source
+xmpoff pmirror run vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmup up_src pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=80 ad=46.98 as=46.98 pd=347.5 ps=347.5 ; gm/id 9.5 (l=1 table), long for up and down matching
+xmdn dn_src itrim vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=40 ad=23.78 as=23.78 pd=175.9 ps=175.9 ; gm/id 12.4 (l=1 table), leaves room for 0.3 V compliance
+
+* steering switches
+xmso vctrl upb up_src vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; pfet |vth| near 1 V leaves little overdrive, hence the width
+xmsd dump up up_src vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmdo vctrl dn dn_src vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmdd dump dnb dn_src vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* dump buffer with both input pairs
+xmbnt bn_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45 ; 45 uA, sources the up and down mismatch
+xmbn1 bn_diode vctrl bn_tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45 ; gm/id 18.7 (l=0.5 table) for the widest input range
+xmbn2 dump dump bn_tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
+xmbnl1 bn_diode bn_diode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+xmbnl2 dump bn_diode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+xmbpt bp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
+xmbp1 bp_diode vctrl bp_tail vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61
+xmbp2 dump dump bp_tail vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61
+xmbpl1 bp_diode bp_diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbpl2 dump bp_diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcd dump vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+cw_vctrl vctrl vss 5f ; 50 um m2
+cw_dump dump vss 3f ; 30 um m2
+cw_pgate pgate vss 4f ; 40 um m1
+.ends cp

@@ -1,0 +1,18 @@
+.subckt lf vctrl vss
+* zero resistor, 10 k
+xr1 vctrl mid vss sky130_fd_pr__res_high_po w=0.35 l=9.08
+
+* c1, 30 pF in four plates
+xc1a mid vss sky130_fd_pr__cap_mim_m3_1 w=61.1 l=61.1
+xc1b mid vss sky130_fd_pr__cap_mim_m3_1 w=61.1 l=61.1
+xc1c mid vss sky130_fd_pr__cap_mim_m3_1 w=61.1 l=61.1
+xc1d mid vss sky130_fd_pr__cap_mim_m3_1 w=61.1 l=61.1
+
+* c2, 0.50 pF of mim
+* The varactor, pump and vmon put about 0.64 pF on vctrl (pump bench, cvctrl_pf at tt), so the plate
+* is only the rest of the 1.15 pF that keeps c1/c2 near 26.
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+
+cw_vctrl vctrl vss 6f ; 60 um m2
+cw_mid mid vss 4f ; 40 um m2
+.ends lf
