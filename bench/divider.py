@@ -1,0 +1,217 @@
+"""Feedback divider bench."""
+
+import numpy as np
+
+from bench import measure, spice
+
+FREQUENCIES_GHZ = (3.2, 3.5, 4.0, 4.6, 5.0)
+AMPLITUDE = 0.5
+COMMON_MODE = 0.9
+SOURCE_OHMS = 300
+SETTLE = 25e-9
+RATIO = 32
+TOLERANCE = 1e-3
+REFERENCE_HZ = 125e6
+PRESET_GHZ = 4.0
+PRESETS = {"a": (True, (0, 1, 0, 1, 1)), "b": (True, (0, 0, 1, 1, 1))}
+
+
+def preset(vdd, cml, states, prefix="xdut", fb="fb", fb2="fb2"):
+    """.ic of a divider state taken where inp crosses inn upwards.
+
+    cml is the level of the slave output (outp of div_cml), which the master equals at that
+    instant, and states holds the state node of each div_tspc, first stage first. Every deck
+    that needs a count must preset a state, because the CML latches stay at their balanced
+    point in a noiseless simulation.
+    """
+    swing = 0.4
+    values = {}
+    for master, slave, level in (("xcml.mp", "cmlp", cml), ("xcml.mn", "cmln", not cml)):
+        values[f"{prefix}.{master}"] = vdd if level else vdd - swing
+        values[f"{prefix}.{slave}"] = vdd if level else vdd - swing
+
+    # converter input taken 0.18 V either side of its bias, output not yet switched
+    values[f"{prefix}.xconv.gp"] = 1.30 if cml else 0.94
+    values[f"{prefix}.xconv.gn"] = 0.94 if cml else 1.30
+    clock = not cml
+    values[f"{prefix}.clk2g"] = vdd if clock else 0.0
+
+    outputs = [f"{prefix}.clk1g", f"{prefix}.clk500m", f"{prefix}.clk250m", fb, fb2]
+    for index, (state, output) in enumerate(zip(states, outputs), start=1):
+        stage = f"{prefix}.xdiv{index}"
+        if clock:
+            x, y = False, not state
+        else:
+            x, y = not state, True
+        for node, level in (("x", x), ("y", y), ("state", state)):
+            values[f"{stage}.{node}"] = vdd if level else 0.0
+        values[output] = 0.0 if state else vdd
+        clock = not state
+    return ".ic " + " ".join(f"v({node})={value:.3g}" for node, value in values.items())
+
+
+def loads(vdd_node):
+    return "\n".join([
+        f"xpfd fb {vdd_node} 0 0 {vdd_node} {vdd_node} pfd_in sky130_fd_sc_hd__nand2_1",
+        f"xlogic {vdd_node} fb2 0 0 {vdd_node} {vdd_node} logic_q sky130_fd_sc_hd__dfxtp_1"])
+
+
+def count_deck(corner, frequency):
+    period = 1 / frequency
+    step = period / 50
+    stop = SETTLE + (4 * 2 * RATIO + RATIO) * period
+    body = f"""
+vdiv vdiv 0 {corner.vdd}
+vload vload 0 {corner.vdd}
+ven en 0 {corner.vdd}
+
+* tank-like drive
+vinp tankp 0 sin({COMMON_MODE} {AMPLITUDE} {frequency:.6g} 0 0 0)
+vinn tankn 0 sin({COMMON_MODE} {AMPLITUDE} {frequency:.6g} 0 0 180)
+rinp tankp inp {SOURCE_OHMS}
+rinn tankn inn {SOURCE_OHMS}
+
+xdut vdiv 0 en inp inn fb fb2 divider
+{loads("vload")}
+{preset(corner.vdd, *PRESETS["a"])}
+"""
+    control = f"""
+tran {step:.4g} {stop:.4g} 0 {step:.4g}
+wrdata count.dat v(fb) v(fb2) i(vdiv)
+"""
+    return spice.deck(corner, f"divider count at {frequency / 1e9:.2f} GHz", body, control,
+                      parents=("divider",))
+
+
+def preset_deck(corner, name):
+    period = 1 / (PRESET_GHZ * 1e9)
+    step = period / 50
+    stop = 48 * period
+    cml, states = PRESETS[name]
+    body = f"""
+vdiv vdiv 0 {corner.vdd}
+vload vload 0 {corner.vdd}
+ven en 0 {corner.vdd}
+vinp tankp 0 sin({COMMON_MODE} {AMPLITUDE} {PRESET_GHZ}g 0 0 0)
+vinn tankn 0 sin({COMMON_MODE} {AMPLITUDE} {PRESET_GHZ}g 0 0 180)
+rinp tankp inp {SOURCE_OHMS}
+rinn tankn inn {SOURCE_OHMS}
+xdut vdiv 0 en inp inn fb fb2 divider
+{loads("vload")}
+{preset(corner.vdd, cml, states)}
+"""
+    control = f"""
+tran {step:.4g} {stop:.4g} 0 {step:.4g}
+wrdata preset_{name}.dat v(fb)
+"""
+    return spice.deck(corner, f"divider preset {name}", body, control, parents=("divider",))
+
+
+def first_feedback_edge(corner, name):
+    """Time of the first rising fb edge after a preset, in input cycles."""
+    spice.run(corner, f"preset_{name}", preset_deck(corner, name))
+    table = spice.read_table(corner.dir / f"preset_{name}.dat")
+    edges = measure.crossings(table["time"], table["v(fb)"], corner.vdd / 2, "rise")
+    if edges.size < 1:
+        raise spice.SimulationError(f"no fb edge after preset {name}")
+    return edges[0] * PRESET_GHZ * 1e9
+
+
+def disabled_deck(corner):
+    period = 1 / REFERENCE_HZ
+    step = 20e-12
+    stop = SETTLE + 6 * 2 * period
+    body = f"""
+vdiv vdiv 0 {corner.vdd}
+vload vload 0 {corner.vdd}
+ven en 0 0
+
+* tank at rest
+vinp tankp 0 {COMMON_MODE}
+vinn tankn 0 {COMMON_MODE}
+rinp tankp inp {SOURCE_OHMS}
+rinn tankn inn {SOURCE_OHMS}
+
+* reference through a kit buffer
+vref refsrc 0 pulse(0 {corner.vdd} 2n 0.2n 0.2n {period / 2 - 0.2e-9:.4g} {period:.4g})
+rref refsrc refbuf 50
+xrefbuf refbuf 0 0 vload vload ref sky130_fd_sc_hd__buf_2
+
+xdut vdiv 0 en inp inn fb fb2 divider
+xref2 vload 0 ref ref2 div_tspc
+xref2logic vload ref2 0 0 vload vload ref2_q sky130_fd_sc_hd__dfxtp_1
+{loads("vload")}
+"""
+    control = f"""
+tran {step:.4g} {stop:.4g} 0 {step:.4g}
+wrdata disabled.dat v(ref2) v(fb) i(vdiv)
+"""
+    return spice.deck(corner, "divider disabled, ref2 running", body, control, parents=("divider",))
+
+
+def counts_right(corner, frequency):
+    """Run one input frequency; returns (divides correctly, mean divider current in A)."""
+    name = f"count_{frequency / 1e9:.2f}ghz".replace(".", "p")
+    text = count_deck(corner, frequency).replace("count.dat", f"{name}.dat")
+    spice.run(corner, name, text)
+    table = spice.read_table(corner.dir / f"{name}.dat")
+    time, fb, fb2 = table["time"], table["v(fb)"], table["v(fb2)"]
+    level = corner.vdd / 2
+    window = time >= SETTLE
+    current = -np.mean(table["i(vdiv)"][window])
+    try:
+        fb_hz = measure.frequency(time, fb, level, start=SETTLE)
+        fb2_hz = measure.frequency(time, fb2, level, start=SETTLE, least_cycles=3)
+    except measure.MeasureError as error:
+        print(f"{frequency / 1e9:.2f} GHz: {error}", flush=True)
+        return False, current
+    fb_error = frequency / fb_hz / RATIO - 1
+    fb2_error = fb_hz / fb2_hz / 2 - 1
+    print(f"{frequency / 1e9:.2f} GHz: fin/fb = {frequency / fb_hz:.4f}, fb/fb2 = {fb_hz / fb2_hz:.4f}",
+          flush=True)
+    return abs(fb_error) < TOLERANCE and abs(fb2_error) < TOLERANCE, current
+
+
+def main():
+    corner = spice.Corner()
+
+    # count check over frequency
+    results = {}
+    for ghz in FREQUENCIES_GHZ:
+        results[ghz] = counts_right(corner, ghz * 1e9)
+    centre = 4.0
+    if not results[centre][0]:
+        raise spice.SimulationError("the divider does not divide by 32 at 4.0 GHz")
+    ordered = sorted(results)
+    index = ordered.index(centre)
+    low = index
+    while low > 0 and results[ordered[low - 1]][0]:
+        low -= 1
+    high = index
+    while high < len(ordered) - 1 and results[ordered[high + 1]][0]:
+        high += 1
+    spice.figure("div_fmin_ok_ghz", ordered[low])
+    spice.figure("div_fmax_ok_ghz", ordered[high])
+    spice.figure("div_ma", results[centre][1] * 1e3)
+
+    # preset states
+    first_a = first_feedback_edge(corner, "a")
+    first_b = first_feedback_edge(corner, "b")
+    spice.figure("preset_a_cycles", first_a)
+    spice.figure("preset_b_cycles", first_b)
+    spice.figure("preset_step_cycles", first_a - first_b)
+
+    # disabled divider, ref2 from the reference alone
+    spice.run(corner, "disabled", disabled_deck(corner))
+    table = spice.read_table(corner.dir / "disabled.dat")
+    time = table["time"]
+    ref2_hz = measure.frequency(time, table["v(ref2)"], corner.vdd / 2, start=SETTLE)
+    fb_edges = measure.crossings(time, table["v(fb)"], corner.vdd / 2, "both")
+    if fb_edges[fb_edges >= SETTLE].size:
+        raise spice.SimulationError("fb toggles with en low")
+    spice.figure("ref2_mhz_en_low", ref2_hz / 1e6)
+    spice.figure("div_off_ua", -np.mean(table["i(vdiv)"][time >= SETTLE]) * 1e6)
+
+
+if __name__ == "__main__":
+    main()
