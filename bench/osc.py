@@ -8,7 +8,7 @@ from bench import measure, measure_osc, spice
 
 DAC_CODE = 8
 BANDS = 16
-BANDS_PER_DECK = 8
+BANDS_PER_DECK = 16
 
 # vmon offset allowance, an estimate: the window is narrowed by this much at each end
 VMON_ALLOWANCE = 0.02
