@@ -7,13 +7,19 @@ class MeasureError(ValueError):
     pass
 
 
+def paired(first, second, least, what):
+    """Two equal 1-D float arrays of at least least finite points, or MeasureError naming what they are."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.shape != second.shape or first.size < least:
+        raise MeasureError(f"{what} must be equal 1-D arrays of {least} points or more")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise MeasureError(f"{what} hold a value that is not finite")
+    return first, second
+
+
 def _check(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 3:
-        raise MeasureError("time and value must be equal 1-D arrays of 3 samples or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("waveform holds a value that is not finite")
+    time, value = paired(time, value, 3, "time and value")
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time does not increase")
     return time, value

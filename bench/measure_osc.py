@@ -2,16 +2,11 @@
 
 import numpy as np
 
-from bench.measure import MeasureError
+from bench.measure import MeasureError, paired
 
 
 def _curve(vctrl, freq):
-    vctrl = np.asarray(vctrl, dtype=float)
-    freq = np.asarray(freq, dtype=float)
-    if vctrl.ndim != 1 or vctrl.shape != freq.shape or vctrl.size < 2:
-        raise MeasureError("vctrl and freq must be equal 1-D arrays of 2 points or more")
-    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(freq))):
-        raise MeasureError("tuning curve holds a value that is not finite")
+    vctrl, freq = paired(vctrl, freq, 2, "vctrl and freq")
     order = np.argsort(vctrl)
     vctrl, freq = vctrl[order], freq[order]
     if np.any(np.diff(vctrl) <= 0):
