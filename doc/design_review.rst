@@ -31,13 +31,17 @@ the case stands on signoff/pending and says so here.
        2.09 steps below, with a Kvco ratio of 2.2.
      - blocks bandwidth and lock time
      - Varactor AC-coupled by cap_mim_m3_1, gate biased from a replica at vdd/2 + Vth.
-     - osc bench at tt, ss and ff prints reach below and above the hold point and the Kvco ratio by band.
+     - osc bench at tt, ss and ff prints reach below and above the hold point and the Kvco ratio by band,
+       held by the rows band_reach_below, band_reach_above and kvco_flatness. The reach is met. The Kvco
+       ratio is not (1.37 at tt, 2.06 at ss) and stands on the pending list.
    * - DR-3
      - A bit kept for a count of at least M placed the target up to 1.0 step below the hold point, and
        80 MHz/V reached only 0.82 step at ss.
      - blocks lock time
      - Keep a bit for a count of at least M - 1. Kvco of at least 120 MHz/V at ss.
-     - osc bench reach in steps at ss and ff. The cocotb cold start waits for the logic and is pending.
+     - osc bench reach in steps at every corner (rows band_reach_below, band_reach_above, at least 1.1)
+       and least Kvco (row kvco_least, at least 120 MHz/V). The cocotb cold start waits for the logic and is
+       pending.
    * - DR-4
      - Band 0 was never counted, so a 128.1 MHz reference at ss that band 0 reaches was refused. The
        neighbour retry had no neighbour at the ends and a 4-bit code could wrap.
@@ -55,7 +59,8 @@ the case stands on signoff/pending and says so here.
        bandwidth fell to 1.6 to 1.95 MHz at ss.
      - blocks bandwidth_low
      - Crossover centred at 2.8 MHz, 4-bit trim in steps of at most 6 %, TRIM_TABLE from the model.
-     - Pump bench prints the trim steps. The model bench is not built yet, pending.
+     - pump bench prints the trim steps (row trim_step, at most 6 %). The model bench is not built yet and
+       is pending.
    * - DR-7
      - The varactor, pump drains and buffer put 0.2 to 0.3 pF on vctrl, which the filter left out, and the
        margin at ss fell to 51.7 to 54 degrees.
@@ -68,7 +73,9 @@ the case stands on signoff/pending and says so here.
        drain-gate voltage reached 1.95 V.
      - oscillator noise and device stress
      - Coupling cap about equal to the core's gate capacitance, core near 1.8 mA.
-     - osc bench at tt, ss and ff prints the least saturation margin and the largest terminal voltage.
+     - osc bench at tt, ss and ff prints the least saturation margin, the largest terminal voltage and the
+       amplitude (rows tank_saturation, tank_stress, tank_amplitude). The terminal voltage is met. The core
+       is still voltage-limited at 1.5 to 1.8 V and in triode at the crests, and those two rows are pending.
    * - DR-9
      - With band, trim and vctrl preset only, the first feedback edge fell anywhere in the period, and a
        4 ns start error saturated the pump.
@@ -80,7 +87,8 @@ the case stands on signoff/pending and says so here.
      - ref2 came from a divider enabled with the oscillator, so the logic had no clock at reset.
      - blocks cold start and logic_reset
      - The ref2 divider runs from the reference alone, fb2 feeds a free-running Gray counter.
-     - divider bench prints ref2 with the oscillator disabled. The Icarus reset test waits for the logic.
+     - divider bench prints ref2 with the oscillator and feedback divider disabled (row ref2_standby). The
+       Icarus reset test waits for the logic.
    * - DR-11
      - Refitting the whole model before a 2 us transistor loop passed the 30 minutes of a run.
      - blocks every loop row by time-out
@@ -92,7 +100,9 @@ the case stands on signoff/pending and says so here.
      - loss of lock in use
      - Add the drift with frozen codes to each band's required reach, and change band at a tighter vctrl
        window than the one that flags loss.
-     - Pending (see below).
+     - osc bench at ss with frozen codes at -40 and 125 C: a band's hold point rises by up to 0.22 step,
+       which leaves at least 0.22 step of reach after a 1.0 step search placement. tt and ff are not run and
+       the logic is not built, so the case stays on the pending list.
    * - R2-2
      - A lock verdict window that opens at release sees vctrl's acquisition excursion past the vmon
        threshold, refuses lock and defines no next step.

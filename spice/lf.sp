@@ -9,8 +9,8 @@ xc1c mid vss sky130_fd_pr__cap_mim_m3_1 w=61.1 l=61.1
 xc1d mid vss sky130_fd_pr__cap_mim_m3_1 w=61.1 l=61.1
 
 * c2, 0.50 pF of mim
-* The varactor, pump and vmon put about 0.64 pF on vctrl (pump bench, cvctrl_pf at tt), so the plate
-* is only the rest of the 1.15 pF that keeps c1/c2 near 26.
+* The varactor, pump and vmon put 0.46 to 0.59 pF on vctrl (pump bench, cvctrl_pf over corners), so the
+* plate is only the rest of the 1.15 pF that keeps c1/c2 near 26.
 xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 cw_vctrl vctrl vss 6f ; 60 um m2
