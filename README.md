@@ -23,8 +23,8 @@ Every figure below comes from the schematic (hand-written SPICE of kit devices w
 | range_high (fmax_ghz) | at least 4.10 GHz | 4.416 | 4.229 | 4.622 | osc |
 | band_overlap (overlap_pct) | at least 30 % | 216.5 | 184.3 | 247 | osc |
 | ref_spur (spur_dbc) | at most -40 dBc | -48.7 | -47.6 | -51.7 | pump |
-| duty_cycle (duty_pct, p and n) | 45 to 55 % | 50.0, 50.1 | 49.8, 49.8 | 49.2, 49.2 | buffer |
-| duty_cycle_mismatch (30 samples at tt) | 45 to 55 % | 49.05 to 51.01 | | | buffer |
+| duty_cycle (duty_pct, p and n) | 45 to 55 % | 49.9, 50.0 | 49.7, 49.8 | 49.1, 49.1 | buffer |
+| duty_cycle_mismatch (30 samples at tt) | 45 to 55 % | 48.98 to 50.93 | | | buffer |
 | power (power_mw, whole loop locked) | at most 30 mW | 11.6 | 9.8 | 13.7 | loop |
 | lock_typical, lock_corners (phase_error_ps) | at most 50 ps | 26.7 | 45.1 | 12.7 | loop |
 
@@ -59,7 +59,7 @@ It also needs ngspice 45, the sky130A PDK under $PDK_ROOT, GNU make and Python 3
 
 | Command | What it does |
 |---|---|
-| `make lock` | Installs the Python packages, runs the whole transistor loop at tt (`signoff sim signoff/aubclk.toml loop --corner tt`, about 30 minutes of CPU), prints the lock result and writes doc/plots/lock_tt.png |
+| `make lock` | Installs the Python packages, runs the whole transistor loop at tt (`signoff sim signoff/aubclk.toml loop --corner tt`, 30 to 40 minutes of CPU), prints the lock result and writes doc/plots/lock_tt.png |
 | `make test` | Installs the Python packages and runs the tests of the project's own measurement code |
 | `make tuning` | Runs the osc bench at tt and writes doc/plots/tuning_tt.png |
 | `make build` | Regenerates the gm/ID tables into build/ and compares them with the committed ones |
