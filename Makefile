@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/aubclk.toml
 
-.PHONY: setup build test lock tuning gmid signoff
+.PHONY: setup build test lock loop-full tuning gmid signoff
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -13,16 +13,31 @@ build: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# signoff sim exits 1 while a loop row is pending, so the plot is drawn whenever the run left its data
 lock: setup
-	signoff sim $(CONFIG) loop --corner tt
+	rm -f build/signoff/aubclk.sim.loop/spec/loop/tt/loop_phase.csv
+	signoff sim $(CONFIG) loop --corner tt || echo "signoff sim exited $$?: see the rows above"
 	$(PYTHON) -m bench.plot_lock
+
+loop-full: setup
+	signoff sim bench/loop_full.toml loop_full --corner tt
 
 tuning: setup
 	signoff sim $(CONFIG) osc --corner tt
 	$(PYTHON) -m bench.plot_tuning
+
+# buffer and divider by default; BENCHES="osc pump" adds other blocks
+.PHONY: crossings
+crossings: setup
+	$(PYTHON) crossings/run.py $(BENCHES)
 
 gmid:
 	$(PYTHON) gmid/sweep.py --out gmid/tables
 
 signoff:
 	signoff run $(CONFIG)
+
+.PHONY: noise
+noise: setup
+	-signoff sim $(CONFIG) model --corner tt --out build/noise
+	$(PYTHON) -m bench.plot_noise build/noise/spec/model/tt/phase_noise.txt doc/plots/phase_noise_tt.png

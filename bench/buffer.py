@@ -2,7 +2,8 @@
 
 import numpy as np
 
-from bench.measure import crossings, duty_cycle
+from bench.measure import crossings
+from bench.measure_buffer import follower_duty
 from bench.spice import Corner, SimulationError, deck, figure, read_table, run
 
 DAC_CODE = 8
@@ -53,48 +54,33 @@ def deck_text(corner):
     return deck(corner, "buffer bench", body, control, parents=["vco"])
 
 
-def rising_edges(time, wave, level, name):
-    edges = crossings(time, wave, level, "rise")
-    edges = edges[edges >= SETTLE]
-    if edges.size < LEAST_CYCLES + 1:
-        raise SimulationError(f"{name} has {edges.size} rising edges after settling")
-    return edges
-
-
 def main():
     corner = Corner()
     run(corner, "buffer", deck_text(corner))
     table = read_table(corner.dir / "buffer.txt")
     time = table["time"]
-    settled = time >= SETTLE
+    level = corner.vdd / 2
 
-    tank = rising_edges(time, table["v(tankp)"] - table["v(tankn)"], 0.0, "tank")
+    # the tank is the stimulus, and a tank that stops leaves nothing to measure
+    tank = crossings(time, table["v(tankp)"] - table["v(tankn)"], 0.0, "rise")
+    tank = tank[tank >= SETTLE]
+    if tank.size < LEAST_CYCLES + 1:
+        raise SimulationError(f"the tank has {tank.size} rising edges after settling")
     tank_rate = (tank.size - 1) / (tank[-1] - tank[0])
+    settled = time >= SETTLE
     swing = [np.ptp(table[f"v(tank{side})"][settled]) / 2 for side in ("p", "n")]
 
+    # whole tank cycles
+    window = (time >= tank[0]) & (time <= tank[-1])
     duties = []
     currents = []
     for side in ("p", "n"):
-        name = f"clk_out_{side}"
-        wave = table[f"v({name})"]
-
-        # a stuck output is a clock of 0 or 100 % duty, and is printed as such
-        if crossings(time[settled], wave[settled], corner.vdd / 2, "both").size == 0:
-            duties.append(100.0 * float(wave[settled][-1] > corner.vdd / 2))
-            supply = -table[f"i(vbuf{side})"][settled]
-            currents.append(np.trapezoid(supply, time[settled]) / (time[-1] - SETTLE))
-            continue
-        edges = rising_edges(time, wave, corner.vdd / 2, name)
-
-        # a buffer that skips tank cycles can still show a plausible duty cycle
-        rate = (edges.size - 1) / (edges[-1] - edges[0])
-        if abs(rate / tank_rate - 1) > 0.01:
-            raise SimulationError(f"{name} runs at {rate / 1e9:.3f} GHz, the tank at {tank_rate / 1e9:.3f} GHz")
-
-        duties.append(duty_cycle(time, wave, corner.vdd / 2, start=SETTLE, least_cycles=LEAST_CYCLES))
-        window = (time >= edges[0]) & (time <= edges[-1])
+        duty, counted = follower_duty(time, table[f"v(clk_out_{side})"], level, tank, LEAST_CYCLES)
+        if not counted:
+            print(f"clk_out_{side} does not follow the tank cycle for cycle", flush=True)
+        duties.append(duty)
         supply = -table[f"i(vbuf{side})"][window]
-        currents.append(np.trapezoid(supply, time[window]) / (edges[-1] - edges[0]))
+        currents.append(np.trapezoid(supply, time[window]) / (tank[-1] - tank[0]))
 
     for duty in duties:
         figure("duty_pct", duty)

@@ -2,9 +2,10 @@
 
 import numpy as np
 
-from bench import measure, spice
+from bench import measure, measure_divider, spice
 
 FREQUENCIES_GHZ = (3.2, 3.5, 4.0, 4.6, 5.0)
+CENTRE_GHZ = 4.0
 AMPLITUDE = 0.5
 COMMON_MODE = 0.9
 SOURCE_OHMS = 300
@@ -155,44 +156,31 @@ def counts_right(corner, frequency):
     text = count_deck(corner, frequency).replace("count.dat", f"{name}.dat")
     spice.run(corner, name, text)
     table = spice.read_table(corner.dir / f"{name}.dat")
-    time, fb, fb2 = table["time"], table["v(fb)"], table["v(fb2)"]
-    level = corner.vdd / 2
-    window = time >= SETTLE
-    current = -np.mean(table["i(vdiv)"][window])
+    time = table["time"]
+    current = -np.mean(table["i(vdiv)"][time >= SETTLE])
+
+    # too few edges is a miscount, not a failed run
     try:
-        fb_hz = measure.frequency(time, fb, level, start=SETTLE)
-        fb2_hz = measure.frequency(time, fb2, level, start=SETTLE, least_cycles=3)
+        ratios = measure_divider.count_ratios(time, table["v(fb)"], table["v(fb2)"], corner.vdd / 2,
+                                              frequency, SETTLE)
     except measure.MeasureError as error:
         print(f"{frequency / 1e9:.2f} GHz: {error}", flush=True)
         return False, current
-    fb_error = frequency / fb_hz / RATIO - 1
-    fb2_error = fb_hz / fb2_hz / 2 - 1
-    print(f"{frequency / 1e9:.2f} GHz: fin/fb = {frequency / fb_hz:.4f}, fb/fb2 = {fb_hz / fb2_hz:.4f}",
-          flush=True)
-    return abs(fb_error) < TOLERANCE and abs(fb2_error) < TOLERANCE, current
+    print(f"{frequency / 1e9:.2f} GHz: fin/fb = {ratios[0]:.4f}, fb/fb2 = {ratios[1]:.4f}", flush=True)
+    return measure_divider.divides(ratios, RATIO, TOLERANCE), current
 
 
 def main():
     corner = spice.Corner()
 
     # count check over frequency
-    results = {}
-    for ghz in FREQUENCIES_GHZ:
-        results[ghz] = counts_right(corner, ghz * 1e9)
-    centre = 4.0
-    if not results[centre][0]:
-        raise spice.SimulationError("the divider does not divide by 32 at 4.0 GHz")
-    ordered = sorted(results)
-    index = ordered.index(centre)
-    low = index
-    while low > 0 and results[ordered[low - 1]][0]:
-        low -= 1
-    high = index
-    while high < len(ordered) - 1 and results[ordered[high + 1]][0]:
-        high += 1
-    spice.figure("div_fmin_ok_ghz", ordered[low])
-    spice.figure("div_fmax_ok_ghz", ordered[high])
-    spice.figure("div_ma", results[centre][1] * 1e3)
+    results = [counts_right(corner, ghz * 1e9) for ghz in FREQUENCIES_GHZ]
+    low, high = measure_divider.pass_band(FREQUENCIES_GHZ, [passed for passed, _ in results], CENTRE_GHZ)
+    if low > high:
+        print(f"the divider does not divide by {RATIO} at {CENTRE_GHZ} GHz", flush=True)
+    spice.figure("div_fmin_ok_ghz", low)
+    spice.figure("div_fmax_ok_ghz", high)
+    spice.figure("div_ma", results[FREQUENCIES_GHZ.index(CENTRE_GHZ)][1] * 1e3)
 
     # preset states
     first_a = first_feedback_edge(corner, "a")
@@ -205,12 +193,11 @@ def main():
     spice.run(corner, "disabled", disabled_deck(corner))
     table = spice.read_table(corner.dir / "disabled.dat")
     time = table["time"]
-    ref2_hz = measure.frequency(time, table["v(ref2)"], corner.vdd / 2, start=SETTLE)
-    fb_edges = measure.crossings(time, table["v(fb)"], corner.vdd / 2, "both")
-    if fb_edges[fb_edges >= SETTLE].size:
-        raise spice.SimulationError("fb toggles with en low")
+    ref2_hz, fb_edges = measure_divider.standby(time, table["v(ref2)"], table["v(fb)"], corner.vdd / 2, SETTLE)
     spice.figure("ref2_mhz_en_low", ref2_hz / 1e6)
     spice.figure("div_off_ua", -np.mean(table["i(vdiv)"][time >= SETTLE]) * 1e6)
+    if fb_edges:
+        raise spice.SimulationError(f"fb crosses {fb_edges} times with en low")
 
 
 if __name__ == "__main__":

@@ -1,269 +1,54 @@
-"""Closed-loop lock of the whole pll at one corner."""
+"""Loop bench in two runs: the settling run with a fitted oscillator and divider, then ten reference cycles
+of the whole transistor pll started in lock."""
 
 import json
-import os
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from bench import measure
-from bench.measure_loop import average_power, settled_errors, solve_lock
+from bench import blocks, loop_full, measure
+from bench.measure_loop import (agreement_pct, average_power, count_error, drift, edge_lock_point,
+                                net_charge, opposes, pulse_overlap, settled_errors, solve_lock, tuning_fit)
 from bench.spice import ROOT, Corner, SimulationError, deck, figure, read_table, run
 
 FREF = 125e6
+FREF_RANGE = (121.9e6, 128.1e6)
 PERIOD = 1 / FREF
 RATIO = 32
 TARGET = RATIO * FREF
-STEP = 1 / (50 * TARGET)
 BANDS = 16
-BIAS_CODE = 8
 TRIM_CODE = 8
 LEAD = 0.2e-9
-PRE_RUN = 40e-9
-LOCK_RUN = 1.4e-6
-SWEEP_RUN = 20e-9
-SWEEP_SETTLE = 8e-9
-SWEEP_OFFSET = 0.2
 CYCLES = 32
-TRIES = 3
-KICK = 0.2
 SOURCE_EDGE = 100e-12
 
-# a disabled pump still shares charge with vctrl through its switches, so the free-running runs keep the
-# reference edge away until the first feedback edge has passed
-LATE_REFERENCE = 35e-9
+# settling run: first length, then doubled up to the largest, until the drift bound is met
+SETTLE_CYCLES = 160
+SETTLE_CYCLES_MAX = 640
+DRIFT_BOUND = 2e-12
+SETTLE_STEP = 20e-12
+REFERENCE_START = 6e-9
 
-BEHAVIOURAL = ROOT / "bench" / "behav"
-PARENTS = {"vco": ["coil", "tank", "vco_dac"], "divider": ["div_cml", "cml2cmos", "div_tspc"]}
-LEAVES = ["pfd", "cp", "lf", "vmon", "outbuf", "div_tspc"]
+# the stand-in's feedback edge: tanh of the phase sine, about 50 ps from 10 to 90 %
+EDGE_SHARPNESS = 40
+# phase held as a charge on 1 nF, so its current stays near the circuit's own
+PHASE_SCALE = 1e-9
 
-# divider preset: div_cml slave output high, div_tspc state nodes first stage first
-CML_HIGH = True
-TSPC_STATES = (0, 0, 0, 1, 1)
-CML_SWING = 0.4
+# vctrl points of the tuning fit, inside the vmon window, and the edge lock points' distance from a trip
+EDGE_INSET = 0.05
+INNER_STEP = 0.2
+SEARCH_BANDS = (0, 8, 15)
+FIT_BANDS = 2
 
-
-def choose_blocks(corner):
-    """The pll's blocks that run as behavioural stand-ins, sorted."""
-    # stand-ins come only from AUBCLK_LOOP_BEHAVIOURAL (block names, or "missing" for every block not
-    # in the netlist), so that a plain signoff run never reports a behavioural loop
-    cells = set(re.findall(r"^\.subckt\s+(\S+)", corner.netlist.read_text(), re.M | re.I))
-    asked = {name.strip() for name in os.environ.get("AUBCLK_LOOP_BEHAVIOURAL", "").split(",") if name.strip()}
-    unknown = asked - set(PARENTS) - set(LEAVES) - {"missing"}
-    if unknown:
-        raise SimulationError("no stand-in for " + " ".join(sorted(unknown)))
-
-    def pick(name, ready):
-        if name in asked or (not ready and "missing" in asked):
-            return True
-        if not ready:
-            raise SimulationError(f"{name} is not in the corner's netlist and no stand-in was asked for")
-        return False
-
-    stand_ins = {name for name in LEAVES if pick(name, name in cells)}
-    usable = cells | stand_ins
-    stand_ins |= {name for name, leaves in PARENTS.items()
-                  if pick(name, (ROOT / "spice" / f"{name}.sp").exists() and set(leaves) <= usable)}
-    return sorted(stand_ins)
-
-
-def loop_netlist(corner, stand_ins):
-    """The corner's netlist less the cells that stand-ins replace."""
-    text = corner.netlist.read_text()
-    for name in stand_ins:
-        text = re.sub(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n", "", text, flags=re.M | re.S | re.I)
-    path = corner.dir / "loop_cells.spice"
-    path.write_text(text)
-    return path
-
-
-class Bench:
-    def __init__(self, corner):
-        self.corner = corner
-        self.vdd = corner.vdd
-        self.stand_ins = choose_blocks(corner)
-        corner.netlist = loop_netlist(corner, self.stand_ins)
-        self.parents = [name for name in PARENTS if name not in self.stand_ins] + ["pll"]
-        self.sweeps = {}
-
-    def simulate(self, name, title, body, control):
-        includes = [f".include {BEHAVIOURAL / stand_in}.sp" for stand_in in self.stand_ins]
-        text = deck(self.corner, title, "\n".join(includes + body), control, parents=self.parents)
-        log = run(self.corner, name, text)
-
-        # ngspice drops a preset on a node that is not there with only a warning
-        missing = [line.strip() for line in log.splitlines() if "IC on non-existent node" in line]
-        if missing:
-            raise SimulationError(f"{name}: " + "; ".join(missing[:3]))
-        return read_run(self.corner.dir / f"{name}.dat")
-
-    def instance(self, tag, band, cp_en):
-        """One pll with its codes as dc sources, lane driver loads and logic loads."""
-        high, low = f"{self.vdd}", "0"
-        codes = {"vco_en": high, "cp_en": high if cp_en else low, "hold": low}
-        codes.update({f"d{i}": high if BIAS_CODE >> i & 1 else low for i in range(4)})
-        codes.update({f"tr{i}": high if TRIM_CODE >> i & 1 else low for i in range(4)})
-        codes.update({f"t{i}": high if i < band else low for i in range(15)})
-        ports = ["vdd", "0", "ref", f"{tag}_clk_out_p", f"{tag}_clk_out_n", "vco_en", "cp_en", "hold"]
-        ports += [f"d{i}" for i in range(4)] + [f"tr{i}" for i in range(4)] + [f"t{i}" for i in range(15)]
-        ports += [f"{tag}_fb2", f"{tag}_ref2", f"{tag}_vlow", f"{tag}_vhigh"]
-        ports = [f"{tag}_{port}" if port in codes else port for port in ports]
-
-        lines = [f"x{tag} " + " ".join(ports) + " pll"]
-        lines += [f"v{tag}_{name} {tag}_{name} 0 {value}" for name, value in codes.items()]
-        for side in ("p", "n"):
-            lines.append(f"x{tag}_lane_{side} {tag}_clk_out_{side} 0 0 vbench vbench {tag}_lane_{side} "
-                         "sky130_fd_sc_hd__clkbuf_16")
-            lines.append(f"c{tag}_lane_{side} {tag}_lane_{side} 0 50f")
-        lines += [f"c{tag}_{name} {tag}_{name} 0 2f" for name in ("fb2", "ref2", "vlow", "vhigh")]
-        return lines
-
-    def supplies(self, ref_delay):
-        # the reference buffer and lane drivers sit on their own supply so that power_mw is the loop's alone
-        edge = SOURCE_EDGE
-        return [f"vpll vdd 0 {self.vdd}",
-                f"vbench vbench 0 {self.vdd}",
-                f"vsource ref_source 0 pulse(0 {self.vdd} {ref_delay:.6e} {edge} {edge} "
-                f"{PERIOD / 2 - edge:.6e} {PERIOD:.6e})",
-                "rsource ref_source ref_pad 50",
-                "xref_buffer ref_pad 0 0 vbench vbench ref sky130_fd_sc_hd__buf_2"]
-
-    def presets(self, tag, vctrl):
-        """vctrl, a tank kick and the latch states of every transistor block that has them."""
-        vdd = self.vdd
-        nodes = {"vctrl": vctrl, "outp": vdd / 2 + KICK, "outn": vdd / 2 - KICK}
-
-        # pfd at rest with ref and fb low
-        if "pfd" not in self.stand_ins:
-            nodes.update({"xpfd.ref_set": vdd, "xpfd.ref_setb": 0, "xpfd.fb_set": vdd, "xpfd.fb_setb": 0,
-                          "xpfd.up_n": vdd, "xpfd.dn_n": vdd})
-
-        # the cml latches sit at their balanced point in a noiseless run unless a state is preset
-        if "divider" not in self.stand_ins:
-            high, low = vdd, vdd - CML_SWING
-            level = (high, low) if CML_HIGH else (low, high)
-            nodes.update({"xdivider.xcml.mp": level[0], "xdivider.cmlp": level[0],
-                          "xdivider.xcml.mn": level[1], "xdivider.cmln": level[1],
-                          "xdivider.xconv.gp": (0.72 if CML_HIGH else 0.52) * vdd,
-                          "xdivider.xconv.gn": (0.52 if CML_HIGH else 0.72) * vdd,
-                          "xdivider.clk2g": 0 if CML_HIGH else vdd})
-
-        # fb starts low and first rises after eight clk2g edges, leaving room for the reference
-        if "divider" not in self.stand_ins and "div_tspc" not in self.stand_ins:
-            clock = not CML_HIGH
-            outputs = ["xdivider.clk1g", "xdivider.clk500m", "xdivider.clk250m", "fb", "fb2"]
-            for index, (state, output) in enumerate(zip(TSPC_STATES, outputs), start=1):
-                nodes.update(self.tspc(f"xdivider.xdiv{index}", clock, state))
-                nodes[output] = 0 if state else vdd
-                clock = not state
-        if "div_tspc" not in self.stand_ins:
-            nodes.update(self.tspc("xref2", False, 1))
-            nodes["ref2"] = 0
-        # fb2 and ref2 are pll ports, so they carry the bench's net names
-        names = {node: f"{tag}_{node}" if node in ("fb2", "ref2") else f"x{tag}.{node}" for node in nodes}
-        return [f".ic " + " ".join(f"v({names[node]})={value:.4f}" for node, value in nodes.items())]
-
-    def tspc(self, stage, clock, state):
-        x, y = (False, not state) if clock else (not state, True)
-        return {f"{stage}.{node}": self.vdd if level else 0.0
-                for node, level in (("x", x), ("y", y), ("state", state))}
-
-    def tuning(self, band, vctrl):
-        """Free-running frequency of the pll with the pump off, at one band and vctrl preset."""
-        # one pll a deck: three in one deck ran five times slower a step than three decks
-        key = (band, round(vctrl, 4))
-        if key in self.sweeps:
-            return self.sweeps[key]
-        name = f"sweep_{len(self.sweeps)}"
-        body = self.supplies(LATE_REFERENCE) + self.instance("pll", band, cp_en=False) + self.presets("pll", vctrl)
-        saves = ["v(xpll.outp)", "v(xpll.outn)", "v(xpll.vctrl)"]
-        body.append(".save " + " ".join(saves))
-        control = f"tran {STEP:.4e} {SWEEP_RUN:.4e} 0 {STEP:.4e}\nwrdata {name}.dat " + " ".join(saves)
-        table = self.simulate(name, f"loop bench sweep, band {band}, vctrl {vctrl:.4f}", body, control)
-
-        time = table["time"]
-        start = SWEEP_RUN - SWEEP_SETTLE
-        swing = table["v(xpll.outp)"] - table["v(xpll.outn)"]
-        frequency = measure.frequency(time, swing, 0.0, start=start, least_cycles=8)
-
-        # the kick and the first dn pulse move charge onto vctrl, so frequency goes with the vctrl measured
-        held = float(np.mean(table["v(xpll.vctrl)"][time >= start]))
-        if abs(held - vctrl) > 0.15:
-            raise SimulationError(f"{name}: vctrl moved from {vctrl:.3f} to {held:.3f} V with the pump off")
-        self.sweeps[key] = (frequency, held)
-        return frequency, held
-
-    def lock_point(self):
-        middle = self.vdd / 2
-        probe = [0, 8, 15]
-        inverse = np.polyfit(probe, [1 / self.tuning(band, middle)[0] ** 2 for band in probe], 2)
-        estimate = 1 / np.sqrt(np.polyval(inverse, np.arange(BANDS)))
-        band = int(np.argmin(np.abs(estimate - TARGET)))
-
-        for _ in range(TRIES):
-            values = [middle - SWEEP_OFFSET, middle, middle + SWEEP_OFFSET]
-            frequencies, held = zip(*[self.tuning(band, value) for value in values])
-            vctrl, gain = solve_lock(held, frequencies, TARGET)
-            if 0.35 <= vctrl <= self.vdd - 0.35:
-                return band, vctrl, gain, frequencies[1]
-            # a larger band code lowers the frequency
-            band = min(BANDS - 1, band + 1) if frequencies[1] > TARGET else max(0, band - 1)
-        raise SimulationError(f"no band locks inside the vmon window, last tried band {band} at {vctrl:.3f} V")
-
-    def first_feedback(self, band, vctrl):
-        """Pump off: time of the first feedback edge and the delay of the reference path."""
-        source_delay = LATE_REFERENCE
-        body = self.supplies(source_delay) + self.instance("pll", band, cp_en=False) + self.presets("pll", vctrl)
-        saves = ["v(ref)", "v(xpll.fb)"]
-        body.append(".save " + " ".join(saves))
-        control = f"tran {STEP:.4e} {PRE_RUN:.4e} 0 {STEP:.4e}\nwrdata pre_run.dat " + " ".join(saves)
-        table = self.simulate("pre_run", "loop bench pre-run", body, control)
-
-        level = self.vdd / 2
-        ref_edges = measure.crossings(table["time"], table["v(ref)"], level, "rise")
-        fb_edges = measure.crossings(table["time"], table["v(xpll.fb)"], level, "rise")
-        if ref_edges.size < 1 or fb_edges.size < 1:
-            raise SimulationError(f"pre-run gave {ref_edges.size} reference and {fb_edges.size} feedback edges")
-        path_delay = ref_edges[0] - (source_delay + SOURCE_EDGE / 2)
-
-        # an earlier feedback edge would set dn for a whole period before the first reference edge
-        if fb_edges[0] < path_delay + LEAD + 0.2e-9:
-            raise SimulationError(f"first feedback edge at {fb_edges[0] * 1e9:.3f} ns leaves no room for the "
-                                  "reference; the divider presets must delay it")
-        return fb_edges[0], path_delay
-
-    def lock(self, band, vctrl, first_edge, path_delay):
-        ref_delay = first_edge - LEAD - path_delay - SOURCE_EDGE / 2
-        body = self.supplies(ref_delay) + self.instance("pll", band, cp_en=True) + self.presets("pll", vctrl)
-        saves = ["v(ref)", "v(xpll.fb)", "v(xpll.vctrl)", "i(vpll)"]
-        body.append(".save " + " ".join(saves))
-        control = f"tran {STEP:.4e} {LOCK_RUN:.4e} 0 {STEP:.4e}\nwrdata lock.dat " + " ".join(saves)
-        return self.simulate("lock", "loop bench closed loop", body, control)
-
-
-def read_run(path):
-    """A wrdata table with repeated time points removed; the printed digits can merge very short steps."""
-    table = read_table(path)
-    keep = np.concatenate(([True], np.diff(table["time"]) > 0))
-    return {name: values[keep] for name, values in table.items()}
-
-
-def write_plot_data(folder, table, ref_edges, errors):
-    """Phase error at each reference edge, and vctrl averaged over each reference period with its range."""
-    time, vctrl = table["time"], table["v(xpll.vctrl)"]
-    rows = []
-    for start, stop in zip(ref_edges[:-1], ref_edges[1:]):
-        inside = (time >= start) & (time < stop)
-        if np.count_nonzero(inside) < 3:
-            raise SimulationError(f"too few samples between reference edges at {start:.4e} s")
-        mean = np.trapezoid(vctrl[inside], time[inside]) / (time[inside][-1] - time[inside][0])
-        rows.append((0.5 * (start + stop), mean, vctrl[inside].min(), vctrl[inside].max()))
-    np.savetxt(folder / "loop_vctrl.csv", np.array(rows), delimiter=",",
-               header="time_s,vctrl_mean_v,vctrl_min_v,vctrl_max_v", comments="")
-    np.savetxt(folder / "loop_phase.csv", np.column_stack((ref_edges, errors)), delimiter=",",
-               header="ref_edge_s,phase_error_s", comments="")
+# transistor run
+PRESET_ERROR = 50e-12
+PRE_CYCLES = 4
+RUN_CYCLES = 10
+PRE_RUN = 36e-9
+STEP = 1 / (50 * TARGET)
 
 
 def cpu_seconds():
@@ -272,42 +57,377 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def tspc_presets(instance, vdd, state):
+    clock = False
+    x, y = (False, not state) if clock else (not state, True)
+    return {f"{instance}.x": vdd * x, f"{instance}.y": vdd * y, f"{instance}.state": vdd * state}
+
+
+class Blocks:
+    """Block measurements at the corner that both runs and the model share."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        vdd = corner.vdd
+        self.low_trip, self.high_trip = blocks.vmon_trips(corner)
+        self.r_ohm, self.c1_f, self.c2_f = blocks.filter_values(corner)
+        self.delay_s = blocks.divider_delay(corner, TARGET)
+        self.buffer_s = blocks.buffer_delay(corner, lambda node: feedback_load(node, "probe"))
+        self.reference_s = blocks.buffer_delay(corner, lambda node: reference_load(node, "probe"), edge=SOURCE_EDGE)
+
+        # band search at mid window, then curves of the nearest bands across the window
+        middle = vdd / 2
+        probe = blocks.tuning(corner, SEARCH_BANDS, [middle])
+        inverse = np.polyfit(SEARCH_BANDS, [1 / probe[band][0] ** 2 for band in SEARCH_BANDS], 2)
+        estimate = 1 / np.sqrt(np.polyval(inverse, np.arange(BANDS)))
+        centre = int(np.argmin(np.abs(estimate - TARGET)))
+        self.bands = list(range(max(0, centre - FIT_BANDS), min(BANDS, centre + FIT_BANDS + 1)))
+        low, high = self.low_trip + EDGE_INSET, self.high_trip - EDGE_INSET
+        self.levels = [low, low + INNER_STEP, high - INNER_STEP, high]
+        if not low + INNER_STEP < high - INNER_STEP:
+            raise SimulationError(f"vmon window {self.low_trip:.3f} to {self.high_trip:.3f} V is too narrow")
+        self.curves = blocks.tuning(corner, self.bands, self.levels)
+
+    def lock_points(self):
+        """(name, band, fref, vctrl, how it was chosen) for the centre lock point and both window edges."""
+        points = []
+        best = None
+        for band in self.bands:
+            try:
+                vctrl, gain = solve_lock(self.levels, self.curves[band], TARGET)
+            except measure.MeasureError:
+                continue
+            if self.levels[0] <= vctrl <= self.levels[-1]:
+                distance = abs(vctrl - self.corner.vdd / 2)
+                if best is None or distance < best[0]:
+                    best = (distance, band, vctrl)
+        if best is None:
+            raise SimulationError("no band locks to 4.0 GHz inside the vmon window")
+        points.append(("centre", best[1], FREF, best[2],
+                       f"band {best[1]} at 125 MHz, its lock point nearest vdd/2"))
+
+        for name, level, trip in (("low", self.levels[0], self.low_trip), ("high", self.levels[-1], self.high_trip)):
+            try:
+                band, fref = edge_lock_point({band: self.curves[band][self.levels.index(level)]
+                                              for band in self.bands}, RATIO, FREF_RANGE, FREF)
+            except measure.MeasureError as error:
+                raise SimulationError(f"{name} edge: {error}") from error
+            points.append((name, band, fref, level,
+                           f"band {band} and fref {fref / 1e6:.3f} MHz put the lock point at {level:.3f} V, "
+                           f"{EDGE_INSET * 1e3:.0f} mV inside the {trip:.3f} V trip"))
+        return points
+
+
+def feedback_load(node, tag):
+    """fb's load in the pll: the pfd input, the fb2 divider and the wire."""
+    return [f"xpfd_{tag} vdd 0 0 {node} up_{tag} upb_{tag} dn_{tag} dnb_{tag} pfd",
+            f"xfb2_{tag} vdd 0 {node} fb2_{tag} div_tspc", f"cw_fb_{tag} {node} 0 5f", f"cfb2_{tag} fb2_{tag} 0 2f"]
+
+
+def reference_load(node, tag):
+    """ref's load in the pll: the pfd input, the ref2 divider and the wire."""
+    return [f"xpfd_{tag} vdd 0 {node} 0 up_{tag} upb_{tag} dn_{tag} dnb_{tag} pfd",
+            f"xref2_{tag} vdd 0 {node} ref2_{tag} div_tspc", f"cw_ref_{tag} {node} 0 10f", f"cref2_{tag} ref2_{tag} 0 2f"]
+
+
+def settling_deck(corner, block, name, band, fref, vctrl, plate_side, cycles):
+    """pfd, cp, lf and vmon transistors around the fitted oscillator and divider."""
+    vdd = corner.vdd
+    period = 1 / fref
+    coefficients = tuning_fit(block.levels, block.curves[band], vctrl)
+    oscillator = f"{coefficients[-1]:.10e}"
+    for value in coefficients[-2::-1]:
+        oscillator = f"({value:.10e} + (v(vctrl) - {vctrl:.6f})*{oscillator})"
+    delay = block.delay_s - block.buffer_s
+
+    # first fb edge at the pfd LEAD after the first reference edge there
+    first_reference = REFERENCE_START + SOURCE_EDGE / 2
+    first_feedback = first_reference + block.reference_s + LEAD - block.buffer_s
+    start_phase = -fref * first_feedback + delay * coefficients[0] / RATIO
+    gate = first_feedback - 0.5 * period
+    phase = (f"2*pi*({fref:.9e}*time + v(theta) - {delay:.6e}*{oscillator}/{RATIO} "
+             f"+ ({start_phase % 1.0:.9f}))")
+
+    trims = blocks.code_sources("tr", TRIM_CODE, 4, vdd)
+    lines = [f"vpll vdd 0 {vdd:g}", f"vbench vbench 0 {vdd:g}",
+             f"vsource ref_source 0 pulse(0 {vdd:g} {REFERENCE_START:.6e} {SOURCE_EDGE:.4e} {SOURCE_EDGE:.4e} "
+             f"{period / 2 - SOURCE_EDGE:.6e} {period:.6e})",
+             "rsource ref_source ref_pad 50",
+             "xref_buffer ref_pad 0 0 vbench vbench ref sky130_fd_sc_hd__buf_2",
+             f"vcp_en cp_en 0 {vdd:g}", "vhold hold 0 0"] + trims + [
+             "xpfd vdd 0 ref fb up upb dn dnb pfd",
+             "xref2 vdd 0 ref ref2 div_tspc", "cw_ref ref 0 10f", "cref2 ref2 0 2f",
+             "xcp vdd 0 cp_en hold up upb dn dnb tr0 tr1 tr2 tr3 vctrl cp",
+             "xlf vctrl 0 lf",
+             "xvmon vdd 0 vctrl vlow vhigh vmon", "cvlow vlow 0 2f", "cvhigh vhigh 0 2f",
+             "* fitted oscillator and divider",
+             f"xvaractor vctrl 0 sky130_fd_pr__cap_mim_m3_1 w={plate_side:.3f} l={plate_side:.3f}",
+             f"btheta 0 theta i={PHASE_SCALE:g}*({oscillator}/{RATIO} - {fref:.9e})",
+             f"ctheta theta 0 {PHASE_SCALE:g}",
+             f"bfeedback fb_source 0 v={vdd / 2:g}*(1 + tanh({EDGE_SHARPNESS}*sin({phase})))*u(time-{gate:.6e})",
+             "rfeedback fb_source fb_pad 50",
+             "xfb_buffer fb_pad 0 0 vbench vbench fb sky130_fd_sc_hd__buf_2",
+             "xfb2 vdd 0 fb fb2 div_tspc", "cw_fb fb 0 5f", "cfb2 fb2 0 2f"]
+
+    nodes = {"vctrl": vctrl, "xlf.mid": vctrl, "theta": 0.0,
+             "xpfd.ref_set": vdd, "xpfd.ref_setb": 0, "xpfd.fb_set": vdd, "xpfd.fb_setb": 0,
+             "xpfd.up_n": vdd, "xpfd.dn_n": vdd}
+    nodes.update(tspc_presets("xref2", vdd, 1))
+    lines.append(".ic " + " ".join(f"v({node})={value:.4f}" for node, value in nodes.items()))
+    stop = REFERENCE_START + (cycles + 0.5) * period
+    saves = ["v(ref)", "v(fb)", "v(vctrl)", "v(xlf.mid)", "v(up)", "v(dn)"]
+    control = (f"tran {SETTLE_STEP:.4e} {stop:.6e} 0 {SETTLE_STEP:.4e}\n"
+               f"wrdata settling_{name}.dat " + " ".join(saves))
+    return "\n".join(lines), control, stop
+
+
+def varactor_plate(corner, band, vctrl):
+    """The oscillator's share of the vctrl load (F) and the side (um) of a mim plate that stands for it."""
+    full = blocks.vctrl_capacitance(corner, band, vctrl)
+    own = blocks.vctrl_capacitance(corner, band, vctrl, parts=("cp", "vmon"))
+    if full - own <= 0:
+        raise SimulationError(f"oscillator load on vctrl is {full - own:g} F")
+    return full - own, blocks.mim_plate(corner, full - own)
+
+
+def settle(corner, block, name, band, fref, vctrl, varactor, side):
+    """The settling run at one lock point, lengthened until the phase error stops drifting."""
+    cycles = SETTLE_CYCLES
+    while True:
+        body, control, stop = settling_deck(corner, block, name, band, fref, vctrl, side, cycles)
+        run(corner, f"settling_{name}", deck(corner, f"loop settling run, {name} lock point", body, control))
+        table = loop_full.read_run(corner.dir / f"settling_{name}.dat")
+        time = table["time"]
+        level = corner.vdd / 2
+        ref_edges = measure.crossings(time, table["v(ref)"], level, "rise")
+        fb_edges = measure.crossings(time, table["v(fb)"], level, "rise")
+        used, errors = settled_errors(ref_edges, fb_edges, stop, 1 / fref, CYCLES)
+        all_errors = measure.phase_error(ref_edges, fb_edges)
+        moved = drift(all_errors[ref_edges <= stop - 0.5 / fref], CYCLES)
+        if moved < DRIFT_BOUND:
+            break
+        if cycles >= SETTLE_CYCLES_MAX:
+            raise SimulationError(f"{name}: phase error still drifts {moved * 1e12:.2f} ps after {cycles} cycles")
+        cycles *= 2
+
+    last = (time >= used[0] - 1 / fref) & (time <= used[-1])
+    return {"name": name, "band": band, "fref": fref, "vctrl_preset": vctrl, "cycles": cycles,
+            "varactor_f": varactor, "table": table, "ref_edges": ref_edges, "fb_edges": fb_edges,
+            "all_errors": all_errors, "errors": errors, "drift": moved,
+            "vctrl": float(np.mean(table["v(vctrl)"][last])), "mid": float(np.mean(table["v(xlf.mid)"][last])),
+            "overlap": pulse_overlap(time[last], table["v(up)"][last], table["v(dn)"][last], level)}
+
+
+def model_agreement(corner, block, result):
+    """agreement_pct against the loop model, or None when the model is not in the tree."""
+    try:
+        from model.loop import step_response
+        from model.params import LoopParams
+    except ImportError:
+        return None
+    vdd = corner.vdd
+    up, down = blocks.pump_current(corner, list(range(16)), result["vctrl_preset"])
+    currents = (up + down) / 2
+    hold = blocks.hold_resistance(corner)
+    load = blocks.vctrl_capacitance(corner, result["band"], result["vctrl_preset"])
+    params = LoopParams(corner=corner.name, source="loop bench block runs", vdd=vdd, vctrl_v=block.levels,
+                        band_hz={band: list(block.curves[band]) for band in block.bands},
+                        icp_a=list(currents), mismatch=float((down[TRIM_CODE] - up[TRIM_CODE]) / currents[TRIM_CODE]),
+                        r_ohm=block.r_ohm, c1_f=block.c1_f, c2_f=block.c2_f + load,
+                        vlow_v=block.low_trip, vhigh_v=block.high_trip, delay_s=block.delay_s,
+                        overlap_s=result["overlap"], hold_tau_s=hold * (block.c1_f + block.c2_f + load))
+    simulated = result["all_errors"]
+    modelled = step_response(params, result["fref"], result["band"], TRIM_CODE, result["vctrl_preset"],
+                             simulated[0], simulated.size)
+    return agreement_pct(simulated, modelled, simulated[0])
+
+
+class Transistor(loop_full.Bench):
+    """The whole pll with a 0 V ammeter between the pump and vctrl, in a bench copy of the pll."""
+
+    cell = "pll_probe"
+    parents = ["vco", "divider"]
+
+    def __init__(self, corner):
+        super().__init__(corner)
+        text = (ROOT / "spice" / "pll.sp").read_text()
+        text, count = re.subn(r"^(xcp\s.*\s)vctrl(\s+cp\s*)$", r"\1vctrl_pump\2\nvpump vctrl_pump vctrl 0", text,
+                              flags=re.M)
+        text, names = re.subn(r"\bpll\b(?=\s+vdd|\s*$)", "pll_probe", text, flags=re.M)
+        if count != 1 or names < 2:
+            raise SimulationError("cannot place the pump ammeter in a copy of spice/pll.sp")
+        self.probe = (corner.dir / "pll_probe.sp").resolve()
+        self.probe.write_text(text)
+
+    def simulate(self, name, title, body, control):
+        return super().simulate(name, title, [f".include {self.probe}"] + body, control)
+
+    def presets(self, tag, vctrl, mid=None):
+        lines = super().presets(tag, vctrl)
+        return lines + [f".ic v(x{tag}.xlf.mid)={vctrl if mid is None else mid:.4f}"]
+
+    def feedback_edges(self, band, vctrl, mid):
+        """Pump off, reference held back: feedback edges and the delay of the reference path."""
+        late = PRE_RUN + 2 * PERIOD
+        body = self.supplies(late) + self.instance("pll", band, cp_en=False) + self.presets("pll", vctrl, mid)
+        stop = PRE_RUN + PERIOD + STEP
+        saves = ["v(xpll.fb)", "v(xpll.vctrl)"]
+        body.append(".save " + " ".join(saves))
+        table = self.simulate("pre_run", "loop bench pre-run, pump off",
+                              body, f"tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}\nwrdata pre_run.dat " + " ".join(saves))
+        fb_edges = measure.crossings(table["time"], table["v(xpll.fb)"], self.vdd / 2, "rise")
+        return fb_edges, float(table["v(xpll.vctrl)"][-1])
+
+    def ten_cycles(self, name, band, vctrl, mid, schedule):
+        """Pump on, the reference edges at the given source times, ten cycles after the pre-run."""
+        edge = SOURCE_EDGE
+        vdd = self.vdd
+        points = [(0.0, 0.0)]
+        for time in schedule:
+            points += [(time - edge / 2, 0.0), (time + edge / 2, vdd),
+                       (time + PERIOD / 2 - edge / 2, vdd), (time + PERIOD / 2 + edge / 2, 0.0)]
+        source = "pwl(" + " ".join(f"{time:.6e} {value:.4f}" for time, value in points) + ")"
+        body = [f"vpll vdd 0 {vdd}", f"vbench vbench 0 {vdd}", f"vsource ref_source 0 {source}",
+                "rsource ref_source ref_pad 50", "xref_buffer ref_pad 0 0 vbench vbench ref sky130_fd_sc_hd__buf_2"]
+        body += self.instance("pll", band, cp_en=True) + self.presets("pll", vctrl, mid)
+        saves = ["v(ref)", "v(xpll.fb)", "v(xpll.outp)", "v(xpll.outn)", "i(vpll)", "i(v.xpll.vpump)"]
+        stop = schedule[-1] + 0.5 * PERIOD
+        body.append(".save " + " ".join(saves))
+        control = f"tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}\nwrdata {name}.dat " + " ".join(saves)
+        return self.simulate(name, f"loop bench ten cycles, {name}", body, control)
+
+
+def reference_schedules(corner, block, settled, bench):
+    """Pre-run, then the reference source edges of the leading and the lagging run."""
+    band, vctrl, mid = settled["band"], settled["vctrl"], settled["mid"]
+    offset = float(np.mean(settled["errors"]))
+    path = block.reference_s
+    fb_edges, vctrl_end = bench.feedback_edges(band, vctrl, mid)
+    pre = fb_edges[fb_edges < PRE_RUN]
+    if pre.size < PRE_CYCLES:
+        raise SimulationError(f"pre-run gave {pre.size} feedback edges, {PRE_CYCLES} needed")
+    start = fb_edges[fb_edges >= PRE_RUN]
+    if start.size < 1:
+        raise SimulationError("no feedback edge after the pre-run")
+
+    # the whole pll runs a little off the fitted oscillator at the same vctrl, so the reference takes the
+    # pre-run's feedback period to start in lock rather than in a frequency error
+    period = float(np.mean(np.diff(fb_edges[1:])))
+    if abs(period * settled["fref"] - 1) > 0.01:
+        raise SimulationError(f"pre-run feedback period {period * 1e9:.4f} ns is over 1% from the reference's")
+
+    # the reference follows the free-running feedback edges at the lock offset through the pre-run, so the
+    # pump stays near rest, and then runs at that period from the preset error
+    runs = {}
+    for name, error in (("leading", PRESET_ERROR), ("lagging", -PRESET_ERROR)):
+        follow = [edge - offset - path for edge in pre]
+        first = start[0] - offset - error - path
+        runs[name] = {"schedule": follow + [first + index * period for index in range(RUN_CYCLES + 1)],
+                      "preset_s": error, "period_s": period, "pre_run_vctrl": vctrl_end, "offset_s": offset}
+    return runs
+
+
+def ten_cycle_figures(corner, name, table, run):
+    """Errors, count error, pump charge and power over the ten cycles of one run."""
+    level = corner.vdd / 2
+    time = table["time"]
+    ref_edges = measure.crossings(time, table["v(ref)"], level, "rise")
+    feedback = measure.crossings(time, table["v(xpll.fb)"], level, "rise")
+    oscillator = measure.crossings(time, table["v(xpll.outp)"] - table["v(xpll.outn)"], 0.0, "rise")
+    window = ref_edges[ref_edges >= run["schedule"][-RUN_CYCLES - 1] - PERIOD / 4]
+    if window.size < RUN_CYCLES + 1:
+        raise SimulationError(f"{name}: {window.size} reference edges in the ten cycles")
+    window = window[:RUN_CYCLES + 1]
+    errors = measure.phase_error(window, feedback)
+    inside = feedback[(feedback >= window[0] - PERIOD / 2) & (feedback <= window[-1] + PERIOD / 2)]
+    return dict(run, first_error_s=float(errors[0]), errors_s=errors,
+                count_error=count_error(oscillator, inside, RATIO),
+                charge_c=net_charge(time, table["i(v.xpll.vpump)"], window[0], window[-1]),
+                power_w=average_power(time, table["i(vpll)"], corner.vdd, window[0], window[-1]))
+
+
+def write_plot_data(folder, result):
+    time, vctrl = result["table"]["time"], result["table"]["v(vctrl)"]
+    rows = []
+    edges = result["ref_edges"]
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time >= start) & (time < stop)
+        if np.count_nonzero(inside) < 3:
+            raise SimulationError(f"too few samples between reference edges at {start:.4e} s")
+        mean = np.trapezoid(vctrl[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+        rows.append((0.5 * (start + stop), mean, vctrl[inside].min(), vctrl[inside].max()))
+    np.savetxt(folder / "loop_vctrl.csv", np.array(rows), delimiter=",",
+               header="time_s,vctrl_mean_v,vctrl_min_v,vctrl_max_v", comments="")
+    np.savetxt(folder / "loop_phase.csv", np.column_stack((edges, result["all_errors"])), delimiter=",",
+               header="ref_edge_s,phase_error_s", comments="")
+
+
 def main():
     corner = Corner()
-    bench = Bench(corner)
-    print("stand-ins: " + (" ".join(bench.stand_ins) or "none"), flush=True)
+    block = Blocks(corner)
+    points = block.lock_points()
+    plates = {name: varactor_plate(corner, band, vctrl) for name, band, _, vctrl, _ in points}
+    cpu_blocks = cpu_seconds()
+    print(f"blocks: vmon trips {block.low_trip:.4f} and {block.high_trip:.4f} V, filter {block.r_ohm:.0f} ohm "
+          f"{block.c1_f * 1e12:.2f} pF {block.c2_f * 1e12:.3f} pF, divider delay {block.delay_s * 1e12:.1f} ps, "
+          f"bands {block.bands[0]} to {block.bands[-1]} at {', '.join(f'{v:.3f}' for v in block.levels)} V",
+          flush=True)
 
-    band, vctrl, gain, held_frequency = bench.lock_point()
-    first_edge, path_delay = bench.first_feedback(band, vctrl)
-    before = cpu_seconds()
-    table = bench.lock(band, vctrl, first_edge, path_delay)
-    lock_cpu = cpu_seconds() - before
+    settled = {name: settle(corner, block, name, band, fref, vctrl, *plates[name])
+               for name, band, fref, vctrl, _ in points}
+    cpu_settling = cpu_seconds() - cpu_blocks
 
-    time = table["time"]
-    level = corner.vdd / 2
-    ref_edges = measure.crossings(time, table["v(ref)"], level, "rise")
-    fb_edges = measure.crossings(time, table["v(xpll.fb)"], level, "rise")
-    all_errors = measure.phase_error(ref_edges, fb_edges)
-    used, errors = settled_errors(ref_edges, fb_edges, time[-1], PERIOD, CYCLES)
-    start = used[0] - PERIOD
-    power = average_power(time, table["i(vpll)"], corner.vdd, start, used[-1])
+    # the leading and lagging runs side by side, two ngspice processes
+    start = cpu_seconds()
+    centre = settled["centre"]
+    bench = Transistor(corner)
+    runs = reference_schedules(corner, block, centre, bench)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        tables = dict(zip(runs, pool.map(lambda name: bench.ten_cycles(name, centre["band"], centre["vctrl"],
+                                                                       centre["mid"], runs[name]["schedule"]),
+                                         runs)))
+    cpu_transistor = cpu_seconds() - start
 
-    write_plot_data(corner.dir, table, ref_edges, all_errors)
+    for name, band, fref, vctrl, how in points:
+        result = settled[name]
+        print(f"run: settling, {name} lock point, pfd cp lf vmon transistors, oscillator and divider fitted "
+              f"at {corner.name}; {how}", flush=True)
+        suffix = "" if name == "centre" else f"_{name}"
+        print(f"# {name}: {result['cycles']} cycles, drift {result['drift'] * 1e12:.2f} ps, "
+              f"vctrl {result['vctrl']:.4f} V, varactor load {result['varactor_f'] * 1e15:.0f} fF", flush=True)
+        figure(f"phase_error{suffix}_ps", np.max(np.abs(result["errors"])) * 1e12)
+        figure(f"offset{suffix}_ps", np.mean(result["errors"]) * 1e12)
+        if name == "centre":
+            write_plot_data(corner.dir, result)
+            figure("initial_error_ps", result["all_errors"][0] * 1e12)
+            figure("band", band)
+            figure("vctrl_lock_v", result["vctrl"])
+            agreement = model_agreement(corner, block, result)
+            if agreement is not None:
+                figure("agreement_pct", agreement)
 
-    summary = {"corner": corner.name, "stand_ins": bench.stand_ins, "band": band, "trim": TRIM_CODE,
-               "vctrl_lock_v": vctrl, "first_edge_s": first_edge, "reference_path_s": path_delay}
+    summary = {"corner": corner.name, "band": centre["band"], "trim": TRIM_CODE, "vctrl_lock_v": centre["vctrl"],
+               "cycles": centre["cycles"],
+               "run": "loop bench settling run (pfd, cp, lf, vmon transistors, oscillator and divider fitted)"}
     (corner.dir / "loop_run.json").write_text(json.dumps(summary, indent=1) + "\n")
 
-    # magnitude, so that a lone max cannot be met by a large negative error
-    figure("phase_error_ps", np.max(np.abs(errors)) * 1e12)
-    figure("initial_error_ps", all_errors[0] * 1e12)
-    figure("power_mw", power * 1e3)
-    figure("band", band)
-    figure("trim", TRIM_CODE)
-    figure("vctrl_lock_v", vctrl)
-    figure("kvco_mhz_per_v", gain / 1e6)
-    figure("fvco_hold_ghz", held_frequency / 1e9)
-    figure("lock_cpu_s", lock_cpu)
+    print("run: transistor, whole pll, ten reference cycles started in lock from the settling run, "
+          f"reference {PRESET_ERROR * 1e12:.0f} ps leading and lagging the lock offset", flush=True)
+    results = {name: ten_cycle_figures(corner, name, table, runs[name]) for name, table in tables.items()}
+    gain = np.polyval(np.polyder(tuning_fit(block.levels, block.curves[centre["band"]], 0.0)[::-1]),
+                      centre["vctrl"])
+    for name, result in results.items():
+        print(f"# {name}: reference period {result['period_s'] * 1e9:.4f} ns, first error "
+              f"{result['first_error_s'] * 1e12:.1f} ps against a lock offset of {result['offset_s'] * 1e12:.1f} ps, "
+              f"pump charge {result['charge_c'] * 1e15:.1f} fC, errors "
+              + " ".join(f"{value * 1e12:.1f}" for value in result["errors_s"]), flush=True)
+    figure("count_error", max(result["count_error"] for result in results.values()))
+    figure("correction_sign", int(all(opposes(result["first_error_s"] - result["offset_s"], result["charge_c"], gain)
+                                      for result in results.values())))
+    figure("power_mw", np.mean([result["power_w"] for result in results.values()]) * 1e3)
+    figure("cpu_blocks_s", cpu_blocks)
+    figure("cpu_settling_s", cpu_settling)
+    figure("cpu_transistor_s", cpu_transistor)
     figure("cpu_s", cpu_seconds())
 
 

@@ -1,8 +1,9 @@
 """Loop measurements: phase error over the last reference cycles, average power, lock point."""
 
 import numpy as np
+from scipy.optimize import least_squares
 
-from bench.measure import MeasureError, paired, phase_error
+from bench.measure import MeasureError, crossings, frequency, paired, phase_error
 
 
 def settled_errors(ref_edges, fb_edges, stop, period, cycles=32):
@@ -26,15 +27,7 @@ def settled_errors(ref_edges, fb_edges, stop, period, cycles=32):
 
 def average_power(time, current, vdd, start, stop):
     """Mean of |current| x vdd between start and stop, trapezoidal on the simulator's own steps."""
-    time, current = paired(time, current, 3, "time and current")
-    if not (start < stop) or start < time[0] or stop > time[-1]:
-        raise MeasureError(f"window {start} to {stop} is not inside the run")
-
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(grid, time, current)
-    charge = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))
-    return abs(charge) / (stop - start) * vdd
+    return abs(net_charge(time, current, start, stop)) / (stop - start) * vdd
 
 
 def solve_lock(values, frequencies, target):
@@ -56,3 +49,241 @@ def solve_lock(values, frequencies, target):
     root = roots[np.argmin(np.abs(roots - np.mean(values)))]
     gain = np.polyval(np.polyder(coefficients), root)
     return root, gain
+
+
+def settled_frequency(time, value, start, stop, share):
+    """Frequency over [start, stop] from rising zero crossings; its two halves must agree within share."""
+    middle = 0.5 * (start + stop)
+    whole = frequency(time, value, 0.0, start=start, stop=stop, least_cycles=8)
+    first = frequency(time, value, 0.0, start=start, stop=middle, least_cycles=4)
+    second = frequency(time, value, 0.0, start=middle, stop=stop, least_cycles=4)
+    if abs(second - first) > share * whole:
+        raise MeasureError(f"frequency still moving: {first / 1e9:.5f} then {second / 1e9:.5f} GHz")
+    return whole
+
+
+def step_delay(time, source, output, level):
+    """Mean delay from each rising crossing of source to the next rising crossing of output."""
+    starts = crossings(time, source, level, "rise")
+    ends = crossings(time, output, level, "rise")
+    delays = []
+    for start in starts:
+        later = ends[ends > start]
+        if later.size:
+            delays.append(later[0] - start)
+    if not delays:
+        raise MeasureError("no output edge follows a source edge")
+    delays = np.array(delays)
+    if np.ptp(delays) > 0.1 * np.mean(delays) + 1e-12:
+        raise MeasureError(f"delays disagree: {delays}")
+    return float(np.mean(delays))
+
+
+def divider_delay_from_runs(first, second, frequency_first, frequency_second, skip=2):
+    """Divider delay from two runs that differ only in input frequency.
+
+    Each run is (input crossings of both directions, output rising edges), from the same preset state.  An
+    output edge is clocked by the same input half cycle n in both runs, so n is the one whose delays in the
+    two runs agree best.
+    """
+    delays = []
+    counts = []
+    for (inputs, outputs), hertz in ((first, frequency_first), (second, frequency_second)):
+        inputs = np.asarray(inputs, dtype=float)
+        outputs = np.asarray(outputs, dtype=float)
+        if inputs.size < 4 or outputs.size < skip + 2 or not (hertz > 0):
+            raise MeasureError("too few input crossings or output edges")
+        counts.append(outputs.size)
+    usable = min(counts)
+    half_first = 0.5 / frequency_first
+    half_second = 0.5 / frequency_second
+    separation = abs(half_second - half_first)
+    for index in range(skip, usable):
+        edge_first = first[1][index]
+        edge_second = second[1][index]
+
+        # candidate half cycles before the edge in both runs, by their own crossing times
+        candidates = []
+        for number in range(int(edge_first / half_first) + 1):
+            at_first = _crossing(first[0], number, half_first)
+            at_second = _crossing(second[0], number, half_second)
+            if at_first is None or at_second is None:
+                continue
+            delay_first, delay_second = edge_first - at_first, edge_second - at_second
+            if delay_first > 0 and delay_second > 0:
+                candidates.append((abs(delay_first - delay_second), number, delay_first))
+        if not candidates:
+            raise MeasureError(f"no input crossing precedes output edge {index}")
+        candidates.sort()
+        if len(candidates) > 1 and candidates[1][0] - candidates[0][0] < 0.5 * separation:
+            raise MeasureError(f"output edge {index} cannot be tied to one input half cycle")
+        delays.append((candidates[0][1], candidates[0][2]))
+
+    numbers = np.array([number for number, _ in delays])
+    values = np.array([value for _, value in delays])
+    steps = np.diff(numbers)
+    if steps.size and not np.all(steps == steps[0]):
+        raise MeasureError(f"half cycles between output edges vary: {steps}")
+    if np.ptp(values) > 5e-12:
+        raise MeasureError(f"divider delay varies by {np.ptp(values) * 1e12:.1f} ps")
+    return float(np.mean(values))
+
+
+def _crossing(crossing_times, number, half):
+    """The crossing nearest number half periods, when one lies within a quarter period of it."""
+    target = number * half
+    index = np.argmin(np.abs(crossing_times - target))
+    if abs(crossing_times[index] - target) > 0.5 * half:
+        return None
+    return crossing_times[index]
+
+
+def capacitance_fit(hertz, susceptance, spread=0.05):
+    """Capacitance from port susceptance at a few frequencies; it must be the same at each within spread."""
+    hertz, susceptance = paired(hertz, susceptance, 2, "frequencies and susceptances")
+    if np.any(hertz <= 0):
+        raise MeasureError("frequencies must be positive")
+    values = susceptance / (2 * np.pi * hertz)
+    mean = float(np.mean(values))
+    if mean <= 0 or np.ptp(values) > spread * mean:
+        raise MeasureError(f"port is not a capacitance: {values}")
+    return mean
+
+
+def filter_fit(hertz, conductance, susceptance, tolerance=0.02):
+    """r, c1 and c2 of a series r-c1 branch beside c2, fitted to a port admittance over frequency."""
+    hertz, conductance = paired(hertz, conductance, 6, "frequencies and conductances")
+    _, susceptance = paired(hertz, susceptance, 6, "frequencies and susceptances")
+    if np.any(hertz <= 0):
+        raise MeasureError("frequencies must be positive")
+    omega = 2 * np.pi * hertz
+    measured = conductance + 1j * susceptance
+
+    # start from the low-frequency total and the high-frequency conductance and susceptance
+    total = susceptance[0] / omega[0]
+    resistance = 1 / conductance[-1] if conductance[-1] > 0 else 0.0
+    plate = susceptance[-1] / omega[-1]
+    if not (total > 0 and resistance > 0 and 0 < plate < total):
+        raise MeasureError("admittance does not look like r-c1 beside c2")
+
+    def model(parameters):
+        r, c1, c2 = np.exp(parameters)
+        return 1j * omega * c2 + 1 / (r + 1 / (1j * omega * c1))
+
+    def residual(parameters):
+        error = (model(parameters) - measured) / np.abs(measured)
+        return np.concatenate((error.real, error.imag))
+
+    result = least_squares(residual, np.log([resistance, total - plate, plate]), x_scale=1.0)
+    worst_error = np.max(np.abs(model(result.x) - measured) / np.abs(measured))
+    if not result.success or worst_error > tolerance:
+        raise MeasureError(f"filter fit misses by {worst_error * 100:.1f} %")
+    r, c1, c2 = np.exp(result.x)
+    return float(r), float(c1), float(c2)
+
+
+def tuning_fit(levels, frequencies, centre):
+    """Coefficients, lowest power first, of the polynomial in (vctrl - centre) through every tuning point."""
+    levels, frequencies = paired(levels, frequencies, 2, "tuning levels and frequencies")
+    order = np.argsort(levels)
+    levels, frequencies = levels[order], frequencies[order]
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("tuning levels repeat")
+    coefficients = np.polyfit(levels - centre, frequencies, levels.size - 1)[::-1]
+
+    # the fit must keep the curve's direction over the whole span, not only at the points
+    grid = np.linspace(levels[0], levels[-1], 101) - centre
+    slope = np.polyval(np.polyder(coefficients[::-1]), grid)
+    if not (np.all(slope > 0) or np.all(slope < 0)):
+        raise MeasureError("fitted tuning curve is not monotonic between its points")
+    return coefficients
+
+
+def edge_lock_point(frequencies, ratio, fref_range, fref_nominal):
+    """Band and reference frequency that lock at a given vctrl, from each band's frequency there.
+
+    The band whose reference lies inside fref_range and nearest fref_nominal is chosen.
+    """
+    low, high = fref_range
+    choices = []
+    for band, value in frequencies.items():
+        value = float(value)
+        if not np.isfinite(value) or value <= 0:
+            raise MeasureError(f"band {band} has no frequency")
+        fref = value / ratio
+        if low <= fref <= high:
+            choices.append((abs(fref - fref_nominal), band, fref))
+    if not choices:
+        raise MeasureError(f"no band locks there with a reference from {low / 1e6:.1f} to {high / 1e6:.1f} MHz")
+    _, band, fref = min(choices)
+    return band, fref
+
+
+def drift(errors, cycles=32):
+    """Difference of the mean error over the last cycles and over the cycles before them."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 * cycles:
+        raise MeasureError(f"{errors.size} errors, {2 * cycles} needed for the drift")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("an error is not finite")
+    return float(abs(np.mean(errors[-cycles:]) - np.mean(errors[-2 * cycles:-cycles])))
+
+
+def pulse_overlap(time, up, down, level):
+    """Mean time a period that up and down are both above level, over the periods that hold both."""
+    time, up = paired(time, up, 3, "time and up")
+    _, down = paired(time, down, 3, "time and down")
+    both = (up > level) & (down > level)
+    starts = crossings(time, both.astype(float), 0.5, "rise")
+    ends = crossings(time, both.astype(float), 0.5, "fall")
+    if starts.size == 0 or ends.size == 0:
+        raise MeasureError("up and down never overlap")
+    ends = ends[ends > starts[0]]
+    count = min(starts.size, ends.size)
+    if count == 0:
+        raise MeasureError("no whole overlap")
+    return float(np.mean(ends[:count] - starts[:count]))
+
+
+def agreement_pct(simulated, modelled, step):
+    """Largest difference of two phase-step responses, in percent of the initial step."""
+    simulated, modelled = paired(simulated, modelled, 2, "simulated and modelled errors")
+    if not (np.isfinite(step) and step != 0):
+        raise MeasureError("the step must be finite and not zero")
+    return float(100 * np.max(np.abs(simulated - modelled)) / abs(step))
+
+
+def count_error(oscillator_edges, feedback_edges, ratio):
+    """Largest difference from ratio of the oscillator edges between successive feedback edges."""
+    oscillator_edges = np.asarray(oscillator_edges, dtype=float)
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    if feedback_edges.size < 2:
+        raise MeasureError("fewer than two feedback edges")
+    if not (np.all(np.isfinite(oscillator_edges)) and np.all(np.isfinite(feedback_edges))):
+        raise MeasureError("an edge is not finite")
+    if np.any(np.diff(feedback_edges) <= 0) or np.any(np.diff(oscillator_edges) <= 0):
+        raise MeasureError("edges are not increasing")
+    if oscillator_edges.size == 0 or oscillator_edges[0] > feedback_edges[0] \
+            or oscillator_edges[-1] < feedback_edges[-1]:
+        raise MeasureError("oscillator edges do not cover the feedback edges")
+    counts = np.diff(np.searchsorted(oscillator_edges, feedback_edges))
+    return int(np.max(np.abs(counts - ratio)))
+
+
+def net_charge(time, current, start, stop):
+    """Charge (C) of a current over [start, stop], trapezoidal on the simulator's own steps."""
+    time, current = paired(time, current, 3, "time and current")
+    if not (start < stop) or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start} to {stop} is not inside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, current)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
+
+
+def opposes(error, charge, gain):
+    """True when charge into vctrl moves the oscillator so as to shrink error (fb minus ref)."""
+    for name, value in (("error", error), ("charge", charge), ("gain", gain)):
+        if not np.isfinite(value) or value == 0:
+            raise MeasureError(f"{name} must be finite and not zero")
+    return bool(error * charge * gain > 0)

@@ -1,8 +1,4 @@
-"""vctrl and phase error against time from the loop bench's run folder at one corner.
-
-doc/plots/lock_tt.png was drawn from `signoff sim signoff/aubclk.toml loop --corner tt` with every block
-as transistors (phase_error_ps = 26.73).
-"""
+"""vctrl and phase error against time from a loop run folder at one corner."""
 
 import argparse
 import json
@@ -38,10 +34,13 @@ def main():
 
     vctrl = load(folder, "loop_vctrl.csv", 4)
     phase = load(folder, "loop_phase.csv", 2)
-    run = json.loads((folder / "loop_run.json").read_text()) if (folder / "loop_run.json").exists() else {}
-    stand_ins = run.get("stand_ins", [])
-    made_by = (f"signoff sim signoff/aubclk.toml loop --corner {args.corner}, "
-               + ("all blocks transistors" if not stand_ins else "stand-ins: " + ", ".join(stand_ins)))
+    summary = folder / "loop_run.json"
+    if not summary.exists():
+        raise SystemExit(f"no {summary}, so the run that made the data is unknown")
+    run = json.loads(summary.read_text())
+    if "run" not in run or "corner" not in run:
+        raise SystemExit(f"{summary} does not name its run and corner")
+    made_by = f"{run['run']} at {run['corner']} (schematic)"
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
     top.fill_between(vctrl[:, 0] * 1e6, vctrl[:, 2], vctrl[:, 3], color="tab:blue", alpha=0.2, linewidth=0,

@@ -109,3 +109,58 @@ def test_read_refuses_garbled_table(tmp_path, damage):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(sweep.SweepError):
         sweep.read(path)
+
+
+# table from swept values
+
+def swept_values(scale=1.0):
+    vgs = np.arange(sweep.POINTS) * sweep.VGS_STEP
+    current = scale * 1e-6 * (1 + vgs) ** 2
+    return vgs, {"id": current, "gm": 2e-6 * (1 + vgs), "gds": 4e-8 * (1 + vgs),
+                 "cgg": np.full_like(vgs, 5e-15), "vth": np.full_like(vgs, 0.45)}
+
+
+def test_table_known_values():
+    vgs, values = swept_values()
+    rows = sweep.table(vgs, values)
+    assert rows[0, CURRENT] == pytest.approx(1e-6 / sweep.WIDTH * 1e6, rel=1e-12)
+    assert rows[0, GM_ID] == pytest.approx(2.0, rel=1e-12)
+    assert rows[0, GAIN] == pytest.approx(50.0, rel=1e-12)
+    assert rows[0, FT] == pytest.approx(2e-6 / (2 * np.pi * 5e-15) * 1e-9, rel=1e-12)
+    assert rows[-1, VTH] == pytest.approx(0.45, rel=1e-12)
+    assert rows[-1, GM_ID] == pytest.approx(2.0 / 2.8, rel=1e-12)
+
+
+def test_table_current_is_not_gm():
+    vgs, values = swept_values(scale=3.0)
+    rows = sweep.table(vgs, values)
+    assert rows[0, GM_ID] == pytest.approx(2.0 / 3.0, rel=1e-12)
+    assert rows[0, FT] == pytest.approx(2e-6 / (2 * np.pi * 5e-15) * 1e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("damage", ["short", "off grid", "negative", "nan"])
+def test_table_refuses_garbled_sweep(damage):
+    vgs, values = swept_values()
+    if damage == "short":
+        vgs = vgs[:-1]
+        values = {name: value[:-1] for name, value in values.items()}
+    elif damage == "off grid":
+        vgs = vgs * 1.01
+    elif damage == "negative":
+        values["gds"][10] = -1e-9
+    else:
+        values["cgg"][10] = np.nan
+    with pytest.raises(sweep.SweepError):
+        sweep.table(vgs, values)
+
+
+@pytest.mark.parametrize("change, differs", [(1.0009, False), (1.0011, True), (0.9989, True)])
+def test_compare_tolerance_edge(tmp_path, change, differs):
+    fresh = tmp_path / "fresh"
+    shutil.copytree(TABLES, fresh)
+    path = fresh / sweep.table_name("pfet_01v8", 0.5)
+    rows = sweep.read(path)
+    rows[120, GAIN] *= change
+    sweep.write(path, "pfet_01v8", 0.5, rows)
+    faults = sweep.compare(fresh, TABLES)
+    assert bool(faults) is differs

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bench.measure import MeasureError, crossings, duty_cycle, frequency, phase_error, worst
+from bench.measure import MeasureError, crossings, duty_cycle, frequency, paired, phase_error, worst
 
 
 def square(period, high, cycles, edge=10e-12, points=200, delay=0.0):
@@ -33,6 +33,33 @@ GARBLED = [
     ("repeated time", [0.0, 1.0, 1.0, 3.0], [0.0, 1.0, 0.0, 1.0]),
     ("time going back", [0.0, 2.0, 1.0, 3.0], [0.0, 1.0, 0.0, 1.0]),
 ]
+
+
+# paired
+
+def test_paired_returns_float_arrays_in_order():
+    first, second = paired([1, 2, 3], [4.5, 5.5, 6.5], 3, "x and y")
+    assert first.dtype == float and second.dtype == float
+    np.testing.assert_array_equal(first, [1.0, 2.0, 3.0])
+    np.testing.assert_array_equal(second, [4.5, 5.5, 6.5])
+
+
+@pytest.mark.parametrize("first, second, match", [
+    ([1.0, 2.0, 3.0], [1.0, 2.0], "equal 1-D arrays of 3"),
+    ([1.0, 2.0], [1.0, 2.0], "equal 1-D arrays of 3"),
+    ([[1.0, 2.0, 3.0]], [[1.0, 2.0, 3.0]], "equal 1-D arrays"),
+    ([1.0, 2.0, 3.0], [1.0, np.nan, 3.0], "not finite"),
+    ([1.0, -np.inf, 3.0], [1.0, 2.0, 3.0], "not finite"),
+    (["a", "b", "c"], [1.0, 2.0, 3.0], "could not convert"),
+])
+def test_paired_refuses(first, second, match):
+    with pytest.raises(ValueError, match=match):
+        paired(first, second, 3, "x and y")
+
+
+def test_paired_names_what_it_checks():
+    with pytest.raises(MeasureError, match="^bands and codes"):
+        paired([1.0], [1.0, 2.0], 1, "bands and codes")
 
 
 # crossings
@@ -131,13 +158,13 @@ def test_frequency_garbled_input(case, time, value):
 @pytest.mark.parametrize("high, expected", [(75e-12, 30.0), (175e-12, 70.0), (125e-12, 50.0)])
 def test_duty_cycle_known(high, expected):
     time, value = square(250e-12, high, 12)
-    assert duty_cycle(time, value, 0.9) == pytest.approx(expected, abs=1e-6)
+    assert duty_cycle(time, value, 0.9) == pytest.approx(expected, rel=1e-8)
 
 
 def test_duty_cycle_ignores_partial_cycles():
     time, value = square(250e-12, 75e-12, 12, delay=200e-12)
     time, value = time[time > 100e-12], value[time > 100e-12]
-    assert duty_cycle(time, value, 0.9) == pytest.approx(30.0, abs=1e-6)
+    assert duty_cycle(time, value, 0.9) == pytest.approx(30.0, rel=1e-8)
 
 
 def test_duty_cycle_start():
@@ -146,8 +173,8 @@ def test_duty_cycle_start():
     time = np.concatenate([first_t, first_t[-1] + second_t[1:]])
     value = np.concatenate([first_v, second_v[1:]])
     # eight 0.3 ns and seven 0.6 ns high times between rises at 0.005 ns and 15.505 ns
-    assert duty_cycle(time, value, 0.9) == pytest.approx(100 * (8 * 0.3 + 7 * 0.6) / 15.5, abs=1e-6)
-    assert duty_cycle(time, value, 0.9, start=first_t[-1]) == pytest.approx(60.0, abs=1e-6)
+    assert duty_cycle(time, value, 0.9) == pytest.approx(100 * (8 * 0.3 + 7 * 0.6) / 15.5, rel=1e-8)
+    assert duty_cycle(time, value, 0.9, start=first_t[-1]) == pytest.approx(60.0, rel=1e-8)
 
 
 def test_duty_cycle_too_few_edges():

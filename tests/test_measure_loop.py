@@ -79,3 +79,182 @@ def test_solve_lock_rejects_bad_curves():
         solve_lock([0.7, 0.9, 1.1], [3.0e9, 3.01e9, 3.02e9], 4.0e9)
     with pytest.raises(MeasureError):
         solve_lock([0.7, 0.9, 1.1], [3.0e9, np.nan, 3.02e9], 4.0e9)
+
+
+from bench.measure_loop import (agreement_pct, capacitance_fit, count_error, divider_delay_from_runs, drift,
+                                edge_lock_point, filter_fit, net_charge, opposes, pulse_overlap,
+                                settled_frequency, step_delay, tuning_fit)
+
+
+def sine(frequency, stop, points_per_cycle=50, start_frequency=None):
+    time = np.arange(0, stop, 1 / (points_per_cycle * frequency))
+    if start_frequency is None:
+        return time, np.sin(2 * np.pi * frequency * time)
+    # frequency moving linearly from start_frequency to frequency over the run
+    rate = (frequency - start_frequency) / stop
+    return time, np.sin(2 * np.pi * (start_frequency * time + 0.5 * rate * time ** 2))
+
+
+def test_settled_frequency_known_and_moving():
+    time, value = sine(4e9, 10e-9)
+    assert settled_frequency(time, value, 2e-9, 8e-9, 5e-4) == pytest.approx(4e9, rel=1e-4)
+    time, value = sine(4.04e9, 10e-9, start_frequency=3.96e9)
+    with pytest.raises(MeasureError):
+        settled_frequency(time, value, 2e-9, 8e-9, 5e-4)
+    with pytest.raises(MeasureError):
+        settled_frequency(time, value[:-1], 2e-9, 8e-9, 5e-4)
+
+
+def test_step_delay_known_answer():
+    time = np.linspace(0, 20e-9, 20001)
+    source = (np.sin(2 * np.pi * 125e6 * time) > 0).astype(float)
+    output = (np.sin(2 * np.pi * 125e6 * (time - 150e-12)) > 0).astype(float)
+    assert step_delay(time, source, output, 0.5) == pytest.approx(150e-12, rel=0.02)
+    with pytest.raises(MeasureError):
+        step_delay(time, source, np.zeros_like(time), 0.5)
+
+
+def divider_run(frequency, delay, count=6, first=20):
+    """Input crossings from t = 0 and output edges clocked by every 64th half cycle from the first one."""
+    half = 0.5 / frequency
+    inputs = np.arange(0, (first + 64 * count + 8)) * half
+    outputs = inputs[first + 64 * np.arange(count)] + delay
+    return inputs, outputs
+
+
+def test_divider_delay_from_runs_known_answer():
+    for delay in (515e-12, 130e-12):
+        first = divider_run(4e9, delay)
+        second = divider_run(3.6e9, delay + 2e-12)
+        assert divider_delay_from_runs(first, second, 4e9, 3.6e9) == pytest.approx(delay, rel=0.01)
+
+
+def test_divider_delay_from_runs_rejects_a_walking_count():
+    first = divider_run(4e9, 515e-12)
+    inputs, outputs = divider_run(3.6e9, 515e-12)
+    outputs = outputs.copy()
+    outputs[3] += 0.5 / 3.6e9
+    with pytest.raises(MeasureError):
+        divider_delay_from_runs(first, (inputs, outputs), 4e9, 3.6e9)
+    with pytest.raises(MeasureError):
+        divider_delay_from_runs(first, (inputs[:2], outputs), 4e9, 3.6e9)
+
+
+def test_capacitance_fit_known_and_not_a_capacitor():
+    hertz = np.array([0.5e6, 1e6, 2e6])
+    assert capacitance_fit(hertz, 2 * np.pi * hertz * 0.3e-12) == pytest.approx(0.3e-12, rel=1e-9)
+    with pytest.raises(MeasureError):
+        capacitance_fit(hertz, np.full(3, 1e-6))
+    with pytest.raises(MeasureError):
+        capacitance_fit(hertz, -2 * np.pi * hertz * 0.3e-12)
+
+
+def test_filter_fit_known_answer():
+    hertz = np.geomspace(1e3, 1e10, 71)
+    omega = 2 * np.pi * hertz
+    admittance = 1j * omega * 0.5e-12 + 1 / (1e4 + 1 / (1j * omega * 30e-12))
+    r, c1, c2 = filter_fit(hertz, admittance.real, admittance.imag)
+    assert r == pytest.approx(1e4, rel=1e-3)
+    assert c1 == pytest.approx(30e-12, rel=1e-3)
+    assert c2 == pytest.approx(0.5e-12, rel=1e-3)
+    with pytest.raises(MeasureError):
+        filter_fit(hertz, np.zeros_like(hertz), admittance.imag)
+    with pytest.raises(MeasureError):
+        filter_fit(hertz[:5], admittance.real[:5], admittance.imag[:5])
+
+
+def test_tuning_fit_through_points_and_monotonic():
+    levels = [0.4, 0.6, 1.2, 1.4]
+    frequencies = [3.85e9 + 170e6 * (v - 0.4) - 30e6 * (v - 0.4) ** 2 for v in levels]
+    coefficients = tuning_fit(levels, frequencies, 0.9)
+    assert coefficients[0] == pytest.approx(3.85e9 + 170e6 * 0.5 - 30e6 * 0.25, rel=1e-9)
+    assert coefficients[1] == pytest.approx(170e6 - 60e6 * 0.5, rel=1e-6)
+    assert np.polyval(coefficients[::-1], 0.6 - 0.9) == pytest.approx(frequencies[1], rel=1e-12)
+    with pytest.raises(MeasureError):
+        tuning_fit(levels, [3.9e9, 4.0e9, 3.95e9, 4.1e9], 0.9)
+    with pytest.raises(MeasureError):
+        tuning_fit(levels, frequencies[:3], 0.9)
+
+
+def test_edge_lock_point_nearest_nominal_in_either_order():
+    frequencies = {3: 4.12e9, 4: 4.05e9, 5: 3.98e9, 6: 3.92e9}
+    for order in (frequencies, dict(reversed(list(frequencies.items())))):
+        band, fref = edge_lock_point(order, 32, (121.9e6, 128.1e6), 125e6)
+        assert band == 5
+        assert fref == pytest.approx(3.98e9 / 32, rel=1e-12)
+    with pytest.raises(MeasureError):
+        edge_lock_point({0: 4.5e9}, 32, (121.9e6, 128.1e6), 125e6)
+    with pytest.raises(MeasureError):
+        edge_lock_point({0: np.nan}, 32, (121.9e6, 128.1e6), 125e6)
+
+
+def test_drift_of_a_settling_error():
+    ramp = -26e-12 + 0.1e-12 * np.arange(200)
+    assert drift(ramp, 32) == pytest.approx(3.2e-12, rel=1e-9)
+    assert drift(ramp[::-1], 32) == pytest.approx(3.2e-12, rel=1e-9)
+    step = np.concatenate((np.zeros(32), np.full(32, 3e-12)))
+    assert drift(step, 32) == pytest.approx(3e-12, rel=1e-9)
+    assert drift(step[::-1], 32) == pytest.approx(3e-12, rel=1e-9)
+    with pytest.raises(MeasureError):
+        drift(np.zeros(63), 32)
+    with pytest.raises(MeasureError):
+        drift(np.full(64, np.nan), 32)
+
+
+def test_pulse_overlap_known_answer():
+    time = np.linspace(0, 24e-9, 24001)
+    phase = time % 8e-9
+    up = ((phase > 1e-9) & (phase < 2.0e-9)).astype(float)
+    down = ((phase > 1.3e-9) & (phase < 2.0e-9)).astype(float)
+    assert pulse_overlap(time, up, down, 0.5) == pytest.approx(0.7e-9, rel=0.01)
+    assert pulse_overlap(time, down, up, 0.5) == pytest.approx(0.7e-9, rel=0.01)
+    with pytest.raises(MeasureError):
+        pulse_overlap(time, up, np.zeros_like(time), 0.5)
+
+
+def test_agreement_pct_known_and_sign_free():
+    simulated = np.array([200e-12, 120e-12, 40e-12, -10e-12])
+    modelled = np.array([200e-12, 110e-12, 50e-12, -40e-12])
+    assert agreement_pct(simulated, modelled, 200e-12) == pytest.approx(15.0, rel=1e-9)
+    assert agreement_pct(modelled, simulated, -200e-12) == pytest.approx(15.0, rel=1e-9)
+    with pytest.raises(MeasureError):
+        agreement_pct(simulated, modelled[:3], 200e-12)
+    with pytest.raises(MeasureError):
+        agreement_pct(simulated, modelled, 0.0)
+
+
+def test_count_error_exact_and_slipped():
+    oscillator = np.arange(0, 400) * 0.25e-9
+    feedback = oscillator[5::32][:10] + 0.1e-9
+    assert count_error(oscillator, feedback, 32) == 0
+    slipped = np.concatenate((feedback[:4], feedback[4:] + 0.25e-9))
+    assert count_error(oscillator, slipped, 32) == 1
+    assert count_error(oscillator, slipped, 31) == 2
+    short = np.concatenate((feedback[:4], feedback[4:] - 0.25e-9))
+    assert count_error(oscillator, short, 32) == 1
+    assert count_error(oscillator, short, 33) == 2
+    with pytest.raises(MeasureError):
+        count_error(oscillator, feedback[:1], 32)
+    with pytest.raises(MeasureError):
+        count_error(oscillator[100:], feedback, 32)
+
+
+def test_net_charge_known_answer():
+    time = np.linspace(0, 8e-9, 801)
+    current = np.where((time > 1e-9) & (time <= 1.5e-9), 400e-6, 0.0)
+    current = current - np.where((time > 1e-9) & (time <= 1.3e-9), 400e-6, 0.0)
+    assert net_charge(time, current, 0, 8e-9) == pytest.approx(80e-15, rel=0.03)
+    assert net_charge(time, -current, 0, 8e-9) == pytest.approx(-80e-15, rel=0.03)
+    with pytest.raises(MeasureError):
+        net_charge(time, current, 0, 9e-9)
+
+
+def test_opposes_every_sign():
+    assert opposes(50e-12, 10e-15, 170e6)
+    assert not opposes(50e-12, -10e-15, 170e6)
+    assert opposes(-50e-12, -10e-15, 170e6)
+    assert opposes(-50e-12, 10e-15, -170e6)
+    with pytest.raises(MeasureError):
+        opposes(50e-12, 0.0, 170e6)
+    with pytest.raises(MeasureError):
+        opposes(np.nan, 1e-15, 170e6)

@@ -91,11 +91,27 @@ def test_corner_reads_environment(tmp_path):
     corner = Corner(signoff_environment(tmp_path))
     assert corner.name == "ss"
     assert corner.process == "ss"
-    assert corner.vdd == pytest.approx(1.71)
-    assert corner.temp == pytest.approx(-40.0)
+    assert corner.vdd == pytest.approx(1.71, rel=1e-9)
+    assert corner.temp == pytest.approx(-40.0, rel=1e-9)
     assert corner.dir == tmp_path
     assert corner.header == tmp_path / "header.spice"
     assert corner.netlist == tmp_path / "cells.spice"
+
+
+def test_corner_process_apart_from_name(tmp_path):
+    environment = signoff_environment(tmp_path)
+    environment["SIGNOFF_CORNER"] = "ss_cold"
+    environment["SIGNOFF_PROCESS"] = "ss"
+    corner = Corner(environment)
+    assert (corner.name, corner.process) == ("ss_cold", "ss")
+
+
+@pytest.mark.parametrize("key, value", [("SIGNOFF_VDD", "1.7x"), ("SIGNOFF_TEMP", "cold")])
+def test_corner_garbled_number(tmp_path, key, value):
+    environment = signoff_environment(tmp_path)
+    environment[key] = value
+    with pytest.raises(ValueError):
+        Corner(environment)
 
 
 # deck
@@ -112,6 +128,19 @@ def test_deck_holds_models_options_and_parents(tmp_path):
     assert "set num_threads=1" in lines
     assert lines.index(".control") < lines.index("tran 1p 1n") < lines.index("quit") < lines.index(".endc")
     assert lines[-1] == ".end"
+
+
+def test_deck_keeps_parent_order(tmp_path):
+    corner = Corner(signoff_environment(tmp_path))
+    lines = deck(corner, "loop", "", "tran 1p 1n", parents=("divider", "vco")).splitlines()
+    assert lines.index(f".include {spice.PARENTS['divider']}") < lines.index(f".include {spice.PARENTS['vco']}")
+    assert f".include {spice.PARENTS['pll']}" not in lines
+
+
+def test_deck_unknown_parent(tmp_path):
+    corner = Corner(signoff_environment(tmp_path))
+    with pytest.raises(KeyError):
+        deck(corner, "osc", "", "tran 1p 1n", parents=("ring",))
 
 
 # run, with a stand-in for ngspice on the path
@@ -138,6 +167,7 @@ def test_run_returns_log(tmp_path, monkeypatch):
     ("Warning: timestep too small; time = 1e-9", 0),
     ("doAnalyses: TRAN:  Timestep too small\nsimulation(s) aborted", 0),
     ("Could not find a valid modelname", 0),
+    ("Fatal error: out of memory", 0),
     ("all fine", 1),
 ])
 def test_run_failure_raises(tmp_path, monkeypatch, output, code):
@@ -155,6 +185,12 @@ def test_figure_prints_name_and_value(capsys):
     figure("phase_error", -2.0e-11)
     assert capsys.readouterr().out.splitlines() == [
         "fvco = 4e+09", "duty_cycle = 49.88", "phase_error = -2e-11"]
+
+
+def test_figure_digits(capsys):
+    figure("tank_ghz", 3.92137, digits=6)
+    figure("tank_ghz", 3.92137, digits=2)
+    assert capsys.readouterr().out.splitlines() == ["tank_ghz = 3.92137", "tank_ghz = 3.9"]
 
 
 @pytest.mark.parametrize("value", [float("nan"), float("inf"), -float("inf")])

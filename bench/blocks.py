@@ -1,0 +1,340 @@
+"""Short transistor measurements of the loop's blocks at the signoff corner."""
+
+import numpy as np
+
+from bench import measure
+from bench.measure_loop import (capacitance_fit, divider_delay_from_runs, filter_fit, settled_frequency,
+                                step_delay)
+from bench.measure_pump import trip_point
+from bench.spice import SimulationError, deck, read_table, run
+
+RATIO = 32
+BANDS = 16
+TRIM_CODE = 8
+FMAX = 4.6e9
+
+# tuning schedule, ns
+START_NS = 30.0
+BAND_SETTLE_NS = 4.0
+LEVEL_SETTLE_NS = 6.0
+MEASURE_NS = 3.0
+EDGE_NS = 0.1
+KICK = 0.2
+
+# the two halves of a measuring window must agree to this share, and a repeated point at the end to this
+SETTLED_SHARE = 5e-4
+REPEAT_SHARE = 1e-3
+
+# sine drive of the divider, per side, and the second frequency of the two-run delay measurement
+DRIVE_AMPLITUDE = 0.8
+DRIVE_SOURCE = 50
+SECOND_FREQUENCY = 0.9
+DIVIDER_EDGES = 4
+
+# 1 kohm of res_high_po (two 2 kohm units), and the filter's c2 plate, feed vctrl in the tuning deck
+FEED_RESISTOR = "sky130_fd_pr__res_high_po w=0.35 l=1.82"
+FEED_PLATE = "sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7"
+
+
+def bits(value, count):
+    return [(value >> index) & 1 for index in range(count)]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.4f}n {value:.4f}" for time, value in points) + ")"
+
+
+def code_sources(prefix, value, count, vdd):
+    return [f"v{prefix}{index} {prefix}{index} 0 {vdd * bit:g}" for index, bit in enumerate(bits(value, count))]
+
+
+def oscillator_lines(vdd, vctrl, dac, band_sources):
+    """The vco parent with its output buffers, lane drivers and the divider's first stages as loads."""
+    bank = " ".join(f"t{index}" for index in range(BANDS - 1))
+    lines = [f"vdd vdd 0 {vdd:g}", f"vvco_en vco_en 0 {vdd:g}"]
+    lines += code_sources("d", dac, 4, vdd) + band_sources
+    lines += [f"xvco vdd 0 outp outn {vctrl} vco_en d0 d1 d2 d3 {bank} vco",
+              "cw_outp outp 0 4f", "cw_outn outn 0 4f",
+              "xbufp vdd 0 outp clk_out_p outbuf", "xbufn vdd 0 outn clk_out_n outbuf",
+              "xlanep clk_out_p 0 0 vdd vdd lanep sky130_fd_sc_hd__clkbuf_16", "clanep lanep 0 50f",
+              "xlanen clk_out_n 0 0 vdd vdd lanen sky130_fd_sc_hd__clkbuf_16", "clanen lanen 0 50f",
+              "xcml vdd 0 vco_en outp outn cmlp cmln div_cml", "cw_cmlp cmlp 0 3f", "cw_cmln cmln 0 3f",
+              "xconv vdd 0 vco_en cmlp cmln clk2g cml2cmos", "cw_clk2g clk2g 0 2f",
+              "xdiv1 vdd 0 clk2g clk1g div_tspc", "cw_clk1g clk1g 0 2f"]
+    return lines
+
+
+def tuning_schedule(bands, levels):
+    """Segments (band, vctrl, settle start, measure start, stop) in ns, serpentine over vctrl, first point repeated."""
+    points = []
+    for index, band in enumerate(bands):
+        order = levels if index % 2 == 0 else levels[::-1]
+        points += [(band, level) for level in order]
+    points.append(points[0])
+
+    segments = []
+    time = 0.0
+    previous = None
+    for band, level in points:
+        settle = START_NS if previous is None else LEVEL_SETTLE_NS + (BAND_SETTLE_NS if band != previous else 0.0)
+        segments.append((band, level, time, time + settle, time + settle + MEASURE_NS))
+        time += settle + MEASURE_NS
+        previous = band
+    return segments
+
+
+def tuning(corner, bands, vctrl_levels, dac=8):
+    """Oscillator frequency (Hz) of each band at each vctrl level, in one ngspice run."""
+    bands = [int(band) for band in bands]
+    levels = [float(level) for level in vctrl_levels]
+    if not bands or not levels or any(not 0 <= band < BANDS for band in bands):
+        raise SimulationError(f"tuning needs bands in 0..{BANDS - 1} and at least one level")
+    vdd = corner.vdd
+    segments = tuning_schedule(bands, levels)
+
+    source = [(0.0, segments[0][1])]
+    for _, level, start, _, _ in segments[1:]:
+        source += [(start, source[-1][1]), (start + EDGE_NS, level)]
+    band_sources = []
+    for bit in range(BANDS - 1):
+        points = [(0.0, vdd if segments[0][0] > bit else 0.0)]
+        for band, _, start, _, _ in segments[1:]:
+            level = vdd if band > bit else 0.0
+            if level != points[-1][1]:
+                points += [(start, points[-1][1]), (start + EDGE_NS, level)]
+        band_sources.append(f"vt{bit} t{bit} 0 {pwl(points)}")
+
+    body = oscillator_lines(vdd, "vctrl", dac, band_sources)
+    body += [f"vsource feed 0 {pwl(source)}",
+             f"xfeed1 feed vctrl 0 {FEED_RESISTOR}", f"xfeed2 feed vctrl 0 {FEED_RESISTOR}",
+             f"xplate vctrl 0 {FEED_PLATE}",
+             f".ic v(outp)={vdd / 2 + KICK:g} v(outn)={vdd / 2 - KICK:g} v(vctrl)={segments[0][1]:g}"]
+    stop = segments[-1][4]
+    step = 1 / (50 * FMAX)
+    control = (f"tran {step:.4e} {stop * 1e-9:.4e} 0 {step:.4e}\n"
+               "let swing = v(outp) - v(outn)\n"
+               "wrdata tuning.dat swing v(vctrl)")
+    run(corner, "tuning", deck(corner, "oscillator tuning", "\n".join(body), control, parents=["vco"]))
+    table = read_table(corner.dir / "tuning.dat")
+    time, swing, vctrl = table["time"], table["swing"], table["v(vctrl)"]
+
+    found = {}
+    for band, level, _, start, stop in segments:
+        window = (time >= start * 1e-9) & (time <= stop * 1e-9)
+        held = float(np.mean(vctrl[window]))
+        if abs(held - level) > 0.005:
+            raise SimulationError(f"tuning: vctrl at {held:.4f} V for a level of {level:.4f} V in band {band}")
+        try:
+            value = settled_frequency(time, swing, start * 1e-9, stop * 1e-9, SETTLED_SHARE)
+        except measure.MeasureError as error:
+            raise SimulationError(f"tuning, band {band} at {level:.3f} V: {error}") from error
+        found.setdefault((band, level), []).append(value)
+
+    first, again = found[segments[0][:2]]
+    if abs(again - first) > REPEAT_SHARE * first:
+        raise SimulationError(f"tuning: band {segments[0][0]} moved {(again - first) / 1e6:.2f} MHz over the run")
+    return {band: np.array([found[(band, level)][0] for level in levels]) for band in bands}
+
+
+def divider_lines(tag, vdd, frequency):
+    """The divider parent driven by a sine pair, with the pfd and fb2 as loads and the latches preset."""
+    lines = [f"vsource{tag}p source{tag}p 0 sin({vdd / 2:g} {DRIVE_AMPLITUDE:g} {frequency:.6e} 0 0 0)",
+             f"vsource{tag}n source{tag}n 0 sin({vdd / 2:g} {DRIVE_AMPLITUDE:g} {frequency:.6e} 0 0 180)",
+             f"rsource{tag}p source{tag}p in{tag}p {DRIVE_SOURCE}",
+             f"rsource{tag}n source{tag}n in{tag}n {DRIVE_SOURCE}",
+             f"cw_in{tag}p in{tag}p 0 4f", f"cw_in{tag}n in{tag}n 0 4f",
+             f"xdivider{tag} vdd 0 vdd in{tag}p in{tag}n fb{tag} fb2{tag} divider",
+             f"xpfd{tag} vdd 0 0 fb{tag} up{tag} upb{tag} dn{tag} dnb{tag} pfd",
+             f"cfb2{tag} fb2{tag} 0 2f"]
+    return lines + [".ic " + " ".join(f"v({node})={value:.4f}"
+                                      for node, value in divider_presets(f"xdivider{tag}", vdd).items())]
+
+
+def divider_presets(instance, vdd, cml_swing=0.4):
+    """div_cml slave output high and the div_tspc state nodes so that fb first rises after eight clk2g edges."""
+    nodes = {f"{instance}.xcml.mp": vdd, f"{instance}.cmlp": vdd,
+             f"{instance}.xcml.mn": vdd - cml_swing, f"{instance}.cmln": vdd - cml_swing,
+             f"{instance}.xconv.gp": 0.72 * vdd, f"{instance}.xconv.gn": 0.52 * vdd,
+             f"{instance}.clk2g": 0.0}
+    clock = False
+    outputs = ["clk1g", "clk500m", "clk250m", "fb", "fb2"]
+    for index, (state, output) in enumerate(zip((0, 0, 0, 1, 1), outputs), start=1):
+        stage = f"{instance}.xdiv{index}"
+        x, y = (False, not state) if clock else (not state, True)
+        nodes.update({f"{stage}.x": vdd * x, f"{stage}.y": vdd * y, f"{stage}.state": vdd * state})
+        if output not in ("fb", "fb2"):
+            nodes[f"{instance}.{output}"] = 0.0 if state else vdd
+        clock = not state
+    return nodes
+
+
+def divider_delay(corner, f_in_hz):
+    """Delay from the input crossing that clocks a feedback edge to the fb rising edge at the pfd (s)."""
+    vdd = corner.vdd
+    second = f_in_hz * SECOND_FREQUENCY
+    body = [f"vdd vdd 0 {vdd:g}"] + divider_lines("a", vdd, f_in_hz) + divider_lines("b", vdd, second)
+    stop = (DIVIDER_EDGES + 1.5) * RATIO / second
+    step = 1 / (50 * f_in_hz)
+    saves = ["v(inap)", "v(inan)", "v(inbp)", "v(inbn)", "v(fba)", "v(fbb)"]
+    control = (f"tran {step:.4e} {stop:.4e} 0 {step:.4e}\n"
+               "let swinga = v(inap) - v(inan)\nlet swingb = v(inbp) - v(inbn)\n"
+               "wrdata divider_delay.dat swinga swingb v(fba) v(fbb)")
+    run(corner, "divider_delay", deck(corner, "divider delay", "\n".join(body), control, parents=["divider"]))
+    table = read_table(corner.dir / "divider_delay.dat")
+    time = table["time"]
+    runs = []
+    for swing, output in (("swinga", "v(fba)"), ("swingb", "v(fbb)")):
+        inputs = measure.crossings(time, table[swing], 0.0, "both")
+        edges = measure.crossings(time, table[output], vdd / 2, "rise")
+        runs.append((inputs, edges))
+    try:
+        return divider_delay_from_runs(runs[0], runs[1], f_in_hz, second, skip=2)
+    except measure.MeasureError as error:
+        raise SimulationError(f"divider delay: {error}") from error
+
+
+def buffer_delay(corner, load_lines, edge=50e-12):
+    """Delay of the bench's kit buffer from its driving source's 50% point into the given load (s)."""
+    vdd = corner.vdd
+    period = 8e-9
+    body = [f"vdd vdd 0 {vdd:g}",
+            f"vsource source 0 pulse(0 {vdd:g} 1n {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e})",
+            "rsource source pad 100",
+            "xbuffer pad 0 0 vdd vdd out sky130_fd_sc_hd__buf_2"] + load_lines("out")
+    step = 2e-12
+    control = f"tran {step:.4e} {2.5 * period:.4e} 0 {step:.4e}\nwrdata buffer_delay.dat v(source) v(out)"
+    run(corner, "buffer_delay", deck(corner, "bench buffer delay", "\n".join(body), control))
+    table = read_table(corner.dir / "buffer_delay.dat")
+    try:
+        return step_delay(table["time"], table["v(source)"], table["v(out)"], vdd / 2)
+    except measure.MeasureError as error:
+        raise SimulationError(f"buffer delay: {error}") from error
+
+
+def vctrl_capacitance(corner, band, vctrl, parts=("vco", "cp", "vmon")):
+    """Capacitance on vctrl of everything but the loop filter, by .ac port admittance (F)."""
+    vdd = corner.vdd
+    parts = set(parts)
+    if not parts or parts - {"vco", "cp", "vmon"}:
+        raise SimulationError(f"vctrl parts must come from vco, cp and vmon, not {sorted(parts)}")
+    body = [f"vdd vdd 0 {vdd:g}", f"vport vctrl 0 dc {vctrl:g} ac 1"]
+    if "cp" in parts:
+        body += [f"ven en 0 {vdd:g}", "vhold hold 0 0", "vup up 0 0", f"vupb upb 0 {vdd:g}",
+                 "vdn dn 0 0", f"vdnb dnb 0 {vdd:g}"] + code_sources("tr", TRIM_CODE, 4, vdd)
+        body.append("xcp vdd 0 en hold up upb dn dnb tr0 tr1 tr2 tr3 vctrl cp")
+    if "vmon" in parts:
+        body += ["xvmon vdd 0 vctrl vlow vhigh vmon",
+                 "xlow vlow 0 0 vdd vdd low_n sky130_fd_sc_hd__inv_1",
+                 "xhigh vhigh 0 0 vdd vdd high_n sky130_fd_sc_hd__inv_1"]
+    parents = []
+    if "vco" in parts:
+        bank = [f"vt{bit} t{bit} 0 {vdd if band > bit else 0:g}" for bit in range(BANDS - 1)]
+        body += oscillator_lines(vdd, "vctrl", 8, bank)[1:]
+        parents = ["vco"]
+    frequencies = [0.5e6, 1e6, 2e6]
+    control = (f"ac lin 3 {frequencies[0]:g} {frequencies[-1]:g}\n"
+               "let susceptance = -imag(i(vport))\nlet conductance = -real(i(vport))\n"
+               "let hertz = real(frequency)\nwrdata vctrl_ac.dat hertz susceptance conductance")
+    run(corner, "vctrl_ac", deck(corner, "vctrl port admittance", "\n".join(body), control, parents=parents))
+    table = read_table(corner.dir / "vctrl_ac.dat")
+    try:
+        return capacitance_fit(table["hertz"], table["susceptance"])
+    except measure.MeasureError as error:
+        raise SimulationError(f"vctrl capacitance: {error}") from error
+
+
+def pump_current(corner, trim, vctrl):
+    """Static up and down currents into vctrl (A) at one trim code, or arrays for a list of codes."""
+    vdd = corner.vdd
+    codes = np.atleast_1d(np.asarray(trim, dtype=int))
+    if codes.size == 0 or np.any((codes < 0) | (codes > 15)):
+        raise SimulationError(f"trim codes must lie in 0..15, not {trim}")
+    # the code is swept as a voltage and split into bits outside the pump
+    split = [f"btr{index} tr{index} 0 v={vdd:g}*(floor(v(code)/{2 ** index}+0.01)"
+             f"-2*floor(v(code)/{2 ** (index + 1)}+0.01))" for index in range(4)]
+    body = [f"vdd vdd 0 {vdd:g}", "vcode code 0 0"] + split + [
+        f"ven en 0 {vdd:g}", "vhold hold 0 0", f"vhigh high 0 {vdd:g}", "vlow low 0 0",
+        f"vsource vsource 0 {vctrl:g}", f"vsink vsink 0 {vctrl:g}",
+        "xsource vdd 0 en hold high low low high tr0 tr1 tr2 tr3 vsource cp",
+        "xsink vdd 0 en hold low high high low tr0 tr1 tr2 tr3 vsink cp"]
+    control = "dc vcode 0 15 1\nwrdata pump_dc.dat i(vsource) i(vsink)"
+    run(corner, "pump_dc", deck(corner, "pump current", "\n".join(body), control))
+    table = read_table(corner.dir / "pump_dc.dat")
+    if not np.array_equal(np.rint(table["v-sweep"]).astype(int), np.arange(16)):
+        raise SimulationError("pump_dc did not sweep the 16 trim codes")
+    up = table["i(vsource)"][codes]
+    down = -table["i(vsink)"][codes]
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise SimulationError(f"pump currents are not positive: up {up}, down {down}")
+    if np.ndim(trim) == 0:
+        return float(up[0]), float(down[0])
+    return up, down
+
+
+def filter_values(corner):
+    """Zero resistor, c1 and c2 of the lf cell from its port admittance (ohm, F, F)."""
+    body = ["vport vctrl 0 dc 0.9 ac 1", "xlf vctrl 0 lf"]
+    control = ("ac dec 10 1e3 1e10\n"
+               "let susceptance = -imag(i(vport))\nlet conductance = -real(i(vport))\n"
+               "let hertz = real(frequency)\nwrdata filter_ac.dat hertz conductance susceptance")
+    run(corner, "filter_ac", deck(corner, "loop filter admittance", "\n".join(body), control))
+    table = read_table(corner.dir / "filter_ac.dat")
+    try:
+        return filter_fit(table["hertz"], table["conductance"], table["susceptance"])
+    except measure.MeasureError as error:
+        raise SimulationError(f"loop filter: {error}") from error
+
+
+def mim_plate(corner, farads):
+    """Side (um) of a square cap_mim_m3_1 of the given capacitance at the corner, from two plates' .ac."""
+    sides = (10.0, 30.0)
+    body = []
+    for index, side in enumerate(sides):
+        body += [f"vport{index} port{index} 0 dc 0 ac 1",
+                 f"xplate{index} port{index} 0 sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}"]
+    control = ("ac lin 1 1e6 1e6\nlet hertz = real(frequency)\n"
+               "let small = -imag(i(vport0))\nlet large = -imag(i(vport1))\nwrdata mim_ac.dat hertz small large")
+    run(corner, "mim_ac", deck(corner, "mim plate", "\n".join(body), control))
+    table = read_table(corner.dir / "mim_ac.dat")
+    values = [float(table[name][0] / (2 * np.pi * table["hertz"][0])) for name in ("small", "large")]
+
+    # c = area a + perimeter p, so the square side solves a s^2 + 4 p s - c = 0
+    matrix = np.array([[side ** 2, 4 * side] for side in sides])
+    area, perimeter = np.linalg.solve(matrix, values)
+    if not (area > 0 and farads > 0):
+        raise SimulationError(f"mim plate fit gives {area:g} F/um2 for {farads:g} F")
+    return float((-4 * perimeter + np.sqrt(16 * perimeter ** 2 + 4 * area * farads)) / (2 * area))
+
+
+def vmon_trips(corner):
+    """vctrl at which vlow falls and vhigh rises, with kit inverters as the logic's load (V)."""
+    vdd = corner.vdd
+    body = [f"vdd vdd 0 {vdd:g}", f"vctrl vctrl 0 {vdd / 2:g}", "xvmon vdd 0 vctrl vlow vhigh vmon",
+            "xlow vlow 0 0 vdd vdd low_n sky130_fd_sc_hd__inv_1",
+            "xhigh vhigh 0 0 vdd vdd high_n sky130_fd_sc_hd__inv_1"]
+    control = f"dc vctrl 0 {vdd:g} 0.001\nwrdata vmon_dc.dat v(vlow) v(vhigh)"
+    run(corner, "vmon_dc", deck(corner, "vmon trip points", "\n".join(body), control))
+    table = read_table(corner.dir / "vmon_dc.dat")
+    try:
+        low = trip_point(table["v-sweep"], table["v(vlow)"], vdd / 2, "fall")
+        high = trip_point(table["v-sweep"], table["v(vhigh)"], vdd / 2, "rise")
+    except measure.MeasureError as error:
+        raise SimulationError(f"vmon trips: {error}") from error
+    return float(low), float(high)
+
+
+def hold_resistance(corner, step=0.1):
+    """Resistance from vctrl to the pump's hold divider with hold asserted (ohm)."""
+    vdd = corner.vdd
+    body = [f"vdd vdd 0 {vdd:g}", f"ven en 0 {vdd:g}", f"vhold hold 0 {vdd:g}", "vup up 0 0", f"vupb upb 0 {vdd:g}",
+            "vdn dn 0 0", f"vdnb dnb 0 {vdd:g}", f"vport vctrl 0 {vdd / 2:g}"] + code_sources("tr", TRIM_CODE, 4, vdd)
+    body.append("xcp vdd 0 en hold up upb dn dnb tr0 tr1 tr2 tr3 vctrl cp")
+    control = f"dc vport {vdd / 2 - step:g} {vdd / 2 + step:g} {step:g}\nwrdata hold_dc.dat i(vport)"
+    run(corner, "hold_dc", deck(corner, "hold path", "\n".join(body), control))
+    table = read_table(corner.dir / "hold_dc.dat")
+    if table["v-sweep"].size != 3:
+        raise SimulationError("hold_dc did not sweep three points")
+    resistance = -(table["v-sweep"][2] - table["v-sweep"][0]) / (table["i(vport)"][2] - table["i(vport)"][0])
+    if not resistance > 0:
+        raise SimulationError(f"hold path resistance {resistance:g} ohm")
+    return float(resistance)

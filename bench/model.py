@@ -1,0 +1,561 @@
+"""Model bench: fits the loop model to the blocks at the corner, then bandwidth, margin and jitter."""
+
+import resource
+import sys
+
+import numpy as np
+
+from bench import blocks, measure
+from bench.measure_model import kick_shifts, noise_rms, pfd_timing, slope_at_crossings
+from bench.spice import PARENTS, Corner, SimulationError, deck, figure, read_table, run
+from model import jitter
+from model.fit import bank_fit
+from model.loop import BANDS, REFERENCES_HZ, lock_points, trim_table
+from model.params import TRIM_CODES, LoopParams, ParamsError
+from model.trim import TRIM_TABLE
+from model.zdomain import LoopError, open_loop
+
+PERIOD = 1 / 125e6
+PFD_LEAD = 0.5e-9
+PFD_CYCLES = 4
+LOCK_HZ = 4.0e9
+
+# tuning runs: two bands in full, one more at mid vctrl to check the bank fit
+MEASURED_BANDS = (3, 12)
+CHECK_BAND = 8
+BANK_FIT_STEPS = 0.25
+
+# oscillator kicks: count, spacing in cycles, cycles left to settle, charge, pulse width
+KICKS = 20
+KICK_SPACING = 7
+KICK_SETTLE = 3
+KICK_CHARGE = 20e-15
+KICK_WIDTH = 5e-12
+OSC_SETTLE = 20e-9
+STEPS_PER_CYCLE = 200
+
+# noise analysis points
+FLICKER_HZ = 1e5
+FLICKER_REFERENCE_HZ = 1e7
+SWEEP = "dec 10 1e4 1e8"
+GATE_STEP = 1e-3
+
+
+def log(text):
+    print(f"# {text}", file=sys.stderr, flush=True)
+
+
+def clock_source(name, node, vdd, delay):
+    # 100 ohm source with 100 ps edges, buffered by a kit cell as the logic would be
+    return [f"v{name} {name}_src 0 pulse(0 {vdd:g} {delay:.4e} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})",
+            f"r{name} {name}_src {name}_pad 100",
+            f"xb{name} {name}_pad 0 0 vdd vdd {node} sky130_fd_sc_hd__buf_2"]
+
+
+def pfd_measure(corner, vctrl):
+    """Delay from ref at the pfd to up, and the reset overlap, with the pump as load."""
+    vdd = corner.vdd
+    body = [f"vdd vdd 0 {vdd:g}"]
+    body += clock_source("ref", "ref", vdd, 1e-9) + clock_source("fb", "fb", vdd, 1e-9 + PFD_LEAD)
+    body += ["xpfd vdd 0 ref fb up upb dn dnb pfd", f"ven en 0 {vdd:g}", "vhold hold 0 0"]
+    body += blocks.code_sources("tr", blocks.TRIM_CODE, 4, vdd)
+    body += ["xcp vdd 0 en hold up upb dn dnb tr0 tr1 tr2 tr3 vctrl cp", f"vctrl vctrl 0 {vctrl:g}"]
+    step = 2e-12
+    control = (f"tran {step:.4e} {(PFD_CYCLES + 0.5) * PERIOD:.4e} 0 {step:.4e}\n"
+               "wrdata pfd_timing.dat v(ref) v(up) v(dn)")
+    run(corner, "pfd_timing", deck(corner, "pfd delay and reset overlap", "\n".join(body), control))
+    table = read_table(corner.dir / "pfd_timing.dat")
+    try:
+        return pfd_timing(table["time"], table["v(ref)"], table["v(up)"], table["v(dn)"], vdd / 2)
+    except measure.MeasureError as error:
+        raise SimulationError(f"pfd timing: {error}") from error
+
+
+def tuning_levels(vdd):
+    return [round(value, 3) for value in np.linspace(0.3, vdd - 0.3, 7)]
+
+
+def measure_blocks(corner):
+    """LoopParams of the corner from short transistor runs of each block."""
+    vdd = corner.vdd
+    vlow, vhigh = blocks.vmon_trips(corner)
+    log(f"vmon trips {vlow:.3f} and {vhigh:.3f} V")
+
+    r, c1, plate = blocks.filter_values(corner)
+    load = blocks.vctrl_capacitance(corner, 8, vdd / 2)
+    log(f"filter {r / 1e3:.2f} kohm, c1 {c1 * 1e12:.2f} pF, c2 plate {plate * 1e12:.3f} pF "
+        f"and {load * 1e12:.3f} pF of vctrl load")
+
+    up, down = blocks.pump_current(corner, list(range(TRIM_CODES)), vdd / 2)
+    icp = (up + down) / 2
+    mismatches = []
+    for level in (vlow, vdd / 2, vhigh):
+        source, sink = blocks.pump_current(corner, blocks.TRIM_CODE, level)
+        mismatches.append((sink - source) / ((sink + source) / 2))
+        log(f"pump at {level:.3f} V, trim {blocks.TRIM_CODE}: up {source * 1e6:.1f} uA, "
+            f"down {sink * 1e6:.1f} uA")
+    mismatch = float(measure.worst(mismatches))
+    log("pump by trim (uA): " + " ".join(f"{value * 1e6:.0f}" for value in icp))
+
+    divider = blocks.divider_delay(corner, LOCK_HZ)
+    pfd_delay, overlap = pfd_measure(corner, vdd / 2)
+    log(f"divider delay {divider * 1e12:.0f} ps, pfd delay {pfd_delay * 1e12:.0f} ps, "
+        f"overlap {overlap * 1e12:.0f} ps")
+
+    levels = tuning_levels(vdd)
+    measured = blocks.tuning(corner, MEASURED_BANDS, levels)
+    check = blocks.tuning(corner, [CHECK_BAND], [levels[len(levels) // 2]])[CHECK_BAND][0]
+    for band in MEASURED_BANDS:
+        log(f"band {band:2d} measured: " + " ".join(f"{value / 1e9:.4f}" for value in measured[band]) + " GHz")
+    curves = bank_fit(MEASURED_BANDS, [measured[band] for band in MEASURED_BANDS], levels, BANDS)
+    error = curves[CHECK_BAND][len(levels) // 2] - check
+    step = abs(curves[CHECK_BAND - 1][len(levels) // 2] - curves[CHECK_BAND][len(levels) // 2])
+    log(f"band {CHECK_BAND} measured at {check / 1e9:.4f} GHz, fitted {error / 1e6:+.2f} MHz "
+        f"({error / step:+.2f} step) away")
+    if abs(error) > BANK_FIT_STEPS * step:
+        raise SimulationError(f"bank fit misses band {CHECK_BAND} by {error / step:.2f} step")
+
+    # the hold switch's time constant is not measured here; the plan's figure stands in
+    return LoopParams(corner=corner.name, source=f"signoff sim model --corner {corner.name}", vdd=vdd,
+                      vctrl_v=levels, band_hz={band: list(curves[band]) for band in range(BANDS)},
+                      icp_a=list(icp), mismatch=mismatch, r_ohm=r, c1_f=c1, c2_f=plate + load,
+                      vlow_v=vlow, vhigh_v=vhigh, delay_s=divider + pfd_delay, overlap_s=overlap,
+                      hold_tau_s=LoopParams.plan().hold_tau_s)
+
+
+def lock_cases(params):
+    """(band, fref, vctrl) for every band at every reference it locks to inside the vmon window,
+    and at both ends of its lock range where those fall inside the reference range."""
+    low_ref, high_ref = min(REFERENCES_HZ), max(REFERENCES_HZ)
+    cases = []
+    for band in params.bands:
+        for fref in REFERENCES_HZ:
+            vctrl = lock_points(params, fref, band)
+            if vctrl is not None:
+                cases.append((band, fref, vctrl))
+        for vctrl in (params.vlow_v, params.vhigh_v):
+            fref = params.frequency(band, vctrl) / params.ratio
+            if low_ref <= fref <= high_ref:
+                cases.append((band, fref, vctrl))
+    if not cases:
+        raise LoopError("no band locks inside the vmon window at any reference")
+    return cases
+
+
+def evaluate(params, table, cases):
+    results = []
+    for band, fref, vctrl in cases:
+        bandwidth, margin = open_loop(params, fref, band, table[band], vctrl)
+        results.append((band, fref, vctrl, table[band], bandwidth, margin))
+        log(f"band {band:2d} at {fref / 1e6:6.2f} MHz, vctrl {vctrl:.3f} V, trim {table[band]:2d}: "
+            f"kvco {params.kvco(band, vctrl) / 1e6:5.1f} MHz/V, bandwidth {bandwidth / 1e6:.3f} MHz, "
+            f"margin {margin:.1f} deg")
+    return results
+
+
+def main():
+    corner = Corner()
+    params = measure_blocks(corner)
+    path = corner.dir / "loop_params.json"
+    params.to_json(path)
+    log(f"loop parameters in {path}")
+
+    fitted = trim_table(params, REFERENCES_HZ)
+    log("trim table fitted at this corner: " + " ".join(str(code) for code in fitted))
+    log("trim table applied (the datasheet's single table): " + " ".join(str(code) for code in TRIM_TABLE))
+    results = evaluate(params, TRIM_TABLE, lock_cases(params))
+    widths = [result[4] for result in results]
+    margins = [result[5] for result in results]
+    figure("bw_min_mhz", min(widths) / 1e6)
+    figure("bw_max_mhz", max(widths) / 1e6)
+    figure("pm_min_deg", min(margins))
+
+    result = jitter_estimate(corner, params, TRIM_TABLE)
+    write_noise_table(corner.dir / "phase_noise.txt", result)
+    log("jitter is an estimate from .noise at bias points and the isf of charge kicks, not a noise transient")
+    total = 0.0
+    for name, density in result["shaped"].items():
+        rms = jitter.integrate(result["grid"], density, jitter.BAND_LOW_HZ, result["grid"][-1])
+        total += rms ** 2
+        figure(f"jitter_{name}_fs", rms * 1e15)
+    figure("jitter_ps", np.sqrt(total) * 1e12)
+    figure("vco_pn_1mhz_dbc", result["pn"])
+    figure("vco_fom_dbc", result["fom"])
+    log(f"oscillator power {result['power'] * 1e3:.2f} mW at {result['f0'] / 1e9:.4f} GHz")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"ngspice cpu {usage.ru_utime + usage.ru_stime:.1f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError, ParamsError, LoopError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+# netlist flattening, so that bench sources can reach nodes inside the oscillator
+
+def subcircuits(*paths):
+    found = {}
+    for path in paths:
+        lines = []
+        for raw in open(path).read().splitlines():
+            text = raw.split(";")[0].rstrip()
+            if not text.strip() or text.lstrip().startswith("*"):
+                continue
+            if text.startswith("+") and lines:
+                lines[-1] += " " + text[1:]
+            else:
+                lines.append(text.strip())
+        name = None
+        for line in lines:
+            tokens = line.split()
+            if tokens[0].lower() == ".subckt":
+                name, ports, body = tokens[1], tokens[2:], []
+            elif tokens[0].lower() == ".ends":
+                if name is None:
+                    raise SimulationError(f"{path}: .ends without .subckt")
+                found[name] = (ports, body)
+                name = None
+            elif name is not None:
+                body.append(tokens)
+    return found
+
+
+def flatten(cells, name, mapping, prefix):
+    """Lines of subcircuit name with its ports mapped and its own nodes prefixed, recursively."""
+    ports, body = cells[name]
+    if len(ports) != len(mapping):
+        raise SimulationError(f"{name} has {len(ports)} ports, {len(mapping)} given")
+    nodes_of = dict(zip(ports, mapping))
+
+    def node(label):
+        if label in nodes_of:
+            return nodes_of[label]
+        return "0" if label in ("0", "gnd") else prefix + label
+
+    lines = []
+    for tokens in body:
+        kind = tokens[0][0].lower()
+        if kind == "x":
+            settings = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
+            model, terminals = tokens[settings - 1], tokens[1:settings - 1]
+            if model in cells:
+                lines += flatten(cells, model, [node(label) for label in terminals], f"{prefix}{tokens[0][1:]}_")
+                continue
+            lines.append(" ".join([f"x{prefix}{tokens[0][1:]}"] + [node(label) for label in terminals]
+                                  + tokens[settings - 1:]))
+        elif kind in "rclvi":
+            lines.append(" ".join([f"{kind}{prefix}{tokens[0][1:]}", node(tokens[1]), node(tokens[2])]
+                                  + tokens[3:]))
+        else:
+            raise SimulationError(f"cannot flatten the {name} line {' '.join(tokens)}")
+    return lines
+
+
+def mos_terminals(line):
+    tokens = line.split()
+    if tokens[0][0] != "x" or "fet" not in line:
+        return None
+    settings = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
+    if settings != 6:
+        return None
+    return tokens[1:5]
+
+
+def coupled_gates(lines, outputs=("outp", "outn"), fixed=("0", "vddo", "vctrl")):
+    """MOS gate nodes joined to an oscillator output by a capacitor, each with whether it is a varactor."""
+    neighbours = set()
+    for line in lines:
+        tokens = line.split()
+        if tokens[0][0] == "c" or "cap_mim" in line:
+            first, second = tokens[1], tokens[2]
+            if first in outputs:
+                neighbours.add(second)
+            elif second in outputs:
+                neighbours.add(first)
+    neighbours -= set(fixed)
+    gates = {}
+    for line in lines:
+        terminals = mos_terminals(line)
+        if terminals and terminals[1] in neighbours:
+            drain, gate, source, _ = terminals
+            gates[gate] = gates.get(gate, False) or drain == source
+    return gates
+
+
+def oscillator_lines(corner, band, vctrl, supply="vddo"):
+    """The vco, flattened, on its own supply, with the same loads as the tuning run."""
+    vdd = corner.vdd
+    cells = subcircuits(corner.netlist, PARENTS["vco"])
+    if "vco" not in cells:
+        raise SimulationError("no vco subcircuit to flatten")
+    bank = [f"t{index}" for index in range(BANDS - 1)]
+    core = flatten(cells, "vco", [supply, "0", "outp", "outn", "vctrl", "vco_en", "d0", "d1", "d2", "d3"] + bank,
+                   "vco_")
+    lines = [f"vdd vdd 0 {vdd:g}", f"v{supply} {supply} 0 {vdd:g}", f"ven vco_en 0 {vdd:g}",
+             f"vctrl vctrl 0 dc {vctrl:.4f} ac 1"]
+    lines += blocks.code_sources("d", 8, 4, vdd)
+    lines += [f"vt{bit} t{bit} 0 {vdd if band > bit else 0:g}" for bit in range(BANDS - 1)]
+    lines += core
+    lines += ["cw_outp outp 0 4f", "cw_outn outn 0 4f",
+              "xbufp vdd 0 outp clk_out_p outbuf", "xbufn vdd 0 outn clk_out_n outbuf",
+              "xlanep clk_out_p 0 0 vdd vdd lanep sky130_fd_sc_hd__clkbuf_16", "clanep lanep 0 50f",
+              "xlanen clk_out_n 0 0 vdd vdd lanen sky130_fd_sc_hd__clkbuf_16", "clanen lanen 0 50f",
+              "xcml vdd 0 vco_en outp outn cmlp cmln div_cml", "cw_cmlp cmlp 0 3f", "cw_cmln cmln 0 3f",
+              "xconv vdd 0 vco_en cmlp cmln clk2g cml2cmos", "cw_clk2g clk2g 0 2f",
+              "xdiv1 vdd 0 clk2g clk1g div_tspc", "cw_clk1g clk1g 0 2f"]
+    return lines, coupled_gates(core)
+
+
+def kick_run(corner, lines, gates, frequency, extra=()):
+    """One transient of the free-running oscillator with KICKS charge kicks into outp, spread over a cycle."""
+    vdd = corner.vdd
+    period = 1 / frequency
+    kicks = [OSC_SETTLE + (index * KICK_SPACING + index / KICKS) * period for index in range(KICKS)]
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    points = ["0 0"]
+    for kick in kicks:
+        points += [f"{kick - KICK_WIDTH / 2:.6e} 0", f"{kick:.6e} {peak:.6e}", f"{kick + KICK_WIDTH / 2:.6e} 0"]
+    stop = kicks[-1] + KICK_SPACING * period
+    body = lines + [f"ikick 0 outp pwl({' '.join(points)})",
+                    f".ic v(outp)={vdd / 2 + 0.2:g} v(outn)={vdd / 2 - 0.2:g}"]
+    step = period / STEPS_PER_CYCLE
+    saved = " ".join(["v(outp)", "v(outn)", "i(vvddo)"] + [f"v({gate})" for gate in gates] + list(extra))
+    control = f"tran {step:.4e} {stop:.4e} {OSC_SETTLE / 2:.4e} {step:.4e}\nwrdata kicks.dat {saved}"
+    run(corner, "kicks", deck(corner, "oscillator charge kicks", "\n".join(body), control))
+    return read_table(corner.dir / "kicks.dat"), np.array(kicks)
+
+
+def frozen_noise(corner, lines, gates, states, frequency):
+    """Noise current into outp and outn, and d(current)/d(gate), with the outputs and coupled gates
+    held at each state of the cycle.  One ngspice run; KLU is left off because it breaks .noise."""
+    names = ["outp", "outn"] + list(gates)
+    sources = [f"vf_{node} {node}_held 0 dc 0{' ac 1' if node == 'outp' else ''}" for node in names]
+    # every held node is reached through a zero-volt probe so that lines keep their node names
+    probes = [f"vh_{node} {node} {node}_held dc 0" for node in names]
+    body = lines + sources + probes + ["hmp mp 0 vh_outp 1", "hmn mn 0 vh_outn 1"]
+    control = []
+    for index, state in enumerate(states):
+        for node in names:
+            control.append(f"alter vf_{node} dc={state[node]:.6f}")
+        for output in ("mp", "mn"):
+            # one frequency an analysis, so that the spectrum is the current plot when it is written
+            for point, tag in ((frequency, "white"), (FLICKER_HZ, "low"), (FLICKER_REFERENCE_HZ, "middle")):
+                control.append(f"noise v({output}) vf_outp lin 1 {point:.6e} {point:.6e}")
+                control.append(f"wrdata frozen_{index}_{output}_{tag}.dat onoise_spectrum")
+        for gate in gates:
+            level = state[gate]
+            control.append(f"dc vf_{gate} {level - GATE_STEP:.6f} {level + 1.5 * GATE_STEP:.6f} {GATE_STEP:.6f}")
+            control.append(f"wrdata frozen_{index}_{gate}_gain.dat i(vh_outp) i(vh_outn)")
+    run(corner, "frozen_noise", deck(corner, "oscillator noise at the cycle's bias points", "\n".join(body),
+                                     "\n".join(control)))
+    results = []
+    for index in range(len(states)):
+        entry = {}
+        for output in ("mp", "mn"):
+            values = []
+            for tag in ("white", "low", "middle"):
+                table = read_table(corner.dir / f"frozen_{index}_{output}_{tag}.dat")["onoise_spectrum"]
+                if table.size != 1:
+                    raise SimulationError(f"frozen noise {tag} at state {index} has {table.size} points")
+                values.append(float(table[0]) ** 2)
+            entry[output] = tuple(values)
+        for gate in gates:
+            table = read_table(corner.dir / f"frozen_{index}_{gate}_gain.dat")
+            # the probe current flows from the node into the held source, which is what the circuit injects
+            if table["i(vh_outp)"].size != 3:
+                raise SimulationError(f"gate sweep of {gate} at state {index} has the wrong number of points")
+            span = table["v-sweep"][2] - table["v-sweep"][0]
+            entry[gate] = tuple((table[key][2] - table[key][0]) / span for key in ("i(vh_outp)", "i(vh_outn)"))
+        results.append(entry)
+    return results
+
+
+def bias_noise(corner, lines, gates):
+    """Noise voltage density (V^2/Hz) on each coupled gate at the oscillator's dc point."""
+    control = []
+    for plot, gate in enumerate(gates, start=1):
+        control += [f"noise v({gate}) vctrl {SWEEP}", f"setplot noise{2 * plot - 1}",
+                    f"wrdata bias_{gate}.dat onoise_spectrum"]
+    run(corner, "bias_noise", deck(corner, "oscillator bias network noise", "\n".join(lines), "\n".join(control)))
+    found = {}
+    for gate in gates:
+        table = read_table(corner.dir / f"bias_{gate}.dat")
+        found[gate] = (table["frequency"], table["onoise_spectrum"] ** 2)
+    return found
+
+
+def pump_noise(corner, trim, vctrl):
+    """Output noise current density (A^2/Hz) of the pump with both sources on, into vctrl held at lock."""
+    vdd = corner.vdd
+    body = [f"vdd vdd 0 {vdd:g}", f"ven en 0 {vdd:g}", "vhold hold 0 0", f"vup up 0 {vdd:g}", "vupb upb 0 0",
+            f"vdn dn 0 {vdd:g}", "vdnb dnb 0 0"] + blocks.code_sources("tr", trim, 4, vdd)
+    body += ["xcp vdd 0 en hold up upb dn dnb tr0 tr1 tr2 tr3 vctrl cp", f"vf held 0 dc {vctrl:.4f} ac 1",
+             "vh vctrl held dc 0", "hm m 0 vh 1"]
+    control = f"noise v(m) vf {SWEEP}\nsetplot noise1\nwrdata pump_noise.dat onoise_spectrum"
+    run(corner, "pump_noise", deck(corner, "pump noise, both sources on", "\n".join(body), control))
+    table = read_table(corner.dir / "pump_noise.dat")
+    return table["frequency"], table["onoise_spectrum"] ** 2
+
+
+def filter_noise(corner, vctrl):
+    """Open-circuit noise voltage density (V^2/Hz) of the loop filter at vctrl."""
+    # the inductor only sets the dc point: it is noiseless and open at the analysis frequencies
+    body = ["xlf vctrl 0 lf", f"vset set 0 dc {vctrl:.4f} ac 1", "lset set vctrl 1e6"]
+    control = f"noise v(vctrl) vset {SWEEP}\nsetplot noise1\nwrdata filter_noise.dat onoise_spectrum"
+    run(corner, "filter_noise", deck(corner, "loop filter noise", "\n".join(body), control))
+    table = read_table(corner.dir / "filter_noise.dat")
+    return table["frequency"], table["onoise_spectrum"] ** 2
+
+
+def stage_gates(corner, cell, mapping, inputs, prefix):
+    """A kit-device cell flattened, and its gate nodes that the inputs reach through a capacitor."""
+    lines = flatten(subcircuits(corner.netlist), cell, mapping, prefix)
+    gates = sorted(coupled_gates(lines, outputs=inputs, fixed=("0", "vdd")))
+    if not gates or len(gates) > 2:
+        raise SimulationError(f"{cell}: {len(gates)} input gates found behind coupling capacitors")
+    return lines, gates
+
+
+def gate_noise(corner, name, lines, gates, high):
+    """rms noise voltage (V) on the input gate, or across the two input gates, from 1 MHz to high."""
+    output = f"v({gates[0]})" if len(gates) == 1 else f"v({gates[0]},{gates[1]})"
+    control = f"noise {output} vin dec 20 1e6 {2 * high:.4e}\nsetplot noise1\nwrdata {name}_noise.dat onoise_spectrum"
+    run(corner, f"{name}_noise", deck(corner, f"{name} input gate noise", "\n".join(lines), control))
+    table = read_table(corner.dir / f"{name}_noise.dat")
+    try:
+        return noise_rms(table["frequency"], table["onoise_spectrum"], 1e6, high)
+    except measure.MeasureError as error:
+        raise SimulationError(f"{name} noise: {error}") from error
+
+
+def loglog(frequency, density, grid):
+    """density (positive) at grid, interpolated on log axes, straight beyond the ends."""
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if frequency[0] > grid[0] * (1 + 1e-6) or frequency[-1] < grid[-1] * (1 - 1e-6):
+        raise SimulationError("a noise analysis does not cover the jitter band")
+    return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(density, 1e-300))))
+
+
+def oscillator_point(params, fref):
+    """The band whose lock point at fref lies nearest vdd/2, and that lock point."""
+    points = [(band, lock_points(params, fref, band)) for band in params.bands]
+    points = [(band, vctrl) for band, vctrl in points if vctrl is not None]
+    if not points:
+        raise LoopError(f"no band locks at {fref / 1e6:.1f} MHz")
+    return min(points, key=lambda point: abs(point[1] - params.vdd / 2))
+
+
+def jitter_estimate(corner, params, table, fref=125e6):
+    """Output time-noise density by source at the lock point nearest vdd/2, and the oscillator's figures."""
+    band, vctrl = oscillator_point(params, fref)
+    trim = table[band]
+    kvco = params.kvco(band, vctrl)
+    icp = params.icp_a[trim]
+    log(f"jitter at band {band}, vctrl {vctrl:.3f} V, trim {trim}, fref {fref / 1e6:.1f} MHz")
+
+    # oscillator: isf from the kicks, noise at the cycle's bias points
+    lines, gates = oscillator_lines(corner, band, vctrl)
+    log("coupled gates: " + ", ".join(f"{gate}{' (varactor)' if varactor else ''}"
+                                     for gate, varactor in gates.items()))
+    vdd = corner.vdd
+    buffer_lines, buffer_gates = stage_gates(corner, "outbuf", ["vdd", "0", "in", "stage_out"], ("in",), "b_")
+    converter_lines, converter_gates = stage_gates(corner, "cml2cmos", ["vdd", "0", "vdd", "inp", "inn", "stage_out"],
+                                                   ("inp", "inn"), "c_")
+    probes = ([f"v(xbufp.{gate[2:]})" for gate in buffer_gates]
+              + [f"v(xconv.{gate[2:]})" for gate in converter_gates] + ["v(cmlp)", "v(cmln)"])
+    data, kicks = kick_run(corner, lines, gates, params.frequency(band, vctrl), probes)
+    time = data["time"]
+    swing = data["v(outp)"] - data["v(outn)"]
+    crossings = measure.crossings(time, swing, 0.0, "rise")
+    crossings = crossings[crossings > OSC_SETTLE / 2]
+    period = float(np.median(np.diff(crossings[crossings > kicks[0]])))
+    f0 = 1 / period
+    shifts, phases = kick_shifts(crossings, kicks, KICK_SETTLE * period)
+    isf_p = shifts / KICK_CHARGE
+    isf_n = jitter.periodic_shift(phases, isf_p, 0.5)
+    window = time > kicks[0]
+    power = abs(float(np.mean(data["i(vvddo)"][window]))) * corner.vdd
+    log(f"oscillator {f0 / 1e9:.4f} GHz, {power * 1e3:.2f} mW on its own supply, isf rms "
+        f"{np.sqrt(jitter.cycle_mean(phases, isf_p ** 2)):.2f} fs/fC")
+
+    states = []
+    for kick in kicks:
+        state = {node: float(np.interp(kick, time, data[f"v({node})"])) for node in ["outp", "outn"] + list(gates)}
+        states.append(state)
+    frozen = frozen_noise(corner, lines, gates, states, f0)
+    white_p = np.array([entry["mp"][0] for entry in frozen])
+    white_n = np.array([entry["mn"][0] for entry in frozen])
+    share = 1 - FLICKER_HZ / FLICKER_REFERENCE_HZ
+    flicker_p = np.array([max(entry["mp"][1] - entry["mp"][2], 0.0) / share for entry in frozen])
+    flicker_n = np.array([max(entry["mn"][1] - entry["mn"][2], 0.0) / share for entry in frozen])
+    diffusion = jitter.isf_diffusion(phases, isf_p, white_p) + jitter.isf_diffusion(phases, isf_n, white_n)
+    flicker_rate = (jitter.upconverted_gain(phases, isf_p, flicker_p) ** 2
+                    + jitter.upconverted_gain(phases, isf_n, flicker_n) ** 2)
+
+    grid = jitter.frequency_grid(fref)
+    sources = {}
+    sources["oscillator"] = (jitter.random_walk(grid, diffusion)
+                             + jitter.rate_noise(grid, flicker_rate * FLICKER_HZ / grid))
+
+    # bias network: gate noise at the dc point, through each gate's frequency sensitivity
+    bias = bias_noise(corner, lines, gates)
+    rate = np.zeros_like(grid)
+    varactor = [gate for gate, is_varactor in gates.items() if is_varactor]
+    core = [gate for gate, is_varactor in gates.items() if not is_varactor]
+    for gate in core:
+        into_p = np.array([entry[gate][0] for entry in frozen])
+        into_n = np.array([entry[gate][1] for entry in frozen])
+        sensitivity = jitter.cycle_mean(phases, isf_p * into_p + isf_n * into_n)
+        log(f"gate {gate}: {sensitivity * f0 / 1e6:.1f} MHz/V")
+        rate += sensitivity ** 2 * loglog(*bias[gate], grid)
+    if varactor:
+        # the varactor gates share their bias, so their noise is taken as one voltage against vctrl
+        rate += (kvco / f0) ** 2 * np.mean([loglog(*bias[gate], grid) for gate in varactor], axis=0)
+    sources["bias"] = jitter.rate_noise(grid, rate)
+    free_running = sources["oscillator"] + sources["bias"]
+
+    reference_shaping, oscillator_shaping = jitter.loop_shaping(params, fref, icp, kvco, grid)
+    shaped = {name: density * oscillator_shaping for name, density in sources.items()}
+
+    filter_density = loglog(*filter_noise(corner, vctrl), grid)
+    shaped["filter"] = jitter.rate_noise(grid, (kvco / f0) ** 2 * filter_density) * oscillator_shaping
+
+    pump_density = loglog(*pump_noise(corner, trim, vctrl), grid)
+    duty = params.overlap_s * fref
+    shaped["pump"] = pump_density * duty * (1 / (fref * icp)) ** 2 * reference_shaping
+
+    # edge jitter of the first stage of the divider and of the buffer: gate noise over the gate's slope
+    swing = data[probes[0]]
+    buffer_rms = gate_noise(corner, "buffer", [f"vdd vdd 0 {vdd:g}", f"vin in 0 dc {vdd / 2:g} ac 1"] + buffer_lines
+                            + ["xlane stage_out 0 0 vdd vdd lane sky130_fd_sc_hd__clkbuf_16", "clane lane 0 50f"],
+                            buffer_gates, f0)
+    buffer = buffer_rms / slope_at_crossings(time, swing, float(np.mean(swing[window])), kicks[0])
+    common = float(np.mean(0.5 * (data["v(cmlp)"] + data["v(cmln)"])[window]))
+    swing = data[probes[1]] - data[probes[2]]
+    converter_rms = gate_noise(corner, "divider", [f"vdd vdd 0 {vdd:g}", f"vin inp 0 dc {common:.4f} ac 1",
+                                                   f"vbalance inn 0 dc {common:.4f}"] + converter_lines
+                               + ["xload vdd 0 stage_out load div_tspc"], converter_gates, f0 / 2)
+    divider = converter_rms / slope_at_crossings(time, swing, 0.0, kicks[0])
+    shaped["divider"] = np.full_like(grid, jitter.sampled_white(fref, divider)) * reference_shaping
+    shaped["buffer"] = np.full_like(grid, jitter.sampled_white(f0, buffer))
+    log(f"edge jitter: cml2cmos {divider * 1e15:.1f} fs ({converter_rms * 1e6:.0f} uV), "
+        f"outbuf {buffer * 1e15:.1f} fs ({buffer_rms * 1e6:.0f} uV)")
+
+    offset = 1e6
+    pn = float(jitter.phase_noise_dbc(f0, np.interp(offset, grid, free_running)))
+    return dict(grid=grid, shaped=shaped, free_running=free_running, f0=f0, power=power, pn=pn,
+                fom=jitter.figure_of_merit(pn, f0, offset, power))
+
+
+def write_noise_table(path, result):
+    names = list(result["shaped"])
+    columns = [result["grid"], jitter.phase_noise_dbc(result["f0"], result["free_running"])]
+    columns += [jitter.phase_noise_dbc(result["f0"], np.maximum(result["shaped"][name], 1e-60)) for name in names]
+    total = sum(result["shaped"].values())
+    columns.append(jitter.phase_noise_dbc(result["f0"], total))
+    header = " ".join(["offset_hz", "free_running"] + names + ["locked"])
+    np.savetxt(path, np.column_stack(columns), header=header, comments="")

@@ -1,0 +1,262 @@
+"""Time-domain loop advanced one reference period at a time."""
+
+import math
+
+import numpy as np
+
+from model.params import TRIM_CODES
+from model.zdomain import LoopError, open_loop
+
+BANDS = 16
+BANDWIDTH_TARGET_HZ = 2.8e6
+REFERENCES_HZ = (121.9e6, 125e6, 128.1e6)
+
+
+class Loop:
+    """The pfd, pump, filter, oscillator and divider of one corner.
+
+    Every period starts with a reference rising edge and lasts exactly 1 / fref_hz.  band,
+    trim, pump_on, hold, vco_on, fref_hz, offset_hz (added to the oscillator frequency of
+    every band) and params may be changed between periods; vctrl and the phase carry over.
+    vctrl is held between 0 and vdd.  Times are in seconds.
+    """
+
+    def __init__(self, params, fref_hz, band, trim, vctrl, phase_error_s=0.0):
+        self.params = params
+        self.fref_hz = float(fref_hz)
+        self.band = band
+        self.trim = trim
+        self.pump_on = True
+        self.hold = False
+        self.vco_on = True
+        self.offset_hz = 0.0
+        self._v2 = float(vctrl)
+        self._v1 = float(vctrl)
+        self._time = 0.0
+        self._theta = 0.0
+        self._up = False
+        self._down = False
+        self._reset_at = None
+        self._pending = []
+        self._last_ref = None
+        self._last_fb = None
+        self._phase_error = float(phase_error_s)
+        self._fb_edges = []
+        self._table_key = None
+        self._table = None
+
+        # first divider crossing placed so that its edge lands at phase_error_s
+        crossing = phase_error_s - params.delay_s
+        if crossing < 0:
+            self._time = crossing
+            self._pending.append(crossing + params.delay_s)
+            self._advance(0.0)
+        else:
+            cycles = params.frequency(band, vctrl) * crossing
+            self._theta = (params.ratio - cycles) % params.ratio
+        self._fb_edges = []
+
+    @property
+    def vctrl(self):
+        return self._v2
+
+    @property
+    def vlow(self):
+        return self._v2 < self.params.vlow_v
+
+    @property
+    def vhigh(self):
+        return self._v2 > self.params.vhigh_v
+
+    @property
+    def time(self):
+        return self._time
+
+    @property
+    def phase_error_s(self):
+        return self._phase_error
+
+    def period(self):
+        """Advance one reference period; the fb rising edges in it, from its start."""
+        if not (math.isfinite(self.fref_hz) and self.fref_hz > 0):
+            raise LoopError("fref_hz must be positive")
+        if not 0 <= int(self.trim) < TRIM_CODES:
+            raise LoopError(f"trim {self.trim} is not a code")
+        if not self.vco_on:
+            self._pending = []
+        start = self._time
+        self._reference_edge(start)
+        self._fb_edges = []
+        self._advance(start + 1.0 / self.fref_hz)
+        return [edge - start for edge in self._fb_edges]
+
+    # pfd
+
+    def _reference_edge(self, time):
+        if self._reset_at is not None:
+            return
+        self._last_ref = time
+        self._up = True
+        if self._down:
+            self._pair(time)
+
+    def _feedback_edge(self, time):
+        self._fb_edges.append(time)
+        if self._reset_at is not None:
+            return
+        self._last_fb = time
+        self._down = True
+        if self._up:
+            self._pair(time)
+
+    def _pair(self, time):
+        self._phase_error = self._last_fb - self._last_ref
+        self._reset_at = time + self.params.overlap_s
+        if self.params.overlap_s == 0:
+            self._reset()
+
+    def _reset(self):
+        self._up = self._down = False
+        self._reset_at = None
+
+    # pump, filter and oscillator
+
+    def _current(self):
+        if not self.pump_on or self.hold:
+            return 0.0
+        mean = self.params.icp_a[int(self.trim)]
+        current = 0.0
+        if self._up and self._v2 < self.params.vdd:
+            current += mean * (1 - self.params.mismatch / 2)
+        if self._down and self._v2 > 0:
+            current -= mean * (1 + self.params.mismatch / 2)
+        return current
+
+    def _filter(self, span, current):
+        """vctrl and the c1 node after span (array or scalar) from the present state."""
+        p = self.params
+        if self.hold:
+            target = p.vdd / 2
+            decay = np.exp(-np.asarray(span) / p.hold_tau_s)
+            return target + (self._v2 - target) * decay, target + (self._v1 - target) * decay
+        total = p.c1_f + p.c2_f
+        tau = p.r_ohm * p.c1_f * p.c2_f / total
+        charge = p.c2_f * self._v2 + p.c1_f * self._v1 + current * np.asarray(span)
+        final = current * p.r_ohm * p.c1_f / total
+        difference = final + (self._v2 - self._v1 - final) * np.exp(-np.asarray(span) / tau)
+        return (charge + p.c1_f * difference) / total, (charge - p.c2_f * difference) / total
+
+    def _segment(self, end, current):
+        """Phase crossings and the state at end, without committing them."""
+        p = self.params
+        length = end - self._time
+        step = 0.125 / self.fref_hz / 8
+        if p.delay_s > 0:
+            step = min(step, p.delay_s)
+        count = max(2, int(math.ceil(length / step)) + 1)
+        span = np.linspace(0.0, length, count)
+        vctrl, _ = self._filter(span, current)
+        if not self.vco_on:
+            return [], self._theta
+        frequency = self._frequency(vctrl) + self.offset_hz
+        theta = self._theta + np.concatenate(([0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1])
+                                                               * np.diff(span))))
+        crossings = []
+        level = p.ratio
+        while theta[-1] >= level:
+            index = int(np.searchsorted(theta, level))
+            fraction = (level - theta[index - 1]) / (theta[index] - theta[index - 1])
+            crossings.append(self._time + span[index - 1] + fraction * (span[index] - span[index - 1]))
+            level += p.ratio
+        return crossings, theta[-1] - (level - p.ratio)
+
+    def _frequency(self, vctrl):
+        # a dense straight-line table of the band's curve is far quicker than the spline
+        key = (id(self.params), int(self.band))
+        if self._table_key != key:
+            p = self.params
+            grid = np.arange(-0.5, p.vdd + 0.5, 1e-3)
+            self._table = (grid, p.frequency(self.band, grid))
+            self._table_key = key
+        grid, values = self._table
+        if np.min(vctrl) < grid[0] or np.max(vctrl) > grid[-1]:
+            return self.params.frequency(self.band, vctrl)
+        return np.interp(vctrl, grid, values)
+
+    def _advance(self, until):
+        while self._time < until:
+            current = self._current()
+            events = [until] + self._pending
+            if self._reset_at is not None:
+                events.append(self._reset_at)
+            end = max(min(events), self._time)
+            crossings, theta = self._segment(end, current)
+            if crossings and crossings[0] + self.params.delay_s < end:
+                end = crossings[0] + self.params.delay_s
+                crossings, theta = self._segment(end, current)
+            v2, v1 = self._filter(end - self._time, current)
+            self._v2 = float(min(max(v2, 0.0), self.params.vdd))
+            self._v1 = float(v1)
+            self._theta = theta
+            self._time = end
+            self._pending += [crossing + self.params.delay_s for crossing in crossings]
+            self._pending.sort()
+
+            if self._reset_at is not None and self._reset_at <= end:
+                self._reset()
+            while self._pending and self._pending[0] <= end and self._pending[0] < until:
+                self._feedback_edge(self._pending.pop(0))
+            if end >= until:
+                break
+
+
+def step_response(params, fref_hz, band, trim, vctrl, error_s, cycles):
+    """Phase error (fb minus ref, s) at each reference edge, from an initial error at edge 0."""
+    loop = Loop(params, fref_hz, band, trim, vctrl, phase_error_s=error_s)
+    period = 1.0 / fref_hz
+    edges = [error_s]
+    for index in range(cycles):
+        start = loop.time
+        edges += [start + edge for edge in loop.period()]
+    edges = np.asarray(edges)
+    references = np.arange(cycles) * period
+    nearest = edges[np.argmin(np.abs(edges[None, :] - references[:, None]), axis=1)]
+    return nearest - references
+
+
+def lock_points(params, fref_hz, band):
+    """vctrl at which band locks to fref_hz inside the vmon window, or None."""
+    if int(band) not in params.band_hz:
+        return None
+    vctrl = params.lock_vctrl(band, params.ratio * fref_hz)
+    if vctrl is None or not params.vlow_v <= vctrl <= params.vhigh_v:
+        return None
+    return vctrl
+
+
+def trim_table(params, fref_hz):
+    """Trim code for each of the 16 bands that centres the bandwidth on 2.8 MHz.
+
+    fref_hz may be one reference or several, in which case every lock point counts and the
+    geometric middle of the band's bandwidths is centred.  A band with no lock point takes
+    the code of the nearest band that has one.
+    """
+    references = np.atleast_1d(np.asarray(fref_hz, dtype=float))
+    chosen = {}
+    for band in range(BANDS):
+        points = [(fref, lock_points(params, fref, band)) for fref in references]
+        points = [(fref, vctrl) for fref, vctrl in points if vctrl is not None]
+        if not points:
+            continue
+        best = None
+        for trim in range(TRIM_CODES):
+            widths = [open_loop(params, fref, band, trim, vctrl)[0] for fref, vctrl in points]
+            middle = math.sqrt(min(widths) * max(widths))
+            score = abs(math.log(middle / BANDWIDTH_TARGET_HZ))
+            if best is None or score < best[0] - 1e-9:
+                best = (score, trim)
+        chosen[band] = best[1]
+    if not chosen:
+        raise LoopError("no band locks inside the vmon window")
+    known = sorted(chosen)
+    return [chosen[min(known, key=lambda other: (abs(other - band), other))] for band in range(BANDS)]

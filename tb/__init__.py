@@ -1,0 +1,1 @@
+"""Testbenches of the aubclk control logic, closed around the z-domain loop model."""

@@ -1,0 +1,104 @@
+"""Logic bench: lint, synthesis read, reset test and the cases closed around the loop model."""
+
+import os
+import sys
+from pathlib import Path
+
+from tb import simulate
+from tb.harness import PARAMS_ENV
+
+RESET_CASES = ["reset_fb2_undriven", "reset_fb2_low", "reset_fb2_high", "reset_fb2_toggling", "reset_ref2_still"]
+LOOP_CASES = [
+    "cold_121m9", "cold_125m", "cold_128m1",
+    "band0_reaches", "band15_reaches", "band0_beyond", "band15_beyond",
+    "dead_oscillator", "reference_above_bank", "reference_below_bank",
+    "loss_without_relock", "loss_and_relock", "registers", "verdict_restart", "window_offsets",
+]
+COLD_CASES = ["cold_121m9", "cold_125m", "cold_128m1"]
+
+
+class CannotRun(RuntimeError):
+    pass
+
+
+def tally(outcomes, records, log):
+    """Failed checks, plus every case that failed or never reported without a failed check of its own."""
+    failures = 0
+    for case, passed in outcomes.items():
+        checks = [entry for entry in records if entry["case"] == case and "check" in entry]
+        failed = [entry for entry in checks if not entry["passed"]]
+        for entry in failed:
+            log(f"  {case}: {entry['check']} failed, {entry['detail']}")
+        failures += len(failed)
+        if not failed and (not passed or not checks):
+            log(f"  {case}: failed without a check of its own (see its simulator log)")
+            failures += 1
+        log(f"case {case}: {'pass' if passed and not failed else 'FAIL'}, {len(checks)} checks")
+    return failures
+
+
+def figure(records, case, name):
+    values = [entry["value"] for entry in records if entry["case"] == case and entry.get("figure") == name]
+    return values[-1] if values else None
+
+
+def run(work):
+    start_cpu = simulate.cpu_seconds()
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    failures = 0
+
+    # lint, read and compile
+    for tool, check in (("verilator", simulate.lint), ("yosys", simulate.read), ("iverilog", simulate.compile_check)):
+        complaints = check(work)
+        for line in complaints:
+            print(f"  {tool}: {line}")
+        print(f"{tool} complaints: {len(complaints)}")
+        failures += len(complaints)
+
+    runner = simulate.build(work)
+
+    # reset test, each scenario from power-up in its own simulator process
+    unknown = set()
+    for case in RESET_CASES:
+        outcomes, records = simulate.run(runner, work, "tb.reset_cases", [case], case)
+        found = figure(records, case, "unknown_outputs")
+        if found is None:
+            raise CannotRun(f"reset scenario {case} did not report")
+        unknown.update(found)
+        failures += tally(outcomes, records, print)
+
+    # cases around the model, in one simulator process
+    outcomes, records = simulate.run(runner, work, "tb.loop_cases", LOOP_CASES, "loop")
+    if not (work / "loop.xml").exists():
+        raise CannotRun("the loop cases left no results")
+    failures += tally(outcomes, records, print)
+
+    print(f"failures = {failures}")
+    print(f"unknown_outputs = {len(unknown)}")
+    print("lock times below come from the model: the z-domain loop model with the plan's parameters, closed around the RTL in cocotb on Icarus")
+    for case in COLD_CASES:
+        seconds = figure(records, case, "lock_s")
+        if seconds is not None:
+            print(f"lock_us_{case.removeprefix('cold_')} = {seconds * 1e6:.3f}")
+    worst = figure(records, "window_offsets", "lock_s_worst")
+    if worst:
+        print(f"lock_us_window_worst = {worst * 1e6:.3f}")
+    print(f"cases = {len(RESET_CASES) + len(outcomes)}")
+    print(f"cpu_s = {simulate.cpu_seconds() - start_cpu:.1f}")
+
+
+def main():
+    work = os.environ.get("SIGNOFF_DIR") or "build/logic"
+    # the figures are printed as the plan's, so no fitted set may leak in
+    os.environ.pop(PARAMS_ENV, None)
+    try:
+        run(work)
+    except (CannotRun, simulate.SimulationError) as error:
+        print(f"logic bench cannot run: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,399 @@
+"""Cases of the logic closed around the loop model."""
+
+import cocotb
+from cocotb.simtime import get_sim_time
+
+from tb import regmap, variants
+from tb.edges import STEP_S
+from tb.figures import lock_rise, lock_time
+from tb.harness import Bench, base_params, bit, range_table
+from tb.record import Record
+
+# bounds in ref2 cycles
+LOCK_BOUND = 2000
+HOLD_CYCLES = 320
+FAIL_BOUND = 1600
+DROP_BOUND = 16
+
+LOCK_LIMIT_S = 25e-6
+
+COLD_REFERENCES = {"121m9": 121.9e6, "125m": 125e6, "128m1": 128.1e6}
+
+
+def now_s():
+    return get_sim_time("step") * STEP_S
+
+
+async def expect_lock(bench, record, start, bound=LOCK_BOUND, hold=HOLD_CYCLES):
+    """Lock within bound, held for hold cycles without loss; the lock time in seconds, or None."""
+    dut = bench.dut
+    cycles = await bench.until(lambda: bit(dut.lock), bound)
+    if not record.check("lock within bound", cycles is not None, f"no lock in {bound} ref2 cycles"):
+        return None
+    rise = now_s()
+    await bench.cycles(hold)
+    plant = bench.plant
+    try:
+        seconds = lock_time(plant.times, plant.lock, start)
+        final = lock_rise(plant.times, plant.lock)
+    except ValueError as error:
+        record.check("lock held", False, error)
+        return None
+    record.check("lock held", abs(final - rise) <= bench.period_s, f"lock dropped and rose again at {final * 1e6:.3f} us")
+    record.check("no loss_of_lock", max(plant.loss) == 0, "loss_of_lock was raised")
+    record.check("lock time within 25 us", seconds <= LOCK_LIMIT_S, f"{seconds * 1e6:.3f} us")
+    vctrl = plant.vctrl[-1]
+    params = plant.params
+    record.check("vctrl inside the vmon window", params.vlow_v < vctrl < params.vhigh_v, f"{vctrl:.3f} V")
+    return seconds
+
+
+async def expect_failure(bench, record, start, bound=FAIL_BOUND, limit_s=None):
+    status = await bench.status_until(regmap.SEARCH_FAILED, bound)
+    record.check("search_failed within bound", status is not None, f"no search_failed in {bound} reads")
+    if status is not None and limit_s is not None:
+        seconds = now_s() - start
+        record.check("search_failed within the lock time", seconds <= limit_s, f"{seconds * 1e6:.3f} us")
+    record.check("never locked", max(bench.plant.lock) == 0, "lock was flagged")
+    record.check("lock clear with search_failed", not bit(bench.dut.lock), "lock is set")
+
+
+async def read_band(bench):
+    return (await bench.bus.read(regmap.BAND)) & 0xF
+
+
+async def cold_start(dut, name, fref_hz):
+    record = Record(f"cold_{name}")
+    params = base_params()
+    bench = Bench(dut)
+    await bench.start(params, fref_hz)
+    start = await bench.bring_up(params, fref_hz)
+    seconds = await expect_lock(bench, record, start)
+    if seconds is not None:
+        record.figure("lock_s", seconds)
+        record.figure("band", await read_band(bench))
+    bench.stop()
+    record.verdict()
+
+
+@cocotb.test()
+async def cold_121m9(dut):
+    await cold_start(dut, "121m9", COLD_REFERENCES["121m9"])
+
+
+@cocotb.test()
+async def cold_125m(dut):
+    await cold_start(dut, "125m", COLD_REFERENCES["125m"])
+
+
+@cocotb.test()
+async def cold_128m1(dut):
+    await cold_start(dut, "128m1", COLD_REFERENCES["128m1"])
+
+
+async def end_band(dut, name, band, fref_hz, reachable):
+    record = Record(name)
+    base = base_params()
+    if reachable:
+        params = variants.end_reach(base, fref_hz, band, 1.2)
+    else:
+        params = variants.beyond_reach(base, fref_hz, band, 0.3)
+    bench = Bench(dut)
+    await bench.start(params, fref_hz)
+    start = await bench.bring_up(params, fref_hz, table=None if reachable else range_table())
+    if reachable:
+        if await expect_lock(bench, record, start) is not None:
+            found = await read_band(bench)
+            record.check(f"locked in band {band}", found == band, f"band {found}")
+    else:
+        await expect_failure(bench, record, start)
+    bench.stop()
+    record.verdict()
+
+
+@cocotb.test()
+async def band0_reaches(dut):
+    await end_band(dut, "band0_reaches", 0, 128.1e6, True)
+
+
+@cocotb.test()
+async def band15_reaches(dut):
+    await end_band(dut, "band15_reaches", 15, 121.9e6, True)
+
+
+@cocotb.test()
+async def band0_beyond(dut):
+    await end_band(dut, "band0_beyond", 0, 128.1e6, False)
+
+
+@cocotb.test()
+async def band15_beyond(dut):
+    await end_band(dut, "band15_beyond", 15, 121.9e6, False)
+
+
+@cocotb.test()
+async def dead_oscillator(dut):
+    record = Record("dead_oscillator")
+    params = base_params()
+    bench = Bench(dut)
+    await bench.start(params, 125e6, dead=True)
+    start = await bench.bring_up(params, 125e6)
+    await expect_failure(bench, record, start, limit_s=LOCK_LIMIT_S)
+    record.check("no fb2 edge", bench.plant.fb2_edges == 0, f"{bench.plant.fb2_edges} edges")
+    bench.stop()
+    record.verdict()
+
+
+async def reference_out_of_reach(dut, name, fref_hz):
+    record = Record(name)
+    params = base_params()
+    bench = Bench(dut)
+    await bench.start(params, fref_hz)
+    start = await bench.bring_up(params, fref_hz, table=range_table())
+    await expect_failure(bench, record, start)
+    bench.stop()
+    record.verdict()
+
+
+@cocotb.test()
+async def reference_above_bank(dut):
+    await reference_out_of_reach(dut, "reference_above_bank", 150e6)
+
+
+@cocotb.test()
+async def reference_below_bank(dut):
+    await reference_out_of_reach(dut, "reference_below_bank", 100e6)
+
+
+async def loss_of_lock(dut, name, relock):
+    """A band set by override locks 1.3 steps above its hold point, then the curves rise 17 MHz."""
+    record = Record(name)
+    fref_hz = 125e6
+    band = 8
+    base = base_params()
+    step = variants.step_hz(base, band)
+    offset = base.ratio * fref_hz + 1.3 * step - variants.hold_hz(base, band)
+    params = variants.moved(base, offset, note=f"target 1.3 steps below the hold point of band {band}")
+    bench = Bench(dut)
+    await bench.start(params, fref_hz)
+    await bench.bus.write(regmap.BAND, regmap.OVERRIDE_ENABLE | band << regmap.OVERRIDE_SHIFT)
+    start = await bench.bring_up(params, fref_hz)
+    if await expect_lock(bench, record, start, hold=64) is None:
+        bench.stop()
+        record.verdict()
+        return
+
+    # the override is taken only at a start, so the relock searches
+    await bench.bus.write(regmap.BAND, 0)
+    if relock:
+        await bench.bus.write(regmap.CTRL, regmap.ENABLE | regmap.RELOCK_ON_LOSS)
+    bench.plant.loop.params = variants.moved(params, 17e6, note="drifted 17 MHz up after lock")
+    bench.plant.params = bench.plant.loop.params
+    cycles = await bench.until(lambda: bit(dut.loss_of_lock), FAIL_BOUND)
+    record.check("loss_of_lock raised", cycles is not None, f"not within {FAIL_BOUND} ref2 cycles")
+    record.check("lock cleared with loss_of_lock", not bit(dut.lock), "lock still set")
+    if relock:
+        lost = now_s()
+        if await expect_lock_after_loss(bench, record, lost):
+            found = await read_band(bench)
+            record.check("relocked in another band", found != band, f"band {found}")
+            status = await bench.bus.read(regmap.STATUS)
+            record.check("loss_of_lock sticky after relock", status & regmap.LOSS_OF_LOCK, f"STATUS {status:#06x}")
+            await bench.bus.write(regmap.STATUS, regmap.LOSS_OF_LOCK)
+            status = await bench.bus.read(regmap.STATUS)
+            record.check("loss_of_lock cleared by a write of 1", not status & regmap.LOSS_OF_LOCK, f"STATUS {status:#06x}")
+            record.check("lock kept over the clear", status & regmap.LOCKED, f"STATUS {status:#06x}")
+    else:
+        relocked = await bench.until(lambda: bit(dut.lock), HOLD_CYCLES)
+        record.check("no relock without relock_on_loss", relocked is None, f"relocked after {relocked} cycles")
+        status = await bench.bus.read(regmap.STATUS)
+        record.check("STATUS shows loss_of_lock", status & regmap.LOSS_OF_LOCK, f"STATUS {status:#06x}")
+    bench.stop()
+    record.verdict()
+
+
+async def expect_lock_after_loss(bench, record, lost):
+    dut = bench.dut
+    cycles = await bench.until(lambda: bit(dut.lock), LOCK_BOUND)
+    if not record.check("relock within bound", cycles is not None, f"no relock in {LOCK_BOUND} ref2 cycles"):
+        return False
+    seconds = now_s() - lost
+    record.check("relock within 25 us", seconds <= LOCK_LIMIT_S, f"{seconds * 1e6:.3f} us")
+    await bench.cycles(HOLD_CYCLES)
+    record.check("relock held", bit(dut.lock), "lock dropped")
+    return True
+
+
+@cocotb.test()
+async def loss_without_relock(dut):
+    await loss_of_lock(dut, "loss_without_relock", False)
+
+
+@cocotb.test()
+async def loss_and_relock(dut):
+    await loss_of_lock(dut, "loss_and_relock", True)
+
+
+@cocotb.test()
+async def registers(dut):
+    record = Record("registers")
+    params = base_params()
+    fref_hz = 125e6
+    bench = Bench(dut)
+    bus = bench.bus
+    await bench.start(params, fref_hz)
+
+    # reset values
+    for address, value in regmap.RESET.items():
+        found = await bus.read(address)
+        record.check(f"reset value of {address:#04x}", found == value, f"{found:#06x}, not {value:#06x}")
+    for band in range(16):
+        found = await bus.read(regmap.TRIM_TABLE + band)
+        record.check(f"reset value of TRIM_TABLE{band}", found == regmap.TABLE_RESET, f"{found:#06x}")
+
+    # write and read back
+    for band in range(16):
+        await bus.write(regmap.TRIM_TABLE + band, 15 - band)
+    for band in range(16):
+        found = await bus.read(regmap.TRIM_TABLE + band)
+        record.check(f"TRIM_TABLE{band} read back", found == 15 - band, f"{found:#06x}")
+    await bus.write(regmap.BIAS, 0xFFF5)
+    found = await bus.read(regmap.BIAS)
+    record.check("BIAS keeps dac[3:0] only", found == 5, f"{found:#06x}")
+    record.check("dac follows BIAS", str(dut.dac.value) == "0101", f"dac {dut.dac.value}")
+    await bus.write(regmap.LOCK, 200)
+    found = await bus.read(regmap.LOCK)
+    record.check("LOCK read back", found == 200, f"{found}")
+
+    # out of range values are clamped
+    await bus.write(regmap.BAND, regmap.OVERRIDE_ENABLE | 0xFF << regmap.OVERRIDE_SHIFT)
+    found = await bus.read(regmap.BAND)
+    record.check("BAND override clamped to 15", found == (regmap.OVERRIDE_ENABLE | 15 << regmap.OVERRIDE_SHIFT), f"{found:#06x}")
+    await bus.write(regmap.TRIM, regmap.OVERRIDE_ENABLE | 0x10 << regmap.OVERRIDE_SHIFT)
+    found = await bus.read(regmap.TRIM)
+    record.check("TRIM override clamped to 15", found == (regmap.OVERRIDE_ENABLE | 15 << regmap.OVERRIDE_SHIFT | 8), f"{found:#06x}")
+    await bus.write(regmap.LOCK, 3)
+    found = await bus.read(regmap.LOCK)
+    record.check("LOCK window raised to 16", found == 16, f"{found}")
+
+    # unmapped addresses take no write and read zero
+    before = {address: await bus.read(address) for address in sorted(regmap.MAPPED)}
+    for address in range(64):
+        if address not in regmap.MAPPED:
+            await bus.write(address, 0xFFFF)
+    for address in range(64):
+        found = await bus.read(address)
+        if address in regmap.MAPPED:
+            record.check(f"{address:#04x} unchanged by unmapped writes", found == before[address], f"{found:#06x}")
+        else:
+            record.check(f"unmapped {address:#04x} reads zero", found == 0, f"{found:#06x}")
+    record.check("no start from unmapped writes", not bit(dut.vco_en), "vco_en set")
+
+    # STATUS ignores writes but the clear of loss_of_lock
+    await bus.write(regmap.STATUS, 0xFFFF)
+    found = await bus.read(regmap.STATUS)
+    record.check("STATUS unchanged by writes", found == 0, f"{found:#06x}")
+
+    # writes while searching: a second start, a band override and a new BIAS change nothing of the search
+    await bus.write(regmap.BAND, 0)
+    await bus.write(regmap.TRIM, 0)
+    await bus.write(regmap.LOCK, 128)
+    start = await bench.bring_up(params, fref_hz)
+    await bench.cycles(200)
+    status = await bus.read(regmap.STATUS)
+    record.check("searching", status & regmap.SEARCHING, f"STATUS {status:#06x}")
+    await bus.write(regmap.CTRL, regmap.ENABLE | regmap.START)
+    await bus.write(regmap.BAND, regmap.OVERRIDE_ENABLE | 3 << regmap.OVERRIDE_SHIFT)
+    await bus.write(regmap.BIAS, 9)
+    record.check("dac follows BIAS while searching", str(dut.dac.value) == "1001", f"dac {dut.dac.value}")
+    seconds = await expect_lock(bench, record, start, hold=32)
+    released = bench.plant.released
+    releases = sum(1 for before, after in zip(released, released[1:]) if after and not before)
+    record.check("one release, so the second start was ignored", releases == 1, f"{releases} releases")
+    band = await read_band(bench)
+    record.check("override written while searching not applied", band != 3, f"band {band}")
+    if seconds is not None:
+        record.check("lock time as a cold start", seconds <= LOCK_LIMIT_S, f"{seconds * 1e6:.3f} us")
+
+    # a trim change restarts the verdict, so lock drops and returns
+    trim = int(str(dut.trim.value), 2)
+    changed = (trim + 1) % 16
+    await bus.write(regmap.TRIM, regmap.OVERRIDE_ENABLE | changed << regmap.OVERRIDE_SHIFT)
+    dropped = await bench.until(lambda: not bit(dut.lock), DROP_BOUND)
+    record.check("lock drops on a trim change", dropped is not None, "lock kept")
+    record.check("trim follows the override", int(str(dut.trim.value), 2) == changed, f"trim {dut.trim.value}")
+    back = await bench.until(lambda: bit(dut.lock), 400)
+    record.check("lock returns after a trim change", back is not None, "no lock in 400 ref2 cycles")
+
+    # a new window length while locked is taken at the next window without a false loss
+    await bus.write(regmap.LOCK, 64)
+    await bench.cycles(HOLD_CYCLES)
+    record.check("lock kept over a LOCK write", bit(dut.lock) and not bit(dut.loss_of_lock),
+                 f"lock {dut.lock.value}, loss_of_lock {dut.loss_of_lock.value}")
+
+    # disable turns everything off
+    await bus.write(regmap.CTRL, 0)
+    await bench.cycles(2)
+    off = (not bit(dut.vco_en), not bit(dut.cp_en), bit(dut.hold), not bit(dut.lock))
+    record.check("disable stops the oscillator and pump and holds vctrl", all(off), f"{off}")
+    bench.stop()
+    record.verdict()
+
+
+@cocotb.test()
+async def verdict_restart(dut):
+    """A vnear_low pulse inside the first verdict window leaves it inconclusive, so the window restarts."""
+    record = Record("verdict_restart")
+    params = base_params()
+    fref_hz = 125e6
+    bench = Bench(dut)
+    await bench.start(params, fref_hz)
+    start = await bench.bring_up(params, fref_hz)
+    released = await bench.until(lambda: bit(dut.cp_en), LOCK_BOUND)
+    if record.check("released within bound", released is not None, f"no release in {LOCK_BOUND} ref2 cycles"):
+        await bench.cycles(regmap.ACQUIRE_CYCLES + 40)
+        bench.plant.forced["vnear_low"] = True
+        bench.plant.drive_monitor()
+        await bench.cycles(3)
+        bench.plant.forced.clear()
+        bench.plant.drive_monitor()
+        if await expect_lock(bench, record, start, hold=64) is not None:
+            plant = bench.plant
+            first = plant.released.index(True)
+            cycles = (plant.lock.index(1) - first) / 2
+            expected = regmap.ACQUIRE_CYCLES + 2 * regmap.WINDOW_CYCLES
+            record.check("lock one window late", abs(cycles - expected) <= 4, f"{cycles:.0f} ref2 cycles from release, not {expected}")
+            changes = sum(1 for before, after in zip(plant.bands[first:], plant.bands[first + 1:]) if before != after)
+            record.check("no band change on an inconclusive verdict", changes == 0, f"{changes} band changes")
+    bench.stop()
+    record.verdict()
+
+
+WINDOW_OFFSETS = range(0, 128, 8)
+
+
+@cocotb.test()
+async def window_offsets(dut):
+    """Every start offset across a verdict window, with the target 0.9 step below the chosen band."""
+    record = Record("window_offsets")
+    fref_hz = 121.9e6
+    band = 10
+    params = variants.placed_below(base_params(), fref_hz, band, 0.9)
+    bench = Bench(dut)
+    worst = 0.0
+    for offset in WINDOW_OFFSETS:
+        await bench.start(params, fref_hz, phase_error_s=offset / len(WINDOW_OFFSETS) / fref_hz / 8)
+        await bench.cycles(offset)
+        start = await bench.bring_up(params, fref_hz)
+        seconds = await expect_lock(bench, record, start, hold=32)
+        if seconds is None:
+            continue
+        worst = max(worst, seconds)
+        plant = bench.plant
+        first = plant.released.index(True)
+        changes = sum(1 for before, after in zip(plant.bands[first:], plant.bands[first + 1:]) if before != after)
+        record.check(f"offset {offset}: no retry", changes == 0, f"{changes} band changes after release")
+        record.check(f"offset {offset}: band {band}", plant.bands[-1] == band, f"band {plant.bands[-1]}")
+    record.figure("lock_s_worst", worst)
+    bench.stop()
+    record.verdict()

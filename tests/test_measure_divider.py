@@ -1,0 +1,168 @@
+import numpy as np
+import pytest
+
+from bench.measure import MeasureError
+from bench.measure_divider import count_ratios, divides, pass_band, standby
+
+INPUT_HZ = 4e9
+GRID = (3.2, 3.5, 4.0, 4.6, 5.0)
+
+
+def clock_on(time, frequency_hz, delay=0.0):
+    phase = (time - delay) * frequency_hz % 1.0
+    return np.where((phase < 0.5) & (time >= delay), 1.8, 0.0)
+
+
+def square(frequency_hz, stop, delay=0.0, points=40000):
+    """0 to 1.8 V square wave of 50% duty, sampled finely enough for 0.01% in frequency."""
+    time = np.linspace(0.0, stop, points)
+    return time, clock_on(time, frequency_hz, delay)
+
+
+def outputs(fb_ratio, fb2_ratio, stop=120e-9):
+    time, fb = square(INPUT_HZ / fb_ratio, stop, delay=0.3e-9)
+    _, fb2 = square(INPUT_HZ / fb_ratio / fb2_ratio, stop, delay=0.3e-9)
+    return time, fb, fb2
+
+
+# count
+
+@pytest.mark.parametrize("fb_ratio, fb2_ratio", [(32, 2), (16, 2), (32, 4), (64, 1)])
+def test_count_ratios_known(fb_ratio, fb2_ratio):
+    time, fb, fb2 = outputs(fb_ratio, fb2_ratio, stop=200e-9)
+    measured = count_ratios(time, fb, fb2, 0.9, INPUT_HZ, 25e-9)
+    assert measured == pytest.approx((fb_ratio, fb2_ratio), rel=2e-3)
+
+
+def test_count_ratios_are_not_swapped():
+    time, fb, fb2 = outputs(32, 2)
+    fb_ratio, fb2_ratio = count_ratios(time, fb, fb2, 0.9, INPUT_HZ, 25e-9)
+    assert fb_ratio == pytest.approx(32, rel=2e-3)
+    assert fb2_ratio == pytest.approx(2, rel=2e-3)
+
+
+def test_count_ratios_follow_start():
+    slow_t, slow = square(INPUT_HZ / 64, 60e-9)
+    fast_t, fast = square(INPUT_HZ / 32, 100e-9)
+    time = np.concatenate([slow_t, 60e-9 + fast_t[1:]])
+    fb = np.concatenate([slow, fast[1:]])
+    fb2 = clock_on(time, INPUT_HZ / 64)
+    assert count_ratios(time, fb, fb2, 0.9, INPUT_HZ, 61e-9)[0] == pytest.approx(32, rel=2e-3)
+    assert count_ratios(time, fb, fb2, 0.9, INPUT_HZ, 0.0)[0] > 33
+
+
+def test_count_ratios_stalled_output():
+    time, fb, fb2 = outputs(32, 2)
+    with pytest.raises(MeasureError, match="rising edges"):
+        count_ratios(time, np.zeros_like(fb), fb2, 0.9, INPUT_HZ, 25e-9)
+    with pytest.raises(MeasureError, match="rising edges"):
+        count_ratios(time, fb, np.full_like(fb2, 1.8), 0.9, INPUT_HZ, 25e-9)
+
+
+@pytest.mark.parametrize("input_hz", [0.0, -4e9, np.nan, np.inf])
+def test_count_ratios_bad_input_frequency(input_hz):
+    time, fb, fb2 = outputs(32, 2)
+    with pytest.raises(MeasureError, match="input frequency"):
+        count_ratios(time, fb, fb2, 0.9, input_hz, 25e-9)
+
+
+def test_count_ratios_garbled_waveform():
+    time, fb, fb2 = outputs(32, 2)
+    with pytest.raises(MeasureError):
+        count_ratios(time[:-1], fb, fb2, 0.9, INPUT_HZ, 25e-9)
+    fb = fb.copy()
+    fb[100] = np.nan
+    with pytest.raises(MeasureError):
+        count_ratios(time, fb, fb2, 0.9, INPUT_HZ, 25e-9)
+
+
+@pytest.mark.parametrize("ratios, expected", [
+    ((32.0, 2.0), True),
+    ((32.02, 1.999), True),
+    ((31.9, 2.0), False),
+    ((33.0, 2.0), False),
+    ((16.0, 2.0), False),
+    ((32.0, 1.0), False),
+    ((32.0, 2.01), False),
+    ((2.0, 32.0), False),
+])
+def test_divides(ratios, expected):
+    assert divides(ratios) is expected
+
+
+def test_divides_other_ratio():
+    assert divides((16.0, 2.0), ratio=16)
+    assert not divides((32.0, 2.0), ratio=16)
+
+
+# pass band
+
+@pytest.mark.parametrize("passed, expected", [
+    ([True, True, True, True, True], (3.2, 5.0)),
+    ([False, True, True, True, False], (3.5, 4.6)),
+    ([False, True, True, False, False], (3.5, 4.0)),
+    ([False, False, True, True, False], (4.0, 4.6)),
+    ([True, False, True, True, True], (4.0, 5.0)),
+    ([True, True, True, False, True], (3.2, 4.0)),
+    ([False, False, True, False, False], (4.0, 4.0)),
+])
+def test_pass_band(passed, expected):
+    assert pass_band(GRID, passed, 4.0) == pytest.approx(expected, rel=1e-12)
+
+
+def test_pass_band_empty_at_centre():
+    low, high = pass_band(GRID, [True, True, False, True, True], 4.0)
+    assert (low, high) == pytest.approx((5.0, 3.2), rel=1e-12)
+    assert low > 3.5 and high < 4.6
+
+
+def test_pass_band_follows_centre():
+    passed = [True, False, True, True, False]
+    assert pass_band(GRID, passed, 3.2) == pytest.approx((3.2, 3.2), rel=1e-12)
+    assert pass_band(GRID, passed, 4.6) == pytest.approx((4.0, 4.6), rel=1e-12)
+
+
+@pytest.mark.parametrize("frequencies, passed, centre", [
+    (GRID, [True] * 4, 4.0),
+    ((), [], 4.0),
+    (GRID, [True] * 5, 4.1),
+    ((3.2, 4.0, 3.5, 4.6, 5.0), [True] * 5, 4.0),
+    ((3.2, 3.5, 4.0, 4.0, 5.0), [True] * 5, 4.0),
+    ((3.2, 3.5, 4.0, np.nan, 5.0), [True] * 5, 4.0),
+    (GRID, [1, 1, 1, 1, 1], 4.0),
+    (GRID, ["yes"] * 5, 4.0),
+])
+def test_pass_band_garbled(frequencies, passed, centre):
+    with pytest.raises(MeasureError):
+        pass_band(frequencies, passed, centre)
+
+
+# standby
+
+def test_standby_ref2_and_quiet_fb():
+    time, ref2 = square(62.5e6, 150e-9, delay=1e-9)
+    ref2_hz, fb_edges = standby(time, ref2, np.zeros_like(ref2), 0.9, 25e-9)
+    assert ref2_hz == pytest.approx(62.5e6, rel=2e-3)
+    assert fb_edges == 0
+
+
+def test_standby_counts_fb_after_start_only():
+    time, ref2 = square(62.5e6, 150e-9, delay=1e-9)
+    fb = np.where((time > 10e-9) & (time < 12e-9), 1.8, 0.0)
+    assert standby(time, ref2, fb, 0.9, 25e-9)[1] == 0
+    fb = np.where((time > 30e-9) & (time < 32e-9), 1.8, 0.0)
+    assert standby(time, ref2, fb, 0.9, 25e-9)[1] == 2
+
+
+def test_standby_ref2_not_fb():
+    time, ref2 = square(62.5e6, 150e-9, delay=1e-9)
+    _, fb = square(125e6, 150e-9, delay=1e-9)
+    ref2_hz, fb_edges = standby(time, ref2, fb, 0.9, 25e-9)
+    assert ref2_hz == pytest.approx(62.5e6, rel=2e-3)
+    assert fb_edges > 20
+
+
+def test_standby_stalled_ref2():
+    time = np.linspace(0.0, 150e-9, 1000)
+    with pytest.raises(MeasureError, match="rising edges"):
+        standby(time, np.full_like(time, 1.8), np.zeros_like(time), 0.9, 25e-9)

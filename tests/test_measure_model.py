@@ -1,0 +1,88 @@
+import numpy as np
+import pytest
+
+from bench.measure import MeasureError
+from bench.measure_model import kick_shifts, noise_rms, pfd_timing, slope_at_crossings
+
+PERIOD = 250e-12
+
+
+def kicked_crossings(shift_of_phase, drift=0.0, kicks=20, spacing=8, cycles=200):
+    """Crossings of an oscillator that drifts slowly and is delayed by shift_of_phase(phase) at each kick."""
+    kick_times = 2e-9 + (np.arange(kicks) * spacing + np.arange(kicks) / kicks + 0.5 / kicks) * PERIOD
+    numbers = np.arange(cycles)
+    times = numbers * PERIOD + drift * numbers ** 2
+    for kick in kick_times:
+        phase = (kick % PERIOD) / PERIOD
+        times = np.where(times > kick, times + shift_of_phase(phase), times)
+    return times, kick_times
+
+
+def test_kick_shifts_recover_known_isf():
+    isf = lambda phase: 300e-15 * np.sin(2 * np.pi * phase) + 50e-15
+    times, kicks = kicked_crossings(isf, drift=2e-17)
+    shifts, phases = kick_shifts(times, kicks, 3.5 * PERIOD)
+    planted = (kicks % PERIOD) / PERIOD
+    # the planted phase ignores the delays already taken, which reach about 2 ps here
+    assert np.allclose(phases, planted, atol=0.015)
+    assert np.allclose(shifts, isf(planted), rtol=1e-3, atol=1e-18)
+
+
+def test_kick_shifts_sign_follows_delay():
+    later, kicks = kicked_crossings(lambda phase: 200e-15)
+    earlier, _ = kicked_crossings(lambda phase: -200e-15)
+    assert np.all(kick_shifts(later, kicks, 3.5 * PERIOD)[0] > 0)
+    assert np.all(kick_shifts(earlier, kicks, 3.5 * PERIOD)[0] < 0)
+
+
+def test_kick_shifts_reject_bad_input():
+    times, kicks = kicked_crossings(lambda phase: 100e-15)
+    with pytest.raises(MeasureError):
+        kick_shifts(np.delete(times, 50), kicks, 3.5 * PERIOD)
+    with pytest.raises(MeasureError):
+        kick_shifts(times, kicks, 7.9 * PERIOD)
+    garbled = times.copy()
+    garbled[10] = np.nan
+    with pytest.raises(MeasureError):
+        kick_shifts(garbled, kicks, 3.5 * PERIOD)
+
+
+def test_noise_rms_of_flat_density():
+    frequency = np.geomspace(1e6, 1e10, 81)
+    density = np.full_like(frequency, 3e-9)
+    assert noise_rms(frequency, density, 1e6, 4e9) == pytest.approx(3e-9 * np.sqrt(4e9 - 1e6), rel=1e-6)
+    with pytest.raises(MeasureError):
+        noise_rms(frequency, density, 1e5, 4e9)
+    with pytest.raises(MeasureError):
+        noise_rms(frequency, -density, 1e6, 4e9)
+
+
+def test_slope_at_crossings_of_sine():
+    time = np.linspace(0, 4e-9, 20001)
+    value = 0.9 + 0.5 * np.sin(2 * np.pi * 1e9 * time)
+    assert slope_at_crossings(time, value, 0.9) == pytest.approx(2 * np.pi * 1e9 * 0.5, rel=1e-3)
+    with pytest.raises(MeasureError):
+        slope_at_crossings(time, value, 2.0)
+
+
+def pfd_wave(lead, delay, overlap, cycles=4, period=8e-9):
+    time = np.arange(0, cycles * period, 1e-12)
+    phase = time % period
+    reference = np.where(phase >= 1e-9, 1.8, 0.0)
+    up = np.where((phase >= 1e-9 + delay) & (phase < 1e-9 + lead + delay + overlap), 1.8, 0.0)
+    down = np.where((phase >= 1e-9 + lead + delay) & (phase < 1e-9 + lead + delay + overlap), 1.8, 0.0)
+    return time, reference, up, down
+
+
+@pytest.mark.parametrize("delay, overlap", [(400e-12, 150e-12), (150e-12, 400e-12)])
+def test_pfd_timing_known_widths(delay, overlap):
+    time, reference, up, down = pfd_wave(0.5e-9, delay, overlap)
+    found = pfd_timing(time, reference, up, down, 0.9)
+    assert found[0] == pytest.approx(delay, rel=0.02)
+    assert found[1] == pytest.approx(overlap, rel=0.02)
+
+
+def test_pfd_timing_needs_down_pulses():
+    time, reference, up, down = pfd_wave(0.5e-9, 400e-12, 150e-12)
+    with pytest.raises(MeasureError):
+        pfd_timing(time, reference, up, np.zeros_like(down), 0.9)

@@ -1,3 +1,7 @@
-# PFD reset delay of 840 ps
+# PFD reset delay of 0.85 ns
 
-The first PFD used a delay chain of four inverters at l = 0.5. With the reference leading the feedback by 0.3 ns in a scratch transient at tt, the down pulse lasted 840 ps instead of about 150 ps, which would put a large share of the pump noise and mismatch into every cycle. The chain is now four minimum-length inverters, and the same transient gives a 154 ps down pulse.
+The first PFD delayed its reset through four inverters at l = 0.5. With the reference leading the feedback by 0.3 ns at tt, the down pulse lasted 0.85 ns and the up pulse 1.14 ns, so both sources conducted for about a tenth of the reference period. An earlier version of this note recorded a change to minimum-length inverters and a 154 ps down pulse, but that change was never made in the netlist.
+
+Shortening the chain alone was not enough. With four minimum-length inverters the overlap at the switch gates was still 400 ps, because the drivers of the steering switches had weak edges of 0.42 and 1 um driving 8 and 24 um gates. With two inverters and stronger drivers the PFD left a dead zone and gave no pulses at all with the inputs in phase.
+
+The PFD now has four minimum-length inverters in its reset chain, the last one wider because it drives both latches and both output gates. The output switch drivers have strong edges both ways. Only the dump switch drivers keep a weak edge, so that a dump switch turns off after its output switch turns on. In scratch transients of the PFD and pump with vctrl held at vdd/2 and the inputs in phase, the overlap at the switch gates is 168 ps at tt, 196 ps at ss and 148 ps at ff. The pump bench prints it as overlap_ps at every corner.

@@ -1,0 +1,80 @@
+# Control logic
+
+The control logic brings the loop up and watches it. It is clocked by ref2 (reference/2, about 62.5 MHz), which runs from the reference alone, and reset by the active-low asynchronous rst_n, whose release is synchronised to ref2. fb2 clocks only a free-running 12-bit Gray counter with an asynchronous reset. ref2 samples the counter through two flip-flops without a handshake, so a stopped fb2 reads as a zero count. vlow, vhigh, vnear_low and vnear_high are synchronised the same way.
+
+| Module | Contents |
+|---|---|
+| aubclk_ctrl | top level, Gray-to-binary conversion, thermometer decode |
+| aubclk_ctrl_pkg | register addresses, field positions, reset values and sequence lengths |
+| aubclk_sequencer | start-up, band search, release, lock verdict, loss of lock |
+| aubclk_regs | register block and read port |
+| aubclk_gray_counter | fb2 counter |
+| aubclk_sync, aubclk_reset_sync | two-stage synchronisers |
+
+## Ports
+
+| Port | Dir | Description |
+|---|---|---|
+| ref2 | in | clock, reference/2 |
+| rst_n | in | asynchronous reset, active low |
+| fb2 | in | feedback/2 |
+| vlow, vhigh | in | vmon: vctrl below 0.35 V or above vdd - 0.35 V |
+| vnear_low, vnear_high | in | vctrl inside the vmon trips by less than 0.1 V |
+| addr[5:0], wdata[15:0], write, read | in | register port, sampled on the rising edge of ref2 |
+| rdata[15:0] | out | read data, registered on a read |
+| therm[14:0] | out | bank elements, band code n turns on n elements, so a larger code lowers the frequency |
+| dac[3:0] | out | replica current code (BIAS) |
+| trim[3:0] | out | pump current code |
+| vco_en, cp_en, hold | out | oscillator and feedback divider enable, pump enable, vctrl held at vdd/2 |
+| lock, loss_of_lock | out | as in STATUS |
+
+vmon has no inner comparator pair yet. Until it has, vnear_low and vnear_high come only from the testbench, which derives them from the model's vctrl.
+
+## Registers
+
+Every register is 16 bits wide. Unmapped addresses ignore writes and read as zero.
+
+| Address | Register | Field | Bits | Reset | Access |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | enable | 0 | 0 | read/write |
+| | | start | 1 | 0 | write 1 to start, reads 0 |
+| | | relock_on_loss | 2 | 0 | read/write |
+| 0x01 | BIAS | dac | 3:0 | 8 | read/write |
+| 0x02 | BAND | band (result) | 3:0 | 0 | read only |
+| | | override enable | 4 | 0 | read/write |
+| | | override value | 15:8 | 0 | written as 0 to 255, kept clamped to 15 |
+| 0x03 | TRIM | trim (result) | 3:0 | 8 | read only |
+| | | override enable | 4 | 0 | read/write |
+| | | override value | 15:8 | 8 | written as 0 to 255, kept clamped to 15 |
+| 0x04 | LOCK | verdict window in ref2 cycles | 9:0 | 128 | read/write, raised to 16 if written lower |
+| 0x05 | STATUS | searching | 0 | 0 | read only |
+| | | search_failed | 1 | 0 | read only |
+| | | locked | 2 | 0 | read only |
+| | | loss_of_lock | 3 | 0 | sticky, write 1 to clear |
+| | | last count | 15:4 | 0 | read only |
+| 0x10 to 0x1F | TRIM_TABLE0 to 15 | trim code of the band | 3:0 | 8 | read/write |
+
+A write of CTRL with enable clear stops the oscillator and the pump at once and holds vctrl. start is taken only when the logic is idle, locked, lost or failed, so a second start during a bring-up is ignored. The band override is taken at start and then skips the search and the neighbour retry. The trim override applies at once, and a trim change while the loop is released restarts the acquisition wait, so lock drops and returns after a new verdict. A new LOCK value is taken when the next window starts.
+
+## Bring-up
+
+After BIAS, TRIM_TABLE and CTRL (enable and start) are written, the oscillator and divider are enabled with vctrl held at vdd/2 and the logic waits 64 cycles. The search then sets one band bit at a time from the MSB, waits 8 cycles and counts fb2 over 192 cycles. A bit is kept when the count is at least 191. After four bits the trim of the chosen band is applied, hold is released and the pump is enabled.
+
+The verdict window opens only after an acquisition wait of 128 cycles following release and every band or trim change. Lock is flagged when none of vlow, vhigh, vnear_low and vnear_high was set during the window and the fb2 count differs from the window by at most 1. Once locked, the loop is watched over back-to-back windows, and loss_of_lock is raised on vlow, vhigh or a difference of 2 counts or more.
+
+| Step | Cycles | At 121.9 MHz |
+|---|---|---|
+| start-up wait | 64 | 1.05 us |
+| search, 4 x (8 + 192) | 800 | 13.13 us |
+| acquisition wait | 128 | 2.10 us |
+| verdict | 128 | 2.10 us |
+| lock flagged, no retry | 1120 | 18.38 us |
+| one retry, acquisition and verdict again | 256 | 4.20 us |
+
+## Verdicts that do not lock
+
+A verdict that does not lock moves the band one step in the direction that vctrl shows at the end of the window: vlow or vnear_low selects the next higher code, vhigh or vnear_high the next lower code, without a new hold. With vctrl inside the inner window the sign of a count difference of 2 or more gives the direction. If neither gives a direction, the verdict is inconclusive and the window restarts at once.
+
+The ends of the bank are judged in closed loop. At band 0 or 15, with no band left in the direction shown, search_failed is set only if vlow or vhigh is set at the end of the window. With only the inner flag set and the count within 1, the loop is locked where it is. Codes never wrap. A dead oscillator gives a zero count, the search ends at band 0 and the verdict there finds vhigh, so it ends in search_failed. After 8 verdicts without lock search_failed is set, and a failed search turns the oscillator and the pump off.
+
+On a loss with relock_on_loss set, the whole bring-up is repeated from the start-up wait. Without it the loop keeps its codes and stays unlocked until the next start.
