@@ -22,8 +22,10 @@ lock: setup
 loop-full: setup
 	signoff sim bench/loop_full.toml loop_full --corner tt
 
+# the plot is drawn whenever the run left its tuning data, even with a row missed or pending
 tuning: setup
-	signoff sim $(CONFIG) osc --corner tt
+	rm -f build/signoff/aubclk.sim.osc/spec/osc/tt/tuning.csv
+	signoff sim $(CONFIG) osc --corner tt || echo "signoff sim exited $$?: see the rows above"
 	$(PYTHON) -m bench.plot_tuning
 
 # buffer and divider by default; BENCHES="osc pump" adds other blocks

@@ -14,16 +14,17 @@ TRIM_CODE = 8
 FMAX = 4.6e9
 
 # tuning schedule, ns
-START_NS = 30.0
+START_NS = 60.0
 BAND_SETTLE_NS = 4.0
 LEVEL_SETTLE_NS = 6.0
 MEASURE_NS = 3.0
 EDGE_NS = 0.1
 KICK = 0.2
 
-# the two halves of a measuring window must agree to this share, and a repeated point at the end to this
+# the two halves of a measuring window must agree to this share, and the first point with itself 10 ns earlier
 SETTLED_SHARE = 5e-4
-REPEAT_SHARE = 1e-3
+START_SHARE = 2.5e-4
+START_CHECK_NS = 10.0
 
 # sine drive of the divider, per side, and the second frequency of the two-run delay measurement
 DRIVE_AMPLITUDE = 0.8
@@ -65,21 +66,18 @@ def oscillator_lines(vdd, vctrl, dac, band_sources):
 
 
 def tuning_schedule(bands, levels):
-    """Segments (band, vctrl, settle start, measure start, stop) in ns, serpentine over vctrl, first point repeated."""
-    points = []
-    for index, band in enumerate(bands):
-        order = levels if index % 2 == 0 else levels[::-1]
-        points += [(band, level) for level in order]
-    points.append(points[0])
-
+    """Segments (band, vctrl, settle start, measure start, stop) in ns, bands rising, serpentine over vctrl."""
+    # a falling band code turns bank switches off and disturbs the bank's bias for tens of ns, so the
+    # bands are always visited upwards
     segments = []
     time = 0.0
     previous = None
-    for band, level in points:
-        settle = START_NS if previous is None else LEVEL_SETTLE_NS + (BAND_SETTLE_NS if band != previous else 0.0)
-        segments.append((band, level, time, time + settle, time + settle + MEASURE_NS))
-        time += settle + MEASURE_NS
-        previous = band
+    for index, band in enumerate(sorted(bands)):
+        for level in levels if index % 2 == 0 else levels[::-1]:
+            settle = START_NS if previous is None else LEVEL_SETTLE_NS + (BAND_SETTLE_NS if band != previous else 0.0)
+            segments.append((band, level, time, time + settle, time + settle + MEASURE_NS))
+            time += settle + MEASURE_NS
+            previous = band
     return segments
 
 
@@ -128,12 +126,16 @@ def tuning(corner, bands, vctrl_levels, dac=8):
             value = settled_frequency(time, swing, start * 1e-9, stop * 1e-9, SETTLED_SHARE)
         except measure.MeasureError as error:
             raise SimulationError(f"tuning, band {band} at {level:.3f} V: {error}") from error
-        found.setdefault((band, level), []).append(value)
+        found[(band, level)] = value
 
-    first, again = found[segments[0][:2]]
-    if abs(again - first) > REPEAT_SHARE * first:
-        raise SimulationError(f"tuning: band {segments[0][0]} moved {(again - first) / 1e6:.2f} MHz over the run")
-    return {band: np.array([found[(band, level)][0] for level in levels]) for band in bands}
+    # the varactor bias creeps after start-up, so the first point is taken again 10 ns earlier
+    band, level, _, start, stop = segments[0]
+    early = settled_frequency(time, swing, (start - START_CHECK_NS) * 1e-9, (stop - START_CHECK_NS) * 1e-9,
+                              SETTLED_SHARE)
+    if abs(found[(band, level)] - early) > START_SHARE * early:
+        raise SimulationError(f"tuning: band {band} still moved {(found[(band, level)] - early) / 1e6:.2f} MHz "
+                              f"in the last {START_CHECK_NS:.0f} ns of its start")
+    return {band: np.array([found[(band, level)] for level in levels]) for band in bands}
 
 
 def divider_lines(tag, vdd, frequency):
@@ -199,7 +201,7 @@ def buffer_delay(corner, load_lines, edge=50e-12):
     period = 8e-9
     body = [f"vdd vdd 0 {vdd:g}",
             f"vsource source 0 pulse(0 {vdd:g} 1n {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e})",
-            "rsource source pad 100",
+            "rsource source pad 50",
             "xbuffer pad 0 0 vdd vdd out sky130_fd_sc_hd__buf_2"] + load_lines("out")
     step = 2e-12
     control = f"tran {step:.4e} {2.5 * period:.4e} 0 {step:.4e}\nwrdata buffer_delay.dat v(source) v(out)"

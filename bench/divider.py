@@ -109,12 +109,13 @@ wrdata preset_{name}.dat v(fb)
 
 
 def first_feedback_edge(corner, name):
-    """Time of the first rising fb edge after a preset, in input cycles."""
+    """Time of the first rising fb edge after a preset, in input cycles, or None when fb does not rise."""
     spice.run(corner, f"preset_{name}", preset_deck(corner, name))
     table = spice.read_table(corner.dir / f"preset_{name}.dat")
     edges = measure.crossings(table["time"], table["v(fb)"], corner.vdd / 2, "rise")
     if edges.size < 1:
-        raise spice.SimulationError(f"no fb edge after preset {name}")
+        print(f"no fb edge after preset {name}", flush=True)
+        return None
     return edges[0] * PRESET_GHZ * 1e9
 
 
@@ -183,11 +184,15 @@ def main():
     spice.figure("div_ma", results[FREQUENCIES_GHZ.index(CENTRE_GHZ)][1] * 1e3)
 
     # preset states
+    # a divider that stalls leaves these out and goes on to the standby rows
     first_a = first_feedback_edge(corner, "a")
     first_b = first_feedback_edge(corner, "b")
-    spice.figure("preset_a_cycles", first_a)
-    spice.figure("preset_b_cycles", first_b)
-    spice.figure("preset_step_cycles", first_a - first_b)
+    if first_a is not None:
+        spice.figure("preset_a_cycles", first_a)
+    if first_b is not None:
+        spice.figure("preset_b_cycles", first_b)
+    if first_a is not None and first_b is not None:
+        spice.figure("preset_step_cycles", first_a - first_b)
 
     # disabled divider, ref2 from the reference alone
     spice.run(corner, "disabled", disabled_deck(corner))

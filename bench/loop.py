@@ -11,7 +11,7 @@ import numpy as np
 
 from bench import blocks, loop_full, measure
 from bench.measure_loop import (agreement_pct, average_power, count_error, drift, edge_lock_point,
-                                net_charge, opposes, pulse_overlap, settled_errors, solve_lock, tuning_fit)
+                                lock_vctrl, net_charge, opposes, pulse_overlap, settled_errors, tuning_fit)
 from bench.spice import ROOT, Corner, SimulationError, deck, figure, read_table, run
 
 FREF = 125e6
@@ -58,9 +58,8 @@ def cpu_seconds():
 
 
 def tspc_presets(instance, vdd, state):
-    clock = False
-    x, y = (False, not state) if clock else (not state, True)
-    return {f"{instance}.x": vdd * x, f"{instance}.y": vdd * y, f"{instance}.state": vdd * state}
+    """A div_tspc at rest with its clock low."""
+    return {f"{instance}.x": vdd * (not state), f"{instance}.y": vdd, f"{instance}.state": vdd * state}
 
 
 class Blocks:
@@ -94,7 +93,7 @@ class Blocks:
         best = None
         for band in self.bands:
             try:
-                vctrl, gain = solve_lock(self.levels, self.curves[band], TARGET)
+                vctrl, _ = lock_vctrl(self.levels, self.curves[band], TARGET)
             except measure.MeasureError:
                 continue
             if self.levels[0] <= vctrl <= self.levels[-1]:
@@ -402,6 +401,7 @@ def main():
             figure("initial_error_ps", result["all_errors"][0] * 1e12)
             figure("band", band)
             figure("vctrl_lock_v", result["vctrl"])
+            figure("kvco_mhz_per_v", lock_vctrl(block.levels, block.curves[band], TARGET)[1] / 1e6)
             agreement = model_agreement(corner, block, result)
             if agreement is not None:
                 figure("agreement_pct", agreement)
@@ -414,8 +414,7 @@ def main():
     print("run: transistor, whole pll, ten reference cycles started in lock from the settling run, "
           f"reference {PRESET_ERROR * 1e12:.0f} ps leading and lagging the lock offset", flush=True)
     results = {name: ten_cycle_figures(corner, name, table, runs[name]) for name, table in tables.items()}
-    gain = np.polyval(np.polyder(tuning_fit(block.levels, block.curves[centre["band"]], 0.0)[::-1]),
-                      centre["vctrl"])
+    _, gain = lock_vctrl(block.levels, block.curves[centre["band"]], TARGET)
     for name, result in results.items():
         print(f"# {name}: reference period {result['period_s'] * 1e9:.4f} ns, first error "
               f"{result['first_error_s'] * 1e12:.1f} ps against a lock offset of {result['offset_s'] * 1e12:.1f} ps, "

@@ -287,3 +287,17 @@ def opposes(error, charge, gain):
         if not np.isfinite(value) or value == 0:
             raise MeasureError(f"{name} must be finite and not zero")
     return bool(error * charge * gain > 0)
+
+
+def lock_vctrl(levels, frequencies, target):
+    """vctrl inside the tuning points at which the fitted curve reaches target, and the gain there (Hz/V)."""
+    coefficients = tuning_fit(levels, frequencies, 0.0)[::-1]
+    shifted = coefficients.copy()
+    shifted[-1] -= target
+    roots = np.roots(shifted)
+    roots = roots[np.abs(roots.imag) < 1e-9].real
+    low, high = float(np.min(levels)), float(np.max(levels))
+    roots = roots[(roots >= low) & (roots <= high)]
+    if roots.size != 1:
+        raise MeasureError(f"target reached {roots.size} times between {low:.3f} and {high:.3f} V")
+    return float(roots[0]), float(np.polyval(np.polyder(coefficients), roots[0]))

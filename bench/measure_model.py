@@ -105,3 +105,24 @@ def slope_at_crossings(time, value, level, start=None):
         raise MeasureError(f"only {change.size} rising crossings of {level:g}")
     slopes = (value[change + 1] - value[change]) / (time[change + 1] - time[change])
     return float(np.mean(slopes))
+
+
+def settling_constant(time, value, start):
+    """Time constant (s) of a first-order settling from start, from the time to cover 1 - 1/e of the way.
+
+    The final value is taken as the mean of the last tenth of the run, which must be flat.
+    """
+    time, value = paired(time, value, 10, "time and value")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    tail = value[time >= time[0] + 0.9 * (time[-1] - time[0])]
+    final = float(np.mean(tail))
+    travel = final - value[time >= start][0]
+    if abs(travel) < 1e-3 or np.ptp(tail) > 0.02 * abs(travel):
+        raise MeasureError("the run does not settle, or does not move")
+    target = final - travel / np.e
+    after = time >= start
+    reached = crossings(time[after], value[after], target, "rise" if travel > 0 else "fall")
+    if reached.size == 0:
+        raise MeasureError("the value never covers 1 - 1/e of the way")
+    return float(reached[0] - start), final

@@ -4,9 +4,11 @@ import resource
 import sys
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 from bench import blocks, measure
-from bench.measure_model import kick_shifts, noise_rms, pfd_timing, slope_at_crossings
+from bench.measure_loop import settled_frequency
+from bench.measure_model import kick_shifts, noise_rms, pfd_timing, settling_constant, slope_at_crossings
 from bench.spice import PARENTS, Corner, SimulationError, deck, figure, read_table, run
 from model import jitter
 from model.fit import bank_fit
@@ -24,6 +26,10 @@ LOCK_HZ = 4.0e9
 MEASURED_BANDS = (3, 12)
 CHECK_BAND = 8
 BANK_FIT_STEPS = 0.25
+TUNING_START_NS = 50.0
+TUNING_HELD_V = 0.03
+HOLD_START = 50e-9
+HOLD_RUN = 8e-6
 
 # oscillator kicks: count, spacing in cycles, cycles left to settle, charge, pulse width
 KICKS = 20
@@ -71,6 +77,80 @@ def pfd_measure(corner, vctrl):
         raise SimulationError(f"pfd timing: {error}") from error
 
 
+def hold_constant(corner):
+    """Time constant of the hold switch pulling vctrl and the filter from 0 V towards vdd/2."""
+    vdd = corner.vdd
+    body = [f"vdd vdd 0 {vdd:g}", f"ven en 0 {vdd:g}", f"vhold hold 0 pwl(0 0 {HOLD_START:.3e} 0 "
+            f"{HOLD_START + 1e-9:.3e} {vdd:g})", "vup up 0 0", f"vupb upb 0 {vdd:g}", "vdn dn 0 0",
+            f"vdnb dnb 0 {vdd:g}"] + blocks.code_sources("tr", blocks.TRIM_CODE, 4, vdd)
+    body += ["xcp vdd 0 en hold up upb dn dnb tr0 tr1 tr2 tr3 vctrl cp", "xlf vctrl 0 lf",
+             "xvmon vdd 0 vctrl vlow vhigh vmon", ".ic v(vctrl)=0 v(xlf.mid)=0"]
+    step = 2e-9
+    control = f"tran {step:.3e} {HOLD_RUN:.3e} 0 {step:.3e} uic\nwrdata hold.dat v(vctrl)"
+    run(corner, "hold", deck(corner, "hold switch settling", "\n".join(body), control))
+    table = read_table(corner.dir / "hold.dat")
+    try:
+        tau, final = settling_constant(table["time"], table["v(vctrl)"], HOLD_START)
+    except measure.MeasureError as error:
+        raise SimulationError(f"hold settling: {error}") from error
+    if abs(final - vdd / 2) > 0.05:
+        raise SimulationError(f"hold settles vctrl at {final:.3f} V, not near vdd/2")
+    return tau
+
+
+def band_curve(corner, band, levels):
+    """Frequencies of one band at each level (Hz), and the vctrl actually held at each (V).
+
+    One run with its own start, so that no bank jump shares the run.  vctrl reaches the tank
+    through the same feed as the loop helper's tuning deck; the varactor's rectified current
+    shifts it by some millivolts, so the held value is returned rather than the level.
+    """
+    vdd = corner.vdd
+    segments = []
+    time = 0.0
+    for index, level in enumerate(levels):
+        settle = TUNING_START_NS if index == 0 else blocks.LEVEL_SETTLE_NS
+        segments.append((level, time, time + settle, time + settle + blocks.MEASURE_NS))
+        time += settle + blocks.MEASURE_NS
+    source = [(0.0, levels[0])]
+    for level, start, _, _ in segments[1:]:
+        source += [(start, source[-1][1]), (start + blocks.EDGE_NS, level)]
+    bank = [f"vt{bit} t{bit} 0 {vdd if band > bit else 0:g}" for bit in range(BANDS - 1)]
+    body = blocks.oscillator_lines(vdd, "vctrl", 8, bank)
+    body += [f"vsource feed 0 {blocks.pwl(source)}",
+             f"xfeed1 feed vctrl 0 {blocks.FEED_RESISTOR}", f"xfeed2 feed vctrl 0 {blocks.FEED_RESISTOR}",
+             f"xplate vctrl 0 {blocks.FEED_PLATE}",
+             f".ic v(outp)={vdd / 2 + blocks.KICK:g} v(outn)={vdd / 2 - blocks.KICK:g} v(vctrl)={levels[0]:g}"]
+    step = 1 / (50 * blocks.FMAX)
+    control = (f"tran {step:.4e} {segments[-1][3] * 1e-9:.4e} 0 {step:.4e}\n"
+               "let swing = v(outp) - v(outn)\nwrdata band_curve.dat swing v(vctrl)")
+    name = f"band_{band}"
+    run(corner, name, deck(corner, f"oscillator tuning, band {band}", "\n".join(body),
+                           control.replace("band_curve.dat", f"{name}.dat"), parents=["vco"]))
+    table = read_table(corner.dir / f"{name}.dat")
+    frequencies, held = [], []
+    for level, _, start, stop in segments:
+        window = (table["time"] >= start * 1e-9) & (table["time"] <= stop * 1e-9)
+        held.append(float(np.mean(table["v(vctrl)"][window])))
+        if abs(held[-1] - level) > TUNING_HELD_V:
+            raise SimulationError(f"band {band}: vctrl held at {held[-1]:.4f} V for a level of {level:.4f} V")
+        try:
+            frequencies.append(settled_frequency(table["time"], table["swing"], start * 1e-9, stop * 1e-9,
+                                                 blocks.SETTLED_SHARE))
+        except measure.MeasureError as error:
+            raise SimulationError(f"band {band} at {level:.3f} V: {error}") from error
+    return np.array(frequencies), np.array(held)
+
+
+def on_levels(frequencies, held, levels):
+    """A measured curve moved from the held vctrl values onto the nominal levels."""
+    order = np.argsort(held)
+    if np.any(np.diff(held[order]) <= 0):
+        raise SimulationError("two tuning points were held at the same vctrl")
+    curve = PchipInterpolator(held[order], frequencies[order], extrapolate=True)
+    return curve(np.asarray(levels))
+
+
 def tuning_levels(vdd):
     return [round(value, 3) for value in np.linspace(0.3, vdd - 0.3, 7)]
 
@@ -82,9 +162,7 @@ def measure_blocks(corner):
     log(f"vmon trips {vlow:.3f} and {vhigh:.3f} V")
 
     r, c1, plate = blocks.filter_values(corner)
-    load = blocks.vctrl_capacitance(corner, 8, vdd / 2)
-    log(f"filter {r / 1e3:.2f} kohm, c1 {c1 * 1e12:.2f} pF, c2 plate {plate * 1e12:.3f} pF "
-        f"and {load * 1e12:.3f} pF of vctrl load")
+    log(f"filter {r / 1e3:.2f} kohm, c1 {c1 * 1e12:.2f} pF, c2 plate {plate * 1e12:.3f} pF")
 
     up, down = blocks.pump_current(corner, list(range(TRIM_CODES)), vdd / 2)
     icp = (up + down) / 2
@@ -103,24 +181,41 @@ def measure_blocks(corner):
         f"overlap {overlap * 1e12:.0f} ps")
 
     levels = tuning_levels(vdd)
-    measured = blocks.tuning(corner, MEASURED_BANDS, levels)
-    check = blocks.tuning(corner, [CHECK_BAND], [levels[len(levels) // 2]])[CHECK_BAND][0]
+    measured = {}
+    for band in MEASURED_BANDS:
+        frequencies, held = band_curve(corner, band, levels)
+        measured[band] = on_levels(frequencies, held, levels)
+        log(f"band {band:2d} held at " + " ".join(f"{value:.3f}" for value in held) + " V")
+    frequencies, held = band_curve(corner, CHECK_BAND, [levels[len(levels) // 2]])
+    check, check_at = float(frequencies[0]), float(held[0])
     for band in MEASURED_BANDS:
         log(f"band {band:2d} measured: " + " ".join(f"{value / 1e9:.4f}" for value in measured[band]) + " GHz")
     curves = bank_fit(MEASURED_BANDS, [measured[band] for band in MEASURED_BANDS], levels, BANDS)
-    error = curves[CHECK_BAND][len(levels) // 2] - check
-    step = abs(curves[CHECK_BAND - 1][len(levels) // 2] - curves[CHECK_BAND][len(levels) // 2])
+    middle = len(levels) // 2
+    error = float(on_levels(curves[CHECK_BAND], np.asarray(levels), [check_at])[0]) - check
+    step = abs(curves[CHECK_BAND - 1][middle] - curves[CHECK_BAND][middle])
     log(f"band {CHECK_BAND} measured at {check / 1e9:.4f} GHz, fitted {error / 1e6:+.2f} MHz "
         f"({error / step:+.2f} step) away")
     if abs(error) > BANK_FIT_STEPS * step:
         raise SimulationError(f"bank fit misses band {CHECK_BAND} by {error / step:.2f} step")
 
-    # the hold switch's time constant is not measured here; the plan's figure stands in
+    # vctrl load at the lock point nearest vdd/2 and at both trips; the largest counts, being the worst margin
+    fitted = LoopParams(corner=corner.name, source="bank fit", vdd=vdd, vctrl_v=levels, band_hz=curves,
+                        icp_a=list(icp), mismatch=mismatch, r_ohm=r, c1_f=c1, c2_f=plate, vlow_v=vlow,
+                        vhigh_v=vhigh, delay_s=1e-9, overlap_s=0.0, hold_tau_s=1e-6)
+    band, lock = oscillator_point(fitted, 125e6)
+    loads = [blocks.vctrl_capacitance(corner, band, level) for level in (vlow, lock, vhigh)]
+    load = max(loads)
+    log(f"vctrl load in band {band}: " + ", ".join(f"{value * 1e12:.3f} pF at {level:.3f} V"
+                                                  for value, level in zip(loads, (vlow, lock, vhigh))))
+
+    hold = hold_constant(corner)
+    log(f"hold time constant {hold * 1e6:.3f} us")
     return LoopParams(corner=corner.name, source=f"signoff sim model --corner {corner.name}", vdd=vdd,
-                      vctrl_v=levels, band_hz={band: list(curves[band]) for band in range(BANDS)},
+                      vctrl_v=levels, band_hz={code: list(curves[code]) for code in range(BANDS)},
                       icp_a=list(icp), mismatch=mismatch, r_ohm=r, c1_f=c1, c2_f=plate + load,
                       vlow_v=vlow, vhigh_v=vhigh, delay_s=divider + pfd_delay, overlap_s=overlap,
-                      hold_tau_s=LoopParams.plan().hold_tau_s)
+                      hold_tau_s=hold)
 
 
 def lock_cases(params):
@@ -170,6 +265,11 @@ def main():
     figure("bw_max_mhz", max(widths) / 1e6)
     figure("pm_min_deg", min(margins))
 
+    try:
+        from tb.lock_time import LockTimeError, measure as lock_time
+    except ImportError as error:
+        raise SimulationError(f"the lock time bench cannot be loaded: {error}") from error
+
     result = jitter_estimate(corner, params, TRIM_TABLE)
     write_noise_table(corner.dir / "phase_noise.txt", result)
     log("jitter is an estimate from .noise at bias points and the isf of charge kicks, not a noise transient")
@@ -182,6 +282,15 @@ def main():
     figure("vco_pn_1mhz_dbc", result["pn"])
     figure("vco_fom_dbc", result["fom"])
     log(f"oscillator power {result['power'] * 1e3:.2f} mW at {result['f0'] / 1e9:.4f} GHz")
+
+    # cold start of the logic around this corner's fit, worst of the three references
+    try:
+        times = lock_time(path, corner.dir / "lock_time")
+    except LockTimeError as error:
+        raise SimulationError(f"lock time: {error}") from error
+    for fref, seconds in sorted(times.items()):
+        log(f"lock from cold start at {fref / 1e6:.1f} MHz: {seconds * 1e6:.2f} us")
+    figure("lock_us", max(times.values()) * 1e6)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"ngspice cpu {usage.ru_utime + usage.ru_stime:.1f} s")

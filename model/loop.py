@@ -241,16 +241,25 @@ def trim_table(params, fref_hz):
     geometric middle of the band's bandwidths is centred.  A band with no lock point takes
     the code of the nearest band that has one.
     """
+    return common_table([params], fref_hz)
+
+
+def common_table(corners, fref_hz):
+    """One trim table for the fits of several corners, centring each band over all of them."""
     references = np.atleast_1d(np.asarray(fref_hz, dtype=float))
     chosen = {}
     for band in range(BANDS):
-        points = [(fref, lock_points(params, fref, band)) for fref in references]
-        points = [(fref, vctrl) for fref, vctrl in points if vctrl is not None]
+        points = []
+        for params in corners:
+            for fref in references:
+                vctrl = lock_points(params, fref, band)
+                if vctrl is not None:
+                    points.append((params, fref, vctrl))
         if not points:
             continue
         best = None
         for trim in range(TRIM_CODES):
-            widths = [open_loop(params, fref, band, trim, vctrl)[0] for fref, vctrl in points]
+            widths = [open_loop(params, fref, band, trim, vctrl)[0] for params, fref, vctrl in points]
             middle = math.sqrt(min(widths) * max(widths))
             score = abs(math.log(middle / BANDWIDTH_TARGET_HZ))
             if best is None or score < best[0] - 1e-9:

@@ -113,8 +113,8 @@ class Bench:
         return None
 
     async def status_until(self, mask, bound):
-        """Poll STATUS until a bit of mask is set; the value, or None at the bound."""
-        for _ in range(bound):
+        """Poll STATUS until a bit of mask is set; the value, or None after bound ref2 cycles (two a read)."""
+        for _ in range(bound // 2):
             value = await self.bus.read(regmap.STATUS)
             if value & mask:
                 return value

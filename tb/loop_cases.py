@@ -50,7 +50,7 @@ async def expect_lock(bench, record, start, bound=LOCK_BOUND, hold=HOLD_CYCLES):
 
 async def expect_failure(bench, record, start, bound=FAIL_BOUND, limit_s=None):
     status = await bench.status_until(regmap.SEARCH_FAILED, bound)
-    record.check("search_failed within bound", status is not None, f"no search_failed in {bound} reads")
+    record.check("search_failed within bound", status is not None, f"no search_failed in {bound} ref2 cycles")
     if status is not None and limit_s is not None:
         seconds = now_s() - start
         record.check("search_failed within the lock time", seconds <= limit_s, f"{seconds * 1e6:.3f} us")
@@ -107,6 +107,8 @@ async def end_band(dut, name, band, fref_hz, reachable):
             record.check(f"locked in band {band}", found == band, f"band {found}")
     else:
         await expect_failure(bench, record, start)
+        found = await read_band(bench)
+        record.check(f"band held at {band}, never wrapped", found == band, f"band {found}")
     bench.stop()
     record.verdict()
 

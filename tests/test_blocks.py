@@ -3,11 +3,12 @@ import pytest
 from bench import blocks
 
 
-def test_tuning_schedule_serpentine_with_a_repeat():
-    segments = blocks.tuning_schedule([3, 4], [0.4, 0.9, 1.4])
+def test_tuning_schedule_rising_bands_serpentine():
+    segments = blocks.tuning_schedule([4, 3], [0.4, 0.9, 1.4])
     points = [(band, level) for band, level, _, _, _ in segments]
-    assert points == [(3, 0.4), (3, 0.9), (3, 1.4), (4, 1.4), (4, 0.9), (4, 0.4), (3, 0.4)]
+    assert points == [(3, 0.4), (3, 0.9), (3, 1.4), (4, 1.4), (4, 0.9), (4, 0.4)]
     assert segments[0][3] == pytest.approx(blocks.START_NS, rel=1e-12)
+    assert segments[0][3] > blocks.START_CHECK_NS + blocks.MEASURE_NS
     band_change = segments[3]
     assert band_change[3] - band_change[2] == pytest.approx(blocks.LEVEL_SETTLE_NS + blocks.BAND_SETTLE_NS,
                                                             rel=1e-12)

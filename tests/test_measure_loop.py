@@ -258,3 +258,18 @@ def test_opposes_every_sign():
         opposes(50e-12, 0.0, 170e6)
     with pytest.raises(MeasureError):
         opposes(np.nan, 1e-15, 170e6)
+
+
+def test_lock_vctrl_rising_falling_and_out_of_reach():
+    from bench.measure_loop import lock_vctrl
+    levels = [0.4, 0.6, 1.2, 1.4]
+    rising = [3.9e9 + 170e6 * (v - 0.9) - 30e6 * (v - 0.9) ** 2 for v in levels]
+    vctrl, gain = lock_vctrl(levels, rising, 3.9e9 + 170e6 * 0.1 - 30e6 * 0.01)
+    assert vctrl == pytest.approx(1.0, rel=1e-6)
+    assert gain == pytest.approx(170e6 - 60e6 * 0.1, rel=1e-6)
+    falling = [8.0e9 - value for value in rising]
+    vctrl, gain = lock_vctrl(levels[::-1], falling[::-1], 8.0e9 - 3.9e9)
+    assert vctrl == pytest.approx(0.9, rel=1e-6)
+    assert gain == pytest.approx(-170e6, rel=1e-6)
+    with pytest.raises(MeasureError):
+        lock_vctrl(levels, rising, 4.2e9)

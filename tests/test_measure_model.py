@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from bench.measure import MeasureError
-from bench.measure_model import kick_shifts, noise_rms, pfd_timing, slope_at_crossings
+from bench.measure_model import kick_shifts, noise_rms, pfd_timing, settling_constant, slope_at_crossings
 
 PERIOD = 250e-12
 
@@ -86,3 +86,19 @@ def test_pfd_timing_needs_down_pulses():
     time, reference, up, down = pfd_wave(0.5e-9, 400e-12, 150e-12)
     with pytest.raises(MeasureError):
         pfd_timing(time, reference, up, np.zeros_like(down), 0.9)
+
+
+@pytest.mark.parametrize("start_value", [0.0, 1.8])
+def test_settling_constant_of_exponential(start_value):
+    time = np.linspace(0, 6e-6, 6001)
+    value = np.where(time < 0.5e-6, start_value,
+                     0.9 + (start_value - 0.9) * np.exp(-(time - 0.5e-6) / 0.8e-6))
+    tau, final = settling_constant(time, value, 0.5e-6)
+    assert tau == pytest.approx(0.8e-6, rel=0.01)
+    assert final == pytest.approx(0.9, rel=0.01)
+
+
+def test_settling_constant_needs_a_settled_run():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasureError):
+        settling_constant(time, time * 1e6, 0.0)

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from model.fit import bank_fit
-from model.loop import Loop, step_response, trim_table
+from model.loop import Loop, common_table, step_response, trim_table
 from model.params import LoopParams, ParamsError
 from model.zdomain import (LoopError, continuous_gain, crossover, gain_samples, open_loop,
                            open_loop_gain)
@@ -265,3 +265,12 @@ def test_bank_fit_rejects_bad_input(bands, rows):
     curves = [lc_bank(band, levels) for band in (3, 12)][:rows]
     with pytest.raises(ParamsError):
         bank_fit(bands, curves, levels, 16)
+
+
+def test_common_table_sits_between_corners(plan):
+    slow = dataclasses.replace(plan, icp_a=[value * 0.8 for value in plan.icp_a])
+    fast = dataclasses.replace(plan, icp_a=[value * 1.25 for value in plan.icp_a])
+    low, high = trim_table(fast, 125e6)[8], trim_table(slow, 125e6)[8]
+    both = common_table([slow, fast], 125e6)[8]
+    assert low < both < high
+    assert common_table([fast, slow], 125e6)[8] == both
