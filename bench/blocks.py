@@ -239,8 +239,10 @@ def vctrl_capacitance(corner, band, vctrl, parts=("vco", "cp", "vmon")):
                "let hertz = real(frequency)\nwrdata vctrl_ac.dat hertz susceptance conductance")
     run(corner, "vctrl_ac", deck(corner, "vctrl port admittance", "\n".join(body), control, parents=parents))
     table = read_table(corner.dir / "vctrl_ac.dat")
+    # near the low trip the port is about 10 % less capacitive at 2 MHz than at 0.5 MHz (tt), so the spread
+    # allowed is wider than a plain capacitor needs and the mean stands for the loop's band
     try:
-        return capacitance_fit(table["hertz"], table["susceptance"])
+        return capacitance_fit(table["hertz"], table["susceptance"], spread=0.15)
     except measure.MeasureError as error:
         raise SimulationError(f"vctrl capacitance: {error}") from error
 

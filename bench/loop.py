@@ -5,7 +5,6 @@ import json
 import re
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -376,15 +375,12 @@ def main():
                for name, band, fref, vctrl, _ in points}
     cpu_settling = cpu_seconds() - cpu_blocks
 
-    # the leading and lagging runs side by side, two ngspice processes
     start = cpu_seconds()
     centre = settled["centre"]
     bench = Transistor(corner)
     runs = reference_schedules(corner, block, centre, bench)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        tables = dict(zip(runs, pool.map(lambda name: bench.ten_cycles(name, centre["band"], centre["vctrl"],
-                                                                       centre["mid"], runs[name]["schedule"]),
-                                         runs)))
+    tables = {name: bench.ten_cycles(name, centre["band"], centre["vctrl"], centre["mid"], run["schedule"])
+              for name, run in runs.items()}
     cpu_transistor = cpu_seconds() - start
 
     for name, band, fref, vctrl, how in points:

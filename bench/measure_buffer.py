@@ -4,7 +4,8 @@ import numpy as np
 
 from bench.measure import MeasureError, crossings
 
-# share of a tank period by which a pulse may differ from its healthy length before a wrong count is blamed on it
+# A wrong count whose pulses all lie within PLAUSIBLE_POINTS of 50 has no pulse to show for it and raises,
+# so that a miscounting output never prints a passing duty cycle.
 PLAUSIBLE_POINTS = 10.0
 PERIOD_SPREAD = 0.25
 

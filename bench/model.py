@@ -27,6 +27,7 @@ MEASURED_BANDS = (3, 12)
 CHECK_BAND = 8
 BANK_FIT_STEPS = 0.25
 TUNING_START_NS = 50.0
+BANK_JUMP_SETTLE_NS = 20.0
 TUNING_HELD_V = 0.03
 HOLD_START = 50e-9
 HOLD_RUN = 8e-6
@@ -98,48 +99,54 @@ def hold_constant(corner):
     return tau
 
 
-def band_curve(corner, band, levels):
-    """Frequencies of one band at each level (Hz), and the vctrl actually held at each (V).
+def band_curve(corner, band, levels, check_band, check_level):
+    """Frequencies of one band at each level (Hz) and the vctrl held at each (V), then the check band's
+    frequency and held vctrl at check_level after a long settle, all in one run.
 
-    One run with its own start, so that no bank jump shares the run.  vctrl reaches the tank
-    through the same feed as the loop helper's tuning deck; the varactor's rectified current
-    shifts it by some millivolts, so the held value is returned rather than the level.
+    vctrl reaches the tank through the same feed as the tuning deck of the block measurements.  The
+    varactor's rectified current shifts it by some millivolts, so the held values are returned.
     """
     vdd = corner.vdd
+    points = [(band, level) for level in levels] + [(check_band, check_level)]
     segments = []
     time = 0.0
-    for index, level in enumerate(levels):
+    for index, (code, level) in enumerate(points):
         settle = TUNING_START_NS if index == 0 else blocks.LEVEL_SETTLE_NS
-        segments.append((level, time, time + settle, time + settle + blocks.MEASURE_NS))
+        if code != band:
+            settle = BANK_JUMP_SETTLE_NS
+        segments.append((code, level, time, time + settle, time + settle + blocks.MEASURE_NS))
         time += settle + blocks.MEASURE_NS
     source = [(0.0, levels[0])]
-    for level, start, _, _ in segments[1:]:
+    for _, level, start, _, _ in segments[1:]:
         source += [(start, source[-1][1]), (start + blocks.EDGE_NS, level)]
-    bank = [f"vt{bit} t{bit} 0 {vdd if band > bit else 0:g}" for bit in range(BANDS - 1)]
+    jump = segments[-1][2]
+    bank = []
+    for bit in range(BANDS - 1):
+        before, after = (vdd if band > bit else 0.0), (vdd if check_band > bit else 0.0)
+        bank.append(f"vt{bit} t{bit} 0 {blocks.pwl([(0.0, before), (jump, before), (jump + blocks.EDGE_NS, after)])}")
     body = blocks.oscillator_lines(vdd, "vctrl", 8, bank)
     body += [f"vsource feed 0 {blocks.pwl(source)}",
              f"xfeed1 feed vctrl 0 {blocks.FEED_RESISTOR}", f"xfeed2 feed vctrl 0 {blocks.FEED_RESISTOR}",
              f"xplate vctrl 0 {blocks.FEED_PLATE}",
              f".ic v(outp)={vdd / 2 + blocks.KICK:g} v(outn)={vdd / 2 - blocks.KICK:g} v(vctrl)={levels[0]:g}"]
     step = 1 / (50 * blocks.FMAX)
-    control = (f"tran {step:.4e} {segments[-1][3] * 1e-9:.4e} 0 {step:.4e}\n"
-               "let swing = v(outp) - v(outn)\nwrdata band_curve.dat swing v(vctrl)")
     name = f"band_{band}"
-    run(corner, name, deck(corner, f"oscillator tuning, band {band}", "\n".join(body),
-                           control.replace("band_curve.dat", f"{name}.dat"), parents=["vco"]))
+    control = (f"tran {step:.4e} {segments[-1][4] * 1e-9:.4e} 0 {step:.4e}\n"
+               f"let swing = v(outp) - v(outn)\nwrdata {name}.dat swing v(vctrl)")
+    run(corner, name, deck(corner, f"oscillator tuning, band {band}", "\n".join(body), control, parents=["vco"]))
     table = read_table(corner.dir / f"{name}.dat")
     frequencies, held = [], []
-    for level, _, start, stop in segments:
+    for code, level, _, start, stop in segments:
         window = (table["time"] >= start * 1e-9) & (table["time"] <= stop * 1e-9)
         held.append(float(np.mean(table["v(vctrl)"][window])))
         if abs(held[-1] - level) > TUNING_HELD_V:
-            raise SimulationError(f"band {band}: vctrl held at {held[-1]:.4f} V for a level of {level:.4f} V")
+            raise SimulationError(f"band {code}: vctrl held at {held[-1]:.4f} V for a level of {level:.4f} V")
         try:
             frequencies.append(settled_frequency(table["time"], table["swing"], start * 1e-9, stop * 1e-9,
                                                  blocks.SETTLED_SHARE))
         except measure.MeasureError as error:
-            raise SimulationError(f"band {band} at {level:.3f} V: {error}") from error
-    return np.array(frequencies), np.array(held)
+            raise SimulationError(f"band {code} at {level:.3f} V: {error}") from error
+    return np.array(frequencies[:-1]), np.array(held[:-1]), frequencies[-1], held[-1]
 
 
 def on_levels(frequencies, held, levels):
@@ -182,20 +189,23 @@ def measure_blocks(corner):
 
     levels = tuning_levels(vdd)
     measured = {}
+    checks = []
+    middle = len(levels) // 2
     for band in MEASURED_BANDS:
-        frequencies, held = band_curve(corner, band, levels)
+        frequencies, held, check, check_at = band_curve(corner, band, levels, CHECK_BAND, levels[middle])
         measured[band] = on_levels(frequencies, held, levels)
+        checks.append((check, check_at))
         log(f"band {band:2d} held at " + " ".join(f"{value:.3f}" for value in held) + " V")
-    frequencies, held = band_curve(corner, CHECK_BAND, [levels[len(levels) // 2]])
-    check, check_at = float(frequencies[0]), float(held[0])
     for band in MEASURED_BANDS:
         log(f"band {band:2d} measured: " + " ".join(f"{value / 1e9:.4f}" for value in measured[band]) + " GHz")
     curves = bank_fit(MEASURED_BANDS, [measured[band] for band in MEASURED_BANDS], levels, BANDS)
-    middle = len(levels) // 2
-    error = float(on_levels(curves[CHECK_BAND], np.asarray(levels), [check_at])[0]) - check
     step = abs(curves[CHECK_BAND - 1][middle] - curves[CHECK_BAND][middle])
-    log(f"band {CHECK_BAND} measured at {check / 1e9:.4f} GHz, fitted {error / 1e6:+.2f} MHz "
-        f"({error / step:+.2f} step) away")
+    errors = []
+    for check, check_at in checks:
+        errors.append(float(on_levels(curves[CHECK_BAND], np.asarray(levels), [check_at])[0]) - check)
+        log(f"band {CHECK_BAND} measured at {check / 1e9:.4f} GHz ({check_at:.3f} V), fitted "
+            f"{errors[-1] / 1e6:+.2f} MHz ({errors[-1] / step:+.2f} step) away")
+    error = float(measure.worst(errors))
     if abs(error) > BANK_FIT_STEPS * step:
         raise SimulationError(f"bank fit misses band {CHECK_BAND} by {error / step:.2f} step")
 
@@ -295,13 +305,6 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"ngspice cpu {usage.ru_utime + usage.ru_stime:.1f} s")
 
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError, ParamsError, LoopError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        sys.exit(1)
 
 
 # netlist flattening, so that bench sources can reach nodes inside the oscillator
@@ -668,3 +671,11 @@ def write_noise_table(path, result):
     columns.append(jitter.phase_noise_dbc(result["f0"], total))
     header = " ".join(["offset_hz", "free_running"] + names + ["locked"])
     np.savetxt(path, np.column_stack(columns), header=header, comments="")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError, ParamsError, LoopError, jitter.JitterError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

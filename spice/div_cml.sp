@@ -27,8 +27,8 @@ xm9 mp outp sense1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 xm10 mn outn sense1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm11 mn mp hold1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; w=3 did not hold state, loop gain below 1
 xm12 mp mn hold1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr5 vdd mp vss sky130_fd_pr__res_high_po w=2 l=4.3 ; 900 ohm, 0.5 V swing at 0.6 mA
-xr6 vdd mn vss sky130_fd_pr__res_high_po w=2 l=4.3
+xr5 vdd mp vss sky130_fd_pr__res_high_po w=2 l=5.5 ; 1.09 kohm, 0.65 V swing at 0.6 mA; 900 ohm lost the state at ff and 125 C
+xr6 vdd mn vss sky130_fd_pr__res_high_po w=2 l=5.5
 
 * slave latch
 xm13 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -38,8 +38,8 @@ xm16 outn mp sense2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 xm17 outp mn sense2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm18 outn outp hold2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm19 outp outn hold2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr7 vdd outp vss sky130_fd_pr__res_high_po w=2 l=4.3
-xr8 vdd outn vss sky130_fd_pr__res_high_po w=2 l=4.3
+xr7 vdd outp vss sky130_fd_pr__res_high_po w=2 l=5.5
+xr8 vdd outn vss sky130_fd_pr__res_high_po w=2 l=5.5
 
 cw_cp cp vss 2f ; 20 um m2
 cw_cn cn vss 2f ; 20 um m2

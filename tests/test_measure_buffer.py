@@ -1,9 +1,13 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from bench.measure import MeasureError
+from bench.measure import MeasureError, crossings
 from bench.measure_buffer import follower_duty, pulse_shares, reference_window
+from bench.spice import read_table
 
+CASES = Path(__file__).resolve().parent / "cases"
 PERIOD = 250e-12
 TANK = 6e-9 + PERIOD * np.arange(25)
 STOP = 13e-9
@@ -140,29 +144,36 @@ def test_pulse_shares_keep_a_cut_end_of_a_whole_period():
     assert shares == pytest.approx([40.0, 0.0], rel=1e-6)
 
 
-def long_and_glitch(long_index, glitch_index, long_high, glitch_share):
-    """A follower with one pulse stretched over a skipped edge and one glitch of glitch_share."""
+def long_and_glitch(long_index, glitch_index, long_high):
+    """A follower with one pulse stretched over a skipped edge and a 0.06 period glitch of the other level."""
     rises, falls = edges()
-    glitch = rises[glitch_index] + 0.25 * PERIOD
     if long_high:
         rises, falls = np.delete(rises, long_index + 1), np.delete(falls, long_index)
-        # a short low dip inside a high pulse
-        falls, rises = np.append(falls, glitch), np.append(rises, glitch + (1 - glitch_share) * PERIOD)
+        glitch = rises[glitch_index] + 0.6 * PERIOD
+        rises, falls = np.append(rises, glitch), np.append(falls, glitch + 0.06 * PERIOD)
     else:
         rises, falls = np.delete(rises, long_index + 1), np.delete(falls, long_index + 1)
-        rises, falls = np.append(rises, glitch), np.append(falls, glitch + glitch_share * PERIOD)
+        glitch = rises[glitch_index] + 0.2 * PERIOD
+        falls, rises = np.append(falls, glitch), np.append(rises, glitch + 0.06 * PERIOD)
     return clock(rises, falls)
 
 
 @pytest.mark.parametrize("long_index, glitch_index", [(6, 18), (18, 6)])
 def test_worst_pulse_in_both_orders(long_index, glitch_index):
-    # the stretched pulse lies 50 points from 50 and the glitch 44, on the other side
-    duty_pct, counted = follower_duty(*long_and_glitch(long_index, glitch_index, True, 0.06), 0.9, TANK)
+    # the stretched pulse reads 100 or 0 and the glitch 6 or 94, 44 points from 50 on the other side
+    duty_pct, counted = follower_duty(*long_and_glitch(long_index, glitch_index, True), 0.9, TANK)
     assert not counted
     assert duty_pct == 100.0
-    duty_pct, counted = follower_duty(*long_and_glitch(long_index, glitch_index, False, 0.94), 0.9, TANK)
+    duty_pct, counted = follower_duty(*long_and_glitch(long_index, glitch_index, False), 0.9, TANK)
     assert not counted
     assert duty_pct == 0.0
+
+
+def test_glitches_alone_read_as_the_glitch():
+    rises, falls = edges()
+    dip = rises[9] + 0.2 * PERIOD
+    time, value = clock(np.append(rises, dip + 0.06 * PERIOD), np.append(falls, dip))
+    assert follower_duty(time, value, 0.9, TANK) == (pytest.approx(94.0, rel=1e-6), False)
 
 
 @pytest.mark.parametrize("order", [(0.06, 0.2), (0.2, 0.06)])
@@ -218,3 +229,29 @@ def test_waveform_garbled(damage):
         time, value = np.array([]), np.array([])
     with pytest.raises(MeasureError):
         follower_duty(time, value, 0.9, TANK)
+
+
+# buffer bench output at tt, healthy and with the planted outbuf fault
+
+def bench_case(name):
+    table = read_table(CASES / name)
+    time = table["time"]
+    tank = crossings(time, table["v(tankp)"] - table["v(tankn)"], 0.0, "rise")
+    return table, tank[tank >= 6e-9]
+
+
+def test_healthy_bench_output():
+    table, tank = bench_case("buffer_healthy_tt.txt")
+    for side in ("p", "n"):
+        duty_pct, counted = follower_duty(table["time"], table[f"v(clk_out_{side})"], 0.9, tank)
+        assert counted
+        assert 49.5 < duty_pct < 50.5
+
+
+def test_faulted_bench_output():
+    table, tank = bench_case("buffer_outbuf_fault_tt.txt")
+    duty_pct, counted = follower_duty(table["time"], table["v(clk_out_p)"], 0.9, tank)
+    assert counted
+    assert 38.0 < duty_pct < 40.0
+    # clk_out_n rises 4 times after 6 ns and then stops high
+    assert follower_duty(table["time"], table["v(clk_out_n)"], 0.9, tank) == (100.0, False)
