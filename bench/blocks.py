@@ -26,6 +26,9 @@ SETTLED_SHARE = 5e-4
 START_SHARE = 2.5e-4
 START_CHECK_NS = 10.0
 
+# vctrl may sit this far from its source in a tuning window
+HELD_OFFSET = 0.02
+
 # sine drive of the divider, per side, and the second frequency of the two-run delay measurement
 DRIVE_AMPLITUDE = 0.8
 DRIVE_SOURCE = 50
@@ -117,16 +120,17 @@ def tuning(corner, bands, vctrl_levels, dac=8):
     time, swing, vctrl = table["time"], table["swing"], table["v(vctrl)"]
 
     found = {}
+    held = {}
     for band, level, _, start, stop in segments:
         window = (time >= start * 1e-9) & (time <= stop * 1e-9)
-        held = float(np.mean(vctrl[window]))
-        if abs(held - level) > 0.005:
-            raise SimulationError(f"tuning: vctrl at {held:.4f} V for a level of {level:.4f} V in band {band}")
+        held[(band, level)] = float(np.mean(vctrl[window]))
+        if abs(held[(band, level)] - level) > HELD_OFFSET:
+            raise SimulationError(f"tuning: vctrl at {held[(band, level)]:.4f} V for a level of {level:.4f} V "
+                                  f"in band {band}")
         try:
-            value = settled_frequency(time, swing, start * 1e-9, stop * 1e-9, SETTLED_SHARE)
+            found[(band, level)] = settled_frequency(time, swing, start * 1e-9, stop * 1e-9, SETTLED_SHARE)
         except measure.MeasureError as error:
             raise SimulationError(f"tuning, band {band} at {level:.3f} V: {error}") from error
-        found[(band, level)] = value
 
     # the varactor bias creeps after start-up, so the first point is taken again 10 ns earlier
     band, level, _, start, stop = segments[0]
@@ -135,7 +139,19 @@ def tuning(corner, bands, vctrl_levels, dac=8):
     if abs(found[(band, level)] - early) > START_SHARE * early:
         raise SimulationError(f"tuning: band {band} still moved {(found[(band, level)] - early) / 1e6:.2f} MHz "
                               f"in the last {START_CHECK_NS:.0f} ns of its start")
-    return {band: np.array([found[(band, level)] for level in levels]) for band in bands}
+
+    # the varactor's rectified current holds vctrl a few mV off the source, so a band with several levels is
+    # moved to the levels asked for along its own slope
+    curves = {}
+    for band in bands:
+        values = np.array([found[(band, level)] for level in levels])
+        measured = np.array([held[(band, level)] for level in levels])
+        if len(levels) > 1:
+            order = np.argsort(measured)
+            slope = np.interp(levels, measured[order], np.gradient(values[order], measured[order]))
+            values = values + slope * (np.array(levels) - measured)
+        curves[band] = values
+    return curves
 
 
 def divider_lines(tag, vdd, frequency):

@@ -213,7 +213,7 @@ def settle(corner, block, name, band, fref, vctrl, varactor, side):
             "varactor_f": varactor, "table": table, "ref_edges": ref_edges, "fb_edges": fb_edges,
             "all_errors": all_errors, "errors": errors, "drift": moved,
             "vctrl": float(np.mean(table["v(vctrl)"][last])), "mid": float(np.mean(table["v(xlf.mid)"][last])),
-            "overlap": pulse_overlap(time[last], table["v(up)"][last], table["v(dn)"][last], level)}
+            "window": last}
 
 
 def model_agreement(corner, block, result):
@@ -224,6 +224,12 @@ def model_agreement(corner, block, result):
     except ImportError:
         return None
     vdd = corner.vdd
+    table, window = result["table"], result["window"]
+    try:
+        overlap = pulse_overlap(table["time"][window], table["v(up)"][window], table["v(dn)"][window], vdd / 2)
+    except measure.MeasureError as error:
+        print(f"# no agreement_pct: the pump overlap for the model is not measured ({error})", flush=True)
+        return None
     up, down = blocks.pump_current(corner, list(range(16)), result["vctrl_preset"])
     currents = (up + down) / 2
     hold = blocks.hold_resistance(corner)
@@ -233,7 +239,7 @@ def model_agreement(corner, block, result):
                         icp_a=list(currents), mismatch=float((down[TRIM_CODE] - up[TRIM_CODE]) / currents[TRIM_CODE]),
                         r_ohm=block.r_ohm, c1_f=block.c1_f, c2_f=block.c2_f + load,
                         vlow_v=block.low_trip, vhigh_v=block.high_trip, delay_s=block.delay_s,
-                        overlap_s=result["overlap"], hold_tau_s=hold * (block.c1_f + block.c2_f + load))
+                        overlap_s=overlap, hold_tau_s=hold * (block.c1_f + block.c2_f + load))
     simulated = result["all_errors"]
     modelled = step_response(params, result["fref"], result["band"], TRIM_CODE, result["vctrl_preset"],
                              simulated[0], simulated.size)

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from bench.measure import MeasureError, frequency, paired
+from bench.measure import MeasureError, crossings, paired
 
 
 def _curve(vctrl, freq):
@@ -153,13 +153,22 @@ def conduction_share(time, current, share=0.1):
 
 
 def settling_error(time, value, start, stop, level=0.0):
-    """Frequency of the second half of [start, stop] less that of the first half (Hz)."""
+    """Frequency of the second half of [start, stop] less that of the first half (Hz).
+
+    Each half is timed by its crossings of both directions, so a half of two and a half cycles still
+    gives four half periods.
+    """
     if not stop > start:
         raise MeasureError("window must end after it starts")
+    edges = crossings(time, value, level, "both")
     middle = 0.5 * (start + stop)
-    first = frequency(time, value, level, start=start, stop=middle, least_cycles=2)
-    second = frequency(time, value, level, start=middle, stop=stop, least_cycles=2)
-    return second - first
+    rates = []
+    for low, high in ((start, middle), (middle, stop)):
+        inside = edges[(edges >= low) & (edges <= high)]
+        if inside.size < 4:
+            raise MeasureError(f"only {inside.size} crossings in half a window, 4 needed")
+        rates.append(0.5 * (inside.size - 1) / (inside[-1] - inside[0]))
+    return rates[1] - rates[0]
 
 
 def loaded_q(freq, magnitude):

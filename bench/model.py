@@ -12,7 +12,7 @@ from bench.measure_model import kick_shifts, noise_rms, pfd_timing, settling_con
 from bench.spice import PARENTS, Corner, SimulationError, deck, figure, read_table, run
 from model import jitter
 from model.fit import bank_fit
-from model.loop import BANDS, REFERENCES_HZ, lock_points, trim_table
+from model.loop import BANDS, REFERENCES_HZ, lock_cases, lock_points, trim_table
 from model.params import TRIM_CODES, LoopParams, ParamsError
 from model.trim import TRIM_TABLE
 from model.zdomain import LoopError, open_loop
@@ -79,7 +79,8 @@ def pfd_measure(corner, vctrl):
 
 
 def hold_constant(corner):
-    """Time constant of the hold switch pulling vctrl and the filter from 0 V towards vdd/2."""
+    """Time constant of the hold switch pulling the filter from 0 V towards vdd/2, taken on c1's node
+    because vctrl itself follows the switch within nanoseconds while c1 holds the loop's state."""
     vdd = corner.vdd
     body = [f"vdd vdd 0 {vdd:g}", f"ven en 0 {vdd:g}", f"vhold hold 0 pwl(0 0 {HOLD_START:.3e} 0 "
             f"{HOLD_START + 1e-9:.3e} {vdd:g})", "vup up 0 0", f"vupb upb 0 {vdd:g}", "vdn dn 0 0",
@@ -87,11 +88,11 @@ def hold_constant(corner):
     body += ["xcp vdd 0 en hold up upb dn dnb tr0 tr1 tr2 tr3 vctrl cp", "xlf vctrl 0 lf",
              "xvmon vdd 0 vctrl vlow vhigh vmon", ".ic v(vctrl)=0 v(xlf.mid)=0"]
     step = 2e-9
-    control = f"tran {step:.3e} {HOLD_RUN:.3e} 0 {step:.3e} uic\nwrdata hold.dat v(vctrl)"
+    control = f"tran {step:.3e} {HOLD_RUN:.3e} 0 {step:.3e} uic\nwrdata hold.dat v(xlf.mid)"
     run(corner, "hold", deck(corner, "hold switch settling", "\n".join(body), control))
     table = read_table(corner.dir / "hold.dat")
     try:
-        tau, final = settling_constant(table["time"], table["v(vctrl)"], HOLD_START)
+        tau, final = settling_constant(table["time"], table["v(xlf.mid)"], HOLD_START)
     except measure.MeasureError as error:
         raise SimulationError(f"hold settling: {error}") from error
     if abs(final - vdd / 2) > 0.05:
@@ -225,26 +226,8 @@ def measure_blocks(corner):
                       vctrl_v=levels, band_hz={code: list(curves[code]) for code in range(BANDS)},
                       icp_a=list(icp), mismatch=mismatch, r_ohm=r, c1_f=c1, c2_f=plate + load,
                       vlow_v=vlow, vhigh_v=vhigh, delay_s=divider + pfd_delay, overlap_s=overlap,
-                      hold_tau_s=hold)
-
-
-def lock_cases(params):
-    """(band, fref, vctrl) for every band at every reference it locks to inside the vmon window,
-    and at both ends of its lock range where those fall inside the reference range."""
-    low_ref, high_ref = min(REFERENCES_HZ), max(REFERENCES_HZ)
-    cases = []
-    for band in params.bands:
-        for fref in REFERENCES_HZ:
-            vctrl = lock_points(params, fref, band)
-            if vctrl is not None:
-                cases.append((band, fref, vctrl))
-        for vctrl in (params.vlow_v, params.vhigh_v):
-            fref = params.frequency(band, vctrl) / params.ratio
-            if low_ref <= fref <= high_ref:
-                cases.append((band, fref, vctrl))
-    if not cases:
-        raise LoopError("no band locks inside the vmon window at any reference")
-    return cases
+                      hold_tau_s=hold, c2_vctrl_v=sorted((vlow, lock, vhigh)),
+                      c2_by_vctrl_f=[plate + value for _, value in sorted(zip((vlow, lock, vhigh), loads))])
 
 
 def evaluate(params, table, cases):
@@ -268,7 +251,10 @@ def main():
     fitted = trim_table(params, REFERENCES_HZ)
     log("trim table fitted at this corner: " + " ".join(str(code) for code in fitted))
     log("trim table applied (the datasheet's single table): " + " ".join(str(code) for code in TRIM_TABLE))
-    results = evaluate(params, TRIM_TABLE, lock_cases(params))
+    cases = lock_cases(params)
+    if not cases:
+        raise LoopError("no band locks inside the vmon window at any reference")
+    results = evaluate(params, TRIM_TABLE, cases)
     widths = [result[4] for result in results]
     margins = [result[5] for result in results]
     figure("bw_min_mhz", min(widths) / 1e6)
@@ -630,7 +616,7 @@ def jitter_estimate(corner, params, table, fref=125e6):
     sources["bias"] = jitter.rate_noise(grid, rate)
     free_running = sources["oscillator"] + sources["bias"]
 
-    reference_shaping, oscillator_shaping = jitter.loop_shaping(params, fref, icp, kvco, grid)
+    reference_shaping, oscillator_shaping = jitter.loop_shaping(params, fref, icp, kvco, grid, params.c2_at(vctrl))
     shaped = {name: density * oscillator_shaping for name, density in sources.items()}
 
     filter_density = loglog(*filter_noise(corner, vctrl), grid)
@@ -638,7 +624,9 @@ def jitter_estimate(corner, params, table, fref=125e6):
 
     pump_density = loglog(*pump_noise(corner, trim, vctrl), grid)
     duty = params.overlap_s * fref
-    shaped["pump"] = pump_density * duty * (1 / (fref * icp)) ** 2 * reference_shaping
+    pump_white = float(np.min(pump_density))
+    shaped["pump"] = (jitter.pulsed_density(pump_density, pump_white, duty) * (1 / (fref * icp)) ** 2
+                      * reference_shaping)
 
     # edge jitter of the first stage of the divider and of the buffer: gate noise over the gate's slope
     swing = data[probes[0]]

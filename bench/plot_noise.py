@@ -26,7 +26,7 @@ def main(source, target):
             style = dict(color="grey", linestyle="--", linewidth=1)
         axes.semilogx(data[:, 0], data[:, index], label=name.replace("_", " "), **style)
     top = np.nanmax(data[:, 1:])
-    axes.set_ylim(top - 80, top + 5)
+    axes.set_ylim(max(np.nanmin(data[:, 1:]), top - 130), top + 5)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
     axes.set_title("aubclk phase noise at tt, model estimate")

@@ -1,6 +1,7 @@
 """Frequency against vctrl for every band, from the tuning.csv of an osc bench run.
 
-doc/plots/tuning_tt.png is made from `signoff sim signoff/aubclk.toml osc --corner tt`.
+doc/plots/tuning_tt.png is made from `signoff sim signoff/aubclk.toml osc --corner tt`; a second argument
+names the --out folder of another such run.
 """
 
 import sys
@@ -15,8 +16,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def main(corner="tt"):
-    source = ROOT / "build" / "signoff" / "aubclk.sim.osc" / "spec" / "osc" / corner / "tuning.csv"
+def main(corner="tt", run="build/signoff/aubclk.sim.osc"):
+    source = ROOT / run / "spec" / "osc" / corner / "tuning.csv"
     data = np.genfromtxt(source, delimiter=",", names=True)
     if data.size == 0:
         raise SystemExit(f"no tuning data in {source}")

@@ -26,20 +26,21 @@ CAP_FREQUENCY = 1e6
 # lock offset runs: in phase and with the reference leading, vctrl held
 LEAD = 25e-12
 OFFSET_CYCLES = 2
-CHARGE_STEP = 5e-12
+CHARGE_STEP = 10e-12
 
 # disabled pump, a large lead so that every pulse is wide
 DISABLED_LEAD = 1e-9
-DISABLED_CYCLES = 6
+DISABLED_CYCLES = 4
 
 # start-up wait of the sequencer, 64 ref2 cycles at the lowest reference
 HOLD_WAIT = 64 * 2 / 121.9e6
 HOLD_STEP = 1e-9
 
 # tuning runs: the first level after the oscillator's start, each later one after a vctrl step
+TUNING_LEVELS = 5
 TUNING_START = 30e-9
-TUNING_SEGMENT = 10e-9
-TUNING_WINDOW = 6e-9
+TUNING_SEGMENT = 8e-9
+TUNING_WINDOW = 5e-9
 
 # spur run with the oscillator running, whole reference periods after the first
 SPUR_CYCLES = 5
@@ -56,6 +57,10 @@ def bits(value, count):
 
 def window(vdd):
     return [WINDOW_MARGIN, vdd / 2, vdd - WINDOW_MARGIN]
+
+
+def tuning_levels(vdd):
+    return list(np.linspace(WINDOW_MARGIN, vdd - WINDOW_MARGIN, TUNING_LEVELS))
 
 
 def trim_sources(vdd, code):
@@ -80,6 +85,12 @@ def vco_lines(vdd, band, enable="vco_en"):
             f"xcml vdd 0 {enable} tankp tankn cmlp cmln div_cml\n"
             f"xconv vdd 0 {enable} cmlp cmln clk2g cml2cmos\n"
             "xdiv1 vdd 0 clk2g clk1g div_tspc\n")
+
+
+def start_state(vdd, level):
+    # the PFD has a DC solution with both outputs on, in which the dump buffer is driven away from vctrl
+    # and takes 15 ns to slew back, so both start in the state they hold between pulses
+    return f".ic v(xpfd.up_n)={vdd:g} v(xpfd.dn_n)={vdd:g} v(xcp.dump)={level:g}"
 
 
 def clock_source(name, vdd, delay):
@@ -127,7 +138,8 @@ def pump_pulses(corner, name, level, lead):
     vdd = corner.vdd
     body = (f"vdd vdd 0 {vdd:g}\n{clock_source('ref', vdd, 1e-9)}{clock_source('fb', vdd, 1e-9 + lead)}"
             f"xpfd vdd 0 ref fb up upb dn dnb pfd\nven en 0 {vdd:g}\nvhold hold 0 0\n{trim_sources(vdd, TRIM_CODE)}\n"
-            f"vport vctrl 0 {level:g}\nxcp vdd 0 en hold up upb dn dnb tr0 tr1 tr2 tr3 vctrl cp\n{vmon_lines()}")
+            f"vport vctrl 0 {level:g}\nxcp vdd 0 en hold up upb dn dnb tr0 tr1 tr2 tr3 vctrl cp\n{vmon_lines()}"
+            f"{start_state(vdd, level)}")
     stop = OFFSET_CYCLES * PERIOD
     control = (f"tran {CHARGE_STEP:g} {stop + TAIL:g} 0 {CHARGE_STEP:g}\n"
                f"wrdata {name}.txt i(vport) v(xcp.so_gate) v(xcp.do_gate)")
@@ -199,12 +211,12 @@ def tuning(corner, band, levels):
     table = read_table(corner.dir / f"{name}.txt")
     ends = [TUNING_START + index * TUNING_SEGMENT for index in range(len(levels))]
     return np.array([measure.frequency(table["time"], table["differential"], 0.0, start=end - TUNING_WINDOW,
-                                       stop=end, least_cycles=16) for end in ends])
+                                       stop=end, least_cycles=12) for end in ends])
 
 
 def lock_points(corner):
     """(band, vctrl, kvco) of every band that locks to 4.0 GHz inside the vmon window, from two tuning runs."""
-    levels = window(corner.vdd)
+    levels = tuning_levels(corner.vdd)
     curves = {band: tuning(corner, band, levels) for band in PROBE_BANDS}
     for band in PROBE_BANDS:
         print(f"# band {band}: " + ", ".join(f"{f / 1e9:.4f} GHz at {v:.3f} V" for v, f in zip(levels, curves[band])),
@@ -241,7 +253,8 @@ def locked_ripple(corner, band, level, offset):
             f"xpfd vdd 0 ref fb up upb dn dnb pfd\nven en 0 {vdd:g}\nvhold hold 0 0\n{trim_sources(vdd, TRIM_CODE)}\n"
             f"xcp vdd 0 en hold up upb dn dnb tr0 tr1 tr2 tr3 vctrl cp\nxlf vctrl 0 lf\n{vmon_lines()}"
             f"vvco_en vco_en 0 {vdd:g}\n{vco_lines(vdd, band)}"
-            f".ic v(vctrl)={level:g} v(xlf.mid)={level:g} v(tankp)={vdd / 2 + 0.2:g} v(tankn)={vdd / 2 - 0.2:g}\n")
+            f"{start_state(vdd, level)} v(vctrl)={level:g} v(xlf.mid)={level:g} v(tankp)={vdd / 2 + 0.2:g} "
+            f"v(tankn)={vdd / 2 - 0.2:g}\n")
     stop = SPUR_CYCLES * PERIOD
     step = 1 / (50 * FVCO_MAX)
     control = f"tran {step:.4g} {stop + TAIL:g} 0 {step:.4g}\nlinearize v(vctrl)\nwrdata spur_tran.txt v(vctrl)"

@@ -89,7 +89,7 @@ the divider disabled, held to 62 to 63 MHz.
    * - output buffer
      - buffer
      - fs
-     - duty_pct 49.65 and 49.72 %, outbuf_ma 0.669 to 0.670, tank_ghz 3.904
+     - duty_pct 49.66 and 49.72 %, outbuf_ma 0.669 to 0.670, tank_ghz 3.904
      - pass
      - ``signoff sim crossings/aubclk.toml buffer --samples 0 -j 1 --corner fs``
    * - feedback divider
@@ -101,9 +101,8 @@ the divider disabled, held to 62 to 63 MHz.
    * - feedback divider
      - divider
      - ff hot, low supply
-     - div_fmin_ok_ghz 5.0 and div_fmax_ok_ghz 3.2 (no band: 4.0 GHz miscounts), ref2_mhz_en_low 62.5,
-       div_ma 1.26, div_off_ua 172
-     - fail (divider_low, divider_high), ref2_standby pass
+     - div_fmin_ok_ghz 3.2, div_fmax_ok_ghz 5.0, ref2_mhz_en_low 62.5, div_ma 1.33, div_off_ua 172
+     - pass
      - ``signoff sim crossings/aubclk.toml divider --samples 0 -j 1 --corner ff --at temp=125 --at vdd=1.71``
    * - feedback divider
      - divider
@@ -114,14 +113,15 @@ the divider disabled, held to 62 to 63 MHz.
    * - feedback divider
      - divider
      - tt, res and cap low
-     - div_fmin_ok_ghz 3.2, div_fmax_ok_ghz 5.0, ref2_mhz_en_low 62.5, div_ma 1.49, div_off_ua 95.4
+     - div_fmin_ok_ghz 3.2, div_fmax_ok_ghz 5.0, ref2_mhz_en_low 62.5, div_ma 1.48, div_off_ua 95.4
      - pass
      - ``signoff sim crossings/aubclk.toml divider --samples 0 -j 1 --corner tt_rc_low``
 
-At ff, 125 C and 1.71 V the divider divides by 29.2 at 3.2 GHz and gives at most 3 fb edges from 3.5 to
-5.0 GHz, because div_cml loses its state (doc/failures/divider-cml-hot-fast.md). An empty band is printed
-with its lowest edge at the highest frequency tried and its highest edge at the lowest, so both rows fail.
-The preset figures are not printed at that crossing, since fb does not rise after either preset.
+Every run above uses the netlists with the 1.09 kohm loads in div_cml. Before that change the divider
+failed at ff, 125 C and 1.71 V: it divided by 29.2 at 3.2 GHz and gave at most 3 fb edges from 3.5 to
+5.0 GHz, because div_cml lost its state. The bench then printed div_fmin_ok_ghz 5.0 and div_fmax_ok_ghz 3.2,
+an empty band, which failed divider_low and divider_high, while ref2_standby passed at 62.5 MHz. The cause
+and the fix are in the design failure notes (div_cml lost its state at the fast corner when hot).
 
 Blocks not yet run
 ------------------

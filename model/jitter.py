@@ -104,12 +104,12 @@ def sampled_white(rate_hz, sigma_s):
     return 2 * sigma_s ** 2 / rate_hz
 
 
-def loop_shaping(params, fref_hz, icp, kvco, frequency_hz):
+def loop_shaping(params, fref_hz, icp, kvco, frequency_hz, c2=None):
     """|L/(1+L)|^2 for sources at the pfd and |1/(1+L)|^2 for sources in the oscillator."""
     frequency_hz = _array(frequency_hz, "frequency")
     if np.any(frequency_hz >= 0.5 * fref_hz):
         raise LoopError("loop shaping holds below half the reference only")
-    _, reference, oscillator = closed_loop(params, fref_hz, icp, kvco, frequency_hz)
+    _, reference, oscillator = closed_loop(params, fref_hz, icp, kvco, frequency_hz, c2)
     return np.abs(reference) ** 2, np.abs(oscillator) ** 2
 
 
@@ -136,3 +136,16 @@ def frequency_grid(fref_hz, points_per_decade=40):
     grid = np.geomspace(BAND_LOW_HZ, high, count)
     grid[-1] = high * (1 - 1e-12)
     return grid
+
+
+def pulsed_density(density, white, duty):
+    """Noise current of a source that conducts for a share duty of each reference period.
+
+    Its white part is sampled into pulses and keeps duty of its density; its slow (flicker)
+    part only scales the charge of each pulse, so it keeps duty^2 of its density.
+    """
+    density = _array(density, "density")
+    if not (0 < duty <= 1) or white < 0:
+        raise JitterError("duty must lie in (0, 1] and the white density must not be negative")
+    white = np.minimum(white, density)
+    return duty * white + duty ** 2 * (density - white)

@@ -237,24 +237,37 @@ def lock_points(params, fref_hz, band):
 def trim_table(params, fref_hz):
     """Trim code for each of the 16 bands that centres the bandwidth on 2.8 MHz.
 
-    fref_hz may be one reference or several, in which case every lock point counts and the
-    geometric middle of the band's bandwidths is centred.  A band with no lock point takes
-    the code of the nearest band that has one.
+    fref_hz may be one reference or several.  Every lock case of lock_cases counts, and the
+    geometric middle of the band's bandwidths is centred.  A band with no lock case takes the
+    code of the nearest band that has one.
     """
     return common_table([params], fref_hz)
 
 
+def lock_cases(params, references=REFERENCES_HZ):
+    """(band, fref, vctrl) for every band at every reference it locks to inside the vmon window,
+    and at both ends of its lock range where those fall inside the reference range."""
+    references = [float(value) for value in np.atleast_1d(references)]
+    low, high = min(references), max(references)
+    cases = []
+    for band in params.bands:
+        for fref in references:
+            vctrl = lock_points(params, fref, band)
+            if vctrl is not None:
+                cases.append((band, fref, vctrl))
+        for vctrl in (params.vlow_v, params.vhigh_v):
+            fref = params.frequency(band, vctrl) / params.ratio
+            if low <= fref <= high:
+                cases.append((band, fref, vctrl))
+    return cases
+
+
 def common_table(corners, fref_hz):
-    """One trim table for the fits of several corners, centring each band over all of them."""
-    references = np.atleast_1d(np.asarray(fref_hz, dtype=float))
+    """One trim table for the fits of several corners, centring each band over all their lock cases."""
     chosen = {}
+    cases = [(params, case) for params in corners for case in lock_cases(params, fref_hz)]
     for band in range(BANDS):
-        points = []
-        for params in corners:
-            for fref in references:
-                vctrl = lock_points(params, fref, band)
-                if vctrl is not None:
-                    points.append((params, fref, vctrl))
+        points = [(params, fref, vctrl) for params, (code, fref, vctrl) in cases if code == band]
         if not points:
             continue
         best = None

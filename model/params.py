@@ -41,6 +41,8 @@ class LoopParams:
     overlap_s: float
     hold_tau_s: float
     ratio: int = 32
+    c2_vctrl_v: list = field(default_factory=list)
+    c2_by_vctrl_f: list = field(default_factory=list)
     _curves: dict = field(default=None, init=False, repr=False, compare=False)
 
     def __post_init__(self):
@@ -67,6 +69,15 @@ class LoopParams:
         if grid.ndim != 1 or grid.size < 2 or not np.all(np.isfinite(grid)) or np.any(np.diff(grid) <= 0):
             raise ParamsError("vctrl_v must be an increasing list of two or more voltages")
         self.vctrl_v = [float(value) for value in grid]
+
+        points = np.asarray(self.c2_vctrl_v, dtype=float)
+        values = np.asarray(self.c2_by_vctrl_f, dtype=float)
+        if points.shape != values.shape or points.ndim != 1 or (points.size and (
+                not np.all(np.isfinite(points)) or not np.all(np.isfinite(values)) or np.any(values <= 0)
+                or np.any(np.diff(points) <= 0))):
+            raise ParamsError("c2_vctrl_v must increase and match c2_by_vctrl_f, both finite and positive")
+        self.c2_vctrl_v = [float(value) for value in points]
+        self.c2_by_vctrl_f = [float(value) for value in values]
 
         currents = np.asarray(self.icp_a, dtype=float)
         if currents.shape != (TRIM_CODES,) or not np.all(np.isfinite(currents)) or np.any(currents <= 0):
@@ -116,6 +127,12 @@ class LoopParams:
         result = slope(np.clip(np.asarray(vctrl, dtype=float), low, high))
         return float(result) if result.ndim == 0 else result
 
+    def c2_at(self, vctrl):
+        """c2 with the vctrl load at vctrl, held at the end values beyond the measured points."""
+        if not self.c2_vctrl_v:
+            return self.c2_f
+        return float(np.interp(vctrl, self.c2_vctrl_v, self.c2_by_vctrl_f))
+
     def lock_vctrl(self, band, frequency):
         """vctrl at which band runs at frequency, or None when the curve never reaches it."""
         grid = np.asarray(self.vctrl_v)
@@ -156,11 +173,12 @@ class LoopParams:
         if not isinstance(data, dict):
             raise ParamsError("loop parameters must be a JSON object")
         names = [name for name in cls.__dataclass_fields__ if not name.startswith("_")]
-        missing = [name for name in names if name not in data]
+        optional = ("c2_vctrl_v", "c2_by_vctrl_f")
+        missing = [name for name in names if name not in data and name not in optional]
         unknown = [name for name in data if name not in names]
         if missing or unknown:
             raise ParamsError(f"loop parameters missing {missing}, unknown {unknown}")
-        return cls(**{name: data[name] for name in names})
+        return cls(**{name: data[name] for name in names if name in data})
 
     @classmethod
     def from_json(cls, path):

@@ -8,33 +8,34 @@ class LoopError(ValueError):
     pass
 
 
-def _terms(params, fref_hz, icp, kvco):
+def _terms(params, fref_hz, icp, kvco, c2=None):
     if not (np.isfinite(fref_hz) and fref_hz > 0):
         raise LoopError("fref_hz must be positive")
     if not (np.isfinite(icp) and icp > 0 and np.isfinite(kvco) and kvco > 0):
         raise LoopError(f"pump current {icp} A and oscillator gain {kvco} Hz/V must be positive")
     period = 1.0 / fref_hz
-    c1, c2, r = params.c1_f, params.c2_f, params.r_ohm
+    c1, r = params.c1_f, params.r_ohm
+    c2 = params.c2_f if c2 is None else c2
     return dict(period=period, gain=icp * kvco * period / params.ratio, total=c1 + c2,
                 zero=r * c1, pole=r * c1 * c2 / (c1 + c2), delay=params.delay_s)
 
 
-def gain_samples(params, fref_hz, icp, kvco, count):
+def gain_samples(params, fref_hz, icp, kvco, count, c2=None):
     """Feedback edge shift at reference edges 1..count after a unit time error at edge 0 (s/s).
 
     The pump charge of edge 0 moves the oscillator phase from then on, and edge n sees the
     oscillator as it was one divider and pfd delay earlier.
     """
-    term = _terms(params, fref_hz, icp, kvco)
+    term = _terms(params, fref_hz, icp, kvco, c2)
     times = np.arange(1, count + 1) * term["period"] - term["delay"]
     times = np.maximum(times, 0.0)
     step = times + (term["zero"] - term["pole"]) * (1 - np.exp(-times / term["pole"]))
     return term["gain"] * step / term["total"]
 
 
-def open_loop_gain(params, fref_hz, icp, kvco, frequency_hz):
+def open_loop_gain(params, fref_hz, icp, kvco, frequency_hz, c2=None):
     """Sampled open-loop gain L(exp(j w T)) at each frequency, closed form of the modified z-transform."""
-    term = _terms(params, fref_hz, icp, kvco)
+    term = _terms(params, fref_hz, icp, kvco, c2)
     period, pole, zero = term["period"], term["pole"], term["zero"]
     first = int(np.floor(term["delay"] / period)) + 1
     lead = first * period - term["delay"]
@@ -78,11 +79,12 @@ def open_loop(params, fref_hz, band, trim, vctrl):
         raise LoopError("fref_hz must be positive")
     icp = params.icp_a[int(trim)]
     kvco = params.kvco(band, vctrl)
-    return crossover(lambda f: open_loop_gain(params, fref_hz, icp, kvco, f), 1e3, 0.5 * fref_hz)
+    c2 = params.c2_at(vctrl)
+    return crossover(lambda f: open_loop_gain(params, fref_hz, icp, kvco, f, c2), 1e3, 0.5 * fref_hz)
 
 
-def closed_loop(params, fref_hz, icp, kvco, frequency_hz):
+def closed_loop(params, fref_hz, icp, kvco, frequency_hz, c2=None):
     """Open-loop gain L and the output transfers of the loop: L/(1+L) for reference-side
     sources and 1/(1+L) for the oscillator, at each frequency below fref/2."""
-    loop = open_loop_gain(params, fref_hz, icp, kvco, frequency_hz)
+    loop = open_loop_gain(params, fref_hz, icp, kvco, frequency_hz, c2)
     return loop, loop / (1 + loop), 1 / (1 + loop)

@@ -274,3 +274,17 @@ def test_common_table_sits_between_corners(plan):
     both = common_table([slow, fast], 125e6)[8]
     assert low < both < high
     assert common_table([fast, slow], 125e6)[8] == both
+
+
+def test_c2_by_vctrl_sets_margin(plan, tmp_path):
+    light = dataclasses.replace(plan, c2_vctrl_v=[0.3, 1.5], c2_by_vctrl_f=[1.0e-12, 1.0e-12])
+    heavy = dataclasses.replace(plan, c2_vctrl_v=[0.3, 1.5], c2_by_vctrl_f=[2.0e-12, 2.0e-12])
+    assert open_loop(heavy, 125e6, 8, 8, 0.9)[1] < open_loop(light, 125e6, 8, 8, 0.9)[1]
+    sloped = dataclasses.replace(plan, c2_vctrl_v=[0.3, 1.5], c2_by_vctrl_f=[2.0e-12, 1.0e-12])
+    assert sloped.c2_at(0.9) == pytest.approx(1.5e-12, rel=1e-9)
+    assert sloped.c2_at(0.0) == pytest.approx(2.0e-12, rel=1e-9)
+    path = tmp_path / "sloped.json"
+    sloped.to_json(path)
+    assert LoopParams.from_json(path).c2_at(1.2) == pytest.approx(sloped.c2_at(1.2), rel=1e-12)
+    with pytest.raises(ParamsError):
+        dataclasses.replace(plan, c2_vctrl_v=[1.5, 0.3], c2_by_vctrl_f=[1e-12, 1e-12])
