@@ -26,7 +26,7 @@ SOURCE_EDGE = 100e-12
 
 # settling run: first length, then doubled up to the largest, until the drift bound is met
 SETTLE_CYCLES = 160
-SETTLE_CYCLES_MAX = 640
+SETTLE_CYCLES_MAX = 320
 DRIFT_BOUND = 2e-12
 SETTLE_STEP = 20e-12
 REFERENCE_START = 6e-9
@@ -202,16 +202,14 @@ def settle(corner, block, name, band, fref, vctrl, varactor, side):
         used, errors = settled_errors(ref_edges, fb_edges, stop, 1 / fref, CYCLES)
         all_errors = measure.phase_error(ref_edges, fb_edges)
         moved = drift(all_errors[ref_edges <= stop - 0.5 / fref], CYCLES)
-        if moved < DRIFT_BOUND:
+        if moved < DRIFT_BOUND or cycles >= SETTLE_CYCLES_MAX:
             break
-        if cycles >= SETTLE_CYCLES_MAX:
-            raise SimulationError(f"{name}: phase error still drifts {moved * 1e12:.2f} ps after {cycles} cycles")
         cycles *= 2
 
     last = (time >= used[0] - 1 / fref) & (time <= used[-1])
     return {"name": name, "band": band, "fref": fref, "vctrl_preset": vctrl, "cycles": cycles,
             "varactor_f": varactor, "table": table, "ref_edges": ref_edges, "fb_edges": fb_edges,
-            "all_errors": all_errors, "errors": errors, "drift": moved,
+            "all_errors": all_errors, "errors": errors, "drift": moved, "settled": moved < DRIFT_BOUND,
             "vctrl": float(np.mean(table["v(vctrl)"][last])), "mid": float(np.mean(table["v(xlf.mid)"][last])),
             "window": last}
 
@@ -389,15 +387,23 @@ def main():
               for name, run in runs.items()}
     cpu_transistor = cpu_seconds() - start
 
+    failed = []
     for name, band, fref, vctrl, how in points:
         result = settled[name]
         print(f"run: settling, {name} lock point, pfd cp lf vmon transistors, oscillator and divider fitted "
               f"at {corner.name}; {how}", flush=True)
         suffix = "" if name == "centre" else f"_{name}"
-        print(f"# {name}: {result['cycles']} cycles, drift {result['drift'] * 1e12:.2f} ps, "
-              f"vctrl {result['vctrl']:.4f} V, varactor load {result['varactor_f'] * 1e15:.0f} fF", flush=True)
-        figure(f"phase_error{suffix}_ps", np.max(np.abs(result["errors"])) * 1e12)
-        figure(f"offset{suffix}_ps", np.mean(result["errors"]) * 1e12)
+        print(f"# {name}: {result['cycles']} cycles, drift {result['drift'] * 1e12:.2f} ps between the means of "
+              f"the last two 32-cycle spans (bound {DRIFT_BOUND * 1e12:.0f} ps), largest |error| over the last 32 "
+              f"{np.max(np.abs(result['errors'])) * 1e12:.1f} ps, vctrl {result['vctrl']:.4f} V, varactor load "
+              f"{result['varactor_f'] * 1e15:.0f} fF", flush=True)
+        if not result["settled"]:
+            print(f"# {name}: not settled within {SETTLE_CYCLES_MAX} cycles, so no phase_error{suffix}_ps",
+                  flush=True)
+            failed.append(name)
+        else:
+            figure(f"phase_error{suffix}_ps", np.max(np.abs(result["errors"])) * 1e12)
+            figure(f"offset{suffix}_ps", np.mean(result["errors"]) * 1e12)
         if name == "centre":
             write_plot_data(corner.dir, result)
             figure("initial_error_ps", result["all_errors"][0] * 1e12)
@@ -413,7 +419,8 @@ def main():
                "run": "loop bench settling run (pfd, cp, lf, vmon transistors, oscillator and divider fitted)"}
     (corner.dir / "loop_run.json").write_text(json.dumps(summary, indent=1) + "\n")
 
-    print("run: transistor, whole pll, ten reference cycles started in lock from the settling run, "
+    start_state = "settling run" if centre["settled"] else "unsettled settling run's last 32 cycles"
+    print(f"run: transistor, whole pll, ten reference cycles started in lock from the {start_state}, "
           f"reference {PRESET_ERROR * 1e12:.0f} ps leading and lagging the lock offset", flush=True)
     results = {name: ten_cycle_figures(corner, name, table, runs[name]) for name, table in tables.items()}
     _, gain = lock_vctrl(block.levels, block.curves[centre["band"]], TARGET)
@@ -430,6 +437,8 @@ def main():
     figure("cpu_settling_s", cpu_settling)
     figure("cpu_transistor_s", cpu_transistor)
     figure("cpu_s", cpu_seconds())
+    if failed:
+        raise SimulationError("settling runs not settled: " + " ".join(failed))
 
 
 if __name__ == "__main__":

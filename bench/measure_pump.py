@@ -2,6 +2,9 @@
 
 import numpy as np
 
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
+
 from bench.measure import MeasureError, crossings, paired
 
 
@@ -226,3 +229,26 @@ def bank_lock_points(probe_bands, levels, frequencies, bands, target, lock):
             continue
         points.append((int(band), float(vctrl), float(kvco)))
     return points
+
+
+def monotone_lock(levels, frequencies, target):
+    """vctrl at which a tuning curve reaches target, and its gain there (Hz/V), on a monotone cubic.
+
+    The cubic (PCHIP) keeps the direction of the measured points between them, where a polynomial
+    through five points can turn over.
+    """
+    levels, frequencies = paired(levels, frequencies, 3, "tuning levels and frequencies")
+    order = np.argsort(levels)
+    levels, frequencies = levels[order], frequencies[order]
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("tuning levels repeat")
+    steps = np.diff(frequencies)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise MeasureError("tuning points are not monotonic")
+    if not min(frequencies[0], frequencies[-1]) <= target <= max(frequencies[0], frequencies[-1]):
+        raise MeasureError(f"{target:g} Hz is outside {frequencies[0]:g} to {frequencies[-1]:g} Hz")
+    curve = PchipInterpolator(levels, frequencies)
+    side = frequencies - target
+    segment = int(np.nonzero(side[:-1] * side[1:] <= 0)[0][0])
+    vctrl = brentq(lambda value: curve(value) - target, levels[segment], levels[segment + 1])
+    return float(vctrl), float(curve.derivative()(vctrl))

@@ -6,10 +6,9 @@ import sys
 import numpy as np
 
 from bench import measure
-from bench.measure_loop import lock_vctrl
 from bench.measure_pump import (bank_lock_points, capacitance, charge_per_period, largest_departure,
-                                largest_step_pct, lock_offset, mismatch_pct, overlap, ripple_amplitude, spur_dbc,
-                                trip_point, value_at)
+                                largest_step_pct, lock_offset, mismatch_pct, monotone_lock, overlap,
+                                ripple_amplitude, spur_dbc, trip_point, value_at)
 from bench.spice import Corner, SimulationError, deck, figure, read_table, run
 
 FREF = 125e6
@@ -38,8 +37,8 @@ HOLD_STEP = 1e-9
 
 # tuning runs: the first level after the oscillator's start, each later one after a vctrl step
 TUNING_LEVELS = 5
-TUNING_START = 30e-9
-TUNING_SEGMENT = 8e-9
+TUNING_START = 20e-9
+TUNING_SEGMENT = 7e-9
 TUNING_WINDOW = 5e-9
 
 # spur run with the oscillator running, whole reference periods after the first
@@ -74,6 +73,7 @@ def vmon_lines():
 
 
 def vco_lines(vdd, band, enable="vco_en"):
+    """The vco parent with its output buffers, lane drivers and the divider's first stages as loads."""
     bank = " ".join("vdd" if index < band else "0" for index in range(BANDS - 1))
     dac = "\n".join(f"vdac{index} dac{index} 0 {vdd * bit:g}" for index, bit in enumerate(bits(BIAS_CODE, 4)))
     return (f"{dac}\n"
@@ -221,7 +221,7 @@ def lock_points(corner):
     for band in PROBE_BANDS:
         print(f"# band {band}: " + ", ".join(f"{f / 1e9:.4f} GHz at {v:.3f} V" for v, f in zip(levels, curves[band])),
               file=sys.stderr)
-    points = bank_lock_points(PROBE_BANDS, levels, curves, range(BANDS), TARGET, lock_vctrl)
+    points = bank_lock_points(PROBE_BANDS, levels, curves, range(BANDS), TARGET, monotone_lock)
     for band, vctrl, kvco in points:
         print(f"# band {band} locks at {vctrl:.3f} V with {kvco / 1e6:.1f} MHz/V", file=sys.stderr)
     if not points:

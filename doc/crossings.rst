@@ -59,37 +59,37 @@ the divider disabled, held to 62 to 63 MHz.
    * - output buffer
      - buffer
      - ss cold
-     - duty_pct 49.91 and 49.98 %, outbuf_ma 0.572, tank_ghz 3.729
-     - pass
+     - duty_pct 0 and 0 % (both outputs stay low, the tank dies), outbuf_ma 0.014, tank_peak_v 0.035
+     - fail (duty_cycle)
      - ``signoff sim crossings/aubclk.toml buffer --samples 0 -j 1 --corner ss --at temp=-40``
    * - output buffer
      - buffer
      - ff hot, low supply
-     - duty_pct 50.56 and 50.61 %, outbuf_ma 0.696, tank_ghz 4.138
+     - duty_pct 50.58 and 50.63 %, outbuf_ma 0.687, tank_ghz 4.081, tank_peak_v 0.647
      - pass
      - ``signoff sim crossings/aubclk.toml buffer --samples 0 -j 1 --corner ff --at temp=125 --at vdd=1.71``
    * - output buffer
      - buffer
      - tt, res and cap high
-     - duty_pct 49.95 and 50.02 %, outbuf_ma 0.634 to 0.635, tank_ghz 3.743
+     - duty_pct 50.60 and 51.03 %, outbuf_ma 0.622 to 0.625, tank_ghz 3.808, tank_peak_v 0.531
      - pass
      - ``signoff sim crossings/aubclk.toml buffer --samples 0 -j 1 --corner tt_rc_high``
    * - output buffer
      - buffer
      - tt, res and cap low
-     - duty_pct 49.91 and 49.97 %, outbuf_ma 0.693, tank_ghz 4.114
+     - duty_pct 50.24 and 50.48 %, outbuf_ma 0.684, tank_ghz 4.107, tank_peak_v 0.671
      - pass
      - ``signoff sim crossings/aubclk.toml buffer --samples 0 -j 1 --corner tt_rc_low``
    * - output buffer
      - buffer
      - sf
-     - duty_pct 50.17 and 50.23 %, outbuf_ma 0.655, tank_ghz 3.940
+     - duty_pct 50.80 and 51.19 %, outbuf_ma 0.641 to 0.642, tank_ghz 3.975, tank_peak_v 0.513
      - pass
      - ``signoff sim crossings/aubclk.toml buffer --samples 0 -j 1 --corner sf``
    * - output buffer
      - buffer
      - fs
-     - duty_pct 49.66 and 49.72 %, outbuf_ma 0.669 to 0.670, tank_ghz 3.904
+     - duty_pct 49.90 and 50.21 %, outbuf_ma 0.666 to 0.667, tank_ghz 3.950, tank_peak_v 0.585
      - pass
      - ``signoff sim crossings/aubclk.toml buffer --samples 0 -j 1 --corner fs``
    * - feedback divider
@@ -117,7 +117,13 @@ the divider disabled, held to 62 to 63 MHz.
      - pass
      - ``signoff sim crossings/aubclk.toml divider --samples 0 -j 1 --corner tt_rc_low``
 
-Every run above uses the netlists with the 1.09 kohm loads in div_cml. Before that change the divider
+The buffer runs use the tank with the current-limited class-C core and measure from 16 to
+22 ns. At ss cold that tank decays after its kick to a differential peak of 0.05 V, so both outputs stay low
+and the duty cycle reads 0, which is a failure of the tank rather than of the buffer (design failure notes,
+class-C tank dies at ss cold and squegs in a mismatch sample). The divider bench drives div_cml from a
+sine source and does not depend on the tank.
+
+Every divider run above uses the netlists with the 1.09 kohm loads in div_cml. Before that change the divider
 failed at ff, 125 C and 1.71 V: it divided by 29.2 at 3.2 GHz and gave at most 3 fb edges from 3.5 to
 5.0 GHz, because div_cml lost its state. The bench then printed div_fmin_ok_ghz 5.0 and div_fmax_ok_ghz 3.2,
 an empty band, which failed divider_low and divider_high, while ref2_standby passed at 62.5 MHz. The cause

@@ -2,10 +2,9 @@ import numpy as np
 import pytest
 
 from bench.measure import MeasureError, worst
-from bench.measure_loop import lock_vctrl
-from bench.measure_pump import (bank_lock_points, capacitance, charge_per_period, gain, largest_departure, largest_step_pct,
-                                lock_offset, mismatch_pct, overlap, ripple_amplitude, spur_dbc, trip_point,
-                                value_at)
+from bench.measure_pump import (bank_lock_points, capacitance, charge_per_period, gain, largest_departure,
+                                largest_step_pct, lock_offset, mismatch_pct, monotone_lock, overlap,
+                                ripple_amplitude, spur_dbc, trip_point, value_at)
 
 FREF = 125e6
 PERIOD = 1 / FREF
@@ -247,16 +246,16 @@ def exact_lock(band, target):
 
 
 def test_bank_lock_points_match_the_tank_in_both_orders():
-    levels = [0.35, 0.9, 1.45]
+    levels = list(np.linspace(0.35, 1.45, 5))
     target = 4.0e9
     frequencies = {band: tank(band, levels) for band in (0, 15)}
     for probe in ((0, 15), (15, 0)):
-        points = bank_lock_points(probe, levels, frequencies, range(16), target, lock_vctrl)
+        points = bank_lock_points(probe, levels, frequencies, range(16), target, monotone_lock)
         assert [point[0] for point in points] == [9, 10, 11, 12, 13, 14]
         for band, vctrl, kvco in points:
             expected_vctrl, expected_kvco = exact_lock(band, target)
-            assert vctrl == pytest.approx(expected_vctrl, rel=3e-2, abs=0)
-            assert kvco == pytest.approx(expected_kvco, rel=5e-2, abs=0)
+            assert vctrl == pytest.approx(expected_vctrl, rel=5e-3, abs=0)
+            assert kvco == pytest.approx(expected_kvco, rel=1e-2, abs=0)
     highest = max(points, key=lambda point: point[2])
     assert highest[0] == 14
 
@@ -265,13 +264,40 @@ def test_bank_lock_points_reject_bad_probes():
     levels = [0.35, 0.9, 1.45]
     frequencies = {band: tank(band, levels) for band in (0, 15)}
     with pytest.raises(MeasureError):
-        bank_lock_points((0, 0), levels, frequencies, range(16), 4e9, lock_vctrl)
+        bank_lock_points((0, 0), levels, frequencies, range(16), 4e9, monotone_lock)
     with pytest.raises(MeasureError):
         bank_lock_points((0, 15), levels[:2], {0: frequencies[0][:2], 15: frequencies[15][:2]}, range(16), 4e9,
-                         lock_vctrl)
+                         monotone_lock)
     garbled = {0: frequencies[0], 15: np.array([np.nan, 1.0, 1.0])}
     with pytest.raises(MeasureError):
-        bank_lock_points((0, 15), levels, garbled, range(16), 4e9, lock_vctrl)
+        bank_lock_points((0, 15), levels, garbled, range(16), 4e9, monotone_lock)
     crossing = {0: frequencies[0], 15: frequencies[0][::-1]}
     with pytest.raises(MeasureError):
-        bank_lock_points((0, 15), levels, crossing, range(16), 4e9, lock_vctrl)
+        bank_lock_points((0, 15), levels, crossing, range(16), 4e9, monotone_lock)
+
+
+def test_monotone_lock_known_tank_in_both_directions():
+    levels = np.linspace(0.35, 1.45, 5)
+    frequencies = tank(11, levels)
+    vctrl, kvco = monotone_lock(levels, frequencies, 4.0e9)
+    expected_vctrl, expected_kvco = exact_lock(11, 4.0e9)
+    assert vctrl == pytest.approx(expected_vctrl, rel=5e-3, abs=0)
+    assert kvco == pytest.approx(expected_kvco, rel=1e-2, abs=0)
+    assert monotone_lock(levels[::-1], frequencies[::-1], 4.0e9)[0] == pytest.approx(vctrl, rel=1e-9, abs=0)
+    falling = monotone_lock(levels, frequencies[::-1], 4.0e9)
+    assert falling[1] == pytest.approx(-kvco, rel=1e-9, abs=0)
+
+
+def test_monotone_lock_rejects_bad_curves():
+    levels = np.linspace(0.35, 1.45, 5)
+    frequencies = tank(11, levels)
+    with pytest.raises(MeasureError):
+        monotone_lock(levels, frequencies, 3.0e9)
+    bent = frequencies.copy()
+    bent[2] = bent[4] + 1e6
+    with pytest.raises(MeasureError):
+        monotone_lock(levels, bent, 4.0e9)
+    with pytest.raises(MeasureError):
+        monotone_lock(levels[:4], frequencies, 4.0e9)
+    with pytest.raises(MeasureError):
+        monotone_lock(np.array([0.35, 0.35, 0.9, 1.2, 1.45]), frequencies, 4.0e9)
