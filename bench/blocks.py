@@ -1,5 +1,7 @@
 """Short transistor measurements of the loop's blocks at the signoff corner."""
 
+import re
+
 import numpy as np
 
 from bench import measure
@@ -229,12 +231,18 @@ def buffer_delay(corner, load_lines, edge=50e-12):
         raise SimulationError(f"buffer delay: {error}") from error
 
 
-def vctrl_capacitance(corner, band, vctrl, parts=("vco", "cp", "vmon")):
+def vctrl_parts(corner):
+    """The blocks on vctrl besides the filter: vco, cp and vmon, and vnear when the netlist holds it."""
+    cells = set(re.findall(r"^\.subckt\s+(\S+)", corner.netlist.read_text(), re.M | re.I))
+    return ("vco", "cp", "vmon") + (("vnear",) if "vnear" in cells else ())
+
+
+def vctrl_capacitance(corner, band, vctrl, parts=None):
     """Capacitance on vctrl of everything but the loop filter, by .ac port admittance (F)."""
     vdd = corner.vdd
-    parts = set(parts)
-    if not parts or parts - {"vco", "cp", "vmon"}:
-        raise SimulationError(f"vctrl parts must come from vco, cp and vmon, not {sorted(parts)}")
+    parts = set(vctrl_parts(corner) if parts is None else parts)
+    if not parts or parts - {"vco", "cp", "vmon", "vnear"}:
+        raise SimulationError(f"vctrl parts must come from vco, cp, vmon and vnear, not {sorted(parts)}")
     body = [f"vdd vdd 0 {vdd:g}", f"vport vctrl 0 dc {vctrl:g} ac 1"]
     if "cp" in parts:
         body += [f"ven en 0 {vdd:g}", "vhold hold 0 0", "vup up 0 0", f"vupb upb 0 {vdd:g}",
@@ -244,6 +252,10 @@ def vctrl_capacitance(corner, band, vctrl, parts=("vco", "cp", "vmon")):
         body += ["xvmon vdd 0 vctrl vlow vhigh vmon",
                  "xlow vlow 0 0 vdd vdd low_n sky130_fd_sc_hd__inv_1",
                  "xhigh vhigh 0 0 vdd vdd high_n sky130_fd_sc_hd__inv_1"]
+    if "vnear" in parts:
+        body += ["xvnear vdd 0 vctrl near_low near_high vnear",
+                 "xnear_low near_low 0 0 vdd vdd near_low_n sky130_fd_sc_hd__inv_1",
+                 "xnear_high near_high 0 0 vdd vdd near_high_n sky130_fd_sc_hd__inv_1"]
     parents = []
     if "vco" in parts:
         bank = [f"vt{bit} t{bit} 0 {vdd if band > bit else 0:g}" for bit in range(BANDS - 1)]

@@ -157,7 +157,11 @@ def settling_deck(corner, block, name, band, fref, vctrl, plate_side, cycles):
              "xref2 vdd 0 ref ref2 div_tspc", "cw_ref ref 0 10f", "cref2 ref2 0 2f",
              "xcp vdd 0 cp_en hold up upb dn dnb tr0 tr1 tr2 tr3 vctrl cp",
              "xlf vctrl 0 lf",
-             "xvmon vdd 0 vctrl vlow vhigh vmon", "cvlow vlow 0 2f", "cvhigh vhigh 0 2f",
+             "xvmon vdd 0 vctrl vlow vhigh vmon", "cvlow vlow 0 2f", "cvhigh vhigh 0 2f"]
+    if "vnear" in blocks.vctrl_parts(corner):
+        lines += ["xvnear vdd 0 vctrl vnear_low vnear_high vnear", "cvnear_low vnear_low 0 2f",
+                  "cvnear_high vnear_high 0 2f"]
+    lines += [
              "* fitted oscillator and divider",
              f"xvaractor vctrl 0 sky130_fd_pr__cap_mim_m3_1 w={plate_side:.3f} l={plate_side:.3f}",
              f"btheta 0 theta i={PHASE_SCALE:g}*({oscillator}/{RATIO} - {fref:.9e})",
@@ -181,8 +185,9 @@ def settling_deck(corner, block, name, band, fref, vctrl, plate_side, cycles):
 
 def varactor_plate(corner, band, vctrl):
     """The oscillator's share of the vctrl load (F) and the side (um) of a mim plate that stands for it."""
-    full = blocks.vctrl_capacitance(corner, band, vctrl)
-    own = blocks.vctrl_capacitance(corner, band, vctrl, parts=("cp", "vmon"))
+    parts = blocks.vctrl_parts(corner)
+    full = blocks.vctrl_capacitance(corner, band, vctrl, parts=parts)
+    own = blocks.vctrl_capacitance(corner, band, vctrl, parts=[part for part in parts if part != "vco"])
     if full - own <= 0:
         raise SimulationError(f"oscillator load on vctrl is {full - own:g} F")
     return full - own, blocks.mim_plate(corner, full - own)
@@ -430,8 +435,15 @@ def main():
               f"pump charge {result['charge_c'] * 1e15:.1f} fC, errors "
               + " ".join(f"{value * 1e12:.1f}" for value in result["errors_s"]), flush=True)
     figure("count_error", max(result["count_error"] for result in results.values()))
-    figure("correction_sign", int(all(opposes(result["first_error_s"] - result["offset_s"], result["charge_c"], gain)
-                                      for result in results.values())))
+    # both runs share the start state, so what they have in common (a residual frequency offset or a lock offset
+    # off the settling run's) is taken out, and each run's error and charge are judged against the pair's mean
+    error_mean = np.mean([result["first_error_s"] for result in results.values()])
+    charge_mean = np.mean([result["charge_c"] for result in results.values()])
+    for name, result in results.items():
+        print(f"# {name}: error {(result['first_error_s'] - error_mean) * 1e12:+.1f} ps and pump charge "
+              f"{(result['charge_c'] - charge_mean) * 1e15:+.1f} fC against the mean of both runs", flush=True)
+    figure("correction_sign", int(all(opposes(result["first_error_s"] - error_mean, result["charge_c"] - charge_mean,
+                                              gain) for result in results.values())))
     figure("power_mw", np.mean([result["power_w"] for result in results.values()]) * 1e3)
     figure("cpu_blocks_s", cpu_blocks)
     figure("cpu_settling_s", cpu_settling)

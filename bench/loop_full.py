@@ -1,6 +1,7 @@
 """Closed-loop lock of the whole transistor pll at one corner, 1.4 us from a preset start."""
 
 import json
+import re
 import resource
 import sys
 
@@ -8,7 +9,7 @@ import numpy as np
 
 from bench import measure
 from bench.measure_loop import average_power, settled_errors, solve_lock
-from bench.spice import Corner, SimulationError, deck, figure, read_table, run
+from bench.spice import ROOT, Corner, SimulationError, deck, figure, read_table, run
 
 FREF = 125e6
 PERIOD = 1 / FREF
@@ -67,7 +68,12 @@ class Bench:
         codes.update({f"t{i}": high if i < band else low for i in range(15)})
         ports = ["vdd", "0", "ref", f"{tag}_clk_out_p", f"{tag}_clk_out_n", "vco_en", "cp_en", "hold"]
         ports += [f"d{i}" for i in range(4)] + [f"tr{i}" for i in range(4)] + [f"t{i}" for i in range(15)]
-        ports += [f"{tag}_fb2", f"{tag}_ref2", f"{tag}_vlow", f"{tag}_vhigh"]
+        # the monitor outputs after the codes (vlow, vhigh and any added since) are read from the pll itself
+        header = re.search(r"^\.subckt\s+pll\s+(.*)$", (ROOT / "spice" / "pll.sp").read_text(), re.M)
+        outputs = header.group(1).split()[len(ports):] if header else []
+        if outputs[:2] != ["fb2", "ref2"]:
+            raise SimulationError("spice/pll.sp does not end its ports with fb2, ref2 and the monitor outputs")
+        ports += [f"{tag}_{port}" for port in outputs]
         ports = [f"{tag}_{port}" if port in codes else port for port in ports]
 
         lines = [f"x{tag} " + " ".join(ports) + f" {self.cell}"]
@@ -76,7 +82,7 @@ class Bench:
             lines.append(f"x{tag}_lane_{side} {tag}_clk_out_{side} 0 0 vbench vbench {tag}_lane_{side} "
                          "sky130_fd_sc_hd__clkbuf_16")
             lines.append(f"c{tag}_lane_{side} {tag}_lane_{side} 0 50f")
-        lines += [f"c{tag}_{name} {tag}_{name} 0 2f" for name in ("fb2", "ref2", "vlow", "vhigh")]
+        lines += [f"c{tag}_{name} {tag}_{name} 0 2f" for name in outputs]
         return lines
 
     def supplies(self, ref_delay):

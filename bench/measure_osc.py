@@ -84,10 +84,22 @@ def kvco_ratio(vctrl, freq, hold_v, step, reach=1.1):
     if not step > 0:
         raise MeasureError("band step must be positive")
     slope = np.diff(freq) / np.diff(vctrl)
-    if np.any(slope <= 0):
-        raise MeasureError("tuning curve is not rising")
+    # only the rising run of segments around the hold point counts; the lock range must lie inside it
+    around = int(np.clip(np.searchsorted(vctrl, hold_v) - 1, 0, slope.size - 1))
+    if slope[around] <= 0:
+        raise MeasureError("tuning curve is not rising at the hold point")
+    first, last = around, around
+    while first > 0 and slope[first - 1] > 0:
+        first -= 1
+    while last < slope.size - 1 and slope[last + 1] > 0:
+        last += 1
+    cut_below, cut_above = first > 0, last < slope.size - 1
+    vctrl, freq, slope = vctrl[first:last + 2], freq[first:last + 2], slope[first:last + 1]
     middle = 0.5 * (vctrl[1:] + vctrl[:-1])
     hold = _at(vctrl, freq, hold_v)
+    # a lock range that runs past the sweep is taken to the sweep's end, as np.interp does
+    if (cut_below and hold - reach * step < freq[0]) or (cut_above and hold + reach * step > freq[-1]):
+        raise MeasureError("tuning curve is not rising over the whole lock range")
     ends = np.interp([hold - reach * step, hold + reach * step], freq, vctrl)
     inside = slope[(middle > ends[0]) & (middle < ends[1])]
     gains = np.concatenate([np.interp(ends, middle, slope), inside])

@@ -4,7 +4,7 @@ xrl1 vdd high_ref vss sky130_fd_pr__res_high_po w=0.35 l=32.5 ; short by the off
 xrl2 high_ref low_ref vss sky130_fd_pr__res_high_po w=0.35 l=109.58
 xrl3 low_ref vss vss sky130_fd_pr__res_high_po w=0.35 l=34.21
 
-* bias, about 4 uA a branch
+* bias, about 3.3 uA a branch at tt
 xrbn vdd nbias vss sky130_fd_pr__res_high_po w=0.35 l=300.54
 xmbn nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrbp pbias vss vss sky130_fd_pr__res_high_po w=0.35 l=200.04

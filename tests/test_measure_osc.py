@@ -98,6 +98,18 @@ def test_kvco_ratio_falling_curve_raises():
         kvco_ratio(VCTRL, LINEAR[::-1], 0.9, 46e6)
 
 
+def test_kvco_ratio_ignores_a_dip_outside_the_lock_range_only():
+    # the last segment falls, 0.34 V above the lock range's top at 1.237 V
+    dipped = LINEAR.copy()
+    dipped[-1] = dipped[-2] - 1e6
+    assert kvco_ratio(VCTRL, dipped, 0.9, 46e6) == pytest.approx(1.0, rel=1e-9)
+    # a fall inside the lock range is an error
+    dipped = LINEAR.copy()
+    dipped[4] = dipped[3] - 1e6
+    with pytest.raises(MeasureError):
+        kvco_ratio(VCTRL, dipped, 0.9, 46e6)
+
+
 def test_saturation_margin_ignores_off_samples():
     vds = np.array([0.9, 0.2, 0.5, 0.05])
     vdsat = np.array([0.1, 0.15, 0.1, 0.1])

@@ -19,7 +19,7 @@ The control logic brings the loop up and watches it. It is clocked by ref2 (refe
 | rst_n | in | asynchronous reset, active low |
 | fb2 | in | feedback/2 |
 | vlow, vhigh | in | vmon: vctrl below 0.35 V or above vdd - 0.35 V |
-| vnear_low, vnear_high | in | vctrl inside the vmon trips by less than 0.1 V |
+| vnear_low, vnear_high | in | vctrl outside the inner window of vnear, about 0.1 V inside the vmon trips |
 | addr[5:0], wdata[15:0], write, read | in | register port, sampled on the rising edge of ref2 |
 | rdata[15:0] | out | read data, registered on a read |
 | therm[14:0] | out | bank elements, band code n turns on n elements, so a larger code lowers the frequency |
@@ -28,7 +28,7 @@ The control logic brings the loop up and watches it. It is clocked by ref2 (refe
 | vco_en, cp_en, hold | out | oscillator and feedback divider enable, pump enable, vctrl held at vdd/2 |
 | lock, loss_of_lock | out | as in STATUS |
 
-vmon has no inner comparator pair yet. Until it has, vnear_low and vnear_high come only from the testbench, which derives them from the model's vctrl.
+vnear_low and vnear_high come from vnear, a second window comparator on vctrl whose trips sit about 0.1 V inside those of vmon. In the cocotb bench they are derived from the model's vctrl.
 
 ## Registers
 

@@ -4,4 +4,4 @@ The first PFD delayed its reset through four inverters at l = 0.5. With the refe
 
 Shortening the chain alone was not enough. With four minimum-length inverters the overlap at the switch gates was still 400 ps, because the drivers of the steering switches had weak edges of 0.42 and 1 um driving 8 and 24 um gates. With two inverters and stronger drivers the PFD left a dead zone and gave no pulses at all with the inputs in phase.
 
-The PFD now has four minimum-length inverters in its reset chain, the last one wider because it drives both latches and both output gates. The output switch drivers have strong edges both ways. Only the dump switch drivers keep a weak edge, so that a dump switch turns off after its output switch turns on. In scratch transients of the PFD and pump with vctrl held at vdd/2 and the inputs in phase, the overlap at the switch gates is 168 ps at tt, 196 ps at ss and 148 ps at ff. The pump bench prints it as overlap_ps at every corner.
+The PFD now has four minimum-length inverters in its reset chain, the last one wider because it drives both latches and both output gates. The output switch drivers have strong edges, except for a somewhat weaker falling edge of dn that evens the down charge with the up charge. The dump switch drivers keep a weak edge, so that a dump switch turns off after its output switch turns on. The pump bench prints the overlap at the pump's output switch gates (overlap_ps, reference 25 ps ahead, vctrl at vdd/2): 195 ps at tt, 235 ps at ss and 164 ps at ff (signoff sim signoff/aubclk.toml pump, schematic).

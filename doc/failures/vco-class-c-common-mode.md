@@ -8,4 +8,4 @@ A core scaled to a third of the first-cut width, with the same fixed-bias replic
 
 With both pairs ac-coupled and biased at fixed voltages, nothing ties the common mode, so it settles where one pair leaves saturation. A scheme that worked in scratch put a replica directly on each nmos gate, so the rectified gate swing set the core mean current, and biased the pmos gates from a divider between the sensed common mode and vdd. At tt it gave 1.84 mA, a least saturation margin of +0.155 V and 0.81 to 1.08 V differential over the bands, but it squegged once the pmos pair was biased into class C as well (vco-class-c-self-bias.md).
 
-The tank now limits the current with an nfet tail under the nmos pair and defines the common mode with the pmos gates. Each pmos gate sits on a divider of res_high_po between its diode replica (50 um, about 0.45 V below vdd) and a common-mode node sensed from both tank nodes through 100 kohm. The pmos pair must carry exactly the tail current, so the common mode moves until the divider gives the pmos gates the voltage that does so, about 0.95 V at tt with the replica 0.3 of the way from the common mode. A rise in the common mode lifts the pmos gates and cuts the pmos current, which holds it there.
+The tank now limits the current with an nfet tail under the nmos pair and defines the common mode with the pmos gates. Each pmos gate sits on a divider of res_high_po between its diode replica (50 um, about 0.45 V below vdd) and a common-mode node sensed from both tank nodes through 100 kohm. The pmos pair must carry exactly the tail current, so the common mode moves until the divider gives the pmos gates the voltage that does so, 0.95 to 1.0 V at tt, with each pmos gate a third of the way from its replica to the common mode. A rise in the common mode lifts the pmos gates and cuts the pmos current, which holds it there.
