@@ -11,7 +11,7 @@ import numpy as np
 from bench import blocks, loop_full, measure
 from bench.measure_loop import (agreement_pct, average_power, count_error, drift, edge_lock_point,
                                 lock_vctrl, net_charge, opposes, pulse_overlap, settled_errors, tuning_fit)
-from bench.spice import ROOT, Corner, SimulationError, deck, figure, read_table, run
+from bench.spice import ROOT, Corner, SimulationError, deck, figure, run
 
 FREF = 125e6
 FREF_RANGE = (121.9e6, 128.1e6)
@@ -383,14 +383,7 @@ def main():
     settled = {name: settle(corner, block, name, band, fref, vctrl, *plates[name])
                for name, band, fref, vctrl, _ in points}
     cpu_settling = cpu_seconds() - cpu_blocks
-
-    start = cpu_seconds()
     centre = settled["centre"]
-    bench = Transistor(corner)
-    runs = reference_schedules(corner, block, centre, bench)
-    tables = {name: bench.ten_cycles(name, centre["band"], centre["vctrl"], centre["mid"], run["schedule"])
-              for name, run in runs.items()}
-    cpu_transistor = cpu_seconds() - start
 
     failed = []
     for name, band, fref, vctrl, how in points:
@@ -423,6 +416,15 @@ def main():
                "cycles": centre["cycles"],
                "run": "loop bench settling run (pfd, cp, lf, vmon transistors, oscillator and divider fitted)"}
     (corner.dir / "loop_run.json").write_text(json.dumps(summary, indent=1) + "\n")
+    figure("cpu_blocks_s", cpu_blocks)
+    figure("cpu_settling_s", cpu_settling)
+
+    start = cpu_seconds()
+    bench = Transistor(corner)
+    runs = reference_schedules(corner, block, centre, bench)
+    tables = {name: bench.ten_cycles(name, centre["band"], centre["vctrl"], centre["mid"], run["schedule"])
+              for name, run in runs.items()}
+    cpu_transistor = cpu_seconds() - start
 
     start_state = "settling run" if centre["settled"] else "unsettled settling run's last 32 cycles"
     print(f"run: transistor, whole pll, ten reference cycles started in lock from the {start_state}, "
@@ -445,8 +447,6 @@ def main():
     figure("correction_sign", int(all(opposes(result["first_error_s"] - error_mean, result["charge_c"] - charge_mean,
                                               gain) for result in results.values())))
     figure("power_mw", np.mean([result["power_w"] for result in results.values()]) * 1e3)
-    figure("cpu_blocks_s", cpu_blocks)
-    figure("cpu_settling_s", cpu_settling)
     figure("cpu_transistor_s", cpu_transistor)
     figure("cpu_s", cpu_seconds())
     if failed:
