@@ -9,6 +9,7 @@ from scipy.interpolate import PchipInterpolator
 from bench import blocks, measure
 from bench.measure_loop import settled_frequency
 from bench.measure_model import kick_shifts, noise_rms, pfd_timing, settling_constant, slope_at_crossings
+from bench.window import window_trips
 from bench.spice import PARENTS, Corner, SimulationError, deck, figure, read_table, run
 from model import jitter
 from model.fit import bank_fit
@@ -27,7 +28,7 @@ MEASURED_BANDS = (3, 12)
 CHECK_BAND = 8
 BANK_FIT_STEPS = 0.25
 TUNING_START_NS = 50.0
-BANK_JUMP_SETTLE_NS = 20.0
+BANK_JUMP_SETTLE_NS = 40.0
 LEVEL_SETTLE_NS = 10.0
 TUNING_HELD_V = 0.03
 HOLD_START = 50e-9
@@ -169,6 +170,8 @@ def measure_blocks(corner):
     vdd = corner.vdd
     vlow, vhigh = blocks.vmon_trips(corner)
     log(f"vmon trips {vlow:.3f} and {vhigh:.3f} V")
+    trips = window_trips(corner)
+    log(f"vnear trips {trips['vnear_low']:.3f} and {trips['vnear_high']:.3f} V")
 
     r, c1, plate = blocks.filter_values(corner)
     log(f"filter {r / 1e3:.2f} kohm, c1 {c1 * 1e12:.2f} pF, c2 plate {plate * 1e12:.3f} pF")
@@ -231,7 +234,8 @@ def measure_blocks(corner):
                       vctrl_v=levels, band_hz={code: list(curves[code]) for code in range(BANDS)},
                       icp_a=list(icp), mismatch=mismatch, r_ohm=r, c1_f=c1, c2_f=plate + load,
                       vlow_v=vlow, vhigh_v=vhigh, delay_s=divider + pfd_delay, overlap_s=overlap,
-                      hold_tau_s=hold, c2_vctrl_v=sorted((vlow, lock, vhigh)),
+                      hold_tau_s=hold, vnear_low_v=trips["vnear_low"], vnear_high_v=trips["vnear_high"],
+                      c2_vctrl_v=sorted((vlow, lock, vhigh)),
                       c2_by_vctrl_f=[plate + value for _, value in sorted(zip((vlow, lock, vhigh), loads))])
 
 

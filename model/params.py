@@ -43,6 +43,8 @@ class LoopParams:
     ratio: int = 32
     c2_vctrl_v: list = field(default_factory=list)
     c2_by_vctrl_f: list = field(default_factory=list)
+    vnear_low_v: float = None
+    vnear_high_v: float = None
     _curves: dict = field(default=None, init=False, repr=False, compare=False)
 
     def __post_init__(self):
@@ -69,6 +71,16 @@ class LoopParams:
         if grid.ndim != 1 or grid.size < 2 or not np.all(np.isfinite(grid)) or np.any(np.diff(grid) <= 0):
             raise ParamsError("vctrl_v must be an increasing list of two or more voltages")
         self.vctrl_v = [float(value) for value in grid]
+
+        if (self.vnear_low_v is None) != (self.vnear_high_v is None):
+            raise ParamsError("vnear_low_v and vnear_high_v come together")
+        if self.vnear_low_v is not None:
+            for name in ("vnear_low_v", "vnear_high_v"):
+                value = getattr(self, name)
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+                    raise ParamsError(f"{name} must be a finite number, not {value!r}")
+            if not self.vlow_v < self.vnear_low_v < self.vnear_high_v < self.vhigh_v:
+                raise ParamsError("the vnear trips must lie inside the vmon window, low below high")
 
         points = np.asarray(self.c2_vctrl_v, dtype=float)
         values = np.asarray(self.c2_by_vctrl_f, dtype=float)
@@ -173,7 +185,7 @@ class LoopParams:
         if not isinstance(data, dict):
             raise ParamsError("loop parameters must be a JSON object")
         names = [name for name in cls.__dataclass_fields__ if not name.startswith("_")]
-        optional = ("c2_vctrl_v", "c2_by_vctrl_f")
+        optional = ("c2_vctrl_v", "c2_by_vctrl_f", "vnear_low_v", "vnear_high_v")
         missing = [name for name in names if name not in data and name not in optional]
         unknown = [name for name in data if name not in names]
         if missing or unknown:

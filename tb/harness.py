@@ -95,7 +95,8 @@ class Bench:
     async def bring_up(self, params, fref_hz, relock=False, table=None):
         """BIAS and TRIM_TABLE as the bring-up routine writes them, then CTRL.start; returns the start time."""
         await self.bus.write(regmap.BIAS, BIAS_CODE)
-        for band, code in enumerate(table or trim_table(params, fref_hz)):
+        # the table the model bench applies: fitted over the whole reference range
+        for band, code in enumerate(table or trim_table(params, REFERENCES_HZ)):
             await self.bus.write(regmap.TRIM_TABLE + band, code)
         ctrl = regmap.ENABLE | regmap.START | (regmap.RELOCK_ON_LOSS if relock else 0)
         return await self.bus.write(regmap.CTRL, ctrl)

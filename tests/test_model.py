@@ -288,3 +288,11 @@ def test_c2_by_vctrl_sets_margin(plan, tmp_path):
     assert LoopParams.from_json(path).c2_at(1.2) == pytest.approx(sloped.c2_at(1.2), rel=1e-12)
     with pytest.raises(ParamsError):
         dataclasses.replace(plan, c2_vctrl_v=[1.5, 0.3], c2_by_vctrl_f=[1e-12, 1e-12])
+
+
+def test_vnear_trips_inside_the_window(plan):
+    inner = dataclasses.replace(plan, vnear_low_v=0.45, vnear_high_v=1.35)
+    assert inner.vnear_low_v == pytest.approx(0.45, rel=1e-12)
+    for low, high in ((0.30, 1.35), (0.45, None), (1.35, 0.45)):
+        with pytest.raises(ParamsError):
+            dataclasses.replace(plan, vnear_low_v=low, vnear_high_v=high)
