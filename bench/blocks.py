@@ -16,7 +16,7 @@ TRIM_CODE = 8
 FMAX = 4.6e9
 
 # tuning schedule, ns
-START_NS = 60.0
+START_NS = 200.0
 BAND_SETTLE_NS = 4.0
 LEVEL_SETTLE_NS = 6.0
 MEASURE_NS = 3.0

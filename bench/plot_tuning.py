@@ -28,7 +28,7 @@ def main(corner="tt", run="build/signoff/aubclk.sim.osc"):
     axes.axhspan(3.90, 4.10, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"osc bench tuning, {corner}", fontsize=9)
+    axes.set_title(f"osc bench tuning, {corner}, schematic ({run})", fontsize=8)
     axes.legend(title="band", fontsize=5, title_fontsize=6, ncol=2, loc="center left", bbox_to_anchor=(1.0, 0.5))
     figure.tight_layout()
     target = ROOT / "doc" / "plots" / f"tuning_{corner}.png"
