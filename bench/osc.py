@@ -385,23 +385,29 @@ def main():
     for band, (v, f) in enumerate(per_band):
         try:
             below, above = measure_osc.reach_steps(v, f, hold_v, low, high, steps[band])
-            ratio = measure_osc.kvco_ratio(v, f, hold_v, steps[band])
             gain = measure_osc.kvco(v, f, hold_v)
         except measure.MeasureError as error:
             raise spice.SimulationError(f"band {band}: {error}") from error
+        # a curve that stops rising inside the lock range has no flatness; the row is then left unmeasured
+        try:
+            ratios.append(measure_osc.kvco_ratio(v, f, hold_v, steps[band]))
+        except measure.MeasureError as error:
+            ratios.append(None)
+            print(f"osc: band {band}: {error}", file=sys.stderr)
         below_all.append(below)
         above_all.append(above)
-        ratios.append(ratio)
         gains.append(gain)
         spice.figure(f"hold_ghz_b{band}", hold_f[band] / 1e9)
         spice.figure(f"reach_below_steps_b{band}", below)
         spice.figure(f"reach_above_steps_b{band}", above)
         spice.figure(f"kvco_mhz_per_v_b{band}", gain / 1e6)
-        spice.figure(f"kvco_ratio_b{band}", ratio)
+        if ratios[-1] is not None:
+            spice.figure(f"kvco_ratio_b{band}", ratios[-1])
         spice.figure(f"conduction_pct_b{band}", 100 * max(result["conduction"][band]))
     spice.figure("reach_min_below_steps", np.min(below_all))
     spice.figure("reach_min_above_steps", np.min(above_all))
-    spice.figure("kvco_ratio", np.max(ratios))
+    if all(ratio is not None for ratio in ratios):
+        spice.figure("kvco_ratio", max(ratios))
     spice.figure("kvco_mhz_per_v", np.min(gains) / 1e6)
     spice.figure("kvco_max_mhz_per_v", np.max(gains) / 1e6)
     spice.figure("conduction_max_pct", 100 * max(max(shares) for shares in result["conduction"].values()))

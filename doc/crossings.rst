@@ -129,10 +129,36 @@ failed at ff, 125 C and 1.71 V: it divided by 29.2 at 3.2 GHz and gave at most 3
 an empty band, which failed divider_low and divider_high, while ref2_standby passed at 62.5 MHz. The cause
 and the fix are in the design failure notes (div_cml lost its state at the fast corner when hot).
 
-Blocks not yet run
-------------------
+Charge pump
+-----------
 
-The oscillator (osc bench), the charge pump (pump bench) and the whole loop (loop bench) are not yet run at
-the crossings, because their netlists are being redesigned and a figure from the netlists as they stand
-would not describe the design. They will be run with ``make crossings BENCHES="osc pump loop"`` once their
-netlists have settled. The loop bench takes 30 to 40 minutes of CPU for each crossing.
+The pump bench was run at ss cold and at ff hot with low supply, with pfd.sp and cp.sp as they stood after
+their latest changes. It is held by the rows of the specification and of the project configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - Crossing
+     - Figures
+     - Result
+   * - ss cold
+     - spur_dbc -47.72, trim_step_max_pct 5.18, overlap_ps 266, pump_mismatch_pct 2.73,
+       static_offset_ps 21.7, disabled_mv 0.563, hold_error_mv 10.21, icp_ua 374.6, kvco_mhz_per_v 371.6
+     - fail (pfd_overlap, static_offset, hold_settle); ref_spur, trim_step, pump_mismatch, cp_disable pass
+   * - ff hot, low supply
+     - spur_dbc -66.77, trim_step_max_pct 5.01, overlap_ps 178.1, pump_mismatch_pct 5.77,
+       static_offset_ps 9.92, disabled_mv 3.08, hold_error_mv 1.88, icp_ua 438.4, kvco_mhz_per_v 182.7
+     - fail (pump_mismatch, cp_disable); ref_spur, trim_step, pfd_overlap, static_offset, hold_settle pass
+
+The commands were ``signoff sim crossings/aubclk.toml pump --samples 0 -j 1 --corner ss --at temp=-40`` and
+``signoff sim crossings/aubclk.toml pump --samples 0 -j 1 --corner ff --at temp=125 --at vdd=1.71``.
+
+Not yet run
+-----------
+
+The pump bench at tt with res and cap high and low, the osc bench at every crossing and the loop bench at
+every crossing are not run yet. The osc bench takes about 20 minutes and the loop bench 30 to 40 minutes of
+CPU for each crossing, and only one simulation was run at a time. The buffer bench's result at ss cold
+already shows that the tank does not sustain its oscillation there. They are run with
+``make crossings BENCHES="osc pump loop"``.
