@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/aubclk.toml
 
-.PHONY: setup build test lock loop-full tuning gmid signoff
+.PHONY: setup build test lock two-run tuning gmid signoff
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -19,8 +19,10 @@ lock: setup
 	signoff sim $(CONFIG) loop --corner tt || echo "signoff sim exited $$?: see the rows above"
 	$(PYTHON) -m bench.plot_lock
 
-loop-full: setup
-	signoff sim bench/loop_full.toml loop_full --corner tt
+# the settling run and the ten transistor cycles, outside CI because they take longer than the whole loop
+two-run: setup
+	signoff sim bench/two_run.toml loop --corner tt --out build/two_run || echo "signoff sim exited $$?: see the rows above"
+	$(PYTHON) -m bench.plot_lock --folder build/two_run/spec/loop/tt --out build/two_run/lock_two_run_tt.png
 
 # the plot is drawn whenever the run left its tuning data, even with a row missed or pending
 tuning: setup

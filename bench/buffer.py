@@ -9,9 +9,8 @@ from bench.spice import Corner, SimulationError, deck, figure, read_table, run
 DAC_CODE = 8
 BAND = 8
 STEP = 4e-12
-# the class-C tank reaches its amplitude about 14 ns after the kick
-SETTLE = 16e-9
-STOP = 22e-9
+SETTLE = 6e-9
+STOP = 12e-9
 LEAST_CYCLES = 16
 
 BODY = """

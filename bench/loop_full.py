@@ -255,7 +255,7 @@ def main():
 
     write_plot_data(corner.dir, table, ref_edges, all_errors)
 
-    summary = {"corner": corner.name, "run": "whole transistor pll closed loop (make loop-full)", "band": band, "trim": TRIM_CODE,
+    summary = {"corner": corner.name, "run": "whole transistor pll closed loop", "band": band, "trim": TRIM_CODE,
                "vctrl_lock_v": vctrl, "first_edge_s": first_edge, "reference_path_s": path_delay}
     (corner.dir / "loop_run.json").write_text(json.dumps(summary, indent=1) + "\n")
 

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from bench.measure import MeasureError, crossings, paired
+from bench.measure import MeasureError, paired
 
 
 def _curve(vctrl, freq):
@@ -84,22 +84,10 @@ def kvco_ratio(vctrl, freq, hold_v, step, reach=1.1):
     if not step > 0:
         raise MeasureError("band step must be positive")
     slope = np.diff(freq) / np.diff(vctrl)
-    # only the rising run of segments around the hold point counts; the lock range must lie inside it
-    around = int(np.clip(np.searchsorted(vctrl, hold_v) - 1, 0, slope.size - 1))
-    if slope[around] <= 0:
-        raise MeasureError("tuning curve is not rising at the hold point")
-    first, last = around, around
-    while first > 0 and slope[first - 1] > 0:
-        first -= 1
-    while last < slope.size - 1 and slope[last + 1] > 0:
-        last += 1
-    cut_below, cut_above = first > 0, last < slope.size - 1
-    vctrl, freq, slope = vctrl[first:last + 2], freq[first:last + 2], slope[first:last + 1]
+    if np.any(slope <= 0):
+        raise MeasureError("tuning curve is not rising")
     middle = 0.5 * (vctrl[1:] + vctrl[:-1])
     hold = _at(vctrl, freq, hold_v)
-    # a lock range that runs past the sweep is taken to the sweep's end, as np.interp does
-    if (cut_below and hold - reach * step < freq[0]) or (cut_above and hold + reach * step > freq[-1]):
-        raise MeasureError("tuning curve is not rising over the whole lock range")
     ends = np.interp([hold - reach * step, hold + reach * step], freq, vctrl)
     inside = slope[(middle > ends[0]) & (middle < ends[1])]
     gains = np.concatenate([np.interp(ends, middle, slope), inside])
@@ -133,109 +121,3 @@ def largest_pair(terminals):
     if not np.all(np.isfinite(stack)):
         raise MeasureError("waveform holds a value that is not finite")
     return float(np.max(np.max(stack, axis=0) - np.min(stack, axis=0)))
-
-
-def tuning_range(band_low, band_high):
-    """Lowest and highest frequency that any band reaches inside the vctrl window."""
-    low = np.asarray(band_low, dtype=float)
-    high = np.asarray(band_high, dtype=float)
-    if low.shape != high.shape or low.ndim != 1 or low.size < 1:
-        raise MeasureError("band edges must be equal 1-D arrays")
-    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
-        raise MeasureError("band edge that is not finite")
-    if np.any(high <= low):
-        raise MeasureError("a band whose top edge is not above its bottom edge")
-    return float(np.min(low)), float(np.max(high))
-
-
-def conduction_share(time, current, share=0.1):
-    """Part of the time during which a device carries at least share of its peak current."""
-    time, current = paired(time, current, 3, "time and current")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not increase")
-    current = np.abs(current)
-    if not np.max(current) > 0:
-        raise MeasureError("device carries no current")
-    on = current >= share * np.max(current)
-    # trapezoid weights, so an uneven time step counts by its length
-    weight = np.zeros_like(time)
-    weight[:-1] += 0.5 * np.diff(time)
-    weight[1:] += 0.5 * np.diff(time)
-    return float(np.sum(weight[on]) / np.sum(weight))
-
-
-def settling_error(time, value, start, stop, level=0.0):
-    """Frequency of the second half of [start, stop] less that of the first half (Hz).
-
-    Each half is timed by its crossings of both directions, so a half of two and a half cycles still
-    gives four half periods.
-    """
-    if not stop > start:
-        raise MeasureError("window must end after it starts")
-    edges = crossings(time, value, level, "both")
-    middle = 0.5 * (start + stop)
-    rates = []
-    for low, high in ((start, middle), (middle, stop)):
-        inside = edges[(edges >= low) & (edges <= high)]
-        if inside.size < 4:
-            raise MeasureError(f"only {inside.size} crossings in half a window, 4 needed")
-        rates.append(0.5 * (inside.size - 1) / (inside[-1] - inside[0]))
-    return rates[1] - rates[0]
-
-
-def loaded_q(freq, magnitude):
-    """Resonance frequency and loaded Q (centre over the -3 dB width) of an impedance peak."""
-    freq, magnitude = paired(freq, magnitude, 5, "frequency and impedance")
-    if np.any(np.diff(freq) <= 0):
-        raise MeasureError("frequency does not increase")
-    if np.any(magnitude <= 0):
-        raise MeasureError("impedance magnitude must be positive")
-    peak = int(np.argmax(magnitude))
-    half = magnitude[peak] / np.sqrt(2.0)
-    below = np.nonzero(magnitude[:peak] < half)[0]
-    above = np.nonzero(magnitude[peak:] < half)[0]
-    if below.size == 0 or above.size == 0:
-        raise MeasureError("the -3 dB points of the peak lie outside the sweep")
-    i = below[-1]
-    low = np.interp(half, [magnitude[i], magnitude[i + 1]], [freq[i], freq[i + 1]])
-    j = peak + above[0]
-    high = np.interp(half, [magnitude[j], magnitude[j - 1]], [freq[j], freq[j - 1]])
-    centre = float(np.sqrt(low * high))
-    return centre, centre / float(high - low)
-
-
-def drift_margin(below, above, drift, placement=1.0):
-    """Least reach left after a placement and a drift, each band; drift in steps, positive upward.
-
-    A band whose hold point rises must be pulled down by the loop, so a rise is taken from the reach
-    below and a fall from the reach above.
-    """
-    below = np.asarray(below, dtype=float)
-    above = np.asarray(above, dtype=float)
-    drift = np.asarray(drift, dtype=float)
-    if not (below.shape == above.shape == drift.shape) or below.ndim != 1 or below.size < 1:
-        raise MeasureError("reach and drift must be equal 1-D arrays")
-    if not (np.all(np.isfinite(below)) and np.all(np.isfinite(above)) and np.all(np.isfinite(drift))):
-        raise MeasureError("reach or drift that is not finite")
-    reach = np.where(drift > 0, below, above)
-    return float(np.min(reach - placement - np.abs(drift)))
-
-
-def pushing(freq_low, freq_high, supply_low, supply_high):
-    """Largest frequency change per volt of supply over the bands given (Hz/V, signed)."""
-    freq_low, freq_high = paired(freq_low, freq_high, 1, "frequencies at the two supplies")
-    if not supply_high > supply_low:
-        raise MeasureError("supplies must be given low first")
-    slope = (freq_high - freq_low) / (supply_high - supply_low)
-    return float(slope[np.argmax(np.abs(slope))])
-
-
-def ripple(time, value, start, stop):
-    """Peak-to-peak of a waveform inside [start, stop] about its straight-line trend."""
-    time, value = paired(time, value, 3, "time and value")
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 3:
-        raise MeasureError("fewer than three samples in the window")
-    t, v = time[inside], value[inside]
-    trend = np.polyval(np.polyfit(t - t[0], v, 1), t - t[0])
-    return float(np.ptp(v - trend))

@@ -1,11 +1,8 @@
-"""Pump measurements: currents, PFD overlap, lock offset, hold settling, ripple and spur, trip points."""
+"""Pump measurements: ripple at the reference, spur, trip points, trim steps, port capacitance."""
 
 import numpy as np
 
-from scipy.interpolate import PchipInterpolator
-from scipy.optimize import brentq
-
-from bench.measure import MeasureError, crossings, paired
+from bench.measure import MeasureError, crossings
 
 
 def _finite(*arrays):
@@ -89,17 +86,17 @@ def largest_step_pct(currents, nominal):
     return float(np.max(np.abs(np.diff(currents))) / nominal * 100)
 
 
-def mismatch_pct(up, down):
-    """Down minus up current over their mean, in percent, for each pair."""
-    up = np.atleast_1d(np.asarray(up, dtype=float))
-    down = np.atleast_1d(np.asarray(down, dtype=float))
-    if up.shape != down.shape or up.size == 0:
-        raise MeasureError("up and down must be equal and not empty")
-    _finite(up, down)
-    mean = (up + down) / 2
-    if np.any(up <= 0) or np.any(down <= 0):
+def mismatch_pct(source, sink):
+    """Up minus down current over their mean, in percent, for each pair."""
+    source = np.atleast_1d(np.asarray(source, dtype=float))
+    sink = np.atleast_1d(np.asarray(sink, dtype=float))
+    if source.shape != sink.shape or source.size == 0:
+        raise MeasureError("source and sink must be equal and not empty")
+    _finite(source, sink)
+    mean = (source + sink) / 2
+    if np.any(mean <= 0):
         raise MeasureError("pump current is not positive")
-    return (down - up) / mean * 100
+    return (source - sink) / mean * 100
 
 
 def capacitance(frequency, susceptance):
@@ -112,143 +109,3 @@ def capacitance(frequency, susceptance):
     if np.any(frequency <= 0):
         raise MeasureError("frequency must be positive")
     return susceptance / (2 * np.pi * frequency)
-
-
-def _uniform(time, value, start, stop, step):
-    time, value = paired(time, value, 3, "time and value")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not increase")
-    if not (start < stop and start >= time[0] and stop <= time[-1]):
-        raise MeasureError(f"window {start} to {stop} is not inside the data")
-    grid = np.arange(start, stop, step)
-    return grid, np.interp(grid, time, value)
-
-
-def overlap(time, up_gate, dn_gate, level, start, stop, periods):
-    """Time per period with both sources switched to vctrl: up_gate below level and dn_gate above it.
-
-    The pfet output switch of the up source is on with its gate low, the nfet of the down source with
-    its gate high.  Each gate must switch at least once per period inside the window.
-    """
-    if periods < 1 or int(periods) != periods:
-        raise MeasureError("periods must be a whole number of at least 1")
-    step = (stop - start) / 200000
-    grid, up = _uniform(time, up_gate, start, stop, step)
-    _, dn = _uniform(time, dn_gate, start, stop, step)
-    up_on = up < level
-    dn_on = dn > level
-    for name, on in (("up", up_on), ("down", dn_on)):
-        edges = np.count_nonzero(on[1:] & ~on[:-1])
-        if edges < periods:
-            raise MeasureError(f"{name} switch turned on {edges} times in {periods} periods")
-    return float(np.count_nonzero(up_on & dn_on) * step / periods)
-
-
-def charge_per_period(time, current, start, stop, periods):
-    """Mean charge a period from a current over [start, stop], which must span the whole periods."""
-    time, current = paired(time, current, 3, "time and current")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not increase")
-    if periods < 1 or not (start < stop and start >= time[0] and stop <= time[-1]):
-        raise MeasureError("window must lie inside the data and hold a period")
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(points, time, current)
-    return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2) / periods)
-
-
-def lock_offset(leads, charges):
-    """Lead of the reference at which the net charge a period is zero, from a straight-line fit.
-
-    The charge must grow with the lead (a later feedback edge gives more up charge); anything else is
-    not a working PFD and pump.
-    """
-    leads = np.asarray(leads, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if leads.ndim != 1 or leads.shape != charges.shape or leads.size < 2:
-        raise MeasureError("at least two leads with one charge each are needed")
-    _finite(leads, charges)
-    if np.ptp(leads) <= 0:
-        raise MeasureError("the leads are all equal")
-    slope, intercept = np.polyfit(leads, charges, 1)
-    if not slope > 0:
-        raise MeasureError(f"net charge does not grow with the lead (slope {slope:g} C/s)")
-    return float(-intercept / slope)
-
-
-def value_at(time, value, at):
-    """Value interpolated at one time inside the data."""
-    time, value = paired(time, value, 2, "time and value")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not increase")
-    if not time[0] <= at <= time[-1]:
-        raise MeasureError(f"{at} is outside the data")
-    return float(np.interp(at, time, value))
-
-
-def largest_departure(time, value, start):
-    """Largest distance of value from its value at start, from start to the end (sign kept)."""
-    time, value = paired(time, value, 2, "time and value")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not increase")
-    if not time[0] <= start < time[-1]:
-        raise MeasureError(f"{start} is outside the data")
-    first = np.interp(start, time, value)
-    later = value[time >= start] - first
-    return float(later[np.argmax(np.abs(later))])
-
-
-def bank_lock_points(probe_bands, levels, frequencies, bands, target, lock):
-    """Lock point (band, vctrl, gain) of every band that reaches target inside the levels.
-
-    The tank's 1/f^2 is proportional to its capacitance, which grows by one bank element a band
-    code, so at each level it is a straight line through the two probe bands.  lock(levels, curve,
-    target) returns the vctrl and gain of one band's curve, or raises MeasureError when the band does
-    not reach target inside the levels.
-    """
-    probe_bands = [int(band) for band in probe_bands]
-    levels = np.asarray(levels, dtype=float)
-    if len(probe_bands) != 2 or probe_bands[0] == probe_bands[1]:
-        raise MeasureError("two different probe bands are needed")
-    curves = [np.asarray(frequencies[band], dtype=float) for band in probe_bands]
-    if levels.ndim != 1 or levels.size < 3 or any(curve.shape != levels.shape for curve in curves):
-        raise MeasureError("each probe band needs one frequency for each of at least three levels")
-    _finite(levels, *curves)
-    if any(np.any(curve <= 0) for curve in curves):
-        raise MeasureError("frequencies must be positive")
-    inverse = [1 / curve ** 2 for curve in curves]
-    slope = (inverse[1] - inverse[0]) / (probe_bands[1] - probe_bands[0])
-    if not (np.all(slope > 0) or np.all(slope < 0)):
-        raise MeasureError("the probe bands cross inside the levels")
-    points = []
-    for band in bands:
-        curve = 1 / np.sqrt(inverse[0] + slope * (band - probe_bands[0]))
-        try:
-            vctrl, kvco = lock(levels, curve, target)
-        except MeasureError:
-            continue
-        points.append((int(band), float(vctrl), float(kvco)))
-    return points
-
-
-def monotone_lock(levels, frequencies, target):
-    """vctrl at which a tuning curve reaches target, and its gain there (Hz/V), on a monotone cubic.
-
-    The cubic (PCHIP) keeps the direction of the measured points between them, where a polynomial
-    through five points can turn over.
-    """
-    levels, frequencies = paired(levels, frequencies, 3, "tuning levels and frequencies")
-    order = np.argsort(levels)
-    levels, frequencies = levels[order], frequencies[order]
-    if np.any(np.diff(levels) <= 0):
-        raise MeasureError("tuning levels repeat")
-    steps = np.diff(frequencies)
-    if not (np.all(steps > 0) or np.all(steps < 0)):
-        raise MeasureError("tuning points are not monotonic")
-    if not min(frequencies[0], frequencies[-1]) <= target <= max(frequencies[0], frequencies[-1]):
-        raise MeasureError(f"{target:g} Hz is outside {frequencies[0]:g} to {frequencies[-1]:g} Hz")
-    curve = PchipInterpolator(levels, frequencies)
-    side = frequencies - target
-    segment = int(np.nonzero(side[:-1] * side[1:] <= 0)[0][0])
-    vctrl = brentq(lambda value: curve(value) - target, levels[segment], levels[segment + 1])
-    return float(vctrl), float(curve.derivative()(vctrl))

@@ -1,7 +1,6 @@
 """Frequency against vctrl for every band, from the tuning.csv of an osc bench run.
 
-doc/plots/tuning_tt.png is made from `signoff sim signoff/aubclk.toml osc --corner tt`; a second argument
-names the --out folder of another such run.
+doc/plots/tuning_tt.png is made from `signoff sim signoff/aubclk.toml osc --corner tt`.
 """
 
 import sys
@@ -16,8 +15,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def main(corner="tt", run="build/signoff/aubclk.sim.osc"):
-    source = ROOT / run / "spec" / "osc" / corner / "tuning.csv"
+def main(corner="tt"):
+    source = ROOT / "build" / "signoff" / "aubclk.sim.osc" / "spec" / "osc" / corner / "tuning.csv"
     data = np.genfromtxt(source, delimiter=",", names=True)
     if data.size == 0:
         raise SystemExit(f"no tuning data in {source}")
@@ -28,7 +27,7 @@ def main(corner="tt", run="build/signoff/aubclk.sim.osc"):
     axes.axhspan(3.90, 4.10, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"osc bench tuning, {corner}, schematic ({run})", fontsize=8)
+    axes.set_title(f"osc bench tuning, {corner}", fontsize=9)
     axes.legend(title="band", fontsize=5, title_fontsize=6, ncol=2, loc="center left", bbox_to_anchor=(1.0, 0.5))
     figure.tight_layout()
     target = ROOT / "doc" / "plots" / f"tuning_{corner}.png"

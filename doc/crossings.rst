@@ -132,8 +132,10 @@ and the fix are in the design failure notes (div_cml lost its state at the fast 
 Charge pump
 -----------
 
-The pump bench was run at ss cold and at ff hot with low supply, with pfd.sp and cp.sp as they stood after
-their latest changes. It is held by the rows of the specification and of the project configuration.
+The pump bench was run at ss cold, at ff hot with low supply and at tt with res and cap high and low on a
+revision of the PFD and the pump that has since been withdrawn (commit 06c5600, described in the design
+failure notes as the pump and PFD revision withdrawn). The figures below belong to that revision. The first
+cut, which spice/pfd.sp and spice/cp.sp hold again, is not run at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -150,15 +152,22 @@ their latest changes. It is held by the rows of the specification and of the pro
      - spur_dbc -66.77, trim_step_max_pct 5.01, overlap_ps 178.1, pump_mismatch_pct 5.77,
        static_offset_ps 9.92, disabled_mv 3.08, hold_error_mv 1.88, icp_ua 438.4, kvco_mhz_per_v 182.7
      - fail (pump_mismatch, cp_disable); ref_spur, trim_step, pfd_overlap, static_offset, hold_settle pass
+   * - tt, res and cap high
+     - spur_dbc -57.93, trim_step_max_pct 5.00, overlap_ps 194.7, pump_mismatch_pct 1.06,
+       static_offset_ps 7.78, disabled_mv 0.293, hold_error_mv 4.24, icp_ua 379.3, kvco_mhz_per_v 221.7
+     - pass
+   * - tt, res and cap low
+     - spur_dbc -67.83, trim_step_max_pct 4.99, overlap_ps 196, pump_mismatch_pct 5.78,
+       static_offset_ps 7.87, disabled_mv 0.301, hold_error_mv 1.31, icp_ua 502.2, kvco_mhz_per_v 187.1
+     - fail (pump_mismatch); the other pump rows pass
 
-The commands were ``signoff sim crossings/aubclk.toml pump --samples 0 -j 1 --corner ss --at temp=-40`` and
-``signoff sim crossings/aubclk.toml pump --samples 0 -j 1 --corner ff --at temp=125 --at vdd=1.71``.
+The commands were ``signoff sim crossings/aubclk.toml pump --samples 0 -j 1`` followed by
+``--corner ss --at temp=-40``, ``--corner ff --at temp=125 --at vdd=1.71``, ``--corner tt_rc_high`` and ``--corner tt_rc_low``.
 
 Not yet run
 -----------
 
-The pump bench at tt with res and cap high and low, the osc bench at every crossing and the loop bench at
-every crossing are not run yet. The osc bench takes about 20 minutes and the loop bench 30 to 40 minutes of
+The osc bench, the loop bench and the pump bench on the first-cut pump are not run at the crossings yet. The osc bench takes about 20 minutes and the loop bench 30 to 40 minutes of
 CPU for each crossing, and only one simulation was run at a time. The buffer bench's result at ss cold
 already shows that the tank does not sustain its oscillation there. They are run with
 ``make crossings BENCHES="osc pump loop"``.

@@ -4,10 +4,12 @@ Design review
 The plan was reviewed before design work began by reviewers who had no part in it and worked from the
 requirements and the plan alone. Each finding below was shown with a failing case at the worst corner, and the
 plan was changed before any block was designed. A second review of the plan and specification followed (cases
-R2-1 to R2-3), found by reading without simulation.
+R2-1 to R2-3), found by reading without simulation. A third review (cases R3-1 to R3-14) worked from the
+netlists, benches and tests of the first closed loop, with a few short single-corner runs of its blocks.
 
-The last column names the run or test that covers each case. Where that part of the design is not built yet,
-the case stands on signoff/pending and says so here.
+The last column names the run or test that covers each case. Where a fix is not in the committed netlists, or
+its test is not built, the case stands on signoff/pending and says so here. Figures come from the schematic
+(hand-written SPICE of kit devices with estimated wire loads) or from the model fitted to it.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +26,10 @@ the case stands on signoff/pending and says so here.
      - blocks lock time and the logic bench
      - vmon, a window comparator on vctrl at 0.35 V and vdd - 0.35 V, feeds the logic. Lock needs vctrl
        inside the window and a drift of at most 1 count.
-     - vmon is transistors (pump bench prints its trip points). The cocotb cases wait for the logic and are
-       pending.
+     - vmon is transistors. The logic bench (``signoff sim signoff/aubclk.toml logic``, the RTL closed around
+       the model with the plan's parameters) runs band0_beyond and band15_beyond, a target 0.3 step beyond the
+       last band's reach, which end in search_failed and never lock, and loss_without_relock and
+       loss_and_relock, where a 17 MHz drift after lock raises loss_of_lock and the loop relocks.
    * - DR-2
      - With the varactor gate on the tank common mode, a band tuned 0.11 step above its hold point and
        2.09 steps below, with a Kvco ratio of 2.2.
@@ -33,41 +37,50 @@ the case stands on signoff/pending and says so here.
      - Varactor AC-coupled by cap_mim_m3_1, gate biased from a replica at vdd/2 + Vth.
      - osc bench at tt, ss and ff prints reach below and above the hold point and the Kvco ratio by band,
        held by the rows band_reach_below, band_reach_above and kvco_flatness. The reach is met. The Kvco
-       ratio is not (1.37 at tt, 2.06 at ss) and stands on the pending list.
+       ratio is not (1.37 at tt, 2.06 at ss) and stands on the pending list. A three-slice varactor in a third
+       class-C attempt gave 1.76 at tt and was withdrawn (design failure note, class-C core, third attempt).
    * - DR-3
      - A bit kept for a count of at least M placed the target up to 1.0 step below the hold point, and
        80 MHz/V reached only 0.82 step at ss.
      - blocks lock time
      - Keep a bit for a count of at least M - 1. Kvco of at least 120 MHz/V at ss.
      - osc bench reach in steps at every corner (rows band_reach_below, band_reach_above, at least 1.1)
-       and least Kvco (row kvco_least, at least 120 MHz/V). The cocotb cold start waits for the logic and is
-       pending.
+       and least Kvco (row kvco_least, at least 120 MHz/V). The logic keeps a bit at a count of at least 191.
+       The logic bench's cold starts at 121.9, 125 and 128.1 MHz lock in 18.42, 17.96 and 17.53 us, and its
+       window_offsets case, with the target 0.9 step from the chosen band, locks without a retry (model, plan
+       parameters). A cold start on a fitted ss parameter set is not run by the logic bench.
    * - DR-4
      - Band 0 was never counted, so a 128.1 MHz reference at ss that band 0 reaches was refused. The
        neighbour retry had no neighbour at the ends and a 4-bit code could wrap.
      - blocks range in use
      - Ends of the bank judged in closed loop, codes clamped to 0 to 15.
-     - Logic not built yet, pending.
+     - Logic bench cases band0_reaches and band15_reaches lock in the end band, band0_beyond and
+       band15_beyond end in search_failed with the code held at 0 or 15, and the registers case clamps
+       override values to 15.
    * - DR-5
      - Free-running verdict windows straddled the release, so a settled loop could be moved to a neighbour
        band on the sign of a zero drift.
      - blocks lock time
      - The verdict window restarts at release and after every band or trim change.
-     - Logic not built yet, pending.
+     - Logic bench case window_offsets: 16 start offsets across the 128-cycle window at 121.9 MHz with the
+       target 0.9 step off, no retry, worst lock 18.42 us (model, plan parameters). The registers case
+       checks that a trim change drops lock and that it returns.
    * - DR-6
      - The first cut's exact crossover was 2.66 MHz, and with a 3-bit trim and a band-keyed table the
        bandwidth fell to 1.6 to 1.95 MHz at ss.
      - blocks bandwidth_low
      - Crossover centred at 2.8 MHz, 4-bit trim in steps of at most 6 %, TRIM_TABLE from the model.
-     - pump bench prints the trim steps (row trim_step, at most 6 %). The model bench is not built yet and
-       is pending.
+     - The model bench (``signoff sim signoff/aubclk.toml model``) evaluates every band that can lock, at both
+       ends of its lock range, at 121.9, 125 and 128.1 MHz, with the trim table fitted at the corner:
+       @BW@. bandwidth_low is pending: Kvco over a band's lock range spans more than 2:1,
+       so no trim table holds 2 to 4 MHz (design failure note, bandwidth and margin over the lock range).
    * - DR-7
      - The varactor, pump drains and buffer put 0.2 to 0.3 pF on vctrl, which the filter left out, and the
        margin at ss fell to 51.7 to 54 degrees.
      - blocks phase_margin
      - The vctrl load counts in C2.
-     - Pump bench prints the capacitance on vctrl from an .ac port admittance at each corner. The margin
-       waits for the model bench.
+     - The model bench takes C2 from the vctrl port admittance by .ac at each lock case's own vctrl:
+       pm_min_deg @PM@.
    * - DR-8
      - At a coupling ratio of 0.85 the class-C core went into triode at every crest at ss, and at ff the
        drain-gate voltage reached 1.95 V.
@@ -75,44 +88,145 @@ the case stands on signoff/pending and says so here.
      - Coupling cap about equal to the core's gate capacitance, core near 1.8 mA.
      - osc bench at tt, ss and ff prints the least saturation margin, the largest terminal voltage and the
        amplitude (rows tank_saturation, tank_stress, tank_amplitude). The terminal voltage is met. The core
-       is still voltage-limited at 1.5 to 1.8 V and in triode at the crests, and those two rows are pending.
+       is still voltage-limited at 1.5 to 1.8 V and in triode at the crests, and those two rows are pending
+       (see R3-3).
    * - DR-9
      - With band, trim and vctrl preset only, the first feedback edge fell anywhere in the period, and a
        4 ns start error saturated the pump.
      - blocks model_agreement and lock_corners
      - Divider latches and a tank kick set by .ic, a 40 ns open-loop pre-run, the reference placed to lead
        the first feedback edge by 0.2 ns.
-     - loop bench prints the initial error at every corner.
+     - The loop bench (whole transistor loop) prints initial_error_ps at every corner, and the two-run bench
+       (``make two-run``) presets the same way (207.9 ps at tt). The repeat from two divider start states is
+       not run and stands on the pending list.
    * - DR-10
      - ref2 came from a divider enabled with the oscillator, so the logic had no clock at reset.
      - blocks cold start and logic_reset
      - The ref2 divider runs from the reference alone, fb2 feeds a free-running Gray counter.
      - divider bench prints ref2 with the oscillator and feedback divider disabled (row ref2_standby). The
-       Icarus reset test waits for the logic.
+       Icarus reset test of the logic bench, with fb2 undriven, low, high and toggling and with ref2 still,
+       prints unknown_outputs = 0, and its dead_oscillator case ends in search_failed within 25 us.
    * - DR-11
      - Refitting the whole model before a 2 us transistor loop passed the 30 minutes of a run.
      - blocks every loop row by time-out
      - The loop bench fits only what it needs and runs about 1.4 us.
-     - loop bench prints its own CPU seconds at each corner.
+     - The two-run scheme is built (bench/loop.py, ``make two-run``) but took 2519 s of CPU at tt, longer than
+       the whole 1.4 us transistor loop, so CI keeps the whole loop with a 60 minute time-out and the scheme
+       stands on the pending list. The loop and model benches print their CPU seconds.
    * - R2-1
      - A band locked cold at ss keeps about 0.1 step of reach, and warming to 125 C with frozen codes can use
        it up, so vctrl crosses the vmon threshold and the link loses its clock.
      - loss of lock in use
      - Add the drift with frozen codes to each band's required reach, and change band at a tighter vctrl
        window than the one that flags loss.
-     - osc bench at ss with frozen codes at -40 and 125 C: a band's hold point rises by up to 0.22 step,
-       which leaves at least 0.22 step of reach after a 1.0 step search placement. tt and ff are not run and
-       the logic is not built, so the case stays on the pending list.
+     - vnear, a second window comparator at about 0.1 V inside the vmon trips, drives vnear_low and
+       vnear_high, and the logic changes band at that inner window while loss of lock stays at the vmon trips.
+       The window bench holds each inner trip 60 to 140 mV inside its outer one at tt, ss and ff (98, 93 and
+       103 mV low, 98, 121 and 83 mV high). The drift with frozen codes is measured at ss only, and the cocotb
+       plant derives vnear from a fixed 0.1 V, so the case stays on the pending list.
    * - R2-2
      - A lock verdict window that opens at release sees vctrl's acquisition excursion past the vmon
        threshold, refuses lock and defines no next step.
      - blocks lock from a good start
      - Wait a fixed acquisition time after release or a band change before the window opens, and restart
        the window after an inconclusive verdict.
-     - Logic not built yet. The rule is part of the logic's description on the pending list.
+     - Logic bench case verdict_restart: a 3-cycle excursion in the first window gives lock exactly one window
+       later with no band change (model, plan parameters).
    * - R2-3
      - Coverage measured over the pump's compliance (0.3 V to vdd - 0.3 V) counts frequencies that the
        logic refuses, because vmon flags below 0.35 V and above vdd - 0.35 V.
      - range_low and range_high in use
      - Measure coverage and overlap between the vmon trip points, narrowed by an offset allowance.
      - osc bench measures vmon's trip points at each corner and takes coverage inside them.
+
+   * - R3-1
+     - The pump's up and down currents part at the vmon window edges (+6.2 % at 0.35 V, -7.8 % at 1.45 V at ss), an
+       estimated 86 ps of static offset at an edge lock point.
+     - blocks lock_corners at edge lock points
+     - Not in the netlist. A replica-servoed up source with a rail-to-rail dump buffer met 2.8 % and 10.3 ps in the
+       pump bench, but the loop did not settle with that pump revision, which was withdrawn (design failure
+       note, pump and PFD revision withdrawn).
+     - The two-run bench (``make two-run``) runs its settling run at lock points 50 mV inside both trips (rows
+       lock_edge_low and lock_edge_high): 13.9 and 0.7 ps at tt with the withdrawn pump. Not in CI, pending.
+   * - R3-2
+     - The PFD reset chain gives 0.85 ns of up and dn overlap at tt instead of 150 ps, and a design note recorded a
+       fix that was never in the netlist.
+     - costs margin on offset, spur and jitter
+     - The note now states what the netlist holds (four inverters at l = 0.5, 0.85 ns). The chain of four minimum-
+       length inverters gave 195 ps but was withdrawn with the pump revision.
+     - Not covered: the committed pump bench does not print the overlap. Pending.
+   * - R3-3
+     - The oscillator runs class AB and rail-limited: 61 % conduction, 3.26 mA, 1.64 V swing.
+     - the defining technique is missing
+     - Not in the netlist. A third class-C attempt (tail-source core, replica-biased gates, common mode from the
+       pmos gates) met 1.0 to 1.3 V and 45 % conduction at tt but failed at ss and ff and in the loop, and
+       was withdrawn (design failure note, class-C core, third attempt).
+     - Rows tank_amplitude and tank_saturation pending. The committed osc bench does not print the conduction share
+       or the tank current by band.
+   * - R3-4
+     - Devices on the tank nodes exceed 1.95 V: varactor gate 2.04 V at tt, div_cml clock gates an estimated 2.08 V
+       at ff.
+     - reliability
+     - Not in the netlist.
+     - tank_stress covers the core only (1.82, 1.70 and 1.94 V). Pending.
+   * - R3-5
+     - The bias filters pass noise: gate filter corners at 16 to 29 MHz, 1:50 replicas at minimum length, varactor
+       bias on a vdd divider.
+     - costs jitter and supply rejection
+     - Not in the netlist.
+     - The model bench's jitter estimate lists the bias network as a source: @BIAS@. Supply pushing is not printed.
+       Pending.
+   * - R3-6
+     - Bias resistors load the tank to an effective Q of 8.3 to 8.9.
+     - costs start-up margin, noise and power
+     - Not in the netlist.
+     - Not printed by the committed osc bench. Pending.
+   * - R3-7
+     - The hold path settles with about 0.93 us at tt against a 1.05 us start-up wait.
+     - costs placement margin and lock time
+     - Not in the netlist. A switched 0.87 kohm divider held vctrl within 5.2 mV at ss but was withdrawn with the
+       pump revision.
+     - The model bench measures the hold time constant: @HOLD@. No run from 0 and vdd is in CI. Pending.
+   * - R3-8
+     - The osc bench measures before the varactor bias settles.
+     - history-dependent error
+     - The block runs shared by the model and loop benches (bench/blocks.py) settle their first point for 200 ns
+       and reject a point whose two halves differ by more than 2.5e-4.
+     - The committed osc bench has no settling check. Pending.
+   * - R3-9
+     - Tests that cannot catch a wrong measurement: pytest.approx's default absolute tolerance, symmetric reach
+       cases, measurement code in bench scripts.
+     - a rule of the specification
+     - Every pytest.approx carries rel= and abs=0, because pytest keeps its 1e-12 absolute tolerance beside rel=
+       (design failure note, tests hidden by the absolute tolerance). Measurement code of the buffer,
+       divider, loop, model and window benches is in bench/measure_*.py with known-answer, both-order and
+       bad-input tests.
+     - ``make test``. The osc and pump benches still hold some measurement code and symmetric reach cases
+       (pending).
+   * - R3-10
+     - The outbuf fault stopped the buffer bench with an error, so it was not caught.
+     - a planted fault not caught
+     - A stalled output prints 0 or 100 %, and a miscounting one its worst pulse (bench/measure_buffer.py).
+     - The fault outbuf_feedback_node is caught by spec:duty_cycle in signoff run.
+   * - R3-11
+     - ``make lock`` stopped on a pending row before it wrote its plot.
+     - the first thing a user runs
+     - The make target draws the plot whenever the run left its data.
+     - ``make lock`` on a clean clone.
+   * - R3-12
+     - The reference spur was measured with the oscillator off and at band 8's Kvco.
+     - ref_spur not from the locked loop
+     - Not in the committed pump bench. The withdrawn revision measured it at the highest-gain lock point with the
+       oscillator running (-66 dBc at tt).
+     - Pending.
+   * - R3-13
+     - An environment variable could swap behavioural blocks into the loop bench.
+     - a figure that can claim transistors falsely
+     - The switch and bench/behav/ are removed. The fitted stand-in exists only in the two-run bench's settling
+       run.
+     - The loop bench prints the run that made its figures.
+   * - R3-14
+     - README figures named no run.
+     - a rule of the specification
+     - Each README figure names its command, corner and run.
+     - README.

@@ -1,5 +1,5 @@
 """The trim table that the bring-up routine writes, one code for each band."""
 
-# model.loop.common_table over the tt and ss fits of the model bench with the class-C tank; the bench
-# applies each corner's own fitted table and only prints this one beside it until the tank settles
-TRIM_TABLE = [8, 5, 5, 15, 15, 15, 15, 15, 15, 15, 15, 15, 15, 15, 15, 15]
+# model.loop.common_table over the tt, ss and ff fits of the model bench (signoff sim signoff/aubclk.toml
+# model, schematic); the bench applies each corner's own fitted table and prints this one beside it
+TRIM_TABLE = [9, 9, 10, 11, 10, 13, 11, 13, 12, 14, 13, 11, 9, 9, 10, 10]

@@ -17,13 +17,11 @@ xmt2p tr2_n tr2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xmt3n tr3_n tr3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmt3p tr3_n tr3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* hold to vdd/2
-xmhtop htop hold_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=23.78 as=23.78 pd=175.9 ps=175.9 ; the divider draws 1.2 mA, only while held
-xrh1 htop vhalf vss sky130_fd_pr__res_high_po w=1.41 l=2.75 ; about 0.87 k each, stiff enough to settle c1 inside the start-up wait
-xrh2 vhalf hbot vss sky130_fd_pr__res_high_po w=1.41 l=2.75
-xmhbot hbot hold vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; on-resistance matched to the top switch
-xmhn vhalf hold vctrl vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=8.7 as=8.7 pd=63.48 ps=63.48
-xmhp vhalf hold_n vctrl vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
+* hold divider and switch
+xrh1 vdd vhalf vss sky130_fd_pr__res_high_po w=0.35 l=39.23 ; 40 k each
+xrh2 vhalf vss vss sky130_fd_pr__res_high_po w=0.35 l=39.23
+xmhn vhalf hold vctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small next to the 20 k divider
+xmhp vhalf hold_n vctrl vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference voltage
 xrv1 vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=107.78 ; vref just under vdd/2 sets 430 uA at code 8
@@ -67,52 +65,27 @@ xms3 itrim tr3_n unit3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 * current mirrors
 xmnd itrim itrim vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45 ; diode of the down sink
 xmnoff itrim run_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmnp pmirror itrim vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
-xmpd pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.57 as=9.57 pd=75.95 ps=75.95 ; diode of the up source
+xmnp pmirror itrim vss vss sky130_fd_pr__nfet_01v8 w=16.4 l=1 nf=4 ad=2.972 as=2.972 pd=21.95 ps=21.95 ; 2.5% wider for the lower vds of this leg and of the up source
+xmpd pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61 ; diode of the up source
 xmpoff pmirror run vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmup up_src pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=0.5 nf=160 ad=93.67 as=93.67 pd=693.2 ps=693.2 ; wide, so the source stays near saturation at the top of the vmon window
+xmup up_src pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=80 ad=46.98 as=46.98 pd=347.5 ps=347.5 ; gm/id 9.5 (l=1 table), long for up and down matching
 xmdn dn_src itrim vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=40 ad=23.78 as=23.78 pd=175.9 ps=175.9 ; gm/id 12.4 (l=1 table), leaves room for 0.3 V compliance
 
-* output switch gates, parked off while the pump does not run
-xmgun upb run so_gate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmgup upb run_n so_gate vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmguk so_gate run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgdn dn run do_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmgdp dn run_n do_gate vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmgdk do_gate run_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
 * steering switches
-xmso vctrl so_gate up_src vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; lvt, so the switch turns fully on with its source near vdd
-xmsd dump up up_src vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmdo vctrl do_gate dn_src vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmso vctrl upb up_src vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; pfet |vth| near 1 V leaves little overdrive, hence the width
+xmsd dump up up_src vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmdo vctrl dn dn_src vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmdd dump dnb dn_src vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* replica of one eighth, up current servoed to the down current at vctrl
-xmur rep_up pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=20 ad=11.89 as=11.89 pd=90.7 ps=90.7
-xmsor rep vss rep_up vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmdor rep vdd rep_dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdr rep_dn itrim vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=3.045 as=3.045 pd=27.84 ps=27.84
-xcr rep vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; dominant pole of the servo loop
-xmsnt sn_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45 ; 45 uA a pair moves the up current by about 20%
-xmsn1 sn_diode rep sn_tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
-xmsn2 pmirror vctrl sn_tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
-xmsnl1 sn_diode sn_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
-xmsnl2 pmirror sn_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
-xmspt sp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
-xmsp1 sp_diode rep sp_tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61
-xmsp2 pmirror vctrl sp_tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61
-xmspl1 sp_diode sp_diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmspl2 pmirror sp_diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* dump buffer, lvt pfets for a rail-to-rail range
+* dump buffer with both input pairs
 xmbnt bn_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45 ; 45 uA, sources the up and down mismatch
 xmbn1 bn_diode vctrl bn_tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45 ; gm/id 18.7 (l=0.5 table) for the widest input range
 xmbn2 dump dump bn_tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
-xmbnl1 bn_diode bn_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
-xmbnl2 dump bn_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+xmbnl1 bn_diode bn_diode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+xmbnl2 dump bn_diode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
 xmbpt bp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
-xmbp1 bp_diode vctrl bp_tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61
-xmbp2 dump dump bp_tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61
+xmbp1 bp_diode vctrl bp_tail vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61
+xmbp2 dump dump bp_tail vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61
 xmbpl1 bp_diode bp_diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbpl2 dump bp_diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcd dump vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -120,8 +93,4 @@ xcd dump vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 cw_vctrl vctrl vss 5f ; 50 um m2
 cw_dump dump vss 3f ; 30 um m2
 cw_pgate pgate vss 4f ; 40 um m1
-cw_pmirror pmirror vss 4f ; 40 um m1
-cw_rep rep vss 2f ; 20 um m1
-cw_so so_gate vss 2f ; 20 um m2
-cw_do do_gate vss 2f ; 20 um m2
 .ends cp

@@ -7,14 +7,14 @@ def test_tuning_schedule_rising_bands_serpentine():
     segments = blocks.tuning_schedule([4, 3], [0.4, 0.9, 1.4])
     points = [(band, level) for band, level, _, _, _ in segments]
     assert points == [(3, 0.4), (3, 0.9), (3, 1.4), (4, 1.4), (4, 0.9), (4, 0.4)]
-    assert segments[0][3] == pytest.approx(blocks.START_NS, rel=1e-12)
+    assert segments[0][3] == pytest.approx(blocks.START_NS, rel=1e-12, abs=0)
     assert segments[0][3] > blocks.START_CHECK_NS + blocks.MEASURE_NS
     band_change = segments[3]
     assert band_change[3] - band_change[2] == pytest.approx(blocks.LEVEL_SETTLE_NS + blocks.BAND_SETTLE_NS,
-                                                            rel=1e-12)
+                                                            rel=1e-12, abs=0)
     for previous, following in zip(segments[:-1], segments[1:]):
-        assert following[2] == pytest.approx(previous[4], rel=1e-12)
-        assert following[4] - following[3] == pytest.approx(blocks.MEASURE_NS, rel=1e-12)
+        assert following[2] == pytest.approx(previous[4], rel=1e-12, abs=0)
+        assert following[4] - following[3] == pytest.approx(blocks.MEASURE_NS, rel=1e-12, abs=0)
 
 
 def test_code_sources_bit_order():
@@ -25,11 +25,11 @@ def test_code_sources_bit_order():
 
 def test_divider_presets_first_stage_states():
     nodes = blocks.divider_presets("xd", 1.8)
-    assert nodes["xd.xcml.mp"] == pytest.approx(1.8, rel=1e-12)
-    assert nodes["xd.xcml.mn"] == pytest.approx(1.4, rel=1e-12)
+    assert nodes["xd.xcml.mp"] == pytest.approx(1.8, rel=1e-12, abs=0)
+    assert nodes["xd.xcml.mn"] == pytest.approx(1.4, rel=1e-12, abs=0)
     assert nodes["xd.xdiv1.state"] == 0.0
-    assert nodes["xd.xdiv4.state"] == pytest.approx(1.8, rel=1e-12)
-    assert nodes["xd.clk1g"] == pytest.approx(1.8, rel=1e-12)
+    assert nodes["xd.xdiv4.state"] == pytest.approx(1.8, rel=1e-12, abs=0)
+    assert nodes["xd.clk1g"] == pytest.approx(1.8, rel=1e-12, abs=0)
     assert "xd.fb" not in nodes
 
 

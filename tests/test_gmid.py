@@ -69,8 +69,8 @@ def test_shorter_is_faster():
 
 def test_design_point_nfet_short():
     rows = load("nfet_01v8", 0.15)
-    assert at_gm_id(rows, 10.0, CURRENT) == pytest.approx(28.3, rel=0.02)
-    assert at_gm_id(rows, 10.0, FT) == pytest.approx(36.3, rel=0.02)
+    assert at_gm_id(rows, 10.0, CURRENT) == pytest.approx(28.3, rel=0.02, abs=0)
+    assert at_gm_id(rows, 10.0, FT) == pytest.approx(36.3, rel=0.02, abs=0)
 
 
 # compare, as make build runs it
@@ -123,19 +123,19 @@ def swept_values(scale=1.0):
 def test_table_known_values():
     vgs, values = swept_values()
     rows = sweep.table(vgs, values)
-    assert rows[0, CURRENT] == pytest.approx(1e-6 / sweep.WIDTH * 1e6, rel=1e-12)
-    assert rows[0, GM_ID] == pytest.approx(2.0, rel=1e-12)
-    assert rows[0, GAIN] == pytest.approx(50.0, rel=1e-12)
-    assert rows[0, FT] == pytest.approx(2e-6 / (2 * np.pi * 5e-15) * 1e-9, rel=1e-12)
-    assert rows[-1, VTH] == pytest.approx(0.45, rel=1e-12)
-    assert rows[-1, GM_ID] == pytest.approx(2.0 / 2.8, rel=1e-12)
+    assert rows[0, CURRENT] == pytest.approx(1e-6 / sweep.WIDTH * 1e6, rel=1e-12, abs=0)
+    assert rows[0, GM_ID] == pytest.approx(2.0, rel=1e-12, abs=0)
+    assert rows[0, GAIN] == pytest.approx(50.0, rel=1e-12, abs=0)
+    assert rows[0, FT] == pytest.approx(2e-6 / (2 * np.pi * 5e-15) * 1e-9, rel=1e-12, abs=0)
+    assert rows[-1, VTH] == pytest.approx(0.45, rel=1e-12, abs=0)
+    assert rows[-1, GM_ID] == pytest.approx(2.0 / 2.8, rel=1e-12, abs=0)
 
 
 def test_table_current_is_not_gm():
     vgs, values = swept_values(scale=3.0)
     rows = sweep.table(vgs, values)
-    assert rows[0, GM_ID] == pytest.approx(2.0 / 3.0, rel=1e-12)
-    assert rows[0, FT] == pytest.approx(2e-6 / (2 * np.pi * 5e-15) * 1e-9, rel=1e-12)
+    assert rows[0, GM_ID] == pytest.approx(2.0 / 3.0, rel=1e-12, abs=0)
+    assert rows[0, FT] == pytest.approx(2e-6 / (2 * np.pi * 5e-15) * 1e-9, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("damage", ["short", "off grid", "negative", "nan"])

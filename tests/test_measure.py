@@ -111,12 +111,12 @@ def test_crossings_garbled_input(case, time, value):
 
 def test_frequency_4ghz():
     time, value = sine(4e9, 40)
-    assert frequency(time, value, 0.9) == pytest.approx(4e9, rel=1e-4)
+    assert frequency(time, value, 0.9) == pytest.approx(4e9, rel=1e-4, abs=0)
 
 
 def test_frequency_125mhz_clock():
     time, value = square(8e-9, 4e-9, 10)
-    assert frequency(time, value, 0.9) == pytest.approx(125e6, rel=1e-9)
+    assert frequency(time, value, 0.9) == pytest.approx(125e6, rel=1e-9, abs=0)
 
 
 def test_frequency_window():
@@ -124,15 +124,15 @@ def test_frequency_window():
     fast_t, fast_v = sine(2e9, 40, points_per_cycle=100, phase=0.0)
     time = np.concatenate([slow_t, slow_t[-1] + fast_t[1:]])
     value = np.concatenate([slow_v, fast_v[1:]])
-    assert frequency(time, value, 0.9, stop=19.5e-9) == pytest.approx(1e9, rel=1e-3)
-    assert frequency(time, value, 0.9, start=20.5e-9) == pytest.approx(2e9, rel=1e-3)
+    assert frequency(time, value, 0.9, stop=19.5e-9) == pytest.approx(1e9, rel=1e-3, abs=0)
+    assert frequency(time, value, 0.9, start=20.5e-9) == pytest.approx(2e9, rel=1e-3, abs=0)
 
 
 def test_frequency_too_few_edges():
     time, value = square(1e-9, 0.5e-9, 4)
     with pytest.raises(MeasureError, match="rising edges"):
         frequency(time, value, 0.9)
-    assert frequency(time, value, 0.9, least_cycles=3) == pytest.approx(1e9, rel=1e-9)
+    assert frequency(time, value, 0.9, least_cycles=3) == pytest.approx(1e9, rel=1e-9, abs=0)
 
 
 def test_frequency_window_leaves_too_few_edges():
@@ -158,13 +158,13 @@ def test_frequency_garbled_input(case, time, value):
 @pytest.mark.parametrize("high, expected", [(75e-12, 30.0), (175e-12, 70.0), (125e-12, 50.0)])
 def test_duty_cycle_known(high, expected):
     time, value = square(250e-12, high, 12)
-    assert duty_cycle(time, value, 0.9) == pytest.approx(expected, rel=1e-8)
+    assert duty_cycle(time, value, 0.9) == pytest.approx(expected, rel=1e-8, abs=0)
 
 
 def test_duty_cycle_ignores_partial_cycles():
     time, value = square(250e-12, 75e-12, 12, delay=200e-12)
     time, value = time[time > 100e-12], value[time > 100e-12]
-    assert duty_cycle(time, value, 0.9) == pytest.approx(30.0, rel=1e-8)
+    assert duty_cycle(time, value, 0.9) == pytest.approx(30.0, rel=1e-8, abs=0)
 
 
 def test_duty_cycle_start():
@@ -173,8 +173,8 @@ def test_duty_cycle_start():
     time = np.concatenate([first_t, first_t[-1] + second_t[1:]])
     value = np.concatenate([first_v, second_v[1:]])
     # eight 0.3 ns and seven 0.6 ns high times between rises at 0.005 ns and 15.505 ns
-    assert duty_cycle(time, value, 0.9) == pytest.approx(100 * (8 * 0.3 + 7 * 0.6) / 15.5, rel=1e-8)
-    assert duty_cycle(time, value, 0.9, start=first_t[-1]) == pytest.approx(60.0, rel=1e-8)
+    assert duty_cycle(time, value, 0.9) == pytest.approx(100 * (8 * 0.3 + 7 * 0.6) / 15.5, rel=1e-8, abs=0)
+    assert duty_cycle(time, value, 0.9, start=first_t[-1]) == pytest.approx(60.0, rel=1e-8, abs=0)
 
 
 def test_duty_cycle_too_few_edges():

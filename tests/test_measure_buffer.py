@@ -38,20 +38,20 @@ def follower(duty, delay=37e-12, period=PERIOD, first=5e-9, last=STOP - PERIOD):
 def test_duty_of_a_follower(duty):
     duty_pct, counted = follower_duty(*follower(duty), 0.9, TANK)
     assert counted
-    assert duty_pct == pytest.approx(100 * duty, rel=1e-6)
+    assert duty_pct == pytest.approx(100 * duty, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("delay", [0.0, 1e-12, 120e-12, 249e-12])
 def test_duty_independent_of_delay(delay):
     duty_pct, counted = follower_duty(*follower(0.45, delay=delay), 0.9, TANK)
     assert counted
-    assert duty_pct == pytest.approx(45.0, rel=1e-6)
+    assert duty_pct == pytest.approx(45.0, rel=1e-6, abs=0)
 
 
 def test_duty_level_follows_argument():
     time, value = follower(0.5)
     duty_pct, _ = follower_duty(time, 0.5 * value + 0.2, 0.65, TANK)
-    assert duty_pct == pytest.approx(50.0, rel=1e-6)
+    assert duty_pct == pytest.approx(50.0, rel=1e-6, abs=0)
 
 
 # stalled outputs
@@ -117,7 +117,7 @@ def test_glitch_reads_as_its_pulse():
     time, value = clock(np.append(rises, glitch), np.append(falls, glitch + 0.05 * PERIOD))
     duty_pct, counted = follower_duty(time, value, 0.9, TANK)
     assert not counted
-    assert duty_pct == pytest.approx(5.0, rel=1e-3)
+    assert duty_pct == pytest.approx(5.0, rel=1e-3, abs=0)
 
 
 def test_slow_output_with_healthy_pulses_raises():
@@ -133,15 +133,15 @@ def test_pulse_shares_both_sides(order):
     falls = rises + np.array(order) * PERIOD
     time, value = clock(rises, falls)
     shares, bounds = pulse_shares(time, value, 0.9, 6e-9, 6.6e-9, PERIOD)
-    assert bounds[1:-1] == pytest.approx(np.sort(np.concatenate([rises, falls])), rel=1e-9)
+    assert bounds[1:-1] == pytest.approx(np.sort(np.concatenate([rises, falls])), rel=1e-9, abs=0)
     # the low pulse between the two takes the first pulse's share, and the cut ends are dropped
-    assert shares == pytest.approx([100 * order[0], 100 * order[0], 100 * order[1]], rel=1e-6)
+    assert shares == pytest.approx([100 * order[0], 100 * order[0], 100 * order[1]], rel=1e-6, abs=0)
 
 
 def test_pulse_shares_keep_a_cut_end_of_a_whole_period():
     time, value = clock([6.1e-9], [6.2e-9])
     shares, _ = pulse_shares(time, value, 0.9, 6e-9, 6.6e-9, PERIOD)
-    assert shares == pytest.approx([40.0, 0.0], rel=1e-6)
+    assert shares == pytest.approx([40.0, 0.0], rel=1e-6, abs=0)
 
 
 def long_and_glitch(long_index, glitch_index, long_high):
@@ -173,7 +173,7 @@ def test_glitches_alone_read_as_the_glitch():
     rises, falls = edges()
     dip = rises[9] + 0.2 * PERIOD
     time, value = clock(np.append(rises, dip + 0.06 * PERIOD), np.append(falls, dip))
-    assert follower_duty(time, value, 0.9, TANK) == (pytest.approx(94.0, rel=1e-6), False)
+    assert follower_duty(time, value, 0.9, TANK) == (pytest.approx(94.0, rel=1e-6, abs=0), False)
 
 
 @pytest.mark.parametrize("order", [(0.06, 0.2), (0.2, 0.06)])
@@ -184,7 +184,7 @@ def test_worst_glitch_in_both_orders(order):
     time, value = clock(np.append(rises, extra), np.append(falls, extra + np.array(order) * PERIOD))
     duty_pct, counted = follower_duty(time, value, 0.9, TANK)
     assert not counted
-    assert duty_pct == pytest.approx(6.0, rel=1e-6)
+    assert duty_pct == pytest.approx(6.0, rel=1e-6, abs=0)
 
 
 # garbled input

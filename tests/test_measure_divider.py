@@ -31,14 +31,14 @@ def outputs(fb_ratio, fb2_ratio, stop=120e-9):
 def test_count_ratios_known(fb_ratio, fb2_ratio):
     time, fb, fb2 = outputs(fb_ratio, fb2_ratio, stop=200e-9)
     measured = count_ratios(time, fb, fb2, 0.9, INPUT_HZ, 25e-9)
-    assert measured == pytest.approx((fb_ratio, fb2_ratio), rel=2e-3)
+    assert measured == pytest.approx((fb_ratio, fb2_ratio), rel=2e-3, abs=0)
 
 
 def test_count_ratios_are_not_swapped():
     time, fb, fb2 = outputs(32, 2)
     fb_ratio, fb2_ratio = count_ratios(time, fb, fb2, 0.9, INPUT_HZ, 25e-9)
-    assert fb_ratio == pytest.approx(32, rel=2e-3)
-    assert fb2_ratio == pytest.approx(2, rel=2e-3)
+    assert fb_ratio == pytest.approx(32, rel=2e-3, abs=0)
+    assert fb2_ratio == pytest.approx(2, rel=2e-3, abs=0)
 
 
 def test_count_ratios_follow_start():
@@ -47,7 +47,7 @@ def test_count_ratios_follow_start():
     time = np.concatenate([slow_t, 60e-9 + fast_t[1:]])
     fb = np.concatenate([slow, fast[1:]])
     fb2 = clock_on(time, INPUT_HZ / 64)
-    assert count_ratios(time, fb, fb2, 0.9, INPUT_HZ, 61e-9)[0] == pytest.approx(32, rel=2e-3)
+    assert count_ratios(time, fb, fb2, 0.9, INPUT_HZ, 61e-9)[0] == pytest.approx(32, rel=2e-3, abs=0)
     assert count_ratios(time, fb, fb2, 0.9, INPUT_HZ, 0.0)[0] > 33
 
 
@@ -107,19 +107,19 @@ def test_divides_other_ratio():
     ([False, False, True, False, False], (4.0, 4.0)),
 ])
 def test_pass_band(passed, expected):
-    assert pass_band(GRID, passed, 4.0) == pytest.approx(expected, rel=1e-12)
+    assert pass_band(GRID, passed, 4.0) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 def test_pass_band_empty_at_centre():
     low, high = pass_band(GRID, [True, True, False, True, True], 4.0)
-    assert (low, high) == pytest.approx((5.0, 3.2), rel=1e-12)
+    assert (low, high) == pytest.approx((5.0, 3.2), rel=1e-12, abs=0)
     assert low > 3.5 and high < 4.6
 
 
 def test_pass_band_follows_centre():
     passed = [True, False, True, True, False]
-    assert pass_band(GRID, passed, 3.2) == pytest.approx((3.2, 3.2), rel=1e-12)
-    assert pass_band(GRID, passed, 4.6) == pytest.approx((4.0, 4.6), rel=1e-12)
+    assert pass_band(GRID, passed, 3.2) == pytest.approx((3.2, 3.2), rel=1e-12, abs=0)
+    assert pass_band(GRID, passed, 4.6) == pytest.approx((4.0, 4.6), rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("frequencies, passed, centre", [
@@ -142,7 +142,7 @@ def test_pass_band_garbled(frequencies, passed, centre):
 def test_standby_ref2_and_quiet_fb():
     time, ref2 = square(62.5e6, 150e-9, delay=1e-9)
     ref2_hz, fb_edges = standby(time, ref2, np.zeros_like(ref2), 0.9, 25e-9)
-    assert ref2_hz == pytest.approx(62.5e6, rel=2e-3)
+    assert ref2_hz == pytest.approx(62.5e6, rel=2e-3, abs=0)
     assert fb_edges == 0
 
 
@@ -158,7 +158,7 @@ def test_standby_ref2_not_fb():
     time, ref2 = square(62.5e6, 150e-9, delay=1e-9)
     _, fb = square(125e6, 150e-9, delay=1e-9)
     ref2_hz, fb_edges = standby(time, ref2, fb, 0.9, 25e-9)
-    assert ref2_hz == pytest.approx(62.5e6, rel=2e-3)
+    assert ref2_hz == pytest.approx(62.5e6, rel=2e-3, abs=0)
     assert fb_edges > 20
 
 

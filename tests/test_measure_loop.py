@@ -18,8 +18,8 @@ def test_settled_errors_sign_and_window():
     used, errors = settled_errors(ref, fb, stop=ref[-1] + 5e-9, period=PERIOD, cycles=32)
     assert used.size == 32
     assert used[-1] == ref[-1]
-    assert errors[0] == pytest.approx(30e-12)
-    assert errors[-1] == pytest.approx(-50e-12)
+    assert errors[0] == pytest.approx(30e-12, abs=0, rel=1e-6)
+    assert errors[-1] == pytest.approx(-50e-12, abs=0, rel=1e-6)
 
 
 def test_settled_errors_drops_edges_near_the_end():
@@ -42,8 +42,8 @@ def test_settled_errors_needs_enough_edges():
 def test_average_power_known_answer():
     time = np.linspace(0, 10e-9, 101)
     current = np.where(time < 5e-9, -2e-3, -6e-3)
-    assert average_power(time, current, 1.8, 0, 10e-9) == pytest.approx(7.2e-3, rel=0.02)
-    assert average_power(time, current, 1.8, 6e-9, 10e-9) == pytest.approx(10.8e-3, rel=1e-6)
+    assert average_power(time, current, 1.8, 0, 10e-9) == pytest.approx(7.2e-3, rel=0.02, abs=0)
+    assert average_power(time, current, 1.8, 6e-9, 10e-9) == pytest.approx(10.8e-3, rel=1e-6, abs=0)
 
 
 def test_average_power_rejects_bad_input():
@@ -60,14 +60,14 @@ def test_solve_lock_rising_and_falling():
     values = np.array([0.7, 0.9, 1.1])
     rising = 4.0e9 + 130e6 * (values - 0.95)
     root, gain = solve_lock(values, rising, 4.0e9)
-    assert root == pytest.approx(0.95, abs=1e-6)
-    assert gain == pytest.approx(130e6, rel=1e-6)
+    assert root == pytest.approx(0.95, abs=1e-6, rel=1e-6)
+    assert gain == pytest.approx(130e6, rel=1e-6, abs=0)
     root, gain = solve_lock(values[::-1], rising[::-1], 4.0e9)
-    assert root == pytest.approx(0.95, abs=1e-6)
+    assert root == pytest.approx(0.95, abs=1e-6, rel=1e-6)
     falling = 4.0e9 - 130e6 * (values - 0.8)
     root, gain = solve_lock(values, falling, 4.0e9)
-    assert root == pytest.approx(0.8, abs=1e-6)
-    assert gain == pytest.approx(-130e6, rel=1e-6)
+    assert root == pytest.approx(0.8, abs=1e-6, rel=1e-6)
+    assert gain == pytest.approx(-130e6, rel=1e-6, abs=0)
 
 
 def test_solve_lock_rejects_bad_curves():
@@ -97,7 +97,7 @@ def sine(frequency, stop, points_per_cycle=50, start_frequency=None):
 
 def test_settled_frequency_known_and_moving():
     time, value = sine(4e9, 10e-9)
-    assert settled_frequency(time, value, 2e-9, 8e-9, 5e-4) == pytest.approx(4e9, rel=1e-4)
+    assert settled_frequency(time, value, 2e-9, 8e-9, 5e-4) == pytest.approx(4e9, rel=1e-4, abs=0)
     time, value = sine(4.04e9, 10e-9, start_frequency=3.96e9)
     with pytest.raises(MeasureError):
         settled_frequency(time, value, 2e-9, 8e-9, 5e-4)
@@ -109,7 +109,7 @@ def test_step_delay_known_answer():
     time = np.linspace(0, 20e-9, 20001)
     source = (np.sin(2 * np.pi * 125e6 * time) > 0).astype(float)
     output = (np.sin(2 * np.pi * 125e6 * (time - 150e-12)) > 0).astype(float)
-    assert step_delay(time, source, output, 0.5) == pytest.approx(150e-12, rel=0.02)
+    assert step_delay(time, source, output, 0.5) == pytest.approx(150e-12, rel=0.02, abs=0)
     with pytest.raises(MeasureError):
         step_delay(time, source, np.zeros_like(time), 0.5)
 
@@ -126,7 +126,7 @@ def test_divider_delay_from_runs_known_answer():
     for delay in (515e-12, 130e-12):
         first = divider_run(4e9, delay)
         second = divider_run(3.6e9, delay + 2e-12)
-        assert divider_delay_from_runs(first, second, 4e9, 3.6e9) == pytest.approx(delay, rel=0.01)
+        assert divider_delay_from_runs(first, second, 4e9, 3.6e9) == pytest.approx(delay, rel=0.01, abs=0)
 
 
 def test_divider_delay_from_runs_rejects_a_walking_count():
@@ -142,7 +142,7 @@ def test_divider_delay_from_runs_rejects_a_walking_count():
 
 def test_capacitance_fit_known_and_not_a_capacitor():
     hertz = np.array([0.5e6, 1e6, 2e6])
-    assert capacitance_fit(hertz, 2 * np.pi * hertz * 0.3e-12) == pytest.approx(0.3e-12, rel=1e-9)
+    assert capacitance_fit(hertz, 2 * np.pi * hertz * 0.3e-12) == pytest.approx(0.3e-12, rel=1e-9, abs=0)
     with pytest.raises(MeasureError):
         capacitance_fit(hertz, np.full(3, 1e-6))
     with pytest.raises(MeasureError):
@@ -154,9 +154,9 @@ def test_filter_fit_known_answer():
     omega = 2 * np.pi * hertz
     admittance = 1j * omega * 0.5e-12 + 1 / (1e4 + 1 / (1j * omega * 30e-12))
     r, c1, c2 = filter_fit(hertz, admittance.real, admittance.imag)
-    assert r == pytest.approx(1e4, rel=1e-3)
-    assert c1 == pytest.approx(30e-12, rel=1e-3)
-    assert c2 == pytest.approx(0.5e-12, rel=1e-3)
+    assert r == pytest.approx(1e4, rel=1e-3, abs=0)
+    assert c1 == pytest.approx(30e-12, rel=1e-3, abs=0)
+    assert c2 == pytest.approx(0.5e-12, rel=1e-3, abs=0)
     with pytest.raises(MeasureError):
         filter_fit(hertz, np.zeros_like(hertz), admittance.imag)
     with pytest.raises(MeasureError):
@@ -167,9 +167,9 @@ def test_tuning_fit_through_points_and_monotonic():
     levels = [0.4, 0.6, 1.2, 1.4]
     frequencies = [3.85e9 + 170e6 * (v - 0.4) - 30e6 * (v - 0.4) ** 2 for v in levels]
     coefficients = tuning_fit(levels, frequencies, 0.9)
-    assert coefficients[0] == pytest.approx(3.85e9 + 170e6 * 0.5 - 30e6 * 0.25, rel=1e-9)
-    assert coefficients[1] == pytest.approx(170e6 - 60e6 * 0.5, rel=1e-6)
-    assert np.polyval(coefficients[::-1], 0.6 - 0.9) == pytest.approx(frequencies[1], rel=1e-12)
+    assert coefficients[0] == pytest.approx(3.85e9 + 170e6 * 0.5 - 30e6 * 0.25, rel=1e-9, abs=0)
+    assert coefficients[1] == pytest.approx(170e6 - 60e6 * 0.5, rel=1e-6, abs=0)
+    assert np.polyval(coefficients[::-1], 0.6 - 0.9) == pytest.approx(frequencies[1], rel=1e-12, abs=0)
     with pytest.raises(MeasureError):
         tuning_fit(levels, [3.9e9, 4.0e9, 3.95e9, 4.1e9], 0.9)
     with pytest.raises(MeasureError):
@@ -181,7 +181,7 @@ def test_edge_lock_point_nearest_nominal_in_either_order():
     for order in (frequencies, dict(reversed(list(frequencies.items())))):
         band, fref = edge_lock_point(order, 32, (121.9e6, 128.1e6), 125e6)
         assert band == 5
-        assert fref == pytest.approx(3.98e9 / 32, rel=1e-12)
+        assert fref == pytest.approx(3.98e9 / 32, rel=1e-12, abs=0)
     with pytest.raises(MeasureError):
         edge_lock_point({0: 4.5e9}, 32, (121.9e6, 128.1e6), 125e6)
     with pytest.raises(MeasureError):
@@ -190,11 +190,11 @@ def test_edge_lock_point_nearest_nominal_in_either_order():
 
 def test_drift_of_a_settling_error():
     ramp = -26e-12 + 0.1e-12 * np.arange(200)
-    assert drift(ramp, 32) == pytest.approx(3.2e-12, rel=1e-9)
-    assert drift(ramp[::-1], 32) == pytest.approx(3.2e-12, rel=1e-9)
+    assert drift(ramp, 32) == pytest.approx(3.2e-12, rel=1e-9, abs=0)
+    assert drift(ramp[::-1], 32) == pytest.approx(3.2e-12, rel=1e-9, abs=0)
     step = np.concatenate((np.zeros(32), np.full(32, 3e-12)))
-    assert drift(step, 32) == pytest.approx(3e-12, rel=1e-9)
-    assert drift(step[::-1], 32) == pytest.approx(3e-12, rel=1e-9)
+    assert drift(step, 32) == pytest.approx(3e-12, rel=1e-9, abs=0)
+    assert drift(step[::-1], 32) == pytest.approx(3e-12, rel=1e-9, abs=0)
     with pytest.raises(MeasureError):
         drift(np.zeros(63), 32)
     with pytest.raises(MeasureError):
@@ -206,8 +206,8 @@ def test_pulse_overlap_known_answer():
     phase = time % 8e-9
     up = ((phase > 1e-9) & (phase < 2.0e-9)).astype(float)
     down = ((phase > 1.3e-9) & (phase < 2.0e-9)).astype(float)
-    assert pulse_overlap(time, up, down, 0.5) == pytest.approx(0.7e-9, rel=0.01)
-    assert pulse_overlap(time, down, up, 0.5) == pytest.approx(0.7e-9, rel=0.01)
+    assert pulse_overlap(time, up, down, 0.5) == pytest.approx(0.7e-9, rel=0.01, abs=0)
+    assert pulse_overlap(time, down, up, 0.5) == pytest.approx(0.7e-9, rel=0.01, abs=0)
     with pytest.raises(MeasureError):
         pulse_overlap(time, up, np.zeros_like(time), 0.5)
 
@@ -215,8 +215,8 @@ def test_pulse_overlap_known_answer():
 def test_agreement_pct_known_and_sign_free():
     simulated = np.array([200e-12, 120e-12, 40e-12, -10e-12])
     modelled = np.array([200e-12, 110e-12, 50e-12, -40e-12])
-    assert agreement_pct(simulated, modelled, 200e-12) == pytest.approx(15.0, rel=1e-9)
-    assert agreement_pct(modelled, simulated, -200e-12) == pytest.approx(15.0, rel=1e-9)
+    assert agreement_pct(simulated, modelled, 200e-12) == pytest.approx(15.0, rel=1e-9, abs=0)
+    assert agreement_pct(modelled, simulated, -200e-12) == pytest.approx(15.0, rel=1e-9, abs=0)
     with pytest.raises(MeasureError):
         agreement_pct(simulated, modelled[:3], 200e-12)
     with pytest.raises(MeasureError):
@@ -241,10 +241,10 @@ def test_count_error_exact_and_slipped():
 
 def test_net_charge_known_answer():
     time = np.linspace(0, 8e-9, 801)
-    current = np.where((time > 1e-9) & (time <= 1.5e-9), 400e-6, 0.0)
-    current = current - np.where((time > 1e-9) & (time <= 1.3e-9), 400e-6, 0.0)
-    assert net_charge(time, current, 0, 8e-9) == pytest.approx(80e-15, rel=0.03)
-    assert net_charge(time, -current, 0, 8e-9) == pytest.approx(-80e-15, rel=0.03)
+    current = np.where((time > 1.005e-9) & (time < 1.505e-9), 400e-6, 0.0)
+    current = current - np.where((time > 1.005e-9) & (time < 1.305e-9), 400e-6, 0.0)
+    assert net_charge(time, current, 0, 8e-9) == pytest.approx(80e-15, rel=0.03, abs=0)
+    assert net_charge(time, -current, 0, 8e-9) == pytest.approx(-80e-15, rel=0.03, abs=0)
     with pytest.raises(MeasureError):
         net_charge(time, current, 0, 9e-9)
 
@@ -265,11 +265,11 @@ def test_lock_vctrl_rising_falling_and_out_of_reach():
     levels = [0.4, 0.6, 1.2, 1.4]
     rising = [3.9e9 + 170e6 * (v - 0.9) - 30e6 * (v - 0.9) ** 2 for v in levels]
     vctrl, gain = lock_vctrl(levels, rising, 3.9e9 + 170e6 * 0.1 - 30e6 * 0.01)
-    assert vctrl == pytest.approx(1.0, rel=1e-6)
-    assert gain == pytest.approx(170e6 - 60e6 * 0.1, rel=1e-6)
+    assert vctrl == pytest.approx(1.0, rel=1e-6, abs=0)
+    assert gain == pytest.approx(170e6 - 60e6 * 0.1, rel=1e-6, abs=0)
     falling = [8.0e9 - value for value in rising]
     vctrl, gain = lock_vctrl(levels[::-1], falling[::-1], 8.0e9 - 3.9e9)
-    assert vctrl == pytest.approx(0.9, rel=1e-6)
-    assert gain == pytest.approx(-170e6, rel=1e-6)
+    assert vctrl == pytest.approx(0.9, rel=1e-6, abs=0)
+    assert gain == pytest.approx(-170e6, rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         lock_vctrl(levels, rising, 4.2e9)

@@ -50,7 +50,7 @@ def test_kick_shifts_reject_bad_input():
 def test_noise_rms_of_flat_density():
     frequency = np.geomspace(1e6, 1e10, 81)
     density = np.full_like(frequency, 3e-9)
-    assert noise_rms(frequency, density, 1e6, 4e9) == pytest.approx(3e-9 * np.sqrt(4e9 - 1e6), rel=1e-6)
+    assert noise_rms(frequency, density, 1e6, 4e9) == pytest.approx(3e-9 * np.sqrt(4e9 - 1e6), rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         noise_rms(frequency, density, 1e5, 4e9)
     with pytest.raises(MeasureError):
@@ -60,7 +60,7 @@ def test_noise_rms_of_flat_density():
 def test_slope_at_crossings_of_sine():
     time = np.linspace(0, 4e-9, 20001)
     value = 0.9 + 0.5 * np.sin(2 * np.pi * 1e9 * time)
-    assert slope_at_crossings(time, value, 0.9) == pytest.approx(2 * np.pi * 1e9 * 0.5, rel=1e-3)
+    assert slope_at_crossings(time, value, 0.9) == pytest.approx(2 * np.pi * 1e9 * 0.5, rel=1e-3, abs=0)
     with pytest.raises(MeasureError):
         slope_at_crossings(time, value, 2.0)
 
@@ -78,8 +78,8 @@ def pfd_wave(lead, delay, overlap, cycles=4, period=8e-9):
 def test_pfd_timing_known_widths(delay, overlap):
     time, reference, up, down = pfd_wave(0.5e-9, delay, overlap)
     found = pfd_timing(time, reference, up, down, 0.9)
-    assert found[0] == pytest.approx(delay, rel=0.02)
-    assert found[1] == pytest.approx(overlap, rel=0.02)
+    assert found[0] == pytest.approx(delay, rel=0.02, abs=0)
+    assert found[1] == pytest.approx(overlap, rel=0.02, abs=0)
 
 
 def test_pfd_timing_needs_down_pulses():
@@ -94,8 +94,8 @@ def test_settling_constant_of_exponential(start_value):
     value = np.where(time < 0.5e-6, start_value,
                      0.9 + (start_value - 0.9) * np.exp(-(time - 0.5e-6) / 0.8e-6))
     tau, final = settling_constant(time, value, 0.5e-6)
-    assert tau == pytest.approx(0.8e-6, rel=0.01)
-    assert final == pytest.approx(0.9, rel=0.01)
+    assert tau == pytest.approx(0.8e-6, rel=0.01, abs=0)
+    assert final == pytest.approx(0.9, rel=0.01, abs=0)
 
 
 def test_settling_constant_needs_a_settled_run():

@@ -23,14 +23,14 @@ def outputs(sweep, points=KNOWN):
 def test_trips_known_answer():
     found = trips(SWEEP, outputs(SWEEP), VDD / 2)
     for name, value in KNOWN.items():
-        assert found[name] == pytest.approx(value, rel=1e-3)
+        assert found[name] == pytest.approx(value, rel=1e-3, abs=0)
 
 
 def test_trips_from_a_falling_sweep():
     sweep = SWEEP[::-1]
     found = trips(sweep, outputs(sweep), VDD / 2)
     for name, value in KNOWN.items():
-        assert found[name] == pytest.approx(value, rel=1e-3)
+        assert found[name] == pytest.approx(value, rel=1e-3, abs=0)
 
 
 def test_trips_reject_swapped_polarity():
@@ -65,18 +65,18 @@ def test_trips_reject_bad_input():
 
 def test_separations_known_answer_and_sides():
     low, high = separations(KNOWN)
-    assert low == pytest.approx(0.10, rel=1e-9)
-    assert high == pytest.approx(0.10, rel=1e-9)
+    assert low == pytest.approx(0.10, rel=1e-9, abs=0)
+    assert high == pytest.approx(0.10, rel=1e-9, abs=0)
     lopsided = dict(KNOWN, vnear_low=0.41, vnear_high=1.28)
     low, high = separations(lopsided)
-    assert low == pytest.approx(0.06, rel=1e-9)
-    assert high == pytest.approx(0.15, rel=1e-9)
+    assert low == pytest.approx(0.06, rel=1e-9, abs=0)
+    assert high == pytest.approx(0.15, rel=1e-9, abs=0)
 
 
 def test_separation_is_negative_when_inner_is_outside():
     low, high = separations(dict(KNOWN, vnear_low=0.30, vnear_high=1.50))
-    assert low == pytest.approx(-0.05, rel=1e-9)
-    assert high == pytest.approx(-0.07, rel=1e-9)
+    assert low == pytest.approx(-0.05, rel=1e-9, abs=0)
+    assert high == pytest.approx(-0.07, rel=1e-9, abs=0)
 
 
 def test_separations_reject_bad_input():
@@ -89,18 +89,18 @@ def test_separations_reject_bad_input():
 def test_hysteresis_in_both_orders():
     rising = dict(KNOWN)
     falling = dict(KNOWN, vlow=0.34, vnear_high=1.35)
-    assert hysteresis(rising, falling) == pytest.approx(0.02, rel=1e-9)
-    assert hysteresis(falling, rising) == pytest.approx(-0.02, rel=1e-9)
+    assert hysteresis(rising, falling) == pytest.approx(0.02, rel=1e-9, abs=0)
+    assert hysteresis(falling, rising) == pytest.approx(-0.02, rel=1e-9, abs=0)
     falling = dict(KNOWN, vlow=0.32, vnear_high=1.35)
-    assert hysteresis(rising, falling) == pytest.approx(-0.03, rel=1e-9)
+    assert hysteresis(rising, falling) == pytest.approx(-0.03, rel=1e-9, abs=0)
     with pytest.raises(MeasureError):
         hysteresis(rising, {"vlow": 0.35})
 
 
 def test_value_at_known_answer_and_range():
     current = -2e-5 - 1e-6 * SWEEP
-    assert value_at(SWEEP, current, 0.9) == pytest.approx(-2.09e-5, rel=1e-9)
-    assert value_at(SWEEP[::-1], current[::-1], 0.9) == pytest.approx(-2.09e-5, rel=1e-9)
+    assert value_at(SWEEP, current, 0.9) == pytest.approx(-2.09e-5, rel=1e-9, abs=0)
+    assert value_at(SWEEP[::-1], current[::-1], 0.9) == pytest.approx(-2.09e-5, rel=1e-9, abs=0)
     with pytest.raises(MeasureError):
         value_at(SWEEP, current, 2.0)
     with pytest.raises(MeasureError):

@@ -23,17 +23,17 @@ def lock_point(params, band=8, fref=125e6):
 # parameters
 
 def test_plan_frequency_and_gain(plan):
-    assert plan.frequency(0, 0.9) == pytest.approx(4.35e9, rel=1e-9)
-    assert plan.frequency(15, 0.9) == pytest.approx(3.70e9, rel=1e-9)
-    assert plan.kvco(8, 0.4) == pytest.approx(130e6, rel=1e-6)
-    assert plan.icp_a[8] == pytest.approx(430e-6, rel=1e-9)
+    assert plan.frequency(0, 0.9) == pytest.approx(4.35e9, rel=1e-9, abs=0)
+    assert plan.frequency(15, 0.9) == pytest.approx(3.70e9, rel=1e-9, abs=0)
+    assert plan.kvco(8, 0.4) == pytest.approx(130e6, rel=1e-6, abs=0)
+    assert plan.icp_a[8] == pytest.approx(430e-6, rel=1e-9, abs=0)
 
 
 def test_frequency_straight_beyond_grid():
     params = dataclasses.replace(LoopParams.plan(), vctrl_v=[0.5, 1.0, 1.5],
                                  band_hz={3: [3.9e9, 4.0e9, 4.2e9]})
-    assert params.frequency(3, 0.0) == pytest.approx(3.9e9 - 0.5 * params.kvco(3, 0.5), rel=1e-12)
-    assert params.frequency("3", 2.0) == pytest.approx(4.2e9 + 0.5 * params.kvco(3, 1.5), rel=1e-12)
+    assert params.frequency(3, 0.0) == pytest.approx(3.9e9 - 0.5 * params.kvco(3, 0.5), rel=1e-12, abs=0)
+    assert params.frequency("3", 2.0) == pytest.approx(4.2e9 + 0.5 * params.kvco(3, 1.5), rel=1e-12, abs=0)
     assert params.kvco(3, 1.4) > params.kvco(3, 0.6)
     with pytest.raises(ParamsError):
         params.frequency(4, 1.0)
@@ -45,7 +45,7 @@ def test_json_round_trip(plan, tmp_path):
     assert set(json.loads(path.read_text())["band_hz"]) == {str(band) for band in range(16)}
     again = LoopParams.from_json(path)
     assert again == plan
-    assert again.frequency(5, 1.1) == pytest.approx(plan.frequency(5, 1.1), rel=1e-12)
+    assert again.frequency(5, 1.1) == pytest.approx(plan.frequency(5, 1.1), rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("change", [
@@ -82,16 +82,16 @@ def test_continuous_crossover_of_first_cut(plan):
     # exact crossover of Icp Kvco Z(s) / (N s) for 430 uA, 130 MHz/V, 10 k, 30 pF, 1.15 pF
     ideal = dataclasses.replace(plan, delay_s=0.0)
     bandwidth, margin = crossover(lambda f: continuous_gain(ideal, 430e-6, 130e6, f), 1e3, 1e9)
-    assert bandwidth == pytest.approx(2.683e6, rel=2e-3)
-    assert margin == pytest.approx(68.24, rel=2e-3)
+    assert bandwidth == pytest.approx(2.683e6, rel=2e-3, abs=0)
+    assert margin == pytest.approx(68.24, rel=2e-3, abs=0)
 
 
 def test_sampled_gain_tends_to_continuous(plan):
     ideal = dataclasses.replace(plan, delay_s=0.0)
     sampled = crossover(lambda f: open_loop_gain(ideal, 100e9, 430e-6, 130e6, f), 1e3, 1e9)
     continuous = crossover(lambda f: continuous_gain(ideal, 430e-6, 130e6, f), 1e3, 1e9)
-    assert sampled[0] == pytest.approx(continuous[0], rel=1e-4)
-    assert sampled[1] == pytest.approx(continuous[1], rel=1e-4)
+    assert sampled[0] == pytest.approx(continuous[0], rel=1e-4, abs=0)
+    assert sampled[1] == pytest.approx(continuous[1], rel=1e-4, abs=0)
 
 
 def test_closed_form_is_transform_of_samples(plan):
@@ -114,13 +114,13 @@ def test_delay_costs_margin(plan):
     slow = open_loop(dataclasses.replace(plan, delay_s=2e-9), 125e6, 8, 8, 0.9)
     # a delay shorter than a period costs less margin in the sampled loop than exp(-s T)
     assert 0.5 * 360 * fast[0] * 2e-9 < fast[1] - slow[1] < 360 * fast[0] * 2e-9
-    assert slow[0] == pytest.approx(fast[0], rel=0.05)
+    assert slow[0] == pytest.approx(fast[0], rel=0.05, abs=0)
 
 
 def test_bandwidth_follows_pump_current(plan):
     low = open_loop(plan, 125e6, 8, 0, 0.9)[0]
     high = open_loop(plan, 125e6, 8, 15, 0.9)[0]
-    assert high / low == pytest.approx(plan.icp_a[15] / plan.icp_a[0], rel=0.15)
+    assert high / low == pytest.approx(plan.icp_a[15] / plan.icp_a[0], rel=0.15, abs=0)
     assert high > low
 
 
@@ -141,7 +141,7 @@ def test_step_response_matches_sampled_recursion(plan):
     expected = np.zeros(count)
     for n in range(count):
         expected[n] = 20e-12 - sum(gain[n - k - 1] * expected[k] for k in range(n))
-    assert error[0] == pytest.approx(20e-12, rel=1e-9)
+    assert error[0] == pytest.approx(20e-12, rel=1e-9, abs=0)
     assert np.max(np.abs(error - expected)) < 0.01 * 20e-12
 
 
@@ -162,7 +162,7 @@ def test_frequency_offset_removed(plan, offset):
         errors.append(loop.phase_error_s)
     # a slow oscillator makes fb late first (positive error), a fast one early
     assert np.sign(errors[3]) == -np.sign(offset)
-    assert loop.vctrl == pytest.approx(target, abs=2e-4)
+    assert loop.vctrl == pytest.approx(target, abs=2e-4, rel=1e-6)
     assert abs(errors[-1]) < 1e-12
 
 
@@ -172,7 +172,7 @@ def test_mismatch_offset_sign(plan):
     loop = Loop(params, 125e6, 8, 8, lock_point(params))
     for _ in range(600):
         loop.period()
-    assert loop.phase_error_s == pytest.approx(params.overlap_s * (1.05 / 0.95 - 1), rel=0.02)
+    assert loop.phase_error_s == pytest.approx(params.overlap_s * (1.05 / 0.95 - 1), rel=0.02, abs=0)
 
 
 def test_no_edges_with_oscillator_off(plan):
@@ -190,7 +190,7 @@ def test_four_edges_a_period_at_a_quarter_ratio(plan):
     loop.pump_on = False
     edges = loop.period()
     assert len(edges) == 4
-    assert np.diff(edges) == pytest.approx([8 / 4e9] * 3, rel=1e-6)
+    assert np.diff(edges) == pytest.approx([8 / 4e9] * 3, rel=1e-6, abs=0)
 
 
 def test_hold_settles_to_half_supply(plan):
@@ -199,7 +199,7 @@ def test_hold_settles_to_half_supply(plan):
     cycles = int(round(plan.hold_tau_s * 125e6))
     for _ in range(cycles):
         loop.period()
-    assert loop.vctrl == pytest.approx(0.9 - 0.7 * np.exp(-cycles / 125e6 / plan.hold_tau_s), rel=1e-3)
+    assert loop.vctrl == pytest.approx(0.9 - 0.7 * np.exp(-cycles / 125e6 / plan.hold_tau_s), rel=1e-3, abs=0)
     assert not loop.vlow and not loop.vhigh
 
 
@@ -231,7 +231,7 @@ def test_offset_moves_the_lock_point(plan):
     loop.offset_hz = 13e6
     for _ in range(400):
         loop.period()
-    assert loop.vctrl == pytest.approx(target - 13e6 / 130e6, abs=2e-4)
+    assert loop.vctrl == pytest.approx(target - 13e6 / 130e6, abs=2e-4, rel=1e-6)
 
 
 def test_period_edges_inside_the_period(plan):
@@ -281,18 +281,18 @@ def test_c2_by_vctrl_sets_margin(plan, tmp_path):
     heavy = dataclasses.replace(plan, c2_vctrl_v=[0.3, 1.5], c2_by_vctrl_f=[2.0e-12, 2.0e-12])
     assert open_loop(heavy, 125e6, 8, 8, 0.9)[1] < open_loop(light, 125e6, 8, 8, 0.9)[1]
     sloped = dataclasses.replace(plan, c2_vctrl_v=[0.3, 1.5], c2_by_vctrl_f=[2.0e-12, 1.0e-12])
-    assert sloped.c2_at(0.9) == pytest.approx(1.5e-12, rel=1e-9)
-    assert sloped.c2_at(0.0) == pytest.approx(2.0e-12, rel=1e-9)
+    assert sloped.c2_at(0.9) == pytest.approx(1.5e-12, rel=1e-9, abs=0)
+    assert sloped.c2_at(0.0) == pytest.approx(2.0e-12, rel=1e-9, abs=0)
     path = tmp_path / "sloped.json"
     sloped.to_json(path)
-    assert LoopParams.from_json(path).c2_at(1.2) == pytest.approx(sloped.c2_at(1.2), rel=1e-12)
+    assert LoopParams.from_json(path).c2_at(1.2) == pytest.approx(sloped.c2_at(1.2), rel=1e-12, abs=0)
     with pytest.raises(ParamsError):
         dataclasses.replace(plan, c2_vctrl_v=[1.5, 0.3], c2_by_vctrl_f=[1e-12, 1e-12])
 
 
 def test_vnear_trips_inside_the_window(plan):
     inner = dataclasses.replace(plan, vnear_low_v=0.45, vnear_high_v=1.35)
-    assert inner.vnear_low_v == pytest.approx(0.45, rel=1e-12)
+    assert inner.vnear_low_v == pytest.approx(0.45, rel=1e-12, abs=0)
     for low, high in ((0.30, 1.35), (0.45, None), (1.35, 0.45)):
         with pytest.raises(ParamsError):
             dataclasses.replace(plan, vnear_low_v=low, vnear_high_v=high)

@@ -91,8 +91,8 @@ def test_corner_reads_environment(tmp_path):
     corner = Corner(signoff_environment(tmp_path))
     assert corner.name == "ss"
     assert corner.process == "ss"
-    assert corner.vdd == pytest.approx(1.71, rel=1e-9)
-    assert corner.temp == pytest.approx(-40.0, rel=1e-9)
+    assert corner.vdd == pytest.approx(1.71, rel=1e-9, abs=0)
+    assert corner.temp == pytest.approx(-40.0, rel=1e-9, abs=0)
     assert corner.dir == tmp_path
     assert corner.header == tmp_path / "header.spice"
     assert corner.netlist == tmp_path / "cells.spice"

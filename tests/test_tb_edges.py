@@ -26,14 +26,14 @@ def test_fb2_is_half_of_fb_at_lock():
     changes = run(125e6, 125e6, 200)
     frequency, rises = rising_frequency(changes)
     assert rises.size == 100
-    assert frequency == pytest.approx(62.5e6, rel=1e-9)
-    assert np.diff(rises) == pytest.approx(16e-9, rel=1e-9)
+    assert frequency == pytest.approx(62.5e6, rel=1e-9, abs=0)
+    assert np.diff(rises) == pytest.approx(16e-9, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("ffb_hz", [118.3e6, 131.7e6])
 def test_fb2_follows_fb_off_the_reference(ffb_hz):
     frequency, _ = rising_frequency(run(121.9e6, ffb_hz, 400))
-    assert frequency == pytest.approx(ffb_hz / 2, rel=1e-6)
+    assert frequency == pytest.approx(ffb_hz / 2, rel=1e-6, abs=0)
 
 
 def test_fb2_toggles_on_every_fb_edge():

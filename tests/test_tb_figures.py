@@ -27,20 +27,20 @@ TIMES = [index * 16e-9 for index in range(10)]
 
 def test_lock_time_known_answer():
     flags = [0, 0, 0, 0, 1, 1, 1, 1, 1, 1]
-    assert lock_time(TIMES, flags, start=16e-9) == pytest.approx(48e-9, rel=1e-9)
-    assert held(TIMES, flags) == pytest.approx(80e-9, rel=1e-9)
+    assert lock_time(TIMES, flags, start=16e-9) == pytest.approx(48e-9, rel=1e-9, abs=0)
+    assert held(TIMES, flags) == pytest.approx(80e-9, rel=1e-9, abs=0)
 
 
 def test_lock_time_takes_the_final_rise_after_a_drop():
     flags = [0, 1, 1, 0, 0, 0, 1, 1, 1, 1]
-    assert lock_rise(TIMES, flags) == pytest.approx(96e-9, rel=1e-9)
-    assert lock_time(TIMES, flags, start=0.0) == pytest.approx(96e-9, rel=1e-9)
+    assert lock_rise(TIMES, flags) == pytest.approx(96e-9, rel=1e-9, abs=0)
+    assert lock_time(TIMES, flags, start=0.0) == pytest.approx(96e-9, rel=1e-9, abs=0)
 
 
 def test_lock_time_is_not_the_first_rise():
     early = [0, 1, 0, 0, 0, 0, 0, 1, 1, 1]
     late = [0, 0, 0, 0, 0, 0, 0, 1, 1, 1]
-    assert lock_rise(TIMES, early) == lock_rise(TIMES, late) == pytest.approx(112e-9, rel=1e-9)
+    assert lock_rise(TIMES, early) == lock_rise(TIMES, late) == pytest.approx(112e-9, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("times, flags", [

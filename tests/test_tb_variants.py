@@ -8,37 +8,37 @@ STEP = 650e6 / 15
 
 
 def test_step_of_the_plan():
-    assert variants.step_hz(PLAN, 0) == pytest.approx(STEP, rel=1e-9)
-    assert variants.step_hz(PLAN, 15) == pytest.approx(STEP, rel=1e-9)
+    assert variants.step_hz(PLAN, 0) == pytest.approx(STEP, rel=1e-9, abs=0)
+    assert variants.step_hz(PLAN, 15) == pytest.approx(STEP, rel=1e-9, abs=0)
 
 
 def test_band0_end_places_the_target_above_its_hold_point():
     moved = variants.end_reach(PLAN, 128.1e6, 0, 1.2)
-    assert 32 * 128.1e6 - variants.hold_hz(moved, 0) == pytest.approx(1.2 * STEP, rel=1e-6)
+    assert 32 * 128.1e6 - variants.hold_hz(moved, 0) == pytest.approx(1.2 * STEP, rel=1e-6, abs=0)
 
 
 def test_band15_end_places_the_target_below_its_hold_point():
     moved = variants.end_reach(PLAN, 121.9e6, 15, 1.2)
-    assert variants.hold_hz(moved, 15) - 32 * 121.9e6 == pytest.approx(1.2 * STEP, rel=1e-6)
+    assert variants.hold_hz(moved, 15) - 32 * 121.9e6 == pytest.approx(1.2 * STEP, rel=1e-6, abs=0)
 
 
 def test_beyond_reach_is_past_the_trip_in_the_outward_direction():
     high = variants.beyond_reach(PLAN, 128.1e6, 0, 0.3)
-    assert 32 * 128.1e6 - high.frequency(0, high.vhigh_v) == pytest.approx(0.3 * STEP, rel=1e-6)
+    assert 32 * 128.1e6 - high.frequency(0, high.vhigh_v) == pytest.approx(0.3 * STEP, rel=1e-6, abs=0)
     low = variants.beyond_reach(PLAN, 121.9e6, 15, 0.3)
-    assert low.frequency(15, low.vlow_v) - 32 * 121.9e6 == pytest.approx(0.3 * STEP, rel=1e-6)
+    assert low.frequency(15, low.vlow_v) - 32 * 121.9e6 == pytest.approx(0.3 * STEP, rel=1e-6, abs=0)
 
 
 def test_placed_below_moves_only_the_lower_bands_a_further_step():
     moved = variants.placed_below(PLAN, 121.9e6, 10, 0.9)
-    assert variants.hold_hz(moved, 10) - 32 * 121.9e6 == pytest.approx(0.9 * STEP, rel=1e-6)
-    assert variants.hold_hz(moved, 9) - variants.hold_hz(moved, 10) == pytest.approx(STEP, rel=1e-6)
-    assert variants.hold_hz(moved, 10) - variants.hold_hz(moved, 11) == pytest.approx(2 * STEP, rel=1e-6)
+    assert variants.hold_hz(moved, 10) - 32 * 121.9e6 == pytest.approx(0.9 * STEP, rel=1e-6, abs=0)
+    assert variants.hold_hz(moved, 9) - variants.hold_hz(moved, 10) == pytest.approx(STEP, rel=1e-6, abs=0)
+    assert variants.hold_hz(moved, 10) - variants.hold_hz(moved, 11) == pytest.approx(2 * STEP, rel=1e-6, abs=0)
 
 
 def test_moved_leaves_the_original_alone():
     variants.moved(PLAN, 17e6)
-    assert variants.hold_hz(PLAN, 0) == pytest.approx(4.35e9, rel=1e-12)
+    assert variants.hold_hz(PLAN, 0) == pytest.approx(4.35e9, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("band", [1, 8, 14])

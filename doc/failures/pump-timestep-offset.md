@@ -1,3 +1,3 @@
 # Transient abort with fb leading by 50 ps
 
-A scratch transient of the PFD, pump and filter at tt with fb leading ref by 50 ps stopped at 133 ns with "timestep too small", reported on the branch of the tr3 source. The same deck ran to the end in phase and with fb leading by 20 ps and 35 ps. The cause has not been found. It was met with the earlier PFD and pump. The pump bench now runs the PFD and the present pump in phase, with the reference 25 ps ahead, and at the measured lock offset of a few picoseconds either way, and has not hit it at tt, ss or ff.
+A scratch transient of the PFD, pump and filter at tt with fb leading ref by 50 ps stopped at 133 ns with "timestep too small", reported on the branch of the tr3 source. The same deck ran to the end in phase and with fb leading by 20 ps and 35 ps. The cause has not been found. The pump bench itself runs with the inputs in phase and has not hit it at tt, ss or ff.

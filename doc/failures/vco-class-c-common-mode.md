@@ -6,6 +6,4 @@ A pmos tail source mirrored 75 times from ibias, with 1.8 pF on the tail node, w
 
 A core scaled to a third of the first-cut width, with the same fixed-bias replicas, ran at 0.9 to 1.3 V differential and 1.7 to 1.9 mA, but the common mode again drifted down (0.77 V to 0.55 V in 24 ns) until the nmos pair was in triode at the crests. A 10 kohm resistor from each node to a vdd/2 divider did not stop the drift. With the nmos gate bias mixed with a common-mode sense, the small core no longer started.
 
-With both pairs ac-coupled and biased at fixed voltages, nothing ties the common mode, so it settles where one pair leaves saturation. A scheme that worked in scratch put a replica directly on each nmos gate, so the rectified gate swing set the core mean current, and biased the pmos gates from a divider between the sensed common mode and vdd. At tt it gave 1.84 mA, a least saturation margin of +0.155 V and 0.81 to 1.08 V differential over the bands, but it squegged once the pmos pair was biased into class C as well (vco-class-c-self-bias.md).
-
-The tank now limits the current with an nfet tail under the nmos pair and defines the common mode with the pmos gates. Each pmos gate sits on a divider of res_high_po between its diode replica (50 um, about 0.45 V below vdd) and a common-mode node sensed from both tank nodes through 100 kohm. The pmos pair must carry exactly the tail current, so the common mode moves until the divider gives the pmos gates the voltage that does so, 0.95 to 1.0 V at tt, with each pmos gate a third of the way from its replica to the common mode. A rise in the common mode lifts the pmos gates and cuts the pmos current, which holds it there.
+With both pairs ac-coupled and biased at fixed voltages, nothing ties the common mode, so it settles where one pair leaves saturation. A scheme that works in scratch puts a replica directly on each nmos gate, so the rectified gate swing sets the core mean current, and biases the pmos gates from a divider between the sensed common mode and vdd. At tt it gave 1.84 mA, a least saturation margin of +0.155 V and 0.81 to 1.08 V differential over the bands. It is not in spice/tank.sp yet because of the varactor problem in vco-class-c-varactor.md.

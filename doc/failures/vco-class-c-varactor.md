@@ -1,9 +1,9 @@
 # Varactor curve with a class-C amplitude
 
-The first-cut varactor relied on a gate swing of about 0.5 V to smear its c-v step over the vctrl window. With a class-C amplitude of 0.8 to 1.1 V differential the step sharpened. The osc bench run on that scratch netlist at tt gave a Kvco of 196 to 302 MHz/V and a kvco_ratio of 1.86 (first cut 136 to 219 MHz/V and 1.37). Three slices whose gates were nominally 0.25 V and then 0.41 V apart on a resistor string from a vdd-referenced current did not flatten it either, because the top node sat 0.14 V below vdd at tt and the string current fell from 12 to 7.5 uA.
+The first-cut varactor relies on a gate swing of about 0.5 V to smear its c-v step over the vctrl window. With the class-C core of vco-class-c-common-mode.md the differential amplitude fell to 0.8 to 1.1 V and the step sharpened. The osc bench run on that scratch netlist at tt gave a Kvco of 196 to 302 MHz/V and a kvco_ratio of 1.86 (first cut 136 to 219 MHz/V and 1.37).
 
-The varactor is now three slices on each tank node, source and drain on an internal vctrl node, body on vss. Their gates are ac-coupled through 9 um MIM plates and biased from a ground-referenced string (a diode replica of the varactor plus i*r, 150 uA from the bias DAC), about 0.4 V apart from 0.8 V. The stress limit bounds the top gate: its bias plus its swing must stay below 1.95 V to the body, and with the body effect a gate at 1.6 V centres its c-v step near 0.9 V of vctrl. The curve therefore rises steeply up to about 1.2 V and only slowly above it, so kvco_flatness stays unmet. In `signoff sim signoff/aubclk.toml osc --corner tt` the worst band reads 1.76, and at ff the slope above 1.2 V falls to about 15 MHz/V and then slightly below zero up to vdd - 0.35 V, so the bands there reach only about 0.9 step above their hold points and the flatness cannot be taken. This is unfixed.
+Splitting the varactor into three slices whose gates were nominally 0.25 V and then 0.41 V apart on a resistor string did not flatten it. With the 0.41 V string the top node sat at 1.66 V at tt, 0.14 V below vdd, so the string current fell from 12 to 7.5 uA and the slices ended only 0.25 V apart. In that case the slope of band 8 at tt was 196 MHz/V at 0.8 V and 56 MHz/V at 1.35 V, and kvco_ratio was 2.8 at tt, 4.0 at ss and 2.2 at ff.
 
-Two further effects were met on the way. A vctrl step moves charge through the slice channels into their gates, and with 20 kohm gate resistors and a 6 uA string the slice biases took 20 ns or more to return, so the osc bench's window halves differed by up to 6 MHz. The string now carries 150 uA and the gate resistors are 2.5 kohm, which brings the gates back within a few ns. The 2f ripple resistor between vctrl and the slices first had a MIM plate on its inner node; the slices' own channel capacitance (about 1.5 pF) already serves, so the plate was dropped and the resistor made wide (about 200 ohm) to keep the pole near 300 MHz.
+The committed tank shows the same effect at ss, where the low bands run at about 1.1 V differential. In `signoff sim signoff/aubclk.toml osc --corner ss` band 15 has a slope of 148 MHz/V at 0.75 V and 41 MHz/V at 1.32 V, and its kvco_ratio is 2.06.
 
-An isolated-well slice with its body on vctrl would avoid the body effect and could centre higher, but with the lowest gate near 1.1 V its gate-to-body voltage reaches -0.8 V at the top of the window, near flat band, where the slice would leave depletion and its capacitance would rise again. It was not pursued.
+The tank was left as committed. An nmos varactor with its source and drain on vctrl cannot centre a slice above about 1.1 V of vctrl while its gate stays below vdd. A pfet varactor with its gate ac-coupled to the tank and fed from vctrl, and its source, drain and well slices held at 1.2, 1.5 and 1.8 V, keeps a positive Kvco and can place its steps across the whole window. It has not been tried.
