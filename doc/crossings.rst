@@ -59,37 +59,37 @@ the divider disabled, held to 62 to 63 MHz.
    * - output buffer
      - buffer
      - ss cold
-     - duty_pct 0 and 0 % (both outputs stay low, the tank dies), outbuf_ma 0.014, tank_peak_v 0.035
-     - fail (duty_cycle)
+     - duty_pct 49.91 and 49.98 %, outbuf_ma 0.572, tank_ghz 3.729, tank_peak_v 0.783
+     - pass
      - ``signoff sim crossings/aubclk.toml buffer --samples 0 -j 1 --corner ss --at temp=-40``
    * - output buffer
      - buffer
      - ff hot, low supply
-     - duty_pct 50.58 and 50.63 %, outbuf_ma 0.687, tank_ghz 4.081, tank_peak_v 0.647
+     - duty_pct 50.56 and 50.61 %, outbuf_ma 0.696, tank_ghz 4.138, tank_peak_v 0.725
      - pass
      - ``signoff sim crossings/aubclk.toml buffer --samples 0 -j 1 --corner ff --at temp=125 --at vdd=1.71``
    * - output buffer
      - buffer
      - tt, res and cap high
-     - duty_pct 50.60 and 51.03 %, outbuf_ma 0.622 to 0.625, tank_ghz 3.808, tank_peak_v 0.531
+     - duty_pct 49.95 and 50.02 %, outbuf_ma 0.634 to 0.635, tank_ghz 3.743, tank_peak_v 0.812
      - pass
      - ``signoff sim crossings/aubclk.toml buffer --samples 0 -j 1 --corner tt_rc_high``
    * - output buffer
      - buffer
      - tt, res and cap low
-     - duty_pct 50.24 and 50.48 %, outbuf_ma 0.684, tank_ghz 4.107, tank_peak_v 0.671
+     - duty_pct 49.91 and 49.97 %, outbuf_ma 0.693, tank_ghz 4.114, tank_peak_v 0.829
      - pass
      - ``signoff sim crossings/aubclk.toml buffer --samples 0 -j 1 --corner tt_rc_low``
    * - output buffer
      - buffer
      - sf
-     - duty_pct 50.80 and 51.19 %, outbuf_ma 0.641 to 0.642, tank_ghz 3.975, tank_peak_v 0.513
+     - duty_pct 50.17 and 50.23 %, outbuf_ma 0.655, tank_ghz 3.940, tank_peak_v 0.818
      - pass
      - ``signoff sim crossings/aubclk.toml buffer --samples 0 -j 1 --corner sf``
    * - output buffer
      - buffer
      - fs
-     - duty_pct 49.90 and 50.21 %, outbuf_ma 0.666 to 0.667, tank_ghz 3.950, tank_peak_v 0.585
+     - duty_pct 49.66 and 49.72 %, outbuf_ma 0.669 to 0.670, tank_ghz 3.904, tank_peak_v 0.821
      - pass
      - ``signoff sim crossings/aubclk.toml buffer --samples 0 -j 1 --corner fs``
    * - feedback divider
@@ -117,11 +117,10 @@ the divider disabled, held to 62 to 63 MHz.
      - pass
      - ``signoff sim crossings/aubclk.toml divider --samples 0 -j 1 --corner tt_rc_low``
 
-The buffer runs use the tank with the current-limited class-C core and measure from 16 to
-22 ns. At ss cold that tank decays after its kick to a differential peak of 0.05 V, so both outputs stay low
-and the duty cycle reads 0, which is a failure of the tank rather than of the buffer (design failure notes,
-class-C tank dies at ss cold and squegs in a mismatch sample). The divider bench drives div_cml from a
-sine source and does not depend on the tank.
+The buffer runs use the first-cut tank and measure from 6 to 12 ns. An earlier set of buffer runs on the
+class-C tank that has since been withdrawn failed at ss cold, where that tank died after its kick (design
+failure note, class-C core, third attempt). The divider bench drives div_cml from a sine source and does not
+depend on the tank.
 
 Every divider run above uses the netlists with the 1.09 kohm loads in div_cml. Before that change the divider
 failed at ff, 125 C and 1.71 V: it divided by 29.2 at 3.2 GHz and gave at most 3 fb edges from 3.5 to
@@ -132,10 +131,9 @@ and the fix are in the design failure notes (div_cml lost its state at the fast 
 Charge pump
 -----------
 
-The pump bench was run at ss cold, at ff hot with low supply and at tt with res and cap high and low on a
-revision of the PFD and the pump that has since been withdrawn (commit 06c5600, described in the design
-failure notes as the pump and PFD revision withdrawn). The figures below belong to that revision. The first
-cut, which spice/pfd.sp and spice/cp.sp hold again, is not run at the crossings.
+The pump bench of the first-cut PFD and pump prints the pump current at trim code 8, its up and down mismatch
+at vdd/2, the largest trim step, the vmon trips, the capacitance on vctrl, the oscillator gain and the spur
+from the vctrl ripple.
 
 .. list-table::
    :header-rows: 1
@@ -145,29 +143,53 @@ cut, which spice/pfd.sp and spice/cp.sp hold again, is not run at the crossings.
      - Figures
      - Result
    * - ss cold
-     - spur_dbc -47.72, trim_step_max_pct 5.18, overlap_ps 266, pump_mismatch_pct 2.73,
-       static_offset_ps 21.7, disabled_mv 0.563, hold_error_mv 10.21, icp_ua 374.6, kvco_mhz_per_v 371.6
-     - fail (pfd_overlap, static_offset, hold_settle); ref_spur, trim_step, pump_mismatch, cp_disable pass
+     - spur_dbc -53.69, trim_step_max_pct 5.13, icp_ua 370.3, icp_mismatch_pct -3.12, vmon_low_v 0.3355,
+       vmon_high_v 1.284, cvctrl_pf 0.512, kvco_mhz_per_v 173.9
+     - pass (ref_spur, trim_step)
    * - ff hot, low supply
-     - spur_dbc -66.77, trim_step_max_pct 5.01, overlap_ps 178.1, pump_mismatch_pct 5.77,
-       static_offset_ps 9.92, disabled_mv 3.08, hold_error_mv 1.88, icp_ua 438.4, kvco_mhz_per_v 182.7
-     - fail (pump_mismatch, cp_disable); ref_spur, trim_step, pfd_overlap, static_offset, hold_settle pass
+     - spur_dbc -45.11, trim_step_max_pct 4.99, icp_ua 443.0, icp_mismatch_pct 2.20, vmon_low_v 0.3375,
+       vmon_high_v 1.431, cvctrl_pf 0.545, kvco_mhz_per_v 217.6
+     - pass (ref_spur, trim_step)
    * - tt, res and cap high
-     - spur_dbc -57.93, trim_step_max_pct 5.00, overlap_ps 194.7, pump_mismatch_pct 1.06,
-       static_offset_ps 7.78, disabled_mv 0.293, hold_error_mv 4.24, icp_ua 379.3, kvco_mhz_per_v 221.7
-     - pass
+     - spur_dbc -50.71, trim_step_max_pct 4.96, icp_ua 379.4, icp_mismatch_pct -0.29, vmon_low_v 0.3535,
+       vmon_high_v 1.437, cvctrl_pf 0.521, kvco_mhz_per_v 165.2
+     - pass (ref_spur, trim_step)
    * - tt, res and cap low
-     - spur_dbc -67.83, trim_step_max_pct 4.99, overlap_ps 196, pump_mismatch_pct 5.78,
-       static_offset_ps 7.87, disabled_mv 0.301, hold_error_mv 1.31, icp_ua 502.2, kvco_mhz_per_v 187.1
-     - fail (pump_mismatch); the other pump rows pass
+     - spur_dbc -46.82, trim_step_max_pct 4.96, icp_ua 501.9, icp_mismatch_pct -0.58, vmon_low_v 0.3535,
+       vmon_high_v 1.421, cvctrl_pf 0.542, kvco_mhz_per_v 203.7
+     - pass (ref_spur, trim_step)
 
-The commands were ``signoff sim crossings/aubclk.toml pump --samples 0 -j 1`` followed by
-``--corner ss --at temp=-40``, ``--corner ff --at temp=125 --at vdd=1.71``, ``--corner tt_rc_high`` and ``--corner tt_rc_low``.
+At ss cold vmon's high trip falls to 1.284 V, 76 mV below vdd - 0.35 V, because its high comparator's nfet
+pair runs in triode (the vmon-high-offset row of the pending list). The spur at ff hot with low supply is
+within 5 dB of its limit.
+
+Oscillator
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - Crossing
+     - Figures
+     - Result
+   * - ss cold
+     - fmin_ghz 3.375, fmax_ghz 4.216, overlap_pct 176.4, reach 1.50 below and 1.29 above, kvco least
+       132.1 MHz/V, kvco_ratio 1.357, amplitude 1.616 V, saturation margin -0.256 V, stress 1.736 V
+     - range, overlap, reach, kvco_least and tank_stress pass; kvco_flatness, tank_amplitude and
+       tank_saturation fail, as at the sign-off corners
+   * - ff hot, low supply
+     - fmin_ghz 3.782, fmax_ghz 4.640, overlap_pct 242.8, reach 1.75 below and 1.77 above, kvco least
+       157.8 MHz/V, kvco_ratio 1.346, amplitude 1.524 V, saturation margin -0.238 V, stress 1.669 V
+     - as ss cold
+
+The commands were ``signoff sim crossings/aubclk.toml BENCH --samples 0 -j 1`` followed by
+``--corner ss --at temp=-40`` and ``--corner ff --at temp=125 --at vdd=1.71``, for the pump also
+``--corner tt_rc_high`` and ``--corner tt_rc_low``.
 
 Not yet run
 -----------
 
-The osc bench, the loop bench and the pump bench on the first-cut pump are not run at the crossings yet. The osc bench takes about 20 minutes and the loop bench 30 to 40 minutes of
-CPU for each crossing, and only one simulation was run at a time. The buffer bench's result at ss cold
-already shows that the tank does not sustain its oscillation there. They are run with
-``make crossings BENCHES="osc pump loop"``.
+The osc bench at tt with res and cap high and low, and the loop bench at every crossing, are not run. The
+osc runs were stopped to free the machine for the CI run, and the loop bench takes 30 to 40 minutes of CPU
+for each crossing. They are run with ``make crossings BENCHES="osc loop"``.
