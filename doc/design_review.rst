@@ -72,7 +72,7 @@ its test is not built, the case stands on signoff/pending and says so here. Figu
      - Crossover centred at 2.8 MHz, 4-bit trim in steps of at most 6 %, TRIM_TABLE from the model.
      - The model bench (``signoff sim signoff/aubclk.toml model``) evaluates every band that can lock, at both
        ends of its lock range, at 121.9, 125 and 128.1 MHz, with the trim table fitted at the corner:
-       @BW@. bandwidth_low is pending: Kvco over a band's lock range spans more than 2:1,
+       bw_min_mhz 1.684, 1.802 and 1.579 and bw_max_mhz 4.567, 4.313 and 4.805 at tt, ss and ff. bandwidth_low is pending: Kvco over a band's lock range spans more than 2:1,
        so no trim table holds 2 to 4 MHz (design failure note, bandwidth and margin over the lock range).
    * - DR-7
      - The varactor, pump drains and buffer put 0.2 to 0.3 pF on vctrl, which the filter left out, and the
@@ -80,7 +80,7 @@ its test is not built, the case stands on signoff/pending and says so here. Figu
      - blocks phase_margin
      - The vctrl load counts in C2.
      - The model bench takes C2 from the vctrl port admittance by .ac at each lock case's own vctrl:
-       pm_min_deg @PM@.
+       pm_min_deg 63.09, 61.29 and 59.0 degrees at tt, ss and ff, met.
    * - DR-8
      - At a coupling ratio of 0.85 the class-C core went into triode at every crest at ss, and at ff the
        drain-gate voltage reached 1.95 V.
@@ -174,7 +174,7 @@ its test is not built, the case stands on signoff/pending and says so here. Figu
        bias on a vdd divider.
      - costs jitter and supply rejection
      - Not in the netlist.
-     - The model bench's jitter estimate lists the bias network as a source: @BIAS@. Supply pushing is not printed.
+     - The model bench's jitter estimate lists the bias network as a source: 510, 574 and 455 fs of the 1.172, 1.484 and 0.926 ps at tt, ss and ff. Supply pushing is not printed.
        Pending.
    * - R3-6
      - Bias resistors load the tank to an effective Q of 8.3 to 8.9.
@@ -186,7 +186,7 @@ its test is not built, the case stands on signoff/pending and says so here. Figu
      - costs placement margin and lock time
      - Not in the netlist. A switched 0.87 kohm divider held vctrl within 5.2 mV at ss but was withdrawn with the
        pump revision.
-     - The model bench measures the hold time constant: @HOLD@. No run from 0 and vdd is in CI. Pending.
+     - The model bench measures the hold time constant: 0.962, 1.275 and 0.722 us at tt, ss and ff, against the 1.05 us start-up wait. No run from 0 and vdd is in CI. Pending.
    * - R3-8
      - The osc bench measures before the varactor bias settles.
      - history-dependent error
