@@ -1,67 +1,105 @@
 # aubclk
 
-aubclk is a 4.0 GHz integer-N charge-pump PLL in sky130 at 1.8 V. It makes the forwarded clock of a die-to-die link, 3.90 to 4.10 GHz, from a 121.9 to 128.1 MHz package reference with a fixed divide of 32. The oscillator is a complementary cross-coupled LC core whose AC-coupled gates are voltage-biased by four diode-connected replicas, tuned by a 15-element thermometer bank of MIM capacitors and an AC-coupled MOS varactor on vctrl. Every block is a hand-written SPICE subcircuit of kit devices under spice/, and the benches are plain ngspice decks driven by Python command benches under bench/.
+aubclk is a 4.0 GHz integer-N charge-pump PLL in sky130 at 1.8 V. It makes the forwarded clock of a die-to-die link, 3.90 to 4.10 GHz, from a 121.9 to 128.1 MHz package reference with a fixed divide of 32. The oscillator is a complementary cross-coupled LC core whose AC-coupled gates are voltage-biased by four diode-connected replicas, tuned by a 15-element thermometer bank of MIM capacitors and an AC-coupled MOS varactor on vctrl. Every analog block is a hand-written SPICE subcircuit of kit devices under spice/, and the benches are plain ngspice decks driven by Python command benches under bench/. SystemVerilog logic under rtl/ brings the loop up: it writes the bias code, searches the band with the loop open, applies the pump trim for the band and reports lock. A sampled z-domain loop model under model/ is fitted to the block benches at each corner, and a cocotb bench under tb/ closes the logic around it.
 
 ```
             +-----+ up/dn +------+ icp  +----+ vctrl +-----------------------+
  ref ---+-->| pfd |------>|  cp  |----->| lf |---+-->| vco: tank, coil, dac  |--+--> outbuf x2 --> clk_out_p/n
         |   +-----+       +------+      +----+   |   +-----------------------+  |
-        |      ^ fb         ^ trim, hold, en      +--> vmon --> vlow, vhigh       |
+        |      ^ fb         ^ trim, hold, en      +--> vmon  --> vlow, vhigh      |
+        |      |                                  +--> vnear --> vnear_low/high   |
         |      |                                          ^ therm[14:0], dac[3:0]|
         |   fb +-- div_tspc x4 <-- cml2cmos <-- div_cml (/2) <-------------------+
-        |      +-- div_tspc --> fb2
-        +--------- div_tspc --> ref2
+        |      +-- div_tspc --> fb2 ---+
+        +--------- div_tspc --> ref2 --+--> ctrl (rtl/, sky130hd) <--> registers
 ```
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE of kit devices with estimated wire loads, no layout is extracted yet), simulated by `signoff sim signoff/aubclk.toml BENCH --corner CORNER` at tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). `signoff run` in CI repeats the same runs.
+Every figure below comes from the `.ci/run` of commit 17f1954 on a clean clone (2026-12-21, `signoff run signoff/aubclk.toml`), from the bench in the last column at tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). `signoff sim signoff/aubclk.toml BENCH --corner CORNER` gives the same figures for one bench and corner. Benches simulate the schematic (hand-written SPICE of kit devices with estimated wire loads), since no layout is extracted yet. Model figures come from the z-domain loop fitted at that corner to the model bench's own block runs. Jitter and phase noise are estimates from .noise at the oscillator cycle's bias points and the ISF of 20 charge kicks in one transient, not from a noise transient.
 
-| Row | Limit | tt | ss | ff | Bench |
+| Row (figure) | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | range_low (fmin_ghz) | at most 3.90 GHz | 3.564 | 3.383 | 3.764 | osc |
 | range_high (fmax_ghz) | at least 4.10 GHz | 4.416 | 4.229 | 4.622 | osc |
-| band_overlap (overlap_pct) | at least 30 % | 216.5 | 184.3 | 247 | osc |
-| ref_spur (spur_dbc) | at most -40 dBc | -48.7 | -47.6 | -51.7 | pump |
-| duty_cycle (duty_pct, p and n) | 45 to 55 % | 49.9, 50.0 | 49.7, 49.8 | 49.1, 49.1 | buffer |
-| duty_cycle_mismatch (30 samples at tt) | 45 to 55 % | 48.98 to 50.93 | | | buffer |
-| power (power_mw, whole loop locked) | at most 30 mW | 11.6 | 9.8 | 13.7 | loop |
-| lock_typical, lock_corners (phase_error_ps) | at most 50 ps | 26.7 | 45.1 | 12.7 | loop |
+| band_overlap (overlap_pct) | at least 30 % | 216.5 | 184.3 | 246.9 | osc |
+| bandwidth_low (bw_min_mhz), pending | at least 2 MHz | 1.684 | 1.802 | 1.579 | model |
+| bandwidth_high (bw_max_mhz), pending | at most 4 MHz | 4.567 | 4.313 | 4.805 | model |
+| phase_margin (pm_min_deg) | at least 55 deg | 63.09 | 61.29 | 59 | model |
+| lock_time (lock_us) | at most 25 us | 18.42 | 18.42 | 18.42 | model |
+| jitter (jitter_ps), estimate | at most 1.5 ps (stretch 1.2) | 1.172 | 1.484 | 0.9262 | model |
+| vco_phase_noise (vco_pn_1mhz_dbc), estimate | reported | -92.95 | -90.91 | -94.16 | model |
+| vco_fom (vco_fom_dbc), estimate | reported | -157.5 | -156.1 | -158 | model |
+| ref_spur (spur_dbc) | at most -40 dBc | -48.74 | -47.64 | -51.67 | pump |
+| duty_cycle (duty_pct, clk_out_n) | 45 to 55 % | 49.99 | 49.77 | 49.14 | buffer |
+| duty_cycle_mismatch (30 samples at tt, 60 values) | 45 to 55 % | 49.00 to 50.94 (n outputs) | | | buffer |
+| power (power_mw), whole loop locked | at most 30 mW at tt (stretch 20) | 11.61 | 9.81 | 13.72 | loop, CI of 0f3b94e |
+| lock_typical, lock_corners (phase_error_ps) | at most 50 ps | 26.73 | 45.06 | 12.72 | loop, CI of 0f3b94e |
+| logic_bench (failures) | 0 | 0 |  |  | logic |
+| logic_reset (unknown_outputs) | 0 | 0 |  |  | logic |
 
-Coverage and overlap are taken with vctrl between the vmon trip points, narrowed by an estimated 20 mV comparator offset. The loop bench runs the whole pll on transistors with no behavioural part. It presets band, trim and vctrl to a lock point found by its own short oscillator sweep, sets the divider latches and a tank kick by .ic, and places the reference 0.2 ns ahead of the first feedback edge. The phase error is the largest over the last 32 reference cycles of a 1.4 us closed-loop run. Power at ss and ff is printed but only tt is held to the limit.
+The loop bench (bench/loop_full.py) runs the whole pll with every block as transistors for 1.4 us. It presets band, trim (code 8) and vctrl to a lock point found by its own short oscillator sweep, sets the divider latches and a tank kick by .ic, and places the reference 0.2 ns ahead of the first feedback edge. phase_error_ps is the largest error over the last 32 reference cycles, and power_mw the pll's supply power over the same cycles, with the reference buffer and the lane drivers on a separate supply. The loop figures in the table come from the CI run of commit 0f3b94e, on the same tank, PFD, pump and filter but before vnear was added on vctrl and the div_cml loads were raised to 1.09 kohm. In the .ci/run of 17f1954 the three 1.4 us closed-loop runs were still running after 44 minutes of ngspice CPU each, with other runs of the session beside them, and reached the bench's 60-minute time-out, so the bench's time-out is now 90 minutes and no newer loop figure exists yet. At ss the phase error is closest to its limit, because of the pump's static phase offset (static-phase-offset on signoff/pending).
 
-The bandwidth, phase margin, lock time, jitter and model agreement rows wait for the z-domain loop model, and the logic and flow rows wait for the SystemVerilog logic. No random jitter figure is given yet. Those rows and every other open item stand on signoff/pending.
+The specification's two-run scheme is built as `make two-run` (bench/loop.py, configuration bench/two_run.toml) and is not in CI. Its settling run keeps the pfd, pump, filter and vmon as transistors and replaces the oscillator and divider by a continuous-time stand-in fitted at the corner to the bench's own tuning, divider-delay and vctrl-load runs. It gives phase_error_ps and, at lock points 50 mV inside both vmon trips, phase_error_low_ps and phase_error_high_ps. Ten reference cycles of the whole transistor pll started in lock then give count_error, correction_sign and power_mw. At tt it took 2519 s of CPU, more than the whole 1.4 us loop, which is why CI runs the whole loop. Its only figures so far are at tt with a pump and PFD revision that was withdrawn (settling run 91.4 ps in a limit cycle at the centre lock point, 13.9 and 0.7 ps at the edges, count_error 0, correction_sign 0), so lock_count, lock_correction, model_agreement, lock_edge_low and lock_edge_high stand on signoff/pending.
 
-The project's own configuration adds rows from the design review:
+The bandwidth rows are not met. Kvco over a band's lock range runs from about 70 MHz/V at the vmon trips to about 210 MHz/V near 0.7 V, so one trim code a band cannot hold 2 to 4 MHz. The model bench applies the trim table fitted at each corner (tt: 11 11 11 11 10 13 11 11 10 12 12 12 12 12 12 12). The table for the bring-up routine, the common fit over tt, ss and ff, is in model/trim.py:
 
-| Row | Limit | tt | ss | ff | Bench |
+| Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| TRIM_TABLE | 9 | 9 | 10 | 11 | 10 | 13 | 11 | 13 | 12 | 14 | 13 | 11 | 9 | 9 | 10 | 10 |
+
+The jitter estimate by source, in fs rms from 10 kHz to 62.5 MHz (model bench):
+
+| Source | tt | ss | ff |
+|---|---|---|---|
+| oscillator | 40.78 | 49.03 | 39 |
+| bias network (replicas and filters) | 509.9 | 574.4 | 454.8 |
+| pump | 1053 | 1364 | 804.5 |
+| filter resistor | 62.24 | 87.91 | 47.24 |
+| dividers | 5.085 | 7.242 | 3.71 |
+| output buffer | 2.015 | 2.43 | 1.835 |
+| total (jitter_ps), ps | 1.172 | 1.484 | 0.9262 |
+
+The pump's share follows its 0.85 ns of up and dn overlap (second row of the first loop's review, R3-2), and the bias network's follows the unfiltered replicas (R3-5). Both are open on signoff/pending.
+
+The logic bench (`signoff sim signoff/aubclk.toml logic`) runs the RTL in Icarus around the loop model with the plan's parameters: Verilator lint, the Yosys read, a reset test in five cases and 20 cocotb cases, among them cold starts at 121.9, 125 and 128.1 MHz (lock in 18.42, 17.96 and 17.53 us), both ends of the bank, a dead oscillator, a reference out of reach, loss of lock and relock, and every verdict window offset. The model bench's lock_us closes the same RTL around the corner's fitted model. The registers are described in rtl/README.md.
+
+The project's own configuration adds rows from the design review and the window comparator:
+
+| Row (figure) | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| band_reach_below (reach_min_below_steps) | at least 1.1 steps | 1.654 | 1.441 | 1.855 | osc |
-| band_reach_above (reach_min_above_steps) | at least 1.1 steps | 1.544 | 1.385 | 1.713 | osc |
-| kvco_least (kvco_mhz_per_v) | at least 120 MHz/V | 136.4 | 139.7 | 143.1 | osc |
+| band_reach_below (reach_min_below_steps) | at least 1.1 steps | 1.654 | 1.441 | 1.854 | osc |
+| band_reach_above (reach_min_above_steps) | at least 1.1 steps | 1.544 | 1.385 | 1.714 | osc |
+| kvco_least (kvco_mhz_per_v) | at least 120 MHz/V | 136.4 | 139.8 | 143.2 | osc |
 | kvco_flatness (kvco_ratio), pending | at most 1.27 | 1.37 | 2.06 | 1.19 | osc |
-| tank_amplitude (amplitude_max_vpk_diff), pending | at most 1.3 V | 1.69 | 1.53 | 1.81 | osc |
-| tank_saturation (sat_margin_v), pending | at least 0 V | -0.25 | -0.27 | -0.19 | osc |
-| tank_stress (vmax_pair_v) | at most 1.95 V | 1.82 | 1.70 | 1.94 | osc |
-| trim_step (trim_step_max_pct) | at most 6 % | 4.96 | 5.06 | 5.06 | pump |
-| divider_low, divider_high | 3.5 to 4.6 GHz divided by 32 | 3.2 to 5.0 | 3.2 to 5.0 | 3.2 to 5.0 | divider |
+| tank_amplitude (amplitude_max_vpk_diff), pending | at most 1.3 V | 1.689 | 1.526 | 1.809 | osc |
+| tank_saturation (sat_margin_v), pending | at least 0 V | -0.2526 | -0.2695 | -0.1916 | osc |
+| tank_stress (vmax_pair_v), core only | at most 1.95 V | 1.819 | 1.696 | 1.935 | osc |
+| trim_step (trim_step_max_pct) | at most 6 % | 4.957 | 5.059 | 5.063 | pump |
+| divider_low (div_fmin_ok_ghz) | at most 3.5 GHz | 3.2 | 3.2 | 3.2 | divider |
+| divider_high (div_fmax_ok_ghz) | at least 4.6 GHz | 5 | 5 | 5 | divider |
 | ref2_standby (ref2_mhz_en_low) | 62 to 63 MHz | 62.5 | 62.5 | 62.5 | divider |
+| window_inner_low (inner_low_mv) | 60 to 140 mV | 98 | 93 | 103 | window |
+| window_inner_high (inner_high_mv) | 60 to 140 mV | 98 | 121 | 83 | window |
 
-The tank is voltage-limited rather than current-limited: it draws 3.2 mA at tt (tank_ma) against the 1.8 mA planned, which the power row absorbs. The tuning curves at tt are in doc/plots/tuning_tt.png and the lock transient at tt in doc/plots/lock_tt.png.
+The tank is voltage-limited rather than current-limited and draws about 3.2 mA at tt. A third attempt at a current-limited class-C core, and a revision of the pump and PFD for the first loop's review, were built and measured but withdrawn before landing, because each broke rows of the loop that are met here. Their netlists are in commit 06c5600, and their figures and the reasons are in doc/failures/vco-class-c-third-attempt.md and doc/failures/pump-revision-withdrawn.md. The review's cases and their status are in doc/design_review.rst, and the crossing runs in doc/crossings.rst. The plots are doc/plots/tuning_tt.png (osc bench at tt), doc/plots/lock_tt.png (whole transistor loop at tt, an earlier run of the same netlists before vnear and the div_cml load change) and doc/plots/phase_noise_tt.png (model bench at tt, estimate).
 
 ## Tools
 
 The project needs `signoff`, its sign-off command, installed on the machine. `signoff run signoff/aubclk.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, the list of figures and parts that are not met or not built yet, and is not a sign-off.
 
-It also needs ngspice 45, the sky130A PDK under $PDK_ROOT, GNU make and Python 3.11 with the packages in requirements.txt (numpy, scipy, matplotlib, pytest). The loop model will use the control package, which is not installed until that model exists.
+It also needs ngspice 45, the sky130A PDK under $PDK_ROOT, GNU make, Icarus Verilog 13, Verilator 5 and Yosys with read_slang for the logic bench, and Python 3.11 with the packages in requirements.txt (numpy, scipy, matplotlib, pytest, control, cocotb).
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make lock` | Installs the Python packages, runs the whole transistor loop at tt (`signoff sim signoff/aubclk.toml loop --corner tt`, 30 to 40 minutes of CPU), prints the lock result and writes doc/plots/lock_tt.png |
-| `make test` | Installs the Python packages and runs the tests of the project's own measurement code |
+| `make lock` | Installs the Python packages, runs the loop bench at tt (`signoff sim signoff/aubclk.toml loop --corner tt`, the whole transistor loop, 30 to 40 minutes of CPU), prints the lock result and writes doc/plots/lock_tt.png, also while loop rows are pending |
+| `make test` | Installs the Python packages and runs the tests of the project's own measurement, model and logic-bench code |
+| `make two-run` | The two-run loop bench at tt (`signoff sim bench/two_run.toml loop --corner tt`), outside CI |
 | `make tuning` | Runs the osc bench at tt and writes doc/plots/tuning_tt.png |
+| `make noise` | Runs the model bench at tt and writes doc/plots/phase_noise_tt.png |
+| `make crossings` | Runs the buffer and divider benches (BENCHES="osc pump" adds more) at the crossing corners, outside CI; results in doc/crossings.rst |
 | `make build` | Regenerates the gm/ID tables into build/ and compares them with the committed ones |
 | `make signoff` | `signoff run signoff/aubclk.toml`, every bench at every corner |
 
@@ -72,8 +110,12 @@ It also needs ngspice 45, the sky130A PDK under $PDK_ROOT, GNU make and Python 3
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, and the parents vco, divider and pll |
+| rtl/ | the control logic in SystemVerilog, with its reference manual rtl/README.md |
+| tb/ | the cocotb bench of the logic around the loop model, its reset test and the logic command bench |
+| model/ | the sampled z-domain loop model, its fits, the trim table and the jitter estimate |
 | gmid/ | the gm/ID sweep of the kit's nfet_01v8 and pfet_01v8 and its tables (generated by gmid/sweep.py) |
-| bench/ | the command benches, their measurements and bench-only behavioural stand-ins (bench/behav/) |
+| bench/ | the command benches, their measurements, the block runs they share (bench/blocks.py) and the two-run configuration |
+| crossings/ | the configuration and script of the crossing runs |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design failure notes (doc/failures/) and plots |
-| tests/ | tests of the measurement code, with cases/ and the planted faults in faults/ |
+| doc/ | design review, crossing results, design failure notes (doc/failures/) and plots |
+| tests/ | tests of the measurement, model and logic-bench code, with cases/ and the planted faults in faults/ |
