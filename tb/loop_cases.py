@@ -17,6 +17,9 @@ DROP_BOUND = 16
 
 LOCK_LIMIT_S = 25e-6
 
+# the drift of the loss cases leaves the lock point this far below the vlow trip
+LOSS_PAST_V = 0.015
+
 COLD_REFERENCES = {"121m9": 121.9e6, "125m": 125e6, "128m1": 128.1e6}
 
 
@@ -72,6 +75,7 @@ async def cold_start(dut, name, fref_hz):
     if seconds is not None:
         record.figure("lock_s", seconds)
         record.figure("band", await read_band(bench))
+        record.figure("vctrl_v", bench.plant.vctrl[-1])
     bench.stop()
     record.verdict()
 
@@ -168,7 +172,8 @@ async def reference_below_bank(dut):
 
 
 async def loss_of_lock(dut, name, relock):
-    """A band set by override locks 1.3 steps above its hold point, then the curves rise 17 MHz."""
+    """A band set by override locks 1.3 steps below its hold point, then the curves rise until
+    that lock point lies past the vlow trip (by 17 MHz on the plan's set)."""
     record = Record(name)
     fref_hz = 125e6
     band = 8
@@ -176,6 +181,7 @@ async def loss_of_lock(dut, name, relock):
     step = variants.step_hz(base, band)
     offset = base.ratio * fref_hz + 1.3 * step - variants.hold_hz(base, band)
     params = variants.moved(base, offset, note=f"target 1.3 steps below the hold point of band {band}")
+    drift = params.ratio * fref_hz - params.frequency(band, params.vlow_v - LOSS_PAST_V)
     bench = Bench(dut)
     await bench.start(params, fref_hz)
     await bench.bus.write(regmap.BAND, regmap.OVERRIDE_ENABLE | band << regmap.OVERRIDE_SHIFT)
@@ -189,7 +195,7 @@ async def loss_of_lock(dut, name, relock):
     await bench.bus.write(regmap.BAND, 0)
     if relock:
         await bench.bus.write(regmap.CTRL, regmap.ENABLE | regmap.RELOCK_ON_LOSS)
-    bench.plant.loop.params = variants.moved(params, 17e6, note="drifted 17 MHz up after lock")
+    bench.plant.loop.params = variants.moved(params, drift, note=f"drifted {drift / 1e6:.1f} MHz up after lock")
     bench.plant.params = bench.plant.loop.params
     cycles = await bench.until(lambda: bit(dut.loss_of_lock), FAIL_BOUND)
     record.check("loss_of_lock raised", cycles is not None, f"not within {FAIL_BOUND} ref2 cycles")
@@ -198,6 +204,7 @@ async def loss_of_lock(dut, name, relock):
         lost = now_s()
         if await expect_lock_after_loss(bench, record, lost):
             found = await read_band(bench)
+            record.figure("band", found)
             record.check("relocked in another band", found != band, f"band {found}")
             status = await bench.bus.read(regmap.STATUS)
             record.check("loss_of_lock sticky after relock", status & regmap.LOSS_OF_LOCK, f"STATUS {status:#06x}")
@@ -221,6 +228,7 @@ async def expect_lock_after_loss(bench, record, lost):
         return False
     seconds = now_s() - lost
     record.check("relock within 25 us", seconds <= LOCK_LIMIT_S, f"{seconds * 1e6:.3f} us")
+    record.figure("relock_s", seconds)
     await bench.cycles(HOLD_CYCLES)
     record.check("relock held", bit(dut.lock), "lock dropped")
     return True

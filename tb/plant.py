@@ -4,10 +4,8 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import Timer
 
 from model.loop import Loop
+from tb import vnear
 from tb.edges import STEP_S, divide_by_two, period_start, thermometer_count
-
-# inner vctrl window for the band change, inside the vmon trips
-INNER_V = 0.1
 
 LATE_STEPS = 2
 
@@ -33,6 +31,8 @@ class Plant:
         self.dead = dead
         vctrl = params.vdd / 2 if vctrl is None else vctrl
         self.loop = Loop(params, fref_hz, band, trim, vctrl, phase_error_s)
+        # only a set without vnear trips of its own needs the window bench's
+        self.trips = None if params.vnear_low_v is not None else vnear.load()[0]
         self.index = 0
         self.origin = get_sim_time("step")
         self.ref2 = 0
@@ -54,11 +54,12 @@ class Plant:
 
     def drive_monitor(self):
         vctrl = self.loop.vctrl
+        near_low, near_high = vnear.inner_window(self.params, self.trips)
         levels = {
             "vlow": self.loop.vlow,
             "vhigh": self.loop.vhigh,
-            "vnear_low": vctrl < self.params.vlow_v + INNER_V,
-            "vnear_high": vctrl > self.params.vhigh_v - INNER_V,
+            "vnear_low": vctrl < near_low,
+            "vnear_high": vctrl > near_high,
         }
         levels.update(self.forced)
         for name, value in levels.items():

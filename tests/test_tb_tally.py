@@ -33,6 +33,14 @@ def test_tally_counts_a_passed_case_without_checks():
     assert tally({"cold_125m": True}, [], lambda line: None) == 1
 
 
+def test_tally_names_the_set_of_each_case():
+    lines = []
+    records = [{"case": "cold_125m", "check": "lock within bound", "passed": False, "detail": "no lock"}]
+    assert tally({"cold_125m": True}, records, lines.append, " on the ss set") == 1
+    assert lines == ["  cold_125m on the ss set: lock within bound failed, no lock",
+                     "case cold_125m on the ss set: FAIL, 1 checks"]
+
+
 def test_tally_is_zero_only_when_every_check_passed():
     records = [{"case": "registers", "check": "a", "passed": True, "detail": ""}]
     assert tally({"registers": True}, records, lambda line: None) == 0
