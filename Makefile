@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/aubclk.toml
 
-.PHONY: setup build test lock two-run tuning gmid signoff
+.PHONY: setup build test lock full-loop tuning gmid signoff
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -19,10 +19,11 @@ lock: setup
 	signoff sim $(CONFIG) loop --corner tt || echo "signoff sim exited $$?: see the rows above"
 	$(PYTHON) -m bench.plot_lock
 
-# the settling run and the ten transistor cycles, outside CI because they take longer than the whole loop
-two-run: setup
-	signoff sim bench/two_run.toml loop --corner tt --out build/two_run || echo "signoff sim exited $$?: see the rows above"
-	$(PYTHON) -m bench.plot_lock --folder build/two_run/spec/loop/tt --out build/two_run/lock_two_run_tt.png
+# the whole transistor loop for 1.4 us at tt, outside CI because it takes 35 to 45 minutes
+full-loop: setup
+	rm -f build/full_loop/spec/loop/tt/loop_phase.csv
+	signoff sim bench/full_loop.toml loop --corner tt --out build/full_loop || echo "signoff sim exited $$?: see the rows above"
+	$(PYTHON) -m bench.plot_lock --folder build/full_loop/spec/loop/tt --out build/full_loop/lock_full_tt.png
 
 # the plot is drawn whenever the run left its tuning data, even with a row missed or pending
 tuning: setup

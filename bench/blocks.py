@@ -70,7 +70,7 @@ def oscillator_lines(vdd, vctrl, dac, band_sources):
     return lines
 
 
-def tuning_schedule(bands, levels):
+def tuning_schedule(bands, levels, start_ns=START_NS):
     """Segments (band, vctrl, settle start, measure start, stop) in ns, bands rising, serpentine over vctrl."""
     # a falling band code turns bank switches off and disturbs the bank's bias for tens of ns, so the
     # bands are always visited upwards
@@ -79,21 +79,21 @@ def tuning_schedule(bands, levels):
     previous = None
     for index, band in enumerate(sorted(bands)):
         for level in levels if index % 2 == 0 else levels[::-1]:
-            settle = START_NS if previous is None else LEVEL_SETTLE_NS + (BAND_SETTLE_NS if band != previous else 0.0)
+            settle = start_ns if previous is None else LEVEL_SETTLE_NS + (BAND_SETTLE_NS if band != previous else 0.0)
             segments.append((band, level, time, time + settle, time + settle + MEASURE_NS))
             time += settle + MEASURE_NS
             previous = band
     return segments
 
 
-def tuning(corner, bands, vctrl_levels, dac=8):
+def tuning(corner, bands, vctrl_levels, dac=8, start_ns=START_NS):
     """Oscillator frequency (Hz) of each band at each vctrl level, in one ngspice run."""
     bands = [int(band) for band in bands]
     levels = [float(level) for level in vctrl_levels]
     if not bands or not levels or any(not 0 <= band < BANDS for band in bands):
         raise SimulationError(f"tuning needs bands in 0..{BANDS - 1} and at least one level")
     vdd = corner.vdd
-    segments = tuning_schedule(bands, levels)
+    segments = tuning_schedule(bands, levels, start_ns)
 
     source = [(0.0, segments[0][1])]
     for _, level, start, _, _ in segments[1:]:
@@ -192,20 +192,20 @@ def divider_delay(corner, f_in_hz):
     """Delay from the input crossing that clocks a feedback edge to the fb rising edge at the pfd (s)."""
     vdd = corner.vdd
     second = f_in_hz * SECOND_FREQUENCY
-    body = [f"vdd vdd 0 {vdd:g}"] + divider_lines("a", vdd, f_in_hz) + divider_lines("b", vdd, second)
-    stop = (DIVIDER_EDGES + 1.5) * RATIO / second
     step = 1 / (50 * f_in_hz)
-    saves = ["v(inap)", "v(inan)", "v(inbp)", "v(inbn)", "v(fba)", "v(fbb)"]
-    control = (f"tran {step:.4e} {stop:.4e} 0 {step:.4e}\n"
-               "let swinga = v(inap) - v(inan)\nlet swingb = v(inbp) - v(inbn)\n"
-               "wrdata divider_delay.dat swinga swingb v(fba) v(fbb)")
-    run(corner, "divider_delay", deck(corner, "divider delay", "\n".join(body), control, parents=["divider"]))
-    table = read_table(corner.dir / "divider_delay.dat")
-    time = table["time"]
     runs = []
-    for swing, output in (("swinga", "v(fba)"), ("swingb", "v(fbb)")):
-        inputs = measure.crossings(time, table[swing], 0.0, "both")
-        edges = measure.crossings(time, table[output], vdd / 2, "rise")
+    # one deck a frequency, each stopped a quarter period after its last fb edge, because two dividers in
+    # one deck cost half as much again as two decks
+    for tag, frequency in (("a", f_in_hz), ("b", second)):
+        stop = (DIVIDER_EDGES - 0.25) * RATIO / frequency
+        body = [f"vdd vdd 0 {vdd:g}"] + divider_lines(tag, vdd, frequency)
+        name = f"divider_delay_{tag}"
+        control = (f"tran {step:.4e} {stop:.4e} 0 {step:.4e}\n"
+                   f"let swing = v(in{tag}p) - v(in{tag}n)\nwrdata {name}.dat swing v(fb{tag})")
+        run(corner, name, deck(corner, "divider delay", "\n".join(body), control, parents=["divider"]))
+        table = read_table(corner.dir / f"{name}.dat")
+        inputs = measure.crossings(table["time"], table["swing"], 0.0, "both")
+        edges = measure.crossings(table["time"], table[f"v(fb{tag})"], vdd / 2, "rise")
         runs.append((inputs, edges))
     try:
         return divider_delay_from_runs(runs[0], runs[1], f_in_hz, second, skip=2)
@@ -289,13 +289,15 @@ def pump_current(corner, trim, vctrl):
         f"vsource vsource 0 {vctrl:g}", f"vsink vsink 0 {vctrl:g}",
         "xsource vdd 0 en hold high low low high tr0 tr1 tr2 tr3 vsource cp",
         "xsink vdd 0 en hold low high high low tr0 tr1 tr2 tr3 vsink cp"]
-    control = "dc vcode 0 15 1\nwrdata pump_dc.dat i(vsource) i(vsink)"
+    # only the codes asked for are swept, because every code step needs gmin stepping (about 0.4 s at ff)
+    low, high = int(codes.min()), int(codes.max())
+    control = f"dc vcode {low} {high} 1\nwrdata pump_dc.dat i(vsource) i(vsink)"
     run(corner, "pump_dc", deck(corner, "pump current", "\n".join(body), control))
     table = read_table(corner.dir / "pump_dc.dat")
-    if not np.array_equal(np.rint(table["v-sweep"]).astype(int), np.arange(16)):
-        raise SimulationError("pump_dc did not sweep the 16 trim codes")
-    up = table["i(vsource)"][codes]
-    down = -table["i(vsink)"][codes]
+    if not np.array_equal(np.rint(np.atleast_1d(table["v-sweep"])).astype(int), np.arange(low, high + 1)):
+        raise SimulationError(f"pump_dc did not sweep the trim codes {low} to {high}")
+    up = table["i(vsource)"][codes - low]
+    down = -table["i(vsink)"][codes - low]
     if np.any(up <= 0) or np.any(down <= 0):
         raise SimulationError(f"pump currents are not positive: up {up}, down {down}")
     if np.ndim(trim) == 0:

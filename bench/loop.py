@@ -3,7 +3,7 @@ of the whole transistor pll started in lock."""
 
 import json
 import re
-import resource
+from functools import partial
 import sys
 
 import numpy as np
@@ -11,7 +11,7 @@ import numpy as np
 from bench import blocks, loop_full, measure
 from bench.measure_loop import (agreement_pct, average_power, count_error, drift, edge_lock_point,
                                 lock_vctrl, net_charge, opposes, pulse_overlap, settled_errors, tuning_fit)
-from bench.spice import ROOT, Corner, SimulationError, deck, figure, run
+from bench.spice import ROOT, Corner, SimulationError, deck, figure, in_folder, run, side_by_side
 
 FREF = 125e6
 FREF_RANGE = (121.9e6, 128.1e6)
@@ -24,11 +24,17 @@ LEAD = 0.2e-9
 CYCLES = 32
 SOURCE_EDGE = 100e-12
 
-# settling run: first length, then doubled up to the largest, until the drift bound is met
-SETTLE_CYCLES = 160
-SETTLE_CYCLES_MAX = 320
+# settling run: first length, then doubled up to the largest, until the drift bound is met. At tt the
+# low lock point drifts by 11 ps between spans at 160 cycles and by 0.5 ps at 224
+SETTLE_CYCLES = 224
+SETTLE_CYCLES_MAX = 448
 DRIFT_BOUND = 2e-12
 SETTLE_STEP = 20e-12
+# the stand-in has no fast node between edges, so the step may grow to 100 ps there. The truncation
+# tolerance is tightened to 1 so that the stand-in's edges stay placed: at tt the last 32 errors then
+# agree with a 20 ps run to 1.5 ps in 137 s of CPU, where the default gives 13 ps
+SETTLE_MAX_STEP = 100e-12
+SETTLE_TRTOL = 1
 REFERENCE_START = 6e-9
 
 # the stand-in's feedback edge: tanh of the phase sine, about 50 ps from 10 to 90 %
@@ -41,19 +47,21 @@ EDGE_INSET = 0.05
 INNER_STEP = 0.2
 SEARCH_BANDS = (0, 8, 15)
 FIT_BANDS = 2
+# the tank's bias nodes still creep by about 3e-5 of frequency in 10 ns after 40 ns of start, well inside
+# the tuning run's own start check
+TUNING_START_NS = 40.0
+
+# decks run side by side, each in its own folder: the three settling runs, the two halves of the tuning
+# fit and the two ten-cycle runs, at most four at once
+WORKERS = 3
 
 # transistor run
 PRESET_ERROR = 50e-12
 PRE_CYCLES = 4
 RUN_CYCLES = 10
-PRE_RUN = 36e-9
+# four feedback edges before the transistor runs start, the first at about 4 ns
+PRE_RUN = 30e-9
 STEP = 1 / (50 * TARGET)
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def tspc_presets(instance, vdd, state):
@@ -67,15 +75,15 @@ class Blocks:
     def __init__(self, corner):
         self.corner = corner
         vdd = corner.vdd
-        self.low_trip, self.high_trip = blocks.vmon_trips(corner)
-        self.r_ohm, self.c1_f, self.c2_f = blocks.filter_values(corner)
-        self.delay_s = blocks.divider_delay(corner, TARGET)
-        self.buffer_s = blocks.buffer_delay(corner, lambda node: feedback_load(node, "probe"))
-        self.reference_s = blocks.buffer_delay(corner, lambda node: reference_load(node, "probe"), edge=SOURCE_EDGE)
 
-        # band search at mid window, then curves of the nearest bands across the window
+        # band search at mid window beside the short block runs, then curves of the nearest bands across the
+        # window in two runs side by side
         middle = vdd / 2
-        probe = blocks.tuning(corner, SEARCH_BANDS, [middle])
+        probe, short = side_by_side([
+            partial(blocks.tuning, in_folder(corner, "search"), SEARCH_BANDS, [middle], start_ns=TUNING_START_NS),
+            partial(self.short_runs, in_folder(corner, "blocks"))], WORKERS)
+        (self.low_trip, self.high_trip), (self.r_ohm, self.c1_f, self.c2_f), self.delay_s, self.buffer_s, \
+            self.reference_s = short
         inverse = np.polyfit(SEARCH_BANDS, [1 / probe[band][0] ** 2 for band in SEARCH_BANDS], 2)
         estimate = 1 / np.sqrt(np.polyval(inverse, np.arange(BANDS)))
         centre = int(np.argmin(np.abs(estimate - TARGET)))
@@ -84,7 +92,19 @@ class Blocks:
         self.levels = [low, low + INNER_STEP, high - INNER_STEP, high]
         if not low + INNER_STEP < high - INNER_STEP:
             raise SimulationError(f"vmon window {self.low_trip:.3f} to {self.high_trip:.3f} V is too narrow")
-        self.curves = blocks.tuning(corner, self.bands, self.levels)
+        split = (len(self.bands) + 1) // 2
+        self.curves = {}
+        for part in side_by_side([partial(blocks.tuning, in_folder(corner, f"fit_{index}"), bands, self.levels,
+                                          start_ns=TUNING_START_NS)
+                                  for index, bands in enumerate((self.bands[:split], self.bands[split:]))
+                                  if bands], WORKERS):
+            self.curves.update(part)
+
+    @staticmethod
+    def short_runs(corner):
+        return (blocks.vmon_trips(corner), blocks.filter_values(corner), blocks.divider_delay(corner, TARGET),
+                blocks.buffer_delay(corner, lambda node: feedback_load(node, "probe")),
+                blocks.buffer_delay(corner, lambda node: reference_load(node, "probe"), edge=SOURCE_EDGE))
 
     def lock_points(self):
         """(name, band, fref, vctrl, how it was chosen) for the centre lock point and both window edges."""
@@ -147,7 +167,7 @@ def settling_deck(corner, block, name, band, fref, vctrl, plate_side, cycles):
              f"+ ({start_phase % 1.0:.9f}))")
 
     trims = blocks.code_sources("tr", TRIM_CODE, 4, vdd)
-    lines = [f"vpll vdd 0 {vdd:g}", f"vbench vbench 0 {vdd:g}",
+    lines = [f".options trtol={SETTLE_TRTOL}", f"vpll vdd 0 {vdd:g}", f"vbench vbench 0 {vdd:g}",
              f"vsource ref_source 0 pulse(0 {vdd:g} {REFERENCE_START:.6e} {SOURCE_EDGE:.4e} {SOURCE_EDGE:.4e} "
              f"{period / 2 - SOURCE_EDGE:.6e} {period:.6e})",
              "rsource ref_source ref_pad 50",
@@ -178,7 +198,7 @@ def settling_deck(corner, block, name, band, fref, vctrl, plate_side, cycles):
     lines.append(".ic " + " ".join(f"v({node})={value:.4f}" for node, value in nodes.items()))
     stop = REFERENCE_START + (cycles + 0.5) * period
     saves = ["v(ref)", "v(fb)", "v(vctrl)", "v(xlf.mid)", "v(up)", "v(dn)"]
-    control = (f"tran {SETTLE_STEP:.4e} {stop:.6e} 0 {SETTLE_STEP:.4e}\n"
+    control = (f"tran {SETTLE_STEP:.4e} {stop:.6e} 0 {SETTLE_MAX_STEP:.4e}\n"
                f"wrdata settling_{name}.dat " + " ".join(saves))
     return "\n".join(lines), control, stop
 
@@ -304,6 +324,26 @@ class Transistor(loop_full.Bench):
         return self.simulate(name, f"loop bench ten cycles, {name}", body, control)
 
 
+def ten_cycles(corner, name, centre, schedule):
+    return Transistor(corner).ten_cycles(name, centre["band"], centre["vctrl"], centre["mid"], schedule)
+
+
+def centre_chain(corner, block, settling, settling_only):
+    """The centre settling run, then the pre-run and the leading and lagging runs side by side."""
+    centre = settling()
+    if settling_only:
+        return centre, None
+    # a failed transistor run is raised once the settling figures are printed
+    try:
+        runs = reference_schedules(corner, block, centre, Transistor(corner))
+        tables = dict(zip(runs, side_by_side(
+            [partial(ten_cycles, in_folder(corner, name), name, centre, run["schedule"])
+             for name, run in runs.items()], len(runs))))
+    except (SimulationError, measure.MeasureError) as error:
+        return centre, error
+    return centre, (runs, tables)
+
+
 def reference_schedules(corner, block, settled, bench):
     """Pre-run, then the reference source edges of the leading and the lagging run."""
     band, vctrl, mid = settled["band"], settled["vctrl"], settled["mid"]
@@ -353,37 +393,26 @@ def ten_cycle_figures(corner, name, table, run):
                 power_w=average_power(time, table["i(vpll)"], corner.vdd, window[0], window[-1]))
 
 
-def write_plot_data(folder, result):
-    time, vctrl = result["table"]["time"], result["table"]["v(vctrl)"]
-    rows = []
-    edges = result["ref_edges"]
-    for start, stop in zip(edges[:-1], edges[1:]):
-        inside = (time >= start) & (time < stop)
-        if np.count_nonzero(inside) < 3:
-            raise SimulationError(f"too few samples between reference edges at {start:.4e} s")
-        mean = np.trapezoid(vctrl[inside], time[inside]) / (time[inside][-1] - time[inside][0])
-        rows.append((0.5 * (start + stop), mean, vctrl[inside].min(), vctrl[inside].max()))
-    np.savetxt(folder / "loop_vctrl.csv", np.array(rows), delimiter=",",
-               header="time_s,vctrl_mean_v,vctrl_min_v,vctrl_max_v", comments="")
-    np.savetxt(folder / "loop_phase.csv", np.column_stack((edges, result["all_errors"])), delimiter=",",
-               header="ref_edge_s,phase_error_s", comments="")
-
-
-def main():
+def main(settling_only=False):
     corner = Corner()
     block = Blocks(corner)
     points = block.lock_points()
     plates = {name: varactor_plate(corner, band, vctrl) for name, band, _, vctrl, _ in points}
-    cpu_blocks = cpu_seconds()
+    cpu_blocks = loop_full.cpu_seconds()
     print(f"blocks: vmon trips {block.low_trip:.4f} and {block.high_trip:.4f} V, filter {block.r_ohm:.0f} ohm "
           f"{block.c1_f * 1e12:.2f} pF {block.c2_f * 1e12:.3f} pF, divider delay {block.delay_s * 1e12:.1f} ps, "
           f"bands {block.bands[0]} to {block.bands[-1]} at {', '.join(f'{v:.3f}' for v in block.levels)} V",
           flush=True)
 
-    settled = {name: settle(corner, block, name, band, fref, vctrl, *plates[name])
-               for name, band, fref, vctrl, _ in points}
-    cpu_settling = cpu_seconds() - cpu_blocks
-    centre = settled["centre"]
+    # the centre point goes on to the transistor runs as soon as it has settled, beside the edge points
+    jobs = []
+    for name, band, fref, vctrl, _ in points:
+        job = partial(settle, in_folder(corner, f"settling_{name}"), block, name, band, fref, vctrl, *plates[name])
+        jobs.append(partial(centre_chain, corner, block, job, settling_only) if name == "centre" else job)
+    outcomes = side_by_side(jobs, WORKERS)
+    settled = {point[0]: outcome for point, outcome in zip(points, outcomes)}
+    centre, transistor = settled["centre"]
+    settled["centre"] = centre
 
     failed = []
     for name, band, fref, vctrl, how in points:
@@ -403,7 +432,8 @@ def main():
             figure(f"phase_error{suffix}_ps", np.max(np.abs(result["errors"])) * 1e12)
             figure(f"offset{suffix}_ps", np.mean(result["errors"]) * 1e12)
         if name == "centre":
-            write_plot_data(corner.dir, result)
+            loop_full.write_plot_data(corner.dir, result["table"]["time"], result["table"]["v(vctrl)"],
+                                      result["ref_edges"], result["all_errors"])
             figure("initial_error_ps", result["all_errors"][0] * 1e12)
             figure("band", band)
             figure("vctrl_lock_v", result["vctrl"])
@@ -417,15 +447,15 @@ def main():
                "run": "loop bench settling run (pfd, cp, lf, vmon transistors, oscillator and divider fitted)"}
     (corner.dir / "loop_run.json").write_text(json.dumps(summary, indent=1) + "\n")
     figure("cpu_blocks_s", cpu_blocks)
-    figure("cpu_settling_s", cpu_settling)
+    if settling_only:
+        figure("cpu_s", loop_full.cpu_seconds())
+        if failed:
+            raise SimulationError("settling runs not settled: " + " ".join(failed))
+        return
 
-    start = cpu_seconds()
-    bench = Transistor(corner)
-    runs = reference_schedules(corner, block, centre, bench)
-    tables = {name: bench.ten_cycles(name, centre["band"], centre["vctrl"], centre["mid"], run["schedule"])
-              for name, run in runs.items()}
-    cpu_transistor = cpu_seconds() - start
-
+    if isinstance(transistor, Exception):
+        raise transistor
+    runs, tables = transistor
     start_state = "settling run" if centre["settled"] else "unsettled settling run's last 32 cycles"
     print(f"run: transistor, whole pll, ten reference cycles started in lock from the {start_state}, "
           f"reference {PRESET_ERROR * 1e12:.0f} ps leading and lagging the lock offset", flush=True)
@@ -447,15 +477,14 @@ def main():
     figure("correction_sign", int(all(opposes(result["first_error_s"] - error_mean, result["charge_c"] - charge_mean,
                                               gain) for result in results.values())))
     figure("power_mw", np.mean([result["power_w"] for result in results.values()]) * 1e3)
-    figure("cpu_transistor_s", cpu_transistor)
-    figure("cpu_s", cpu_seconds())
+    figure("cpu_s", loop_full.cpu_seconds())
     if failed:
         raise SimulationError("settling runs not settled: " + " ".join(failed))
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(settling_only=sys.argv[1:] == ["settling"])
     except (SimulationError, measure.MeasureError, KeyError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -211,9 +211,8 @@ def read_run(path):
     return {name: values[keep] for name, values in table.items()}
 
 
-def write_plot_data(folder, table, ref_edges, errors):
+def write_plot_data(folder, time, vctrl, ref_edges, errors):
     """Phase error at each reference edge, and vctrl averaged over each reference period with its range."""
-    time, vctrl = table["time"], table["v(xpll.vctrl)"]
     rows = []
     for start, stop in zip(ref_edges[:-1], ref_edges[1:]):
         inside = (time >= start) & (time < stop)
@@ -253,7 +252,7 @@ def main():
     start = used[0] - PERIOD
     power = average_power(time, table["i(vpll)"], corner.vdd, start, used[-1])
 
-    write_plot_data(corner.dir, table, ref_edges, all_errors)
+    write_plot_data(corner.dir, table["time"], table["v(xpll.vctrl)"], ref_edges, all_errors)
 
     summary = {"corner": corner.name, "run": "whole transistor pll closed loop", "band": band, "trim": TRIM_CODE,
                "vctrl_lock_v": vctrl, "first_edge_s": first_edge, "reference_path_s": path_delay}

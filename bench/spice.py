@@ -1,7 +1,9 @@
 """Write, run and read plain ngspice decks inside a signoff run folder."""
 
+import copy
 import os
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -32,6 +34,21 @@ class Corner:
         self.dir = Path(env["SIGNOFF_DIR"])
         self.header = Path(env["SIGNOFF_HEADER"])
         self.netlist = Path(env["SIGNOFF_NETLIST"])
+
+
+def in_folder(corner, name):
+    """The corner with its runs moved to a folder of their own inside the corner's folder."""
+    moved = copy.copy(corner)
+    moved.dir = corner.dir / name
+    moved.dir.mkdir(exist_ok=True)
+    return moved
+
+
+def side_by_side(jobs, workers):
+    """Results of independent jobs, each running its decks in its own folder, at most workers at once."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
 
 
 def deck(corner, title, body, control, parents=()):

@@ -29,7 +29,9 @@ its test is not built, the case stands on signoff/pending and says so here. Figu
      - vmon is transistors. The logic bench (``signoff sim signoff/aubclk.toml logic``, the RTL closed around
        the model with the plan's parameters) runs band0_beyond and band15_beyond, a target 0.3 step beyond the
        last band's reach, which end in search_failed and never lock, and loss_without_relock and
-       loss_and_relock, where a 17 MHz drift after lock raises loss_of_lock and the loop relocks.
+       loss_and_relock, where a drift after lock that leaves the lock point 15 mV below the vlow trip
+       (17.1 MHz on the plan's parameters) raises loss_of_lock and the loop relocks. loss_and_relock also
+       runs on the sets fitted at tt, ss and ff and relocks in 17.94, 17.92 and 17.94 us.
    * - DR-2
      - With the varactor gate on the tank common mode, a band tuned 0.11 step above its hold point and
        2.09 steps below, with a Kvco ratio of 2.2.
@@ -48,7 +50,8 @@ its test is not built, the case stands on signoff/pending and says so here. Figu
        and least Kvco (row kvco_least, at least 120 MHz/V). The logic keeps a bit at a count of at least 191.
        The logic bench's cold starts at 121.9, 125 and 128.1 MHz lock in 18.42, 17.96 and 17.53 us, and its
        window_offsets case, with the target 0.9 step from the chosen band, locks without a retry (model, plan
-       parameters). A cold start on a fitted ss parameter set is not run by the logic bench.
+       parameters). The same cold starts on the sets fitted at tt, ss and ff lock in 18.42, 17.96 and
+       17.53 us without a retry (model, fitted sets).
    * - DR-4
      - Band 0 was never counted, so a 128.1 MHz reference at ss that band 0 reaches was refused. The
        neighbour retry had no neighbour at the ends and a 4-bit code could wrap.
@@ -122,8 +125,10 @@ its test is not built, the case stands on signoff/pending and says so here. Figu
      - vnear, a second window comparator at about 0.1 V inside the vmon trips, drives vnear_low and
        vnear_high, and the logic changes band at that inner window while loss of lock stays at the vmon trips.
        The window bench holds each inner trip 60 to 140 mV inside its outer one at tt, ss and ff (98, 93 and
-       103 mV low, 98, 121 and 83 mV high). The drift with frozen codes is measured at ss only, and the cocotb
-       plant derives vnear from a fixed 0.1 V, so the case stays on the pending list.
+       103 mV low, 98, 121 and 83 mV high). The cocotb plant sets vnear at each fitted set's own trips, which
+       the logic bench checks against the window bench's within 2 mV, and at the window bench's tt
+       separations for the plan's parameters. The drift with frozen codes is measured at ss only, so the case
+       stays on the pending list.
    * - R2-2
      - A lock verdict window that opens at release sees vctrl's acquisition excursion past the vmon
        threshold, refuses lock and defines no next step.

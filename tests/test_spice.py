@@ -203,3 +203,31 @@ def test_figure_refuses_non_finite(capsys, value):
 def test_figure_refuses_text():
     with pytest.raises(ValueError):
         figure("fvco", "n/a")
+
+
+# decks side by side
+
+def test_in_folder_moves_only_the_folder(tmp_path):
+    corner = Corner(signoff_environment(tmp_path))
+    moved = spice.in_folder(corner, "centre")
+    assert moved.dir == tmp_path / "centre" and moved.dir.is_dir()
+    assert corner.dir == tmp_path
+    assert (moved.vdd, moved.header, moved.netlist) == (corner.vdd, corner.header, corner.netlist)
+
+
+def test_side_by_side_keeps_the_order_of_the_jobs():
+    import time
+
+    def job(value, pause):
+        time.sleep(pause)
+        return value
+
+    assert spice.side_by_side([lambda: job(1, 0.05), lambda: job(2, 0.0), lambda: job(3, 0.02)], 3) == [1, 2, 3]
+
+
+def test_side_by_side_raises_a_failed_job():
+    def fails():
+        raise SimulationError("no data file")
+
+    with pytest.raises(SimulationError, match="no data file"):
+        spice.side_by_side([lambda: 1, fails], 2)
