@@ -17,6 +17,7 @@ def pfd_timing(time, reference, up, down, level, skip=1):
     up_rises = crossings(time, up, level, "rise")
     down_rises = crossings(time, down, level, "rise")
     down_falls = crossings(time, down, level, "fall")
+    period = float(np.median(np.diff(starts))) if starts.size > 1 else np.inf
     delays, widths = [], []
     for start in starts:
         rise = up_rises[up_rises > start]
@@ -29,7 +30,13 @@ def pfd_timing(time, reference, up, down, level, skip=1):
         end = down_falls[down_falls > begin[0]]
         if end.size == 0:
             break
+        if begin[0] > start + period:
+            raise MeasureError(f"no down pulse follows the reference edge at {start * 1e9:.3f} ns")
         widths.append(end[0] - begin[0])
+        # a pfd that came up on the other cycle holds down from the feedback edge to the next reference edge
+        if end[0] > start + period:
+            raise MeasureError(f"down is high for {widths[-1] * 1e12:.0f} ps, past the next reference edge, "
+                               "so the feedback leads")
     if len(delays) < 2 or len(widths) < 2:
         raise MeasureError(f"only {len(delays)} up edges and {len(widths)} down pulses after the reference")
     delays, widths = np.array(delays), np.array(widths)
@@ -126,3 +133,39 @@ def settling_constant(time, value, start):
     if reached.size == 0:
         raise MeasureError("the value never covers 1 - 1/e of the way")
     return float(reached[0] - start), final
+
+
+def operating_point(text):
+    """Node voltages by name from an ngspice 'print all' of an operating point.
+
+    Branch currents and the nodes inside kit devices carry a # and are left out.
+    """
+    values = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or not name or " " in name:
+            raise MeasureError(f"unreadable operating point line: {line!r}")
+        if "#" in name:
+            continue
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"unreadable operating point line: {line!r}") from None
+        if not np.isfinite(values[name]):
+            raise MeasureError(f"{name} is not a number")
+    if not values:
+        raise MeasureError("no node voltages in the operating point")
+    return values
+
+
+def nodeset_lines(values, skip=(), per_line=8):
+    """A .nodeset card, with continuation lines, for every node of values not in skip."""
+    names = [name for name in sorted(values) if name not in set(skip)]
+    if not names:
+        raise MeasureError("no node left to set")
+    settings = [f"v({name})={values[name]:.6g}" for name in names]
+    return [(".nodeset " if index == 0 else "+ ") + " ".join(settings[index:index + per_line])
+            for index in range(0, len(settings), per_line)]

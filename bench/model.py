@@ -8,7 +8,8 @@ from scipy.interpolate import PchipInterpolator
 
 from bench import blocks, measure
 from bench.measure_loop import settled_frequency
-from bench.measure_model import kick_shifts, noise_rms, pfd_timing, settling_constant, slope_at_crossings
+from bench.measure_model import (kick_shifts, noise_rms, nodeset_lines, operating_point, pfd_timing,
+                                 settling_constant, slope_at_crossings)
 from bench.window import window_trips
 from bench.spice import PARENTS, Corner, SimulationError, deck, figure, read_table, run
 from model import jitter
@@ -20,16 +21,24 @@ from model.zdomain import LoopError, open_loop
 
 PERIOD = 1 / 125e6
 PFD_LEAD = 0.5e-9
-PFD_CYCLES = 4
+PFD_CYCLES = 3
+PFD_STEP = 5e-12
+# the pfd can come up with a flip-flop set and take until about 3 ns to reset (ss), so the first reference
+# edge waits for that, to avoid a lost edge or a run on the feedback-leading cycle
+PFD_START = 6e-9
 LOCK_HZ = 4.0e9
 
 # tuning runs: two bands in full, one more at mid vctrl to check the bank fit
 MEASURED_BANDS = (3, 12)
 CHECK_BAND = 8
 BANK_FIT_STEPS = 0.25
+# the first point sets the slope at the low vmon trip, and a 30 ns start moved bw_min by 3 % (ff)
 TUNING_START_NS = 50.0
-BANK_JUMP_SETTLE_NS = 40.0
 LEVEL_SETTLE_NS = 10.0
+# a falling band code turns bank switches off, and at ff band 8 then creeps by most of a step with a time
+# constant near 40 ns, against well under 1 MHz after 10 ns for a rising code
+BANK_RISE_SETTLE_NS = 10.0
+BANK_FALL_SETTLE_NS = 40.0
 TUNING_HELD_V = 0.03
 HOLD_START = 50e-9
 HOLD_RUN = 8e-6
@@ -40,7 +49,9 @@ KICK_SPACING = 7
 KICK_SETTLE = 3
 KICK_CHARGE = 20e-15
 KICK_WIDTH = 5e-12
-OSC_SETTLE = 20e-9
+# the settle also sets where the 20 kicks fall in the cycle: going from 20 to 10 ns moved them by 0.2 cycle,
+# single gate sensitivities by up to 19 % and vco_pn_1mhz by 0.26 dB at ff, which is what 20 kicks resolve
+OSC_SETTLE = 10e-9
 STEPS_PER_CYCLE = 200
 
 # noise analysis points
@@ -49,9 +60,55 @@ FLICKER_REFERENCE_HZ = 1e7
 SWEEP = "dec 10 1e4 1e8"
 GATE_STEP = 1e-3
 
+# the lane driver on each outbuf is replaced by its input pin (clkbuf_16 pin A, liberty at tt)
+LANE_PIN = "7.4f"
+
 
 def log(text):
     print(f"# {text}", file=sys.stderr, flush=True)
+
+
+def ngspice_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def timed(label, function, *args, **kwargs):
+    start = ngspice_cpu()
+    result = function(*args, **kwargs)
+    log(f"cpu {label}: {ngspice_cpu() - start:.1f} s")
+    return result
+
+
+def without_lanes(lines):
+    """Oscillator lines with each lane driver and its load replaced by the driver's input pin.
+
+    The lane drivers sit behind outbuf's inverter chain. In a 30 ns run of band 3 at ff they moved the
+    tank by 0.3 kHz and took 44 % of the CPU, so the oscillator runs of this bench leave them out.
+    """
+    kept = []
+    for line in lines:
+        name = line.split()[0]
+        if name.startswith("xlane"):
+            kept.append(f"c{name[1:]} {line.split()[1]} 0 {LANE_PIN}")
+        elif not name.startswith("clane"):
+            kept.append(line)
+    if len(kept) != len(lines) - 2:
+        raise SimulationError("the oscillator lines do not hold two lane drivers with their loads")
+    return kept
+
+
+def tank_loads(lines):
+    """Oscillator lines for the tuning runs: no lane drivers, and div_cml without the stages behind it.
+
+    cml2cmos and the first div_tspc moved band 3 at ff by 46 kHz in the same 30 ns run and took a further
+    19 % of the CPU. The kick run keeps them, since the divider's edge jitter is read at cml2cmos.
+    """
+    dropped = ("xconv", "cw_clk2g", "xdiv1", "cw_clk1g")
+    kept = [line for line in without_lanes(lines) if line.split()[0] not in dropped]
+    if len(kept) != len(lines) - 2 - len(dropped):
+        raise SimulationError("the oscillator lines do not hold cml2cmos and div_tspc behind div_cml")
+    return kept
 
 
 def clock_source(name, node, vdd, delay):
@@ -65,12 +122,12 @@ def pfd_measure(corner, vctrl):
     """Delay from ref at the pfd to up, and the reset overlap, with the pump as load."""
     vdd = corner.vdd
     body = [f"vdd vdd 0 {vdd:g}"]
-    body += clock_source("ref", "ref", vdd, 1e-9) + clock_source("fb", "fb", vdd, 1e-9 + PFD_LEAD)
+    body += clock_source("ref", "ref", vdd, PFD_START) + clock_source("fb", "fb", vdd, PFD_START + PFD_LEAD)
     body += ["xpfd vdd 0 ref fb up upb dn dnb pfd", f"ven en 0 {vdd:g}", "vhold hold 0 0"]
     body += blocks.code_sources("tr", blocks.TRIM_CODE, 4, vdd)
     body += ["xcp vdd 0 en hold up upb dn dnb tr0 tr1 tr2 tr3 vctrl cp", f"vctrl vctrl 0 {vctrl:g}"]
-    step = 2e-12
-    control = (f"tran {step:.4e} {(PFD_CYCLES + 0.5) * PERIOD:.4e} 0 {step:.4e}\n"
+    step = PFD_STEP
+    control = (f"tran {step:.4e} {PFD_START + (PFD_CYCLES + 0.4) * PERIOD:.4e} 0 {step:.4e}\n"
                "wrdata pfd_timing.dat v(ref) v(up) v(dn)")
     run(corner, "pfd_timing", deck(corner, "pfd delay and reset overlap", "\n".join(body), control))
     table = read_table(corner.dir / "pfd_timing.dat")
@@ -116,7 +173,7 @@ def band_curve(corner, band, levels, check_band, check_level):
     for index, (code, level) in enumerate(points):
         settle = TUNING_START_NS if index == 0 else LEVEL_SETTLE_NS
         if code != band:
-            settle = BANK_JUMP_SETTLE_NS
+            settle = BANK_RISE_SETTLE_NS if code > band else BANK_FALL_SETTLE_NS
         segments.append((code, level, time, time + settle, time + settle + blocks.MEASURE_NS))
         time += settle + blocks.MEASURE_NS
     source = [(0.0, levels[0])]
@@ -127,7 +184,7 @@ def band_curve(corner, band, levels, check_band, check_level):
     for bit in range(BANDS - 1):
         before, after = (vdd if band > bit else 0.0), (vdd if check_band > bit else 0.0)
         bank.append(f"vt{bit} t{bit} 0 {blocks.pwl([(0.0, before), (jump, before), (jump + blocks.EDGE_NS, after)])}")
-    body = blocks.oscillator_lines(vdd, "vctrl", 8, bank)
+    body = tank_loads(blocks.oscillator_lines(vdd, "vctrl", 8, bank))
     body += [f"vsource feed 0 {blocks.pwl(source)}",
              f"xfeed1 feed vctrl 0 {blocks.FEED_RESISTOR}", f"xfeed2 feed vctrl 0 {blocks.FEED_RESISTOR}",
              f"xplate vctrl 0 {blocks.FEED_PLATE}",
@@ -168,27 +225,31 @@ def tuning_levels(vdd):
 def measure_blocks(corner):
     """LoopParams of the corner from short transistor runs of each block."""
     vdd = corner.vdd
-    vlow, vhigh = blocks.vmon_trips(corner)
+    vlow, vhigh = timed("vmon_dc", blocks.vmon_trips, corner)
     log(f"vmon trips {vlow:.3f} and {vhigh:.3f} V")
-    trips = window_trips(corner)
+    trips = timed("window_dc", window_trips, corner)
     log(f"vnear trips {trips['vnear_low']:.3f} and {trips['vnear_high']:.3f} V")
 
-    r, c1, plate = blocks.filter_values(corner)
+    r, c1, plate = timed("filter_ac", blocks.filter_values, corner)
     log(f"filter {r / 1e3:.2f} kohm, c1 {c1 * 1e12:.2f} pF, c2 plate {plate * 1e12:.3f} pF")
 
-    up, down = blocks.pump_current(corner, list(range(TRIM_CODES)), vdd / 2)
+    up, down = timed("pump_dc", blocks.pump_current, corner, list(range(TRIM_CODES)), vdd / 2)
     icp = (up + down) / 2
+    # the sweep at vdd/2 already holds the trim code's currents there
+    currents = {vdd / 2: (float(up[blocks.TRIM_CODE]), float(down[blocks.TRIM_CODE]))}
+    for level in (vlow, vhigh):
+        currents[level] = timed("pump_dc", blocks.pump_current, corner, blocks.TRIM_CODE, level)
     mismatches = []
     for level in (vlow, vdd / 2, vhigh):
-        source, sink = blocks.pump_current(corner, blocks.TRIM_CODE, level)
+        source, sink = currents[level]
         mismatches.append((sink - source) / ((sink + source) / 2))
         log(f"pump at {level:.3f} V, trim {blocks.TRIM_CODE}: up {source * 1e6:.1f} uA, "
             f"down {sink * 1e6:.1f} uA")
     mismatch = float(measure.worst(mismatches))
     log("pump by trim (uA): " + " ".join(f"{value * 1e6:.0f}" for value in icp))
 
-    divider = blocks.divider_delay(corner, LOCK_HZ)
-    pfd_delay, overlap = pfd_measure(corner, vdd / 2)
+    divider = timed("divider_delay", blocks.divider_delay, corner, LOCK_HZ)
+    pfd_delay, overlap = timed("pfd_timing", pfd_measure, corner, vdd / 2)
     log(f"divider delay {divider * 1e12:.0f} ps, pfd delay {pfd_delay * 1e12:.0f} ps, "
         f"overlap {overlap * 1e12:.0f} ps")
 
@@ -197,7 +258,8 @@ def measure_blocks(corner):
     checks = []
     middle = len(levels) // 2
     for band in MEASURED_BANDS:
-        frequencies, held, check, check_at = band_curve(corner, band, levels, CHECK_BAND, levels[middle])
+        frequencies, held, check, check_at = timed(f"band_{band}", band_curve, corner, band, levels, CHECK_BAND,
+                                                   levels[middle])
         measured[band] = on_levels(frequencies, held, levels)
         checks.append((check, check_at))
         log(f"band {band:2d} held at " + " ".join(f"{value:.3f}" for value in held) + " V")
@@ -223,12 +285,12 @@ def measure_blocks(corner):
                         icp_a=list(icp), mismatch=mismatch, r_ohm=r, c1_f=c1, c2_f=plate, vlow_v=vlow,
                         vhigh_v=vhigh, delay_s=1e-9, overlap_s=0.0, hold_tau_s=1e-6)
     band, lock = oscillator_point(fitted, 125e6)
-    loads = [blocks.vctrl_capacitance(corner, band, level) for level in (vlow, lock, vhigh)]
+    loads = [timed("vctrl_ac", blocks.vctrl_capacitance, corner, band, level) for level in (vlow, lock, vhigh)]
     load = max(loads)
     log(f"vctrl load in band {band}: " + ", ".join(f"{value * 1e12:.3f} pF at {level:.3f} V"
                                                   for value, level in zip(loads, (vlow, lock, vhigh))))
 
-    hold = hold_constant(corner)
+    hold = timed("hold", hold_constant, corner)
     log(f"hold time constant {hold * 1e6:.3f} us")
     return LoopParams(corner=corner.name, source=f"signoff sim model --corner {corner.name}", vdd=vdd,
                       vctrl_v=levels, band_hz={code: list(curves[code]) for code in range(BANDS)},
@@ -288,6 +350,7 @@ def main():
     figure("vco_pn_1mhz_dbc", result["pn"])
     figure("vco_fom_dbc", result["fom"])
     log(f"oscillator power {result['power'] * 1e3:.2f} mW at {result['f0'] / 1e9:.4f} GHz")
+    log(f"ngspice cpu {ngspice_cpu():.1f} s")
 
     # cold start of the logic around this corner's fit, worst of the three references
     try:
@@ -297,9 +360,6 @@ def main():
     for fref, seconds in sorted(times.items()):
         log(f"lock from cold start at {fref / 1e6:.1f} MHz: {seconds * 1e6:.2f} us")
     figure("lock_us", max(times.values()) * 1e6)
-
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log(f"ngspice cpu {usage.ru_utime + usage.ru_stime:.1f} s")
 
 
 
@@ -395,7 +455,8 @@ def coupled_gates(lines, outputs=("outp", "outn"), fixed=("0", "vddo", "vctrl"))
 
 
 def oscillator_lines(corner, band, vctrl, supply="vddo"):
-    """The vco, flattened, on its own supply, with the same loads as the tuning run."""
+    """The vco, flattened, on its own supply, loaded by both outbufs (lane drivers as their input pins) and
+    by div_cml and cml2cmos, where the divider's edge jitter is read."""
     vdd = corner.vdd
     cells = subcircuits(corner.netlist, PARENTS["vco"])
     if "vco" not in cells:
@@ -410,11 +471,9 @@ def oscillator_lines(corner, band, vctrl, supply="vddo"):
     lines += core
     lines += ["cw_outp outp 0 4f", "cw_outn outn 0 4f",
               "xbufp vdd 0 outp clk_out_p outbuf", "xbufn vdd 0 outn clk_out_n outbuf",
-              "xlanep clk_out_p 0 0 vdd vdd lanep sky130_fd_sc_hd__clkbuf_16", "clanep lanep 0 50f",
-              "xlanen clk_out_n 0 0 vdd vdd lanen sky130_fd_sc_hd__clkbuf_16", "clanen lanen 0 50f",
+              f"clanep clk_out_p 0 {LANE_PIN}", f"clanen clk_out_n 0 {LANE_PIN}",
               "xcml vdd 0 vco_en outp outn cmlp cmln div_cml", "cw_cmlp cmlp 0 3f", "cw_cmln cmln 0 3f",
-              "xconv vdd 0 vco_en cmlp cmln clk2g cml2cmos", "cw_clk2g clk2g 0 2f",
-              "xdiv1 vdd 0 clk2g clk1g div_tspc", "cw_clk1g clk1g 0 2f"]
+              "xconv vdd 0 vco_en cmlp cmln clk2g cml2cmos", "cw_clk2g clk2g 0 2f"]
     return lines, coupled_gates(core)
 
 
@@ -438,13 +497,27 @@ def kick_run(corner, lines, gates, frequency, extra=()):
 
 
 def frozen_noise(corner, lines, gates, states, frequency):
-    """Noise current into outp and outn, and d(current)/d(gate), with the outputs and coupled gates
-    held at each state of the cycle.  One ngspice run; KLU is left off because it breaks .noise."""
+    """Noise current into outp and outn, and d(current)/d(gate) of each core gate, with the outputs and
+    coupled gates held at each state of the cycle.  KLU is left off because it breaks .noise."""
     names = ["outp", "outn"] + list(gates)
     sources = [f"vf_{node} {node}_held 0 dc 0{' ac 1' if node == 'outp' else ''}" for node in names]
     # every held node is reached through a zero-volt probe so that lines keep their node names
     probes = [f"vh_{node} {node} {node}_held dc 0" for node in names]
     body = lines + sources + probes + ["hmp mp 0 vh_outp 1", "hmn mn 0 vh_outn 1"]
+
+    # from scratch every operating point at ff needs gmin stepping (about 2 s each, 240 of them), so the
+    # first state is solved once and its node voltages start every later analysis
+    held = [f"alter vf_{node} dc={states[0][node]:.6f}" for node in names]
+    run(corner, "frozen_op", deck(corner, "oscillator held at the first state", "\n".join(body),
+                                  "\n".join(held + ["op", "print all > frozen_op.txt"])))
+    try:
+        start = nodeset_lines(operating_point((corner.dir / "frozen_op.txt").read_text()),
+                              skip=set(names) | {f"{node}_held" for node in names})
+    except (OSError, measure.MeasureError) as error:
+        raise SimulationError(f"frozen operating point: {error}") from error
+    body += start
+
+    core = [gate for gate, is_varactor in gates.items() if not is_varactor]
     control = []
     for index, state in enumerate(states):
         for node in names:
@@ -454,7 +527,7 @@ def frozen_noise(corner, lines, gates, states, frequency):
             for point, tag in ((frequency, "white"), (FLICKER_HZ, "low"), (FLICKER_REFERENCE_HZ, "middle")):
                 control.append(f"noise v({output}) vf_outp lin 1 {point:.6e} {point:.6e}")
                 control.append(f"wrdata frozen_{index}_{output}_{tag}.dat onoise_spectrum")
-        for gate in gates:
+        for gate in core:
             level = state[gate]
             control.append(f"dc vf_{gate} {level - GATE_STEP:.6f} {level + 1.5 * GATE_STEP:.6f} {GATE_STEP:.6f}")
             control.append(f"wrdata frozen_{index}_{gate}_gain.dat i(vh_outp) i(vh_outn)")
@@ -471,7 +544,7 @@ def frozen_noise(corner, lines, gates, states, frequency):
                     raise SimulationError(f"frozen noise {tag} at state {index} has {table.size} points")
                 values.append(float(table[0]) ** 2)
             entry[output] = tuple(values)
-        for gate in gates:
+        for gate in core:
             table = read_table(corner.dir / f"frozen_{index}_{gate}_gain.dat")
             # the probe current flows from the node into the held source, which is what the circuit injects
             if table["i(vh_outp)"].size != 3:
@@ -575,7 +648,7 @@ def jitter_estimate(corner, params, table, fref=125e6):
                                                    ("inp", "inn"), "c_")
     probes = ([f"v(xbufp.{gate[2:]})" for gate in buffer_gates]
               + [f"v(xconv.{gate[2:]})" for gate in converter_gates] + ["v(cmlp)", "v(cmln)"])
-    data, kicks = kick_run(corner, lines, gates, params.frequency(band, vctrl), probes)
+    data, kicks = timed("kicks", kick_run, corner, lines, gates, params.frequency(band, vctrl), probes)
     time = data["time"]
     swing = data["v(outp)"] - data["v(outn)"]
     crossings = measure.crossings(time, swing, 0.0, "rise")
@@ -594,7 +667,7 @@ def jitter_estimate(corner, params, table, fref=125e6):
     for kick in kicks:
         state = {node: float(np.interp(kick, time, data[f"v({node})"])) for node in ["outp", "outn"] + list(gates)}
         states.append(state)
-    frozen = frozen_noise(corner, lines, gates, states, f0)
+    frozen = timed("frozen_noise", frozen_noise, corner, lines, gates, states, f0)
     white_p = np.array([entry["mp"][0] for entry in frozen])
     white_n = np.array([entry["mn"][0] for entry in frozen])
     share = 1 - FLICKER_HZ / FLICKER_REFERENCE_HZ
@@ -610,7 +683,7 @@ def jitter_estimate(corner, params, table, fref=125e6):
                              + jitter.rate_noise(grid, flicker_rate * FLICKER_HZ / grid))
 
     # bias network: gate noise at the dc point, through each gate's frequency sensitivity
-    bias = bias_noise(corner, lines, gates)
+    bias = timed("bias_noise", bias_noise, corner, lines, gates)
     rate = np.zeros_like(grid)
     varactor = [gate for gate, is_varactor in gates.items() if is_varactor]
     core = [gate for gate, is_varactor in gates.items() if not is_varactor]
@@ -629,10 +702,10 @@ def jitter_estimate(corner, params, table, fref=125e6):
     reference_shaping, oscillator_shaping = jitter.loop_shaping(params, fref, icp, kvco, grid, params.c2_at(vctrl))
     shaped = {name: density * oscillator_shaping for name, density in sources.items()}
 
-    filter_density = loglog(*filter_noise(corner, vctrl), grid)
+    filter_density = loglog(*timed("filter_noise", filter_noise, corner, vctrl), grid)
     shaped["filter"] = jitter.rate_noise(grid, (kvco / f0) ** 2 * filter_density) * oscillator_shaping
 
-    pump_density = loglog(*pump_noise(corner, trim, vctrl), grid)
+    pump_density = loglog(*timed("pump_noise", pump_noise, corner, trim, vctrl), grid)
     duty = params.overlap_s * fref
     pump_white = float(np.min(pump_density))
     shaped["pump"] = (jitter.pulsed_density(pump_density, pump_white, duty) * (1 / (fref * icp)) ** 2
@@ -640,13 +713,13 @@ def jitter_estimate(corner, params, table, fref=125e6):
 
     # edge jitter of the first stage of the divider and of the buffer: gate noise over the gate's slope
     swing = data[probes[0]]
-    buffer_rms = gate_noise(corner, "buffer", [f"vdd vdd 0 {vdd:g}", f"vin in 0 dc {vdd / 2:g} ac 1"] + buffer_lines
+    buffer_rms = timed("buffer_noise", gate_noise, corner, "buffer", [f"vdd vdd 0 {vdd:g}", f"vin in 0 dc {vdd / 2:g} ac 1"] + buffer_lines
                             + ["xlane stage_out 0 0 vdd vdd lane sky130_fd_sc_hd__clkbuf_16", "clane lane 0 50f"],
                             buffer_gates, f0)
     buffer = buffer_rms / slope_at_crossings(time, swing, float(np.mean(swing[window])), kicks[0])
     common = float(np.mean(0.5 * (data["v(cmlp)"] + data["v(cmln)"])[window]))
     swing = data[probes[1]] - data[probes[2]]
-    converter_rms = gate_noise(corner, "divider", [f"vdd vdd 0 {vdd:g}", f"vin inp 0 dc {common:.4f} ac 1",
+    converter_rms = timed("divider_noise", gate_noise, corner, "divider", [f"vdd vdd 0 {vdd:g}", f"vin inp 0 dc {common:.4f} ac 1",
                                                    f"vbalance inn 0 dc {common:.4f}"] + converter_lines
                                + ["xload vdd 0 stage_out load div_tspc"], converter_gates, f0 / 2)
     divider = converter_rms / slope_at_crossings(time, swing, 0.0, kicks[0])

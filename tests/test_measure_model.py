@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from bench.measure import MeasureError
-from bench.measure_model import kick_shifts, noise_rms, pfd_timing, settling_constant, slope_at_crossings
+from bench.measure_model import (kick_shifts, nodeset_lines, noise_rms, operating_point, pfd_timing, settling_constant,
+                                 slope_at_crossings)
 
 PERIOD = 250e-12
 
@@ -82,10 +83,33 @@ def test_pfd_timing_known_widths(delay, overlap):
     assert found[1] == pytest.approx(overlap, rel=0.02, abs=0)
 
 
+def test_pfd_timing_rejects_feedback_leading():
+    # the pfd held on the other cycle: down from the feedback edge to the next reference edge
+    time, reference, _, _ = pfd_wave(0.5e-9, 400e-12, 150e-12)
+    phase = time % 8e-9
+    up = np.where((phase >= 1.4e-9) & (phase < 1.55e-9), 1.8, 0.0)
+    down = np.where((phase >= 1.75e-9) | (phase < 1.5e-9), 1.8, 0.0)
+    with pytest.raises(MeasureError):
+        pfd_timing(time, reference, up, down, 0.9)
+
+
+def test_pfd_timing_allows_down_outlasting_up():
+    # at ss the down chain releases about 0.3 ns after up, so down can be the longer pulse
+    time, reference, up, _ = pfd_wave(0.5e-9, 400e-12, 150e-12)
+    phase = time % 8e-9
+    down = np.where((phase >= 1.9e-9) & (phase < 2.75e-9), 1.8, 0.0)
+    found = pfd_timing(time, reference, up, down, 0.9)
+    assert found[1] == pytest.approx(850e-12, rel=0.02, abs=0)
+
+
 def test_pfd_timing_needs_down_pulses():
     time, reference, up, down = pfd_wave(0.5e-9, 400e-12, 150e-12)
     with pytest.raises(MeasureError):
         pfd_timing(time, reference, up, np.zeros_like(down), 0.9)
+    # a feedback edge lost in the second cycle, as when the pfd is still resetting from power-up
+    lost = np.where((time >= 8e-9) & (time < 16e-9), 0.0, down)
+    with pytest.raises(MeasureError, match="no down pulse"):
+        pfd_timing(time, reference, up, lost, 0.9)
 
 
 @pytest.mark.parametrize("start_value", [0.0, 1.8])
@@ -102,3 +126,37 @@ def test_settling_constant_needs_a_settled_run():
     time = np.linspace(0, 1e-6, 1001)
     with pytest.raises(MeasureError):
         settling_constant(time, time * 1e6, 0.0)
+
+
+OPERATING_POINT = """outp = 1.145000000e+00
+xbufp.gate = 8.812000000e-01
+vdd#branch = -3.655430000e-03
+m.xbufp.xn1.msky130_fd_pr__nfet_01v8#body = 4.714931e-11
+vco_tank_gn1 = -2.500000000e-02
+"""
+
+
+def test_operating_point_reads_nodes_only():
+    values = operating_point(OPERATING_POINT)
+    assert sorted(values) == ["outp", "vco_tank_gn1", "xbufp.gate"]
+    assert values["outp"] == pytest.approx(1.145, rel=1e-9, abs=0)
+    assert values["vco_tank_gn1"] == pytest.approx(-0.025, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("text", ["", "outp = 1.1\nxbufp.gate = high\n", "outp 1.1\n", "outp = nan\n",
+                                  "vdd#branch = 1e-3\n"])
+def test_operating_point_rejects_garbled_listing(text):
+    with pytest.raises(MeasureError):
+        operating_point(text)
+
+
+def test_nodeset_lines_cover_every_node_but_skipped():
+    values = {f"n{index:02d}": 0.1 * index for index in range(10)}
+    lines = nodeset_lines(values, skip={"n03"}, per_line=4)
+    assert lines[0].startswith(".nodeset v(n00)=0 ")
+    assert all(line.startswith("+ ") for line in lines[1:])
+    settings = " ".join(line.split(" ", 1)[1] for line in lines).split()
+    assert len(settings) == 9 and "v(n03)=0.3" not in settings
+    assert "v(n09)=0.9" in settings and "v(n04)=0.4" in settings
+    with pytest.raises(MeasureError):
+        nodeset_lines({"n00": 0.0}, skip={"n00"})
