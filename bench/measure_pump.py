@@ -1,8 +1,9 @@
-"""Pump measurements: ripple at the reference, spur, trip points, trim steps, port capacitance."""
+"""Pump measurements: ripple at the reference, spur, trip points, trim steps, port capacitance, overlap,
+charge a period, lock offset and the settling of vctrl."""
 
 import numpy as np
 
-from bench.measure import MeasureError, crossings
+from bench.measure import MeasureError, crossings, paired
 
 
 def _finite(*arrays):
@@ -109,3 +110,98 @@ def capacitance(frequency, susceptance):
     if np.any(frequency <= 0):
         raise MeasureError("frequency must be positive")
     return susceptance / (2 * np.pi * frequency)
+
+
+def _uniform(time, value, start, stop, step):
+    time, value = paired(time, value, 3, "time and value")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    if not (start < stop and start >= time[0] and stop <= time[-1]):
+        raise MeasureError(f"window {start} to {stop} is not inside the data")
+    grid = np.arange(start, stop, step)
+    return grid, np.interp(grid, time, value)
+
+
+def overlap(time, up_gate, dn_gate, level, start, stop, periods):
+    """Time a period with both sources switched to vctrl: up_gate below level and dn_gate above it.
+
+    The up source's output switch is a pfet, on with its gate low, and the down sink's an nfet. Each
+    gate must switch on at least once a period inside the window.
+    """
+    if periods < 1 or int(periods) != periods:
+        raise MeasureError("periods must be a whole number of at least 1")
+    step = (stop - start) / 200000
+    grid, up = _uniform(time, up_gate, start, stop, step)
+    _, dn = _uniform(time, dn_gate, start, stop, step)
+    up_on = up < level
+    dn_on = dn > level
+    for name, on in (("up", up_on), ("down", dn_on)):
+        edges = np.count_nonzero(on[1:] & ~on[:-1])
+        if edges < periods:
+            raise MeasureError(f"{name} switch turned on {edges} times in {periods} periods")
+    return float(np.count_nonzero(up_on & dn_on) * step / periods)
+
+
+def swing_pct(value, vdd):
+    """Excursion of a gate (largest minus smallest value) as a share of vdd."""
+    value = np.asarray(value, dtype=float)
+    if value.ndim != 1 or value.size < 2:
+        raise MeasureError("a gate waveform of two samples or more is needed")
+    _finite(value)
+    if not vdd > 0:
+        raise MeasureError("vdd must be positive")
+    return float(np.ptp(value) / vdd * 100)
+
+
+def charge_per_period(time, current, start, stop, periods):
+    """Mean charge a period from a current over [start, stop], which must span the whole periods."""
+    time, current = paired(time, current, 3, "time and current")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    if periods < 1 or not (start < stop and start >= time[0] and stop <= time[-1]):
+        raise MeasureError("window must lie inside the data and hold a period")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, current)
+    return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2) / periods)
+
+
+def lock_offset(leads, charges):
+    """Lead of the reference at which the net charge a period is zero, from a straight-line fit.
+
+    The charge must grow with the lead (a later feedback edge gives more up charge), or the PFD and
+    pump do not work.
+    """
+    leads = np.asarray(leads, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if leads.ndim != 1 or leads.shape != charges.shape or leads.size < 2:
+        raise MeasureError("at least two leads with one charge each are needed")
+    _finite(leads, charges)
+    if np.ptp(leads) <= 0:
+        raise MeasureError("the leads are all equal")
+    slope, intercept = np.polyfit(leads, charges, 1)
+    if not slope > 0:
+        raise MeasureError(f"net charge does not grow with the lead (slope {slope:g} C/s)")
+    return float(-intercept / slope)
+
+
+def value_at(time, value, at):
+    """Value interpolated at one time inside the data."""
+    time, value = paired(time, value, 2, "time and value")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at} is outside the data")
+    return float(np.interp(at, time, value))
+
+
+def largest_departure(time, value, start):
+    """Largest distance of value from its value at start, from start to the end, with its sign."""
+    time, value = paired(time, value, 2, "time and value")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"{start} is outside the data")
+    first = np.interp(start, time, value)
+    later = value[time >= start] - first
+    return float(later[np.argmax(np.abs(later))])

@@ -17,11 +17,13 @@ xmt2p tr2_n tr2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xmt3n tr3_n tr3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmt3p tr3_n tr3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* hold divider and switch
-xrh1 vdd vhalf vss sky130_fd_pr__res_high_po w=0.35 l=39.23 ; 40 k each
-xrh2 vhalf vss vss sky130_fd_pr__res_high_po w=0.35 l=39.23
-xmhn vhalf hold vctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small next to the 20 k divider
-xmhp vhalf hold_n vctrl vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hold to vdd/2, switched divider
+xmhtop htop hold_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=23.78 as=23.78 pd=175.9 ps=175.9 ; the divider draws about 1 mA, only while held
+xrh1 htop vhalf vss sky130_fd_pr__res_high_po w=1.41 l=2.75 ; about 0.87 k each, stiff enough to settle vctrl inside the start-up wait
+xrh2 vhalf hbot vss sky130_fd_pr__res_high_po w=1.41 l=2.75
+xmhbot hbot hold vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; on-resistance matched to the top switch
+xmhn vhalf hold vctrl vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=8.7 as=8.7 pd=63.48 ps=63.48
+xmhp vhalf hold_n vctrl vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
 
 * reference voltage
 xrv1 vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=107.78 ; vref just under vdd/2 sets 430 uA at code 8
@@ -71,11 +73,25 @@ xmpoff pmirror run vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.14
 xmup up_src pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=80 ad=46.98 as=46.98 pd=347.5 ps=347.5 ; gm/id 9.5 (l=1 table), long for up and down matching
 xmdn dn_src itrim vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=40 ad=23.78 as=23.78 pd=175.9 ps=175.9 ; gm/id 12.4 (l=1 table), leaves room for 0.3 V compliance
 
+* switch gates, output switches parked off while the pump does not run
+xmgun upb run so_gate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; every switch gate is fed through an equal transmission gate, so the pfd's switch order holds. Twice this size loaded the pfd drivers into runt pulses
+xmgup upb run_n so_gate vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmguk so_gate run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgsn up run sd_gate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmgsp up run_n sd_gate vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmgsk sd_gate run_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; dump switches parked on
+xmgdn dn run do_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgdp dn run_n do_gate vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmgdk do_gate run_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmgbn dnb run dd_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgbp dnb run_n dd_gate vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmgbk dd_gate run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * steering switches
-xmso vctrl upb up_src vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; pfet |vth| near 1 V leaves little overdrive, hence the width
-xmsd dump up up_src vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmdo vctrl dn dn_src vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmdd dump dnb dn_src vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmso vctrl so_gate up_src vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; pfet |vth| near 1 V leaves little overdrive, hence the width
+xmsd dump sd_gate up_src vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmdo vctrl do_gate dn_src vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmdd dump dd_gate dn_src vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * dump buffer with both input pairs
 xmbnt bn_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45 ; 45 uA, sources the up and down mismatch
@@ -93,4 +109,8 @@ xcd dump vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 cw_vctrl vctrl vss 5f ; 50 um m2
 cw_dump dump vss 3f ; 30 um m2
 cw_pgate pgate vss 4f ; 40 um m1
+cw_so so_gate vss 2f ; 20 um m2
+cw_sd sd_gate vss 2f ; 20 um m2
+cw_do do_gate vss 2f ; 20 um m2
+cw_dd dd_gate vss 2f ; 20 um m2
 .ends cp

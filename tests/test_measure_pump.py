@@ -1,11 +1,14 @@
 import numpy as np
 import pytest
 
-from bench.measure import MeasureError
-from bench.measure_pump import (capacitance, gain, largest_step_pct, mismatch_pct, ripple_amplitude,
-                                spur_dbc, trip_point)
+from bench.measure import MeasureError, worst
+from bench.measure_pump import (capacitance, charge_per_period, gain, largest_departure, largest_step_pct,
+                                lock_offset, mismatch_pct, overlap, ripple_amplitude, spur_dbc, swing_pct,
+                                trip_point, value_at)
 
 FREF = 125e6
+PERIOD = 1 / FREF
+VDD = 1.8
 
 
 def ripple(amplitude, drift=0.0, harmonic=0.0, cycles=20):
@@ -107,3 +110,121 @@ def test_capacitance_known_value():
         capacitance([0.0], [1e-6])
     with pytest.raises(MeasureError):
         capacitance([1e6], [np.inf])
+
+
+def gates(overlap_s, up_lead_s=0.0, cycles=4, edge=20e-12):
+    """Switch gates of a PFD in lock: the up gate (active low) and the down gate (active high)."""
+    time = np.linspace(0, cycles * PERIOD, cycles * 40000 + 1)
+    phase = np.mod(time, PERIOD)
+    start = 1e-9
+
+    def pulse(begin, width):
+        rise = np.clip((phase - begin) / edge + 0.5, 0, 1)
+        fall = np.clip((phase - begin - width) / edge + 0.5, 0, 1)
+        return VDD * (rise - fall)
+
+    up = VDD - pulse(start - up_lead_s, overlap_s + up_lead_s)
+    down = pulse(start, overlap_s)
+    return time, up, down
+
+
+def test_overlap_known_width():
+    time, up, down = gates(150e-12)
+    assert overlap(time, up, down, VDD / 2, PERIOD, 4 * PERIOD, 3) == pytest.approx(150e-12, rel=1e-3, abs=0)
+    time, up, down = gates(300e-12)
+    assert overlap(time, up, down, VDD / 2, PERIOD, 4 * PERIOD, 3) == pytest.approx(300e-12, rel=1e-3, abs=0)
+
+
+def test_overlap_counts_only_both_on():
+    # the up pulse starts 60 ps before the down pulse, so only the down pulse's width overlaps
+    time, up, down = gates(150e-12, up_lead_s=60e-12)
+    assert overlap(time, up, down, VDD / 2, PERIOD, 4 * PERIOD, 3) == pytest.approx(150e-12, rel=1e-3, abs=0)
+    # swapped gates count the time both are off instead
+    assert overlap(time, down, up, VDD / 2, PERIOD, 4 * PERIOD, 3) > 10 * 150e-12
+
+
+def test_overlap_needs_pulses():
+    time, up, down = gates(150e-12)
+    with pytest.raises(MeasureError):
+        overlap(time, np.full_like(up, VDD), down, VDD / 2, PERIOD, 4 * PERIOD, 3)
+    with pytest.raises(MeasureError):
+        overlap(time, up, down, VDD / 2, PERIOD, 5 * PERIOD, 3)
+    with pytest.raises(MeasureError):
+        overlap(time[:-1], up, down, VDD / 2, PERIOD, 4 * PERIOD, 3)
+
+
+def test_swing_of_a_runt_and_a_full_pulse():
+    time, up, down = gates(150e-12)
+    assert swing_pct(down, VDD) == pytest.approx(100.0, rel=1e-6, abs=0)
+    assert swing_pct(0.31 * down, VDD) == pytest.approx(31.0, rel=1e-6, abs=0)
+    with pytest.raises(MeasureError):
+        swing_pct([0.9], VDD)
+    with pytest.raises(MeasureError):
+        swing_pct([0.0, np.nan], VDD)
+
+
+def test_charge_per_period_known_pulses():
+    time = np.linspace(0, 3 * PERIOD, 30001)
+    phase = np.mod(time, PERIOD)
+    # 430 uA for 100 ps up, then 400 uA for 60 ps down: 43 - 24 = 19 fC a period
+    current = np.where(phase < 100e-12, 430e-6, 0.0) - np.where((phase >= 200e-12) & (phase < 260e-12), 400e-6, 0.0)
+    assert charge_per_period(time, current, PERIOD, 3 * PERIOD, 2) == pytest.approx(19e-15, rel=2e-2, abs=0)
+    assert charge_per_period(time, -current, PERIOD, 3 * PERIOD, 2) == pytest.approx(-19e-15, rel=2e-2, abs=0)
+    with pytest.raises(MeasureError):
+        charge_per_period(time, current, PERIOD, 4 * PERIOD, 3)
+    with pytest.raises(MeasureError):
+        charge_per_period(time, current[:-1], PERIOD, 3 * PERIOD, 2)
+
+
+def test_lock_offset_line_in_both_orders():
+    # 19 fC at zero lead and 0.43 mA of gain give zero charge at -44.2 ps
+    charges = [19e-15, 19e-15 + 430e-6 * 25e-12]
+    assert lock_offset([0.0, 25e-12], charges) == pytest.approx(-19e-15 / 430e-6, rel=1e-9, abs=0)
+    assert lock_offset([25e-12, 0.0], charges[::-1]) == pytest.approx(-19e-15 / 430e-6, rel=1e-9, abs=0)
+
+
+def test_lock_offset_rejects_wrong_sign_and_flat():
+    with pytest.raises(MeasureError):
+        lock_offset([0.0, 25e-12], [10e-15, 5e-15])
+    with pytest.raises(MeasureError):
+        lock_offset([0.0, 25e-12], [10e-15, 10e-15])
+    with pytest.raises(MeasureError):
+        lock_offset([0.0, 0.0], [10e-15, 12e-15])
+    with pytest.raises(MeasureError):
+        lock_offset([0.0], [10e-15])
+
+
+def test_worst_offset_over_points_in_both_orders():
+    offsets = [4e-12, -7e-12, 6e-12]
+    assert worst(offsets) == pytest.approx(-7e-12, rel=1e-9, abs=0)
+    assert worst(offsets[::-1]) == pytest.approx(-7e-12, rel=1e-9, abs=0)
+
+
+def test_hold_error_from_both_starts():
+    time = np.linspace(0, 1.2e-6, 1201)
+    tau = 0.3e-6
+    from_low = 0.9 - 0.9 * np.exp(-time / tau)
+    from_high = 0.9 + 0.9 * np.exp(-time / (1.2 * tau))
+    wait = 1.05e-6
+    low = value_at(time, from_low, wait) - 0.9
+    high = value_at(time, from_high, wait) - 0.9
+    assert low == pytest.approx(-0.9 * np.exp(-wait / tau), rel=1e-3, abs=0)
+    assert worst([low, high]) == pytest.approx(0.9 * np.exp(-wait / (1.2 * tau)), rel=1e-3, abs=0)
+    assert worst([high, low]) == pytest.approx(0.9 * np.exp(-wait / (1.2 * tau)), rel=1e-3, abs=0)
+    with pytest.raises(MeasureError):
+        value_at(time, from_low, 2e-6)
+    with pytest.raises(MeasureError):
+        value_at(time, from_low[:-1], wait)
+
+
+def test_largest_departure_keeps_sign():
+    time = np.linspace(0, 40e-9, 4001)
+    value = 0.9 - 0.08 * np.clip((time - 10e-9) / 4e-9, 0, 1) + 0.03 * (time > 30e-9)
+    assert largest_departure(time, value, 1e-9) == pytest.approx(-0.08, rel=1e-6, abs=0)
+    assert largest_departure(time, 1.8 - value, 1e-9) == pytest.approx(0.08, rel=1e-6, abs=0)
+    with pytest.raises(MeasureError):
+        largest_departure(time, value, 50e-9)
+    garbled = value.copy()
+    garbled[10] = np.nan
+    with pytest.raises(MeasureError):
+        largest_departure(time, garbled, 1e-9)

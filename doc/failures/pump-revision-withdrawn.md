@@ -16,3 +16,7 @@ The revision had four parts. The PFD reset chain became four minimum-length inve
 The loop bench's settling run at tt, with the PFD, pump, filter and vmon as transistors, then cycled between -37 and +91 ps with vctrl swinging from 0.80 to 1.10 V over about 60 ns (loop-settling-limit-cycle.md), where the first cut settles to -26.6 ps. The cause was not found before the revision was withdrawn. The up output, which drives the dump switch through a deliberately weak driver, peaked at only 0.56 to 0.66 V in the settling run, which points at the pulse widths in the loop rather than at the static currents the pump bench measures. The revision also missed its own rows at two crossings: at ss, 1.71 V and -40 C the overlap was 266 ps, the offset 21.7 ps and the hold error 10.21 mV, and at ff, 1.71 V and 125 C the mismatch was 5.77 % at the low vctrl level and the disabled pump moved vctrl by 3.08 mV.
 
 Two bench lessons carry over to the next revision. ngspice's operating point starts the PFD with both outputs on, which pulls the dump node away for about 15 ns, so a deck that measures the pump must start from the state between pulses (.ic). A polynomial through five tuning points can turn over where the curve flattens; a monotone cubic keeps the direction of the measured points.
+
+## Later revision
+
+The revision was later redone one part at a time, and each part was kept only when the loop's settling runs at tt, ss and ff settled with it. The PFD's reset chain of two minimum inverters with full-swing drivers (pump-pfd-reset-delay.md), the parked switches and the switched hold divider were kept. The runt on the up dump gate in the withdrawn revision most likely came from its dump-switch driver, because the new chain behind the first cut's driver structure (an inverter and pass gate hung on the latch output) gave the same runt in a deck of the PFD and pump. The servo, whose amplifier saw vctrl unfiltered, was not put back (pump-servo-filtered.md).
