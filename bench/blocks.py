@@ -70,6 +70,28 @@ def oscillator_lines(vdd, vctrl, dac, band_sources):
     return lines
 
 
+# the lane driver on each outbuf is replaced by its input pin (clkbuf_16 pin A, liberty at tt)
+LANE_PIN = "7.4f"
+
+
+def without_lanes(lines):
+    """Oscillator lines with each lane driver and its load replaced by the driver's input pin.
+
+    The lane drivers sit behind outbuf's inverter chain. In a 30 ns run of band 3 at ff they moved the
+    tank by 0.3 kHz and took 44 % of the CPU, so the model bench and the loop bench's tuning runs leave them out.
+    """
+    kept = []
+    for line in lines:
+        name = line.split()[0]
+        if name.startswith("xlane"):
+            kept.append(f"c{name[1:]} {line.split()[1]} 0 {LANE_PIN}")
+        elif not name.startswith("clane"):
+            kept.append(line)
+    if len(kept) != len(lines) - 2:
+        raise SimulationError("the oscillator lines do not hold two lane drivers with their loads")
+    return kept
+
+
 def tuning_schedule(bands, levels, start_ns=START_NS):
     """Segments (band, vctrl, settle start, measure start, stop) in ns, bands rising, serpentine over vctrl."""
     # a falling band code turns bank switches off and disturbs the bank's bias for tens of ns, so the
@@ -86,7 +108,7 @@ def tuning_schedule(bands, levels, start_ns=START_NS):
     return segments
 
 
-def tuning(corner, bands, vctrl_levels, dac=8, start_ns=START_NS):
+def tuning(corner, bands, vctrl_levels, dac=8, start_ns=START_NS, lanes=True):
     """Oscillator frequency (Hz) of each band at each vctrl level, in one ngspice run."""
     bands = [int(band) for band in bands]
     levels = [float(level) for level in vctrl_levels]
@@ -108,6 +130,8 @@ def tuning(corner, bands, vctrl_levels, dac=8, start_ns=START_NS):
         band_sources.append(f"vt{bit} t{bit} 0 {pwl(points)}")
 
     body = oscillator_lines(vdd, "vctrl", dac, band_sources)
+    if not lanes:
+        body = without_lanes(body)
     body += [f"vsource feed 0 {pwl(source)}",
              f"xfeed1 feed vctrl 0 {FEED_RESISTOR}", f"xfeed2 feed vctrl 0 {FEED_RESISTOR}",
              f"xplate vctrl 0 {FEED_PLATE}",

@@ -24,10 +24,10 @@ LEAD = 0.2e-9
 CYCLES = 32
 SOURCE_EDGE = 100e-12
 
-# settling run: first length, then doubled up to the largest, until the drift bound is met. At tt the
-# low lock point drifts by 11 ps between spans at 160 cycles and by 0.5 ps at 224
-SETTLE_CYCLES = 224
-SETTLE_CYCLES_MAX = 448
+# settling run: first length, then doubled once, until the drift bound is met. The centre point drifts
+# by less than 2 ps at 160 cycles at tt, ss and ff, while the low point at tt drifts by 11 ps there and
+# by 0.5 ps at 224, and the centre's run is the one the transistor runs wait for
+SETTLE_CYCLES = {"centre": 160, "low": 224, "high": 224}
 DRIFT_BOUND = 2e-12
 SETTLE_STEP = 20e-12
 # the stand-in has no fast node between edges, so the step may grow to 100 ps there. The truncation
@@ -46,7 +46,10 @@ PHASE_SCALE = 1e-9
 EDGE_INSET = 0.05
 INNER_STEP = 0.2
 SEARCH_BANDS = (0, 8, 15)
-FIT_BANDS = 2
+# bands fitted around the search's estimate: the low edge point took the band two below it and the high
+# edge point the band above it at tt, ss and ff
+FIT_BELOW = 2
+FIT_ABOVE = 1
 # the tank's bias nodes still creep by about 3e-5 of frequency in 10 ns after 40 ns of start, well inside
 # the tuning run's own start check
 TUNING_START_NS = 40.0
@@ -77,17 +80,18 @@ class Blocks:
         vdd = corner.vdd
 
         # band search at mid window beside the short block runs, then curves of the nearest bands across the
-        # window in two runs side by side
+        # window in two runs side by side, with the lane drivers behind outbuf as their input pins
         middle = vdd / 2
         probe, short = side_by_side([
-            partial(blocks.tuning, in_folder(corner, "search"), SEARCH_BANDS, [middle], start_ns=TUNING_START_NS),
+            partial(blocks.tuning, in_folder(corner, "search"), SEARCH_BANDS, [middle], start_ns=TUNING_START_NS,
+                    lanes=False),
             partial(self.short_runs, in_folder(corner, "blocks"))], WORKERS)
         (self.low_trip, self.high_trip), (self.r_ohm, self.c1_f, self.c2_f), self.delay_s, self.buffer_s, \
             self.reference_s = short
         inverse = np.polyfit(SEARCH_BANDS, [1 / probe[band][0] ** 2 for band in SEARCH_BANDS], 2)
         estimate = 1 / np.sqrt(np.polyval(inverse, np.arange(BANDS)))
         centre = int(np.argmin(np.abs(estimate - TARGET)))
-        self.bands = list(range(max(0, centre - FIT_BANDS), min(BANDS, centre + FIT_BANDS + 1)))
+        self.bands = list(range(max(0, centre - FIT_BELOW), min(BANDS, centre + FIT_ABOVE + 1)))
         low, high = self.low_trip + EDGE_INSET, self.high_trip - EDGE_INSET
         self.levels = [low, low + INNER_STEP, high - INNER_STEP, high]
         if not low + INNER_STEP < high - INNER_STEP:
@@ -95,7 +99,7 @@ class Blocks:
         split = (len(self.bands) + 1) // 2
         self.curves = {}
         for part in side_by_side([partial(blocks.tuning, in_folder(corner, f"fit_{index}"), bands, self.levels,
-                                          start_ns=TUNING_START_NS)
+                                          start_ns=TUNING_START_NS, lanes=False)
                                   for index, bands in enumerate((self.bands[:split], self.bands[split:]))
                                   if bands], WORKERS):
             self.curves.update(part)
@@ -215,7 +219,7 @@ def varactor_plate(corner, band, vctrl):
 
 def settle(corner, block, name, band, fref, vctrl, varactor, side):
     """The settling run at one lock point, lengthened until the phase error stops drifting."""
-    cycles = SETTLE_CYCLES
+    cycles = SETTLE_CYCLES[name]
     while True:
         body, control, stop = settling_deck(corner, block, name, band, fref, vctrl, side, cycles)
         run(corner, f"settling_{name}", deck(corner, f"loop settling run, {name} lock point", body, control))
@@ -227,7 +231,7 @@ def settle(corner, block, name, band, fref, vctrl, varactor, side):
         used, errors = settled_errors(ref_edges, fb_edges, stop, 1 / fref, CYCLES)
         all_errors = measure.phase_error(ref_edges, fb_edges)
         moved = drift(all_errors[ref_edges <= stop - 0.5 / fref], CYCLES)
-        if moved < DRIFT_BOUND or cycles >= SETTLE_CYCLES_MAX:
+        if moved < DRIFT_BOUND or cycles >= 2 * SETTLE_CYCLES[name]:
             break
         cycles *= 2
 
@@ -425,7 +429,7 @@ def main(settling_only=False):
               f"{np.max(np.abs(result['errors'])) * 1e12:.1f} ps, vctrl {result['vctrl']:.4f} V, varactor load "
               f"{result['varactor_f'] * 1e15:.0f} fF", flush=True)
         if not result["settled"]:
-            print(f"# {name}: not settled within {SETTLE_CYCLES_MAX} cycles, so no phase_error{suffix}_ps",
+            print(f"# {name}: not settled within {result['cycles']} cycles, so no phase_error{suffix}_ps",
                   flush=True)
             failed.append(name)
         else:

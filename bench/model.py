@@ -60,8 +60,6 @@ FLICKER_REFERENCE_HZ = 1e7
 SWEEP = "dec 10 1e4 1e8"
 GATE_STEP = 1e-3
 
-# the lane driver on each outbuf is replaced by its input pin (clkbuf_16 pin A, liberty at tt)
-LANE_PIN = "7.4f"
 
 
 def log(text):
@@ -80,24 +78,6 @@ def timed(label, function, *args, **kwargs):
     return result
 
 
-def without_lanes(lines):
-    """Oscillator lines with each lane driver and its load replaced by the driver's input pin.
-
-    The lane drivers sit behind outbuf's inverter chain. In a 30 ns run of band 3 at ff they moved the
-    tank by 0.3 kHz and took 44 % of the CPU, so the oscillator runs of this bench leave them out.
-    """
-    kept = []
-    for line in lines:
-        name = line.split()[0]
-        if name.startswith("xlane"):
-            kept.append(f"c{name[1:]} {line.split()[1]} 0 {LANE_PIN}")
-        elif not name.startswith("clane"):
-            kept.append(line)
-    if len(kept) != len(lines) - 2:
-        raise SimulationError("the oscillator lines do not hold two lane drivers with their loads")
-    return kept
-
-
 def tank_loads(lines):
     """Oscillator lines for the tuning runs: no lane drivers, and div_cml without the stages behind it.
 
@@ -105,7 +85,7 @@ def tank_loads(lines):
     19 % of the CPU. The kick run keeps them, since the divider's edge jitter is read at cml2cmos.
     """
     dropped = ("xconv", "cw_clk2g", "xdiv1", "cw_clk1g")
-    kept = [line for line in without_lanes(lines) if line.split()[0] not in dropped]
+    kept = [line for line in blocks.without_lanes(lines) if line.split()[0] not in dropped]
     if len(kept) != len(lines) - 2 - len(dropped):
         raise SimulationError("the oscillator lines do not hold cml2cmos and div_tspc behind div_cml")
     return kept
@@ -471,7 +451,7 @@ def oscillator_lines(corner, band, vctrl, supply="vddo"):
     lines += core
     lines += ["cw_outp outp 0 4f", "cw_outn outn 0 4f",
               "xbufp vdd 0 outp clk_out_p outbuf", "xbufn vdd 0 outn clk_out_n outbuf",
-              f"clanep clk_out_p 0 {LANE_PIN}", f"clanen clk_out_n 0 {LANE_PIN}",
+              f"clanep clk_out_p 0 {blocks.LANE_PIN}", f"clanen clk_out_n 0 {blocks.LANE_PIN}",
               "xcml vdd 0 vco_en outp outn cmlp cmln div_cml", "cw_cmlp cmlp 0 3f", "cw_cmln cmln 0 3f",
               "xconv vdd 0 vco_en cmlp cmln clk2g cml2cmos", "cw_clk2g clk2g 0 2f"]
     return lines, coupled_gates(core)

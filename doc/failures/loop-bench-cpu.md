@@ -1,3 +1,5 @@
 # Two-run loop bench over its CPU target
 
-The two-run loop bench took 2519 s of CPU at tt (`make lock` in a clean clone, which runs `signoff sim signoff/aubclk.toml loop --corner tt`) against a target of 15 minutes a corner. The block runs took 529 s, mostly the two tuning runs of the vco parent with its loads (a band search at vdd/2 and five bands at four vctrl levels) and the two-frequency divider delay run. The three settling runs took 911 s, about 300 s each for 160 reference cycles with a largest step of 20 ps (see loop-settling-time-step.md). The transistor part took 1078 s for a 44 ns pre-run and two runs of 36 ns plus ten reference cycles of the whole pll, against 559 s for the same decks with the pfd and pump before their revision. Nothing has been cut yet. The settling runs can share one deck only if their ngspice time steps stay as short, so the cheaper changes are fewer tuning points and a shorter pre-run.
+The first two-run loop bench took 2519 s of CPU at tt (`make lock` in a clean clone, which runs `signoff sim signoff/aubclk.toml loop --corner tt`), more than the whole 1.4 us transistor loop, so CI kept the whole loop, which then ran past its time-out. The block runs took 529 s, mostly the two tuning runs of the vco parent with its loads (a band search at vdd/2 and five bands at four vctrl levels), each with a 200 ns start. The three settling runs took 911 s for 160 reference cycles with a largest step of 20 ps, and the edge points at tt needed a second run of 320 cycles. The transistor part took 1078 s for a 44 ns pre-run and two runs of ten reference cycles.
+
+Four changes brought the bench within a CI slot. The tuning runs start for 40 ns instead of 200 ns. After 40 ns the tank's bias nodes still move the frequency by about 3e-5 in 10 ns, well inside the tuning run's own start check, and the settling run needs the slope of a band more than its last MHz. The settling runs use trtol = 1 with a largest step of 100 ps (loop-settling-time-step.md), and run 224 cycles first at the edge points, so that those at tt settle without a second run, and 160 at the centre point, which the transistor runs wait for. The pre-run is 30 ns. Independent decks run side by side, each in a folder of its own: the band search beside the short block runs, the two halves of the tuning fit, the three settling runs, and the leading and lagging runs, which start as soon as the centre point has settled.
