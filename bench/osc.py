@@ -1,5 +1,6 @@
-"""Tuning curves of every band at one corner, with vctrl inside the vmon window."""
+"""The oscillator at one corner: tuning of every band, bias settling, stress, start-up and pushing."""
 
+import resource
 import sys
 
 import numpy as np
@@ -13,7 +14,8 @@ BANDS_PER_DECK = 16
 # vmon offset allowance, an estimate: the window is narrowed by this much at each end
 VMON_ALLOWANCE = 0.02
 
-START_NS = 15.0
+# The core gate filters take about 20 ns to recover from the start-up swing at ss.
+START_NS = 50.0
 BAND_SETTLE_NS = 2.0
 LEVEL_SETTLE_NS = 1.5
 LEVEL_MEASURE_NS = 1.5
@@ -23,8 +25,47 @@ FMAX_HZ = 4.6e9
 # a level below this differential peak counts as a dead oscillator
 AMPLITUDE_MIN_V = 0.2
 
-CORE = {"xmn1": ("outp", "gn1", "vss"), "xmn2": ("outn", "gn2", "vss"),
-        "xmp1": ("outp", "gp1", "vdd"), "xmp2": ("outn", "gp2", "vdd")}
+# a core device conducts while it carries this share of its peak current
+CONDUCTING_SHARE = 0.1
+
+# slow bias nodes of the tank and how far each may sit from its operating point while a frequency is taken
+# With vr, vtap and vmid 10 mV off together the frequency moves by about 0.4 MHz (band 8 at tt, 500 ns at
+# constant vctrl), near a hundredth of a band step. The nodes settle with a time constant near 100 ns.
+SETTLE_TOLERANCE_V = {"xtank.vr": 0.01, "xtank.vtap": 0.01, "xtank.vmid": 0.01,
+                      "xtank.dn1": 0.01, "xtank.dn2": 0.01, "xtank.dp1": 0.01, "xtank.dp2": 0.01,
+                      "xtank.gn1": 0.01, "xtank.gn2": 0.01, "xtank.gp1": 0.01, "xtank.gp2": 0.01}
+
+# small-signal sweep around every band's resonance at rest
+AC_START_HZ = 2.5e9
+AC_STOP_HZ = 5.5e9
+AC_POINTS = 301
+
+# supply pushing: one band near this frequency, the supply moved this much either way
+PUSHING_TARGET_HZ = 4.0e9
+PUSHING_STEP_V = 0.03
+PUSHING_START_NS = 15.0
+
+CORE = {"xmn1": ("outp", "xtank.gn1", "vss"), "xmn2": ("outn", "xtank.gn2", "vss"),
+        "xmp1": ("outp", "xtank.gp1", "vdd"), "xmp2": ("outn", "xtank.gp2", "vdd")}
+
+# fets with a terminal on a node that swings with the tank: (drain, gate, source, bulk)
+VARACTORS = {"xtank.xmv1": ("vctrl", "xtank.gv1", "vctrl", "vss"),
+             "xtank.xmv2": ("vctrl", "xtank.gv2", "vctrl", "vss")}
+SWITCHES = {f"xtank.xmsw{bit}": (f"xtank.ba{bit}", f"t{bit}", f"xtank.bb{bit}", "vss") for bit in range(15)}
+CLOCK_GATES = {"xdiv.xm7": ("xdiv.sense1", "xdiv.cp", "xdiv.tail1", "vss"),
+               "xdiv.xm8": ("xdiv.hold1", "xdiv.cn", "xdiv.tail1", "vss"),
+               "xdiv.xm14": ("xdiv.sense2", "xdiv.cn", "xdiv.tail2", "vss"),
+               "xdiv.xm15": ("xdiv.hold2", "xdiv.cp", "xdiv.tail2", "vss")}
+BUFFER_INPUTS = {f"{side}.{device}": (f"{side}.first", f"{side}.gate", source, source)
+                 for side in ("xbufp", "xbufn") for device, source in (("xn1", "vss"), ("xp1", "vdd"))}
+TANK_GROUPS = {"core": {f"xtank.{name}": (d, g, s, s) for name, (d, g, s) in CORE.items()},
+               "varactor": VARACTORS, "switch": SWITCHES, "divider": CLOCK_GATES, "buffer": BUFFER_INPUTS}
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def vmon_trips(corner):
@@ -43,11 +84,9 @@ wrdata vmon.txt v(vlow) v(vhigh)
     table = spice.read_table(corner.dir / "vmon.txt")
     sweep = column(table, "v-sweep")
     half = corner.vdd / 2
-    low = measure.crossings(sweep, column(table, "v(vlow)"), half, "fall")
-    high = measure.crossings(sweep, column(table, "v(vhigh)"), half, "rise")
-    if low.size != 1 or high.size != 1:
-        raise spice.SimulationError(f"vmon gives {low.size} low and {high.size} high trips")
-    return float(low[0]), float(high[0])
+    low = measure_osc.single_trip(sweep, column(table, "v(vlow)"), half, "fall")
+    high = measure_osc.single_trip(sweep, column(table, "v(vhigh)"), half, "rise")
+    return low, high
 
 
 def levels(corner, low, high):
@@ -75,32 +114,32 @@ def pwl(points):
     return f"pwl({text})"
 
 
-def deck_body(corner, segments):
-    vdd = corner.vdd
-    first_v = segments[0][3]
-    vctrl = [(0.0, first_v)]
-    for start, _, _, v, _ in segments[1:]:
-        vctrl += [(start, vctrl[-1][1]), (start + EDGE_NS, v)]
-    therm = []
+def band_sources(vdd, segments):
+    lines = []
     for bit in range(15):
         points = [(0.0, vdd if segments[0][2] > bit else 0.0)]
         for start, _, band, _, _ in segments[1:]:
             level = vdd if band > bit else 0.0
             if level != points[-1][1]:
                 points += [(start, points[-1][1]), (start + EDGE_NS, level)]
-        therm.append(f"vt{bit} t{bit} 0 {pwl(points)}")
+        lines.append(f"vt{bit} t{bit} 0 {pwl(points)}")
+    return lines
+
+
+def oscillator(vdd, supply, vctrl, therm, enable):
+    """The tank, coil and dac with the output buffers, lane drivers and divider as loads."""
     code = [vdd if DAC_CODE >> bit & 1 else 0.0 for bit in range(4)]
     thermometer = " ".join(f"t{bit}" for bit in range(15))
     return f"""
-vddt vddt 0 {vdd}
-vddd vddd 0 {vdd}
-vddl vdd 0 {vdd}
-vc vctrl 0 {pwl(vctrl)}
+vddt vddt 0 {supply}
+vddd vddd 0 {supply}
+vddl vdd 0 {supply}
+vc vctrl 0 {vctrl}
 vd0 d0 0 {code[0]}
 vd1 d1 0 {code[1]}
 vd2 d2 0 {code[2]}
 vd3 d3 0 {code[3]}
-ven en 0 {vdd}
+ven en 0 {enable}
 {chr(10).join(therm)}
 
 * oscillator
@@ -117,19 +156,34 @@ xlanen bufn 0 0 vdd vdd lanen sky130_fd_sc_hd__clkbuf_16
 xdiv vdd 0 en outp outn divp divn div_cml
 xconv vdd 0 en divp divn div2 cml2cmos
 cw_div2 div2 0 5f ; first div_tspc clock input
-
-.ic v(outp)={vdd / 2 + 0.1} v(outn)={vdd / 2 - 0.1}
 """
+
+
+def deck_body(corner, segments):
+    vdd = corner.vdd
+    vctrl = [(0.0, segments[0][3])]
+    for start, _, _, v, _ in segments[1:]:
+        vctrl += [(start, vctrl[-1][1]), (start + EDGE_NS, v)]
+    body = oscillator(vdd, vdd, pwl(vctrl), band_sources(vdd, segments), vdd)
+    return body + f".ic v(outp)={vdd / 2 + 0.1} v(outn)={vdd / 2 - 0.1}\n"
+
+
+def node_vectors(nodes):
+    return [f"v({node})" for node in nodes if node not in ("vss", "vdd") and not node.startswith("t")]
 
 
 def run_deck(corner, name, bands, vlevels):
     segments, stop = schedule(bands, vlevels)
     step = 1.0 / (50 * FMAX_HZ)
     saves = ["v(outp)", "v(outn)", "v(vctrl)", "i(vddt)"]
-    for device, (_, gate, _) in CORE.items():
-        model = "nfet" if device.startswith("xmn") else "pfet"
-        handle = f"@m.xtank.{device}.msky130_fd_pr__{model}_01v8"
-        saves += [f"v(xtank.{gate})", f"{handle}[vdsat]", f"{handle}[id]"]
+    for device in CORE:
+        handle = core_handle(device)
+        saves += [f"{handle}[vdsat]", f"{handle}[id]"]
+    nodes = set(SETTLE_TOLERANCE_V)
+    for group in TANK_GROUPS.values():
+        for terminals in group.values():
+            nodes.update(terminals)
+    saves += sorted(set(node_vectors(nodes)) - set(saves))
     control = f"""
 save {" ".join(saves)}
 tran {step * 1e12:.3f}p {stop:.3f}n
@@ -138,6 +192,11 @@ wrdata {name}.txt {" ".join(saves)}
     text = spice.deck(corner, f"osc bands {bands[0]} to {bands[-1]}", deck_body(corner, segments), control)
     spice.run(corner, name, text)
     return spice.read_table(corner.dir / f"{name}.txt"), segments
+
+
+def core_handle(device):
+    model = "nfet" if device.startswith("xmn") else "pfet"
+    return f"@m.xtank.{device}.msky130_fd_pr__{model}_01v8"
 
 
 def column(table, key):
@@ -150,44 +209,170 @@ def column(table, key):
     raise spice.SimulationError(f"no vector {key} in the data")
 
 
+def terminal(table, node, window, vdd, band):
+    """One terminal's waveform inside a window; supplies and bank codes come from their sources."""
+    size = np.count_nonzero(window)
+    if node == "vss":
+        return np.zeros(size)
+    if node == "vdd":
+        return np.full(size, vdd)
+    if node.startswith("t") and node[1:].isdigit():
+        return np.full(size, vdd if band > int(node[1:]) else 0.0)
+    return column(table, f"v({node})")[window]
+
+
+def settled_values(table):
+    """Operating point of every slow bias node, the first sample of the transient."""
+    return {node: float(column(table, f"v({node})")[0]) for node in SETTLE_TOLERANCE_V}
+
+
+def window_offsets(table, time, edges, settled):
+    means = {node: measure_osc.cycle_mean(time, column(table, f"v({node})"), edges) for node in settled}
+    return measure_osc.bias_offsets(means, settled)
+
+
+def rest_deck(corner, hold_v):
+    """Small-signal admittance across the tank at rest, every band, vctrl at the hold point.
+
+    Returns by band the frequencies, the admittance of everything but the core's devices and the core's own share.
+    """
+    vdd = corner.vdd
+    therm = [f"vt{bit} t{bit} 0 0" for bit in range(15)]
+    body = oscillator(vdd, vdd, f"{hold_v}", therm, vdd)
+    body += "iac outn outp dc 0 ac 1\n"
+    nodes = ["outp", "outn"] + [gate for _, gate, _ in CORE.values()]
+    columns = [f"{part}(v({node}))" for node in nodes for part in ("real", "imag")]
+    handles = [f"{core_handle(device)}[{value}]" for device in CORE for value in ("gm", "gds")]
+    control = []
+    for band in range(BANDS):
+        if band:
+            control.append(f"alter vt{band - 1} dc = {vdd}")
+        control += ["op", f"wrdata rest_op_{band}.txt " + " ".join(handles),
+                    f"ac lin {AC_POINTS} {AC_START_HZ:.4e} {AC_STOP_HZ:.4e}",
+                    f"wrdata rest_ac_{band}.txt " + " ".join(columns)]
+    spice.run(corner, "rest", spice.deck(corner, "osc tank at rest", body, "\n".join(control)))
+
+    results = []
+    for band in range(BANDS):
+        op = spice.read_table(corner.dir / f"rest_op_{band}.txt")
+        small = {handle: abs(float(column(op, handle)[0])) for handle in handles}
+        ac = spice.read_table(corner.dir / f"rest_ac_{band}.txt")
+        phasor = {node: column(ac, f"real(v({node}))") + 1j * column(ac, f"imag(v({node}))") for node in nodes}
+        vdiff = phasor["outp"] - phasor["outn"]
+        # the injected 1 A enters outp and leaves outn, so the admittance is half the difference of the
+        # currents that the two nodes send into their devices
+        active = 0
+        for device, (drain, gate, _) in CORE.items():
+            sign = 1 if drain == "outp" else -1
+            handle = core_handle(device)
+            active = active + sign * (small[f"{handle}[gm]"] * phasor[gate] + small[f"{handle}[gds]"] * phasor[drain])
+        active = active / (2 * vdiff)
+        results.append((column(ac, "frequency"), 1 / vdiff - active, active))
+    return results
+
+
+def pushing_deck(corner, band, hold_v, supply, name):
+    """One band at the hold point with every supply at supply, from its own operating point."""
+    stop = PUSHING_START_NS + LEVEL_MEASURE_NS
+    therm = [f"vt{bit} t{bit} 0 {supply if band > bit else 0.0}" for bit in range(15)]
+    body = oscillator(supply, supply, f"{hold_v}", therm, supply)
+    body += f".ic v(outp)={supply / 2 + 0.1} v(outn)={supply / 2 - 0.1}\n"
+    saves = ["v(outp)", "v(outn)"] + node_vectors(SETTLE_TOLERANCE_V)
+    step = 1.0 / (50 * FMAX_HZ)
+    control = f"""
+save {" ".join(saves)}
+tran {step * 1e12:.3f}p {stop:.3f}n
+wrdata {name}.txt {" ".join(saves)}
+"""
+    spice.run(corner, name, spice.deck(corner, f"osc supply pushing band {band} at {supply:.3f} V", body, control))
+    table = spice.read_table(corner.dir / f"{name}.txt")
+    time = column(table, "time")
+    vdiff = column(table, "v(outp)") - column(table, "v(outn)")
+    try:
+        f, _ = measure_osc.oscillation(time, vdiff, PUSHING_START_NS * 1e-9, stop * 1e-9, AMPLITUDE_MIN_V)
+        edges = measure_osc.cycle_edges(time, vdiff, PUSHING_START_NS * 1e-9, stop * 1e-9)
+        offsets = window_offsets(table, time, edges, settled_values(table))
+    except measure.MeasureError as error:
+        raise spice.SimulationError(f"pushing at {supply:.3f} V: {error}") from error
+    return f, offsets
+
+
 def main():
     corner = spice.Corner()
+    print(f"run: schematic, tank, coil, vco_dac, vmon, outbuf and div_cml transistors, corner {corner.name}",
+          flush=True)
     low_trip, high_trip = vmon_trips(corner)
     low, high = low_trip + VMON_ALLOWANCE, high_trip - VMON_ALLOWANCE
     vlevels, hold_v = levels(corner, low, high)
+    edge_levels = {"low": low, "high": high}
 
+    # sweep of every band
     curves = {}
+    unsettled = {}
+    offsets_by_band = {}
+    settle_rows = []
     stress = {"sat": [], "pair": [], "amplitude": [], "current": []}
+    by_band = {"current": {}, "conduction": {}, "device": {}}
+    tank_pairs = {edge: {group: [] for group in TANK_GROUPS} for edge in edge_levels}
     for first in range(0, BANDS, BANDS_PER_DECK):
         bands = list(range(first, first + BANDS_PER_DECK))
         table, segments = run_deck(corner, f"osc_{first}", bands, vlevels)
         time = column(table, "time")
         vdiff = column(table, "v(outp)") - column(table, "v(outn)")
-        vdd = np.full_like(time, corner.vdd)
+        settled = settled_values(table)
         for start, stop, band, v, measured in segments:
             window = (time >= measured * 1e-9) & (time <= stop * 1e-9)
             try:
-                f = measure.frequency(time, vdiff, 0.0, start=measured * 1e-9, stop=stop * 1e-9)
+                f, peak = measure_osc.oscillation(time, vdiff, measured * 1e-9, stop * 1e-9, AMPLITUDE_MIN_V)
+                edges = measure_osc.cycle_edges(time, vdiff, measured * 1e-9, stop * 1e-9)
+                offsets = window_offsets(table, time, edges, settled)
+                node, offset, share = measure_osc.worst_offset(offsets, SETTLE_TOLERANCE_V)
             except measure.MeasureError as error:
                 raise spice.SimulationError(f"band {band} at vctrl {v:.3f} V: {error}") from error
-            peak = np.max(np.abs(vdiff[window]))
-            if peak < AMPLITUDE_MIN_V:
-                raise spice.SimulationError(f"band {band} at vctrl {v:.3f} V: no oscillation ({peak:.3g} V peak)")
             curves.setdefault(band, []).append((v, f))
+            offsets_by_band.setdefault(band, []).append(offsets["xtank.vr"])
+            settle_rows.append(f"{band},{v:.4f},{node},{offset * 1e3:.2f},{int(share <= 1)}\n")
+            if share > 1:
+                unsettled.setdefault(band, []).append((v, node, offset))
+
+            for edge, level in edge_levels.items():
+                if abs(v - level) > 1e-9:
+                    continue
+                for group, devices in TANK_GROUPS.items():
+                    waves = {name: {key: terminal(table, node_name, window, corner.vdd, band)
+                                    for key, node_name in zip("dgsb", nodes)}
+                             for name, nodes in devices.items()}
+                    # An ac-coupled node rests at its bias node, which the sweep leaves off its operating
+                    # point, so the varactor gates and the open switches' plates are moved by that offset.
+                    if group == "varactor":
+                        for terminals in waves.values():
+                            terminals["g"] = terminals["g"] - offsets["xtank.vr"]
+                    if group == "switch":
+                        for name, terminals in waves.items():
+                            if band <= int(name[len("xtank.xmsw"):]):
+                                terminals["d"] = terminals["d"] - offsets["xtank.vmid"]
+                                terminals["s"] = terminals["s"] - offsets["xtank.vmid"]
+                    tank_pairs[edge][group].append(measure_osc.worst_device(waves)[1])
+
             if abs(v - hold_v) > 1e-9:
                 continue
             stress["amplitude"].append(peak)
-            stress["current"].append(-np.mean(column(table, "i(vddt)")[window]))
+            current = -measure_osc.cycle_mean(time, column(table, "i(vddt)"), edges)
+            stress["current"].append(current)
+            by_band["current"][band] = current
+            shares = []
             for device, (drain, gate, source) in CORE.items():
-                model = "nfet" if device.startswith("xmn") else "pfet"
-                handle = f"@m.xtank.{device}.msky130_fd_pr__{model}_01v8"
-                vd = column(table, f"v({drain})")[window]
-                vg = column(table, f"v(xtank.{gate})")[window]
-                vs = vdd[window] if source == "vdd" else np.zeros_like(vd)
+                handle = core_handle(device)
+                vd = terminal(table, drain, window, corner.vdd, band)
+                vg = terminal(table, gate, window, corner.vdd, band)
+                vs = terminal(table, source, window, corner.vdd, band)
                 stress["sat"].append(measure_osc.saturation_margin(
                     vd - vs, column(table, f"{handle}[vdsat]")[window], column(table, f"{handle}[id]")[window]))
-                stress["pair"].append(measure_osc.largest_pair(
-                    {"d": vd, "g": vg, "s": vs, "b": vs}))
+                stress["pair"].append(measure_osc.largest_pair({"d": vd, "g": vg, "s": vs, "b": vs}))
+                shares.append(measure_osc.conduction_share(time, column(table, f"{handle}[id]"), edges,
+                                                           CONDUCTING_SHARE))
+            by_band["device"][band] = dict(zip(CORE, shares))
+            by_band["conduction"][band] = max(shares)
 
     missing = [band for band in range(BANDS) if len(curves.get(band, [])) != len(vlevels)]
     if missing:
@@ -195,23 +380,50 @@ def main():
     hold_f, band_low, band_high, per_band = [], [], [], []
     for band in range(BANDS):
         v, f = np.array(sorted(curves[band])).T
-        hold_f.append(np.interp(hold_v, v, f))
-        band_low.append(np.interp(low, v, f))
-        band_high.append(np.interp(high, v, f))
+        hold, at_low, at_high = measure_osc.band_points(v, f, hold_v, low, high)
+        hold_f.append(hold)
+        band_low.append(at_low)
+        band_high.append(at_high)
         per_band.append((v, f))
     with open(corner.dir / "tuning.csv", "w") as handle:
         handle.write("band,vctrl_v,freq_hz\n")
         for band, (v, f) in enumerate(per_band):
             handle.writelines(f"{band},{level:.4f},{value:.6e}\n" for level, value in zip(v, f))
+    with open(corner.dir / "settle.csv", "w") as handle:
+        handle.write("band,vctrl_v,worst_node,offset_mv,settled\n")
+        handle.writelines(settle_rows)
     steps = measure_osc.band_steps(hold_f)
     overlaps = measure_osc.overlap_pct(band_low, band_high, hold_f)
+    fmin, fmax = measure_osc.tuning_range(band_low, band_high)
 
+    # small-signal tank at rest
+    rest = rest_deck(corner, hold_v)
+
+    # supply pushing at the band nearest 4.0 GHz
+    # Both runs start the same way, so their bias nodes carry nearly the same start-up offset. The slope
+    # needs only that the two offsets agree, and it is withheld when they do not.
+    push_band = int(np.argmin(np.abs(np.array(hold_f) - PUSHING_TARGET_HZ)))
+    supplies = [corner.vdd - PUSHING_STEP_V, corner.vdd + PUSHING_STEP_V]
+    pushed = [pushing_deck(corner, push_band, hold_v, supply, f"pushing_{index}")
+              for index, supply in enumerate(supplies)]
+    push_f = [f for f, _ in pushed]
+    push_difference = {node: pushed[1][1][node] - pushed[0][1][node] for node in SETTLE_TOLERANCE_V}
+    push_node, push_offset, push_share = measure_osc.worst_offset(push_difference, SETTLE_TOLERANCE_V)
+
+    # figures
     spice.figure("vmon_low_v", low_trip)
     spice.figure("vmon_high_v", high_trip)
-    spice.figure("fmin_ghz", band_low[-1] / 1e9)
-    spice.figure("fmax_ghz", band_high[0] / 1e9)
-    spice.figure("overlap_pct", np.min(overlaps))
-    spice.figure("step_mhz", np.mean(steps) / 1e6)
+    worst_vr = max((value for values in offsets_by_band.values() for value in values), key=abs)
+    spice.figure("settle_vr_max_mv", worst_vr * 1e3)
+    spice.figure("unsettled_windows", sum(len(found) for found in unsettled.values()))
+    for band in range(BANDS):
+        spice.figure(f"settle_vr_mv_b{band}", max(offsets_by_band[band], key=abs) * 1e3)
+    settled_sweep = not unsettled
+    if settled_sweep:
+        spice.figure("fmin_ghz", fmin / 1e9)
+        spice.figure("fmax_ghz", fmax / 1e9)
+        spice.figure("overlap_pct", np.min(overlaps))
+        spice.figure("step_mhz", np.mean(steps) / 1e6)
 
     below_all, above_all, ratios, gains = [], [], [], []
     for band, (v, f) in enumerate(per_band):
@@ -225,21 +437,76 @@ def main():
         above_all.append(above)
         ratios.append(ratio)
         gains.append(gain)
+        if band in unsettled:
+            continue
         spice.figure(f"hold_ghz_b{band}", hold_f[band] / 1e9)
         spice.figure(f"reach_below_steps_b{band}", below)
         spice.figure(f"reach_above_steps_b{band}", above)
         spice.figure(f"kvco_mhz_per_v_b{band}", gain / 1e6)
         spice.figure(f"kvco_ratio_b{band}", ratio)
-    spice.figure("reach_min_below_steps", np.min(below_all))
-    spice.figure("reach_min_above_steps", np.min(above_all))
-    spice.figure("kvco_ratio", np.max(ratios))
-    spice.figure("kvco_mhz_per_v", np.min(gains) / 1e6)
-    spice.figure("kvco_max_mhz_per_v", np.max(gains) / 1e6)
+    if settled_sweep:
+        spice.figure("reach_min_below_steps", np.min(below_all))
+        spice.figure("reach_min_above_steps", np.min(above_all))
+        spice.figure("kvco_ratio", np.max(ratios))
+        spice.figure("kvco_mhz_per_v", np.min(gains) / 1e6)
+        spice.figure("kvco_max_mhz_per_v", np.max(gains) / 1e6)
+    with open(corner.dir / "tuning_figures.csv", "w") as handle:
+        handle.write("figure,value\n")
+        handle.write(f"fmin_ghz,{fmin / 1e9:.6g}\nfmax_ghz,{fmax / 1e9:.6g}\noverlap_pct,{np.min(overlaps):.6g}\n")
+        handle.write(f"step_mhz,{np.mean(steps) / 1e6:.6g}\n")
+        handle.write(f"reach_min_below_steps,{np.min(below_all):.6g}\nreach_min_above_steps,{np.min(above_all):.6g}\n")
+        handle.write(f"kvco_ratio,{np.max(ratios):.6g}\nkvco_mhz_per_v,{np.min(gains) / 1e6:.6g}\n")
+        handle.write(f"kvco_max_mhz_per_v,{np.max(gains) / 1e6:.6g}\n")
+
     spice.figure("sat_margin_v", np.min(stress["sat"]))
     spice.figure("vmax_pair_v", np.max(stress["pair"]))
     spice.figure("amplitude_vpk_diff", np.min(stress["amplitude"]))
     spice.figure("amplitude_max_vpk_diff", np.max(stress["amplitude"]))
     spice.figure("tank_ma", np.mean(stress["current"]) * 1e3)
+
+    # every fet on the tank nodes at both vmon window edges
+    for edge in edge_levels:
+        spice.figure(f"vmax_pair_tank_{edge}_v", max(max(values) for values in tank_pairs[edge].values()))
+    for group in TANK_GROUPS:
+        spice.figure(f"vmax_pair_{group}_v", max(max(tank_pairs[edge][group]) for edge in edge_levels))
+    spice.figure("vmax_pair_tank_v", max(max(values) for pairs in tank_pairs.values() for values in pairs.values()))
+
+    # by band: conduction, current, start-up and loaded q at rest
+    q_all, gain_all = [], []
+    for band in range(BANDS):
+        freq, loss, active = rest[band]
+        try:
+            q = measure_osc.tank_q(freq, loss)
+            loop_gain = measure_osc.startup_gain(freq, loss, active)
+        except measure.MeasureError as error:
+            raise spice.SimulationError(f"band {band} at rest: {error}") from error
+        q_all.append(q)
+        gain_all.append(loop_gain)
+        spice.figure(f"conduction_pct_b{band}", by_band["conduction"][band] * 100)
+        for device, value in by_band["device"][band].items():
+            spice.figure(f"conduction_pct_{device}_b{band}", value * 100)
+        spice.figure(f"tank_ma_b{band}", by_band["current"][band] * 1e3)
+        spice.figure(f"startup_gain_b{band}", loop_gain)
+        spice.figure(f"tank_q_b{band}", q)
+    spice.figure("conduction_pct", max(by_band["conduction"].values()) * 100)
+    spice.figure("startup_gain_min", min(gain_all))
+    spice.figure("tank_q_min", min(q_all))
+    spice.figure("tank_q_max", max(q_all))
+
+    spice.figure("pushing_band", push_band)
+    spice.figure("pushing_settle_vr_mv", push_difference["xtank.vr"] * 1e3)
+    if push_share <= 1:
+        spice.figure("pushing_mhz_per_v", measure_osc.pushing(supplies, push_f) / 1e6)
+    spice.figure("cpu_s", cpu_seconds())
+
+    # the withheld figures leave their rows unmeasured, and the other figures stand
+    problems = [f"band {band} at vctrl {v:.3f} V: {node} {offset * 1e3:+.1f} mV from its operating point"
+                for band, found in sorted(unsettled.items()) for v, node, offset in found[:1]]
+    if push_share > 1:
+        problems.append(f"pushing: {push_node} offsets differ by {push_offset * 1e3:+.1f} mV between the supplies")
+    if problems:
+        print("osc: bias not settled, frequency figures withheld (tuning_figures.csv holds them):\n"
+              + "\n".join(problems), file=sys.stderr, flush=True)
 
 
 if __name__ == "__main__":

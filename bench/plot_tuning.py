@@ -16,10 +16,21 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def main(corner="tt"):
-    source = ROOT / "build" / "signoff" / "aubclk.sim.osc" / "spec" / "osc" / corner / "tuning.csv"
+    folder = ROOT / "build" / "signoff" / "aubclk.sim.osc" / "spec" / "osc" / corner
+    source = folder / "tuning.csv"
     data = np.genfromtxt(source, delimiter=",", names=True)
     if data.size == 0:
         raise SystemExit(f"no tuning data in {source}")
+
+    # a run whose bias nodes had not settled says so on the plot
+    title = f"osc bench tuning, {corner}"
+    settle = folder / "settle.csv"
+    if settle.exists():
+        flags = np.genfromtxt(settle, delimiter=",", names=True, dtype=None, encoding="utf-8")
+        unsettled = int(np.count_nonzero(np.atleast_1d(flags["settled"]) == 0))
+        if unsettled:
+            title += f", bias not settled at {unsettled} points"
+
     figure, axes = plt.subplots(figsize=(5, 3.6), dpi=100)
     for band in np.unique(data["band"]):
         rows = data[data["band"] == band]
@@ -27,7 +38,7 @@ def main(corner="tt"):
     axes.axhspan(3.90, 4.10, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"osc bench tuning, {corner}", fontsize=9)
+    axes.set_title(title, fontsize=9)
     axes.legend(title="band", fontsize=5, title_fontsize=6, ncol=2, loc="center left", bbox_to_anchor=(1.0, 0.5))
     figure.tight_layout()
     target = ROOT / "doc" / "plots" / f"tuning_{corner}.png"

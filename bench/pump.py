@@ -331,7 +331,7 @@ def main():
     figure("static_offset_ps", abs(measure.worst(offsets)) * 1e12)
     figure("gate_swing_pct", min(swings))
 
-    figure("disabled_mv", disabled_pump(corner) * 1e3)
+    figure("disabled_mv", abs(disabled_pump(corner)) * 1e3)
 
     errors = hold_settling(corner)
     figure("hold_from_0_mv", errors[0] * 1e3)

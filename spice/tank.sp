@@ -32,7 +32,7 @@ xmpb ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd
 xmps1 dn1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=1 nf=1 ad=0.522 as=0.522 pd=2.38 ps=2.38 ; 0.45 of ibias, 10 ua at code 8
 xmps2 dn2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=1 nf=1 ad=0.522 as=0.522 pd=2.38 ps=2.38
 xmps3 nb ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16
-xmps4 vr ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xmps4 vref ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xmns1 dp1 nb vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=1 nf=1 ad=0.261 as=0.261 pd=1.48 ps=1.48
 xmns2 dp2 nb vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=1 nf=1 ad=0.261 as=0.261 pd=1.48 ps=1.48
@@ -44,12 +44,28 @@ xmns3 vtap nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 p
 xrh1 vdd vtap vss sky130_fd_pr__res_high_po w=0.35 l=59
 xrh2 vtap vss vss sky130_fd_pr__res_high_po w=0.35 l=41
 xch vtap vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xmrv vr vr vtap vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16
-xcr vr vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xmrv vref vref vtap vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16
+xcr vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* pull-up bias
+xmns5 vpb nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08 ; 5.5 ua at code 8
+xmpd vpb vpb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 ; low vdsat, the pull-ups see 0.2 to 0.9 v
+
+* vr follower
+* Every vctrl step couples onto the varactor gates through the varactor capacitance, and vr must
+* return within about a nanosecond, so it is driven by a pmos follower and the replica only sets its
+* level. xmpl lowers the replica by the follower's own vsg at the same current density.
+xmps5 vref vpb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 ; feeds xmpl, 5.5 ua
+xmpl vsh vsh vref vref sky130_fd_pr__pfet_01v8 w=12 l=0.25 nf=2 ad=3.48 as=3.48 pd=13.16 ps=13.16 ; small, so a mismatch of xmps5 and xmns6 moves vref little
+xmns6 vsh nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
+xcs1 vsh vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; holds vsh against the follower's gate-source coupling
+xcs2 vsh vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xmf vss vsh vr vr sky130_fd_pr__pfet_01v8 w=768 l=0.25 nf=96 ad=222.72 as=222.72 pd=823.68 ps=823.68 ; 64 times xmpl, wide to keep gm/id high
+xmpf vr vpb vdd vdd sky130_fd_pr__pfet_01v8 w=512 l=1 nf=64 ad=148.48 as=148.48 pd=549.12 ps=549.12 ; 64 times xmpd, near 280 ua at code 8 with its drain 0.4 v from vdd
 
 * varactors
 xcv1 outp gv1 sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
-xrv1 vr gv1 vss sky130_fd_pr__res_high_po w=0.35 l=1.7 ; short, so a vctrl step settles within 1 ns
+xrv1 vr gv1 vss sky130_fd_pr__res_high_po w=0.35 l=1.7 ; shorter costs tank q and flattens the top of the c-v curve
 xmv1 vctrl gv1 vctrl vss sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=14 ad=24.36 as=24.36 pd=92.12 ps=92.12 ; about 175 mhz/v near 4 ghz
 xcv2 outn gv2 sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 xrv2 vr gv2 vss sky130_fd_pr__res_high_po w=0.35 l=1.7
@@ -60,9 +76,17 @@ xcfp outp vss sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 ; band 0 near 4.32 ghz at
 xcfn outn vss sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 
 * bank supply
-xrm1 vdd vmid vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrm2 vmid vss vss sky130_fd_pr__res_high_po w=0.35 l=100
-xcm vmid vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* The open bank plates hold about 3 pf on vmid and the start-up swing pulls it down, so a pmos
+* follower drives vmid from the divider through a replica like the one on vr.
+xrm1 vdd vmtap vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrm2 vmtap vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+xcm vmtap vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xmps6 vmtap vpb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 ; feeds xmml, 1.4 ua
+xmml vml vml vmtap vmtap sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xmns7 vml nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
+xcml vml vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xmmf vss vml vmid vmid sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=68.64 ps=68.64 ; 16 times xmml
+xmpm vmid vpb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32 ; 4 times xmpd, 22 ua
 
 * bank
 * An open switch rests at vmid rather than vdd, so its drain stays below 1.95 V to the gate while the
