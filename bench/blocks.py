@@ -92,7 +92,7 @@ def without_lanes(lines):
     return kept
 
 
-def tuning_schedule(bands, levels, start_ns=START_NS):
+def tuning_schedule(bands, levels, start_ns=START_NS, level_ns=LEVEL_SETTLE_NS):
     """Segments (band, vctrl, settle start, measure start, stop) in ns, bands rising, serpentine over vctrl."""
     # a falling band code turns bank switches off and disturbs the bank's bias for tens of ns, so the
     # bands are always visited upwards
@@ -101,21 +101,21 @@ def tuning_schedule(bands, levels, start_ns=START_NS):
     previous = None
     for index, band in enumerate(sorted(bands)):
         for level in levels if index % 2 == 0 else levels[::-1]:
-            settle = start_ns if previous is None else LEVEL_SETTLE_NS + (BAND_SETTLE_NS if band != previous else 0.0)
+            settle = start_ns if previous is None else level_ns + (BAND_SETTLE_NS if band != previous else 0.0)
             segments.append((band, level, time, time + settle, time + settle + MEASURE_NS))
             time += settle + MEASURE_NS
             previous = band
     return segments
 
 
-def tuning(corner, bands, vctrl_levels, dac=8, start_ns=START_NS, lanes=True):
+def tuning(corner, bands, vctrl_levels, dac=8, start_ns=START_NS, lanes=True, level_ns=LEVEL_SETTLE_NS):
     """Oscillator frequency (Hz) of each band at each vctrl level, in one ngspice run."""
     bands = [int(band) for band in bands]
     levels = [float(level) for level in vctrl_levels]
     if not bands or not levels or any(not 0 <= band < BANDS for band in bands):
         raise SimulationError(f"tuning needs bands in 0..{BANDS - 1} and at least one level")
     vdd = corner.vdd
-    segments = tuning_schedule(bands, levels, start_ns)
+    segments = tuning_schedule(bands, levels, start_ns, level_ns)
 
     source = [(0.0, segments[0][1])]
     for _, level, start, _, _ in segments[1:]:

@@ -53,6 +53,9 @@ FIT_ABOVE = 1
 # the tank's bias nodes still creep by about 3e-5 of frequency in 10 ns after 40 ns of start, well inside
 # the tuning run's own start check
 TUNING_START_NS = 40.0
+# the varactor gates return to their follower-held bias through xrv with a time constant near 10 ns, so a
+# level of the tuning fit settles for 16 ns before its frequency is read
+FIT_LEVEL_NS = 16.0
 
 # decks run side by side, each in its own folder: the three settling runs, the two halves of the tuning
 # fit and the two ten-cycle runs, at most four at once
@@ -99,7 +102,7 @@ class Blocks:
         split = (len(self.bands) + 1) // 2
         self.curves = {}
         for part in side_by_side([partial(blocks.tuning, in_folder(corner, f"fit_{index}"), bands, self.levels,
-                                          start_ns=TUNING_START_NS, lanes=False)
+                                          start_ns=TUNING_START_NS, lanes=False, level_ns=FIT_LEVEL_NS)
                                   for index, bands in enumerate((self.bands[:split], self.bands[split:]))
                                   if bands], WORKERS):
             self.curves.update(part)

@@ -99,8 +99,8 @@ its test is not built, the case stands on signoff/pending and says so here. Figu
      - blocks model_agreement and lock_corners
      - Divider latches and a tank kick set by .ic, a 40 ns open-loop pre-run, the reference placed to lead
        the first feedback edge by 0.2 ns.
-     - The loop bench (whole transistor loop) prints initial_error_ps at every corner, and the two-run bench
-       (``make two-run``) presets the same way (207.9 ps at tt). The repeat from two divider start states is
+     - The loop bench's settling run prints initial_error_ps at every corner, and its transistor run presets
+       the divider and tank the same way. The repeat from two divider start states is
        not run and stands on the pending list.
    * - DR-10
      - ref2 came from a divider enabled with the oscillator, so the logic had no clock at reset.
@@ -112,10 +112,12 @@ its test is not built, the case stands on signoff/pending and says so here. Figu
    * - DR-11
      - Refitting the whole model before a 2 us transistor loop passed the 30 minutes of a run.
      - blocks every loop row by time-out
-     - The loop bench fits only what it needs and runs about 1.4 us.
-     - The two-run scheme is built (bench/loop.py, ``make two-run``) but took 2519 s of CPU at tt, longer than
-       the whole 1.4 us transistor loop, so CI keeps the whole loop with a 60 minute time-out and the scheme
-       stands on the pending list. The loop and model benches print their CPU seconds.
+     - The loop bench in CI is the specification's two-run scheme: a settling run with the oscillator and
+       divider fitted at the corner, and ten reference cycles of the whole transistor pll. The whole 1.4 us
+       transistor loop is ``make full-loop``, outside CI. The model bench measures only the bands it fits.
+     - The loop bench runs its independent decks side by side (design failure note, two-run loop bench over
+       its CPU target), and the model bench took 386, 373 and 420 s of ngspice CPU at tt, ss and ff against
+       934, 912 and 1494 s in the CI of 17f1954. Both print their CPU seconds.
    * - R2-1
      - A band locked cold at ss keeps about 0.1 step of reach, and warming to 125 C with frozen codes can use
        it up, so vctrl crosses the vmon threshold and the link loses its clock.
@@ -148,66 +150,79 @@ its test is not built, the case stands on signoff/pending and says so here. Figu
      - The pump's up and down currents part at the vmon window edges (+6.2 % at 0.35 V, -7.8 % at 1.45 V at ss), an
        estimated 86 ps of static offset at an edge lock point.
      - blocks lock_corners at edge lock points
-     - Not in the netlist. A replica-servoed up source with a rail-to-rail dump buffer met 2.8 % and 10.3 ps in the
-       pump bench, but the loop did not settle with that pump revision, which was withdrawn (design failure
-       note, pump and PFD revision withdrawn).
-     - The two-run bench (``make two-run``) runs its settling run at lock points 50 mV inside both trips (rows
-       lock_edge_low and lock_edge_high): 13.9 and 0.7 ps at tt with the withdrawn pump. Not in CI, pending.
+     - Not fixed. The dump buffer does not follow vctrl at the window ends (design failure note, dump buffer
+       range), so the pump bench still shows 5.7 % at 0.35 V and -5.3 % at vdd - 0.35 V at tt, and 34 ps of
+       offset at the top. A filtered servo missed at tt and was not taken (design failure note, filtered servo).
+     - The loop bench's settling run at lock points 50 mV inside both trips (rows lock_edge_low and
+       lock_edge_high) stays within 50 ps. The pump bench prints mismatch and offset at 0.35 V, vdd/2 and
+       vdd - 0.35 V. Pending (static-phase-offset, pump-edge-mismatch).
    * - R3-2
      - The PFD reset chain gives 0.85 ns of up and dn overlap at tt instead of 150 ps, and a design note recorded a
        fix that was never in the netlist.
      - costs margin on offset, spur and jitter
-     - The note now states what the netlist holds (four inverters at l = 0.5, 0.85 ns). The chain of four minimum-
-       length inverters gave 195 ps but was withdrawn with the pump revision.
-     - Not covered: the committed pump bench does not print the overlap. Pending.
+     - A reset chain of two minimum-length inverters, and tapered drivers that turn each output switch on
+       before its dump switch turns off. The note states what the netlist holds.
+     - The pump bench prints the overlap at the pump's switch gates (row pfd_overlap, 100 to 250 ps: 163,
+       206 and 134 ps at tt, ss and ff) and the least gate swing (row pump_gate_swing, at least 90 %: 98.5,
+       98.0 and 97.6 %).
    * - R3-3
      - The oscillator runs class AB and rail-limited: 61 % conduction, 3.26 mA, 1.64 V swing.
      - the defining technique is missing
      - Not in the netlist. A third class-C attempt (tail-source core, replica-biased gates, common mode from the
        pmos gates) met 1.0 to 1.3 V and 45 % conduction at tt but failed at ss and ff and in the loop, and
        was withdrawn (design failure note, class-C core, third attempt).
-     - Rows tank_amplitude and tank_saturation pending. The committed osc bench does not print the conduction share
-       or the tank current by band.
+     - Rows tank_amplitude and tank_saturation pending. The osc bench prints by band each core device's
+       conduction share (above 10 % of its peak current), the tank current and the small-signal start-up gain
+       at rest: 45 to 55 % conduction over bands and corners. Bands 14 and 15 do not start from rest at ss
+       (row tank_startup, pending).
    * - R3-4
      - Devices on the tank nodes exceed 1.95 V: varactor gate 2.04 V at tt, div_cml clock gates an estimated 2.08 V
        at ff.
      - reliability
      - Not in the netlist.
-     - tank_stress covers the core only (1.82, 1.70 and 1.94 V). Pending.
+     - tank_stress holds the core (1.82, 1.70 and 1.94 V). The osc bench prints the largest terminal-pair
+       voltage of every fet on the tank nodes at both vmon window edges (row tank_stress_all, pending): the
+       varactor gate reaches 2.17, 2.02 and 2.28 V at tt, ss and ff.
    * - R3-5
      - The bias filters pass noise: gate filter corners at 16 to 29 MHz, 1:50 replicas at minimum length, varactor
        bias on a vdd divider.
      - costs jitter and supply rejection
      - Not in the netlist.
-     - The model bench's jitter estimate lists the bias network as a source: 510, 574 and 455 fs of the 1.172, 1.484 and 0.926 ps at tt, ss and ff. Supply pushing is not printed.
-       Pending.
+     - The model bench's jitter estimate lists the bias network as a source. The osc bench prints the supply
+       pushing at the band nearest 4.0 GHz. The filters and replicas are unchanged. Pending.
    * - R3-6
      - Bias resistors load the tank to an effective Q of 8.3 to 8.9.
      - costs start-up margin, noise and power
      - Not in the netlist.
-     - Not printed by the committed osc bench. Pending.
+     - The osc bench prints the loaded Q of everything but the core by band: 7.41, 6.91 and 7.71 at its lowest
+       at tt, ss and ff. Shorter varactor gate resistors lowered it to 6.60 and were not kept. Pending.
    * - R3-7
      - The hold path settles with about 0.93 us at tt against a 1.05 us start-up wait.
      - costs placement margin and lock time
-     - Not in the netlist. A switched 0.87 kohm divider held vctrl within 5.2 mV at ss but was withdrawn with the
-       pump revision.
-     - The model bench measures the hold time constant: 0.962, 1.275 and 0.722 us at tt, ss and ff, against the 1.05 us start-up wait. No run from 0 and vdd is in CI. Pending.
+     - Hold switches a divider of two 0.87 kohm res_high_po resistors onto vctrl, about 1 mA while held. A pump
+       that does not run parks its output switches off and its dump switches on through transmission gates.
+     - The pump bench runs hold for 64 ref2 cycles at 128.1 MHz from vctrl at 0 and at vdd (row hold_settling,
+       at most 10 mV: 2.8, 5.8 and 2.8 mV at tt, ss and ff) and toggles up and dn with cp_en low (row
+       pump_disabled, at most 2 mV: 0.01, 0.09 and 0.02 mV).
    * - R3-8
      - The osc bench measures before the varactor bias settles.
      - history-dependent error
-     - The block runs shared by the model and loop benches (bench/blocks.py) settle their first point for 200 ns
-       and reject a point whose two halves differ by more than 2.5e-4.
-     - The committed osc bench has no settling check. Pending.
+     - The varactor bias vr followed each vctrl step by about 0.15 and returned with a time constant near
+       100 ns. A pmos follower now drives vr and another drives the bank supply vmid, and the replicas only
+       set their levels (design failure note, varactor bias settling).
+     - The osc bench compares every slow bias node of the tank with its operating point in each measuring
+       window and withholds its frequency figures when one is more than 10 mV off. Every window is within
+       10 mV at tt, ss and ff. The varactor gates themselves return to vr through xrv with a time constant
+       near 10 ns (estimate), are not checked, and are read 1.5 ns after a step. Pending.
    * - R3-9
      - Tests that cannot catch a wrong measurement: pytest.approx's default absolute tolerance, symmetric reach
        cases, measurement code in bench scripts.
      - a rule of the specification
      - Every pytest.approx carries rel= and abs=0, because pytest keeps its 1e-12 absolute tolerance beside rel=
-       (design failure note, tests hidden by the absolute tolerance). Measurement code of the buffer,
-       divider, loop, model and window benches is in bench/measure_*.py with known-answer, both-order and
-       bad-input tests.
-     - ``make test``. The osc and pump benches still hold some measurement code and symmetric reach cases
-       (pending).
+       (design failure note, tests hidden by the absolute tolerance). Measurement code of every bench
+       is in bench/measure_*.py with known-answer, both-order and bad-input tests.
+     - ``make test``. The osc and pump measurements are in bench/measure_osc.py and bench/measure_pump.py, and
+       the reach cases use unequal slopes below and above the hold point in both orders.
    * - R3-10
      - The outbuf fault stopped the buffer bench with an error, so it was not caught.
      - a planted fault not caught
@@ -227,7 +242,7 @@ its test is not built, the case stands on signoff/pending and says so here. Figu
    * - R3-13
      - An environment variable could swap behavioural blocks into the loop bench.
      - a figure that can claim transistors falsely
-     - The switch and bench/behav/ are removed. The fitted stand-in exists only in the two-run bench's settling
+     - The switch and bench/behav/ are removed. The fitted stand-in exists only in the loop bench's settling
        run.
      - The loop bench prints the run that made its figures.
    * - R3-14

@@ -44,3 +44,5 @@ The bench's CPU went over its 600 s budget at every corner. The 35 ns longer sta
 The followers add about 300 uA to the tank supply at code 8. tank_ma at the hold point rose from 3.17, 2.83 and 3.46 mA to 3.43, 3.12 and 3.70 mA at tt, ss and ff. At tt (plain ngspice operating point, 22 uA version) xmf took 274 uA, xmmf 17.5 uA, xmpd 4.8 uA and xmml 1.6 uA.
 
 Not fixed: the CPU budget, the gate resistors' own 2 ns, kvco_flatness, and the new nodes vref, vsh, vmtap and vml, which the bench does not check.
+
+With vr held by the follower, the varactor gates still return to vr through xrv1 and xrv2, about 10 kohm against about 1 pF of gate and coupling capacitance, a time constant near 10 ns (estimate). The loop bench's tuning fit, which reads each level 6 ns after a vctrl step, then found the frequency still moving by 5.5e-4 within its 3 ns window at tt and ss (`signoff sim bench/full_loop.toml settling --corner tt`), so its levels now settle for 16 ns. The osc bench does not check gv1 and gv2 and reads a level 1.5 ns after its step, so its tuning figures are taken before the gates have settled. Not fixed.
