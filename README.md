@@ -1,6 +1,6 @@
 # aubclk
 
-aubclk is a 4.0 GHz integer-N charge-pump PLL in sky130 at 1.8 V. It makes the forwarded clock of a die-to-die link, 3.90 to 4.10 GHz, from a 121.9 to 128.1 MHz package reference with a fixed divide of 32. The oscillator is a complementary cross-coupled LC core whose AC-coupled gates are voltage-biased by four diode-connected replicas, tuned by a 15-element thermometer bank of MIM capacitors and an AC-coupled MOS varactor on vctrl. Every analog block is a hand-written SPICE subcircuit of kit devices under spice/, and the benches are plain ngspice decks driven by Python command benches under bench/. SystemVerilog logic under rtl/ brings the loop up: it writes the bias code, searches the band with the loop open, applies the pump trim for the band and reports lock. A sampled z-domain loop model under model/ is fitted to the block benches at each corner, and a cocotb bench under tb/ closes the logic around it.
+aubclk is a 4.0 GHz integer-N charge-pump PLL in sky130 at 1.8 V. It makes the forwarded clock of a die-to-die link, 3.90 to 4.10 GHz, from a 121.9 to 128.1 MHz package reference with a fixed divide of 32. The oscillator is a complementary cross-coupled LC core whose AC-coupled gates are voltage-biased by four diode-connected replicas, tuned by a 15-element thermometer bank of MIM capacitors and an AC-coupled MOS varactor on vctrl whose gate bias is held by a pmos follower. Every analog block is a hand-written SPICE subcircuit of kit devices under spice/, and the benches are plain ngspice decks driven by Python command benches under bench/. SystemVerilog logic under rtl/ brings the loop up: it writes the bias code, searches the band with the loop open, applies the pump trim for the band and reports lock. A sampled z-domain loop model under model/ is fitted to the block benches at each corner, and a cocotb bench under tb/ closes the logic around it.
 
 ```
             +-----+ up/dn +------+ icp  +----+ vctrl +-----------------------+
@@ -38,9 +38,13 @@ Every figure below comes from the `.ci/run` of commit 17f1954 on a clean clone (
 | logic_bench (failures) | 0 | 0 |  |  | logic |
 | logic_reset (unknown_outputs) | 0 | 0 |  |  | logic |
 
-The loop bench (bench/loop_full.py) runs the whole pll with every block as transistors for 1.4 us. It presets band, trim (code 8) and vctrl to a lock point found by its own short oscillator sweep, sets the divider latches and a tank kick by .ic, and places the reference 0.2 ns ahead of the first feedback edge. phase_error_ps is the largest error over the last 32 reference cycles, and power_mw the pll's supply power over the same cycles, with the reference buffer and the lane drivers on a separate supply. The loop figures in the table come from the CI run of commit 0f3b94e, on the same tank, PFD, pump and filter but before vnear was added on vctrl and the div_cml loads were raised to 1.09 kohm. In the .ci/run of 17f1954 the three 1.4 us closed-loop runs were still running after 44 minutes of ngspice CPU each, with other runs of the session beside them, and reached the bench's 60-minute time-out, so the bench's time-out is now 90 minutes and no newer loop figure exists yet. At ss the phase error is closest to its limit, because of the pump's static phase offset (static-phase-offset on signoff/pending).
+The loop bench (bench/loop.py) follows the specification's two-run scheme, because the whole transistor loop takes 35 to 45 minutes a corner. It first measures the blocks at the corner: the vmon trips, the filter, the divider delay, the delays of the feedback and reference buffers, a band search at vdd/2 and the tuning of the four bands around 4.0 GHz at four vctrl levels inside the vmon window.
 
-The specification's two-run scheme is built as `make two-run` (bench/loop.py, configuration bench/two_run.toml) and is not in CI. Its settling run keeps the pfd, pump, filter and vmon as transistors and replaces the oscillator and divider by a continuous-time stand-in fitted at the corner to the bench's own tuning, divider-delay and vctrl-load runs. It gives phase_error_ps and, at lock points 50 mV inside both vmon trips, phase_error_low_ps and phase_error_high_ps. Ten reference cycles of the whole transistor pll started in lock then give count_error, correction_sign and power_mw. At tt it took 2519 s of CPU, more than the whole 1.4 us loop, which is why CI runs the whole loop. Its only figures so far are at tt with a pump and PFD revision that was withdrawn (settling run 91.4 ps in a limit cycle at the centre lock point, 13.9 and 0.7 ps at the edges, count_error 0, correction_sign 0), so lock_count, lock_correction, model_agreement, lock_edge_low and lock_edge_high stand on signoff/pending.
+The settling run keeps the pfd, pump, filter, vmon and vnear as transistors and replaces the oscillator and the feedback divider by a continuous-time stand-in fitted to those runs. The stand-in integrates the oscillator's phase on a capacitor, divides it by 32, delays it by the divider's delay and reaches the pfd through a kit buffer, with a mim capacitor on vctrl for the varactor's load. The run starts from preset codes and voltages with the reference 0.2 ns ahead and runs 160 reference cycles at the centre lock point and 224 at the edge points, and twice as many where the means of the last two 32-cycle spans still differ by 2 ps or more. A run that has not settled then gives no figure. It runs at the lock point nearest vdd/2 at 125 MHz (phase_error_ps, and agreement_pct against the model's response to the same start) and at lock points 50 mV inside both vmon trips, reached by the choice of band and reference frequency (phase_error_low_ps and phase_error_high_ps).
+
+The transistor run takes the whole pll, every block as transistors, from the centre settling run's vctrl and filter voltages. A 30 ns pre-run with the pump off finds the feedback edges and period, and two runs of ten reference cycles follow with the reference 50 ps ahead of and behind the settling run's lock offset. They give count_error, correction_sign and power_mw. Both runs start from one state, so what they share (the whole pll's small frequency offset from the stand-in at the same vctrl) is taken out, and each run's first error and pump charge are judged against the mean of the two. The bench runs independent decks side by side, each in a folder of its own, at most four at once. Every figure's run is printed beside it.
+
+`make full-loop` runs the whole transistor loop for 1.4 us at tt (bench/loop_full.py in the configuration bench/full_loop.toml), outside CI. Its last recorded result is a phase error of 26.73 ps at tt, 45.06 ps at ss and 12.72 ps at ff (largest error over the last 32 reference cycles of 1.4 us), from the CI run of commit 0f3b94e, on the first-cut tank, PFD and pump and before vnear and the 1.09 kohm div_cml loads. It has not been run on the netlists of this revision.
 
 The bandwidth rows are not met. Kvco over a band's lock range runs from about 70 MHz/V at the vmon trips to about 210 MHz/V near 0.7 V, so one trim code a band cannot hold 2 to 4 MHz. The model bench applies the trim table fitted at each corner (tt: 11 11 11 11 10 13 11 11 10 12 12 12 12 12 12 12). The table for the bring-up routine, the common fit over tt, ss and ff, is in model/trim.py:
 
@@ -62,7 +66,7 @@ The jitter estimate by source, in fs rms from 10 kHz to 62.5 MHz (model bench):
 
 The pump's share follows its 0.85 ns of up and dn overlap (second row of the first loop's review, R3-2), and the bias network's follows the unfiltered replicas (R3-5). Both are open on signoff/pending.
 
-The logic bench (`signoff sim signoff/aubclk.toml logic`) runs the RTL in Icarus around the loop model with the plan's parameters: Verilator lint, the Yosys read, a reset test in five cases and 20 cocotb cases, among them cold starts at 121.9, 125 and 128.1 MHz (lock in 18.42, 17.96 and 17.53 us), both ends of the bank, a dead oscillator, a reference out of reach, loss of lock and relock, and every verdict window offset. The model bench's lock_us closes the same RTL around the corner's fitted model. The registers are described in rtl/README.md.
+The logic bench (`signoff sim signoff/aubclk.toml logic`) runs the RTL in Icarus around the loop model with the plan's parameters: Verilator lint, the Yosys read, a reset test in five cases and 20 cocotb cases, among them cold starts at 121.9, 125 and 128.1 MHz (lock in 18.42, 17.96 and 17.53 us), both ends of the bank, a dead oscillator, a reference out of reach, loss of lock and relock, and every verdict window offset. The model bench's lock_us closes the same RTL around the corner's fitted model. It also runs the three cold starts and loss_and_relock on the parameter sets fitted at tt, ss and ff (tests/cases/loop_params_*.json), which lock in the same times without a retry, with vnear at each set's own trips, checked against the window bench's (tests/cases/window_trips.json). The registers are described in rtl/README.md.
 
 The project's own configuration adds rows from the design review and the window comparator:
 
@@ -94,9 +98,9 @@ It also needs ngspice 45, the sky130A PDK under $PDK_ROOT, GNU make, Icarus Veri
 
 | Command | What it does |
 |---|---|
-| `make lock` | Installs the Python packages, runs the loop bench at tt (`signoff sim signoff/aubclk.toml loop --corner tt`, the whole transistor loop, 30 to 40 minutes of CPU), prints the lock result and writes doc/plots/lock_tt.png, also while loop rows are pending |
+| `make lock` | Installs the Python packages, runs the loop bench at tt (`signoff sim signoff/aubclk.toml loop --corner tt`, the two-run scheme, about 20 minutes), prints the lock result and writes doc/plots/lock_tt.png from the settling run, also while loop rows are pending |
 | `make test` | Installs the Python packages and runs the tests of the project's own measurement, model and logic-bench code |
-| `make two-run` | The two-run loop bench at tt (`signoff sim bench/two_run.toml loop --corner tt`), outside CI |
+| `make full-loop` | The whole transistor loop for 1.4 us at tt (`signoff sim bench/full_loop.toml loop --corner tt`), outside CI, and its lock plot under build/full_loop/ |
 | `make tuning` | Runs the osc bench at tt and writes doc/plots/tuning_tt.png |
 | `make noise` | Runs the model bench at tt and writes doc/plots/phase_noise_tt.png |
 | `make crossings` | Runs the buffer and divider benches (BENCHES="osc pump" adds more) at the crossing corners, outside CI; results in doc/crossings.rst |
@@ -114,7 +118,7 @@ It also needs ngspice 45, the sky130A PDK under $PDK_ROOT, GNU make, Icarus Veri
 | tb/ | the cocotb bench of the logic around the loop model, its reset test and the logic command bench |
 | model/ | the sampled z-domain loop model, its fits, the trim table and the jitter estimate |
 | gmid/ | the gm/ID sweep of the kit's nfet_01v8 and pfet_01v8 and its tables (generated by gmid/sweep.py) |
-| bench/ | the command benches, their measurements, the block runs they share (bench/blocks.py) and the two-run configuration |
+| bench/ | the command benches, their measurements, the block runs they share (bench/blocks.py) and the configuration of the whole transistor loop |
 | crossings/ | the configuration and script of the crossing runs |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review, crossing results, design failure notes (doc/failures/) and plots |
