@@ -5,6 +5,8 @@ The sign-off corners pair slow devices with heat and low supply, and fast device
 supply. The specification's ranges also allow the crossings below, which are run once on each block's
 shortest bench, outside CI, by ``make crossings``. Every figure here comes from the schematic (hand-written
 SPICE of kit devices with estimated wire loads), since no layout is extracted yet.
+The pump and osc runs were made on the first-cut PFD, pump and tank, and have not been rerun since the
+PFD and pump revision and the follower-biased varactor bias.
 
 .. list-table::
    :header-rows: 1

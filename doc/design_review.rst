@@ -116,7 +116,7 @@ its test is not built, the case stands on signoff/pending and says so here. Figu
        divider fitted at the corner, and ten reference cycles of the whole transistor pll. The whole 1.4 us
        transistor loop is ``make full-loop``, outside CI. The model bench measures only the bands it fits.
      - The loop bench runs its independent decks side by side (design failure note, two-run loop bench over
-       its CPU target), and the model bench took 386, 373 and 420 s of ngspice CPU at tt, ss and ff against
+       its CPU target), and the model bench took 414, 413 and 455 s of ngspice CPU at tt, ss and ff in the CI of a62e44b against
        934, 912 and 1494 s in the CI of 17f1954. Both print their CPU seconds.
    * - R2-1
      - A band locked cold at ss keeps about 0.1 step of reach, and warming to 125 C with frozen codes can use

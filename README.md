@@ -16,25 +16,28 @@ aubclk is a 4.0 GHz integer-N charge-pump PLL in sky130 at 1.8 V. It makes the f
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit 17f1954 on a clean clone (2026-12-21, `signoff run signoff/aubclk.toml`), from the bench in the last column at tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). `signoff sim signoff/aubclk.toml BENCH --corner CORNER` gives the same figures for one bench and corner. Benches simulate the schematic (hand-written SPICE of kit devices with estimated wire loads), since no layout is extracted yet. Model figures come from the z-domain loop fitted at that corner to the model bench's own block runs. Jitter and phase noise are estimates from .noise at the oscillator cycle's bias points and the ISF of 20 charge kicks in one transient, not from a noise transient.
+Every figure below comes from the `.ci/run` of commit a62e44b on a clean clone (2026-12-21, `signoff run signoff/aubclk.toml`, 1822 s in all), from the bench in the last column at tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). `signoff sim signoff/aubclk.toml BENCH --corner CORNER` gives the same figures for one bench and corner. Benches simulate the schematic (hand-written SPICE of kit devices with estimated wire loads), since no layout is extracted yet. Model figures come from the z-domain loop fitted at that corner to the model bench's own block runs. Jitter and phase noise are estimates from .noise at the oscillator cycle's bias points and the ISF of 20 charge kicks in one transient, not from a noise transient. The loop rows name the run of the loop bench that made them (settling or transistor).
 
 | Row (figure) | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| range_low (fmin_ghz) | at most 3.90 GHz | 3.564 | 3.383 | 3.764 | osc |
-| range_high (fmax_ghz) | at least 4.10 GHz | 4.416 | 4.229 | 4.622 | osc |
-| band_overlap (overlap_pct) | at least 30 % | 216.5 | 184.3 | 246.9 | osc |
-| bandwidth_low (bw_min_mhz), pending | at least 2 MHz | 1.684 | 1.802 | 1.579 | model |
-| bandwidth_high (bw_max_mhz), pending | at most 4 MHz | 4.567 | 4.313 | 4.805 | model |
-| phase_margin (pm_min_deg) | at least 55 deg | 63.09 | 61.29 | 59 | model |
+| range_low (fmin_ghz) | at most 3.90 GHz | 3.561 | 3.38 | 3.76 | osc |
+| range_high (fmax_ghz) | at least 4.10 GHz | 4.429 | 4.238 | 4.64 | osc |
+| band_overlap (overlap_pct) | at least 30 % | 204.7 | 167.5 | 246.7 | osc |
+| bandwidth_low (bw_min_mhz), pending | at least 2 MHz | 1.395 | 1.143 | 1.55 | model |
+| bandwidth_high (bw_max_mhz), pending | at most 4 MHz | 5.227 | 5.224 | 5.027 | model |
+| phase_margin (pm_min_deg) | at least 55 deg | 59.49 | 57.76 | 60.42 | model |
 | lock_time (lock_us) | at most 25 us | 18.42 | 18.42 | 18.42 | model |
-| jitter (jitter_ps), estimate | at most 1.5 ps (stretch 1.2) | 1.172 | 1.484 | 0.9262 | model |
-| vco_phase_noise (vco_pn_1mhz_dbc), estimate | reported | -92.95 | -90.91 | -94.16 | model |
-| vco_fom (vco_fom_dbc), estimate | reported | -157.5 | -156.1 | -158 | model |
-| ref_spur (spur_dbc) | at most -40 dBc | -48.74 | -47.64 | -51.67 | pump |
-| duty_cycle (duty_pct, clk_out_n) | 45 to 55 % | 49.99 | 49.77 | 49.14 | buffer |
-| duty_cycle_mismatch (30 samples at tt, 60 values) | 45 to 55 % | 49.00 to 50.94 (n outputs) | | | buffer |
-| power (power_mw), whole loop locked | at most 30 mW at tt (stretch 20) | 11.61 | 9.81 | 13.72 | loop, CI of 0f3b94e |
-| lock_typical, lock_corners (phase_error_ps) | at most 50 ps | 26.73 | 45.06 | 12.72 | loop, CI of 0f3b94e |
+| jitter (jitter_ps), estimate | at most 1.5 ps (stretch 1.2) | 0.5603 | 0.596 | 0.517 | model |
+| vco_phase_noise (vco_pn_1mhz_dbc), estimate | reported | -92.42 | -93.76 | -92.52 | model |
+| vco_fom (vco_fom_dbc), estimate | reported | -156.5 | -158.4 | -156.0 | model |
+| ref_spur (spur_dbc) | at most -40 dBc | -55.59 | -53.79 | -56.56 | pump |
+| duty_cycle (duty_pct, clk_out_n) | 45 to 55 % | 49.99 | 49.77 | 49.15 | buffer |
+| duty_cycle_mismatch (30 samples at tt, 60 values) | 45 to 55 % | 48.81 to 50.91 | | | buffer |
+| power (power_mw), whole loop locked | at most 30 mW at tt (stretch 20) | 12.1 | 10.37 | 14.2 | loop, transistor run |
+| lock_typical, lock_corners (phase_error_ps) | at most 50 ps | 18.56 | 21.98 | 11.28 | loop, settling run |
+| lock_count (count_error) | 0 cycles | 0 | 0 | 0 | loop, transistor run |
+| lock_correction (correction_sign) | 1 | 1 | 1 | 1 | loop, transistor run |
+| model_agreement (agreement_pct), pending | at most 20 % | 14.07 | 20.53 | 11.2 | loop, settling run against the model |
 | logic_bench (failures) | 0 | 0 |  |  | logic |
 | logic_reset (unknown_outputs) | 0 | 0 |  |  | logic |
 
@@ -46,7 +49,7 @@ The transistor run takes the whole pll, every block as transistors, from the cen
 
 `make full-loop` runs the whole transistor loop for 1.4 us at tt (bench/loop_full.py in the configuration bench/full_loop.toml), outside CI. Its last recorded result is a phase error of 26.73 ps at tt, 45.06 ps at ss and 12.72 ps at ff (largest error over the last 32 reference cycles of 1.4 us), from the CI run of commit 0f3b94e, on the first-cut tank, PFD and pump and before vnear and the 1.09 kohm div_cml loads. It has not been run on the netlists of this revision.
 
-The bandwidth rows are not met. Kvco over a band's lock range runs from about 70 MHz/V at the vmon trips to about 210 MHz/V near 0.7 V, so one trim code a band cannot hold 2 to 4 MHz. The model bench applies the trim table fitted at each corner (tt: 11 11 11 11 10 13 11 11 10 12 12 12 12 12 12 12). The table for the bring-up routine, the common fit over tt, ss and ff, is in model/trim.py:
+The bandwidth rows are not met. Kvco over a band's lock range runs from about 70 MHz/V at the vmon trips to over 200 MHz/V near 0.7 V (kvco_flatness, pending), so one trim code a band cannot hold 2 to 4 MHz. The model bench applies the trim table fitted at each corner (tt: 11 11 11 11 10 13 11 11 10 12 12 12 12 12 12 12). The table for the bring-up routine, the common fit over tt, ss and ff, is in model/trim.py:
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -56,37 +59,45 @@ The jitter estimate by source, in fs rms from 10 kHz to 62.5 MHz (model bench):
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| oscillator | 40.78 | 49.03 | 39 |
-| bias network (replicas and filters) | 509.9 | 574.4 | 454.8 |
-| pump | 1053 | 1364 | 804.5 |
-| filter resistor | 62.24 | 87.91 | 47.24 |
-| dividers | 5.085 | 7.242 | 3.71 |
-| output buffer | 2.015 | 2.43 | 1.835 |
-| total (jitter_ps), ps | 1.172 | 1.484 | 0.9262 |
+| oscillator | 37.67 | 45.37 | 35.38 |
+| bias network (replicas, filters and followers) | 393.7 | 395.3 | 411.5 |
+| pump | 391.9 | 437.4 | 307.6 |
+| filter resistor | 62.76 | 74.03 | 46.05 |
+| dividers | 5.569 | 7.593 | 3.722 |
+| output buffer | 2.058 | 2.406 | 1.81 |
+| total (jitter_ps), ps | 0.5603 | 0.596 | 0.517 |
 
-The pump's share follows its 0.85 ns of up and dn overlap (second row of the first loop's review, R3-2), and the bias network's follows the unfiltered replicas (R3-5). Both are open on signoff/pending.
+The pump's share fell from 1053 fs at tt with the first-cut PFD's 0.85 ns of up and dn overlap to 392 fs with the revised PFD's 163 ps (first loop's review, R3-2). The bias network's share follows the unfiltered replicas (R3-5), which stay open on signoff/pending. The model bench takes 413 to 455 s of ngspice CPU a corner and prints the CPU of each deck.
 
 The logic bench (`signoff sim signoff/aubclk.toml logic`) runs the RTL in Icarus around the loop model with the plan's parameters: Verilator lint, the Yosys read, a reset test in five cases and 20 cocotb cases, among them cold starts at 121.9, 125 and 128.1 MHz (lock in 18.42, 17.96 and 17.53 us), both ends of the bank, a dead oscillator, a reference out of reach, loss of lock and relock, and every verdict window offset. The model bench's lock_us closes the same RTL around the corner's fitted model. It also runs the three cold starts and loss_and_relock on the parameter sets fitted at tt, ss and ff (tests/cases/loop_params_*.json), which lock in the same times without a retry, with vnear at each set's own trips, checked against the window bench's (tests/cases/window_trips.json). The registers are described in rtl/README.md.
 
-The project's own configuration adds rows from the design review and the window comparator:
+The project's own configuration adds rows from the design review, the pump and the window comparator:
 
 | Row (figure) | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| band_reach_below (reach_min_below_steps) | at least 1.1 steps | 1.654 | 1.441 | 1.854 | osc |
-| band_reach_above (reach_min_above_steps) | at least 1.1 steps | 1.544 | 1.385 | 1.714 | osc |
-| kvco_least (kvco_mhz_per_v) | at least 120 MHz/V | 136.4 | 139.8 | 143.2 | osc |
-| kvco_flatness (kvco_ratio), pending | at most 1.27 | 1.37 | 2.06 | 1.19 | osc |
-| tank_amplitude (amplitude_max_vpk_diff), pending | at most 1.3 V | 1.689 | 1.526 | 1.809 | osc |
-| tank_saturation (sat_margin_v), pending | at least 0 V | -0.2526 | -0.2695 | -0.1916 | osc |
-| tank_stress (vmax_pair_v), core only | at most 1.95 V | 1.819 | 1.696 | 1.935 | osc |
+| band_reach_below (reach_min_below_steps) | at least 1.1 steps | 1.773 | 1.507 | 2.027 | osc |
+| band_reach_above (reach_min_above_steps) | at least 1.1 steps | 1.471 | 1.293 | 1.686 | osc |
+| kvco_least (kvco_mhz_per_v) | at least 120 MHz/V | 147.3 | 147.8 | 158.5 | osc |
+| kvco_flatness (kvco_ratio), pending | at most 1.27 | 1.69 | 2.505 | 1.372 | osc |
+| tank_amplitude (amplitude_max_vpk_diff), pending | at most 1.3 V | 1.684 | 1.515 | 1.803 | osc |
+| tank_saturation (sat_margin_v), pending | at least 0 V | -0.2397 | -0.2549 | -0.1814 | osc |
+| tank_stress (vmax_pair_v), core | at most 1.95 V | 1.82 | 1.699 | 1.935 | osc |
+| tank_stress_all (vmax_pair_tank_v), every fet on the tank nodes, pending | at most 1.95 V | 2.168 | 2.019 | 2.276 | osc |
+| tank_startup (startup_gain_min), pending | at least 1 | 1.178 | 0.9732 | 1.751 | osc |
 | trim_step (trim_step_max_pct) | at most 6 % | 4.957 | 5.059 | 5.063 | pump |
+| pfd_overlap (overlap_ps) | 100 to 250 ps | 163.4 | 206.2 | 134.2 | pump |
+| pump_gate_swing (gate_swing_pct) | at least 90 % | 98.52 | 98.03 | 97.64 | pump |
+| pump_disabled (disabled_mv) | at most 2 mV | 0.013 | 0.092 | 0.016 | pump |
+| hold_settling (hold_error_mv) | at most 10 mV | 2.795 | 5.8 | 2.804 | pump |
+| lock_edge_low (phase_error_low_ps) | at most 50 ps | 14.13 | 17.23 | 8.817 | loop, settling run |
+| lock_edge_high (phase_error_high_ps) | at most 50 ps | 31.97 | 36.74 | 24.92 | loop, settling run |
 | divider_low (div_fmin_ok_ghz) | at most 3.5 GHz | 3.2 | 3.2 | 3.2 | divider |
 | divider_high (div_fmax_ok_ghz) | at least 4.6 GHz | 5 | 5 | 5 | divider |
 | ref2_standby (ref2_mhz_en_low) | 62 to 63 MHz | 62.5 | 62.5 | 62.5 | divider |
 | window_inner_low (inner_low_mv) | 60 to 140 mV | 98 | 93 | 103 | window |
 | window_inner_high (inner_high_mv) | 60 to 140 mV | 98 | 121 | 83 | window |
 
-The tank is voltage-limited rather than current-limited and draws about 3.2 mA at tt. A third attempt at a current-limited class-C core, and a revision of the pump and PFD for the first loop's review, were built and measured but withdrawn before landing, because each broke rows of the loop that are met here. Their netlists are in commit 06c5600, and their figures and the reasons are in doc/failures/vco-class-c-third-attempt.md and doc/failures/pump-revision-withdrawn.md. The review's cases and their status are in doc/design_review.rst, and the crossing runs in doc/crossings.rst. The plots are doc/plots/tuning_tt.png (osc bench at tt), doc/plots/lock_tt.png (whole transistor loop at tt, an earlier run of the same netlists before vnear and the div_cml load change) and doc/plots/phase_noise_tt.png (model bench at tt, estimate).
+The tank is voltage-limited rather than current-limited. Its core devices conduct for 52 to 55 % of the period (osc bench, largest device), and the tank draws 3.43 mA at tt, of which about 0.3 mA feeds the two pmos followers that hold the varactor gate bias and the bank supply, so that a vctrl step no longer moves them for 100 ns (doc/failures/vco-varactor-bias-settling.md). The varactor gates themselves still return to that bias with a time constant near 10 ns (estimate), which the osc bench does not check (pending). A third attempt at a current-limited class-C core was built and measured but withdrawn, because it broke rows of the loop that are met here. Its netlist is in commit 06c5600, and its figures and the reasons are in doc/failures/vco-class-c-third-attempt.md. The PFD and pump carry a later revision: a reset chain of two minimum-length inverters with full-swing tapered drivers, switches parked when the pump is disabled, and hold by a switched divider. Their up and down currents still part by about 6 % at the window ends, so the lock offset reaches 37 ps at the high edge point (doc/failures/pump-dump-buffer-range.md, pending). The osc bench also prints the supply pushing (-117.8, -106.4 and -133.6 MHz/V at the band nearest 4.0 GHz at tt, ss and ff) and the loaded Q of everything but the core (7.41, 6.91 and 7.71 at its lowest). The review's cases and their status are in doc/design_review.rst, and the crossing runs in doc/crossings.rst. The plots are doc/plots/tuning_tt.png (osc bench at tt), doc/plots/lock_tt.png (the loop bench's centre settling run at tt) and doc/plots/phase_noise_tt.png (model bench at tt, estimate), all from the CI run above.
 
 ## Tools
 
