@@ -3,8 +3,8 @@ of the whole transistor pll started in lock."""
 
 import json
 import re
-from functools import partial
 import sys
+from functools import partial
 
 import numpy as np
 
