@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/aubclk.toml
 
-.PHONY: setup build test lock full-loop tuning gmid signoff
+.PHONY: setup build test lock full-loop loop-states tuning gmid signoff
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -24,6 +24,10 @@ full-loop: setup
 	rm -f build/full_loop/spec/loop/tt/loop_phase.csv
 	signoff sim bench/full_loop.toml loop --corner tt --out build/full_loop || echo "signoff sim exited $$?: see the rows above"
 	$(PYTHON) -m bench.plot_lock --folder build/full_loop/spec/loop/tt --out build/full_loop/lock_full_tt.png
+
+# the transistor run at tt from two divider start states, after the centre settling run, outside CI
+loop-states: setup
+	signoff sim bench/full_loop.toml states --corner tt --out build/loop_states
 
 # the plot is drawn whenever the run left its tuning data, even with a row missed or pending
 tuning: setup

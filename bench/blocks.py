@@ -39,7 +39,7 @@ DIVIDER_EDGES = 4
 
 # 1 kohm of res_high_po (two 2 kohm units), and the filter's c2 plate, feed vctrl in the tuning deck
 FEED_RESISTOR = "sky130_fd_pr__res_high_po w=0.35 l=1.82"
-FEED_PLATE = "sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7"
+FEED_PLATE = "sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3"
 
 
 def bits(value, count):

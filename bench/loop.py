@@ -1,5 +1,6 @@
 """Loop bench in two runs: the settling run with a fitted oscillator and divider, then ten reference cycles
-of the whole transistor pll started in lock."""
+of the whole transistor pll started in lock. With the argument states, the ten cycles run from two divider
+start states after the centre settling run alone."""
 
 import json
 import re
@@ -9,8 +10,9 @@ from functools import partial
 import numpy as np
 
 from bench import blocks, loop_full, measure
-from bench.measure_loop import (agreement_pct, average_power, count_error, drift, edge_lock_point,
-                                lock_vctrl, net_charge, opposes, pulse_overlap, settled_errors, tuning_fit)
+from bench.measure_loop import (agreement_pct, average_power, charge_curve, count_error, drift, edge_lock_point,
+                                fast_ripple, lock_vctrl, net_charge, opposes, pulse_charge, pulse_overlap,
+                                settled_errors, tuning_fit)
 from bench.spice import ROOT, Corner, SimulationError, deck, figure, in_folder, run, side_by_side
 
 FREF = 125e6
@@ -57,12 +59,28 @@ TUNING_START_NS = 40.0
 # level of the tuning fit settles for 16 ns before its frequency is read
 FIT_LEVEL_NS = 16.0
 
-# decks run side by side, each in its own folder: the three settling runs, the two halves of the tuning
-# fit and the two ten-cycle runs, at most four at once
+# pump curve for the model: the source lead of fb behind ref in each copy of the pfd and pump. The pfd sees
+# about 20 ps less, because the ref path carries the larger load. Knees sit closest near the lock offset
+CURVE_LEADS = (-250e-12, -150e-12, -80e-12, -40e-12, -10e-12, 10e-12, 25e-12, 40e-12, 55e-12, 80e-12, 130e-12,
+               190e-12, 260e-12)
+CURVE_STEP = 10e-12
+CURVE_START = 2e-9
+# the model's tuning curve is the stand-in's polynomial sampled this finely, so that its spline follows it
+TUNING_GRID = 49
+
+# decks run side by side, each in its own folder: the three settling runs and the pump curve, the two halves
+# of the tuning fit and the two ten-cycle runs, at most four at once
 WORKERS = 3
 
 # transistor run
 PRESET_ERROR = 50e-12
+# divider latch states (div_cml slave high, div_tspc states from the first stage to fb2's): the first is the
+# whole-loop bench's, whose fb first rises after eight clk2g edges, and the second flips div_cml and fb2's
+# stage and lets fb rise after two, about 3 ns earlier in the period
+DIVIDER_STATES = {"first": (loop_full.CML_HIGH, loop_full.TSPC_STATES), "second": (False, (0, 1, 1, 1, 0))}
+# vctrl ripple between pump pulses: from 1 ns after a reference edge at the pfd to 0.2 ns before the next
+RIPPLE_AFTER = 1e-9
+RIPPLE_BEFORE = 0.2e-9
 PRE_CYCLES = 4
 RUN_CYCLES = 10
 # four feedback edges before the transistor runs start, the first at about 4 ns
@@ -160,9 +178,18 @@ def settling_deck(corner, block, name, band, fref, vctrl, plate_side, cycles):
     vdd = corner.vdd
     period = 1 / fref
     coefficients = tuning_fit(block.levels, block.curves[band], vctrl)
+    low, high = min(block.levels), max(block.levels)
+    clamped = f"min(max(v(vctrl), {low:.6f}), {high:.6f})"
     oscillator = f"{coefficients[-1]:.10e}"
     for value in coefficients[-2::-1]:
-        oscillator = f"({value:.10e} + (v(vctrl) - {vctrl:.6f})*{oscillator})"
+        oscillator = f"({value:.10e} + ({clamped} - {vctrl:.6f})*{oscillator})"
+
+    # outside the fitted levels the cubic can turn over where a tank only flattens, so it goes on along
+    # its end slopes there
+    slope = np.polyder(coefficients[::-1])
+    slope_low, slope_high = np.polyval(slope, low - vctrl), np.polyval(slope, high - vctrl)
+    oscillator = (f"({oscillator} + {slope_low:.10e}*min(v(vctrl) - {low:.6f}, 0)"
+                  f" + {slope_high:.10e}*max(v(vctrl) - {high:.6f}, 0))")
     delay = block.delay_s - block.buffer_s
 
     # first fb edge at the pfd LEAD after the first reference edge there
@@ -220,6 +247,73 @@ def varactor_plate(corner, band, vctrl):
     return full - own, blocks.mim_plate(corner, full - own)
 
 
+def pump_curve(corner, vctrl, plate_side):
+    """Net charge into vctrl a period against the pfd's error, and the pfd overlap, at the lock point.
+
+    Each copy of the pfd and pump sees ref and fb through the settling run's buffers and loads and drives
+    its own filter, vmon, vnear and varactor plate from vctrl, so the pump meets the same vctrl excursion
+    in a pulse as in the loop. A 0 V source between pump and filter carries the charge.
+    """
+    vdd = corner.vdd
+    with_near = "vnear" in blocks.vctrl_parts(corner)
+    lines = [f"vdd vdd 0 {vdd:g}", f"ven en 0 {vdd:g}", "vhold hold 0 0"] + blocks.code_sources("tr", TRIM_CODE, 4, vdd)
+    presets = []
+    for index, lead in enumerate(CURVE_LEADS):
+        for side, node, delay in (("r", "ref", max(0.0, -lead)), ("f", "fb", max(0.0, lead))):
+            lines += [f"v{side}{index} {side}source{index} 0 pulse(0 {vdd:g} {CURVE_START + delay:.4e} "
+                      f"{SOURCE_EDGE:.4e} {SOURCE_EDGE:.4e} {PERIOD / 2 - SOURCE_EDGE:.6e} {PERIOD:.6e})",
+                      f"r{side}{index} {side}source{index} {side}pad{index} 50",
+                      f"x{side}buffer{index} {side}pad{index} 0 0 vdd vdd {node}{index} sky130_fd_sc_hd__buf_2"]
+        lines += [f"xref2_{index} vdd 0 ref{index} ref2_{index} div_tspc", f"cw_ref{index} ref{index} 0 10f",
+                  f"cref2_{index} ref2_{index} 0 2f",
+                  f"xfb2_{index} vdd 0 fb{index} fb2_{index} div_tspc", f"cw_fb{index} fb{index} 0 5f",
+                  f"cfb2_{index} fb2_{index} 0 2f",
+                  f"xpfd{index} vdd 0 ref{index} fb{index} up{index} upb{index} dn{index} dnb{index} pfd",
+                  f"xcp{index} vdd 0 en hold up{index} upb{index} dn{index} dnb{index} tr0 tr1 tr2 tr3 "
+                  f"pump{index} cp",
+                  f"vpump{index} pump{index} vctrl{index} 0",
+                  f"xlf{index} vctrl{index} 0 lf",
+                  f"xvmon{index} vdd 0 vctrl{index} vlow{index} vhigh{index} vmon",
+                  f"cvlow{index} vlow{index} 0 2f", f"cvhigh{index} vhigh{index} 0 2f",
+                  f"xvaractor{index} vctrl{index} 0 sky130_fd_pr__cap_mim_m3_1 w={plate_side:.3f} l={plate_side:.3f}"]
+        if with_near:
+            lines += [f"xvnear{index} vdd 0 vctrl{index} near_low{index} near_high{index} vnear",
+                      f"cnear_low{index} near_low{index} 0 2f", f"cnear_high{index} near_high{index} 0 2f"]
+        presets += [f"v(vctrl{index})={vctrl:.4f}", f"v(xlf{index}.mid)={vctrl:.4f}",
+                    f"v(xpfd{index}.up_n)={vdd:.4f}", f"v(xpfd{index}.dn_n)={vdd:.4f}"]
+    lines.append(".ic " + " ".join(presets))
+
+    # the first period settles the pumps, the second is measured
+    stop = CURVE_START + 2 * PERIOD
+    saves = [f"{kind}({node}{index})" for index in range(len(CURVE_LEADS))
+             for kind, node in (("v", "ref"), ("v", "fb"), ("v", "up"), ("v", "dn"), ("i", "vpump"))]
+    control = f"tran {CURVE_STEP:.4e} {stop:.6e} 0 {CURVE_STEP:.4e}\nwrdata pump_curve.dat " + " ".join(saves)
+    run(corner, "pump_curve", deck(corner, "pump charge against the pfd error", "\n".join(lines), control))
+    table = loop_full.read_run(corner.dir / "pump_curve.dat")
+    time = table["time"]
+    errors, charges = [], []
+    for index in range(len(CURVE_LEADS)):
+        error, charge = pulse_charge(time, table[f"v(ref{index})"], table[f"v(fb{index})"],
+                                     table[f"i(vpump{index})"], vdd / 2, PERIOD)
+        errors.append(error)
+        charges.append(charge)
+
+    # overlap from the copy that runs nearest the lock offset
+    index = int(np.argmin(np.abs(charges)))
+    errors, charges = charge_curve(errors, charges)
+    late = time >= CURVE_START + PERIOD / 2
+    overlap = pulse_overlap(time[late], table[f"v(up{index})"][late], table[f"v(dn{index})"][late], vdd / 2)
+    return errors, charges, overlap
+
+
+def curve_or_error(corner, vctrl, plate_side):
+    # a failed curve costs only agreement_pct, so it is returned rather than raised
+    try:
+        return pump_curve(corner, vctrl, plate_side)
+    except (SimulationError, measure.MeasureError) as error:
+        return error
+
+
 def settle(corner, block, name, band, fref, vctrl, varactor, side):
     """The settling run at one lock point, lengthened until the phase error stops drifting."""
     cycles = SETTLE_CYCLES[name]
@@ -246,33 +340,44 @@ def settle(corner, block, name, band, fref, vctrl, varactor, side):
             "window": last}
 
 
-def model_agreement(corner, block, result):
-    """agreement_pct against the loop model, or None when the model is not in the tree."""
+def model_agreement(corner, block, result, curve):
+    """agreement_pct against the loop model, or None when the model is not in the tree or the pump curve failed."""
     try:
         from model.loop import step_response
         from model.params import LoopParams
     except ImportError:
         return None
-    vdd = corner.vdd
-    table, window = result["table"], result["window"]
-    try:
-        overlap = pulse_overlap(table["time"][window], table["v(up)"][window], table["v(dn)"][window], vdd / 2)
-    except measure.MeasureError as error:
-        print(f"# no agreement_pct: the pump overlap for the model is not measured ({error})", flush=True)
+    if isinstance(curve, Exception):
+        print(f"# no agreement_pct: the pump curve for the model is not measured ({curve})", flush=True)
         return None
+    errors, charges, overlap = curve
+    vdd = corner.vdd
     up, down = blocks.pump_current(corner, list(range(16)), result["vctrl_preset"])
     currents = (up + down) / 2
     hold = blocks.hold_resistance(corner)
     load = blocks.vctrl_capacitance(corner, result["band"], result["vctrl_preset"])
-    params = LoopParams(corner=corner.name, source="loop bench block runs", vdd=vdd, vctrl_v=block.levels,
-                        band_hz={band: list(block.curves[band]) for band in block.bands},
-                        icp_a=list(currents), mismatch=float((down[TRIM_CODE] - up[TRIM_CODE]) / currents[TRIM_CODE]),
+
+    # the model tunes by the stand-in's own polynomials, because a spline through the four levels alone
+    # parts from them by up to 1 MHz between the middle levels (ss), which is a frequency step at the start
+    grid = np.linspace(block.levels[0], block.levels[-1], TUNING_GRID)
+    curves = {band: list(np.polyval(tuning_fit(block.levels, block.curves[band], 0.0)[::-1], grid))
+              for band in block.bands}
+    params = LoopParams(corner=corner.name, source="loop bench block runs", vdd=vdd, vctrl_v=list(grid),
+                        band_hz=curves, icp_a=list(currents),
+                        mismatch=float((down[TRIM_CODE] - up[TRIM_CODE]) / currents[TRIM_CODE]),
                         r_ohm=block.r_ohm, c1_f=block.c1_f, c2_f=block.c2_f + load,
                         vlow_v=block.low_trip, vhigh_v=block.high_trip, delay_s=block.delay_s,
                         overlap_s=overlap, hold_tau_s=hold * (block.c1_f + block.c2_f + load))
+    offset = float(np.interp(0.0, charges, errors))
+    near = np.argsort(np.abs(errors - offset))[:2]
+    gain = float(np.ptp(charges[near]) / np.ptp(errors[near]))
+    print(f"# pump curve at {result['vctrl_preset']:.4f} V: no net charge at {offset * 1e12:.1f} ps, "
+          f"{gain * 1e6:.0f} uA of charge a second of error there against {currents[TRIM_CODE] * 1e6:.0f} uA "
+          f"static, {charges[-1] * 1e15:.1f} fC at {errors[-1] * 1e12:.0f} ps, overlap {overlap * 1e12:.0f} ps",
+          flush=True)
     simulated = result["all_errors"]
     modelled = step_response(params, result["fref"], result["band"], TRIM_CODE, result["vctrl_preset"],
-                             simulated[0], simulated.size)
+                             simulated[0], simulated.size, pump_curve=(errors, charges))
     return agreement_pct(simulated, modelled, simulated[0])
 
 
@@ -282,8 +387,9 @@ class Transistor(loop_full.Bench):
     cell = "pll_probe"
     parents = ["vco", "divider"]
 
-    def __init__(self, corner):
+    def __init__(self, corner, divider=None):
         super().__init__(corner)
+        self.divider = DIVIDER_STATES["first"] if divider is None else divider
         text = (ROOT / "spice" / "pll.sp").read_text()
         text, count = re.subn(r"^(xcp\s.*\s)vctrl(\s+cp\s*)$", r"\1vctrl_pump\2\nvpump vctrl_pump vctrl 0", text,
                               flags=re.M)
@@ -298,7 +404,18 @@ class Transistor(loop_full.Bench):
 
     def presets(self, tag, vctrl, mid=None):
         lines = super().presets(tag, vctrl)
-        return lines + [f".ic v(x{tag}.xlf.mid)={vctrl if mid is None else mid:.4f}"]
+
+        # the divider's latches take the chosen state in place of the one the whole-loop bench presets
+        default = divider_nodes(self.vdd, *DIVIDER_STATES["first"])
+        chosen = divider_nodes(self.vdd, *self.divider)
+        names = {node: f"{tag}_{node}" if node in ("fb2", "ref2") else f"x{tag}.{node}" for node in default}
+        text = lines[0]
+        for node, value in default.items():
+            old = f"v({names[node]})={value:.4f}"
+            if text.count(old) != 1:
+                raise SimulationError(f"the whole-loop presets no longer hold {old}")
+            text = text.replace(old, f"v({names[node]})={chosen[node]:.4f}")
+        return [text] + lines[1:] + [f".ic v(x{tag}.xlf.mid)={vctrl if mid is None else mid:.4f}"]
 
     def feedback_edges(self, band, vctrl, mid):
         """Pump off, reference held back: feedback edges and the delay of the reference path."""
@@ -324,15 +441,36 @@ class Transistor(loop_full.Bench):
         body = [f"vpll vdd 0 {vdd}", f"vbench vbench 0 {vdd}", f"vsource ref_source 0 {source}",
                 "rsource ref_source ref_pad 50", "xref_buffer ref_pad 0 0 vbench vbench ref sky130_fd_sc_hd__buf_2"]
         body += self.instance("pll", band, cp_en=True) + self.presets("pll", vctrl, mid)
-        saves = ["v(ref)", "v(xpll.fb)", "v(xpll.outp)", "v(xpll.outn)", "i(vpll)", "i(v.xpll.vpump)"]
+        saves = ["v(ref)", "v(xpll.fb)", "v(xpll.outp)", "v(xpll.outn)", "v(xpll.vctrl)", "i(vpll)",
+                 "i(v.xpll.vpump)"]
         stop = schedule[-1] + 0.5 * PERIOD
         body.append(".save " + " ".join(saves))
         control = f"tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}\nwrdata {name}.dat " + " ".join(saves)
         return self.simulate(name, f"loop bench ten cycles, {name}", body, control)
 
 
-def ten_cycles(corner, name, centre, schedule):
-    return Transistor(corner).ten_cycles(name, centre["band"], centre["vctrl"], centre["mid"], schedule)
+def divider_nodes(vdd, cml_high, states):
+    """Preset voltages of the feedback divider's latches, by the rule of the whole-loop bench."""
+    high, low = vdd, vdd - loop_full.CML_SWING
+    level = (high, low) if cml_high else (low, high)
+    nodes = {"xdivider.xcml.mp": level[0], "xdivider.cmlp": level[0],
+             "xdivider.xcml.mn": level[1], "xdivider.cmln": level[1],
+             "xdivider.xconv.gp": (0.72 if cml_high else 0.52) * vdd,
+             "xdivider.xconv.gn": (0.52 if cml_high else 0.72) * vdd,
+             "xdivider.clk2g": 0 if cml_high else vdd}
+    clock = not cml_high
+    outputs = ["xdivider.clk1g", "xdivider.clk500m", "xdivider.clk250m", "fb", "fb2"]
+    for index, (state, output) in enumerate(zip(states, outputs), start=1):
+        x, y = (False, not state) if clock else (not state, True)
+        nodes.update({f"xdivider.xdiv{index}.{node}": vdd if level else 0.0
+                      for node, level in (("x", x), ("y", y), ("state", state))})
+        nodes[output] = 0 if state else vdd
+        clock = not state
+    return nodes
+
+
+def ten_cycles(corner, name, centre, schedule, divider=None):
+    return Transistor(corner, divider).ten_cycles(name, centre["band"], centre["vctrl"], centre["mid"], schedule)
 
 
 def centre_chain(corner, block, settling, settling_only):
@@ -377,7 +515,8 @@ def reference_schedules(corner, block, settled, bench):
         follow = [edge - offset - path for edge in pre]
         first = start[0] - offset - error - path
         runs[name] = {"schedule": follow + [first + index * period for index in range(RUN_CYCLES + 1)],
-                      "preset_s": error, "period_s": period, "pre_run_vctrl": vctrl_end, "offset_s": offset}
+                      "preset_s": error, "period_s": period, "pre_run_vctrl": vctrl_end, "offset_s": offset,
+                      "first_feedback_s": float(fb_edges[0])}
     return runs
 
 
@@ -394,7 +533,10 @@ def ten_cycle_figures(corner, name, table, run):
     window = window[:RUN_CYCLES + 1]
     errors = measure.phase_error(window, feedback)
     inside = feedback[(feedback >= window[0] - PERIOD / 2) & (feedback <= window[-1] + PERIOD / 2)]
-    return dict(run, first_error_s=float(errors[0]), errors_s=errors,
+    cycles = oscillator[(oscillator >= window[0]) & (oscillator <= window[-1])]
+    ripple = fast_ripple(time, table["v(xpll.vctrl)"], window, float(np.mean(np.diff(cycles))), RIPPLE_AFTER,
+                         RIPPLE_BEFORE)
+    return dict(run, first_error_s=float(errors[0]), errors_s=errors, ripple_v=ripple,
                 count_error=count_error(oscillator, inside, RATIO),
                 charge_c=net_charge(time, table["i(v.xpll.vpump)"], window[0], window[-1]),
                 power_w=average_power(time, table["i(vpll)"], corner.vdd, window[0], window[-1]))
@@ -416,7 +558,9 @@ def main(settling_only=False):
     for name, band, fref, vctrl, _ in points:
         job = partial(settle, in_folder(corner, f"settling_{name}"), block, name, band, fref, vctrl, *plates[name])
         jobs.append(partial(centre_chain, corner, block, job, settling_only) if name == "centre" else job)
-    outcomes = side_by_side(jobs, WORKERS)
+    _, _, _, vctrl, _ = points[0]
+    jobs.append(partial(curve_or_error, in_folder(corner, "pump_curve"), vctrl, plates["centre"][1]))
+    *outcomes, curve = side_by_side(jobs, WORKERS)
     settled = {point[0]: outcome for point, outcome in zip(points, outcomes)}
     centre, transistor = settled["centre"]
     settled["centre"] = centre
@@ -445,7 +589,7 @@ def main(settling_only=False):
             figure("band", band)
             figure("vctrl_lock_v", result["vctrl"])
             figure("kvco_mhz_per_v", lock_vctrl(block.levels, block.curves[band], TARGET)[1] / 1e6)
-            agreement = model_agreement(corner, block, result)
+            agreement = model_agreement(corner, block, result, curve)
             if agreement is not None:
                 figure("agreement_pct", agreement)
 
@@ -484,14 +628,69 @@ def main(settling_only=False):
     figure("correction_sign", int(all(opposes(result["first_error_s"] - error_mean, result["charge_c"] - charge_mean,
                                               gain) for result in results.values())))
     figure("power_mw", np.mean([result["power_w"] for result in results.values()]) * 1e3)
+    print(f"# vctrl ripple at the harmonics of the oscillator between pump pulses, {RIPPLE_AFTER * 1e9:.1f} ns after "
+          f"each reference edge to {RIPPLE_BEFORE * 1e9:.1f} ns before the next, less its mean over one oscillator "
+          f"period; vmon and vnear sit on the same net", flush=True)
+    figure("vctrl_ripple_mv", max(result["ripple_v"] for result in results.values()) * 1e3)
     figure("cpu_s", loop_full.cpu_seconds())
     if failed:
         raise SimulationError("settling runs not settled: " + " ".join(failed))
 
 
+def divider_states():
+    """The transistor run from each divider start state, after the centre settling run alone."""
+    corner = Corner()
+    block = Blocks(corner)
+    name, band, fref, vctrl, how = block.lock_points()[0]
+    varactor, side = varactor_plate(corner, band, vctrl)
+    centre = settle(in_folder(corner, "settling_centre"), block, name, band, fref, vctrl, varactor, side)
+    print(f"run: settling, centre lock point, pfd cp lf vmon transistors, oscillator and divider fitted at "
+          f"{corner.name}; {how}; {centre['cycles']} cycles, lock offset {np.mean(centre['errors']) * 1e12:.1f} ps, "
+          f"vctrl {centre['vctrl']:.4f} V", flush=True)
+
+    # both pre-runs side by side, then the four ten-cycle runs
+    states = list(DIVIDER_STATES)
+    schedules = dict(zip(states, side_by_side(
+        [partial(reference_schedules, corner, block, centre,
+                 Transistor(in_folder(corner, f"pre_run_{state}"), DIVIDER_STATES[state])) for state in states],
+        WORKERS)))
+    jobs = [(state, name) for state in states for name in schedules[state]]
+    tables = side_by_side([partial(ten_cycles, in_folder(corner, f"{name}_{state}"), name, centre,
+                                   schedules[state][name]["schedule"], DIVIDER_STATES[state])
+                           for state, name in jobs], WORKERS)
+
+    results = {}
+    for (state, name), table in zip(jobs, tables):
+        results[(state, name)] = ten_cycle_figures(corner, name, table, schedules[state][name])
+    _, gain = lock_vctrl(block.levels, block.curves[band], TARGET)
+    for state in states:
+        cml_high, stages = DIVIDER_STATES[state]
+        pair = {name: results[(state, name)] for name in schedules[state]}
+        error_mean = np.mean([result["first_error_s"] for result in pair.values()])
+        charge_mean = np.mean([result["charge_c"] for result in pair.values()])
+        sign = all(opposes(result["first_error_s"] - error_mean, result["charge_c"] - charge_mean, gain)
+                   for result in pair.values())
+        print(f"run: transistor, whole pll, ten reference cycles from the {state} divider state (div_cml slave "
+              f"{'high' if cml_high else 'low'}, div_tspc states {' '.join(map(str, stages))}), first feedback edge "
+              f"of the pre-run at {pair['leading']['first_feedback_s'] * 1e9:.3f} ns", flush=True)
+        for name, result in pair.items():
+            print(f"# {state} {name}: errors " + " ".join(f"{value * 1e12:.1f}" for value in result["errors_s"])
+                  + f" ps, pump charge {result['charge_c'] * 1e15:.1f} fC", flush=True)
+        figure(f"count_error_{state}", max(result["count_error"] for result in pair.values()))
+        figure(f"correction_sign_{state}", int(sign))
+        figure(f"vctrl_ripple_{state}_mv", max(result["ripple_v"] for result in pair.values()) * 1e3)
+    figure("state_difference_ps", max(np.max(np.abs(results[(states[0], name)]["errors_s"]
+                                                     - results[(states[1], name)]["errors_s"]))
+                                      for name in schedules[states[0]]) * 1e12)
+    figure("cpu_s", loop_full.cpu_seconds())
+
+
 if __name__ == "__main__":
     try:
-        main(settling_only=sys.argv[1:] == ["settling"])
+        if sys.argv[1:] == ["states"]:
+            divider_states()
+        else:
+            main(settling_only=sys.argv[1:] == ["settling"])
     except (SimulationError, measure.MeasureError, KeyError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

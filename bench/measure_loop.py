@@ -301,3 +301,75 @@ def lock_vctrl(levels, frequencies, target):
     if roots.size != 1:
         raise MeasureError(f"target reached {roots.size} times between {low:.3f} and {high:.3f} V")
     return float(roots[0]), float(np.polyval(np.polyder(coefficients), roots[0]))
+
+
+def fast_ripple(time, value, ref_edges, period, after, before, points=64):
+    """Largest peak-to-peak of value's part at the harmonics of period, between pump pulses.
+
+    Each window runs from after past a reference edge to before the next one. The part that moves at the
+    reference rate (a pump pulse decaying through the filter) is taken out by a running mean over exactly one
+    period, which holds the slow part and cancels every harmonic of 1/period.
+    """
+    time, value = paired(time, value, 3, "time and value")
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    if ref_edges.ndim != 1 or ref_edges.size < 2 or not np.all(np.isfinite(ref_edges)) \
+            or np.any(np.diff(ref_edges) <= 0):
+        raise MeasureError("two or more increasing reference edges are needed")
+    if not (np.isfinite(period) and period > 0 and after >= 0 and before >= 0):
+        raise MeasureError("period must be positive and the margins not negative")
+
+    step = period / points
+    weights = np.full(points + 1, 1.0 / points)
+    weights[[0, -1]] *= 0.5
+    ripples = []
+    for start, stop in zip(ref_edges[:-1] + after, ref_edges[1:] - before):
+        if stop - start < 3 * period:
+            raise MeasureError(f"window from {start:.4e} s is shorter than three periods")
+        if start - period < time[0] or stop + period > time[-1]:
+            raise MeasureError(f"window from {start:.4e} to {stop:.4e} s is not inside the run")
+        grid = np.arange(start - period / 2, stop + period / 2 + step / 2, step)
+        samples = np.interp(grid, time, value)
+        slow = np.convolve(samples, weights, mode="valid")
+        fast = samples[points // 2:points // 2 + slow.size] - slow
+        ripples.append(float(np.ptp(fast)))
+    return max(ripples)
+
+
+def pulse_charge(time, ref, fb, current, level, period, before=1e-9):
+    """pfd error (fb minus ref, s) at the second reference edge and the charge (C) of current over the period
+    around it.
+
+    The period starts before ahead of the earlier of the two edges, so it holds the whole pulse and what
+    follows it. The first period is left out because it settles the pump.
+    """
+    time, ref = paired(time, ref, 3, "time and ref")
+    _, fb = paired(time, fb, 3, "time and fb")
+    _, current = paired(time, current, 3, "time and current")
+    ref_edges = crossings(time, ref, level, "rise")
+    fb_edges = crossings(time, fb, level, "rise")
+    if ref_edges.size < 2 or fb_edges.size < 2:
+        raise MeasureError(f"{ref_edges.size} reference and {fb_edges.size} feedback edges, two of each needed")
+    reference = ref_edges[1]
+    feedback = fb_edges[np.argmin(np.abs(fb_edges - reference))]
+    if abs(feedback - reference) > period / 2:
+        raise MeasureError("no feedback edge within half a period of the second reference edge")
+    start = min(reference, feedback) - before
+    if start + period > time[-1]:
+        raise MeasureError("the run ends inside the measured period")
+    return float(feedback - reference), net_charge(time, current, start, start + period)
+
+
+def charge_curve(errors, charges):
+    """Errors and charges sorted by error; the charge must grow with the error."""
+    errors, charges = paired(errors, charges, 3, "errors and charges")
+    order = np.argsort(errors)
+    errors, charges = errors[order], charges[order]
+    if np.any(np.diff(errors) <= 0):
+        raise MeasureError("two errors are equal")
+    if np.any(np.diff(charges) <= 0):
+        raise MeasureError("the pump charge does not grow with the error")
+    if not (charges[0] < 0 < charges[-1]):
+        raise MeasureError("the errors do not straddle the lock offset")
+    return errors, charges

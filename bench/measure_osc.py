@@ -163,6 +163,17 @@ def bias_offsets(means, settled):
     return offsets
 
 
+def follow_offsets(means, followed):
+    """Each node's offset (V) from the node that it follows, over the same cycles; followed maps node to node."""
+    missing = sorted({node for pair in followed.items() for node in pair} - set(means))
+    if missing or not followed:
+        raise MeasureError("nodes without a mean: " + " ".join(missing))
+    offsets = {node: float(means[node]) - float(means[source]) for node, source in followed.items()}
+    if not all(np.isfinite(value) for value in offsets.values()):
+        raise MeasureError("a node value is not finite")
+    return offsets
+
+
 def worst_offset(offsets, tolerance):
     """The node furthest outside its tolerance, as (node, offset, share of tolerance); share above 1 is unsettled."""
     missing = sorted(set(offsets) ^ set(tolerance))

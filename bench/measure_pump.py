@@ -1,7 +1,8 @@
-"""Pump measurements: ripple at the reference, spur, trip points, trim steps, port capacitance, overlap,
-charge a period, lock offset and the settling of vctrl."""
+"""Pump measurements: ripple at the reference, spur, the lock point of highest gain, trip points, trim steps,
+port capacitance, overlap, charge a period, lock offset and the settling of vctrl."""
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 from bench.measure import MeasureError, crossings, paired
 
@@ -54,15 +55,66 @@ def spur_dbc(kvco, amplitude, fref):
     return 20 * np.log10(abs(kvco) * amplitude / (2 * fref))
 
 
-def gain(frequency_low, frequency_high, control_low, control_high):
-    """Oscillator gain in Hz/V from two points of the tuning curve."""
-    values = np.array([frequency_low, frequency_high, control_low, control_high], dtype=float)
-    _finite(values)
-    if control_high == control_low:
-        raise MeasureError("the two control voltages are equal")
-    if frequency_low <= 0 or frequency_high <= 0:
-        raise MeasureError("frequencies must be positive")
-    return (frequency_high - frequency_low) / (control_high - control_low)
+def bands_near(probe_bands, frequencies, target, spread, bands=16):
+    """Bands whose frequency, estimated from three probe bands, lies within spread band steps of target.
+
+    The tank's 1/f^2 follows its capacitance, which grows by one bank element a band code, so it is
+    taken as a quadratic in the band code through the three probes.
+    """
+    probe_bands = np.asarray(probe_bands, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if probe_bands.shape != (3,) or frequencies.shape != (3,) or np.unique(probe_bands).size != 3:
+        raise MeasureError("three different probe bands with one frequency each are needed")
+    _finite(probe_bands, frequencies)
+    if np.any(frequencies <= 0) or not (target > 0 and spread > 0):
+        raise MeasureError("frequencies, target and spread must be positive")
+    codes = np.arange(bands)
+    estimate = 1 / np.sqrt(np.polyval(np.polyfit(probe_bands, 1 / frequencies ** 2, 2), codes))
+    if not np.all(np.isfinite(estimate)) or not np.all(np.diff(estimate) < 0):
+        raise MeasureError("estimated band frequencies do not fall with the band code")
+    step = np.mean(-np.diff(estimate))
+    return [int(code) for code in codes[np.abs(estimate - target) <= spread * step]]
+
+
+def highest_gain_lock(levels, curves, frequency_low, frequency_high, points=801):
+    """Lock point (band, vctrl, frequency, gain in Hz/V) of highest gain over the bands' tuning curves.
+
+    A lock point lies between the first and last level, at a frequency from frequency_low to
+    frequency_high. Each curve is a monotone cubic (PCHIP) through its points, which keeps the
+    direction of the measured points between them.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or levels.size < 3:
+        raise MeasureError("at least three tuning levels are needed")
+    _finite(levels)
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("tuning levels must rise")
+    if not 0 < frequency_low < frequency_high:
+        raise MeasureError("the frequency range must be positive and rising")
+    if not curves:
+        raise MeasureError("no tuning curves")
+    grid = np.linspace(levels[0], levels[-1], points)
+    best = None
+    for band in sorted(curves):
+        curve = np.asarray(curves[band], dtype=float)
+        if curve.shape != levels.shape:
+            raise MeasureError(f"band {band} has {curve.size} frequencies for {levels.size} levels")
+        _finite(curve)
+        steps = np.diff(curve)
+        if np.any(curve <= 0) or not (np.all(steps > 0) or np.all(steps < 0)):
+            raise MeasureError(f"band {band} is not a positive monotonic tuning curve")
+        fit = PchipInterpolator(levels, curve)
+        frequency = fit(grid)
+        gain = np.abs(fit.derivative()(grid))
+        inside = (frequency >= frequency_low) & (frequency <= frequency_high)
+        if not np.any(inside):
+            continue
+        index = np.flatnonzero(inside)[np.argmax(gain[inside])]
+        if best is None or gain[index] > best[3]:
+            best = (int(band), float(grid[index]), float(frequency[index]), float(gain[index]))
+    if best is None:
+        raise MeasureError(f"no band locks from {frequency_low:g} to {frequency_high:g} Hz inside the levels")
+    return best
 
 
 def trip_point(sweep, output, level, edge):

@@ -16,8 +16,11 @@ VMON_ALLOWANCE = 0.02
 
 # The core gate filters take about 20 ns to recover from the start-up swing at ss.
 START_NS = 50.0
-BAND_SETTLE_NS = 2.0
-LEVEL_SETTLE_NS = 1.5
+
+# Each vctrl step reaches the varactors through the vctrl filter and couples onto their gates, which
+# return to vr through xrv1 and xrv2.
+BAND_SETTLE_NS = 1.5
+LEVEL_SETTLE_NS = 2.0
 LEVEL_MEASURE_NS = 1.5
 EDGE_NS = 0.1
 FMAX_HZ = 4.6e9
@@ -33,7 +36,12 @@ CONDUCTING_SHARE = 0.1
 # constant vctrl), near a hundredth of a band step. The nodes settle with a time constant near 100 ns.
 SETTLE_TOLERANCE_V = {"xtank.vr": 0.01, "xtank.vtap": 0.01, "xtank.vmid": 0.01,
                       "xtank.dn1": 0.01, "xtank.dn2": 0.01, "xtank.dp1": 0.01, "xtank.dp2": 0.01,
-                      "xtank.gn1": 0.01, "xtank.gn2": 0.01, "xtank.gp1": 0.01, "xtank.gp2": 0.01}
+                      "xtank.gn1": 0.01, "xtank.gn2": 0.01, "xtank.gp1": 0.01, "xtank.gp2": 0.01,
+                      "xtank.vb": 0.01}
+
+# varactor nodes, each judged against the node that it follows over the same cycles
+FOLLOWED = {"xtank.gv1": "xtank.vr", "xtank.gv2": "xtank.vr", "xtank.vv": "vctrl"}
+TOLERANCE_V = SETTLE_TOLERANCE_V | {node: 0.01 for node in FOLLOWED}
 
 # small-signal sweep around every band's resonance at rest
 AC_START_HZ = 2.5e9
@@ -49,8 +57,8 @@ CORE = {"xmn1": ("outp", "xtank.gn1", "vss"), "xmn2": ("outn", "xtank.gn2", "vss
         "xmp1": ("outp", "xtank.gp1", "vdd"), "xmp2": ("outn", "xtank.gp2", "vdd")}
 
 # fets with a terminal on a node that swings with the tank: (drain, gate, source, bulk)
-VARACTORS = {"xtank.xmv1": ("vctrl", "xtank.gv1", "vctrl", "vss"),
-             "xtank.xmv2": ("vctrl", "xtank.gv2", "vctrl", "vss")}
+VARACTORS = {"xtank.xmv1": ("xtank.vv", "xtank.gv1", "xtank.vv", "xtank.vb"),
+             "xtank.xmv2": ("xtank.vv", "xtank.gv2", "xtank.vv", "xtank.vb")}
 SWITCHES = {f"xtank.xmsw{bit}": (f"xtank.ba{bit}", f"t{bit}", f"xtank.bb{bit}", "vss") for bit in range(15)}
 CLOCK_GATES = {"xdiv.xm7": ("xdiv.sense1", "xdiv.cp", "xdiv.tail1", "vss"),
                "xdiv.xm8": ("xdiv.hold1", "xdiv.cn", "xdiv.tail1", "vss"),
@@ -97,7 +105,11 @@ def levels(corner, low, high):
 
 
 def schedule(bands, vlevels):
-    """Band and vctrl segments (start, stop, band, vctrl, measured) of one deck, serpentine over vctrl."""
+    """Band and vctrl segments (start, stop, band, vctrl, measured) of one deck, serpentine over vctrl.
+
+    The bands only rise, because a bank element that opens must charge its plates to vmid from the
+    22 ua pull-up of the vmid follower, which takes about 5 ns an element.
+    """
     segments = []
     time = START_NS
     for index, band in enumerate(bands):
@@ -179,7 +191,7 @@ def run_deck(corner, name, bands, vlevels):
     for device in CORE:
         handle = core_handle(device)
         saves += [f"{handle}[vdsat]", f"{handle}[id]"]
-    nodes = set(SETTLE_TOLERANCE_V)
+    nodes = set(TOLERANCE_V)
     for group in TANK_GROUPS.values():
         for terminals in group.values():
             nodes.update(terminals)
@@ -227,8 +239,10 @@ def settled_values(table):
 
 
 def window_offsets(table, time, edges, settled):
-    means = {node: measure_osc.cycle_mean(time, column(table, f"v({node})"), edges) for node in settled}
-    return measure_osc.bias_offsets(means, settled)
+    means = {node: measure_osc.cycle_mean(time, column(table, f"v({node})"), edges)
+             for node in set(settled) | set(FOLLOWED) | set(FOLLOWED.values())}
+    offsets = measure_osc.bias_offsets({node: means[node] for node in settled}, settled)
+    return offsets | measure_osc.follow_offsets(means, FOLLOWED)
 
 
 def rest_deck(corner, hold_v):
@@ -277,7 +291,7 @@ def pushing_deck(corner, band, hold_v, supply, name):
     therm = [f"vt{bit} t{bit} 0 {supply if band > bit else 0.0}" for bit in range(15)]
     body = oscillator(supply, supply, f"{hold_v}", therm, supply)
     body += f".ic v(outp)={supply / 2 + 0.1} v(outn)={supply / 2 - 0.1}\n"
-    saves = ["v(outp)", "v(outn)"] + node_vectors(SETTLE_TOLERANCE_V)
+    saves = ["v(outp)", "v(outn)"] + node_vectors(set(TOLERANCE_V) | set(FOLLOWED.values()))
     step = 1.0 / (50 * FMAX_HZ)
     control = f"""
 save {" ".join(saves)}
@@ -310,6 +324,8 @@ def main():
     curves = {}
     unsettled = {}
     offsets_by_band = {}
+    gate_worst = []
+    vv_worst = []
     settle_rows = []
     stress = {"sat": [], "pair": [], "amplitude": [], "current": []}
     by_band = {"current": {}, "conduction": {}, "device": {}}
@@ -326,11 +342,13 @@ def main():
                 f, peak = measure_osc.oscillation(time, vdiff, measured * 1e-9, stop * 1e-9, AMPLITUDE_MIN_V)
                 edges = measure_osc.cycle_edges(time, vdiff, measured * 1e-9, stop * 1e-9)
                 offsets = window_offsets(table, time, edges, settled)
-                node, offset, share = measure_osc.worst_offset(offsets, SETTLE_TOLERANCE_V)
+                node, offset, share = measure_osc.worst_offset(offsets, TOLERANCE_V)
             except measure.MeasureError as error:
                 raise spice.SimulationError(f"band {band} at vctrl {v:.3f} V: {error}") from error
             curves.setdefault(band, []).append((v, f))
             offsets_by_band.setdefault(band, []).append(offsets["xtank.vr"])
+            gate_worst.append(max((offsets[gate] for gate in ("xtank.gv1", "xtank.gv2")), key=abs))
+            vv_worst.append(offsets["xtank.vv"])
             settle_rows.append(f"{band},{v:.4f},{node},{offset * 1e3:.2f},{int(share <= 1)}\n")
             if share > 1:
                 unsettled.setdefault(band, []).append((v, node, offset))
@@ -407,14 +425,16 @@ def main():
     pushed = [pushing_deck(corner, push_band, hold_v, supply, f"pushing_{index}")
               for index, supply in enumerate(supplies)]
     push_f = [f for f, _ in pushed]
-    push_difference = {node: pushed[1][1][node] - pushed[0][1][node] for node in SETTLE_TOLERANCE_V}
-    push_node, push_offset, push_share = measure_osc.worst_offset(push_difference, SETTLE_TOLERANCE_V)
+    push_difference = {node: pushed[1][1][node] - pushed[0][1][node] for node in TOLERANCE_V}
+    push_node, push_offset, push_share = measure_osc.worst_offset(push_difference, TOLERANCE_V)
 
     # figures
     spice.figure("vmon_low_v", low_trip)
     spice.figure("vmon_high_v", high_trip)
     worst_vr = max((value for values in offsets_by_band.values() for value in values), key=abs)
     spice.figure("settle_vr_max_mv", worst_vr * 1e3)
+    spice.figure("settle_gate_max_mv", max(gate_worst, key=abs) * 1e3)
+    spice.figure("settle_vv_max_mv", max(vv_worst, key=abs) * 1e3)
     spice.figure("unsettled_windows", sum(len(found) for found in unsettled.values()))
     for band in range(BANDS):
         spice.figure(f"settle_vr_mv_b{band}", max(offsets_by_band[band], key=abs) * 1e3)

@@ -1,5 +1,5 @@
 """Pump bench: currents and trim over the vmon window, PFD overlap and lock offset, disabled pump, hold, vmon
-trip points, vctrl load, oscillator gain and the reference spur."""
+trip points, and the reference spur at the lock point of highest oscillator gain."""
 
 import resource
 import sys
@@ -7,23 +7,21 @@ import sys
 import numpy as np
 
 from bench import measure
-from bench.measure_pump import (capacitance, charge_per_period, gain, largest_departure, largest_step_pct,
-                                lock_offset, mismatch_pct, overlap, ripple_amplitude, spur_dbc, swing_pct,
-                                trip_point, value_at)
+from bench.blocks import LANE_PIN, pwl, tuning_schedule
+from bench.measure_loop import settled_frequency
+from bench.measure_pump import (bands_near, capacitance, charge_per_period, highest_gain_lock, largest_departure,
+                                largest_step_pct, lock_offset, mismatch_pct, overlap, ripple_amplitude, spur_dbc,
+                                swing_pct, trip_point, value_at)
 from bench.spice import Corner, SimulationError, deck, figure, read_table, run
 
 FREF = 125e6
+FREF_RANGE = (121.9e6, 128.1e6)
+RATIO = 32
 PERIOD = 1 / FREF
 TRIM_CODE = 8
 BIAS_CODE = 8
-BAND = 8
-BANDS = 15
-KVCO_STEP = 0.1
-FVCO = 4e9
-OSC_RUN = 40e-9
-OSC_WINDOW = 16e-9
-SPUR_CYCLES = 20
-SPUR_SKIP = 10
+BANDS = 16
+FMAX = 4.6e9
 CAP_FREQUENCY = 1e6
 WINDOW_MARGIN = 0.35
 LEVELS = ("low", "mid", "high")
@@ -41,6 +39,22 @@ DISABLED_LEAD = 1e-9
 DISABLED_CYCLES = 3
 DISABLED_STEP = 10e-12
 
+# tuning: three probe bands at vdd/2, then the bands near the top of the lock range at levels across the
+# vmon window. At a fixed output frequency the gain follows the varactor's slope alone, and it grows as the
+# cube of the frequency, so the highest-gain lock point lies near the top of the range.
+PROBE_BANDS = (0, 8, 15)
+NEAR_STEPS = 1.5
+TUNING_LEVELS = 7
+TUNING_START_NS = 40.0
+# the varactor gates return to their follower-held bias with a time constant near 10 ns
+TUNING_LEVEL_NS = 16.0
+SETTLED_SHARE = 5e-4
+
+# spur run: the oscillator starts and its bias settles, then whole reference periods are measured
+SPUR_START = 48e-9
+SPUR_CYCLES = 6
+SPUR_TAIL = 0.5e-9
+
 # start-up wait of the sequencer: 64 ref2 cycles at the highest reference
 HOLD_WAIT = 64 * 2 / 128.1e6
 HOLD_START = 1e-9
@@ -51,15 +65,20 @@ def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
 
 
-def vco_line(vdd, vctrl_node, enable):
-    bank = " ".join("vdd" if index < BAND else "0" for index in range(BANDS))
+def vco_lines(vdd, vctrl_node, bank):
+    """The vco parent with outbuf on each tank node and the lane drivers as their input pins; bank names the
+    15 thermometer nodes."""
     sources = [f"vdac{index} dac{index} 0 {vdd * bit:g}" for index, bit in enumerate(bits(BIAS_CODE, 4))]
-    line = (f"xvco vdd 0 tankp tankn {vctrl_node} {enable} dac0 dac1 dac2 dac3 {bank} vco\n"
-            "xbufp vdd 0 tankp outp outbuf\n"
-            "xbufn vdd 0 tankn outn outbuf\n"
-            "xloadp outp 0 0 vdd vdd lanep sky130_fd_sc_hd__clkbuf_16\n"
-            "xloadn outn 0 0 vdd vdd lanen sky130_fd_sc_hd__clkbuf_16\n")
-    return "\n".join(sources) + "\n" + line
+    return "\n".join(sources + [
+        f"vvco_en vco_en 0 {vdd:g}",
+        f"xvco vdd 0 tankp tankn {vctrl_node} vco_en dac0 dac1 dac2 dac3 {' '.join(bank)} vco",
+        "cw_tankp tankp 0 4f", "cw_tankn tankn 0 4f",
+        "xbufp vdd 0 tankp outp outbuf", "xbufn vdd 0 tankn outn outbuf",
+        f"clanep outp 0 {LANE_PIN}", f"clanen outn 0 {LANE_PIN}"]) + "\n"
+
+
+def fixed_bank(band):
+    return ["vdd" if index < band else "0" for index in range(BANDS - 1)]
 
 
 def trim_sources(vdd, code):
@@ -105,25 +124,25 @@ def pump_currents(corner):
     return up, down
 
 
-def pump_pulses(corner, name, level, lead):
+def pump_pulses(corner, name, level, lead, period=PERIOD):
     """PFD and pump with vctrl held at level and the reference leading by lead: net charge a period (C),
     overlap at the switch gates (s) and the smallest gate excursion (share of vdd)."""
     vdd = corner.vdd
     gates = [f"xcp.{node}" for node in GATES]
-    body = (f"vdd vdd 0 {vdd:g}\n{clock_source('ref', 'ref', vdd, 1e-9)}"
-            f"{clock_source('fb', 'fb', vdd, 1e-9 + lead)}"
+    body = (f"vdd vdd 0 {vdd:g}\n{clock_source('ref', 'ref', vdd, 1e-9, period)}"
+            f"{clock_source('fb', 'fb', vdd, 1e-9 + lead, period)}"
             f"xpfd vdd 0 ref fb up upb dn dnb pfd\nven en 0 {vdd:g}\nvhold hold 0 0\n{trim_sources(vdd, TRIM_CODE)}\n"
             f"vport vctrl 0 {level:g}\nxcp vdd 0 en hold up upb dn dnb tr0 tr1 tr2 tr3 vctrl cp\n{vmon_lines()}"
             f"{start_state(vdd, level)}")
-    stop = (PULSE_CYCLES + 1) * PERIOD + 1e-9
+    stop = (PULSE_CYCLES + 1) * period + 1e-9
     saves = " ".join(f"v({node})" for node in gates)
     control = (f"tran {PULSE_STEP:g} {stop:g} 0 {PULSE_STEP:g}\n"
                f"wrdata {name}.txt i(vport) {saves}")
     run(corner, name, deck(corner, "pump pulses with vctrl held", body, control))
     table = read_table(corner.dir / f"{name}.txt")
     # current into the port source is charge delivered to vctrl; the first period is left to settle
-    start = PERIOD + 0.5e-9
-    stop = start + PULSE_CYCLES * PERIOD
+    start = period + 0.5e-9
+    stop = start + PULSE_CYCLES * period
     charge = charge_per_period(table["time"], table["i(vport)"], start, stop, PULSE_CYCLES)
     width = overlap(table["time"], table[f"v({gates[0]})"], table[f"v({gates[2]})"], vdd / 2, start, stop,
                     PULSE_CYCLES)
@@ -182,26 +201,13 @@ wrdata vmon_dc.txt v(vlow) v(vhigh)
     return low, high
 
 
-def vctrl_load(corner):
-    """Capacitance on vctrl from the pump, vmon and the running oscillator's varactor, at the lock point."""
+def vctrl_load(corner, band, level):
+    """Capacitance on vctrl from the pump, vmon and the running oscillator's varactor at a lock point (F)."""
     vdd = corner.vdd
-    body = f"""
-vdd vdd 0 {vdd:g}
-ven en 0 {vdd:g}
-vhold hold 0 0
-vup up 0 0
-vupb upb 0 {vdd:g}
-vdn dn 0 0
-vdnb dnb 0 {vdd:g}
-{trim_sources(vdd, TRIM_CODE)}
-vport vctrl 0 dc {vdd / 2:g} ac 1
-xcp vdd 0 en hold up upb dn dnb tr0 tr1 tr2 tr3 vctrl cp
-xvmon vdd 0 vctrl vlow vhigh vmon
-xlow vlow 0 0 vdd vdd low_n sky130_fd_sc_hd__inv_1
-xhigh vhigh 0 0 vdd vdd high_n sky130_fd_sc_hd__inv_1
-vvco_en vco_en 0 {vdd:g}
-{vco_line(vdd, "vctrl", "vco_en")}
-"""
+    body = (f"vdd vdd 0 {vdd:g}\nven en 0 {vdd:g}\nvhold hold 0 0\nvup up 0 0\nvupb upb 0 {vdd:g}\nvdn dn 0 0\n"
+            f"vdnb dnb 0 {vdd:g}\n{trim_sources(vdd, TRIM_CODE)}\nvport vctrl 0 dc {level:g} ac 1\n"
+            f"xcp vdd 0 en hold up upb dn dnb tr0 tr1 tr2 tr3 vctrl cp\n{vmon_lines()}"
+            f"{vco_lines(vdd, 'vctrl', fixed_bank(band))}")
     control = f"""
 ac lin 3 {CAP_FREQUENCY / 2:g} {CAP_FREQUENCY * 1.5:g}
 let susceptance = -imag(i(vport))
@@ -216,76 +222,81 @@ wrdata vctrl_ac.txt hertz susceptance
     return float(values.mean())
 
 
-def oscillator_gain(corner):
-    """Kvco in band 8 at the fixed dac code, from two short runs either side of vdd/2."""
+def tuning(corner, name, bands, levels):
+    """Oscillator frequency (Hz) of each band at each vctrl level, in one run with vctrl driven."""
     vdd = corner.vdd
-    low, high = vdd / 2 - KVCO_STEP, vdd / 2 + KVCO_STEP
-    body = f"""
-vdd vdd 0 {vdd:g}
-vvco_en vco_en 0 {vdd:g}
-vctrl vctrl 0 {low:g}
-{vco_line(vdd, "vctrl", "vco_en")}
-.ic v(tankp)={vdd / 2 + 0.2:g} v(tankn)={vdd / 2 - 0.2:g}
-"""
-    step = 1 / (50 * FVCO)
-    control = f"""
-tran {step:g} {OSC_RUN:g} 0 {step:g}
-let differential = v(tankp) - v(tankn)
-linearize differential
-wrdata osc_low.txt differential
-alter vctrl dc={high:g}
-tran {step:g} {OSC_RUN:g} 0 {step:g}
-let differential = v(tankp) - v(tankn)
-linearize differential
-wrdata osc_high.txt differential
-"""
-    run(corner, "osc_gain", deck(corner, "oscillator gain", body, control, parents=["vco"]))
-    frequencies = []
-    for name in ("osc_low", "osc_high"):
-        table = read_table(corner.dir / f"{name}.txt")
-        frequencies.append(measure.frequency(table["time"], table["differential"], 0.0,
-                                             start=OSC_RUN - OSC_WINDOW, least_cycles=20))
-    return gain(frequencies[0], frequencies[1], low, high), frequencies
+    segments = tuning_schedule(bands, levels, TUNING_START_NS, TUNING_LEVEL_NS)
+    vctrl = [(0.0, segments[0][1])]
+    for _, level, begin, _, _ in segments[1:]:
+        vctrl += [(begin, vctrl[-1][1]), (begin + 0.1, level)]
+    lines = [f"vdd vdd 0 {vdd:g}", f"vctrl vctrl 0 {pwl(vctrl)}"]
+    for bit in range(BANDS - 1):
+        points = [(0.0, vdd if segments[0][0] > bit else 0.0)]
+        for band, _, begin, _, _ in segments[1:]:
+            level = vdd if band > bit else 0.0
+            if level != points[-1][1]:
+                points += [(begin, points[-1][1]), (begin + 0.1, level)]
+        lines.append(f"vt{bit} t{bit} 0 {pwl(points)}")
+    lines += [vco_lines(vdd, "vctrl", [f"t{bit}" for bit in range(BANDS - 1)]),
+              f".ic v(tankp)={vdd / 2 + 0.2:g} v(tankn)={vdd / 2 - 0.2:g}"]
+    step = 1 / (50 * FMAX)
+    control = (f"tran {step:.4e} {segments[-1][4] * 1e-9:.4e} 0 {step:.4e}\n"
+               f"let swing = v(tankp) - v(tankn)\nwrdata {name}.txt swing")
+    run(corner, name, deck(corner, "oscillator tuning", "\n".join(lines), control, parents=["vco"]))
+    table = read_table(corner.dir / f"{name}.txt")
+    curves = {band: [] for band in bands}
+    for band, level, _, begin, end in segments:
+        try:
+            frequency = settled_frequency(table["time"], table["swing"], begin * 1e-9, end * 1e-9, SETTLED_SHARE)
+        except measure.MeasureError as error:
+            raise SimulationError(f"{name}, band {band} at {level:.3f} V: {error}") from error
+        curves[band].append((level, frequency))
+    return {band: np.array([frequency for _, frequency in sorted(points)]) for band, points in curves.items()}
 
 
-def clock_source(name, node, vdd, delay):
-    # 100 ohm source with 100 ps edges, buffered by a kit cell as the logic would be
-    return (f"v{name} {name}_src 0 pulse(0 {vdd:g} {delay:g} 100p 100p {PERIOD / 2 - 100e-12:g} {PERIOD:g})\n"
-            f"r{name} {name}_src {name}_pad 100\n"
-            f"xb{name} {name}_pad 0 0 vdd vdd {node} sky130_fd_sc_hd__buf_2\n")
-
-
-def ripple(corner):
-    """Peak vctrl ripple at fref with ref and fb in phase, the real filter, vmon and varactor on vctrl."""
+def highest_gain_point(corner, low, high):
+    """(band, vctrl, frequency, gain) of the lock point of highest gain inside the vmon window."""
     vdd = corner.vdd
-    body = f"""
-vdd vdd 0 {vdd:g}
-{clock_source("ref", "ref", vdd, 1e-9)}
-{clock_source("fb", "fb", vdd, 1e-9)}
-xpfd vdd 0 ref fb up upb dn dnb pfd
-ven en 0 {vdd:g}
-vhold hold 0 0
-{trim_sources(vdd, TRIM_CODE)}
-xcp vdd 0 en hold up upb dn dnb tr0 tr1 tr2 tr3 vctrl cp
-xlf vctrl 0 lf
-xvmon vdd 0 vctrl vlow vhigh vmon
-xlow vlow 0 0 vdd vdd low_n sky130_fd_sc_hd__inv_1
-xhigh vhigh 0 0 vdd vdd high_n sky130_fd_sc_hd__inv_1
-vvco_en vco_en 0 0
-{vco_line(vdd, "vctrl", "vco_en")}
-.ic v(vctrl)={vdd / 2:g} v(xlf.mid)={vdd / 2:g}
-"""
-    stop = SPUR_CYCLES * PERIOD
-    step = PERIOD / 400
-    control = f"""
-tran {step:g} {stop:g} 0 {step:g}
-linearize v(vctrl)
-wrdata spur_tran.txt v(vctrl)
-"""
+    probe = tuning(corner, "tuning_probe", PROBE_BANDS, [vdd / 2])
+    top = RATIO * FREF_RANGE[1]
+    bands = bands_near(PROBE_BANDS, [probe[band][0] for band in PROBE_BANDS], top, NEAR_STEPS, BANDS)
+    if not bands:
+        raise SimulationError(f"no band within {NEAR_STEPS} steps of {top / 1e9:.4f} GHz at vdd/2")
+    levels = list(np.linspace(low, high, TUNING_LEVELS))
+    curves = tuning(corner, "tuning", bands, levels)
+    for band in bands:
+        print(f"# band {band}: " + ", ".join(f"{frequency / 1e9:.4f}" for frequency in curves[band])
+              + " GHz at " + ", ".join(f"{level:.3f}" for level in levels) + " V", file=sys.stderr)
+    return highest_gain_lock(levels, curves, RATIO * FREF_RANGE[0], top)
+
+
+def locked_ripple(corner, band, level, fref, offset):
+    """Peak vctrl ripple (V) at fref with the oscillator running at a lock point, the feedback lagging by
+    the lock offset, and the filter, vmon and varactor on vctrl."""
+    vdd = corner.vdd
+    period = 1 / fref
+    body = (f"vdd vdd 0 {vdd:g}\n{clock_source('ref', 'ref', vdd, 1e-9, period)}"
+            f"{clock_source('fb', 'fb', vdd, 1e-9 + offset, period)}"
+            f"xpfd vdd 0 ref fb up upb dn dnb pfd\nven en 0 {vdd:g}\nvhold hold 0 0\n{trim_sources(vdd, TRIM_CODE)}\n"
+            f"xcp vdd 0 en hold up upb dn dnb tr0 tr1 tr2 tr3 vctrl cp\nxlf vctrl 0 lf\n{vmon_lines()}"
+            f"{vco_lines(vdd, 'vctrl', fixed_bank(band))}"
+            f"{start_state(vdd, level)} v(vctrl)={level:g} v(xlf.mid)={level:g} "
+            f"v(tankp)={vdd / 2 + 0.2:g} v(tankn)={vdd / 2 - 0.2:g}\n")
+    first = 1e-9 + np.ceil((SPUR_START - 1e-9) / period) * period
+    last = first + SPUR_CYCLES * period
+    step = 1 / (50 * FMAX)
+    control = (f"tran {step:.4e} {last + SPUR_TAIL:.6e} 0 {step:.4e}\n"
+               "linearize v(vctrl)\nwrdata spur_tran.txt v(vctrl)")
     run(corner, "spur_tran", deck(corner, "vctrl ripple at lock", body, control, parents=["vco"]))
     table = read_table(corner.dir / "spur_tran.txt")
-    return ripple_amplitude(table["time"], table["v(vctrl)"], FREF, SPUR_SKIP * PERIOD,
-                            (SPUR_CYCLES - 1) * PERIOD)
+    return ripple_amplitude(table["time"], table["v(vctrl)"], fref, first, last)
+
+
+def clock_source(name, node, vdd, delay, period=PERIOD):
+    # 100 ohm source with 100 ps edges, buffered by a kit cell as the logic would be
+    return (f"v{name} {name}_src 0 pulse(0 {vdd:g} {delay:.6g} 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})\n"
+            f"r{name} {name}_src {name}_pad 100\n"
+            f"xb{name} {name}_pad 0 0 vdd vdd {node} sky130_fd_sc_hd__buf_2\n")
 
 
 def main():
@@ -338,15 +349,21 @@ def main():
     figure("hold_from_vdd_mv", errors[1] * 1e3)
     figure("hold_error_mv", abs(measure.worst(errors)) * 1e3)
 
-    figure("cvctrl_pf", vctrl_load(corner) * 1e12)
-
-    kvco, frequencies = oscillator_gain(corner)
+    # spur at the lock point of highest gain, with the pump at its own lock offset there
+    band, vctrl, frequency, kvco = highest_gain_point(corner, low, high)
+    fref = frequency / RATIO
+    figure("lock_band", band)
+    figure("lock_vctrl_v", vctrl)
+    figure("lock_ghz", frequency / 1e9)
     figure("kvco_mhz_per_v", kvco / 1e6)
-    figure("fvco_ghz", np.mean(frequencies) / 1e9)
-
-    amplitude = ripple(corner)
+    charges = [pump_pulses(corner, f"pulses_lock_{round(lead * 1e12)}", vctrl, lead, 1 / fref)[0]
+               for lead in (0.0, LEAD)]
+    offset = lock_offset([0.0, LEAD], charges)
+    figure("lock_offset_ps", offset * 1e12)
+    figure("cvctrl_pf", vctrl_load(corner, band, vctrl) * 1e12)
+    amplitude = locked_ripple(corner, band, vctrl, fref, offset)
     figure("ripple_uv", amplitude * 1e6)
-    figure("spur_dbc", spur_dbc(kvco, amplitude, FREF))
+    figure("spur_dbc", spur_dbc(kvco, amplitude, fref))
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# ngspice cpu {usage.ru_utime + usage.ru_stime:.1f} s", file=sys.stderr)

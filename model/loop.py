@@ -170,6 +170,9 @@ class Loop:
             level += p.ratio
         return crossings, theta[-1] - (level - p.ratio)
 
+    def _pump_events(self):
+        return []
+
     def _frequency(self, vctrl):
         # a dense straight-line table of the band's curve is far quicker than the spline
         key = (id(self.params), int(self.band))
@@ -186,7 +189,7 @@ class Loop:
     def _advance(self, until):
         while self._time < until:
             current = self._current()
-            events = [until] + self._pending
+            events = [until] + self._pending + self._pump_events()
             if self._reset_at is not None:
                 events.append(self._reset_at)
             end = max(min(events), self._time)
@@ -210,9 +213,74 @@ class Loop:
                 break
 
 
-def step_response(params, fref_hz, band, trim, vctrl, error_s, cycles):
-    """Phase error (fb minus ref, s) at each reference edge, from an initial error at edge 0."""
-    loop = Loop(params, fref_hz, band, trim, vctrl, phase_error_s=error_s)
+class ChargeCurveLoop(Loop):
+    """The loop with the pump given by its net charge a period against the pfd's error.
+
+    errors_s and charges_c are a measured curve of the pfd and pump at the lock point: the charge
+    into vctrl in one period with fb lagging ref by each error.  It takes the place of icp_a and
+    mismatch.  While one side conducts alone its current is the curve's slope at the time it has
+    conducted so far, and while both conduct the charge is the curve's value at zero error.
+    """
+
+    def __init__(self, params, fref_hz, band, trim, vctrl, errors_s, charges_c, phase_error_s=0.0):
+        errors = np.asarray(errors_s, dtype=float)
+        charges = np.asarray(charges_c, dtype=float)
+        if errors.ndim != 1 or errors.shape != charges.shape or errors.size < 2:
+            raise LoopError("the pump curve needs two or more errors with a charge each")
+        if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+            raise LoopError("the pump curve holds a value that is not finite")
+        if np.any(np.diff(errors) <= 0):
+            raise LoopError("the pump curve's errors must increase")
+        slopes = np.diff(charges) / np.diff(errors)
+        if np.any(slopes <= 0):
+            raise LoopError("the pump curve's charge must grow with the error")
+        if params.overlap_s <= 0:
+            raise LoopError("the pump curve needs a pfd overlap")
+        self._errors = errors
+        self._slopes = slopes
+        self._zero_charge = float(np.interp(0.0, errors, charges))
+        self._alone = None
+        super().__init__(params, fref_hz, band, trim, vctrl, phase_error_s=phase_error_s)
+
+    def _slope(self, error):
+        index = np.searchsorted(self._errors, error, side="right") - 1
+        return float(self._slopes[min(max(index, 0), self._slopes.size - 1)])
+
+    def _reference_edge(self, time):
+        if self._reset_at is None and not (self._up or self._down):
+            self._alone = time
+        super()._reference_edge(time)
+
+    def _feedback_edge(self, time):
+        if self._reset_at is None and not (self._up or self._down):
+            self._alone = time
+        super()._feedback_edge(time)
+
+    def _current(self):
+        if not self.pump_on or self.hold or not (self._up or self._down):
+            return 0.0
+        if self._up and self._down:
+            return self._zero_charge / self.params.overlap_s
+        # the slope is taken just after the present time, so a segment that starts on a knee takes the next one
+        elapsed = self._time - self._alone + 1e-18
+        return self._slope(elapsed) if self._up else -self._slope(-elapsed)
+
+    def _pump_events(self):
+        if self._reset_at is not None or self._up == self._down:
+            return []
+        knees = self._errors[self._errors > 0] if self._up else -self._errors[self._errors < 0]
+        return [self._alone + knee for knee in knees if self._alone + knee > self._time]
+
+
+def step_response(params, fref_hz, band, trim, vctrl, error_s, cycles, pump_curve=None):
+    """Phase error (fb minus ref, s) at each reference edge, from an initial error at edge 0.
+
+    pump_curve, when given, is (errors_s, charges_c) of ChargeCurveLoop in place of the pump currents.
+    """
+    if pump_curve is None:
+        loop = Loop(params, fref_hz, band, trim, vctrl, phase_error_s=error_s)
+    else:
+        loop = ChargeCurveLoop(params, fref_hz, band, trim, vctrl, *pump_curve, phase_error_s=error_s)
     period = 1.0 / fref_hz
     edges = [error_s]
     for index in range(cycles):

@@ -74,14 +74,14 @@ xmup up_src pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=80 ad=46.98 as=
 xmdn dn_src itrim vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=40 ad=23.78 as=23.78 pd=175.9 ps=175.9 ; gm/id 12.4 (l=1 table), leaves room for 0.3 V compliance
 
 * switch gates, output switches parked off while the pump does not run
-xmgun upb run so_gate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; every switch gate is fed through an equal transmission gate, so the pfd's switch order holds. Twice this size loaded the pfd drivers into runt pulses
-xmgup upb run_n so_gate vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmgun upb run so_gate vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; every switch gate is fed through a transmission gate, so the pfd's switch order holds. The up output gate falls through the wide nfet and rises through the narrow pfet, so the up output switch turns on early and off late. Twice the old sizes loaded the pfd drivers into runt pulses
+xmgup upb run_n so_gate vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmguk so_gate run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgsn up run sd_gate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmgsp up run_n sd_gate vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmgsk sd_gate run_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; dump switches parked on
-xmgdn dn run do_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmgdp dn run_n do_gate vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmgdn dn run do_gate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the down output gate rises through the narrow pfet, so the down output switch turns on late and off early. With equal gates the down pulse carried about 8 fC more than the up pulse at tt
+xmgdp dn run_n do_gate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmgdk do_gate run_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmgbn dnb run dd_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmgbp dnb run_n dd_gate vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -93,21 +93,29 @@ xmsd dump sd_gate up_src vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96
 xmdo vctrl do_gate dn_src vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmdd dump dd_gate dn_src vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* dump buffer with both input pairs
-xmbnt bn_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45 ; 45 uA, sources the up and down mismatch
-xmbn1 bn_diode vctrl bn_tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45 ; gm/id 18.7 (l=0.5 table) for the widest input range
-xmbn2 dump dump bn_tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
-xmbnl1 bn_diode bn_diode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
-xmbnl2 dump bn_diode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
-xmbpt bp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
-xmbp1 bp_diode vctrl bp_tail vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61
-xmbp2 dump dump bp_tail vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61
-xmbpl1 bp_diode bp_diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbpl2 dump bp_diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* dump buffer: complementary input pairs, the pfet pair folded into the nfet pair's mirror, class-A output
+xmbnt bn_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 22 uA
+xmbn1 bn_diode dump bn_tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45 ; gm/id 18.7 (l=0.5 table), carries vctrl from mid window to vdd - 0.35 V
+xmbn2 stage1 vctrl bn_tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
+xmbnl1 bn_diode bn_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 ; lvt keeps the nfet pair's drains above vctrl - vth at the top of the window
+xmbnl2 stage1 bn_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+xmbpt bp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 ; 22 uA
+xmbp1 bp_left vctrl bp_tail bp_tail sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61 ; own well on the tail, no body effect, carries vctrl down to 0.35 V
+xmbp2 bp_right dump bp_tail bp_tail sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61
+xmbpl1 bp_left bp_left vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbpl2 bp_right bp_right vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbf1 bn_diode bp_left vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbf2 stage1 bp_right vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbso stage1 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmbop dump stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61 ; four load units, stays saturated at vdd - 0.35 V
+xmbob dump nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=4 ad=2.175 as=2.175 pd=16.45 ps=16.45 ; 66 uA, more than the up and down difference at any trim code
+xrbz stage1 bz vss sky130_fd_pr__res_high_po w=0.35 l=1.82 ; about 2 kohm moves the Miller zero into the left half plane
+xcbc bz dump sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.9 pF, no overshoot on a 20 mV step at tt, ss and ff, where 0.85 pF gave 25 %
 xcd dump vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 cw_vctrl vctrl vss 5f ; 50 um m2
 cw_dump dump vss 3f ; 30 um m2
+cw_stage1 stage1 vss 2f ; 20 um m1
 cw_pgate pgate vss 4f ; 40 um m1
 cw_so so_gate vss 2f ; 20 um m2
 cw_sd sd_gate vss 2f ; 20 um m2

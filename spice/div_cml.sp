@@ -6,8 +6,8 @@ xm2 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 
 * bias reference
 xm3 top enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 30 mV drop at 75 uA
-xr1 top vclk vss sky130_fd_pr__res_high_po w=0.35 l=6 ; 6.5 kohm
-xr2 vclk nbias vss sky130_fd_pr__res_high_po w=0.35 l=6.2 ; 6.7 kohm, lifts vclk 0.45 V above nbias
+xr1 top vclk vss sky130_fd_pr__res_high_po w=0.35 l=9.7 ; 10 kohm
+xr2 vclk nbias vss sky130_fd_pr__res_high_po w=0.35 l=1.9 ; 2.7 kohm, lifts vclk 0.2 V above nbias
 xm4 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 75 uA, 1:8 to each tail
 xm5 nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc1 nbias vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16

@@ -8,10 +8,10 @@ xc1b mid vss sky130_fd_pr__cap_mim_m3_1 w=61.1 l=61.1
 xc1c mid vss sky130_fd_pr__cap_mim_m3_1 w=61.1 l=61.1
 xc1d mid vss sky130_fd_pr__cap_mim_m3_1 w=61.1 l=61.1
 
-* c2, 0.50 pF of mim
-* The varactor, pump and vmon put 0.46 to 0.59 pF on vctrl (pump bench, cvctrl_pf over corners), so the
+* c2, 0.36 pF of mim
+* The varactor, pump and vmon put 0.6 to 0.8 pF on vctrl (pump bench, cvctrl_pf over corners), so the
 * plate is only the rest of the 1.15 pF that keeps c1/c2 near 26.
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
 
 cw_vctrl vctrl vss 6f ; 60 um m2
 cw_mid mid vss 4f ; 40 um m2

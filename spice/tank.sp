@@ -29,20 +29,20 @@ xrbp2 dp2 gp2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * reference mirrors
 xmpb ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16
-xmps1 dn1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=1 nf=1 ad=0.522 as=0.522 pd=2.38 ps=2.38 ; 0.45 of ibias, 10 ua at code 8
-xmps2 dn2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=1 nf=1 ad=0.522 as=0.522 pd=2.38 ps=2.38
+xmps1 dn1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=1 nf=1 ad=0.754 as=0.754 pd=3.18 ps=3.18 ; 0.65 of ibias, 14 ua at code 8, for start-up from rest in band 15 at ss
+xmps2 dn2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=1 nf=1 ad=0.754 as=0.754 pd=3.18 ps=3.18
 xmps3 nb ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16
 xmps4 vref ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-xmns1 dp1 nb vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=1 nf=1 ad=0.261 as=0.261 pd=1.48 ps=1.48
-xmns2 dp2 nb vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=1 nf=1 ad=0.261 as=0.261 pd=1.48 ps=1.48
+xmns1 dp1 nb vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=1 nf=1 ad=0.377 as=0.377 pd=1.88 ps=1.88
+xmns2 dp2 nb vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=1 nf=1 ad=0.377 as=0.377 pd=1.88 ps=1.88
 xmns3 vtap nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08 ; takes back the varactor replica current
 
 * varactor bias
-* The replica source sits at 0.41 vdd rather than vdd/2. The gate swing of about 0.5 V smears the
+* The replica source sits at 0.39 vdd rather than vdd/2. The gate swing of about 0.6 V smears the
 * c-v curve, and its steepest point under oscillation lands near vdd/2 only with this offset.
-xrh1 vdd vtap vss sky130_fd_pr__res_high_po w=0.35 l=59
-xrh2 vtap vss vss sky130_fd_pr__res_high_po w=0.35 l=41
+xrh1 vdd vtap vss sky130_fd_pr__res_high_po w=0.35 l=61
+xrh2 vtap vss vss sky130_fd_pr__res_high_po w=0.35 l=39
 xch vtap vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xmrv vref vref vtap vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16
 xcr vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -64,12 +64,31 @@ xmf vss vsh vr vr sky130_fd_pr__pfet_01v8 w=768 l=0.25 nf=96 ad=222.72 as=222.72
 xmpf vr vpb vdd vdd sky130_fd_pr__pfet_01v8 w=512 l=1 nf=64 ad=148.48 as=148.48 pd=549.12 ps=549.12 ; 64 times xmpd, near 280 ua at code 8 with its drain 0.4 v from vdd
 
 * varactors
+* The varactor gates rest at vr and swing about 0.7 V above it, so the varactors sit in an isolated
+* p-well (deep n-well at vdd) held at vb, which keeps every terminal pair under 1.95 V.
 xcv1 outp gv1 sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
-xrv1 vr gv1 vss sky130_fd_pr__res_high_po w=0.35 l=1.7 ; shorter costs tank q and flattens the top of the c-v curve
-xmv1 vctrl gv1 vctrl vss sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=14 ad=24.36 as=24.36 pd=92.12 ps=92.12 ; about 175 mhz/v near 4 ghz
+xrv1 vr gv1 vss sky130_fd_pr__res_high_po w=0.69 l=0.5 ; 0.76 kohm, so the gate settles with about 1 ns after a vctrl step
+xmv1 vv gv1 vv vb sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=16 ad=27.84 as=27.84 pd=105.28 ps=105.28 ; about 175 mhz/v near 4 ghz
 xcv2 outn gv2 sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
-xrv2 vr gv2 vss sky130_fd_pr__res_high_po w=0.35 l=1.7
-xmv2 vctrl gv2 vctrl vss sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=14 ad=24.36 as=24.36 pd=92.12 ps=92.12
+xrv2 vr gv2 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
+xmv2 vv gv2 vv vb sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=16 ad=27.84 as=27.84 pd=105.28 ps=105.28
+
+* varactor well
+* The varactors' junctions couple each vctrl step onto vb, so vb is driven by a follower. It sits
+* near 0.42 V at tt, and higher would raise the least capacitance and cut the tuning range.
+xrb1 vdd vbg vss sky130_fd_pr__res_high_po w=0.35 l=72
+xrb2 vbg vss vss sky130_fd_pr__res_high_po w=0.35 l=128
+xcbg vbg vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xmbf vdd vbg vb vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
+xmns8 vb nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=4.64 as=4.64 pd=20.64 ps=20.64 ; 8 times nb, 150 ua at tt
+xcb vb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; holds vb against the ripple at twice the oscillator frequency
+dpw vb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=300 pj=70 ; p-well to deep n-well, estimated from the two varactors and their taps until the layout
+
+* vctrl filter
+* The varactors' charge puts a ripple of up to 150 mV peak to peak at twice the oscillator frequency on
+* an unfiltered vctrl, and 0.5 kohm against the loop's own capacitance takes it to 11 to 27 mV. Its pole
+* with the varactors lies near 500 mhz, far above the loop bandwidth.
+xrf vctrl vv vss sky130_fd_pr__res_high_po w=1.41 l=1
 
 * fixed capacitance
 xcfp outp vss sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 ; band 0 near 4.32 ghz at tt

@@ -273,3 +273,153 @@ def test_lock_vctrl_rising_falling_and_out_of_reach():
     assert gain == pytest.approx(-170e6, rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         lock_vctrl(levels, rising, 4.2e9)
+
+
+def ripple_case(amplitudes, harmonic=2):
+    # a pump bump at each reference edge that decays through the filter, with a fast ripple on top
+    oscillator = 0.25e-9
+    time = np.arange(0, 3 * PERIOD + 2e-9, 2e-12)
+    ref = np.arange(3) * PERIOD + 1e-9
+    value = np.full(time.size, 0.9)
+    for edge, amplitude in zip(ref, amplitudes):
+        after = time >= edge
+        value[after] += 0.05 * np.exp(-(time[after] - edge) / 5e-9)
+        inside = after & (time < edge + PERIOD)
+        value[inside] += amplitude / 2 * np.sin(2 * np.pi * harmonic * time[inside] / oscillator)
+    return time, value, ref, oscillator
+
+
+def test_fast_ripple_known_answer_and_worst_in_either_order():
+    from bench.measure_loop import fast_ripple
+    time, value, ref, oscillator = ripple_case([0.03, 0.10])
+    assert fast_ripple(time, value, ref, oscillator, 1e-9, 0.3e-9) == pytest.approx(0.10, rel=0.02, abs=0)
+    time, value, ref, oscillator = ripple_case([0.10, 0.03])
+    assert fast_ripple(time, value, ref, oscillator, 1e-9, 0.3e-9) == pytest.approx(0.10, rel=0.02, abs=0)
+    time, value, ref, oscillator = ripple_case([0.05, 0.05], harmonic=1)
+    assert fast_ripple(time, value, ref, oscillator, 1e-9, 0.3e-9) == pytest.approx(0.05, rel=0.02, abs=0)
+
+
+def test_fast_ripple_leaves_out_the_reference_rate():
+    from bench.measure_loop import fast_ripple
+    time, value, ref, oscillator = ripple_case([0.0, 0.0])
+    assert fast_ripple(time, value, ref, oscillator, 1e-9, 0.3e-9) < 1e-4
+    # the pump bump itself lies outside the windows
+    time, value, ref, oscillator = ripple_case([0.02, 0.02])
+    value[(time > ref[1]) & (time < ref[1] + 0.4e-9)] += 0.2
+    assert fast_ripple(time, value, ref, oscillator, 1e-9, 0.3e-9) == pytest.approx(0.02, rel=0.02, abs=0)
+
+
+def test_fast_ripple_rejects_bad_input():
+    from bench.measure_loop import fast_ripple
+    time, value, ref, oscillator = ripple_case([0.05, 0.05])
+    with pytest.raises(MeasureError):
+        fast_ripple(time, value[:-1], ref, oscillator, 1e-9, 0.3e-9)
+    with pytest.raises(MeasureError):
+        fast_ripple(time, value, ref[:1], oscillator, 1e-9, 0.3e-9)
+    with pytest.raises(MeasureError):
+        fast_ripple(time, value, ref, oscillator, 1e-9, 7.5e-9)
+    with pytest.raises(MeasureError):
+        fast_ripple(time, value, ref + 10e-9, oscillator, 1e-9, 0.3e-9)
+    with pytest.raises(MeasureError):
+        fast_ripple(time, np.full(time.size, np.nan), ref, oscillator, 1e-9, 0.3e-9)
+
+
+def pulse_case(error, up=400e-6, down=380e-6, overlap=0.2e-9):
+    # two periods of pfd pulses, fb lagging ref by error, the pump currents flat while each side conducts
+    time = np.arange(0, 2 * PERIOD + 2e-9, 1e-12)
+    ref = np.zeros(time.size)
+    fb = np.zeros(time.size)
+    current = np.zeros(time.size)
+    for edge in (1.5e-9, 1.5e-9 + PERIOD):
+        ref[(time >= edge) & (time < edge + PERIOD / 2)] = 1.8
+        fb[(time >= edge + error) & (time < edge + error + PERIOD / 2)] = 1.8
+        reset = edge + max(error, 0.0) + overlap
+        current += np.where((time >= edge) & (time < reset), up, 0.0)
+        current -= np.where((time >= edge + error) & (time < reset), down, 0.0)
+    return time, ref, fb, current
+
+
+def test_pulse_charge_known_answer_either_sign():
+    from bench.measure_loop import pulse_charge
+    time, ref, fb, current = pulse_case(50e-12)
+    error, charge = pulse_charge(time, ref, fb, current, 0.9, PERIOD)
+    assert error == pytest.approx(50e-12, rel=0.02, abs=0)
+    assert charge == pytest.approx(400e-6 * 250e-12 - 380e-6 * 200e-12, rel=0.02, abs=0)
+    time, ref, fb, current = pulse_case(-80e-12)
+    error, charge = pulse_charge(time, ref, fb, current, 0.9, PERIOD)
+    assert error == pytest.approx(-80e-12, rel=0.02, abs=0)
+    assert charge == pytest.approx(400e-6 * 200e-12 - 380e-6 * 280e-12, rel=0.02, abs=0)
+
+
+def test_pulse_charge_rejects_bad_input():
+    from bench.measure_loop import pulse_charge
+    time, ref, fb, current = pulse_case(50e-12)
+    with pytest.raises(MeasureError):
+        pulse_charge(time, ref, np.zeros(time.size), current, 0.9, PERIOD)
+    with pytest.raises(MeasureError):
+        pulse_charge(time[:9000], ref[:9000], fb[:9000], current[:9000], 0.9, PERIOD)
+    with pytest.raises(MeasureError):
+        pulse_charge(time, ref, fb, current[:-1], 0.9, PERIOD)
+
+
+def test_charge_curve_sorted_and_checked():
+    from bench.measure_loop import charge_curve
+    errors, charges = charge_curve([50e-12, -100e-12, 0.0], [10e-15, -40e-15, -5e-15])
+    assert list(errors) == [-100e-12, 0.0, 50e-12]
+    assert list(charges) == [-40e-15, -5e-15, 10e-15]
+    with pytest.raises(MeasureError):
+        charge_curve([-100e-12, 0.0, 50e-12], [-40e-15, 5e-15, -5e-15])
+    with pytest.raises(MeasureError):
+        charge_curve([-100e-12, 0.0, 50e-12], [1e-15, 5e-15, 10e-15])
+    with pytest.raises(MeasureError):
+        charge_curve([0.0, 0.0, 50e-12], [-1e-15, 5e-15, 10e-15])
+    with pytest.raises(MeasureError):
+        charge_curve([0.0, 50e-12], [-1e-15, 10e-15])
+
+
+# the loop model's step response with a measured pump curve, as the bench compares it
+
+def plain_curve(params, trim=8):
+    # the plain model's pump as a curve: up for the lead plus the overlap, down for the overlap
+    mean, overlap = params.icp_a[trim], params.overlap_s
+    up, down = mean * (1 - params.mismatch / 2), mean * (1 + params.mismatch / 2)
+    errors = np.array([-1e-9, 0.0, 1e-9])
+    charges = up * (np.maximum(errors, 0) + overlap) - down * (np.maximum(-errors, 0) + overlap)
+    return errors, charges
+
+
+@pytest.mark.parametrize("mismatch", [0.0, 0.1])
+def test_step_response_with_the_plain_curve_is_the_plain_model(mismatch):
+    import dataclasses
+    from model.loop import step_response
+    from model.params import LoopParams
+    params = dataclasses.replace(LoopParams.plan(), mismatch=mismatch)
+    vctrl = params.lock_vctrl(8, params.ratio * 125e6)
+    plain = step_response(params, 125e6, 8, 8, vctrl, 200e-12, 80)
+    curve = step_response(params, 125e6, 8, 8, vctrl, 200e-12, 80, pump_curve=plain_curve(params))
+    assert np.max(np.abs(curve - plain)) < 1e-3 * 200e-12
+    assert plain[30] < 0
+
+
+@pytest.mark.parametrize("offset", [-20e-12, 30e-12])
+def test_step_response_settles_at_the_curve_offset(offset):
+    from model.loop import step_response
+    from model.params import LoopParams
+    params = LoopParams.plan()
+    vctrl = params.lock_vctrl(8, params.ratio * 125e6)
+    errors = np.array([-300e-12, offset, 300e-12])
+    charges = 430e-6 * (errors - offset) * np.array([1.0, 1.0, 2.0])
+    error = step_response(params, 125e6, 8, 8, vctrl, 200e-12, 300, pump_curve=(errors, charges))
+    assert error[-1] == pytest.approx(offset, rel=0.02, abs=0)
+
+
+def test_step_response_rejects_a_bad_curve():
+    from model.loop import step_response
+    from model.params import LoopParams
+    from model.zdomain import LoopError
+    params = LoopParams.plan()
+    vctrl = params.lock_vctrl(8, params.ratio * 125e6)
+    for curve in (([0.0, 1e-10, 2e-10], [0.0, -1e-15, 1e-15]), ([0.0], [0.0]),
+                  ([0.0, 1e-10], [0.0, np.nan]), ([1e-10, 0.0], [1e-15, 0.0])):
+        with pytest.raises(LoopError):
+            step_response(params, 125e6, 8, 8, vctrl, 200e-12, 10, pump_curve=curve)

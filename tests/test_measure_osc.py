@@ -3,7 +3,7 @@ import pytest
 
 from bench.measure import MeasureError
 from bench.measure_osc import (band_points, band_steps, bias_offsets, conduction_share, cycle_edges, cycle_mean,
-                               kvco, kvco_ratio, largest_pair, oscillation, overlap_pct, pushing, reach_steps,
+                               follow_offsets, kvco, kvco_ratio, largest_pair, oscillation, overlap_pct, pushing, reach_steps,
                                resonance, saturation_margin, single_trip, startup_gain, tank_q, tuning_range,
                                worst_device, worst_offset)
 
@@ -213,6 +213,26 @@ def test_bias_offsets_missing_or_garbled_raise():
         worst_offset({"vr": 0.01}, {"vmid": 0.01})
     with pytest.raises(MeasureError):
         worst_offset({"vr": 0.01}, {"vr": 0.0})
+
+
+def test_follow_offsets_against_the_followed_node():
+    means = {"gv1": 1.50, "gv2": 1.46, "vr": 1.47}
+    offsets = follow_offsets(means, {"gv1": "vr", "gv2": "vr"})
+    assert offsets["gv1"] == pytest.approx(0.03, rel=1e-6, abs=0)
+    assert offsets["gv2"] == pytest.approx(-0.01, rel=1e-6, abs=0)
+    # a node that lags by the same amount reads the same whatever the level
+    assert follow_offsets({"gv1": 0.92, "vr": 0.9}, {"gv1": "vr"})["gv1"] == pytest.approx(0.02, rel=1e-6, abs=0)
+
+
+def test_follow_offsets_missing_or_garbled_raise():
+    with pytest.raises(MeasureError):
+        follow_offsets({"gv1": 1.5}, {"gv1": "vr"})
+    with pytest.raises(MeasureError):
+        follow_offsets({"vr": 1.47}, {"gv1": "vr"})
+    with pytest.raises(MeasureError):
+        follow_offsets({"gv1": np.nan, "vr": 1.47}, {"gv1": "vr"})
+    with pytest.raises(MeasureError):
+        follow_offsets({"gv1": 1.5, "vr": 1.47}, {})
 
 
 def test_saturation_margin_ignores_off_samples():

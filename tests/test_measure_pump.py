@@ -2,9 +2,9 @@ import numpy as np
 import pytest
 
 from bench.measure import MeasureError, worst
-from bench.measure_pump import (capacitance, charge_per_period, gain, largest_departure, largest_step_pct,
-                                lock_offset, mismatch_pct, overlap, ripple_amplitude, spur_dbc, swing_pct,
-                                trip_point, value_at)
+from bench.measure_pump import (bands_near, capacitance, charge_per_period, highest_gain_lock, largest_departure,
+                                largest_step_pct, lock_offset, mismatch_pct, overlap, ripple_amplitude, spur_dbc,
+                                swing_pct, trip_point, value_at)
 
 FREF = 125e6
 PERIOD = 1 / FREF
@@ -59,13 +59,85 @@ def test_spur_dbc_rejects_bad_input():
             spur_dbc(*args)
 
 
-def test_gain_sign_and_size():
-    assert gain(4.00e9, 4.026e9, 0.8, 1.0) == pytest.approx(130e6, abs=0, rel=1e-6)
-    assert gain(4.026e9, 4.00e9, 0.8, 1.0) == pytest.approx(-130e6, abs=0, rel=1e-6)
+def bank(bands, base=4.6e9, element=0.03):
+    """Band frequencies of a tank whose capacitance grows by one element a band code."""
+    return base / np.sqrt(1 + element * np.asarray(bands, dtype=float))
+
+
+def test_bands_near_known_bank():
+    probes = [0, 8, 15]
+    # steps near 52 MHz: bands 10 and 11 sit 34 MHz above and 11 MHz below 4.0 GHz, 9 and 13 within two steps
+    assert bands_near(probes, bank(probes), 4.0e9, 1.0) == [10, 11]
+    assert bands_near(probes, bank(probes), 4.0e9, 2.0) == [9, 10, 11, 12, 13]
+    assert bands_near(probes[::-1], bank(probes)[::-1], 4.0e9, 1.0) == [10, 11]
+
+
+def test_bands_near_rejects_bad_input():
     with pytest.raises(MeasureError):
-        gain(4e9, 4.1e9, 0.9, 0.9)
+        bands_near([0, 8], bank([0, 8]), 4.0e9, 1.0)
     with pytest.raises(MeasureError):
-        gain(np.nan, 4.1e9, 0.8, 1.0)
+        bands_near([0, 8, 8], bank([0, 8, 8]), 4.0e9, 1.0)
+    with pytest.raises(MeasureError):
+        bands_near([0, 8, 15], [4.6e9, np.nan, 3.9e9], 4.0e9, 1.0)
+    with pytest.raises(MeasureError):
+        bands_near([0, 8, 15], bank([15, 8, 0]), 4.0e9, 1.0)
+
+
+LEVELS = np.linspace(0.35, 1.45, 12)
+
+
+def curve(centre_hz, gain, bend, levels=LEVELS):
+    """A rising tuning curve whose gain falls by bend (Hz/V^2) from gain at 0.35 V."""
+    v = np.asarray(levels) - 0.35
+    return centre_hz + gain * v - 0.5 * bend * v ** 2
+
+
+def test_highest_gain_lock_picks_the_band_and_level():
+    # band 6 reaches 3.95 GHz at the low end, where its gain is 200 MHz/V; band 7 starts below the range
+    # and reaches it only at 0.6 V, where its gain is lower
+    curves = {6: curve(3.95e9, 200e6, 100e6), 7: curve(3.85e9, 200e6, 100e6)}
+    band, vctrl, frequency, gain = highest_gain_lock(LEVELS, curves, 3.9008e9, 4.0992e9)
+    assert band == 6
+    assert vctrl == pytest.approx(0.35, rel=1e-6, abs=0)
+    assert frequency == pytest.approx(3.95e9, rel=1e-6, abs=0)
+    assert gain == pytest.approx(200e6, rel=2e-2, abs=0)
+    assert highest_gain_lock(LEVELS, {7: curves[7], 6: curves[6]}, 3.9008e9, 4.0992e9)[0] == 6
+
+
+def test_highest_gain_lock_stops_at_the_top_of_the_range():
+    # band 5's gain grows with vctrl and it leaves the range at 1.17 V, where its gain is 264 MHz/V
+    curves = {5: curve(3.95e9, 100e6, -200e6), 6: curve(3.80e9, 120e6, 0.0)}
+    band, vctrl, frequency, gain = highest_gain_lock(LEVELS, curves, 3.9008e9, 4.0992e9)
+    expected = 0.35 + (-100 + np.sqrt(100 ** 2 + 4 * 100 * 149.2)) / 200
+    assert band == 5
+    assert vctrl == pytest.approx(expected, rel=5e-3, abs=0)
+    assert frequency == pytest.approx(4.0992e9, rel=1e-4, abs=0)
+    assert gain == pytest.approx(100e6 + 200e6 * (expected - 0.35), rel=2e-2, abs=0)
+
+
+def test_highest_gain_lock_falling_curve_gives_its_size():
+    falling = {3: curve(4.0e9, 150e6, 0.0)[::-1]}
+    assert highest_gain_lock(LEVELS, falling, 3.9008e9, 4.0992e9)[3] == pytest.approx(150e6, rel=1e-6, abs=0)
+
+
+def test_highest_gain_lock_rejects_bad_input():
+    good = curve(3.95e9, 200e6, 100e6)
+    with pytest.raises(MeasureError):
+        highest_gain_lock(LEVELS, {6: curve(3.0e9, 200e6, 100e6)}, 3.9008e9, 4.0992e9)
+    with pytest.raises(MeasureError):
+        highest_gain_lock(LEVELS, {6: good[:-1]}, 3.9008e9, 4.0992e9)
+    bent = good.copy()
+    bent[5] = bent[7]
+    with pytest.raises(MeasureError):
+        highest_gain_lock(LEVELS, {6: bent}, 3.9008e9, 4.0992e9)
+    garbled = good.copy()
+    garbled[3] = np.nan
+    with pytest.raises(MeasureError):
+        highest_gain_lock(LEVELS, {6: garbled}, 3.9008e9, 4.0992e9)
+    with pytest.raises(MeasureError):
+        highest_gain_lock(LEVELS[::-1], {6: good}, 3.9008e9, 4.0992e9)
+    with pytest.raises(MeasureError):
+        highest_gain_lock(LEVELS, {}, 3.9008e9, 4.0992e9)
 
 
 def test_trip_point_edges():

@@ -13,4 +13,4 @@ A first attempt kept the inverter and pass gate of the first cut behind the new 
 | overlap of the output switch gates, ps | 163.4 | 206.2 | 134.2 |
 | smallest switch-gate excursion, % of vdd | 98.5 | 98.0 | 97.6 |
 
-The figures come from `signoff sim signoff/aubclk.toml pump --corner tt` (and ss, ff), run folders build/sim/pump-final-tt, pump-final-ss and pump-final-ff, with the parked pump. The loop's settling runs (`signoff sim bench/full_loop.toml settling`) settled at every lock point at tt, ss and ff with this PFD, first with the first-cut pump and again with the parked switches and the switched hold divider.
+The figures come from `signoff sim signoff/aubclk.toml pump --corner tt` (and ss, ff), run folders build/sim/pump-final-tt, pump-final-ss and pump-final-ff, with the parked pump. The unequal switch-gate feeds that came with the two-stage dump buffer later lowered them to 152.9, 192.8 and 126.7 ps and 92.0, 94.2 and 91.4 % (pump-dump-buffer-range.md). The loop's settling runs (`signoff sim bench/full_loop.toml settling`) settled at every lock point at tt, ss and ff with this PFD, first with the first-cut pump and again with the parked switches and the switched hold divider.

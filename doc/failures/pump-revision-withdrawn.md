@@ -19,4 +19,4 @@ Two bench lessons carry over to the next revision. ngspice's operating point sta
 
 ## Later revision
 
-The revision was later redone one part at a time, and each part was kept only when the loop's settling runs at tt, ss and ff settled with it. The PFD's reset chain of two minimum inverters with full-swing drivers (pump-pfd-reset-delay.md), the parked switches and the switched hold divider were kept. The runt on the up dump gate in the withdrawn revision most likely came from its dump-switch driver, because the new chain behind the first cut's driver structure (an inverter and pass gate hung on the latch output) gave the same runt in a deck of the PFD and pump. The servo, whose amplifier saw vctrl unfiltered, was not put back (pump-servo-filtered.md).
+The revision was later redone one part at a time, and each part was kept only when the loop's settling runs at tt, ss and ff settled with it. The PFD's reset chain of two minimum inverters with full-swing drivers (pump-pfd-reset-delay.md), the parked switches and the switched hold divider were kept. The runt on the up dump gate in the withdrawn revision most likely came from its dump-switch driver, because the new chain behind the first cut's driver structure (an inverter and pass gate hung on the latch output) gave the same runt in a deck of the PFD and pump. The servo, whose amplifier saw vctrl unfiltered, was not put back (pump-servo-filtered.md). The dump buffer was later made a two-stage amplifier with complementary input pairs, and the feeds of the output switch gates unequal, which brought the lock offset within 10 ps over the window (pump-dump-buffer-range.md).

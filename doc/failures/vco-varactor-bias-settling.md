@@ -13,7 +13,7 @@ vr is now driven by a pmos source follower (xmf, with the pull-up xmpf), and the
 | vr | near 100 ns | about 0.5 ns (2 pF of gates on 4.1 mS) |
 | vmid | near 200 ns | about 10 ns (3 pF on 0.27 mS) |
 
-Shorter gate resistors (0.69 by 0.5 um, runs build/sim/tank-rv-C) made the gates themselves settle faster, but lowered the least tank q from 7.39 to 6.60 at tt and stopped band 15 at ss at its hold point (0.186 V peak), so xrv1 and xrv2 keep their first-cut size. The gates therefore still settle to vr with about 2 ns (xrv times the gate capacitance), which the bench does not check.
+Shorter gate resistors (0.69 by 0.5 um, runs build/sim/tank-rv-C) made the gates themselves settle faster, but lowered the least tank q from 7.39 to 6.60 at tt and stopped band 15 at ss at its hold point (0.186 V peak), so xrv1 and xrv2 kept their first-cut size at that time. The core's bias at rest has since been raised, and the gate resistors now have that size (see below).
 
 ## Results
 
@@ -43,6 +43,24 @@ The bench's CPU went over its 600 s budget at every corner. The 35 ns longer sta
 
 The followers add about 300 uA to the tank supply at code 8. tank_ma at the hold point rose from 3.17, 2.83 and 3.46 mA to 3.43, 3.12 and 3.70 mA at tt, ss and ff. At tt (plain ngspice operating point, 22 uA version) xmf took 274 uA, xmmf 17.5 uA, xmpd 4.8 uA and xmml 1.6 uA.
 
-Not fixed: the CPU budget, the gate resistors' own 2 ns, kvco_flatness, and the new nodes vref, vsh, vmtap and vml, which the bench does not check.
+Not fixed: kvco_flatness, and the nodes vref, vsh, vmtap and vml, which the bench does not check.
 
-With vr held by the follower, the varactor gates still return to vr through xrv1 and xrv2, about 10 kohm against about 1 pF of gate and coupling capacitance, a time constant near 10 ns (estimate). The loop bench's tuning fit, which reads each level 6 ns after a vctrl step, then found the frequency still moving by 5.5e-4 within its 3 ns window at tt and ss (`signoff sim bench/full_loop.toml settling --corner tt`), so its levels now settle for 16 ns. The osc bench does not check gv1 and gv2 and reads a level 1.5 ns after its step, so its tuning figures are taken before the gates have settled. Not fixed.
+## Varactor gates
+
+With vr held by the follower, the varactor gates still returned to vr through xrv1 and xrv2 (2.65 kohm at tt), about 1.1 pF of gate and coupling capacitance, a time constant of 2.9 ns read from the osc bench's own data at tt. Each 0.2 V step of vctrl put about 35 mV on the gates, and the bench read each level 1.5 ns after its step. Reworked from the runs tank-base-C (`signoff sim signoff/aubclk.toml osc --corner C`, commit 101fdd4), the mean of gv1 or gv2 over a window sat up to 25.9, 32.8 and 22.0 mV from vr's mean at tt, ss and ff, and 72 of the 112 windows were more than 10 mV off at every corner. The lag followed the direction of the sweep, so the even bands (vctrl rising) and the odd bands (vctrl falling) read different curves: at tt kvco_ratio was 1.22 to 1.42 in the even bands and 1.53 to 1.69 in the odd ones.
+
+The bench now checks gv1 and gv2 in each window against vr's mean over the same cycles, and the varactors' source and drain (vv, behind the new vctrl filter) against vctrl's mean, each within 10 mV, and it checks the new well node vb against its operating point like the other slow nodes. A window that fails withholds the frequency figures as before. The gate resistors are now 0.69 by 0.5 um (0.76 kohm at tt), and each level settles for 2.0 ns instead of 1.5 ns before it is read.
+
+Two other ways were tried. A sweep that passed over every band at one vctrl level and waited 12 ns after each vctrl step settled the gates within 2.1 mV at tt (run tank-order-tt), but every other pass lowered the band code, and each bank element that opens has to charge its plates to vmid from the 22 uA pull-up of the vmid follower, about 5 ns an element. vmid then sat up to 105 mV low, 84 windows failed and one band's curve did not rise, so the sweep kept its rising band order. Gate resistors of 1.0 kohm left the gates 10.1 mV off at ss with a 2.5 ns settle, which took the bench to 622 s of CPU (run tank-c2-ss), and 10.7 mV off with 2.0 ns (run tank-c3-ss).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| settle_gate_max_mv | -6.201 | -8.413 | -4.841 |
+| settle_vv_max_mv | 4.032 | 6.32 | 3.5 |
+| settle_vr_max_mv | -7.289 | -8.476 | -5.718 |
+| unsettled_windows | 0 | 0 | 0 |
+| cpu_s | 600 | 465.9 | 580.5 |
+
+Runs `signoff sim signoff/aubclk.toml osc --corner C --out build/sim/tank-c5-C` (schematic). The longer levels add 48 ns to the 418 ns deck. The bench took 600, 466 and 581 s of CPU at tt, ss and ff with the machine at a load of 5 to 7 on 8 cores, against 538, 539 and 545 s for the previous revision at a load near 5, so tt sits at the 600 s budget.
+
+The shorter gate resistors load the tank, and the least loaded Q fell from 7.41, 6.91 and 7.71 to 6.70, 6.39 and 6.69 at tt, ss and ff. The core's larger bias at rest keeps the start-up gain above 1 (see the note on start-up at rest).
