@@ -34,6 +34,6 @@ With the netlist as committed, at the band nearest 4.0 GHz at each corner, vctrl
 
 The ripple is largest in the middle of the window, where the varactor's capacitance changes fastest with its gate voltage.
 
-The tank's vctrl load grows with the wider varactors and the higher vr, by 0.14, 0.15 and 0.14 pF at tt, ss and ff (0.374, 0.455 and 0.295 pF before, 0.515, 0.603 and 0.436 pF after, .ac at 1 MHz with the oscillator at rest and vctrl at vdd/2, scratch deck). The loop filter's c2 plate counts that load and has not been changed.
+The tank's vctrl load grows with the wider varactors and the higher vr, by 0.14, 0.15 and 0.14 pF at tt, ss and ff (0.374, 0.455 and 0.295 pF before, 0.515, 0.603 and 0.436 pF after, .ac at 1 MHz with the oscillator at rest and vctrl at vdd/2, scratch deck). The loop filter's c2 plate was cut from 0.50 to 0.36 pF to keep c2 near 1.15 pF in all.
 
 Not fixed: in the middle of the window the ripple stays at 11 to 27 mV, above the few millivolts aimed at, and the loop has not been run with the filter.
