@@ -81,6 +81,9 @@ DIVIDER_STATES = {"first": (loop_full.CML_HIGH, loop_full.TSPC_STATES), "second"
 # vctrl ripple between pump pulses: from 1 ns after a reference edge at the pfd to 0.2 ns before the next
 RIPPLE_AFTER = 1e-9
 RIPPLE_BEFORE = 0.2e-9
+
+# trap with a little damping for the whole transistor pll
+TRAP_XMU = 0.45
 PRE_CYCLES = 4
 RUN_CYCLES = 10
 # four feedback edges before the transistor runs start, the first at about 4 ns
@@ -400,7 +403,10 @@ class Transistor(loop_full.Bench):
         self.probe.write_text(text)
 
     def simulate(self, name, title, body, control):
-        return super().simulate(name, title, [f".include {self.probe}"] + body, control)
+        # Pure trap stopped the whole pll on "timestep too small" at a different node and time in each run
+        # once the tank carried its well follower and vctrl filter. xmu a little under 0.5 damps trap's
+        # ringing there, and the tank still swings about 1.6 V differential at 5 ps steps.
+        return super().simulate(name, title, [f".include {self.probe}", f".options xmu={TRAP_XMU}"] + body, control)
 
     def presets(self, tag, vctrl, mid=None):
         lines = super().presets(tag, vctrl)

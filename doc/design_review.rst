@@ -75,8 +75,11 @@ its test is not built, the case stands on signoff/pending and says so here. Figu
      - Crossover centred at 2.8 MHz, 4-bit trim in steps of at most 6 %, TRIM_TABLE from the model.
      - The model bench (``signoff sim signoff/aubclk.toml model``) evaluates every band that can lock, at both
        ends of its lock range, at 121.9, 125 and 128.1 MHz, with the trim table fitted at the corner:
-       bw_min_mhz 1.684, 1.802 and 1.579 and bw_max_mhz 4.567, 4.313 and 4.805 at tt, ss and ff. bandwidth_low is pending: Kvco over a band's lock range spans more than 2:1,
-       so no trim table holds 2 to 4 MHz (design failure note, bandwidth and margin over the lock range).
+       bw_min_mhz 1.329, 1.164 and 1.407 and bw_max_mhz 5.628, 5.731 and 5.578 at tt, ss and ff. bandwidth_low
+       is pending: Kvco over a band's lock range spans more than 4:1, so no trim table holds 2 to 4 MHz. A pump
+       reference that follows 1/Kvco held 2.33 to 3.48 MHz at every corner in the model once the up source was
+       widened, but missed lock_edge_high at ss and was not taken (design failure note, bandwidth and margin
+       over the lock range).
    * - DR-7
      - The varactor, pump drains and buffer put 0.2 to 0.3 pF on vctrl, which the filter left out, and the
        margin at ss fell to 51.7 to 54 degrees.
@@ -100,8 +103,10 @@ its test is not built, the case stands on signoff/pending and says so here. Figu
      - Divider latches and a tank kick set by .ic, a 40 ns open-loop pre-run, the reference placed to lead
        the first feedback edge by 0.2 ns.
      - The loop bench's settling run prints initial_error_ps at every corner, and its transistor run presets
-       the divider and tank the same way. The repeat from two divider start states is
-       not run and stands on the pending list.
+       the divider and tank the same way. ``make loop-states`` runs the transistor run at tt from the
+       whole-loop presets and from div_cml and fb2 flipped, with the first fb edge 2.7 ns earlier: count 0 and
+       correction 1 in both, first errors within 0.2 ps. The steps differ by up to 5.2 ps with the fb2 and ref2
+       phase (design failure note, half-rate kickback of the dividers).
    * - DR-10
      - ref2 came from a divider enabled with the oscillator, so the logic had no clock at reset.
      - blocks cold start and logic_reset
@@ -150,21 +155,24 @@ its test is not built, the case stands on signoff/pending and says so here. Figu
      - The pump's up and down currents part at the vmon window edges (+6.2 % at 0.35 V, -7.8 % at 1.45 V at ss), an
        estimated 86 ps of static offset at an edge lock point.
      - blocks lock_corners at edge lock points
-     - Not fixed. The dump buffer does not follow vctrl at the window ends (design failure note, dump buffer
-       range), so the pump bench still shows 5.7 % at 0.35 V and -5.3 % at vdd - 0.35 V at tt, and 34 ps of
-       offset at the top. A filtered servo missed at tt and was not taken (design failure note, filtered servo).
-     - The loop bench's settling run at lock points 50 mV inside both trips (rows lock_edge_low and
-       lock_edge_high) stays within 50 ps. The pump bench prints mismatch and offset at 0.35 V, vdd/2 and
-       vdd - 0.35 V. Pending (static-phase-offset, pump-edge-mismatch).
+     - A two-stage dump buffer with complementary input pairs and a class-A output holds the dump node within
+       2 mV of vctrl from 0.35 V to vdd - 0.35 V, and unequal feeds to the output-switch gates balance the
+       switching charge (design failure note, dump buffer range). The static currents still part by about
+       6 % at the window ends. Three attempts on the sources made the offset worse, and a filtered servo was
+       not taken (design failure note, filtered servo).
+     - The pump bench prints mismatch and offset at 0.35 V, vdd/2 and vdd - 0.35 V: offsets of at most 6.9,
+       8.9 and 2.7 ps at tt, ss and ff. The settling runs 50 mV inside both trips (rows lock_edge_low and
+       lock_edge_high) give 15.9 and 3.1 ps at tt and 26.4 and 2.7 ps at ss. The current mismatch stands on
+       the pending list (pump-edge-mismatch).
    * - R3-2
      - The PFD reset chain gives 0.85 ns of up and dn overlap at tt instead of 150 ps, and a design note recorded a
        fix that was never in the netlist.
      - costs margin on offset, spur and jitter
      - A reset chain of two minimum-length inverters, and tapered drivers that turn each output switch on
        before its dump switch turns off. The note states what the netlist holds.
-     - The pump bench prints the overlap at the pump's switch gates (row pfd_overlap, 100 to 250 ps: 163,
-       206 and 134 ps at tt, ss and ff) and the least gate swing (row pump_gate_swing, at least 90 %: 98.5,
-       98.0 and 97.6 %).
+     - The pump bench prints the overlap at the pump's switch gates (row pfd_overlap, 100 to 250 ps: 153,
+       193 and 127 ps at tt, ss and ff) and the least gate swing (row pump_gate_swing, at least 90 %: 92.0,
+       94.2 and 91.4 %).
    * - R3-3
      - The oscillator runs class AB and rail-limited: 61 % conduction, 3.26 mA, 1.64 V swing.
      - the defining technique is missing
@@ -173,29 +181,33 @@ its test is not built, the case stands on signoff/pending and says so here. Figu
        was withdrawn (design failure note, class-C core, third attempt).
      - Rows tank_amplitude and tank_saturation pending. The osc bench prints by band each core device's
        conduction share (above 10 % of its peak current), the tank current and the small-signal start-up gain
-       at rest: 45 to 55 % conduction over bands and corners. Bands 14 and 15 do not start from rest at ss
-       (row tank_startup, pending).
+       at rest: 52 to 57 % conduction over bands and corners. With the replicas at 0.65 of the bias current
+       every band starts from rest (row tank_startup: 1.32, 1.15 and 1.79 at tt, ss and ff).
    * - R3-4
      - Devices on the tank nodes exceed 1.95 V: varactor gate 2.04 V at tt, div_cml clock gates an estimated 2.08 V
        at ff.
      - reliability
-     - Not in the netlist.
-     - tank_stress holds the core (1.82, 1.70 and 1.94 V). The osc bench prints the largest terminal-pair
-       voltage of every fet on the tank nodes at both vmon window edges (row tank_stress_all, pending): the
-       varactor gate reaches 2.17, 2.02 and 2.28 V at tt, ss and ff.
+     - The varactors sit in an isolated p-well held near 0.42 V by an nmos follower, and div_cml's clock bias
+       sits 0.2 V above its tail bias instead of 0.45 V (design failure note, gates on the tank nodes above
+       1.95 V).
+     - The osc bench prints the largest terminal-pair voltage of every fet on the tank nodes at both vmon
+       window edges (row tank_stress_all: 1.83, 1.75 and 1.92 V at tt, ss and ff). tank_stress holds the core
+       (1.81, 1.69 and 1.92 V).
    * - R3-5
      - The bias filters pass noise: gate filter corners at 16 to 29 MHz, 1:50 replicas at minimum length, varactor
        bias on a vdd divider.
      - costs jitter and supply rejection
      - Not in the netlist.
      - The model bench's jitter estimate lists the bias network as a source. The osc bench prints the supply
-       pushing at the band nearest 4.0 GHz. The filters and replicas are unchanged. Pending.
+       pushing at the band nearest 4.0 GHz (-136, -130 and -159 MHz/V at tt, ss and ff). The varactor bias
+       is ground-referenced and follower-driven. The core gate filters and replicas are unchanged. Pending.
    * - R3-6
      - Bias resistors load the tank to an effective Q of 8.3 to 8.9.
      - costs start-up margin, noise and power
      - Not in the netlist.
-     - The osc bench prints the loaded Q of everything but the core by band: 7.41, 6.91 and 7.71 at its lowest
-       at tt, ss and ff. Shorter varactor gate resistors lowered it to 6.60 and were not kept. Pending.
+     - The osc bench prints the loaded Q of everything but the core by band: 6.70, 6.39 and 6.69 at its lowest
+       at tt, ss and ff, lowered from 7.41, 6.91 and 7.71 by the 0.76 kohm varactor gate resistors that let
+       the gates settle (R3-8). Pending.
    * - R3-7
      - The hold path settles with about 0.93 us at tt against a 1.05 us start-up wait.
      - costs placement margin and lock time
@@ -211,9 +223,10 @@ its test is not built, the case stands on signoff/pending and says so here. Figu
        100 ns. A pmos follower now drives vr and another drives the bank supply vmid, and the replicas only
        set their levels (design failure note, varactor bias settling).
      - The osc bench compares every slow bias node of the tank with its operating point in each measuring
-       window and withholds its frequency figures when one is more than 10 mV off. Every window is within
-       10 mV at tt, ss and ff. The varactor gates themselves return to vr through xrv with a time constant
-       near 10 ns (estimate), are not checked, and are read 1.5 ns after a step. Pending.
+       window and withholds its frequency figures when one is more than 10 mV off. It also judges the
+       varactor gates against vr, the varactor node against vctrl and the well against its operating point,
+       with 0.76 kohm gate resistors and 2.0 ns of settling a level: the gates sit at most 6.2, 8.4 and
+       4.8 mV off at tt, ss and ff, and no window is unsettled.
    * - R3-9
      - Tests that cannot catch a wrong measurement: pytest.approx's default absolute tolerance, symmetric reach
        cases, measurement code in bench scripts.
@@ -236,9 +249,12 @@ its test is not built, the case stands on signoff/pending and says so here. Figu
    * - R3-12
      - The reference spur was measured with the oscillator off and at band 8's Kvco.
      - ref_spur not from the locked loop
-     - Not in the committed pump bench. The withdrawn revision measured it at the highest-gain lock point with the
-       oscillator running (-66 dBc at tt).
-     - Pending.
+     - The pump bench finds the lock point of highest gain from 3.901 to 4.099 GHz inside the vmon window,
+       over the bands within 1.5 steps of 4.099 GHz, measures the pump's lock offset there, and takes the ripple with the oscillator
+       running at that band and the feedback lagging by that offset.
+     - Row ref_spur: -69.6, -62.9 and -70.1 dBc at tt, ss and ff. Six kit mismatch seeds at tt, run outside
+       signoff on the first-cut tank, gave -68.9 to -52.6 dBc. No row holds the spur over mismatch
+       (pending, ref-spur-mismatch).
    * - R3-13
      - An environment variable could swap behavioural blocks into the loop bench.
      - a figure that can claim transistors falsely
