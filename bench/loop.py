@@ -55,8 +55,8 @@ FIT_ABOVE = 1
 # the tank's bias nodes still creep by about 3e-5 of frequency in 10 ns after 40 ns of start, well inside
 # the tuning run's own start check
 TUNING_START_NS = 40.0
-# the varactor gates return to their follower-held bias through xrv with a time constant near 10 ns, so a
-# level of the tuning fit settles for 16 ns before its frequency is read
+# a level of the tuning fit settles for 16 ns before its frequency is read, several times what the
+# varactor gates (0.76 kohm to their follower-held bias) and the vctrl filter take
 FIT_LEVEL_NS = 16.0
 
 # pump curve for the model: the source lead of fb behind ref in each copy of the pfd and pump. The pfd sees

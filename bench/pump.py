@@ -46,7 +46,7 @@ PROBE_BANDS = (0, 8, 15)
 NEAR_STEPS = 1.5
 TUNING_LEVELS = 7
 TUNING_START_NS = 40.0
-# the varactor gates return to their follower-held bias with a time constant near 10 ns
+# several times what the varactor gates and the vctrl filter take to settle after a step
 TUNING_LEVEL_NS = 16.0
 SETTLED_SHARE = 5e-4
 

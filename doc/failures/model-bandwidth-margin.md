@@ -123,3 +123,7 @@ Overlap (163.4, 211 and 134.1 ps), trim_step (4.955, 5.049 and 5.061 %), the dis
 The settling run at ss (`signoff sim` of the whole-loop configuration with cp_track in its cell lists, settling bench, build/sim/bw2-v5-settling-ss), which holds trim 8, gives 39.21 ps at the centre lock point (band 3, 0.9905 V), 28.82 ps at the low edge point (0.3868 V) and 52.76 ps at the high edge point (1.3456 V), against 21.98, 17.23 and 36.74 ps on the committed pump. The high edge point therefore misses lock_edge_high by 2.8 ps. Its error is almost all static (offset 52.68 ps), which fits the -8 to -10 % of up against down at trim 8 near the top together with the charge held at up_src. The agreement with the model's step response is 26.75 %, against 20.53 % before, probably because the loop bench's model still takes a flat pump current.
 
 The bandwidth is met at every corner in the model, but the attempt is not taken as it stands, because lock_edge_high fails at ss and the spur has lost about 10 dB. What adds the charge at vdd/2 is not settled: a source of two thirds the width at l=0.5 (w=864, the same W/L and less drain area) gave 37.9 ps there in the same scratch deck, no better than the design as built. A faster switch drive that the PFD can carry, or a smaller up current at the top through a lower boost in cp_track where the bandwidth has room, are the next steps. Not fixed.
+
+## Committed netlists
+
+With the isolated-well tank, the vctrl filter and the two-stage dump buffer, the model bench gives 1.325 to 5.626 MHz at tt, 1.179 to 5.726 MHz at ss and 1.406 to 5.583 MHz at ff, with a least margin of 56.6 degrees at ss. Kvco at the lock cases runs from about 40 to 275 MHz/V. Not fixed.
