@@ -82,8 +82,6 @@ DIVIDER_STATES = {"first": (loop_full.CML_HIGH, loop_full.TSPC_STATES), "second"
 RIPPLE_AFTER = 1e-9
 RIPPLE_BEFORE = 0.2e-9
 
-# trap with a little damping for the whole transistor pll
-TRAP_XMU = 0.45
 PRE_CYCLES = 4
 RUN_CYCLES = 10
 # four feedback edges before the transistor runs start, the first at about 4 ns
@@ -403,10 +401,7 @@ class Transistor(loop_full.Bench):
         self.probe.write_text(text)
 
     def simulate(self, name, title, body, control):
-        # Pure trap stopped the whole pll on "timestep too small" at a different node and time in each run
-        # once the tank carried its well follower and vctrl filter. xmu a little under 0.5 damps trap's
-        # ringing there, and the tank still swings about 1.6 V differential at 5 ps steps.
-        return super().simulate(name, title, [f".include {self.probe}", f".options xmu={TRAP_XMU}"] + body, control)
+        return super().simulate(name, title, [f".include {self.probe}"] + body, control)
 
     def presets(self, tag, vctrl, mid=None):
         lines = super().presets(tag, vctrl)
@@ -443,8 +438,12 @@ class Transistor(loop_full.Bench):
         for time in schedule:
             points += [(time - edge / 2, 0.0), (time + edge / 2, vdd),
                        (time + PERIOD / 2 - edge / 2, vdd), (time + PERIOD / 2 + edge / 2, 0.0)]
-        source = "pwl(" + " ".join(f"{time:.6e} {value:.4f}" for time, value in points) + ")"
-        body = [f"vpll vdd 0 {vdd}", f"vbench vbench 0 {vdd}", f"vsource ref_source 0 {source}",
+        # A behavioural source with the same corners: a pwl voltage source sets a breakpoint at each corner,
+        # and the whole pll stopped on "timestep too small" right at one of them in one run or another.
+        # Without breakpoints trap steps through the same edges. One tt deck ran both ways (the pwl source
+        # with rshunt=1e12 passed there): its feedback edges agreed within 0.2 ps.
+        source = "pwl(time, " + ", ".join(f"{time:.6e}, {value:.4f}" for time, value in points) + ")"
+        body = [f"vpll vdd 0 {vdd}", f"vbench vbench 0 {vdd}", f"bsource ref_source 0 v={source}",
                 "rsource ref_source ref_pad 50", "xref_buffer ref_pad 0 0 vbench vbench ref sky130_fd_sc_hd__buf_2"]
         body += self.instance("pll", band, cp_en=True) + self.presets("pll", vctrl, mid)
         saves = ["v(ref)", "v(xpll.fb)", "v(xpll.outp)", "v(xpll.outn)", "v(xpll.vctrl)", "i(vpll)",
