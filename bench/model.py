@@ -2,6 +2,7 @@
 
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
@@ -237,9 +238,11 @@ def measure_blocks(corner):
     measured = {}
     checks = []
     middle = len(levels) // 2
-    for band in MEASURED_BANDS:
-        frequencies, held, check, check_at = timed(f"band_{band}", band_curve, corner, band, levels, CHECK_BAND,
-                                                   levels[middle])
+    # the measured bands side by side
+    with ThreadPoolExecutor(len(MEASURED_BANDS)) as pool:
+        runs = timed("bands", lambda: list(pool.map(
+            lambda band: band_curve(corner, band, levels, CHECK_BAND, levels[middle]), MEASURED_BANDS)))
+    for band, (frequencies, held, check, check_at) in zip(MEASURED_BANDS, runs):
         measured[band] = on_levels(frequencies, held, levels)
         checks.append((check, check_at))
         log(f"band {band:2d} held at " + " ".join(f"{value:.3f}" for value in held) + " V")

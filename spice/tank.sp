@@ -82,7 +82,11 @@ xcbg vbg vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmbf vdd vbg vb vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
 xmns8 vb nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=4.64 as=4.64 pd=20.64 ps=20.64 ; 8 times nb, 150 ua at tt
 xcb vb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; holds vb against the ripple at twice the oscillator frequency
-xdpw vb vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=300 perim=70 ; p-well to deep n-well, estimated from the two varactors and their taps until the layout
+* The p-well's junction to the deep n-well (about 300 um2 and 70 um around the varactors and their taps)
+* stays reverse-biased by 1.2 to 1.4 V, so only its capacitance is kept (the kit's pw2dn diode gives 96, 117
+* and 72 fF at tt, ss and ff by .ac). The diode itself cost every tank transient about a third more CPU and
+* moved the tuning by under 0.1 MHz.
+cpw vb vdd 96f
 
 * vctrl filter
 * The varactors' charge puts a ripple of up to 150 mV peak to peak at twice the oscillator frequency on
