@@ -35,10 +35,10 @@ tuning: setup
 	signoff sim $(CONFIG) osc --corner tt || echo "signoff sim exited $$?: see the rows above"
 	$(PYTHON) -m bench.plot_tuning
 
-# buffer and divider by default; BENCHES="osc pump" adds other blocks
+# buffer and divider by default; BENCHES="osc pump" adds other blocks, JOBS=3 runs three at once
 .PHONY: crossings
 crossings: setup
-	$(PYTHON) crossings/run.py $(BENCHES)
+	$(PYTHON) crossings/run.py $(if $(JOBS),--jobs $(JOBS)) $(BENCHES)
 
 gmid:
 	$(PYTHON) gmid/sweep.py --out gmid/tables
