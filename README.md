@@ -47,7 +47,7 @@ The settling run keeps the pfd, pump, filter, vmon and vnear as transistors and 
 
 For agreement_pct the model tunes by the stand-in's own polynomials and takes the pump's charge a period against the phase error from a block run at the centre lock point: thirteen copies of the pfd and pump, each with its own filter, vmon, vnear and varactor load, fed through the settling run's buffers with the reference from 250 ps behind to 260 ps ahead. The static currents alone left out the pump's switching charge, which sets the lock offset (doc/failures/model-agreement-ss.md).
 
-The transistor run takes the whole pll, every block as transistors, from the centre settling run's vctrl and filter voltages. A 30 ns pre-run with the pump off finds the feedback edges and period, and two runs of ten reference cycles follow with the reference 50 ps ahead of and behind the settling run's lock offset. They give count_error, correction_sign and power_mw, and vctrl_ripple_mv, the largest peak-to-peak ripple on vctrl between pump pulses once its mean over one oscillator period is taken out (vmon and vnear sit on the same net). Both runs start from one state, so what they share (the whole pll's small frequency offset from the stand-in at the same vctrl) is taken out, and each run's first error and pump charge are judged against the mean of the two. The bench runs independent decks side by side, each in a folder of its own, at most four at once. Every figure's run is printed beside it.
+The transistor run takes the whole pll, every block as transistors, from the centre settling run's vctrl and filter voltages. A 30 ns pre-run with the pump off finds the feedback edges and period, and two runs of ten reference cycles follow with the reference 50 ps ahead of and behind the settling run's lock offset. They give count_error, correction_sign and power_mw, and vctrl_ripple_mv, the largest peak-to-peak ripple on vctrl between pump pulses once its mean over one oscillator period is taken out (vmon and vnear sit on the same net). Both runs start from one state, so what they share (the whole pll's small frequency offset from the stand-in at the same vctrl) is taken out, and each run's first error and pump charge are judged against the mean of the two. The reference of these runs comes from a behavioural source with the same corners as a pwl, because ngspice stopped the whole pll at a pwl breakpoint in one run or another (doc/failures/loop-transient-breakpoints.md). The bench runs independent decks side by side, each in a folder of its own, at most four at once. Every figure's run is printed beside it.
 
 `make full-loop` runs the whole transistor loop for 1.4 us at tt (bench/loop_full.py in the configuration bench/full_loop.toml), outside CI. Its last recorded result is a phase error of 26.73 ps at tt, 45.06 ps at ss and 12.72 ps at ff (largest error over the last 32 reference cycles of 1.4 us), from the CI run of commit 0f3b94e, on the first-cut tank, PFD and pump and before vnear and the 1.09 kohm div_cml loads. It has not been run on the netlists of this revision. `make loop-states` ran once at tt on the netlists of commit 101fdd4: count_error 0 and correction_sign 1 from both divider start states, first errors within 0.2 ps, and steps that differ by up to 5.2 ps with the phase of fb2 against ref2 (doc/failures/divider-half-rate-kickback.md).
 
