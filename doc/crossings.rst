@@ -1,12 +1,13 @@
 Crossing corners
 ================
 
-The sign-off corners pair slow devices with heat and low supply, and fast devices with cold and high
-supply. The specification's ranges also allow the crossings below, which are run once on each block's
-shortest bench, outside CI, by ``make crossings``. Every figure here comes from the schematic (hand-written
-SPICE of kit devices with estimated wire loads), since no layout is extracted yet.
-The pump and osc runs were made on the first-cut PFD, pump and tank, and have not been rerun since the
-PFD and pump revision and the follower-biased varactor bias.
+The sign-off corners pair slow devices with heat and low supply, and fast devices with cold and high supply.
+The specification's ranges also allow the crossings below, which are run once on each block's shortest
+bench, outside CI, by ``make crossings``. Every figure here comes from the schematic (hand-written SPICE of
+kit devices with estimated wire loads), since no layout is extracted yet. The runs are of the netlists of
+commit 551ee36: the PFD and pump with the two-stage dump buffer, the tank with the isolated varactor well
+(its junction to the deep n-well kept as 96 fF), the 0.5 kohm vctrl filter and replicas at 0.65 of the bias
+current, div_cml with its 1.09 kohm loads, and the filter with its 0.36 pF c2 plate.
 
 .. list-table::
    :header-rows: 1
@@ -35,163 +36,219 @@ PFD and pump revision and the follower-biased varactor bias.
      - ``--corner fs``
 
 The configuration crossings/aubclk.toml includes signoff/aubclk.toml, and with it the locked limits, and
-adds the four corners that ``--at`` cannot express. It takes the name aubclk so that the limits it
-includes remain its own. The mismatch rows are left out with ``--samples 0``, and sf and fs are run on the
-buffer bench alone, for the duty cycle. ``crossings/run.py`` runs one bench at a time and keeps each
-command's output and the table of rows that signoff leaves in build/crossings/.
+adds the four corners that ``--at`` cannot express. It takes the name aubclk so that the limits it includes
+remain its own. It also sets ``patience = 2``, which doubles every bench time-out. The first runs here, on
+the tank with the kit's pw2dn diode for the well junction and with 20-minute time-outs, took up to 19
+minutes of CPU and 22 minutes of wall time at a crossing on a loaded machine, and one pump run at ff hot
+timed out with no figure. The mismatch rows are left out with ``--samples 0``, and sf and fs are run on the
+buffer bench alone, for the duty cycle.
 
-Results
--------
+``crossings/run.py`` starts each command in its own folder under build/crossings/, up to ``--jobs`` at once
+(``JOBS`` of ``make crossings``), and keeps each command's output, the table of rows that signoff leaves and
+the CPU time of the run (user and system time of the signoff process and everything it ran, ngspice
+included). It exits 1 when a run leaves no table or a row is not measured. The buffer, divider, pump and osc
+benches run one ngspice deck at a time. The buffer, pump and osc runs were made in a clean export of commit
+551ee36 with the crossings/ files described here, by ``python3 crossings/run.py --jobs 2 buffer pump`` and
+``python3 crossings/run.py --jobs 3 osc``, which is what ``make crossings`` runs with BENCHES and JOBS after
+its package check. The divider runs were made on commit 5f36a13 by
+``python3 crossings/run.py --jobs 3 buffer divider pump``, and the divider's cells and bench are the same in
+both commits.
 
-The buffer bench prints the duty cycle of clk_out_p and clk_out_n, and its row holds both to 45 to 55 %.
-The divider bench prints the edges of the unbroken band of tried input frequencies (3.2, 3.5, 4.0, 4.6 and
-5.0 GHz) around 4.0 GHz that divides by exactly 32, held to at most 3.5 and at least 4.6 GHz, and ref2 with
-the divider disabled, held to 62 to 63 MHz.
+Output buffer and divider
+-------------------------
+
+Every figure below is of the schematic, from ``signoff sim crossings/aubclk.toml BENCH --samples 0 -j 1``
+with the crossing's arguments from the table above. The buffer bench prints the duty cycle of clk_out_p and
+clk_out_n from 6 to 12 ns, and its row holds both to 45 to 55 %. The divider bench drives div_cml from a
+sine source, so it does not depend on the tank. It prints the edges of the unbroken band of tried input
+frequencies (3.2, 3.5, 4.0, 4.6 and 5.0 GHz) around 4.0 GHz that divides by exactly 32, held to at most 3.5
+and at least 4.6 GHz, and ref2 with the divider disabled, held to 62 to 63 MHz.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 8 14 38 10 20
+   :widths: 10 16 52 10 12
 
-   * - Block
-     - Bench
+   * - Bench
      - Crossing
      - Figures
      - Result
-     - Command
-   * - output buffer
-     - buffer
+     - CPU (s)
+   * - buffer
      - ss cold
-     - duty_pct 49.91 and 49.98 %, outbuf_ma 0.572, tank_ghz 3.729, tank_peak_v 0.783
-     - pass
-     - ``signoff sim crossings/aubclk.toml buffer --samples 0 -j 1 --corner ss --at temp=-40``
-   * - output buffer
-     - buffer
+     - duty_pct 50.11 to 50.20 %, outbuf_ma 0.568, tank_ghz 3.706, tank_peak_v 0.781
+     - met
+     - 18.9
+   * - buffer
      - ff hot, low supply
-     - duty_pct 50.56 and 50.61 %, outbuf_ma 0.696, tank_ghz 4.138, tank_peak_v 0.725
-     - pass
-     - ``signoff sim crossings/aubclk.toml buffer --samples 0 -j 1 --corner ff --at temp=125 --at vdd=1.71``
-   * - output buffer
-     - buffer
+     - duty_pct 50.54 to 50.60 %, outbuf_ma 0.691, tank_ghz 4.106, tank_peak_v 0.723
+     - met
+     - 14.5
+   * - buffer
      - tt, res and cap high
-     - duty_pct 49.95 and 50.02 %, outbuf_ma 0.634 to 0.635, tank_ghz 3.743, tank_peak_v 0.812
-     - pass
-     - ``signoff sim crossings/aubclk.toml buffer --samples 0 -j 1 --corner tt_rc_high``
-   * - output buffer
-     - buffer
+     - duty_pct 49.97 to 50.06 %, outbuf_ma 0.629 to 0.630, tank_ghz 3.716, tank_peak_v 0.812
+     - met
+     - 16.0
+   * - buffer
      - tt, res and cap low
-     - duty_pct 49.91 and 49.97 %, outbuf_ma 0.693, tank_ghz 4.114, tank_peak_v 0.829
-     - pass
-     - ``signoff sim crossings/aubclk.toml buffer --samples 0 -j 1 --corner tt_rc_low``
-   * - output buffer
-     - buffer
+     - duty_pct 49.95 to 50.02 %, outbuf_ma 0.688, tank_ghz 4.081, tank_peak_v 0.826
+     - met
+     - 14.2
+   * - buffer
      - sf
-     - duty_pct 50.17 and 50.23 %, outbuf_ma 0.655, tank_ghz 3.940, tank_peak_v 0.818
-     - pass
-     - ``signoff sim crossings/aubclk.toml buffer --samples 0 -j 1 --corner sf``
-   * - output buffer
-     - buffer
+     - duty_pct 50.21 to 50.28 %, outbuf_ma 0.649 to 0.650, tank_ghz 3.910, tank_peak_v 0.815
+     - met
+     - 14.7
+   * - buffer
      - fs
-     - duty_pct 49.66 and 49.72 %, outbuf_ma 0.669 to 0.670, tank_ghz 3.904, tank_peak_v 0.821
-     - pass
-     - ``signoff sim crossings/aubclk.toml buffer --samples 0 -j 1 --corner fs``
-   * - feedback divider
-     - divider
+     - duty_pct 49.68 to 49.76 %, outbuf_ma 0.665, tank_ghz 3.875, tank_peak_v 0.822
+     - met
+     - 14.1
+   * - divider
      - ss cold
-     - div_fmin_ok_ghz 3.2, div_fmax_ok_ghz 5.0, ref2_mhz_en_low 62.5, div_ma 1.12, div_off_ua 11.5
-     - pass
-     - ``signoff sim crossings/aubclk.toml divider --samples 0 -j 1 --corner ss --at temp=-40``
-   * - feedback divider
-     - divider
+     - div_fmin_ok_ghz 3.2, div_fmax_ok_ghz 5.0, ref2_mhz_en_low 62.5, div_ma 1.09, div_off_ua 11.5
+     - met
+     - 269.2
+   * - divider
      - ff hot, low supply
-     - div_fmin_ok_ghz 3.2, div_fmax_ok_ghz 5.0, ref2_mhz_en_low 62.5, div_ma 1.33, div_off_ua 172
-     - pass
-     - ``signoff sim crossings/aubclk.toml divider --samples 0 -j 1 --corner ff --at temp=125 --at vdd=1.71``
-   * - feedback divider
-     - divider
+     - div_fmin_ok_ghz 3.2, div_fmax_ok_ghz 5.0, ref2_mhz_en_low 62.5, div_ma 1.27, div_off_ua 172
+     - met
+     - 268.2
+   * - divider
      - tt, res and cap high
-     - div_fmin_ok_ghz 3.2, div_fmax_ok_ghz 5.0, ref2_mhz_en_low 62.5, div_ma 1.24, div_off_ua 95.4
-     - pass
-     - ``signoff sim crossings/aubclk.toml divider --samples 0 -j 1 --corner tt_rc_high``
-   * - feedback divider
-     - divider
+     - div_fmin_ok_ghz 3.2, div_fmax_ok_ghz 5.0, ref2_mhz_en_low 62.5, div_ma 1.21, div_off_ua 95.4
+     - met
+     - 272.5
+   * - divider
      - tt, res and cap low
-     - div_fmin_ok_ghz 3.2, div_fmax_ok_ghz 5.0, ref2_mhz_en_low 62.5, div_ma 1.48, div_off_ua 95.4
-     - pass
-     - ``signoff sim crossings/aubclk.toml divider --samples 0 -j 1 --corner tt_rc_low``
+     - div_fmin_ok_ghz 3.2, div_fmax_ok_ghz 5.0, ref2_mhz_en_low 62.5, div_ma 1.42, div_off_ua 95.4
+     - met
+     - 255.2
 
-The buffer runs use the first-cut tank and measure from 6 to 12 ns. An earlier set of buffer runs on the
-class-C tank that has since been withdrawn failed at ss cold, where that tank died after its kick (design
-failure note, class-C core, third attempt). The divider bench drives div_cml from a sine source and does not
-depend on the tank.
-
-Every divider run above uses the netlists with the 1.09 kohm loads in div_cml. Before that change the divider
-failed at ff, 125 C and 1.71 V: it divided by 29.2 at 3.2 GHz and gave at most 3 fb edges from 3.5 to
-5.0 GHz, because div_cml lost its state. The bench then printed div_fmin_ok_ghz 5.0 and div_fmax_ok_ghz 3.2,
-an empty band, which failed divider_low and divider_high, while ref2_standby passed at 62.5 MHz. The cause
-and the fix are in the design failure notes (div_cml lost its state at the fast corner when hot).
+The first fb edge after the divider's two presets falls 4.00 to 4.01 input cycles apart at every crossing,
+as at tt. Before div_cml took its 1.09 kohm loads the divider failed at ff hot with low supply, because
+div_cml lost its state (design failure note, div_cml lost its state at the fast corner when hot). An earlier
+set of buffer runs on the class-C tank that has since been withdrawn failed at ss cold, where that tank died
+after its kick (design failure note, class-C core, third attempt).
 
 Charge pump
 -----------
 
-The pump bench of the first-cut PFD and pump prints the pump current at trim code 8, its up and down mismatch
-at vdd/2, the largest trim step, the vmon trips, the capacitance on vctrl, the oscillator gain and the spur
-from the vctrl ripple.
+Every figure below is of the schematic, from ``signoff sim crossings/aubclk.toml pump --samples 0 -j 1``
+with the crossing's arguments. The pump bench prints the pump current at trim code 8, the largest trim step,
+the PFD overlap, the gate swing of the pump switches, the move of vctrl with the pump disabled, the hold
+error after the start-up wait, and the spur at the lock point of highest gain with the oscillator running.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 56 30
+   :widths: 14 46 28 12
 
    * - Crossing
      - Figures
      - Result
+     - CPU (s)
    * - ss cold
-     - spur_dbc -53.69, trim_step_max_pct 5.13, icp_ua 370.3, icp_mismatch_pct -3.12, vmon_low_v 0.3355,
-       vmon_high_v 1.284, cvctrl_pf 0.512, kvco_mhz_per_v 173.9
-     - pass (ref_spur, trim_step)
+     - spur_dbc -56.81, trim_step_max_pct 5.132, overlap_ps 183.6, gate_swing_pct 94.61, disabled_mv
+       0.029, hold_error_mv 11.88, icp_ua 370.3, pump_mismatch_pct 6.353, static_offset_ps 8.803,
+       vmon_high_v 1.284, kvco_mhz_per_v 283.7, cvctrl_pf 1.035
+     - hold_settling missed (11.88 mV against at most 10), pump_disabled not measured, the others met
+     - 595.1
    * - ff hot, low supply
-     - spur_dbc -45.11, trim_step_max_pct 4.99, icp_ua 443.0, icp_mismatch_pct 2.20, vmon_low_v 0.3375,
-       vmon_high_v 1.431, cvctrl_pf 0.545, kvco_mhz_per_v 217.6
-     - pass (ref_spur, trim_step)
+     - spur_dbc -55.60, trim_step_max_pct 4.986, overlap_ps 146.7, gate_swing_pct 90.39, disabled_mv
+       3.571, hold_error_mv 1.808, icp_ua 443.0, pump_mismatch_pct 8.473, static_offset_ps 5.736,
+       vmon_high_v 1.431, kvco_mhz_per_v 253.3, cvctrl_pf 0.805
+     - pump_disabled missed (3.571 mV against at most 2), the others met
+     - 767.8
    * - tt, res and cap high
-     - spur_dbc -50.71, trim_step_max_pct 4.96, icp_ua 379.4, icp_mismatch_pct -0.29, vmon_low_v 0.3535,
-       vmon_high_v 1.437, cvctrl_pf 0.521, kvco_mhz_per_v 165.2
-     - pass (ref_spur, trim_step)
+     - spur_dbc -70.84, trim_step_max_pct 4.957, overlap_ps 152.8, gate_swing_pct 92.04, disabled_mv
+       0.034, hold_error_mv 4.734, icp_ua 379.4, pump_mismatch_pct 5.916, static_offset_ps 8.094,
+       vmon_high_v 1.437, kvco_mhz_per_v 262.9, cvctrl_pf 0.830
+     - pump_disabled not measured, the others met
+     - 606.6
    * - tt, res and cap low
-     - spur_dbc -46.82, trim_step_max_pct 4.96, icp_ua 501.9, icp_mismatch_pct -0.58, vmon_low_v 0.3535,
-       vmon_high_v 1.421, cvctrl_pf 0.542, kvco_mhz_per_v 203.7
-     - pass (ref_spur, trim_step)
+     - spur_dbc -68.05, trim_step_max_pct 4.957, overlap_ps 153.0, gate_swing_pct 92.04, disabled_mv
+       0.042, hold_error_mv 1.477, icp_ua 501.9, pump_mismatch_pct 7.159, static_offset_ps 5.318,
+       vmon_high_v 1.421, kvco_mhz_per_v 246.9, cvctrl_pf 0.848
+     - pump_disabled not measured, the others met
+     - 619.2
 
-At ss cold vmon's high trip falls to 1.284 V, 76 mV below vdd - 0.35 V, because its high comparator's nfet
-pair runs in triode (the vmon-high-offset row of the pending list). The spur at ff hot with low supply is
-within 5 dB of its limit.
+Two rows are missed. At ss cold the hold run leaves vctrl 11.88 mV above vdd/2 after the 1.05 us wait from
+vdd, and 8.97 mV below it from 0. Both errors are still falling at the end of the wait (by a factor of 0.72
+and 0.82 over the last 106 ns), so the switched divider and c1 have not finished settling. At ff hot with
+low supply the disabled pump moves vctrl by 3.571 mV. vctrl rises smoothly from the start of the run, before
+the first reference edge and with no step at any PFD edge, by 2.67 mV in 8 ns and then by 0.32 mV over the
+last 10 ns. On the filter's 30 pF that points at a steady current of the order of 1 uA into vctrl from the
+disabled pump at 125 C, rather than at charge from its switches. The sign-off ff corner is cold and does not
+show it. Neither is fixed.
+
+At the three other crossings signoff prints pump_disabled as not measured. It takes a figure this far below
+the limit (0.029 to 0.042 mV against 2 mV) for one printed without its unit's prefix, unless the pump bench
+lists disabled_mv in as_printed, which it does not yet. The figures are in mV.
+
+The same four pump runs on commit 5f36a13, whose tank still had the kit's pw2dn diode for the well junction,
+gave the same rows within 0.3 dB of spur, and the first of them at ff hot timed out after 20 minutes of wall
+time (750.6 s of CPU) with no figure, before ``patience = 2`` was set. The static up and down currents part
+by 5.9 to 8.5 % at the vmon window ends (pump_mismatch_pct, no row, on the pending list as at the sign-off
+corners), while the lock offset stays within 8.8 ps (static_offset_ps). At ss cold vmon's high trip falls to
+1.284 V, 76 mV below vdd - 0.35 V, because its high comparator's nfet pair runs in triode (on the pending
+list).
 
 Oscillator
 ----------
 
+Every figure below is of the schematic, from ``signoff sim crossings/aubclk.toml osc --samples 0 -j 1`` with
+the crossing's arguments. The osc bench measures every band's tuning over the vmon window once the tank's
+slow bias nodes have settled, the core's stress and saturation at the crests, the start-up gain at rest and
+the supply pushing. When a bias node sits more than 10 mV from its operating point in a measuring window, it
+withholds the frequency figures (range, overlap, reach and Kvco) and leaves them in tuning_figures.csv.
+
 .. list-table::
    :header-rows: 1
-   :widths: 14 56 30
+   :widths: 14 46 28 12
 
    * - Crossing
      - Figures
      - Result
+     - CPU (s)
    * - ss cold
-     - fmin_ghz 3.375, fmax_ghz 4.216, overlap_pct 176.4, reach 1.50 below and 1.29 above, kvco least
-       132.1 MHz/V, kvco_ratio 1.357, amplitude 1.616 V, saturation margin -0.256 V, stress 1.736 V
-     - range, overlap, reach, kvco_least and tank_stress pass; kvco_flatness, tank_amplitude and
-       tank_saturation fail, as at the sign-off corners
+     - frequency figures withheld, amplitude_max_vpk_diff 1.606 V, sat_margin_v -0.255, vmax_pair_v
+       1.728, vmax_pair_tank_v 1.802, startup_gain_min 1.123, tank_ma 3.707, pushing -170.3 MHz/V
+     - range_low, range_high, band_overlap, band_reach_below, band_reach_above, kvco_least and
+       kvco_flatness not measured; tank_amplitude and tank_saturation missed; tank_stress,
+       tank_stress_all and tank_startup met
+     - 572.7
    * - ff hot, low supply
-     - fmin_ghz 3.782, fmax_ghz 4.640, overlap_pct 242.8, reach 1.75 below and 1.77 above, kvco least
-       157.8 MHz/V, kvco_ratio 1.346, amplitude 1.524 V, saturation margin -0.238 V, stress 1.669 V
-     - as ss cold
+     - fmin_ghz 3.751, fmax_ghz 4.613, overlap_pct 280.6, reach 2.097 below and 1.801 above,
+       kvco_mhz_per_v 188.4, kvco_ratio 1.548, amplitude_max_vpk_diff 1.515 V, sat_margin_v -0.254,
+       vmax_pair_v 1.655, vmax_pair_tank_v 1.738, startup_gain_min 1.341, tank_ma 4.125
+     - kvco_flatness, tank_amplitude and tank_saturation missed, the others met
+     - 639.1
+   * - tt, res and cap high
+     - fmin_ghz 3.358, fmax_ghz 4.238, overlap_pct 205.3, reach 1.801 below and 1.333 above,
+       kvco_mhz_per_v 148.6, kvco_ratio 2.312, amplitude_max_vpk_diff 1.681 V, sat_margin_v -0.268,
+       vmax_pair_v 1.810, vmax_pair_tank_v 1.831, startup_gain_min 1.191, tank_ma 3.995
+     - kvco_flatness, tank_amplitude and tank_saturation missed, the others met
+     - 647.1
+   * - tt, res and cap low
+     - fmin_ghz 3.730, fmax_ghz 4.572, overlap_pct 296.4, reach 2.272 below and 1.800 above,
+       kvco_mhz_per_v 185.1, kvco_ratio 1.476, amplitude_max_vpk_diff 1.679 V, sat_margin_v -0.253,
+       vmax_pair_v 1.806, vmax_pair_tank_v 1.826, startup_gain_min 1.475, tank_ma 4.071
+     - kvco_flatness, tank_amplitude and tank_saturation missed, the others met
+     - 779.1
 
-The commands were ``signoff sim crossings/aubclk.toml BENCH --samples 0 -j 1`` followed by
-``--corner ss --at temp=-40`` and ``--corner ff --at temp=125 --at vdd=1.71``, for the pump also
-``--corner tt_rc_high`` and ``--corner tt_rc_low``.
+kvco_flatness, tank_amplitude and tank_saturation are missed at the sign-off corners too, and stand on the
+pending list. At ss cold the bench withheld its frequency figures because the varactor bias (vr) sat more than
+10 mV, and up to 12.98 mV, from its operating point in 10 measuring windows of 9 bands, most at vctrl
+0.455 V, so seven rows
+are not measured there. The withheld figures, which no row judges, are fmin_ghz 3.350, fmax_ghz 4.209,
+overlap_pct 201.9, reach 1.882 below and 1.269 above, kvco_mhz_per_v 157.3 and kvco_ratio 2.069. At ff hot
+with low supply the core devices conduct for 69.7 % of the period (conduction_pct), against 50 to 55 % at
+the other crossings. The same osc runs on commit 5f36a13, whose tank still had the kit's pw2dn diode for the
+well junction, gave the same rows, with fmin_ghz and fmax_ghz within 1 MHz and kvco_ratio within 0.025, at
+849 to 1133 s of CPU against 573 to 779 s here.
 
-Not yet run
------------
+Not run
+-------
 
-The osc bench at tt with res and cap high and low, and the loop bench at every crossing, are not run. The
-osc runs were stopped to free the machine for the CI run, and the loop bench takes 30 to 40 minutes of CPU
-for each crossing. They are run with ``make crossings BENCHES="osc loop"``.
+The loop bench is not run at any crossing, because it takes 33 to 44 minutes of CPU a corner (its own cpu_s
+at tt, ss and ff). It would be run with ``make crossings BENCHES="loop"``, and note that the loop bench
+itself runs up to three ngspice decks at once.

@@ -64,3 +64,5 @@ Two other ways were tried. A sweep that passed over every band at one vctrl leve
 Runs `signoff sim signoff/aubclk.toml osc --corner C --out build/sim/tank-c5-C` (schematic). The longer levels add 48 ns to the 418 ns deck. The bench took 600, 466 and 581 s of CPU at tt, ss and ff with the machine at a load of 5 to 7 on 8 cores, against 538, 539 and 545 s for the previous revision at a load near 5, so tt sits at the 600 s budget.
 
 The shorter gate resistors load the tank, and the least loaded Q fell from 7.41, 6.91 and 7.71 to 6.70, 6.39 and 6.69 at tt, ss and ff. The core's larger bias at rest keeps the start-up gain above 1 (see the note on start-up at rest).
+
+At ss with res and cap high, 1.71 V and -40 C (a crossing, `signoff sim crossings/aubclk.toml osc --samples 0 -j 1 --corner ss --at temp=-40`, schematic, netlists of commit 551ee36), vr sat more than 10 mV off its operating point in 10 measuring windows, most of them at vctrl 0.455 V. The largest offset was 12.98 mV. The bench therefore withheld its frequency figures there. The withheld values still meet range, overlap and reach (fmin 3.350 and fmax 4.209 GHz, overlap 201.9 %, reach 1.882 below and 1.269 above). Not fixed.
