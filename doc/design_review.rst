@@ -201,16 +201,22 @@ its test is not built, the case stands on signoff/pending and says so here. Figu
        bias on a vdd divider.
      - costs jitter and supply rejection
      - Not in the netlist.
-     - The model bench's jitter estimate lists the bias network as a source. The osc bench prints the supply
+     - The model bench's jitter estimate lists the bias network as a source: 496.7 fs of 0.647 ps at tt, most
+       of it the flicker of the 0.5 by 1 um nb mirrors on the varactor bias. The osc bench prints the supply
        pushing at the band nearest 4.0 GHz (-138, -128 and -159 MHz/V at tt, ss and ff). The varactor bias
-       is ground-referenced and follower-driven. The core gate filters and replicas are unchanged. Pending.
+       is ground-referenced and follower-driven. A revision with shared two-section core gate filters near
+       0.8 MHz, a filtered vr follower and 2.8 by 8 um mirrors met every osc row at tt, ss and ff and cut the
+       share to 152 fs at tt (model bench), but the model bench's kick run stopped at a pwl corner at ss and
+       ff, so it is not in the netlist (design failure note, tank bias network). Pending.
    * - R3-6
      - Bias resistors load the tank to an effective Q of 8.3 to 8.9.
      - costs start-up margin, noise and power
      - Not in the netlist.
      - The osc bench prints the loaded Q of everything but the core by band: 6.70, 6.39 and 6.69 at its lowest
        at tt, ss and ff, lowered from 7.41, 6.91 and 7.71 by the 0.76 kohm varactor gate resistors that let
-       the gates settle (R3-8). Pending.
+       the gates settle (R3-8). Those resistors take about 12 % of the loss in every band and are held by
+       the osc bench's 2.0 ns read. 100 kohm bank resistors raise band 0's Q from 7.02 to 7.52 at tt in the
+       revision that is not yet in the netlist. Pending.
    * - R3-7
      - The hold path settles with about 0.93 us at tt against a 1.05 us start-up wait.
      - costs placement margin and lock time
