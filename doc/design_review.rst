@@ -207,7 +207,7 @@ its test is not built, the case stands on signoff/pending and says so here. Figu
        is ground-referenced and follower-driven. A revision with shared two-section core gate filters near
        0.8 MHz, a filtered vr follower and 2.8 by 8 um mirrors met every osc row at tt, ss and ff and cut the
        share to 152 fs at tt (model bench), but the model bench's kick run stopped at a pwl corner at ss and
-       ff, so it is not in the netlist (design failure note, tank bias network). Pending.
+       ff, so it is not in the netlist (commit 4606ed8 holds it and its design failure note). Pending.
    * - R3-6
      - Bias resistors load the tank to an effective Q of 8.3 to 8.9.
      - costs start-up margin, noise and power
