@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/aubclk.toml
 
-.PHONY: setup build test lock full-loop loop-states tuning gmid signoff
+.PHONY: setup build test lock full-loop loop-states drift tuning gmid signoff
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -28,6 +28,10 @@ full-loop: setup
 # the transistor run at tt from two divider start states, after the centre settling run, outside CI
 loop-states: setup
 	signoff sim bench/full_loop.toml states --corner tt --out build/loop_states
+
+# the drift bench at tt, ss and ff, outside CI because it takes 10 to 13 minutes of CPU a corner
+drift: setup
+	for corner in tt ss ff; do signoff sim bench/drift.toml drift --corner $$corner --out build/drift-$$corner || echo "signoff sim exited $$?: see the rows above"; done
 
 # the plot is drawn whenever the run left its tuning data, even with a row missed or pending
 tuning: setup

@@ -136,9 +136,9 @@ its test is not built, the case stands on signoff/pending and says so here. Figu
        the logic bench checks against the window bench's within 2 mV, and at the window bench's tt
        separations for the plan's parameters. The drift bench chooses the band by the search's count rule and
        the lock verdicts at -40 C and holds it at 125 C, and the reverse, at 121.9, 125 and 128.1 MHz. The least
-       reach left inside the vmon window is the row temperature_drift (at least 0 steps), met at tt and ss. At ff
-       vmon's high comparator never trips at 125 C, so the row has no figure there and the case stays on the
-       pending list.
+       reach left inside the vmon window is the row temperature_drift (at least 0 steps), met at tt and ss by
+       ``make drift`` outside CI. At ff vmon's high comparator never trips at 125 C, so the row has no figure
+       there, and the case stays on the pending list.
    * - R2-2
      - A lock verdict window that opens at release sees vctrl's acquisition excursion past the vmon
        threshold, refuses lock and defines no next step.

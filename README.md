@@ -98,9 +98,6 @@ The project's own configuration adds rows from the design review, the pump and t
 | ref2_standby (ref2_mhz_en_low) | 62 to 63 MHz | 62.5 | 62.5 | 62.5 | divider |
 | window_inner_low (inner_low_mv) | 60 to 140 mV | 98 | 93 | 103 | window |
 | window_inner_high (inner_high_mv) | 60 to 140 mV | 98 | 121 | 83 | window |
-| temperature_drift (reach_min_steps), pending | at least 0 steps | 1.114 | 0.779 | no figure | drift |
-
-The drift bench (`signoff sim signoff/aubclk.toml drift`) chooses the band as the search and the lock verdicts would at -40 C and holds it at 125 C, and the reverse, at 121.9, 125 and 128.1 MHz, and prints the least reach left inside the vmon window in band steps. At ff vmon's high comparator does not trip at 125 C, so the bench gives no figure there (doc/failures/vmon-high-hot.md, pending).
 
 The tank is voltage-limited rather than current-limited. Its core devices conduct for 52 to 57 % of the period (osc bench, largest device), and the tank draws about 4.0 mA at tt. Of that, about 0.3 mA feeds the two pmos followers that hold the varactor gate bias and the bank supply, and about 0.15 mA the nmos follower that holds the varactors' isolated p-well near 0.42 V. The well keeps every fet on the tank nodes under 1.95 V (tank_stress_all), and the replicas run at 0.65 of the bias current so that every band starts from rest at every corner (tank_startup). A 0.5 kohm resistor between vctrl and the varactors takes the ripple at twice the oscillator frequency on vctrl, which vmon and vnear share, from 98 mV to VTTRIP mV peak to peak at tt (loop bench, vctrl_ripple_mv: VRIPPLES mV at tt, ss and ff), and the filter's c2 plate was cut to 0.36 pF for the larger vctrl load. A third attempt at a current-limited class-C core was built and measured but withdrawn, because it broke rows of the loop that are met here. Its netlist is in commit 06c5600, and its figures and the reasons are in doc/failures/vco-class-c-third-attempt.md. The PFD and pump carry a reset chain of two minimum-length inverters with full-swing tapered drivers, switches parked when the pump is disabled, hold by a switched divider, and a two-stage dump buffer that follows vctrl over the whole vmon window. The pump bench's lock offset stays within 8.9 ps at 0.35 V, vdd/2 and vdd - 0.35 V at every corner, though the static up and down currents still part by about 6 % at the window ends (doc/failures/pump-dump-buffer-range.md, pending). The pump bench takes ref_spur at the lock point of highest gain, with the oscillator running and the feedback at the pump's lock offset. The osc bench also prints the supply pushing (-138.4, -128.3 and -159.3 MHz/V at the band nearest 4.0 GHz at tt, ss and ff) and the loaded Q of everything but the core (6.70, 6.39 and 6.69 at its lowest). The review's cases and their status are in doc/design_review.rst, and the crossing runs in doc/crossings.rst. The plots are doc/plots/tuning_tt.png (osc bench at tt), doc/plots/lock_tt.png (the loop bench's centre settling run at tt) and doc/plots/phase_noise_tt.png (model bench at tt, estimate), all from the CI run above.
 
@@ -120,6 +117,7 @@ It also needs ngspice 45, the sky130A PDK under $PDK_ROOT, GNU make, Icarus Veri
 | `make full-loop` | The whole transistor loop for 1.4 us at tt (`signoff sim bench/full_loop.toml loop --corner tt`), outside CI, and its lock plot under build/full_loop/ |
 | `make tuning` | Runs the osc bench at tt and writes doc/plots/tuning_tt.png |
 | `make noise` | Runs the model bench at tt and writes doc/plots/phase_noise_tt.png |
+| `make drift` | Runs the drift bench at tt, ss and ff (`signoff sim bench/drift.toml drift --corner CORNER`), outside CI: the band is chosen as the search and the lock verdicts would at -40 C and held at 125 C, and the reverse, at 121.9, 125 and 128.1 MHz, and the row temperature_drift holds the least reach left inside the vmon window (at least 0 steps). Last recorded result, on the netlists of commit 5f36a13 (schematic): 1.114 steps at tt, 0.779 at ss, no figure at ff, where vmon's high comparator does not trip at 125 C (doc/failures/vmon-high-hot.md, pending) |
 | `make crossings` | Runs the buffer and divider benches (BENCHES="osc pump" adds more, JOBS=3 runs three at once) at the crossing corners, outside CI; results in doc/crossings.rst |
 | `make build` | Regenerates the gm/ID tables into build/ and compares them with the committed ones |
 | `make signoff` | `signoff run signoff/aubclk.toml`, every bench at every corner |
