@@ -75,7 +75,7 @@ its test is not built, the case stands on signoff/pending and says so here. Figu
      - Crossover centred at 2.8 MHz, 4-bit trim in steps of at most 6 %, TRIM_TABLE from the model.
      - The model bench (``signoff sim signoff/aubclk.toml model``) evaluates every band that can lock, at both
        ends of its lock range, at 121.9, 125 and 128.1 MHz, with the trim table fitted at the corner:
-       bw_min_mhz 1.325, 1.179 and 1.406 and bw_max_mhz 5.626, 5.726 and 5.583 at tt, ss and ff. bandwidth_low
+       bw_min_mhz 1.324, 1.17 and 1.405 and bw_max_mhz 5.62, 5.725 and 5.583 at tt, ss and ff. bandwidth_low
        is pending: Kvco over a band's lock range spans more than 4:1, so no trim table holds 2 to 4 MHz. A pump
        reference that follows 1/Kvco held 2.33 to 3.48 MHz at every corner in the model once the up source was
        widened, but missed lock_edge_high at ss and was not taken (design failure note, bandwidth and margin
@@ -203,7 +203,7 @@ its test is not built, the case stands on signoff/pending and says so here. Figu
      - Not in the netlist.
      - The model bench's jitter estimate lists the bias network as a source: 496.7 fs of 0.647 ps at tt, most
        of it the flicker of the 0.5 by 1 um nb mirrors on the varactor bias. The osc bench prints the supply
-       pushing at the band nearest 4.0 GHz (-138, -128 and -159 MHz/V at tt, ss and ff). The varactor bias
+       pushing at the band nearest 4.0 GHz (-139, -130 and -159 MHz/V at tt, ss and ff). The varactor bias
        is ground-referenced and follower-driven. A revision with shared two-section core gate filters near
        0.8 MHz, a filtered vr follower and 2.8 by 8 um mirrors met every osc row at tt, ss and ff and cut the
        share to 152 fs at tt (model bench), but the model bench's kick run stopped at a pwl corner at ss and
@@ -261,7 +261,7 @@ its test is not built, the case stands on signoff/pending and says so here. Figu
      - The pump bench finds the lock point of highest gain from 3.901 to 4.099 GHz inside the vmon window,
        over the bands within 1.5 steps of 4.099 GHz, measures the pump's lock offset there, and takes the ripple with the oscillator
        running at that band and the feedback lagging by that offset.
-     - Row ref_spur: -69.4, -62.7 and -70.4 dBc at tt, ss and ff. Six kit mismatch seeds at tt, run outside
+     - Row ref_spur: -69.6, -63.7 and -70.6 dBc at tt, ss and ff. Six kit mismatch seeds at tt, run outside
        signoff on the first-cut tank, gave -68.9 to -52.6 dBc. No row holds the spur over mismatch
        (pending, ref-spur-mismatch).
    * - R3-13

@@ -126,4 +126,4 @@ The bandwidth is met at every corner in the model, but the attempt is not taken 
 
 ## Committed netlists
 
-With the isolated-well tank, the vctrl filter and the two-stage dump buffer, the model bench gives 1.325 to 5.626 MHz at tt, 1.179 to 5.726 MHz at ss and 1.406 to 5.583 MHz at ff, with a least margin of 56.6 degrees at ss. Kvco at the lock cases runs from about 40 to 275 MHz/V. Not fixed.
+With the isolated-well tank, the vctrl filter and the two-stage dump buffer, the model bench gives 1.324 to 5.62 MHz at tt, 1.17 to 5.725 MHz at ss and 1.405 to 5.583 MHz at ff (.ci/run of commit a36c9e5, with the well junction as its capacitance), with a least margin of 56.66 degrees at ss. Kvco at the lock cases runs from about 40 to 275 MHz/V. Not fixed.

@@ -36,4 +36,6 @@ The ripple is largest in the middle of the window, where the varactor's capacita
 
 The tank's vctrl load grows with the wider varactors and the higher vr, by 0.14, 0.15 and 0.14 pF at tt, ss and ff (0.374, 0.455 and 0.295 pF before, 0.515, 0.603 and 0.436 pF after, .ac at 1 MHz with the oscillator at rest and vctrl at vdd/2, scratch deck). The loop filter's c2 plate was cut from 0.50 to 0.36 pF to keep c2 near 1.15 pF in all.
 
-Not fixed: in the middle of the window the ripple stays at 11 to 27 mV, above the few millivolts aimed at, and the loop has not been run with the filter.
+In the whole pll the loop bench's transistor run measures vctrl between pump pulses at the centre lock point (vctrl_ripple_mv): 15.56, 10.78 and 25.64 mV peak to peak at tt, ss and ff (`.ci/run` of commit a36c9e5, schematic), against 98 mV at tt before the filter.
+
+Not fixed: in the middle of the window the ripple stays at 11 to 27 mV, above the few millivolts aimed at.
