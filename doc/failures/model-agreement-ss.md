@@ -25,4 +25,4 @@ The changes were weighed one at a time on the settling runs and block runs of th
 | spline through the four levels, pump curve with vctrl held by a source | | 8.83 | |
 | stand-in polynomials, pump curve with the filter and vctrl loads (kept) | 4.60 | 5.26 | 2.79 |
 
-With the two-stage dump buffer, the isolated-well tank and its vctrl filter, the loop bench in CI gives agreement_pct of 4.301 % at tt, 5.288 % at ss and 3.878 % at ff (schematic).
+With the two-stage dump buffer, the isolated-well tank and its vctrl filter, the loop bench gives agreement_pct of 4.291 % at tt, 6.346 % at ss and 3.53 % at ff (`.ci/run` of commit a36c9e5, schematic).
