@@ -88,6 +88,36 @@ def kick_shifts(crossings, kicks, settle):
     return shifts, np.array(phases)
 
 
+def kick_charges(time, current, kicks, half_width, least=3):
+    """Charge (C) of each current pulse, the trapezoid of the samples within half_width of its centre.
+
+    The trapezoid of the simulator's own time points is the charge that its integration delivered,
+    which a behavioural source without breakpoints can leave some percent off the nominal pulse.
+    """
+    time, current = paired(time, current, 3, "time and current")
+    kicks = np.asarray(kicks, dtype=float)
+    if kicks.ndim != 1 or kicks.size < 1 or not np.all(np.isfinite(kicks)) or np.any(np.diff(kicks) <= 0):
+        raise MeasureError("kicks must be a finite, increasing 1-D array")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    if not half_width > 0 or (kicks.size > 1 and np.min(np.diff(kicks)) <= 2 * half_width):
+        raise MeasureError("the kicks' windows must be positive and apart")
+    charges = []
+    for index, kick in enumerate(kicks):
+        start, stop = kick - half_width, kick + half_width
+        if start < time[0] or stop > time[-1]:
+            raise MeasureError(f"kick {index} at {kick * 1e9:.4f} ns is outside the run")
+        inside = (time > start) & (time < stop)
+        if np.count_nonzero(inside) < least:
+            raise MeasureError(f"kick {index} has {np.count_nonzero(inside)} samples, fewer than {least}")
+        grid = np.concatenate(([start], time[inside], [stop]))
+        charges.append(float(np.trapezoid(np.interp(grid, time, current), grid)))
+    charges = np.array(charges)
+    if np.any(charges <= 0):
+        raise MeasureError(f"a kick carries no charge or charge of the wrong sign: {charges}")
+    return charges
+
+
 def noise_rms(frequency, density, low, high):
     """rms of a one-sided noise amplitude density (unit/sqrt(Hz)) between low and high, trapezoid."""
     frequency, density = paired(frequency, density, 2, "frequency and density")

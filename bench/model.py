@@ -9,7 +9,7 @@ from scipy.interpolate import PchipInterpolator
 
 from bench import blocks, measure
 from bench.measure_loop import settled_frequency
-from bench.measure_model import (kick_shifts, noise_rms, nodeset_lines, operating_point, pfd_timing,
+from bench.measure_model import (kick_charges, kick_shifts, noise_rms, nodeset_lines, operating_point, pfd_timing,
                                  settling_constant, slope_at_crossings)
 from bench.window import window_trips
 from bench.spice import PARENTS, Corner, SimulationError, deck, figure, read_table, run
@@ -466,14 +466,20 @@ def kick_run(corner, lines, gates, frequency, extra=()):
     period = 1 / frequency
     kicks = [OSC_SETTLE + (index * KICK_SPACING + index / KICKS) * period for index in range(KICKS)]
     peak = 2 * KICK_CHARGE / KICK_WIDTH
-    points = ["0 0"]
+    points = ["0, 0"]
     for kick in kicks:
-        points += [f"{kick - KICK_WIDTH / 2:.6e} 0", f"{kick:.6e} {peak:.6e}", f"{kick + KICK_WIDTH / 2:.6e} 0"]
+        points += [f"{kick - KICK_WIDTH / 2:.6e}, 0", f"{kick:.6e}, {peak:.6e}", f"{kick + KICK_WIDTH / 2:.6e}, 0"]
     stop = kicks[-1] + KICK_SPACING * period
-    body = lines + [f"ikick 0 outp pwl({' '.join(points)})",
+    # the pwl of a b source extends its last segment, so it ends on a flat one
+    points.append(f"{stop + period:.6e}, 0")
+    # A behavioural source, so that the kicks set no breakpoints: the tank stopped on "timestep too small"
+    # at a corner of a pwl current source at ss and ff. Trap then samples each kick where it steps, and
+    # the charge is read back through vkick rather than taken as KICK_CHARGE.
+    body = lines + [f"bkick 0 kick i=pwl(time, {', '.join(points)})", "vkick kick outp 0",
                     f".ic v(outp)={vdd / 2 + 0.2:g} v(outn)={vdd / 2 - 0.2:g}"]
     step = period / STEPS_PER_CYCLE
-    saved = " ".join(["v(outp)", "v(outn)", "i(vvddo)"] + [f"v({gate})" for gate in gates] + list(extra))
+    saved = " ".join(["v(outp)", "v(outn)", "i(vvddo)", "i(vkick)"] + [f"v({gate})" for gate in gates]
+                     + list(extra))
     control = f"tran {step:.4e} {stop:.4e} {OSC_SETTLE / 2:.4e} {step:.4e}\nwrdata kicks.dat {saved}"
     run(corner, "kicks", deck(corner, "oscillator charge kicks", "\n".join(body), control))
     return read_table(corner.dir / "kicks.dat"), np.array(kicks)
@@ -639,7 +645,10 @@ def jitter_estimate(corner, params, table, fref=125e6):
     period = float(np.median(np.diff(crossings[crossings > kicks[0]])))
     f0 = 1 / period
     shifts, phases = kick_shifts(crossings, kicks, KICK_SETTLE * period)
-    isf_p = shifts / KICK_CHARGE
+    charges = kick_charges(time, data["i(vkick)"], kicks, KICK_WIDTH)
+    log(f"kick charge {np.min(charges) * 1e15:.2f} to {np.max(charges) * 1e15:.2f} fC against "
+        f"{KICK_CHARGE * 1e15:.0f} fC nominal")
+    isf_p = shifts / charges
     isf_n = jitter.periodic_shift(phases, isf_p, 0.5)
     window = time > kicks[0]
     power = abs(float(np.mean(data["i(vvddo)"][window]))) * corner.vdd

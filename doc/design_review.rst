@@ -200,23 +200,24 @@ its test is not built, the case stands on signoff/pending and says so here. Figu
      - The bias filters pass noise: gate filter corners at 16 to 29 MHz, 1:50 replicas at minimum length, varactor
        bias on a vdd divider.
      - costs jitter and supply rejection
-     - Not in the netlist.
-     - The model bench's jitter estimate lists the bias network as a source: 496.7 fs of 0.647 ps at tt, most
-       of it the flicker of the 0.5 by 1 um nb mirrors on the varactor bias. The osc bench prints the supply
-       pushing at the band nearest 4.0 GHz (-139, -130 and -159 MHz/V at tt, ss and ff). The varactor bias
-       is ground-referenced and follower-driven. A revision with shared two-section core gate filters near
-       0.8 MHz, a filtered vr follower and 2.8 by 8 um mirrors met every osc row at tt, ss and ff and cut the
-       share to 152 fs at tt (model bench), but the model bench's kick run stopped at a pwl corner at ss and
-       ff, so it is not in the netlist (commit 4606ed8 holds it and its design failure note). Pending.
+     - In the netlist.
+     - The core gates of each polarity share a two-section filter whose corner is near 0.8 MHz, the vr follower's
+       gate and its pull-up's gate sit behind 0.2 us filters, and the nb mirrors on the varactor bias are 2.8 by
+       8 um. The model bench's jitter estimate puts the bias network at 152.2, 138.4 and 161.2 fs at tt, ss and
+       ff, against 496.7, 398.8 and 408.0 fs before, about 12 % of the jitter power behind the pump
+       (``signoff sim signoff/aubclk.toml model``, schematic). It adds the four core gates as independent
+       sources, so the figure is on the low side. The osc bench met every row it met before and prints the
+       supply pushing at the band nearest 4.0 GHz (-141.7, -127.8 and -159.7 MHz/V). The varactor bias is
+       ground-referenced and follower-driven. The model bench's kick run drives its kicks from a behavioural
+       source, since a pwl source stopped it at ss and ff (design failure note on the tank bias network).
    * - R3-6
      - Bias resistors load the tank to an effective Q of 8.3 to 8.9.
      - costs start-up margin, noise and power
-     - Not in the netlist.
-     - The osc bench prints the loaded Q of everything but the core by band: 6.70, 6.39 and 6.69 at its lowest
-       at tt, ss and ff, lowered from 7.41, 6.91 and 7.71 by the 0.76 kohm varactor gate resistors that let
-       the gates settle (R3-8). Those resistors take about 12 % of the loss in every band and are held by
-       the osc bench's 2.0 ns read. 100 kohm bank resistors raise band 0's Q from 7.02 to 7.52 at tt in the
-       revision that is not yet in the netlist. Pending.
+     - Bank resistors in the netlist, varactor gate resistors pending.
+     - The osc bench prints the loaded Q of everything but the core by band. 100 kohm bank resistors raise band
+       0's Q from 7.02 to 7.52 at tt. The least Q (band 15, 6.70, 6.39 and 6.80 at tt, ss and ff) is set by
+       the 0.76 kohm varactor gate resistors, which take about 12 % of the loss in every band and are held by
+       the osc bench's 2.0 ns settle read (R3-8). Pending (bias-loading).
    * - R3-7
      - The hold path settles with about 0.93 us at tt against a 1.05 us start-up wait.
      - costs placement margin and lock time

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from bench.measure import MeasureError
-from bench.measure_model import (kick_shifts, nodeset_lines, noise_rms, operating_point, pfd_timing, settling_constant,
+from bench.measure_model import (kick_charges, kick_shifts, nodeset_lines, noise_rms, operating_point, pfd_timing, settling_constant,
                                  slope_at_crossings)
 
 PERIOD = 250e-12
@@ -160,3 +160,46 @@ def test_nodeset_lines_cover_every_node_but_skipped():
     assert "v(n09)=0.9" in settings and "v(n04)=0.4" in settings
     with pytest.raises(MeasureError):
         nodeset_lines({"n00": 0.0}, skip={"n00"})
+
+
+
+def triangle_pulses(centres, charges, width, step):
+    """Triangles of the given charges and base width at the centres, sampled every step."""
+    time = np.arange(0.0, centres[-1] + 4 * width, step)
+    current = np.zeros_like(time)
+    for centre, charge in zip(centres, charges):
+        current += 2 * charge / width * np.clip(1 - np.abs(time - centre) / (width / 2), 0, None)
+    return time, current
+
+
+def test_kick_charges_of_fine_triangles_in_both_orders():
+    centres = np.array([20e-12, 60e-12])
+    for charges in ([10e-15, 30e-15], [30e-15, 10e-15]):
+        time, current = triangle_pulses(centres, charges, 5e-12, 0.01e-12)
+        assert kick_charges(time, current, centres, 5e-12) == pytest.approx(charges, rel=1e-3, abs=0)
+
+
+def test_kick_charges_follow_the_samples():
+    # a 5 ps, 20 fC triangle seen only at its base and at 1.5 ps from it: 0.6 of its peak there
+    peak = 8e-3
+    time = np.array([0.0, 17.5e-12, 19e-12, 22.5e-12, 40e-12])
+    current = np.array([0.0, 0.0, 0.6 * peak, 0.0, 0.0])
+    charge = kick_charges(time, current, np.array([20e-12]), 5e-12, least=2)
+    assert charge == pytest.approx([0.6 * 5e-12 * peak / 2], rel=1e-9, abs=0)
+
+
+def test_kick_charges_reject_bad_input():
+    centres = np.array([20e-12, 60e-12])
+    time, current = triangle_pulses(centres, [20e-15, 20e-15], 5e-12, 0.1e-12)
+    with pytest.raises(MeasureError):
+        kick_charges(time, -current, centres, 5e-12)
+    with pytest.raises(MeasureError):
+        kick_charges(time, current, centres[::-1], 5e-12)
+    with pytest.raises(MeasureError):
+        kick_charges(time, current, np.array([20e-12, 1e-9]), 5e-12)
+    garbled = current.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError):
+        kick_charges(time, garbled, centres, 5e-12)
+    with pytest.raises(MeasureError):
+        kick_charges(time[::60], current[::60], centres, 5e-12)
