@@ -4,7 +4,8 @@ Crossing corners
 The sign-off corners pair slow devices with heat and low supply, and fast devices with cold and high supply.
 The specification's ranges also allow the crossings below, which are run once on each block's shortest
 bench, outside CI, by ``make crossings``. Every figure here comes from the schematic (hand-written SPICE of
-kit devices with estimated wire loads), since no layout is extracted yet. The runs are of the netlists of
+kit devices with estimated wire loads), since no layout is extracted yet. The osc runs are of commit
+aa9e465, whose tank has the revised bias network (see Oscillator). The other runs are of the netlists of
 commit 551ee36: the PFD and pump with the two-stage dump buffer, the tank with the isolated varactor well
 (its junction to the deep n-well kept as 96 fF), the 0.5 kohm vctrl filter and replicas at 0.65 of the bias
 current, div_cml with its 1.09 kohm loads, and the filter with its 0.36 pF c2 plate.
@@ -47,10 +48,10 @@ buffer bench alone, for the duty cycle.
 (``JOBS`` of ``make crossings``), and keeps each command's output, the table of rows that signoff leaves and
 the CPU time of the run (user and system time of the signoff process and everything it ran, ngspice
 included). It exits 1 when a run leaves no table or a row is not measured. The buffer, divider, pump and osc
-benches run one ngspice deck at a time. The buffer, pump and osc runs were made in a clean export of commit
-551ee36 with the crossings/ files described here, by ``python3 crossings/run.py --jobs 2 buffer pump`` and
-``python3 crossings/run.py --jobs 3 osc``, which is what ``make crossings`` runs with BENCHES and JOBS after
-its package check. The divider runs were made on commit 5f36a13 by
+benches run one ngspice deck at a time. The buffer and pump runs were made in a clean export of commit
+551ee36 with the crossings/ files described here, by ``python3 crossings/run.py --jobs 2 buffer pump``, and
+the osc runs in a clean checkout of commit aa9e465 by ``python3 crossings/run.py --jobs 3 osc``, which is
+what ``make crossings`` runs with BENCHES and JOBS after its package check. The divider runs were made on commit 5f36a13 by
 ``python3 crossings/run.py --jobs 3 buffer divider pump``, and the divider's cells and bench are the same in
 both commits.
 
@@ -210,41 +211,42 @@ withholds the frequency figures (range, overlap, reach and Kvco) and leaves them
      - Result
      - CPU (s)
    * - ss cold
-     - frequency figures withheld, amplitude_max_vpk_diff 1.606 V, sat_margin_v -0.255, vmax_pair_v
-       1.728, vmax_pair_tank_v 1.802, startup_gain_min 1.123, tank_ma 3.707, pushing -170.3 MHz/V
+     - frequency figures withheld, amplitude_max_vpk_diff 1.630 V, sat_margin_v -0.277, vmax_pair_v
+       1.732, vmax_pair_tank_v 1.799, startup_gain_min 1.123, tank_ma 3.723, pushing -170.1 MHz/V
      - range_low, range_high, band_overlap, band_reach_below, band_reach_above, kvco_least and
        kvco_flatness not measured; tank_amplitude and tank_saturation missed; tank_stress,
        tank_stress_all and tank_startup met
-     - 572.7
+     - 604.1
    * - ff hot, low supply
-     - fmin_ghz 3.751, fmax_ghz 4.613, overlap_pct 280.6, reach 2.097 below and 1.801 above,
-       kvco_mhz_per_v 188.4, kvco_ratio 1.548, amplitude_max_vpk_diff 1.515 V, sat_margin_v -0.254,
-       vmax_pair_v 1.655, vmax_pair_tank_v 1.738, startup_gain_min 1.341, tank_ma 4.125
+     - fmin_ghz 3.751, fmax_ghz 4.589, overlap_pct 289.4, reach 2.100 below and 1.899 above,
+       kvco_mhz_per_v 189.4, kvco_ratio 1.448, amplitude_max_vpk_diff 1.553 V, sat_margin_v -0.281,
+       vmax_pair_v 1.669, vmax_pair_tank_v 1.738, startup_gain_min 1.343, tank_ma 4.126
      - kvco_flatness, tank_amplitude and tank_saturation missed, the others met
-     - 639.1
+     - 657.5
    * - tt, res and cap high
-     - fmin_ghz 3.358, fmax_ghz 4.238, overlap_pct 205.3, reach 1.801 below and 1.333 above,
-       kvco_mhz_per_v 148.6, kvco_ratio 2.312, amplitude_max_vpk_diff 1.681 V, sat_margin_v -0.268,
-       vmax_pair_v 1.810, vmax_pair_tank_v 1.831, startup_gain_min 1.191, tank_ma 3.995
+     - fmin_ghz 3.358, fmax_ghz 4.212, overlap_pct 210.0, reach 1.834 below and 1.367 above,
+       kvco_mhz_per_v 147.6, kvco_ratio 2.225, amplitude_max_vpk_diff 1.707 V, sat_margin_v -0.290,
+       vmax_pair_v 1.815, vmax_pair_tank_v 1.830, startup_gain_min 1.191, tank_ma 4.003
      - kvco_flatness, tank_amplitude and tank_saturation missed, the others met
-     - 647.1
+     - 669.0
    * - tt, res and cap low
-     - fmin_ghz 3.730, fmax_ghz 4.572, overlap_pct 296.4, reach 2.272 below and 1.800 above,
-       kvco_mhz_per_v 185.1, kvco_ratio 1.476, amplitude_max_vpk_diff 1.679 V, sat_margin_v -0.253,
-       vmax_pair_v 1.806, vmax_pair_tank_v 1.826, startup_gain_min 1.475, tank_ma 4.071
+     - fmin_ghz 3.730, fmax_ghz 4.550, overlap_pct 302.7, reach 2.312 below and 1.840 above,
+       kvco_mhz_per_v 184.4, kvco_ratio 1.452, amplitude_max_vpk_diff 1.713 V, sat_margin_v -0.282,
+       vmax_pair_v 1.814, vmax_pair_tank_v 1.826, startup_gain_min 1.475, tank_ma 4.077
      - kvco_flatness, tank_amplitude and tank_saturation missed, the others met
-     - 779.1
+     - 501.7
 
-kvco_flatness, tank_amplitude and tank_saturation are missed at the sign-off corners too, and stand on the
-pending list. At ss cold the bench withheld its frequency figures because the varactor bias (vr) sat more than
-10 mV, and up to 12.98 mV, from its operating point in 10 measuring windows of 9 bands, most at vctrl
-0.455 V, so seven rows
-are not measured there. The withheld figures, which no row judges, are fmin_ghz 3.350, fmax_ghz 4.209,
-overlap_pct 201.9, reach 1.882 below and 1.269 above, kvco_mhz_per_v 157.3 and kvco_ratio 2.069. At ff hot
-with low supply the core devices conduct for 69.7 % of the period (conduction_pct), against 50 to 55 % at
-the other crossings. The same osc runs on commit 5f36a13, whose tank still had the kit's pw2dn diode for the
-well junction, gave the same rows, with fmin_ghz and fmax_ghz within 1 MHz and kvco_ratio within 0.025, at
-849 to 1133 s of CPU against 573 to 779 s here.
+These osc runs are of commit aa9e465, whose tank has the shared core gate filters, the filtered vr follower
+and the 100 kohm bank resistors (design failure note on the tank bias network), made with ``python3
+crossings/run.py --jobs 3 osc`` in a clean checkout. kvco_flatness, tank_amplitude and tank_saturation are
+missed at the sign-off corners too, and stand on the pending list. At ss cold the bench withheld its
+frequency figures because the varactor bias (vr) sat more than 10 mV, and up to 12.00 mV, from its
+operating point in 8 measuring windows, those of the odd bands at vctrl 0.455 V, so seven rows are not
+measured there. The withheld figures, which no row judges, are fmin_ghz 3.351, fmax_ghz 4.186, overlap_pct
+208.1, reach 1.927 below and 1.287 above, kvco_mhz_per_v 155.9 and kvco_ratio 2.083. At ff hot with low
+supply the core devices conduct for 69.9 % of the period (conduction_pct), against 50 to 55 % at the other
+crossings. The osc runs on the tank before that revision (commit 551ee36) withheld the same figures at ss
+cold, with vr up to 12.98 mV off in 10 windows, and gave the other rows the same verdicts.
 
 Not run
 -------
