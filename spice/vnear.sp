@@ -1,7 +1,7 @@
 .subckt vnear vdd vss vctrl vnear_low vnear_high
 * thresholds, 0.1 V inside the vmon trips at tt, 5 uA
-xrl1 vdd high_ref vss sky130_fd_pr__res_high_po w=0.35 l=89.2 ; long by the 30 mV that vmon's high comparator trips below its tap
-xrl2 high_ref low_ref vss sky130_fd_pr__res_high_po w=0.35 l=175.3
+xrl1 vdd high_ref vss sky130_fd_pr__res_high_po w=0.35 l=85.8 ; tap 12 mV above 0.1 V inside vmon's, for this comparator's offset at tt
+xrl2 high_ref low_ref vss sky130_fd_pr__res_high_po w=0.35 l=178.7
 xrl3 low_ref vss vss sky130_fd_pr__res_high_po w=0.35 l=88.1
 
 * bias, about 3 uA a branch, as in vmon
