@@ -2,9 +2,12 @@
 of the whole transistor pll started in lock. With the argument states, the ten cycles run from two divider
 start states after the centre settling run alone."""
 
+import itertools
 import json
 import re
 import sys
+import threading
+from concurrent.futures import Future
 from functools import partial
 
 import numpy as np
@@ -55,22 +58,26 @@ FIT_ABOVE = 1
 # the tank's bias nodes still creep by about 3e-5 of frequency in 10 ns after 40 ns of start, well inside
 # the tuning run's own start check
 TUNING_START_NS = 40.0
-# a level of the tuning fit settles for 16 ns before its frequency is read, several times what the
-# varactor gates (0.76 kohm to their follower-held bias) and the vctrl filter take
+# a level of the tuning fit settles for 16 ns before its frequency is read. Read after 10 ns it still sits
+# up to 3.3e-4 (ss) from the value at 16 ns, and after 14 ns within 5e-5
 FIT_LEVEL_NS = 16.0
 
 # pump curve for the model: the source lead of fb behind ref in each copy of the pfd and pump. The pfd sees
-# about 20 ps less, because the ref path carries the larger load. Knees sit closest near the lock offset
-CURVE_LEADS = (-250e-12, -150e-12, -80e-12, -40e-12, -10e-12, 10e-12, 25e-12, 40e-12, 55e-12, 80e-12, 130e-12,
-               190e-12, 260e-12)
+# about 20 ps less, because the ref path carries the larger load. Knees sit closest near the lock offset.
+# The model's step response meets knees from about -10 to 170 ps of pfd error at tt, ss and ff, so the curve
+# ends one knee beyond them. Leaving out the copies at -250, -150 and -80 ps moved agreement_pct by 0.03,
+# 0.01 and 0.17 points at tt, ss and ff through the time steps the copies shared, less than a 5 ps step
+# moves it at tt (0.21)
+CURVE_LEADS = (-40e-12, -10e-12, 10e-12, 25e-12, 40e-12, 55e-12, 80e-12, 130e-12, 190e-12, 260e-12)
 CURVE_STEP = 10e-12
 CURVE_START = 2e-9
 # the model's tuning curve is the stand-in's polynomial sampled this finely, so that its spline follows it
 TUNING_GRID = 49
 
-# decks run side by side, each in its own folder: the three settling runs and the pump curve, the two halves
-# of the tuning fit and the two ten-cycle runs, at most four at once
+# ngspice runs at once at one corner, each in its own folder, because signoff runs the three corners side by
+# side. A run starts as soon as what it needs is there, those on the way to the ten-cycle runs first
 WORKERS = 3
+FIRST, EDGES, CURVE, SPARE = range(4)
 
 # transistor run
 PRESET_ERROR = 50e-12
@@ -94,22 +101,80 @@ def tspc_presets(instance, vdd, state):
     return {f"{instance}.x": vdd * (not state), f"{instance}.y": vdd, f"{instance}.state": vdd * state}
 
 
+class Jobs:
+    """Jobs that wait for the results they need and then for one of a fixed number of slots.
+
+    A free slot goes to the ready job of lowest rank, and jobs of one rank take it in the order they were
+    started. A job's result is set before its slot is freed, so a job that waits for it competes for that
+    slot. Each job holds its slot while its decks run, so the slots bound the ngspice runs at once.
+    """
+
+    def __init__(self, slots):
+        self.free = slots
+        self.pending = []
+        self.order = itertools.count()
+        self.lock = threading.RLock()
+
+    def start(self, rank, function, *needs):
+        """Future of function(*results of needs), called in a slot of the given rank."""
+        future = Future()
+        with self.lock:
+            self.pending.append((rank, next(self.order), future, function, needs))
+        for need in needs:
+            need.add_done_callback(lambda _: self.dispatch())
+        self.dispatch()
+        return future
+
+    def dispatch(self):
+        with self.lock:
+            while self.pending:
+                ready = [job for job in self.pending if all(need.done() for need in job[4])]
+                failed = [job for job in ready if any(need.exception() for need in job[4])]
+                if not failed and (not ready or self.free == 0):
+                    return
+                job = min(failed or ready, key=lambda job: job[:2])
+                self.pending.remove(job)
+                if failed:
+                    job[2].set_exception(next(need.exception() for need in job[4] if need.exception()))
+                    continue
+                self.free -= 1
+                threading.Thread(target=self.run, args=job[2:]).start()
+
+    def run(self, future, function, needs):
+        try:
+            future.set_result(function(*[need.result() for need in needs]))
+        except BaseException as error:
+            future.set_exception(error)
+        with self.lock:
+            self.free += 1
+        self.dispatch()
+
+    def close(self):
+        """Jobs not yet started fail; runs under way finish."""
+        with self.lock:
+            stopped, self.pending = self.pending, []
+        for job in stopped:
+            job[2].set_exception(SimulationError("the bench stopped before this run"))
+
+
 class Blocks:
     """Block measurements at the corner that both runs and the model share."""
 
-    def __init__(self, corner):
+    def __init__(self, corner, jobs):
         self.corner = corner
         vdd = corner.vdd
 
         # band search at mid window beside the short block runs, then curves of the nearest bands across the
-        # window in two runs side by side, with the lane drivers behind outbuf as their input pins
+        # window in two runs side by side, with the lane drivers behind outbuf as their input pins. The fits
+        # need the vmon trips alone, so these run apart from the rest
         middle = vdd / 2
-        probe, short = side_by_side([
-            partial(blocks.tuning, in_folder(corner, "search"), SEARCH_BANDS, [middle], start_ns=TUNING_START_NS,
-                    lanes=False),
-            partial(self.short_runs, in_folder(corner, "blocks"))], WORKERS)
-        (self.low_trip, self.high_trip), (self.r_ohm, self.c1_f, self.c2_f), self.delay_s, self.buffer_s, \
-            self.reference_s = short
+        search = jobs.start(FIRST, partial(blocks.tuning, in_folder(corner, "search"), SEARCH_BANDS, [middle],
+                                           start_ns=TUNING_START_NS, lanes=False))
+        trips = jobs.start(FIRST, partial(blocks.vmon_trips, in_folder(corner, "vmon")))
+        short = jobs.start(EDGES, partial(self.short_runs, in_folder(corner, "blocks")))
+        self.hold = jobs.start(SPARE, partial(blocks.hold_resistance, in_folder(corner, "hold")))
+        probe = search.result()
+        self.low_trip, self.high_trip = trips.result()
         inverse = np.polyfit(SEARCH_BANDS, [1 / probe[band][0] ** 2 for band in SEARCH_BANDS], 2)
         estimate = 1 / np.sqrt(np.polyval(inverse, np.arange(BANDS)))
         centre = int(np.argmin(np.abs(estimate - TARGET)))
@@ -119,16 +184,17 @@ class Blocks:
         if not low + INNER_STEP < high - INNER_STEP:
             raise SimulationError(f"vmon window {self.low_trip:.3f} to {self.high_trip:.3f} V is too narrow")
         split = (len(self.bands) + 1) // 2
+        fits = [jobs.start(FIRST, partial(blocks.tuning, in_folder(corner, f"fit_{index}"), bands, self.levels,
+                                          start_ns=TUNING_START_NS, lanes=False, level_ns=FIT_LEVEL_NS))
+                for index, bands in enumerate((self.bands[:split], self.bands[split:])) if bands]
         self.curves = {}
-        for part in side_by_side([partial(blocks.tuning, in_folder(corner, f"fit_{index}"), bands, self.levels,
-                                          start_ns=TUNING_START_NS, lanes=False, level_ns=FIT_LEVEL_NS)
-                                  for index, bands in enumerate((self.bands[:split], self.bands[split:]))
-                                  if bands], WORKERS):
-            self.curves.update(part)
+        for fit in fits:
+            self.curves.update(fit.result())
+        (self.r_ohm, self.c1_f, self.c2_f), self.delay_s, self.buffer_s, self.reference_s = short.result()
 
     @staticmethod
     def short_runs(corner):
-        return (blocks.vmon_trips(corner), blocks.filter_values(corner), blocks.divider_delay(corner, TARGET),
+        return (blocks.filter_values(corner), blocks.divider_delay(corner, TARGET),
                 blocks.buffer_delay(corner, lambda node: feedback_load(node, "probe")),
                 blocks.buffer_delay(corner, lambda node: reference_load(node, "probe"), edge=SOURCE_EDGE))
 
@@ -239,13 +305,14 @@ def settling_deck(corner, block, name, band, fref, vctrl, plate_side, cycles):
 
 
 def varactor_plate(corner, band, vctrl):
-    """The oscillator's share of the vctrl load (F) and the side (um) of a mim plate that stands for it."""
+    """The oscillator's share of the vctrl load (F), the side (um) of a mim plate that stands for it and the
+    whole load on vctrl besides the filter (F)."""
     parts = blocks.vctrl_parts(corner)
     full = blocks.vctrl_capacitance(corner, band, vctrl, parts=parts)
     own = blocks.vctrl_capacitance(corner, band, vctrl, parts=[part for part in parts if part != "vco"])
     if full - own <= 0:
         raise SimulationError(f"oscillator load on vctrl is {full - own:g} F")
-    return full - own, blocks.mim_plate(corner, full - own)
+    return full - own, blocks.mim_plate(corner, full - own), full
 
 
 def pump_curve(corner, vctrl, plate_side):
@@ -307,16 +374,17 @@ def pump_curve(corner, vctrl, plate_side):
     return errors, charges, overlap
 
 
-def curve_or_error(corner, vctrl, plate_side):
+def curve_or_error(corner, vctrl, plate):
     # a failed curve costs only agreement_pct, so it is returned rather than raised
     try:
-        return pump_curve(corner, vctrl, plate_side)
+        return pump_curve(corner, vctrl, plate[1])
     except (SimulationError, measure.MeasureError) as error:
         return error
 
 
-def settle(corner, block, name, band, fref, vctrl, varactor, side):
+def settle(corner, block, name, band, fref, vctrl, plate):
     """The settling run at one lock point, lengthened until the phase error stops drifting."""
+    varactor, side, _ = plate
     cycles = SETTLE_CYCLES[name]
     while True:
         body, control, stop = settling_deck(corner, block, name, band, fref, vctrl, side, cycles)
@@ -341,8 +409,12 @@ def settle(corner, block, name, band, fref, vctrl, varactor, side):
             "window": last}
 
 
-def model_agreement(corner, block, result, curve):
-    """agreement_pct against the loop model, or None when the model is not in the tree or the pump curve failed."""
+def model_agreement(corner, block, result, curve, pump, hold, load):
+    """agreement_pct against the loop model, or None when the model is not in the tree or the pump curve failed.
+
+    pump holds the static up and down currents of every trim code at the lock point, hold the hold path's
+    resistance and load the capacitance on vctrl besides the filter there.
+    """
     try:
         from model.loop import step_response
         from model.params import LoopParams
@@ -353,10 +425,8 @@ def model_agreement(corner, block, result, curve):
         return None
     errors, charges, overlap = curve
     vdd = corner.vdd
-    up, down = blocks.pump_current(corner, list(range(16)), result["vctrl_preset"])
+    up, down = pump
     currents = (up + down) / 2
-    hold = blocks.hold_resistance(corner)
-    load = blocks.vctrl_capacitance(corner, result["band"], result["vctrl_preset"])
 
     # the model tunes by the stand-in's own polynomials, because a spline through the four levels alone
     # parts from them by up to 1 MHz between the middle levels (ss), which is a frequency step at the start
@@ -478,20 +548,12 @@ def ten_cycles(corner, name, centre, schedule, divider=None):
     return Transistor(corner, divider).ten_cycles(name, centre["band"], centre["vctrl"], centre["mid"], schedule)
 
 
-def centre_chain(corner, block, settling, settling_only):
-    """The centre settling run, then the pre-run and the leading and lagging runs side by side."""
-    centre = settling()
-    if settling_only:
-        return centre, None
-    # a failed transistor run is raised once the settling figures are printed
-    try:
-        runs = reference_schedules(corner, block, centre, Transistor(corner))
-        tables = dict(zip(runs, side_by_side(
-            [partial(ten_cycles, in_folder(corner, name), name, centre, run["schedule"])
-             for name, run in runs.items()], len(runs))))
-    except (SimulationError, measure.MeasureError) as error:
-        return centre, error
-    return centre, (runs, tables)
+def pre_run(corner, block, centre):
+    return reference_schedules(corner, block, centre, Transistor(corner))
+
+
+def ten_cycle_run(corner, name, centre, runs):
+    return ten_cycles(in_folder(corner, name), name, centre, runs[name]["schedule"])
 
 
 def reference_schedules(corner, block, settled, bench):
@@ -549,30 +611,41 @@ def ten_cycle_figures(corner, name, table, run):
 
 def main(settling_only=False):
     corner = Corner()
-    block = Blocks(corner)
+    jobs = Jobs(WORKERS)
+    try:
+        loop_bench(corner, jobs, settling_only)
+    finally:
+        jobs.close()
+
+
+def loop_bench(corner, jobs, settling_only):
+    block = Blocks(corner, jobs)
     points = block.lock_points()
-    plates = {name: varactor_plate(corner, band, vctrl) for name, band, _, vctrl, _ in points}
     cpu_blocks = loop_full.cpu_seconds()
     print(f"blocks: vmon trips {block.low_trip:.4f} and {block.high_trip:.4f} V, filter {block.r_ohm:.0f} ohm "
           f"{block.c1_f * 1e12:.2f} pF {block.c2_f * 1e12:.3f} pF, divider delay {block.delay_s * 1e12:.1f} ps, "
           f"bands {block.bands[0]} to {block.bands[-1]} at {', '.join(f'{v:.3f}' for v in block.levels)} V",
           flush=True)
 
-    # the centre point goes on to the transistor runs as soon as it has settled, beside the edge points
-    jobs = []
+    # the centre point goes on to the pre-run and the ten-cycle runs as soon as it has settled. The edge
+    # points, the pump curve and the pump currents take the slots left
+    plates, settled = {}, {}
     for name, band, fref, vctrl, _ in points:
-        job = partial(settle, in_folder(corner, f"settling_{name}"), block, name, band, fref, vctrl, *plates[name])
-        jobs.append(partial(centre_chain, corner, block, job, settling_only) if name == "centre" else job)
+        rank = FIRST if name == "centre" else EDGES
+        folder = in_folder(corner, f"settling_{name}")
+        plates[name] = jobs.start(rank, partial(varactor_plate, folder, band, vctrl))
+        settled[name] = jobs.start(rank, partial(settle, folder, block, name, band, fref, vctrl), plates[name])
     _, _, _, vctrl, _ = points[0]
-    jobs.append(partial(curve_or_error, in_folder(corner, "pump_curve"), vctrl, plates["centre"][1]))
-    *outcomes, curve = side_by_side(jobs, WORKERS)
-    settled = {point[0]: outcome for point, outcome in zip(points, outcomes)}
-    centre, transistor = settled["centre"]
-    settled["centre"] = centre
+    pump = jobs.start(EDGES, partial(blocks.pump_current, in_folder(corner, "pump_dc"), list(range(16)), vctrl))
+    curve = jobs.start(CURVE, partial(curve_or_error, in_folder(corner, "pump_curve"), vctrl), plates["centre"])
+    if not settling_only:
+        schedules = jobs.start(FIRST, partial(pre_run, corner, block), settled["centre"])
+        tables = {name: jobs.start(FIRST, partial(ten_cycle_run, corner, name), settled["centre"], schedules)
+                  for name in ("leading", "lagging")}
 
     failed = []
     for name, band, fref, vctrl, how in points:
-        result = settled[name]
+        result = settled[name].result()
         print(f"run: settling, {name} lock point, pfd cp lf vmon transistors, oscillator and divider fitted "
               f"at {corner.name}; {how}", flush=True)
         suffix = "" if name == "centre" else f"_{name}"
@@ -594,10 +667,12 @@ def main(settling_only=False):
             figure("band", band)
             figure("vctrl_lock_v", result["vctrl"])
             figure("kvco_mhz_per_v", lock_vctrl(block.levels, block.curves[band], TARGET)[1] / 1e6)
-            agreement = model_agreement(corner, block, result, curve)
+            agreement = model_agreement(corner, block, result, curve.result(), pump.result(), block.hold.result(),
+                                        plates["centre"].result()[2])
             if agreement is not None:
                 figure("agreement_pct", agreement)
 
+    centre = settled["centre"].result()
     summary = {"corner": corner.name, "band": centre["band"], "trim": TRIM_CODE, "vctrl_lock_v": centre["vctrl"],
                "cycles": centre["cycles"],
                "run": "loop bench settling run (pfd, cp, lf, vmon transistors, oscillator and divider fitted)"}
@@ -609,9 +684,8 @@ def main(settling_only=False):
             raise SimulationError("settling runs not settled: " + " ".join(failed))
         return
 
-    if isinstance(transistor, Exception):
-        raise transistor
-    runs, tables = transistor
+    runs = schedules.result()
+    tables = {name: table.result() for name, table in tables.items()}
     start_state = "settling run" if centre["settled"] else "unsettled settling run's last 32 cycles"
     print(f"run: transistor, whole pll, ten reference cycles started in lock from the {start_state}, "
           f"reference {PRESET_ERROR * 1e12:.0f} ps leading and lagging the lock offset", flush=True)
@@ -645,10 +719,14 @@ def main(settling_only=False):
 def divider_states():
     """The transistor run from each divider start state, after the centre settling run alone."""
     corner = Corner()
-    block = Blocks(corner)
+    queue = Jobs(WORKERS)
+    try:
+        block = Blocks(corner, queue)
+    finally:
+        queue.close()
     name, band, fref, vctrl, how = block.lock_points()[0]
-    varactor, side = varactor_plate(corner, band, vctrl)
-    centre = settle(in_folder(corner, "settling_centre"), block, name, band, fref, vctrl, varactor, side)
+    plate = varactor_plate(corner, band, vctrl)
+    centre = settle(in_folder(corner, "settling_centre"), block, name, band, fref, vctrl, plate)
     print(f"run: settling, centre lock point, pfd cp lf vmon transistors, oscillator and divider fitted at "
           f"{corner.name}; {how}; {centre['cycles']} cycles, lock offset {np.mean(centre['errors']) * 1e12:.1f} ps, "
           f"vctrl {centre['vctrl']:.4f} V", flush=True)

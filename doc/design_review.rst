@@ -120,8 +120,8 @@ its test is not built, the case stands on signoff/pending and says so here. Figu
      - The loop bench in CI is the specification's two-run scheme: a settling run with the oscillator and
        divider fitted at the corner, and ten reference cycles of the whole transistor pll. The whole 1.4 us
        transistor loop is ``make full-loop``, outside CI. The model bench measures only the bands it fits.
-     - The loop bench runs its independent decks side by side (design failure note, two-run loop bench over
-       its CPU target), and the model bench took 414, 413 and 455 s of ngspice CPU at tt, ss and ff in the CI of a62e44b against
+     - The loop bench starts each deck as soon as its inputs are there, at most three ngspice runs a corner
+       (design failure note, two-run loop bench over its CPU target), and the model bench took 414, 413 and 455 s of ngspice CPU at tt, ss and ff in the CI of a62e44b against
        934, 912 and 1494 s in the CI of 17f1954. Both print their CPU seconds.
    * - R2-1
      - A band locked cold at ss keeps about 0.1 step of reach, and warming to 125 C with frozen codes can use
@@ -131,14 +131,15 @@ its test is not built, the case stands on signoff/pending and says so here. Figu
        window than the one that flags loss.
      - vnear, a second window comparator at about 0.1 V inside the vmon trips, drives vnear_low and
        vnear_high, and the logic changes band at that inner window while loss of lock stays at the vmon trips.
-       The window bench holds each inner trip 60 to 140 mV inside its outer one at tt, ss and ff (98, 93 and
-       103 mV low, 98, 121 and 83 mV high). The cocotb plant sets vnear at each fitted set's own trips, which
+       The window bench holds each inner trip 60 to 140 mV inside its outer one at tt, ss and ff (101, 96 and
+       107 mV low, 105, 87 and 125 mV high). The cocotb plant sets vnear at each fitted set's own trips, which
        the logic bench checks against the window bench's within 2 mV, and at the window bench's tt
        separations for the plan's parameters. The drift bench chooses the band by the search's count rule and
        the lock verdicts at -40 C and holds it at 125 C, and the reverse, at 121.9, 125 and 128.1 MHz. The least
-       reach left inside the vmon window is the row temperature_drift (at least 0 steps), met at tt and ss by
-       ``make drift`` outside CI. At ff vmon's high comparator never trips at 125 C, so the row has no figure
-       there, and the case stays on the pending list.
+       reach left inside the vmon window is the row temperature_drift (at least 0 steps), met at tt, ss and ff
+       by ``make drift`` outside CI (0.898, 1.042 and 0.9832 steps). vmon's high comparator now trips within
+       1 mV of its tap from -40 to 125 C at every corner (design failure note, vmon: high comparator does not
+       trip at ff and 125 C). The case stays on the pending list only because the drift bench runs outside CI.
    * - R2-2
      - A lock verdict window that opens at release sees vctrl's acquisition excursion past the vmon
        threshold, refuses lock and defines no next step.

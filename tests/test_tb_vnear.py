@@ -23,7 +23,7 @@ def write(tmp_path, data):
 def test_committed_trips_give_the_window_bench_separations():
     corners, run = vnear.load()
     assert "window --corner" in run
-    expected = {"tt": (0.098, 0.098), "ss": (0.093, 0.121), "ff": (0.103, 0.083)}
+    expected = {"tt": (0.101, 0.104), "ss": (0.096, 0.087), "ff": (0.107, 0.125)}
     for corner, (low, high) in expected.items():
         assert vnear.separations(corners[corner]) == pytest.approx((low, high), rel=1e-6, abs=0)
 

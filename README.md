@@ -45,9 +45,9 @@ The loop bench (bench/loop.py) follows the specification's two-run scheme, becau
 
 The settling run keeps the pfd, pump, filter, vmon and vnear as transistors and replaces the oscillator and the feedback divider by a continuous-time stand-in fitted to those runs. The stand-in integrates the oscillator's phase on a capacitor, divides it by 32, delays it by the divider's delay and reaches the pfd through a kit buffer, with a mim capacitor on vctrl for the varactor's load. The run starts from preset codes and voltages with the reference 0.2 ns ahead and runs 160 reference cycles at the centre lock point and 224 at the edge points, and twice as many where the means of the last two 32-cycle spans still differ by 2 ps or more. A run that has not settled then gives no figure. The stand-in follows its fitted cubic between the outer tuning levels and goes on along the end slopes outside them, because a cubic can turn over where a tank only flattens. It runs at the lock point nearest vdd/2 at 125 MHz (phase_error_ps, and agreement_pct against the model's response to the same start) and at lock points 50 mV inside both vmon trips, reached by the choice of band and reference frequency (phase_error_low_ps and phase_error_high_ps).
 
-For agreement_pct the model tunes by the stand-in's own polynomials and takes the pump's charge a period against the phase error from a block run at the centre lock point: thirteen copies of the pfd and pump, each with its own filter, vmon, vnear and varactor load, fed through the settling run's buffers with the reference from 250 ps behind to 260 ps ahead. The static currents alone left out the pump's switching charge, which sets the lock offset (doc/failures/model-agreement-ss.md).
+For agreement_pct the model tunes by the stand-in's own polynomials and takes the pump's charge a period against the phase error from a block run at the centre lock point: ten copies of the pfd and pump, each with its own filter, vmon, vnear and varactor load, fed through the settling run's buffers with the reference from 40 ps behind to 260 ps ahead. The model's step response meets the curve's knees from about -10 to 170 ps of pfd error at every corner, so the curve ends one knee beyond them. The static currents alone left out the pump's switching charge, which sets the lock offset (doc/failures/model-agreement-ss.md).
 
-The transistor run takes the whole pll, every block as transistors, from the centre settling run's vctrl and filter voltages. A 30 ns pre-run with the pump off finds the feedback edges and period, and two runs of ten reference cycles follow with the reference 50 ps ahead of and behind the settling run's lock offset. They give count_error, correction_sign and power_mw, and vctrl_ripple_mv, the largest peak-to-peak ripple on vctrl between pump pulses once its mean over one oscillator period is taken out (vmon and vnear sit on the same net). Both runs start from one state, so what they share (the whole pll's small frequency offset from the stand-in at the same vctrl) is taken out, and each run's first error and pump charge are judged against the mean of the two. The reference of these runs comes from a behavioural source with the same corners as a pwl, because ngspice stopped the whole pll at a pwl breakpoint in one run or another (doc/failures/loop-transient-breakpoints.md). The bench runs independent decks side by side, each in a folder of its own, at most four at once. Every figure's run is printed beside it.
+The transistor run takes the whole pll, every block as transistors, from the centre settling run's vctrl and filter voltages. A 30 ns pre-run with the pump off finds the feedback edges and period, and two runs of ten reference cycles follow with the reference 50 ps ahead of and behind the settling run's lock offset. They give count_error, correction_sign and power_mw, and vctrl_ripple_mv, the largest peak-to-peak ripple on vctrl between pump pulses once its mean over one oscillator period is taken out (vmon and vnear sit on the same net). Both runs start from one state, so what they share (the whole pll's small frequency offset from the stand-in at the same vctrl) is taken out, and each run's first error and pump charge are judged against the mean of the two. The reference of these runs comes from a behavioural source with the same corners as a pwl, because ngspice stopped the whole pll at a pwl breakpoint in one run or another (doc/failures/loop-transient-breakpoints.md). The bench runs its decks side by side, each in a folder of its own and at most three at once. A run starts as soon as the runs it needs have ended, and a freed slot goes first to the runs on the way to the ten-cycle runs (band search, tuning fit, centre settling run, pre-run). Every figure's run is printed beside it.
 
 `make full-loop` runs the whole transistor loop for 1.4 us at tt (bench/loop_full.py in the configuration bench/full_loop.toml), outside CI. Its last recorded result is a phase error of 26.73 ps at tt, 45.06 ps at ss and 12.72 ps at ff (largest error over the last 32 reference cycles of 1.4 us), from the CI run of commit 0f3b94e, on the first-cut tank, PFD and pump and before vnear and the 1.09 kohm div_cml loads. It has not been run on the netlists of this revision. `make loop-states` ran once at tt on the netlists of commit 101fdd4: count_error 0 and correction_sign 1 from both divider start states, first errors within 0.2 ps, and steps that differ by up to 5.2 ps with the phase of fb2 against ref2 (doc/failures/divider-half-rate-kickback.md).
 
@@ -55,7 +55,7 @@ The bandwidth rows are not met. Kvco at the model's lock cases runs from about 4
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| TRIM_TABLE | 9 | 9 | 10 | 11 | 10 | 13 | 11 | 13 | 12 | 14 | 13 | 11 | 9 | 9 | 10 | 10 |
+| TRIM_TABLE | 7 | 8 | 12 | 12 | 14 | 14 | 15 | 14 | 15 | 15 | 15 | 15 | 15 | 15 | 15 | 15 |
 
 The jitter estimate by source, in fs rms from 10 kHz to 62.5 MHz (model bench):
 
@@ -111,13 +111,13 @@ It also needs ngspice 45, the sky130A PDK under $PDK_ROOT, GNU make, Icarus Veri
 
 | Command | What it does |
 |---|---|
-| `make lock` | Installs the Python packages, runs the loop bench at tt (`signoff sim signoff/aubclk.toml loop --corner tt`, the two-run scheme, about 20 minutes), prints the lock result and writes doc/plots/lock_tt.png from the settling run, also while loop rows are pending |
+| `make lock` | Installs the Python packages, runs the loop bench at tt (`signoff sim signoff/aubclk.toml loop --corner tt`, the two-run scheme, about 15 minutes), prints the lock result and writes doc/plots/lock_tt.png from the settling run, also while loop rows are pending |
 | `make test` | Installs the Python packages and runs the tests of the project's own measurement, model and logic-bench code |
 | `make loop-states` | The loop bench's transistor run at tt from two divider start states (`signoff sim bench/full_loop.toml states --corner tt`), outside CI |
 | `make full-loop` | The whole transistor loop for 1.4 us at tt (`signoff sim bench/full_loop.toml loop --corner tt`), outside CI, and its lock plot under build/full_loop/ |
 | `make tuning` | Runs the osc bench at tt and writes doc/plots/tuning_tt.png |
 | `make noise` | Runs the model bench at tt and writes doc/plots/phase_noise_tt.png |
-| `make drift` | Runs the drift bench at tt, ss and ff (`signoff sim bench/drift.toml drift --corner CORNER`), outside CI: the band is chosen as the search and the lock verdicts would at -40 C and held at 125 C, and the reverse, at 121.9, 125 and 128.1 MHz, and the row temperature_drift holds the least reach left inside the vmon window (at least 0 steps). Last recorded result, on the netlists of commit 5f36a13 (schematic): 1.114 steps at tt, 0.779 at ss, no figure at ff, where vmon's high comparator does not trip at 125 C (doc/failures/vmon-high-hot.md, pending) |
+| `make drift` | Runs the drift bench at tt, ss and ff (`signoff sim bench/drift.toml drift --corner CORNER`), outside CI: the band is chosen as the search and the lock verdicts would at -40 C and held at 125 C, and the reverse, at 121.9, 125 and 128.1 MHz, and the row temperature_drift holds the least reach left inside the vmon window (at least 0 steps). Last recorded result, `signoff sim bench/drift.toml drift --corner CORNER` on the netlists of commit fd0069c (schematic): 0.898 steps at tt, 1.042 at ss and 0.9832 at ff, met at every corner, in 640, 503 and 786 s of CPU (pending only because it runs outside CI) |
 | `make crossings` | Runs the buffer and divider benches (BENCHES="osc pump" adds more, JOBS=3 runs three at once) at the crossing corners, outside CI; results in doc/crossings.rst |
 | `make build` | Regenerates the gm/ID tables into build/ and compares them with the committed ones |
 | `make signoff` | `signoff run signoff/aubclk.toml`, every bench at every corner |

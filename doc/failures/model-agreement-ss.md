@@ -12,7 +12,7 @@ Three causes were found by replaying the model on the settling runs and block ru
 
 The pump curve comes from switching transients in the pump, not from the DC currents, so it cannot be taken from the static pump run. The loop bench now measures it as a block run at the centre lock point: thirteen copies of the pfd and pump, each fed by the settling run's reference and feedback buffers and loads, with the reference leading by -250 to 260 ps, each driving its own filter, vmon, vnear and varactor plate preset at the lock point. A 0 V source between pump and filter gives the charge of the second period. The model's step response takes this curve in place of the pump currents and mismatch, and its band curves are the stand-in's own polynomials sampled at 49 points.
 
-With both changes the loop bench gives agreement_pct of 4.602 % at tt, 5.257 % at ss and 2.789 % at ff (schematic, `signoff sim` of the loop bench at ss and ff and of its settling runs alone at tt, with the netlists of a62e44b). The settling runs and every other figure of them are unchanged. The pump curves put the lock offset at 16.6, 19.7 and 8.6 ps, against 16.97, 20.49 and 8.77 ps in the settling runs' last 32 cycles. The largest remaining difference at ss, 11 ps at the ninth cycle, is in the last approach to the lock offset, which the circuit makes faster than the model. The curve's block run adds about 400 to 470 s of ngspice CPU a corner, beside the settling runs.
+With both changes the loop bench gives agreement_pct of 4.602 % at tt, 5.257 % at ss and 2.789 % at ff (schematic, `signoff sim` of the loop bench at ss and ff and of its settling runs alone at tt, with the netlists of a62e44b). The settling runs and every other figure of them are unchanged. The pump curves put the lock offset at 16.6, 19.7 and 8.6 ps, against 16.97, 20.49 and 8.77 ps in the settling runs' last 32 cycles. The largest remaining difference at ss, 11 ps at the ninth cycle, is in the last approach to the lock offset, which the circuit makes faster than the model. The curve's block run adds about 400 to 470 s of ngspice CPU a corner, beside the settling runs. The curve later went from thirteen copies to ten, with the reference leading by -40 to 260 ps, because the model's step response meets the curve only between about -10 and 170 ps of pfd error. Replayed on the curves of the CI run of commit a36c9e5 without the three outer copies, the model gave the same agreement_pct, and the ten-copy deck itself moved agreement_pct from 4.291 to 4.321 % at tt, 6.346 to 6.354 % at ss and 3.53 to 3.358 % at ff (`signoff sim signoff/aubclk.toml loop`, schematic, netlists of commit e882bdd), inside the 0.2 points that a 5 ps step in place of 10 ps moves it at tt.
 
 The changes were weighed one at a time on the settling runs and block runs of the a62e44b CI run (agreement_pct at tt, ss and ff):
 
