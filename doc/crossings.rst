@@ -183,7 +183,7 @@ show it. Neither is fixed.
 
 At the three other crossings signoff prints pump_disabled as not measured. It takes a figure this far below
 the limit (0.029 to 0.042 mV against 2 mV) for one printed without its unit's prefix, unless the pump bench
-lists disabled_mv in as_printed, which it does not yet. The figures are in mV.
+lists disabled_mv in as_printed, which it did not in these runs and does now. The figures are in mV.
 
 The same four pump runs on commit 5f36a13, whose tank still had the kit's pw2dn diode for the well junction,
 gave the same rows within 0.3 dB of spur, and the first of them at ff hot timed out after 20 minutes of wall
