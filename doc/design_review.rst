@@ -75,7 +75,7 @@ its test is not built, the case stands on signoff/pending and says so here. Figu
      - Crossover centred at 2.8 MHz, 4-bit trim in steps of at most 6 %, TRIM_TABLE from the model.
      - The model bench (``signoff sim signoff/aubclk.toml model``) evaluates every band that can lock, at both
        ends of its lock range, at 121.9, 125 and 128.1 MHz, with the trim table fitted at the corner:
-       bw_min_mhz 1.324, 1.17 and 1.405 and bw_max_mhz 5.62, 5.725 and 5.583 at tt, ss and ff. bandwidth_low
+       bw_min_mhz 1.114, 1.447 and 0.9698 and bw_max_mhz 5.934, 5.293 and 5.964 at tt, ss and ff. bandwidth_low
        is pending: Kvco over a band's lock range spans more than 4:1, so no trim table holds 2 to 4 MHz. A pump
        reference that follows 1/Kvco held 2.33 to 3.48 MHz at every corner in the model once the up source was
        widened, but missed lock_edge_high at ss and was not taken (design failure note, bandwidth and margin
@@ -225,8 +225,9 @@ its test is not built, the case stands on signoff/pending and says so here. Figu
      - Hold switches a divider of two 0.87 kohm res_high_po resistors onto vctrl, about 1 mA while held. A pump
        that does not run parks its output switches off and its dump switches on through transmission gates.
      - The pump bench runs hold for 64 ref2 cycles at 128.1 MHz from vctrl at 0 and at vdd (row hold_settling,
-       at most 10 mV: 2.8, 5.8 and 2.8 mV at tt, ss and ff) and toggles up and dn with cp_en low (row
-       pump_disabled, at most 2 mV: 0.01, 0.09 and 0.02 mV).
+       at most 10 mV: 4.8, 9.0 and 3.8 mV at tt, ss and ff with the 37.5 pF C1 that the phase margin at the
+       vmon high trip needs, design failure note, loop filter: phase margin at the vmon high trip at ff) and
+       toggles up and dn with cp_en low (row pump_disabled, at most 2 mV: 0.04, 0.13 and 0.04 mV).
    * - R3-8
      - The osc bench measures before the varactor bias settles.
      - history-dependent error

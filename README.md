@@ -16,28 +16,28 @@ aubclk is a 4.0 GHz integer-N charge-pump PLL in sky130 at 1.8 V. It makes the f
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit a36c9e5 on a clean clone (2026-12-21, `signoff run signoff/aubclk.toml`, 2545 s in all), from the bench in the last column at tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). `signoff sim signoff/aubclk.toml BENCH --corner CORNER` gives the same figures for one bench and corner. Benches simulate the schematic (hand-written SPICE of kit devices with estimated wire loads), since no layout is extracted yet. Model figures come from the z-domain loop fitted at that corner to the model bench's own block runs. Jitter and phase noise are estimates from .noise at the oscillator cycle's bias points and the ISF of 20 charge kicks in one transient, not from a noise transient. The loop rows name the run of the loop bench that made them (settling or transistor).
+Every figure below comes from the `.ci/run` of commit d1d9c98 on a clean clone (2026-12-21, `signoff run signoff/aubclk.toml`, 2334 s in all), from the bench in the last column at tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). `signoff sim signoff/aubclk.toml BENCH --corner CORNER` gives the same figures for one bench and corner. Benches simulate the schematic (hand-written SPICE of kit devices with estimated wire loads), since no layout is extracted yet. Model figures come from the z-domain loop fitted at that corner to the model bench's own block runs. Jitter and phase noise are estimates from .noise at the oscillator cycle's bias points and the ISF of 20 charge kicks in one transient, not from a noise transient. The loop rows name the run of the loop bench that made them (settling or transistor).
 
 | Row (figure) | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | range_low (fmin_ghz) | at most 3.90 GHz | 3.535 | 3.357 | 3.732 | osc |
-| range_high (fmax_ghz) | at least 4.10 GHz | 4.398 | 4.209 | 4.607 | osc |
-| band_overlap (overlap_pct) | at least 30 % | 246.4 | 202.8 | 294.4 | osc |
-| bandwidth_low (bw_min_mhz), pending | at least 2 MHz | 1.324 | 1.17 | 1.405 | model |
-| bandwidth_high (bw_max_mhz), pending | at most 4 MHz | 5.62 | 5.725 | 5.583 | model |
-| phase_margin (pm_min_deg) | at least 55 deg | 59.2 | 56.66 | 57.51 | model |
+| range_high (fmax_ghz) | at least 4.10 GHz | 4.375 | 4.181 | 4.588 | osc |
+| band_overlap (overlap_pct) | at least 30 % | 254.9 | 207.5 | 304.6 | osc |
+| bandwidth_low (bw_min_mhz), pending | at least 2 MHz | 1.114 | 1.447 | 0.9698 | model |
+| bandwidth_high (bw_max_mhz), pending | at most 4 MHz | 5.934 | 5.293 | 5.964 | model |
+| phase_margin (pm_min_deg) | at least 55 deg | 59.1 | 58.61 | 57.72 | model |
 | lock_time (lock_us) | at most 25 us | 18.42 | 18.42 | 18.42 | model |
-| jitter (jitter_ps), estimate | at most 1.5 ps (stretch 1.2) | 0.6466 | 0.6297 | 0.5256 | model |
-| vco_phase_noise (vco_pn_1mhz_dbc), estimate | reported | -90.94 | -91.88 | -91.53 | model |
-| vco_fom (vco_fom_dbc), estimate | reported | -154.4 | -155.8 | -154.4 | model |
-| ref_spur (spur_dbc) | at most -40 dBc | -69.61 | -63.73 | -70.63 | pump |
-| duty_cycle (duty_pct, clk_out_n) | 45 to 55 % | 50.04 | 49.87 | 49.14 | buffer |
+| jitter (jitter_ps), estimate | at most 1.5 ps (stretch 1.2) | 0.4412 | 0.4926 | 0.3569 | model |
+| vco_phase_noise (vco_pn_1mhz_dbc), estimate | reported | -99.76 | -101.4 | -98.59 | model |
+| vco_fom (vco_fom_dbc), estimate | reported | -163.3 | -165.4 | -161.5 | model |
+| ref_spur (spur_dbc) | at most -40 dBc | -69.91 | -63.69 | -71.2 | pump |
+| duty_cycle (duty_pct, clk_out_n) | 45 to 55 % | 50.0 | 49.83 | 49.11 | buffer |
 | duty_cycle_mismatch (30 samples at tt, 60 values) | 45 to 55 % | 48.81 to 50.91 | | | buffer |
-| power (power_mw), whole loop locked | at most 30 mW at tt (stretch 20) | 13.16 | 11.4 | 15.38 | loop, transistor run |
-| lock_typical, lock_corners (phase_error_ps) | at most 50 ps | 9.364 | 16.27 | 4.094 | loop, settling run |
+| power (power_mw), whole loop locked | at most 30 mW at tt (stretch 20) | 13.14 | 11.4 | 15.38 | loop, transistor run |
+| lock_typical, lock_corners (phase_error_ps) | at most 50 ps | 7.531 | 12.39 | 4.297 | loop, settling run |
 | lock_count (count_error) | 0 cycles | 0 | 0 | 0 | loop, transistor run |
 | lock_correction (correction_sign) | 1 | 1 | 1 | 1 | loop, transistor run |
-| model_agreement (agreement_pct) | at most 20 % | 4.291 | 6.346 | 3.53 | loop, settling run against the model |
+| model_agreement (agreement_pct) | at most 20 % | 4.514 | 6.641 | 3.765 | loop, settling run against the model |
 | logic_bench (failures) | 0 | 0 |  |  | logic |
 | logic_reset (unknown_outputs) | 0 | 0 |  |  | logic |
 
@@ -51,7 +51,7 @@ The transistor run takes the whole pll, every block as transistors, from the cen
 
 `make full-loop` runs the whole transistor loop for 1.4 us at tt (bench/loop_full.py in the configuration bench/full_loop.toml), outside CI. Its last recorded result is a phase error of 26.73 ps at tt, 45.06 ps at ss and 12.72 ps at ff (largest error over the last 32 reference cycles of 1.4 us), from the CI run of commit 0f3b94e, on the first-cut tank, PFD and pump and before vnear and the 1.09 kohm div_cml loads. It has not been run on the netlists of this revision. `make loop-states` ran once at tt on the netlists of commit 101fdd4: count_error 0 and correction_sign 1 from both divider start states, first errors within 0.2 ps, and steps that differ by up to 5.2 ps with the phase of fb2 against ref2 (doc/failures/divider-half-rate-kickback.md).
 
-The bandwidth rows are not met. Kvco at the model's lock cases runs from about 40 MHz/V at the vmon trips to about 275 MHz/V near 0.7 V (kvco_flatness, pending), so one trim code a band cannot hold 2 to 4 MHz. The model bench applies the trim table fitted at each corner (tt: 8 8 8 7 8 8 14 14 15 15 15 15 15 15 15 15). A pump reference that follows 1/Kvco met 2 to 4 MHz in the model at every corner once the up source was widened, but it missed lock_edge_high at ss by 2.8 ps and lost about 10 dB of spur margin, so it was not taken (doc/failures/model-bandwidth-margin.md, commit 263fa2b). The table for the bring-up routine, the common fit over tt, ss and ff, is in model/trim.py:
+The bandwidth rows are not met. Kvco at the model's lock cases runs from about 29 MHz/V at vmon's high trip at ff to about 275 MHz/V near 0.7 V (kvco_flatness, pending), so one trim code a band cannot hold 2 to 4 MHz. The least bandwidth sits at the high trip at every corner. The model bench applies the trim table fitted at each corner (tt: 7 7 7 7 8 14 15 15 15 15 15 15 15 15 15 15). A pump reference that follows 1/Kvco met 2 to 4 MHz in the model at every corner once the up source was widened, but it missed lock_edge_high at ss by 2.8 ps and lost about 10 dB of spur margin, so it was not taken (doc/failures/model-bandwidth-margin.md, commit 263fa2b). The table for the bring-up routine, the common fit over tt, ss and ff, is in model/trim.py:
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -61,15 +61,15 @@ The jitter estimate by source, in fs rms from 10 kHz to 62.5 MHz (model bench):
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| oscillator | 40.92 | 44.54 | 31.77 |
-| bias network (replicas, filters and followers) | 496.6 | 398.8 | 408 |
-| pump | 404.1 | 477 | 325.4 |
-| filter resistor | 80.83 | 88.54 | 53.41 |
-| dividers | 5.343 | 8.324 | 4.276 |
-| output buffer | 2.102 | 2.449 | 1.893 |
-| total (jitter_ps), ps | 0.6466 | 0.6297 | 0.5256 |
+| oscillator | 36.48 | 44.73 | 34.5 |
+| bias network (replicas, filters and followers) | 149.1 | 155.2 | 158.5 |
+| pump | 407.5 | 457.3 | 314.1 |
+| filter resistor | 70.46 | 86.17 | 49.24 |
+| dividers | 5.882 | 7.72 | 4.375 |
+| output buffer | 2.08 | 2.396 | 1.869 |
+| total (jitter_ps), ps | 0.4412 | 0.4926 | 0.3569 |
 
-The pump's share fell from 1053 fs at tt with the first-cut PFD's 0.85 ns of up and dn overlap to about 400 fs with the revised PFD's 153 ps (first loop's review, R3-2). The bias network's share follows the unfiltered replicas (R3-5), which stay open on signoff/pending, and grew from 394 to 497 fs at tt with the larger replica current that lets every band start from rest. The model bench takes 559 to 604 s of ngspice CPU a corner and prints the CPU of each deck.
+The pump's share fell from 1053 fs at tt with the first-cut PFD's 0.85 ns of up and dn overlap to about 400 fs with the revised PFD's 153 ps (first loop's review, R3-2). The bias network's share fell from 497 to 149 fs at tt once the core gates of each polarity shared a two-section filter near 0.8 MHz, the vr follower's gates sat behind 0.2 us filters and the nb mirrors on the varactor bias grew to 2.8 by 8 um (R3-5, doc/failures/tank-bias-filters.md). The model bench's kicks come from a behavioural source, and each kick's charge is read back from the run. The model bench takes 461 to 504 s of ngspice CPU a corner and prints the CPU of each deck.
 
 The logic bench (`signoff sim signoff/aubclk.toml logic`) runs the RTL in Icarus around the loop model with the plan's parameters: Verilator lint, the Yosys read, a reset test in five cases and 20 cocotb cases, among them cold starts at 121.9, 125 and 128.1 MHz (lock in 18.42, 17.96 and 17.53 us), both ends of the bank, a dead oscillator, a reference out of reach, loss of lock and relock, and every verdict window offset. The model bench's lock_us closes the same RTL around the corner's fitted model. It also runs the three cold starts and loss_and_relock on the parameter sets fitted at tt, ss and ff (tests/cases/loop_params_*.json), which lock in the same times without a retry, with vnear at each set's own trips, checked against the window bench's (tests/cases/window_trips.json). The registers are described in rtl/README.md.
 
@@ -77,29 +77,29 @@ The project's own configuration adds rows from the design review, the pump and t
 
 | Row (figure) | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| band_reach_below (reach_min_below_steps) | at least 1.1 steps | 2.019 | 1.703 | 2.301 | osc |
-| band_reach_above (reach_min_above_steps) | at least 1.1 steps | 1.546 | 1.419 | 1.744 | osc |
-| kvco_least (kvco_mhz_per_v) | at least 120 MHz/V | 165.4 | 154.0 | 182.3 | osc |
-| kvco_flatness (kvco_ratio), pending | at most 1.27 | 1.776 | 2.067 | 1.493 | osc |
-| tank_amplitude (amplitude_max_vpk_diff), pending | at most 1.3 V | 1.681 | 1.525 | 1.798 | osc |
-| tank_saturation (sat_margin_v), pending | at least 0 V | -0.2607 | -0.2841 | -0.1958 | osc |
-| tank_stress (vmax_pair_v), core | at most 1.95 V | 1.808 | 1.691 | 1.921 | osc |
-| tank_stress_all (vmax_pair_tank_v), every fet on the tank nodes | at most 1.95 V | 1.828 | 1.746 | 1.923 | osc |
-| tank_startup (startup_gain_min) | at least 1 | 1.323 | 1.15 | 1.794 | osc |
+| band_reach_below (reach_min_below_steps) | at least 1.1 steps | 2.065 | 1.721 | 2.361 | osc |
+| band_reach_above (reach_min_above_steps) | at least 1.1 steps | 1.595 | 1.465 | 1.811 | osc |
+| kvco_least (kvco_mhz_per_v) | at least 120 MHz/V | 164.9 | 153.6 | 181.2 | osc |
+| kvco_flatness (kvco_ratio), pending | at most 1.27 | 1.749 | 1.922 | 1.493 | osc |
+| tank_amplitude (amplitude_max_vpk_diff), pending | at most 1.3 V | 1.71 | 1.554 | 1.831 | osc |
+| tank_saturation (sat_margin_v), pending | at least 0 V | -0.2862 | -0.3094 | -0.2247 | osc |
+| tank_stress (vmax_pair_v), core | at most 1.95 V | 1.815 | 1.697 | 1.928 | osc |
+| tank_stress_all (vmax_pair_tank_v), every fet on the tank nodes | at most 1.95 V | 1.828 | 1.744 | 1.93 | osc |
+| tank_startup (startup_gain_min) | at least 1 | 1.323 | 1.15 | 1.793 | osc |
 | trim_step (trim_step_max_pct) | at most 6 % | 4.957 | 5.059 | 5.063 | pump |
 | pfd_overlap (overlap_ps) | 100 to 250 ps | 152.9 | 192.8 | 126.7 | pump |
 | pump_gate_swing (gate_swing_pct) | at least 90 % | 92.04 | 94.17 | 91.39 | pump |
-| pump_disabled (disabled_mv) | at most 2 mV | 0.03787 | 0.1292 | 0.04322 | pump |
-| hold_settling (hold_error_mv) | at most 10 mV | 2.794 | 5.786 | 2.804 | pump |
-| lock_edge_low (phase_error_low_ps) | at most 50 ps | 17.37 | 26.47 | 9.427 | loop, settling run |
-| lock_edge_high (phase_error_high_ps) | at most 50 ps | 2.759 | 2.725 | 4.062 | loop, settling run |
+| pump_disabled (disabled_mv) | at most 2 mV | 0.03756 | 0.1289 | 0.04277 | pump |
+| hold_settling (hold_error_mv) | at most 10 mV | 4.752 | 8.967 | 3.789 | pump |
+| lock_edge_low (phase_error_low_ps) | at most 50 ps | 17.21 | 25.92 | 10.95 | loop, settling run |
+| lock_edge_high (phase_error_high_ps) | at most 50 ps | 1.675 | 2.94 | 5.215 | loop, settling run |
 | divider_low (div_fmin_ok_ghz) | at most 3.5 GHz | 3.2 | 3.2 | 3.2 | divider |
 | divider_high (div_fmax_ok_ghz) | at least 4.6 GHz | 5 | 5 | 5 | divider |
 | ref2_standby (ref2_mhz_en_low) | 62 to 63 MHz | 62.5 | 62.5 | 62.5 | divider |
-| window_inner_low (inner_low_mv) | 60 to 140 mV | 98 | 93 | 103 | window |
-| window_inner_high (inner_high_mv) | 60 to 140 mV | 98 | 121 | 83 | window |
+| window_inner_low (inner_low_mv) | 60 to 140 mV | 101 | 96 | 107 | window |
+| window_inner_high (inner_high_mv) | 60 to 140 mV | 105 | 87 | 125 | window |
 
-The tank is voltage-limited rather than current-limited. Its core devices conduct for 52 to 57 % of the period (osc bench, largest device), and the tank draws about 4.0 mA at tt. Of that, about 0.3 mA feeds the two pmos followers that hold the varactor gate bias and the bank supply, and about 0.15 mA the nmos follower that holds the varactors' isolated p-well near 0.42 V. The well keeps every fet on the tank nodes under 1.95 V (tank_stress_all), and the replicas run at 0.65 of the bias current so that every band starts from rest at every corner (tank_startup). A 0.5 kohm resistor between vctrl and the varactors takes the ripple at twice the oscillator frequency on vctrl, which vmon and vnear share, from 98 mV to 15.56 mV peak to peak at tt (loop bench, vctrl_ripple_mv: 15.56, 10.78 and 25.64 mV at tt, ss and ff), and the filter's c2 plate was cut to 0.36 pF for the larger vctrl load. A third attempt at a current-limited class-C core was built and measured but withdrawn, because it broke rows of the loop that are met here. Its netlist is in commit 06c5600, and its figures and the reasons are in doc/failures/vco-class-c-third-attempt.md. The PFD and pump carry a reset chain of two minimum-length inverters with full-swing tapered drivers, switches parked when the pump is disabled, hold by a switched divider, and a two-stage dump buffer that follows vctrl over the whole vmon window. The pump bench's lock offset stays within 8.9 ps at 0.35 V, vdd/2 and vdd - 0.35 V at every corner, though the static up and down currents still part by about 6 % at the window ends (doc/failures/pump-dump-buffer-range.md, pending). The pump bench takes ref_spur at the lock point of highest gain, with the oscillator running and the feedback at the pump's lock offset. The osc bench also prints the supply pushing (-138.9, -129.8 and -158.8 MHz/V at the band nearest 4.0 GHz at tt, ss and ff) and the loaded Q of everything but the core (6.70, 6.39 and 6.69 at its lowest). The review's cases and their status are in doc/design_review.rst, and the crossing runs in doc/crossings.rst. The plots are doc/plots/tuning_tt.png (osc bench at tt), doc/plots/lock_tt.png (the loop bench's centre settling run at tt) and doc/plots/phase_noise_tt.png (model bench at tt, estimate), all from the CI run above.
+The tank is voltage-limited rather than current-limited. Its core devices conduct for up to 53.6, 56.3 and 53.9 % of the period at tt, ss and ff (osc bench, conduction_pct, largest device over the bands), and the tank draws about 4.0 mA at tt. Of that, about 0.3 mA feeds the two pmos followers that hold the varactor gate bias and the bank supply and the 44 uA reference of the varactor follower's pull-up, and about 0.15 mA the nmos follower that holds the varactors' isolated p-well near 0.42 V. The well keeps every fet on the tank nodes under 1.95 V (tank_stress_all), and the replicas run at 0.65 of the bias current so that every band starts from rest at every corner (tank_startup). A 0.5 kohm resistor between vctrl and the varactors takes the ripple at twice the oscillator frequency on vctrl, which vmon and vnear share, from 98 mV to 16.5 mV peak to peak at tt (loop bench, vctrl_ripple_mv: 16.5, 11.14 and 25.86 mV at tt, ss and ff), and the filter's c2 plate was cut to 0.36 pF for the larger vctrl load. A third attempt at a current-limited class-C core was built and measured but withdrawn, because it broke rows of the loop that are met here. Its netlist is in commit 06c5600, and its figures and the reasons are in doc/failures/vco-class-c-third-attempt.md. The PFD and pump carry a reset chain of two minimum-length inverters with full-swing tapered drivers, switches parked when the pump is disabled, hold by a switched divider, and a two-stage dump buffer that follows vctrl over the whole vmon window. The pump bench's lock offset stays within 8.9 ps at 0.35 V, vdd/2 and vdd - 0.35 V at every corner, though the static up and down currents still part by about 6 % at the window ends (doc/failures/pump-dump-buffer-range.md, pending). The pump bench takes ref_spur at the lock point of highest gain, with the oscillator running and the feedback at the pump's lock offset. The osc bench also prints the supply pushing (-141.4, -129.3 and -159.0 MHz/V at the band nearest 4.0 GHz at tt, ss and ff) and the loaded Q of everything but the core (6.70, 6.39 and 6.80 at its lowest, held down by the varactor gate resistors, pending as bias-loading). vmon's high comparator, an nfet pair under an lvt pfet mirror with a gain stage, trips within 1 mV of its tap, vdd - 0.35 V, at every corner from -40 to 125 C (doc/failures/vmon-high-hot.md). At ff that puts the top of the window where Kvco falls to about 29 MHz/V, and the loop filter's C1 was raised from 30 to 37.5 pF to keep the phase margin there (doc/failures/loop-filter-high-trip-margin.md). The review's cases and their status are in doc/design_review.rst, and the crossing runs in doc/crossings.rst. The plots are doc/plots/tuning_tt.png (osc bench at tt), doc/plots/lock_tt.png (the loop bench's centre settling run at tt) and doc/plots/phase_noise_tt.png (model bench at tt, estimate), all from the CI run above.
 
 ## Tools
 
