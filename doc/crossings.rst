@@ -5,8 +5,8 @@ The sign-off corners pair slow devices with heat and low supply, and fast device
 The specification's ranges also allow the crossings below, which are run once on each block's shortest
 bench, outside CI, by ``make crossings``. Every figure here comes from the schematic (hand-written SPICE of
 kit devices with estimated wire loads), since no layout is extracted yet. The osc runs are of commit
-aa9e465, whose tank has the revised bias network (see Oscillator). The other runs are of the netlists of
-commit 551ee36: the PFD and pump with the two-stage dump buffer, the tank with the isolated varactor well
+aa9e465, whose tank has the revised bias network (see Oscillator), and the pump runs of commit c6f69b8
+(see Charge pump). The other runs are of the netlists of commit 551ee36: the PFD and pump with the two-stage dump buffer, the tank with the isolated varactor well
 (its junction to the deep n-well kept as 96 fF), the 0.5 kohm vctrl filter and replicas at 0.65 of the bias
 current, div_cml with its 1.09 kohm loads, and the filter with its 0.36 pF c2 plate.
 
@@ -48,9 +48,9 @@ buffer bench alone, for the duty cycle.
 (``JOBS`` of ``make crossings``), and keeps each command's output, the table of rows that signoff leaves and
 the CPU time of the run (user and system time of the signoff process and everything it ran, ngspice
 included). It exits 1 when a run leaves no table or a row is not measured. The buffer, divider, pump and osc
-benches run one ngspice deck at a time. The buffer and pump runs were made in a clean export of commit
-551ee36 with the crossings/ files described here, by ``python3 crossings/run.py --jobs 2 buffer pump``, and
-the osc runs in a clean checkout of commit aa9e465 by ``python3 crossings/run.py --jobs 3 osc``, which is
+benches run one ngspice deck at a time. The buffer runs were made in a clean export of commit 551ee36
+with the crossings/ files described here, by ``python3 crossings/run.py --jobs 2 buffer pump``, the pump
+runs in a clean checkout of commit c6f69b8 by ``python3 crossings/run.py --jobs 3 pump``, and the osc runs in a clean checkout of commit aa9e465 by ``python3 crossings/run.py --jobs 3 osc``, which is
 what ``make crossings`` runs with BENCHES and JOBS after its package check. The divider runs were made on commit 5f36a13 by
 ``python3 crossings/run.py --jobs 3 buffer divider pump``, and the divider's cells and bench are the same in
 both commits.
@@ -148,50 +148,51 @@ error after the start-up wait, and the spur at the lock point of highest gain wi
      - Result
      - CPU (s)
    * - ss cold
-     - spur_dbc -56.81, trim_step_max_pct 5.132, overlap_ps 183.6, gate_swing_pct 94.61, disabled_mv
-       0.029, hold_error_mv 11.88, icp_ua 370.3, pump_mismatch_pct 6.353, static_offset_ps 8.803,
-       vmon_high_v 1.284, kvco_mhz_per_v 283.7, cvctrl_pf 1.035
-     - hold_settling missed (11.88 mV against at most 10), pump_disabled not measured, the others met
-     - 595.1
+     - spur_dbc -60.63, trim_step_max_pct 5.132, overlap_ps 183.6, gate_swing_pct 94.61, disabled_mv
+       0.029, hold_error_mv 22.28, icp_ua 370.3, pump_mismatch_pct 6.353, static_offset_ps 8.803,
+       vmon_high_v 1.378, kvco_mhz_per_v 280.2, cvctrl_pf 0.838
+     - hold_settling missed (22.28 mV against at most 10), the others met
+     - 446.8
    * - ff hot, low supply
-     - spur_dbc -55.60, trim_step_max_pct 4.986, overlap_ps 146.7, gate_swing_pct 90.39, disabled_mv
-       3.571, hold_error_mv 1.808, icp_ua 443.0, pump_mismatch_pct 8.473, static_offset_ps 5.736,
-       vmon_high_v 1.431, kvco_mhz_per_v 253.3, cvctrl_pf 0.805
-     - pump_disabled missed (3.571 mV against at most 2), the others met
-     - 767.8
+     - spur_dbc -55.85, trim_step_max_pct 4.986, overlap_ps 146.7, gate_swing_pct 90.39, disabled_mv
+       3.531, hold_error_mv 3.034, icp_ua 443.0, pump_mismatch_pct 8.473, static_offset_ps 5.736,
+       vmon_high_v 1.377, kvco_mhz_per_v 251.1, cvctrl_pf 0.802
+     - pump_disabled missed (3.531 mV against at most 2), the others met
+     - 492.0
    * - tt, res and cap high
-     - spur_dbc -70.84, trim_step_max_pct 4.957, overlap_ps 152.8, gate_swing_pct 92.04, disabled_mv
-       0.034, hold_error_mv 4.734, icp_ua 379.4, pump_mismatch_pct 5.916, static_offset_ps 8.094,
-       vmon_high_v 1.437, kvco_mhz_per_v 262.9, cvctrl_pf 0.830
-     - pump_disabled not measured, the others met
-     - 606.6
+     - spur_dbc -71.09, trim_step_max_pct 4.957, overlap_ps 152.8, gate_swing_pct 92.04, disabled_mv
+       0.034, hold_error_mv 7.421, icp_ua 379.4, pump_mismatch_pct 5.916, static_offset_ps 8.094,
+       vmon_high_v 1.449, kvco_mhz_per_v 255.7, cvctrl_pf 0.821
+     - every row met
+     - 436.8
    * - tt, res and cap low
-     - spur_dbc -68.05, trim_step_max_pct 4.957, overlap_ps 153.0, gate_swing_pct 92.04, disabled_mv
-       0.042, hold_error_mv 1.477, icp_ua 501.9, pump_mismatch_pct 7.159, static_offset_ps 5.318,
-       vmon_high_v 1.421, kvco_mhz_per_v 246.9, cvctrl_pf 0.848
-     - pump_disabled not measured, the others met
-     - 619.2
+     - spur_dbc -68.52, trim_step_max_pct 4.957, overlap_ps 153.0, gate_swing_pct 92.04, disabled_mv
+       0.042, hold_error_mv 2.599, icp_ua 501.9, pump_mismatch_pct 7.159, static_offset_ps 5.318,
+       vmon_high_v 1.449, kvco_mhz_per_v 244.6, cvctrl_pf 0.922
+     - every row met
+     - 459.4
 
-Two rows are missed. At ss cold the hold run leaves vctrl 11.88 mV above vdd/2 after the 1.05 us wait from
-vdd, and 8.97 mV below it from 0. Both errors are still falling at the end of the wait (by a factor of 0.72
-and 0.82 over the last 106 ns), so the switched divider and c1 have not finished settling. At ff hot with
-low supply the disabled pump moves vctrl by 3.571 mV. vctrl rises smoothly from the start of the run, before
-the first reference edge and with no step at any PFD edge, by 2.67 mV in 8 ns and then by 0.32 mV over the
-last 10 ns. On the filter's 30 pF that points at a steady current of the order of 1 uA into vctrl from the
+These pump runs are of commit c6f69b8, with the revised vmon and the loop filter's C1 at 37.5 pF, made with
+``python3 crossings/run.py --jobs 3 pump`` in a clean checkout. Two rows are missed. At ss cold the hold run
+leaves vctrl 22.28 mV above vdd/2 after the 1.05 us wait from vdd, and 13.27 mV below it from 0. Both
+errors are still falling at the end of the wait (by a factor of 0.75 and 0.84 over the last 106 ns), so the
+switched divider and C1 have not finished settling. With the 30 pF C1 of commit 551ee36 the same run had
+left 11.88 and 8.97 mV, so the larger C1 that keeps the phase margin at the vmon high trip at ff (design
+failure note, loop filter: phase margin at the vmon high trip at ff) doubled this miss. At ff hot with low
+supply the disabled pump moves vctrl by 3.531 mV. In the run of commit 551ee36 vctrl rose smoothly from the
+start, before the first reference edge and with no step at any PFD edge, by 2.67 mV in 8 ns and then by
+0.32 mV over the last 10 ns, which points at a steady current of the order of 1 uA into vctrl from the
 disabled pump at 125 C, rather than at charge from its switches. The sign-off ff corner is cold and does not
 show it. Neither is fixed.
 
-At the three other crossings signoff prints pump_disabled as not measured. It takes a figure this far below
-the limit (0.029 to 0.042 mV against 2 mV) for one printed without its unit's prefix, unless the pump bench
-lists disabled_mv in as_printed, which it did not in these runs and does now. The figures are in mV.
+The pump bench now lists disabled_mv in as_printed, so signoff judges pump_disabled at every crossing. In
+the runs of commit 551ee36 it did not, and signoff printed pump_disabled as not measured at the three
+crossings where it was 0.029 to 0.042 mV, taking a figure that far below the 2 mV limit for one printed
+without its unit's prefix.
 
-The same four pump runs on commit 5f36a13, whose tank still had the kit's pw2dn diode for the well junction,
-gave the same rows within 0.3 dB of spur, and the first of them at ff hot timed out after 20 minutes of wall
-time (750.6 s of CPU) with no figure, before ``patience = 2`` was set. The static up and down currents part
-by 5.9 to 8.5 % at the vmon window ends (pump_mismatch_pct, no row, on the pending list as at the sign-off
-corners), while the lock offset stays within 8.8 ps (static_offset_ps). At ss cold vmon's high trip falls to
-1.284 V, 76 mV below vdd - 0.35 V, because its high comparator's nfet pair runs in triode (on the pending
-list).
+The static up and down currents part by 5.9 to 8.5 % at the vmon window ends (pump_mismatch_pct, no row, on
+the pending list as at the sign-off corners), while the lock offset stays within 8.8 ps (static_offset_ps).
+vmon's high trip at ss cold is now 1.378 V, at its tap, where the old comparator had tripped at 1.284 V.
 
 Oscillator
 ----------

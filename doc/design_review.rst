@@ -295,19 +295,20 @@ stays on signoff/pending under crossings, and has a design failure note.
      - Fix
      - Covered by
    * - CR-1
-     - At ss, 1.71 V and -40 C the hold leaves vctrl 11.88 mV off vdd/2 at the end of the 1.05 us start-up
-       wait, still settling (about 0.07 band step at the search's first count).
+     - At ss, 1.71 V and -40 C the hold leaves vctrl 22.28 mV off vdd/2 at the end of the 1.05 us start-up
+       wait, still settling (about 0.13 band step at the search's first count). It was 11.88 mV before C1 grew
+       from 30 to 37.5 pF for the phase margin at the vmon high trip.
      - placement margin
      - Not fixed.
      - The crossings pump run at ss, -40 C.
    * - CR-2
-     - At ff, 1.71 V and 125 C the disabled pump lets vctrl move 3.571 mV in three reference cycles, by a
+     - At ff, 1.71 V and 125 C the disabled pump lets vctrl move 3.531 mV in three reference cycles, by a
        steady leak rather than switch charge.
      - a disabled pump that is not quiet when hot
      - Not fixed.
      - The crossings pump run at ff, 125 C.
    * - CR-3
-     - At ss, 1.71 V and -40 C the varactor bias sits up to 12.98 mV off its operating point in 10 of the osc
+     - At ss, 1.71 V and -40 C the varactor bias sits up to 12.00 mV off its operating point in 8 of the osc
        bench's measuring windows, so the bench withholds its frequency figures there. The withheld values
        meet range, overlap and reach.
      - tuning figures not judged at that crossing

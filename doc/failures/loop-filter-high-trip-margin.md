@@ -18,4 +18,4 @@ With the revised tank bias network, vmon, vnear and the 37.5 pF filter (commit f
 | bw_min_mhz | 1.114 | 1.447 | 0.9698 |
 | bw_max_mhz | 5.934 | 5.293 | 5.964 |
 
-The lowest bandwidth at ff is now under 1 MHz, at the same low-Kvco lock points, which widens the miss of bandwidth_low (on the pending list). The hold error at ss cold, 11.88 mV with 30 pF in the crossing run of commit 551ee36, will be larger with 37.5 pF, and has not been rerun.
+The lowest bandwidth at ff is now under 1 MHz, at the same low-Kvco lock points, which widens the miss of bandwidth_low (on the pending list). The hold error at ss cold, outside the sign-off corners, grew from 11.88 mV with 30 pF (crossing run of commit 551ee36) to 22.28 mV with 37.5 pF (`python3 crossings/run.py --jobs 3 pump` on commit c6f69b8), against the 10 mV of hold_settling, and is recorded in doc/crossings.rst. A hold path that settles C1 faster, such as a switch across the zero resistor while hold is asserted, would remove that cost; it is not built.
