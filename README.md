@@ -49,7 +49,7 @@ For agreement_pct the model tunes by the stand-in's own polynomials and takes th
 
 The transistor run takes the whole pll, every block as transistors, from the centre settling run's vctrl and filter voltages. A 30 ns pre-run with the pump off finds the feedback edges and period, and two runs of ten reference cycles follow with the reference 50 ps ahead of and behind the settling run's lock offset. They give count_error, correction_sign and power_mw, and vctrl_ripple_mv, the largest peak-to-peak ripple on vctrl between pump pulses once its mean over one oscillator period is taken out (vmon and vnear sit on the same net). Both runs start from one state, so what they share (the whole pll's small frequency offset from the stand-in at the same vctrl) is taken out, and each run's first error and pump charge are judged against the mean of the two. The reference of these runs comes from a behavioural source with the same corners as a pwl, because ngspice stopped the whole pll at a pwl breakpoint in one run or another (doc/failures/loop-transient-breakpoints.md). The bench runs its decks side by side, each in a folder of its own and at most three at once. A run starts as soon as the runs it needs have ended, and a freed slot goes first to the runs on the way to the ten-cycle runs (band search, tuning fit, centre settling run, pre-run). Every figure's run is printed beside it.
 
-`make full-loop` runs the whole transistor loop for 1.4 us at tt (bench/loop_full.py in the configuration bench/full_loop.toml), outside CI. Its last recorded result is a phase error of 26.73 ps at tt, 45.06 ps at ss and 12.72 ps at ff (largest error over the last 32 reference cycles of 1.4 us), from the CI run of commit 0f3b94e, on the first-cut tank, PFD and pump and before vnear and the 1.09 kohm div_cml loads. It has not been run on the netlists of this revision. `make loop-states` ran once at tt on the netlists of commit 101fdd4: count_error 0 and correction_sign 1 from both divider start states, first errors within 0.2 ps, and steps that differ by up to 5.2 ps with the phase of fb2 against ref2 (doc/failures/divider-half-rate-kickback.md).
+`make full-loop` runs the whole transistor loop for 1.4 us at tt (bench/loop_full.py in the configuration bench/full_loop.toml), outside CI. Its last recorded result is a phase error of 26.73 ps at tt, 45.06 ps at ss and 12.72 ps at ff (largest error over the last 32 reference cycles of 1.4 us), from the CI run of commit 0f3b94e, on the first-cut tank, PFD and pump and before vnear and the 1.09 kohm div_cml loads. It has not been run on the netlists of this revision. `make loop-states` ran at tt on the netlists of commit 101fdd4: count_error 0 and correction_sign 1 from both divider start states, first errors within 0.2 ps, and steps that differ by up to 5.2 ps with the phase of fb2 against ref2. Its last run, in a clean clone of commit bb94a32 (1043 s, schematic), gave count_error 0 and correction_sign 1 from both states, vctrl ripple of 16.5 and 16.47 mV and a state difference of 5.182 ps (doc/failures/divider-half-rate-kickback.md).
 
 The bandwidth rows are not met. Kvco at the model's lock cases runs from about 29 MHz/V at vmon's high trip at ff to about 275 MHz/V near 0.7 V (kvco_flatness, pending), so one trim code a band cannot hold 2 to 4 MHz. The least bandwidth sits at the high trip at every corner. The model bench applies the trim table fitted at each corner (tt: 7 7 7 7 8 14 15 15 15 15 15 15 15 15 15 15). A pump reference that follows 1/Kvco met 2 to 4 MHz in the model at every corner once the up source was widened, but it missed lock_edge_high at ss by 2.8 ps and lost about 10 dB of spur margin, so it was not taken (doc/failures/model-bandwidth-margin.md, commit 263fa2b). The table for the bring-up routine, the common fit over tt, ss and ff, is in model/trim.py:
 
