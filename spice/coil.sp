@@ -8,4 +8,7 @@ cp p sp 30f
 rp sp vss 300
 cn n sn 30f
 rn sn vss 300
+* wiring from the drawn tank's edge
+cw_p p vss 10f ; 100 um m4
+cw_n n vss 10f ; 100 um m4
 .ends coil

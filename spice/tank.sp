@@ -109,10 +109,8 @@ xmbf vdd vbg vb vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=
 xmns8 vb nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=4.64 as=4.64 pd=20.64 ps=20.64 ; 8 times nb, 150 ua at tt
 xcb vb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; holds vb against the ripple at twice the oscillator frequency
 * The p-well's junction to the deep n-well (about 300 um2 and 70 um around the varactors and their taps)
-* stays reverse-biased by 1.2 to 1.4 V, so only its capacitance is kept (the kit's pw2dn diode gives 96, 117
-* and 72 fF at tt, ss and ff by .ac). The diode itself cost every tank transient about a third more CPU and
-* moved the tuning by under 0.1 MHz.
-cpw vb vdd 96f
+* stays reverse-biased by 1.2 to 1.4 V. The kit's pw2dn diode gives it 96, 117 and 72 fF at tt, ss and ff by
+* .ac, against 0.8 pF of xcb on vb, and Magic extracts no device for it, so it is left out.
 
 * vctrl filter
 * The varactors' charge puts a ripple of up to 150 mV peak to peak at twice the oscillator frequency on
@@ -245,8 +243,4 @@ xcbb14 outn bb14 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 xmsw14 ba14 t14 bb14 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=22.32 ps=22.32
 xrba14 ba14 tb14 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrbb14 bb14 tb14 vss sky130_fd_pr__res_high_po w=0.35 l=100
-
-* wires
-cw_outp outp vss 10f ; 100 um m4 to the coil
-cw_outn outn vss 10f ; 100 um m4 to the coil
 .ends tank
