@@ -81,22 +81,22 @@ xmns6 vsl nb vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=8 nf=1 ad=0.812 as=0.812 pd
 xrs vsl vsh vss sky130_fd_pr__res_high_po w=0.35 l=80 ; 80 kohm into xcs1 and xcs2
 xcs1 vsh vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; holds vsh against the follower's gate-source coupling
 xcs2 vsh vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xmf vss vsh vr vr sky130_fd_pr__pfet_01v8 w=768 l=0.25 nf=24 ad=222.72 as=222.72 pd=781.92 ps=781.92 ; 64 times xmpl, wide to keep gm/id high
+xmf vss vsh vr vr sky130_fd_pr__pfet_01v8 w=768 l=0.25 nf=32 ad=222.72 as=222.72 pd=786.56 ps=786.56 ; 64 times xmpl, wide to keep gm/id high
 xmns9 vpr nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=8 ad=1.16 as=1.16 pd=8.64 ps=8.64 ; 44 ua, fingers of 0.5 um as in the other nb mirrors
 xmpr vpr vpr vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=4 ad=18.56 as=18.56 pd=66.32 ps=66.32 ; 8 times xmpd
 xrpf vpr vpf vss sky130_fd_pr__res_high_po w=0.35 l=80 ; 80 kohm into xcpf1 and xcpf2, 2.5 pf in 1250 um2
 xcpf1 vdd vpf sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcpf2 vdd vpf sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xmpf vr vpf vdd vdd sky130_fd_pr__pfet_01v8 w=512 l=1 nf=16 ad=148.48 as=148.48 pd=521.28 ps=521.28 ; 8 times xmpr, near 280 ua at code 8 with its drain 0.4 v from vdd
+xmpf vr vpf vdd vdd sky130_fd_pr__pfet_01v8 w=512 l=1 nf=20 ad=148.48 as=148.48 pd=523.6 ps=523.6 ; 8 times xmpr, near 280 ua at code 8 with its drain 0.4 v from vdd
 
 * varactors
 * The varactor gates rest at vr and swing about 0.7 V above it, so the varactors sit in an isolated
 * p-well (deep n-well at vdd) held at vb, which keeps every terminal pair under 1.95 V.
 xcv1 outp gv1 sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
-xrv1 vr gv1 vss sky130_fd_pr__res_high_po w=0.69 l=0.5 ; 0.76 kohm, so the gate settles with about 1 ns after a vctrl step
+xrv1 vr gv1 vss sky130_fd_pr__res_high_po w=0.69 l=0.51 ; 0.76 kohm, so the gate settles with about 1 ns after a vctrl step; 0.51 is the shortest body the kit's rules allow
 xmv1 vv gv1 vv vb sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=16 ad=27.84 as=27.84 pd=105.28 ps=105.28 ; about 175 mhz/v near 4 ghz
 xcv2 outn gv2 sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
-xrv2 vr gv2 vss sky130_fd_pr__res_high_po w=0.69 l=0.5
+xrv2 vr gv2 vss sky130_fd_pr__res_high_po w=0.69 l=0.51
 xmv2 vv gv2 vv vb sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=16 ad=27.84 as=27.84 pd=105.28 ps=105.28
 
 * varactor well
