@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/aubclk.toml
 
-.PHONY: setup build test lock full-loop loop-states drift tuning gmid signoff
+.PHONY: setup build layout test lock full-loop loop-states drift tuning gmid signoff
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -10,47 +10,51 @@ build: setup
 	$(PYTHON) gmid/sweep.py --out build/gmid
 	$(PYTHON) gmid/sweep.py --compare build/gmid gmid/tables
 
+# the drawn tank, never committed
+layout: setup
+	$(PYTHON) layout/tank.py --out build/layout/tank.gds
+
 test: setup
 	$(PYTHON) -m pytest -q tests
 
 # signoff sim exits 1 while a loop row is pending, so the plot is drawn whenever the run left its data
-lock: setup
+lock: layout
 	rm -f build/signoff/aubclk.sim.loop/spec/loop/tt/loop_phase.csv
 	signoff sim $(CONFIG) loop --corner tt || echo "signoff sim exited $$?: see the rows above"
 	$(PYTHON) -m bench.plot_lock
 
 # the whole transistor loop for 1.4 us at tt, outside CI because it takes 35 to 45 minutes
-full-loop: setup
+full-loop: layout
 	rm -f build/full_loop/spec/loop/tt/loop_phase.csv
 	signoff sim bench/full_loop.toml loop --corner tt --out build/full_loop || echo "signoff sim exited $$?: see the rows above"
 	$(PYTHON) -m bench.plot_lock --folder build/full_loop/spec/loop/tt --out build/full_loop/lock_full_tt.png
 
 # the transistor run at tt from two divider start states, after the centre settling run, outside CI
-loop-states: setup
+loop-states: layout
 	signoff sim bench/full_loop.toml states --corner tt --out build/loop_states
 
 # the drift bench at tt, ss and ff, outside CI because it takes 10 to 13 minutes of CPU a corner
-drift: setup
+drift: layout
 	for corner in tt ss ff; do signoff sim bench/drift.toml drift --corner $$corner --out build/drift-$$corner || echo "signoff sim exited $$?: see the rows above"; done
 
 # the plot is drawn whenever the run left its tuning data, even with a row missed or pending
-tuning: setup
+tuning: layout
 	rm -f build/signoff/aubclk.sim.osc/spec/osc/tt/tuning.csv
 	signoff sim $(CONFIG) osc --corner tt || echo "signoff sim exited $$?: see the rows above"
 	$(PYTHON) -m bench.plot_tuning
 
 # buffer and divider by default; BENCHES="osc pump" adds other blocks, JOBS=3 runs three at once
 .PHONY: crossings
-crossings: setup
+crossings: layout
 	$(PYTHON) crossings/run.py $(if $(JOBS),--jobs $(JOBS)) $(BENCHES)
 
 gmid:
 	$(PYTHON) gmid/sweep.py --out gmid/tables
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 .PHONY: noise
-noise: setup
+noise: layout
 	-signoff sim $(CONFIG) model --corner tt --out build/noise
 	$(PYTHON) -m bench.plot_noise build/noise/spec/model/tt/phase_noise.txt doc/plots/phase_noise_tt.png

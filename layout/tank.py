@@ -25,8 +25,8 @@ MOS = {
 MIM = {
     "xccn1": (8, 8), "xccn2": (8, 8), "xccp1": (11, 11), "xccp2": (11, 11),
     "xch": (15, 15), "xcr": (20, 20), "xcs1": (25, 25), "xcs2": (25, 25), "xcpf1": (25, 25), "xcpf2": (25, 25),
-    "xcv1": (17.5, 17.5), "xcv2": (17.5, 17.5), "xcbg": (10, 10), "xcb": (20, 20), "xcfp": (17.5, 17.5),
-    "xcfn": (17.5, 17.5), "xcm": (15, 15), "xcml": (10, 10),
+    "xcv1": (17.5, 17.5), "xcv2": (17.5, 17.5), "xcbg": (10, 10), "xcb": (20, 20), "xcfp": (14, 14),
+    "xcfn": (14, 14), "xcm": (15, 15), "xcml": (10, 10),
 } | {f"xcbn{n}": (25, 25) for n in range(1, 5)} | {f"xcbp{n}": (25, 25) for n in range(1, 7)} \
   | {f"{name}{bit}": (4.8, 4.8) for bit in range(15) for name in ("xcba", "xcbb")}
 RES = {
@@ -48,6 +48,8 @@ CAPM, NSDM, PSDM, NPC, RPM = (89, 44), (93, 44), (94, 20), (95, 20), (86, 20)
 LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
 WIDE = {"vdd": 2.0, "vss": 2.0}
+# the replica nodes of each pair are alike to LVS, so labels give the benches their names
+NAMED = {"dn1", "dn2", "dp1", "dp2"}
 TRACK, STUB, SPACE3 = 0.5, 0.4, 0.4
 
 
@@ -385,7 +387,7 @@ def mos_extent(size, tied):
     return 1.0 + tap0 + 0.68, w / nf + (3.1 if tied and w / nf > 12 else 2.5)
 
 
-def band(cell, router, items, x_start, top, limit):
+def band(cell, router, items, x_start, top, limit, named):
     """Lay items left to right in rows under top, each row above its own channel. Returns the bottom."""
     rows, row, x = [], [], x_start
     for item in items:
@@ -402,6 +404,10 @@ def band(cell, router, items, x_start, top, limit):
         terminals = []
         for item, x in row:
             terminals += item["draw"](x, bottom).terminals
+        for net, x, y, layer in terminals:
+            if net in named and layer == MET1:
+                cell.label(net, MET1, x, y)
+                named.discard(net)
         top = router.channel(terminals, bottom - 1.0) - 2.0
     return top
 
@@ -429,7 +435,7 @@ def items_of(cell, devices, names):
 
 
 # tank region
-XP, XN, XV, XB = 24.0, 46.0, 64.0, 86.0  # pmos pair, nmos pair, varactors, first bank column
+XP, XN, XV, XB = 24.0, 52.0, 70.0, 92.0  # pmos pair, nmos pair, varactors, first bank column
 Y_CORE, BUS_IN, CAP_IN, BUS_OUT = 1.8, 13.0, 15.0, 33.5  # device offset from the centre line, bus and plate edges
 RAIL_VSS = -5.0
 
@@ -458,10 +464,11 @@ def drain_stack(cell, x0, x1, bar, side):
 
 
 def core(cell, devices):
-    """Both pairs mirrored about the centre line, sources on a shared strap there, drains to the buses."""
+    """Both pairs mirrored about the centre line, sources on a shared strap there, drains to the buses,
+    and each gate's filter resistor beside the pair, so that only the filter node runs to the bias network."""
     lines = []
-    for x0, upper, lower, top_line, bottom_line, net in ((XP, "xmp1", "xmp2", "gp1", "gp2", "vdd"),
-                                                          (XN, "xmn1", "xmn2", "gn1", "gn2", "vss")):
+    for x0, upper, lower, resistors, filtered, net in ((XP, "xmp1", "xmp2", ("xrgp2", "xrgp1"), "fp", "vdd"),
+                                                       (XN, "xmn1", "xmn2", ("xrgn2", "xrgn1"), "fn", "vss")):
         w, l, nf = MOS[upper]
         width = nf * l + (nf + 1) * 0.34
         for name, flip in ((upper, False), (lower, True)):
@@ -472,12 +479,33 @@ def core(cell, devices):
         cell.rect(MET1, x0 + 0.04, -0.6, x0 + width + 0.3, 0.6)
         if net == "vdd":
             cell.rect(NWELL, x0 - 1.0, -Y_CORE, x0 + width + 1.555, Y_CORE)
-        # the upper gate drops straight down; the lower one steps out to its own line
+
+        # the upper gate's line runs down to its capacitor under the far bus, the lower one's up
         gate = Y_CORE - 0.485
-        cell.via1(x0 - 0.585, gate)
-        cell.rect(MET1, x0 - 3.165, -gate - 0.165, x0 - 0.42, -gate + 0.165)
-        cell.via1(x0 - 3.0, -gate)
-        lines += [(top_line, x0 - 0.585, gate), (bottom_line, x0 - 3.0, CAP_IN - 0.8)]
+        upper_line, lower_line = x0 - 0.585, x0 - 3.0
+        cell.via1(upper_line, gate)
+        cell.line2(upper_line, -(CAP_IN - 0.6), gate + 0.2)
+        cell.rect(MET1, lower_line - 0.165, -gate - 0.165, x0 - 0.42, -gate + 0.165)
+        cell.via1(lower_line, -gate)
+        cell.line2(lower_line, -gate - 0.2, CAP_IN - 0.6)
+
+        # gate resistors: the lower gate's on the left, filter node at its foot; the upper gate's on
+        # the right, filter node at its head
+        left, right = x0 - 8.0, x0 - 7.17
+        length = RES[resistors[0]][1]
+        for x in (left, right):
+            strip(cell, x, -length / 2, length, 0.35)
+        implants(cell, left - 0.175, right + 0.175, -length / 2, length / 2)
+        head, foot, node = length / 2 + 1.5, -(length / 2 + 1.0), x0 - 9.0
+        cell.via1(left, head)
+        cell.rect(MET2, left - 0.2, head - 0.2, lower_line, head + 0.2)
+        cell.rect(MET1, right, foot - 0.165, upper_line, foot + 0.165)
+        cell.via1(upper_line, foot)
+        cell.rect(MET1, node - 0.165, foot - 0.165, left, foot + 0.165)
+        cell.via1(node, foot)
+        cell.via1(right, head - 0.9)
+        cell.rect(MET2, node - 0.2, head - 1.1, right + 0.2, head - 0.7)
+        lines.append((filtered, node, head - 0.9))
     return lines
 
 
@@ -621,11 +649,16 @@ def draw():
     side_caps = [("xcfp", 1.0, 1, 3.0), ("xccp2", XP - 3.5, 1, XP - 3.0), ("xccn2", XN - 3.5, 1, XN - 3.0),
                  ("xcv1", XV - 2.0, 1, XV - 0.585), ("xcfn", 1.0, -1, 3.0), ("xccp1", XP - 1.0, -1, XP - 0.585),
                  ("xccn1", XN - 1.0, -1, XN - 0.585), ("xcv2", XV - 2.0, -1, XV - 0.585)]
+    # each bus is a strip over the bank's plates with a tongue over every larger plate, to keep its area
+    # and so its capacitance to the substrate down
+    strip_edge = CAP_IN + MIM["xcba0"][1] + 0.5
     for name, x0, side, tab in side_caps:
         bus_cap(cell, devices[name][0], MIM[name], x0, side, tab)
+        w, l = MIM[name]
+        cell.rect(MET4, x0 - 0.3, side * BUS_IN, x0 + w + 0.3, side * (CAP_IN + l + 0.3))
     for side, net in ((1, "outp"), (-1, "outn")):
-        cell.rect(MET4, 0.0, side * BUS_IN, end, side * BUS_OUT)
-        cell.label(net, MET4, 0.5, side * (BUS_IN + BUS_OUT) / 2)
+        cell.rect(MET4, 0.0, side * BUS_IN, end, side * strip_edge)
+        cell.label(net, MET4, 0.5, side * (BUS_IN + strip_edge) / 2)
     cell.rect(MET1, XP - 5.0, -0.3, XP + 0.2, 0.3)
     cell.via1(XP - 4.5, 0.0)
     cell.via1(XN + 4.0, 0.0)
@@ -643,10 +676,11 @@ def draw():
 
     # bias network
     mos_names = [name for name in MOS if not re.match(r"xm(n|p|v)[12]$|xmsw|xmbp|xmbn", name)]
-    res_names = [name for name in RES if not re.match(r"xrb[ab]\d|xrv|xrf$", name)]
+    res_names = [name for name in RES if not re.match(r"xrb[ab]\d|xrv|xrf$|xrg", name)]
     mim_names = [name for name in MIM if not re.match(r"xcb[ab]\d|xcc|xcv|xcf", name)]
+    named = set(NAMED)
     for names in (mos_names, res_names, mim_names):
-        bottom = band(cell, router, items_of(cell, devices, names), 0.0, bottom, end)
+        bottom = band(cell, router, items_of(cell, devices, names), 0.0, bottom, end, named)
     router.risers(end + 5.0, ("vdd", "vss", "vctrl", "ibias"), bottom)
     library.add(cell.cell)
     return library

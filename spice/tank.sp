@@ -119,8 +119,8 @@ xcb vb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; holds vb against the ripple at
 xrf vctrl vv vss sky130_fd_pr__res_high_po w=1.41 l=1
 
 * fixed capacitance
-xcfp outp vss sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 ; band 0 near 4.32 ghz at tt
-xcfn outn vss sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+xcfp outp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; band 0 near 4.32 ghz at tt with the drawn tank's wiring
+xcfn outn vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * bank supply
 * The open bank plates hold about 3 pf on vmid and the start-up swing pulls it down, so a pmos
