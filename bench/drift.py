@@ -182,8 +182,9 @@ wrdata drift.txt {" ".join(saves)}
 
 def main():
     corner = spice.Corner()
-    print(f"run: schematic, tank, coil, vco_dac, vmon, vnear, outbuf and div_cml transistors, corner {corner.name} "
+    print(f"run: tank, coil, vco_dac, vmon, vnear, outbuf and div_cml transistors, corner {corner.name} "
           f"at {' and '.join(f'{temp:g}' for temp in TEMPERATURES.values())} C", flush=True)
+    print(f"netlist: {osc.TankDevices(corner).summary()}", flush=True)
     corners = {name: temperature_corner(corner, name, temp) for name, temp in TEMPERATURES.items()}
 
     # window trips and predicted bands, both temperatures side by side

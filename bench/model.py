@@ -417,11 +417,15 @@ def mos_terminals(line):
 
 
 def coupled_gates(lines, outputs=("outp", "outn"), fixed=("0", "vddo", "vctrl")):
-    """MOS gate nodes joined to an oscillator output by a capacitor, each with whether it is a varactor."""
+    """MOS gate nodes joined to an oscillator output by a kit capacitor, each with whether it is a varactor.
+
+    Ideal capacitors are left out, because an extracted netlist couples the outputs to many nearby nets
+    through its wiring capacitors.
+    """
     neighbours = set()
     for line in lines:
         tokens = line.split()
-        if tokens[0][0] == "c" or "cap_mim" in line:
+        if tokens[0][0] == "x" and "cap_mim" in line.lower():
             first, second = tokens[1], tokens[2]
             if first in outputs:
                 neighbours.add(second)

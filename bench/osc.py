@@ -5,7 +5,8 @@ import sys
 
 import numpy as np
 
-from bench import measure, measure_osc, spice
+from bench import measure, measure_osc, measure_tank, spice
+from bench.measure_tank import Role
 
 DAC_CODE = 8
 BANDS = 16
@@ -53,21 +54,71 @@ PUSHING_TARGET_HZ = 4.0e9
 PUSHING_STEP_V = 0.03
 PUSHING_START_NS = 15.0
 
-CORE = {"xmn1": ("outp", "xtank.gn1", "vss"), "xmn2": ("outn", "xtank.gn2", "vss"),
-        "xmp1": ("outp", "xtank.gp1", "vdd"), "xmp2": ("outn", "xtank.gp2", "vdd")}
+# tank devices by role, with their nets inside the tank
+TANK = "xtank"
+CORE = {"xmn1": Role("nfet_01v8", "outp", "gn1", "vss", "vss"), "xmn2": Role("nfet_01v8", "outn", "gn2", "vss", "vss"),
+        "xmp1": Role("pfet_01v8", "outp", "gp1", "vdd", "vdd"), "xmp2": Role("pfet_01v8", "outn", "gp2", "vdd", "vdd")}
+VARACTORS = {"xmv1": Role("nfet_01v8", "vv", "gv1", "vv", "vb"), "xmv2": Role("nfet_01v8", "vv", "gv2", "vv", "vb")}
+SWITCHES = {f"xmsw{bit}": Role("nfet_01v8", f"ba{bit}", f"t{bit}", f"bb{bit}", "vss") for bit in range(15)}
+TANK_ROLES = {"core": CORE, "varactor": VARACTORS, "switch": SWITCHES}
 
-# fets with a terminal on a node that swings with the tank: (drain, gate, source, bulk)
-VARACTORS = {"xtank.xmv1": ("xtank.vv", "xtank.gv1", "xtank.vv", "xtank.vb"),
-             "xtank.xmv2": ("xtank.vv", "xtank.gv2", "xtank.vv", "xtank.vb")}
-SWITCHES = {f"xtank.xmsw{bit}": (f"xtank.ba{bit}", f"t{bit}", f"xtank.bb{bit}", "vss") for bit in range(15)}
+# fets of the loads with a terminal on a node that swings with the tank: (drain, gate, source, bulk)
 CLOCK_GATES = {"xdiv.xm7": ("xdiv.sense1", "xdiv.cp", "xdiv.tail1", "vss"),
                "xdiv.xm8": ("xdiv.hold1", "xdiv.cn", "xdiv.tail1", "vss"),
                "xdiv.xm14": ("xdiv.sense2", "xdiv.cn", "xdiv.tail2", "vss"),
                "xdiv.xm15": ("xdiv.hold2", "xdiv.cp", "xdiv.tail2", "vss")}
 BUFFER_INPUTS = {f"{side}.{device}": (f"{side}.first", f"{side}.gate", source, source)
                  for side in ("xbufp", "xbufn") for device, source in (("xn1", "vss"), ("xp1", "vdd"))}
-TANK_GROUPS = {"core": {f"xtank.{name}": (d, g, s, s) for name, (d, g, s) in CORE.items()},
-               "varactor": VARACTORS, "switch": SWITCHES, "divider": CLOCK_GATES, "buffer": BUFFER_INPUTS}
+
+
+class TankDevices:
+    """The tank's roles as found in the corner's netlist, schematic or extracted.
+
+    core maps each core device to its fingers and its (drain, gate, source, bulk) nodes in the decks, and
+    groups holds every fet on the tank nodes by group, keyed by name, as (drain, gate, source, bulk).
+    """
+
+    def __init__(self, corner):
+        try:
+            cell = measure_tank.read_cell(corner.netlist, "tank")
+            found = {group: {name: measure_tank.fingers(cell, role) for name, role in roles.items()}
+                     for group, roles in TANK_ROLES.items()}
+        except measure.MeasureError as error:
+            raise spice.SimulationError(f"tank devices: {error}") from error
+        self.title = cell.title
+        self.devices = len(cell.devices)
+        self.wiring = cell.wiring
+        self.ports = set(cell.ports)
+        self.core = {name: (found["core"][name], self.nodes(role)) for name, role in CORE.items()}
+        self.fingers = {name: len(devices) for group in found.values() for name, devices in group.items()}
+        self.groups = {group: {f"{TANK}.{name}": self.nodes(role) for name, role in roles.items()}
+                       for group, roles in TANK_ROLES.items()}
+        self.groups |= {"divider": CLOCK_GATES, "buffer": BUFFER_INPUTS}
+
+    def node(self, net):
+        """A tank net as the decks name it. Ports keep their names, because the decks' nodes bear them (vdd
+        and vss stand for the supplies), and inner nets sit under the instance."""
+        return net if net in self.ports else f"{TANK}.{net}"
+
+    def nodes(self, role):
+        return tuple(self.node(net) for net in (role.drain, role.gate, role.source, role.body))
+
+    def current(self, device):
+        return f"id_{device}"
+
+    def vdsat(self, device):
+        # the fingers of one device share their nets and size, so the first one's vdsat stands for all
+        fingers, _ = self.core[device]
+        return f"{measure_tank.probe(TANK, fingers[0])}[vdsat]"
+
+    def probes(self, device, quantity):
+        fingers, _ = self.core[device]
+        return [f"{measure_tank.probe(TANK, finger)}[{quantity}]" for finger in fingers]
+
+    def summary(self):
+        counts = ", ".join(f"{name} {count}" for name, count in self.fingers.items() if name in CORE)
+        return (f"{self.title or 'tank'}: {self.devices} fets, {self.wiring} wiring capacitors, "
+                f"core fingers {counts}")
 
 
 def cpu_seconds():
@@ -184,31 +235,35 @@ def node_vectors(nodes):
     return [f"v({node})" for node in nodes if node not in ("vss", "vdd") and not node.startswith("t")]
 
 
-def run_deck(corner, name, bands, vlevels):
+def run_deck(corner, name, bands, vlevels, tank):
     segments, stop = schedule(bands, vlevels)
     step = 1.0 / (50 * FMAX_HZ)
     saves = ["v(outp)", "v(outn)", "v(vctrl)", "i(vddt)"]
-    for device in CORE:
-        handle = core_handle(device)
-        saves += [f"{handle}[vdsat]", f"{handle}[id]"]
     nodes = set(TOLERANCE_V)
-    for group in TANK_GROUPS.values():
+    for group in tank.groups.values():
         for terminals in group.values():
             nodes.update(terminals)
     saves += sorted(set(node_vectors(nodes)) - set(saves))
+
+    # the core currents are summed over fingers in ngspice, since the 96 finger currents of an extracted
+    # core would more than double the data written
+    written = list(saves)
+    sums = []
+    for device in CORE:
+        probes = tank.probes(device, "id")
+        saves += [tank.vdsat(device)] + probes
+        written += [tank.vdsat(device), tank.current(device)]
+        sums += measure_tank.sum_lines(tank.current(device), probes)
+    sums = "\n".join(sums)
     control = f"""
 save {" ".join(saves)}
 tran {step * 1e12:.3f}p {stop:.3f}n
-wrdata {name}.txt {" ".join(saves)}
+{sums}
+wrdata {name}.txt {" ".join(written)}
 """
     text = spice.deck(corner, f"osc bands {bands[0]} to {bands[-1]}", deck_body(corner, segments), control)
     spice.run(corner, name, text)
     return spice.read_table(corner.dir / f"{name}.txt"), segments
-
-
-def core_handle(device):
-    model = "nfet" if device.startswith("xmn") else "pfet"
-    return f"@m.xtank.{device}.msky130_fd_pr__{model}_01v8"
 
 
 def column(table, key):
@@ -245,7 +300,7 @@ def window_offsets(table, time, edges, settled):
     return offsets | measure_osc.follow_offsets(means, FOLLOWED)
 
 
-def rest_deck(corner, hold_v):
+def rest_deck(corner, hold_v, tank):
     """Small-signal admittance across the tank at rest, every band, vctrl at the hold point.
 
     Returns by band the frequencies, the admittance of everything but the core's devices and the core's own share.
@@ -254,9 +309,9 @@ def rest_deck(corner, hold_v):
     therm = [f"vt{bit} t{bit} 0 0" for bit in range(15)]
     body = oscillator(vdd, vdd, f"{hold_v}", therm, vdd)
     body += "iac outn outp dc 0 ac 1\n"
-    nodes = ["outp", "outn"] + [gate for _, gate, _ in CORE.values()]
+    nodes = ["outp", "outn"] + [gate for _, (_, gate, _, _) in tank.core.values()]
     columns = [f"{part}(v({node}))" for node in nodes for part in ("real", "imag")]
-    handles = [f"{core_handle(device)}[{value}]" for device in CORE for value in ("gm", "gds")]
+    handles = [probe for device in CORE for quantity in ("gm", "gds") for probe in tank.probes(device, quantity)]
     control = []
     for band in range(BANDS):
         if band:
@@ -270,26 +325,34 @@ def rest_deck(corner, hold_v):
     for band in range(BANDS):
         op = spice.read_table(corner.dir / f"rest_op_{band}.txt")
         small = {handle: abs(float(column(op, handle)[0])) for handle in handles}
+        try:
+            small = {(device, quantity): measure_tank.finger_sum(small, fingers, TANK, quantity)
+                     for device, (fingers, _) in tank.core.items() for quantity in ("gm", "gds")}
+        except measure.MeasureError as error:
+            raise spice.SimulationError(f"band {band} at rest: {error}") from error
         ac = spice.read_table(corner.dir / f"rest_ac_{band}.txt")
         phasor = {node: column(ac, f"real(v({node}))") + 1j * column(ac, f"imag(v({node}))") for node in nodes}
         vdiff = phasor["outp"] - phasor["outn"]
         # the injected 1 A enters outp and leaves outn, so the admittance is half the difference of the
         # currents that the two nodes send into their devices
         active = 0
-        for device, (drain, gate, _) in CORE.items():
+        for device, (_, (drain, gate, _, _)) in tank.core.items():
             sign = 1 if drain == "outp" else -1
-            handle = core_handle(device)
-            active = active + sign * (small[f"{handle}[gm]"] * phasor[gate] + small[f"{handle}[gds]"] * phasor[drain])
+            active = active + sign * (small[device, "gm"] * phasor[gate] + small[device, "gds"] * phasor[drain])
         active = active / (2 * vdiff)
         results.append((column(ac, "frequency"), 1 / vdiff - active, active))
     return results
 
 
-def pushing_deck(corner, band, hold_v, supply, name):
-    """One band at the hold point with every supply at supply, from its own operating point."""
-    stop = PUSHING_START_NS + LEVEL_MEASURE_NS
+def single_band(corner, band, vctrl, supply, start_ns, name, title):
+    """One band at a fixed vctrl with every supply at supply, from its own operating point.
+
+    Returns the frequency (Hz) and differential peak (V) over the LEVEL_MEASURE_NS after start_ns, and the
+    bias offsets over the same cycles.
+    """
+    stop = start_ns + LEVEL_MEASURE_NS
     therm = [f"vt{bit} t{bit} 0 {supply if band > bit else 0.0}" for bit in range(15)]
-    body = oscillator(supply, supply, f"{hold_v}", therm, supply)
+    body = oscillator(supply, supply, f"{vctrl}", therm, supply)
     body += f".ic v(outp)={supply / 2 + 0.1} v(outn)={supply / 2 - 0.1}\n"
     saves = ["v(outp)", "v(outn)"] + node_vectors(set(TOLERANCE_V) | set(FOLLOWED.values()))
     step = 1.0 / (50 * FMAX_HZ)
@@ -298,23 +361,31 @@ save {" ".join(saves)}
 tran {step * 1e12:.3f}p {stop:.3f}n
 wrdata {name}.txt {" ".join(saves)}
 """
-    spice.run(corner, name, spice.deck(corner, f"osc supply pushing band {band} at {supply:.3f} V", body, control))
+    spice.run(corner, name, spice.deck(corner, title, body, control))
     table = spice.read_table(corner.dir / f"{name}.txt")
     time = column(table, "time")
     vdiff = column(table, "v(outp)") - column(table, "v(outn)")
     try:
-        f, _ = measure_osc.oscillation(time, vdiff, PUSHING_START_NS * 1e-9, stop * 1e-9, AMPLITUDE_MIN_V)
-        edges = measure_osc.cycle_edges(time, vdiff, PUSHING_START_NS * 1e-9, stop * 1e-9)
+        f, peak = measure_osc.oscillation(time, vdiff, start_ns * 1e-9, stop * 1e-9, AMPLITUDE_MIN_V)
+        edges = measure_osc.cycle_edges(time, vdiff, start_ns * 1e-9, stop * 1e-9)
         offsets = window_offsets(table, time, edges, settled_values(table))
     except measure.MeasureError as error:
-        raise spice.SimulationError(f"pushing at {supply:.3f} V: {error}") from error
+        raise spice.SimulationError(f"{title}: {error}") from error
+    return f, peak, offsets
+
+
+def pushing_deck(corner, band, hold_v, supply, name):
+    """One band at the hold point with every supply at supply, from its own operating point."""
+    f, _, offsets = single_band(corner, band, hold_v, supply, PUSHING_START_NS, name,
+                                f"osc supply pushing band {band} at {supply:.3f} V")
     return f, offsets
 
 
 def main():
     corner = spice.Corner()
-    print(f"run: schematic, tank, coil, vco_dac, vmon, outbuf and div_cml transistors, corner {corner.name}",
-          flush=True)
+    tank = TankDevices(corner)
+    print(f"run: tank, coil, vco_dac, vmon, outbuf and div_cml transistors, corner {corner.name}", flush=True)
+    print(f"netlist: {tank.summary()}", flush=True)
     low_trip, high_trip = vmon_trips(corner)
     low, high = low_trip + VMON_ALLOWANCE, high_trip - VMON_ALLOWANCE
     vlevels, hold_v = levels(corner, low, high)
@@ -329,10 +400,10 @@ def main():
     settle_rows = []
     stress = {"sat": [], "pair": [], "amplitude": [], "current": []}
     by_band = {"current": {}, "conduction": {}, "device": {}}
-    tank_pairs = {edge: {group: [] for group in TANK_GROUPS} for edge in edge_levels}
+    tank_pairs = {edge: {group: [] for group in tank.groups} for edge in edge_levels}
     for first in range(0, BANDS, BANDS_PER_DECK):
         bands = list(range(first, first + BANDS_PER_DECK))
-        table, segments = run_deck(corner, f"osc_{first}", bands, vlevels)
+        table, segments = run_deck(corner, f"osc_{first}", bands, vlevels, tank)
         time = column(table, "time")
         vdiff = column(table, "v(outp)") - column(table, "v(outn)")
         settled = settled_values(table)
@@ -356,7 +427,7 @@ def main():
             for edge, level in edge_levels.items():
                 if abs(v - level) > 1e-9:
                     continue
-                for group, devices in TANK_GROUPS.items():
+                for group, devices in tank.groups.items():
                     waves = {name: {key: terminal(table, node_name, window, corner.vdd, band)
                                     for key, node_name in zip("dgsb", nodes)}
                              for name, nodes in devices.items()}
@@ -379,17 +450,14 @@ def main():
             stress["current"].append(current)
             by_band["current"][band] = current
             shares = []
-            for device, (drain, gate, source) in CORE.items():
-                handle = core_handle(device)
-                vd = terminal(table, drain, window, corner.vdd, band)
-                vg = terminal(table, gate, window, corner.vdd, band)
-                vs = terminal(table, source, window, corner.vdd, band)
+            for device, (_, nodes) in tank.core.items():
+                vd, vg, vs, vb = (terminal(table, node, window, corner.vdd, band) for node in nodes)
+                current = column(table, tank.current(device))
                 stress["sat"].append(measure_osc.saturation_margin(
-                    vd - vs, column(table, f"{handle}[vdsat]")[window], column(table, f"{handle}[id]")[window]))
-                stress["pair"].append(measure_osc.largest_pair({"d": vd, "g": vg, "s": vs, "b": vs}))
-                shares.append(measure_osc.conduction_share(time, column(table, f"{handle}[id]"), edges,
-                                                           CONDUCTING_SHARE))
-            by_band["device"][band] = dict(zip(CORE, shares))
+                    vd - vs, column(table, tank.vdsat(device))[window], current[window]))
+                stress["pair"].append(measure_osc.largest_pair({"d": vd, "g": vg, "s": vs, "b": vb}))
+                shares.append(measure_osc.conduction_share(time, current, edges, CONDUCTING_SHARE))
+            by_band["device"][band] = dict(zip(tank.core, shares))
             by_band["conduction"][band] = max(shares)
 
     missing = [band for band in range(BANDS) if len(curves.get(band, [])) != len(vlevels)]
@@ -415,7 +483,7 @@ def main():
     fmin, fmax = measure_osc.tuning_range(band_low, band_high)
 
     # small-signal tank at rest
-    rest = rest_deck(corner, hold_v)
+    rest = rest_deck(corner, hold_v, tank)
 
     # supply pushing at the band nearest 4.0 GHz
     # Both runs start the same way, so their bias nodes carry nearly the same start-up offset. The slope
@@ -487,7 +555,7 @@ def main():
     # every fet on the tank nodes at both vmon window edges
     for edge in edge_levels:
         spice.figure(f"vmax_pair_tank_{edge}_v", max(max(values) for values in tank_pairs[edge].values()))
-    for group in TANK_GROUPS:
+    for group in tank.groups:
         spice.figure(f"vmax_pair_{group}_v", max(max(tank_pairs[edge][group]) for edge in edge_levels))
     spice.figure("vmax_pair_tank_v", max(max(values) for pairs in tank_pairs.values() for values in pairs.values()))
 
