@@ -38,7 +38,7 @@ def test_extracted_case_header():
     assert cell.title == "tank, case in the extracted format"
     assert cell.ports[:4] == ["vdd", "vss", "outp", "outn"]
     assert cell.wiring == 65
-    assert len(cell.devices) == 326
+    assert len(cell.devices) == 338
 
 
 def test_core_fingers_known_count_and_width():
