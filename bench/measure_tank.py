@@ -50,10 +50,13 @@ def number(word):
 
 
 def _lines(text):
-    """Whole lines in lower case, with comments dropped and continuations joined."""
+    """Whole lines in lower case but for comment lines, with inline comments dropped and continuations joined."""
     lines = []
-    for raw in text.lower().splitlines():
-        line = raw.split(";")[0].split(" $ ")[0].rstrip()
+    for raw in text.splitlines():
+        if raw.startswith("*"):
+            lines.append(raw.strip())
+            continue
+        line = raw.split(";")[0].split(" $ ")[0].rstrip().lower()
         if not line.strip():
             continue
         if line.startswith("+"):
