@@ -101,9 +101,9 @@ The project's own configuration adds rows from the design review, the pump and t
 
 The tank is voltage-limited rather than current-limited. Its core devices conduct for up to 53.6, 56.3 and 53.9 % of the period at tt, ss and ff (osc bench, conduction_pct, largest device over the bands), and the tank draws about 4.0 mA at tt. Of that, about 0.3 mA feeds the two pmos followers that hold the varactor gate bias and the bank supply and the 44 uA reference of the varactor follower's pull-up, and about 0.15 mA the nmos follower that holds the varactors' isolated p-well near 0.42 V. The well keeps every fet on the tank nodes under 1.95 V (tank_stress_all), and the replicas run at 0.65 of the bias current so that every band starts from rest at every corner (tank_startup). A 0.5 kohm resistor between vctrl and the varactors takes the ripple at twice the oscillator frequency on vctrl, which vmon and vnear share, from 98 mV to 16.5 mV peak to peak at tt (loop bench, vctrl_ripple_mv: 16.5, 11.14 and 25.86 mV at tt, ss and ff), and the filter's c2 plate was cut to 0.36 pF for the larger vctrl load. A third attempt at a current-limited class-C core was built and measured but withdrawn, because it broke rows of the loop that are met here. Its netlist is in commit 06c5600, and its figures and the reasons are in doc/failures/vco-class-c-third-attempt.md. The PFD and pump carry a reset chain of two minimum-length inverters with full-swing tapered drivers, switches parked when the pump is disabled, hold by a switched divider, and a two-stage dump buffer that follows vctrl over the whole vmon window. The pump bench's lock offset stays within 8.9 ps at 0.35 V, vdd/2 and vdd - 0.35 V at every corner, though the static up and down currents still part by about 6 % at the window ends (doc/failures/pump-dump-buffer-range.md, pending). The pump bench takes ref_spur at the lock point of highest gain, with the oscillator running and the feedback at the pump's lock offset. The osc bench also prints the supply pushing (-141.4, -129.3 and -159.0 MHz/V at the band nearest 4.0 GHz at tt, ss and ff) and the loaded Q of everything but the core (6.70, 6.39 and 6.80 at its lowest, held down by the varactor gate resistors, pending as bias-loading). vmon's high comparator, an nfet pair under an lvt pfet mirror with a gain stage, trips within 1 mV of its tap, vdd - 0.35 V, at every corner from -40 to 125 C (doc/failures/vmon-high-hot.md). At ff that puts the top of the window where Kvco falls to about 29 MHz/V, and the loop filter's C1 was raised from 30 to 37.5 pF to keep the phase margin there (doc/failures/loop-filter-high-trip-margin.md). The review's cases and their status are in doc/design_review.rst, and the crossing runs in doc/crossings.rst. The plots are doc/plots/tuning_tt.png (osc bench at tt), doc/plots/lock_tt.png (the loop bench's centre settling run at tt) and doc/plots/phase_noise_tt.png (model bench at tt, estimate), all from the CI run above.
 
-The drawn tank has a configuration of its own, signoff/tank.toml, which lists the tank with its layout (build/layout/tank.gds, extracted with wiring capacitance) and the coil, bias DAC, output buffers, div_cml and cml2cmos as schematics. Its one row, tank_range_high, holds band 0 at vctrl = vdd - 0.35 V to at least 4.10 GHz. The bench tank_osc (bench/tank_osc.py) runs that band with the osc bench's loads and DAC code for 51.5 ns and takes the frequency over the last 1.5 ns, and it withholds fmax_ghz unless every slow bias node sits within the osc bench's tolerance of its operating point. On the schematic (`signoff sim signoff/tank.toml tank_osc --corner CORNER --schematic`) it gave 4.376, 4.181 and 4.59 GHz at tt, ss and ff in 20 to 23 s of CPU each. It has not run on an extracted tank, since the layout is not drawn yet, and the row fails until build/layout/tank.gds exists.
+The drawn tank has a configuration of its own, signoff/tank.toml, which lists the tank with its layout (build/layout/tank.gds, extracted with wiring capacitance) and the coil, bias DAC, output buffers, div_cml and cml2cmos as schematics. Its one row, tank_range_high, holds band 0 at vctrl = vdd - 0.35 V to at least 4.10 GHz. The bench tank_osc (bench/tank_osc.py) runs that band with the osc bench's loads and DAC code for 51.5 ns and takes the frequency over the last 1.5 ns, and it withholds fmax_ghz unless every slow bias node sits within the osc bench's tolerance of its operating point. On the tank extracted from the layout of commit 4ee0882 (`signoff sim signoff/tank.toml tank_osc --corner CORNER`) it gave 4.402, 4.248 and 4.564 GHz at tt, ss and ff in 59 to 66 s of CPU each, against 4.798, 4.595 and 5.019 GHz on the schematic of the same commit (`--schematic`, about 20 s each). The row fails while build/layout/tank.gds is missing.
 
-The benches find the tank's fets by role in the netlist that signoff hands them, by kit model and by the nets of drain, gate, source and body, with drain and source taken either way round. A role is one device in the schematic and one device a finger once extracted (the core's nfets 16 fingers and its pfets 32), so the osc bench sums the core's current, gm and gds over fingers and reads vdsat from one finger.
+The benches find the tank's fets by role in the netlist that signoff hands them, by kit model and by the nets of drain, gate, source and body, with drain and source taken either way round. A role is one device in the schematic and one device a finger once extracted (16 for each core nfet and 32 for each core pfet), so the osc bench sums the core's current, gm and gds over fingers and reads vdsat from one finger.
 
 ## Tools
 
