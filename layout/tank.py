@@ -18,10 +18,10 @@ MOS = {
     "xmnb": (2, 1, 1), "xmns1": (1.3, 1, 1), "xmns2": (1.3, 1, 1), "xmns3": (0.5, 2, 1),
     "xmrv": (10, 0.5, 2), "xmns5": (2.8, 8, 1), "xmpd": (8, 1, 2), "xmps5": (8, 1, 2), "xmpl": (12, 0.25, 2),
     "xmns6": (2.8, 8, 1), "xmf": (768, 0.25, 32), "xmns9": (4, 1, 8), "xmpr": (64, 1, 4), "xmpf": (512, 1, 20),
-    "xmv1": (96, 0.5, 16), "xmv2": (96, 0.5, 16), "xmbf": (40, 0.15, 8), "xmns8": (16, 1, 8),
-    "xmps6": (2, 1, 1), "xmml": (4, 0.15, 1), "xmns7": (0.5, 4, 1), "xmmf": (64, 0.15, 8), "xmpm": (32, 1, 4),
+    "xmv1": (96, 0.5, 16), "xmv2": (96, 0.5, 16), "xmbf": (40, 0.15, 4), "xmns8": (16, 1, 8),
+    "xmps6": (2, 1, 1), "xmml": (4, 0.15, 1), "xmns7": (0.5, 4, 1), "xmmf": (64, 0.15, 4), "xmpm": (32, 1, 4),
 } | {f"{name}{bit}": size for bit in range(15)
-     for name, size in (("xmbp", (1, 0.15, 1)), ("xmbn", (0.5, 0.15, 1)), ("xmsw", (20, 0.15, 4)))}
+     for name, size in (("xmbp", (1, 0.15, 1)), ("xmbn", (0.5, 0.15, 1)), ("xmsw", (20, 0.15, 2)))}
 MIM = {
     "xccn1": (8, 8), "xccn2": (8, 8), "xccp1": (11, 11), "xccp2": (11, 11),
     "xch": (15, 15), "xcr": (20, 20), "xcs1": (25, 25), "xcs2": (25, 25), "xcpf1": (25, 25), "xcpf2": (25, 25),
@@ -50,6 +50,10 @@ LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)
 WIDE = {"vdd": 2.0, "vss": 2.0}
 # the replica nodes of each pair are alike to LVS, so labels give the benches their names
 NAMED = {"dn1", "dn2", "dp1", "dp2"}
+# filtered nodes kept away from the nets that drive their filters and from their followers' outputs, so
+# that a kick or noise on those does not couple past the filter
+APART = {"vbg": ("vb",), "vsh": ("vr", "vsl"), "vpf": ("vr", "vpr"), "vml": ("vmid",), "fn": ("dn1", "dn2"),
+         "fp": ("dp1", "dp2")}
 TRACK, STUB, SPACE3 = 0.5, 0.4, 0.4
 
 
@@ -134,9 +138,11 @@ def fits(length, pitch, size, margin):
     return max(1, int((length - 2 * margin - size) // pitch) + 1)
 
 
-def mos(cell, model, nets, size, x0, y0, flip=False, s_at=0.315, d_at=1.215, stubs=True):
+def mos(cell, model, nets, size, x0, y0, flip=False, s_at=0.315, d_at=1.215, strap=None):
     """A transistor with vertical fingers: drains joined above the diffusion, sources below, gates by a
-    poly bar under the diffusion that leaves on li to a pad on the left, and a tap on the right."""
+    poly bar under the diffusion that leaves on li to a pad on the left, and a tap on the right. strap, a
+    span (x0, x1) from the diffusion's left edge, doubles the gate bar in met2 through islands between the
+    sources, for a gate that carries RF current."""
     w, l, nf = size
     wf = w / nf
     sd = 0.34
@@ -174,6 +180,13 @@ def mos(cell, model, nets, size, x0, y0, flip=False, s_at=0.315, d_at=1.215, stu
     box(LI, -0.75, -0.67, bar1, -0.3)
     gx, gy = at(-0.585, -0.485)
     cell.mcon(gx, gy)
+
+    if strap:
+        for j in range(1, nf + 1, 2):
+            x, y = at(j * (l + sd) + sd / 2, -0.485)
+            cell.mcon(x, y)
+            cell.via1(x, y)
+        box(MET2, strap[0], -0.685, strap[1], -0.285)
 
     # sources and drains
     licons = column(fits(wf, 0.34, 0.17, 0.1), wf, 0.34, 0.17)
@@ -233,7 +246,7 @@ def mos(cell, model, nets, size, x0, y0, flip=False, s_at=0.315, d_at=1.215, stu
     extent = (x0 - 1.0, y0 - 1.6, x0 + tap0 + 0.68, y0 + bar + 0.4)
     if flip:
         extent = (extent[0], y0 - (bar + 0.4), extent[2], y0 + 1.6)
-    return Placed(extent, terminals if stubs else terminals)
+    return Placed(extent, terminals)
 
 
 def strip(cell, cx, y0, length, w, contacts=(True, True)):
@@ -322,6 +335,14 @@ def mim(cell, nets, size, x0, y0, pitch=2.0, tabs=True):
                   [(bottom, x0 + 0.3, y0 - 1.2, MET3), (top, tx, y0 - 2.2, MET3)])
 
 
+def apart(order):
+    """The order with each filtered node at the far end from the nets it is kept away from."""
+    quiet = [net for net in order if set(APART.get(net, ())) & set(order)]
+    loud = {other for net in quiet for other in APART[net]}
+    rest = [net for net in order if net not in quiet and net not in loud]
+    return [net for net in order if net in loud and net not in quiet] + rest + quiet
+
+
 class Router:
     """Channels of met3 tracks under each band, met2 stubs down to them, met4 risers on the right."""
 
@@ -334,7 +355,7 @@ class Router:
 
     def channel(self, terminals, top):
         """Stubs from each terminal down to its net's track; returns the channel's bottom edge."""
-        order = list(dict.fromkeys(net for net, *_ in terminals))
+        order = apart(list(dict.fromkeys(net for net, *_ in terminals)))
         y, tracks = top, {}
         for net in order:
             y -= self.width(net) / 2
@@ -346,8 +367,11 @@ class Router:
                 self.cell.via1(x, anchor)
             elif layer == MET3:
                 self.cell.via2(x, anchor)
-            self.cell.line2(x, tracks[net] - 0.2, anchor + 0.2)
-            self.cell.via2(x, tracks[net])
+            # the lines from the tank region carry the core's supply current, so those are wide
+            width = self.width(net) if layer == MET2 else STUB
+            self.cell.line2(x, tracks[net] - 0.2, anchor + 0.2, width)
+            self.cell.cuts(VIA2, 0.2, x - width / 2 + 0.1, tracks[net] - 0.1, x + width / 2 - 0.1, tracks[net] + 0.1, 0.5)
+            self.cell.rect(MET3, x - width / 2, tracks[net] - 0.25, x + width / 2, tracks[net] + 0.25)
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
         for net, (low, high) in spans.items():
@@ -362,7 +386,7 @@ class Router:
 
     def risers(self, x, ports, bottom):
         """Join every net's runs with a met4 riser; ports get one too and are labelled at its foot."""
-        for net in sorted(self.levels, key=lambda net: (net not in WIDE, net)):
+        for net in apart(sorted(self.levels, key=lambda net: (net not in WIDE, net))):
             runs = self.levels[net]
             if len(runs) < 2 and net not in ports:
                 continue
@@ -435,9 +459,10 @@ def items_of(cell, devices, names):
 
 
 # tank region
-XP, XN, XV, XB = 24.0, 52.0, 70.0, 92.0  # pmos pair, nmos pair, varactors, first bank column
-Y_CORE, BUS_IN, CAP_IN, BUS_OUT = 1.8, 13.0, 15.0, 33.5  # device offset from the centre line, bus and plate edges
-RAIL_VSS = -5.0
+XP, XN, XV, XB = 26.0, 52.0, 74.0, 96.0  # pmos pair, nmos pair, varactors, first bank column
+Y_CORE, BUS_IN, CAP_IN = 1.8, 13.0, 15.0  # device offset from the centre line, bus and plate edges
+RAIL = 1.0  # half height of the vss rail on the centre line
+FIELD = 24.0  # bank resistors start this far from the centre line
 
 
 def bus_cap(cell, nets, size, x0, side, tab_x, vias=0.8):
@@ -448,8 +473,11 @@ def bus_cap(cell, nets, size, x0, side, tab_x, vias=0.8):
     cell.rect(CAPM, x0, near, x0 + w, far)
     cell.rect(MET3, x0 - 0.2, near - side * 0.2, x0 + w + 0.2, far + side * 0.2)
     cell.cuts(VIA3, 0.2, x0 + 0.3, min(near, far) + 0.3, x0 + w - 0.3, max(near, far) - 0.3, vias)
-    cell.rect(MET3, tab_x - 0.25, near - side * 1.1, tab_x + 0.25, near)
-    cell.via2(tab_x, near - side * 0.8)
+    cell.rect(MET4, x0 - 0.3, side * BUS_IN, x0 + w + 0.3, far + side * 0.3)
+    if tab_x is not None:
+        cell.rect(MET3, tab_x - 0.5, near - side * 1.1, tab_x + 0.5, near)
+        for dx in (-0.2, 0.2):
+            cell.via2(tab_x + dx, near - side * 0.8)
     return near - side * 0.8
 
 
@@ -464,70 +492,86 @@ def drain_stack(cell, x0, x1, bar, side):
 
 
 def core(cell, devices):
-    """Both pairs mirrored about the centre line, sources on a shared strap there, drains to the buses,
-    and each gate's filter resistor beside the pair, so that only the filter node runs to the bias network."""
+    """Both pairs mirrored about the centre line, sources on a shared strap there, drains to the buses.
+    The upper device's gate leaves on the left and runs down to its capacitor under the outn bus, the
+    lower one's on the right and up, each gate bar doubled in met2, and each gate's filter resistor
+    beside its line, so that only the filter node runs to the bias network."""
     lines = []
-    for x0, upper, lower, resistors, filtered, net in ((XP, "xmp1", "xmp2", ("xrgp2", "xrgp1"), "fp", "vdd"),
-                                                       (XN, "xmn1", "xmn2", ("xrgn2", "xrgn1"), "fn", "vss")):
+    for x0, upper, lower, resistors, filtered in ((XP, "xmp1", "xmp2", ("xrgp1", "xrgp2"), "fp"),
+                                                  (XN, "xmn1", "xmn2", ("xrgn1", "xrgn2"), "fn")):
         w, l, nf = MOS[upper]
         width = nf * l + (nf + 1) * 0.34
+        left, right = x0 - 0.585, x0 + width + 2.2
         for name, flip in ((upper, False), (lower, True)):
             nets, model = devices[name]
-            mos(cell, model, nets, MOS[name], x0, -Y_CORE if flip else Y_CORE, flip=flip)
+            strap = (-0.585, width - 0.2) if not flip else (0.29, right - x0)
+            mos(cell, model, nets, MOS[name], x0, -Y_CORE if flip else Y_CORE, flip=flip, strap=strap)
             side = -1 if flip else 1
             drain_stack(cell, x0 + 0.7, x0 + width - 0.7, side * (Y_CORE + w / nf + 0.7), side)
         cell.rect(MET1, x0 + 0.04, -0.6, x0 + width + 0.3, 0.6)
-        if net == "vdd":
-            cell.rect(NWELL, x0 - 1.0, -Y_CORE, x0 + width + 1.555, Y_CORE)
-
-        # the upper gate's line runs down to its capacitor under the far bus, the lower one's up
         gate = Y_CORE - 0.485
-        upper_line, lower_line = x0 - 0.585, x0 - 3.0
-        cell.via1(upper_line, gate)
-        cell.line2(upper_line, -(CAP_IN - 0.6), gate + 0.2)
-        cell.rect(MET1, lower_line - 0.165, -gate - 0.165, x0 - 0.42, -gate + 0.165)
-        cell.via1(lower_line, -gate)
-        cell.line2(lower_line, -gate - 0.2, CAP_IN - 0.6)
+        cell.via1(left, gate)
+        cell.line2(left, -(CAP_IN - 0.6), gate + 0.2, 0.6)
+        cell.line2(right, -gate - 0.2, CAP_IN - 0.6, 0.6)
+        cell.rect(MET2, right - 0.3, -gate - 0.2, right + 0.3, -gate + 0.2)
 
-        # gate resistors: the lower gate's on the left, filter node at its foot; the upper gate's on
-        # the right, filter node at its head
-        left, right = x0 - 8.0, x0 - 7.17
+        # gate resistors, one beside each line, the filter node crossing under the lower drain stack
         length = RES[resistors[0]][1]
-        for x in (left, right):
+        head, foot = length / 2 + 1.0, -(length / 2 + 1.0)
+        for x in (left - 2.4, right + 2.0):
             strip(cell, x, -length / 2, length, 0.35)
-        implants(cell, left - 0.175, right + 0.175, -length / 2, length / 2)
-        head, foot, node = length / 2 + 1.5, -(length / 2 + 1.0), x0 - 9.0
-        cell.via1(left, head)
-        cell.rect(MET2, left - 0.2, head - 0.2, lower_line, head + 0.2)
-        cell.rect(MET1, right, foot - 0.165, upper_line, foot + 0.165)
-        cell.via1(upper_line, foot)
-        cell.rect(MET1, node - 0.165, foot - 0.165, left, foot + 0.165)
-        cell.via1(node, foot)
-        cell.via1(right, head - 0.9)
-        cell.rect(MET2, node - 0.2, head - 1.1, right + 0.2, head - 0.7)
-        lines.append((filtered, node, head - 0.9))
+            implants(cell, x - 0.175, x + 0.175, -length / 2, length / 2)
+        node = x0 - 4.5
+        cell.rect(MET1, left - 2.4, foot - 0.165, left, foot + 0.165)
+        cell.via1(left, foot)
+        cell.rect(MET1, node - 0.165, head - 0.165, left - 2.4, head + 0.165)
+        cell.via1(node, head)
+        cell.rect(MET1, right, head - 0.165, right + 2.0, head + 0.165)
+        cell.via1(right, head)
+        cell.rect(MET1, right + 2.0 - 0.165, foot - 1.5, right + 2.0 + 0.165, foot)
+        cell.rect(MET1, node - 0.165, foot - 1.665, right + 2.165, foot - 1.335)
+        cell.via1(node, foot - 1.5)
+        cell.line2(node, foot - 1.7, head + 0.2)
+        lines.append((filtered, node, foot - 1.5))
+
+        if upper == "xmp1":
+            # one n-well over the pair; vdd leaves on a wide line to the left, under the vss rail that the
+            # nmos pair joins
+            cell.rect(NWELL, x0 - 1.0, -Y_CORE, x0 + width + 1.555, Y_CORE)
+            supply = x0 - 7.0
+            cell.rect(MET1, supply - 1.0, -0.6, x0 + 0.2, 0.6)
+            cell.cuts(VIA1, 0.15, supply - 0.9, -0.5, supply + 0.9, 0.5, 0.4)
+            lines.append(("vdd", supply, 0.4))
+        else:
+            cell.cuts(VIA1, 0.15, x0 + 0.3, -0.45, x0 + width, 0.45, 0.4)
+            cell.rect(MET2, x0 + 0.2, -0.55, x0 + width + 0.1, 0.55)
+            cell.cuts(VIA2, 0.2, x0 + 0.3, -0.35, x0 + width, 0.35, 0.5)
     return lines
 
 
 def varactors(cell, devices):
     """Both varactors in one isolated p-well, mirrored about the vv strap, with their gate and vctrl
-    resistors on the left."""
+    resistors on the left and the well's hold capacitor over them."""
     w, l, nf = MOS["xmv1"]
     wf = w / nf
     width = nf * l + (nf + 1) * 0.34
     for name, flip in (("xmv1", False), ("xmv2", True)):
         nets, model = devices[name]
-        mos(cell, model, nets, MOS[name], XV, -Y_CORE if flip else Y_CORE, flip=flip)
-    cell.rect(MET1, XV + 0.04, -0.6, XV + width - 0.2, 0.6)
+        mos(cell, model, nets, MOS[name], XV, -Y_CORE if flip else Y_CORE, flip=flip, strap=(-0.585, width - 0.2))
+    cell.rect(MET1, XV + 0.04, -0.6, XV + width + 1.7, 0.6)
     bar = Y_CORE + wf + 0.7
+    for sign in (1, -1):
+        cell.rect(MET1, XV + width - 1.1, sign * bar - 0.2, XV + width + 1.7, sign * bar + 0.2)
+    joint = XV + width + 1.5
     for y in (-bar, 0.0, bar):
-        cell.via1(XV + 7.0, y)
-    cell.line2(XV + 7.0, -bar - 0.2, bar + 0.2)
+        cell.via1(joint, y)
+    cell.line2(joint, -bar - 0.2, bar + 0.2)
     tap = XV + width + 0.625
-    cell.rect(MET1, tap - 0.165, -(Y_CORE + wf), tap + 0.165, Y_CORE + wf)
+    for y in (Y_CORE + 2.0, -(Y_CORE + 2.0)):
+        cell.via1(tap, y)
 
-    # isolated p-well: deep n-well with an n-well ring tied to vdd
-    hole = (XV - 1.5, -9.0, XV + width + 1.5, 9.0)
+    # isolated p-well: deep n-well with an n-well ring tied to vdd, strapped in met1 where nothing crosses
+    hole = (XV - 1.5, -9.0, XV + width + 2.5, 9.0)
     ring = 1.5
     outer = (hole[0] - ring, hole[1] - ring, hole[2] + ring, hole[3] + ring)
     cell.rect(DNWELL, outer[0] + 0.4, outer[1] + 0.4, outer[2] - 0.4, outer[3] - 0.4)
@@ -546,8 +590,26 @@ def varactors(cell, devices):
             cell.cuts(LICON, 0.17, x0 + 0.8, y0 + 0.08, x1 - 0.8, y1 - 0.08, 1.0)
         else:
             cell.cuts(LICON, 0.17, x0 + 0.08, y0 + 0.8, x1 - 0.08, y1 - 0.8, 1.0)
-    cell.mcon(middle[0], middle[1])
-    cell.via1(middle[0], middle[1])
+    for x0, y0, x1, y1 in ((middle[0], middle[1], middle[2], middle[1]), (middle[0] + 1.0, middle[3], middle[2], middle[3]),
+                           (middle[2], middle[1], middle[2], middle[3])):
+        cell.rect(MET1, x0 - 0.165, y0 - 0.165, x1 + 0.165, y1 + 0.165)
+        cell.cuts(MCON, 0.17, x0 - 0.085, y0 - 0.085, x1 + 0.085, y1 + 0.085, 2.0)
+    cell.mcon(middle[2], middle[1])
+    cell.via1(middle[2], middle[1])
+
+    # the well's hold capacitor over the varactors, its bottom plate on the vss rail and its top plate
+    # down to the well's line just outside
+    size = MIM["xcb"]
+    cx0 = XV + width / 2 + 0.5 - size[0] / 2
+    cell.rect(CAPM, cx0, -size[1] / 2, cx0 + size[0], size[1] / 2)
+    cell.rect(MET3, cx0 - 0.2, -size[1] / 2 - 0.2, cx0 + size[0] + 0.2, size[1] / 2 + 0.2)
+    cell.cuts(VIA3, 0.2, cx0 + 0.3, -size[1] / 2 + 0.3, cx0 + size[0] - 0.3, size[1] / 2 - 0.3, 1.0)
+    cell.rect(MET4, cx0 + 0.2, -size[1] / 2 + 0.2, cx0 + size[0] - 0.2, size[1] / 2 - 0.2)
+    drop = -size[1] / 2 - 2.15
+    cell.rect(MET4, tap - 0.3, drop - 0.25, tap + 0.3, -size[1] / 2 + 0.5)
+    cell.via3(tap, drop)
+    cell.via2(tap, drop)
+    cell.line2(tap, drop - 0.2, Y_CORE + 2.2)
 
     # gate resistors and the vctrl filter resistor
     rx = XV - 5.0
@@ -564,61 +626,72 @@ def varactors(cell, devices):
         cell.via1(XV - 0.585, sign * 7.5)
         cell.rect(MET1, XV - 7.165, sign * 5.0 - 0.165, rx, sign * 5.0 + 0.165)
         cell.via1(XV - 7.0, sign * 5.0)
-        cell.line2(XV - 0.585, min(sign * gate, sign * (CAP_IN - 0.6)), max(sign * gate, sign * (CAP_IN - 0.6)))
+        cell.line2(XV - 0.585, min(sign * gate, sign * (CAP_IN - 0.6)), max(sign * gate, sign * (CAP_IN - 0.6)), 0.6)
     cell.rect(MET1, rx, 0.3, XV + 0.2, 0.6)
     cell.rect(MET1, rx, -1.665, XV - 3.635, -1.335)
     cell.via1(XV - 3.8, -1.5)
-    cell.via1(tap, -(Y_CORE + 0.4))
-    return [("vr", XV - 7.0, 5.0), ("vctrl", XV - 3.8, -1.5), ("vdd", middle[0], middle[1]),
-            ("vb", tap, -(Y_CORE + 0.4))]
+    return [("vr", XV - 7.0, 5.0), ("vctrl", XV - 3.8, -1.5), ("vdd", middle[2], middle[1]), ("vb", tap, drop)]
 
 
 def bank(cell, devices, router, columns=15):
-    """Switches on the centre line between their capacitor pairs, bias resistors and drivers above the
-    outp bus, and the control inputs at the top edge."""
+    """Switches on the centre line between their capacitor pairs; each element's two bias resistors
+    mirrored about the centre line, the ba one above the outp bus and the bb one below the outn bus, so
+    that the two plates see the same leads; drivers and control inputs at the top edge."""
     w, l, nf = MOS["xmsw0"]
-    strips, pitch = 6, 0.83
-    s_at, d_at = 0.315, 0.315 + (strips - 1) * pitch
-    rows = {"vss": 85.0, "vmid": 86.75, "vdd": 88.5}
-    top = 91.0
-    resistor_base = 40.0
-    piece = snap(RES["xrba0"][1] / RES["xrba0"][2])
+    wf = w / nf
+    strips, pitch = RES["xrba0"][2], 0.83
+    s_at, d_at, tb_at = 0.315, 0.315 + 2 * pitch, 5.0
+    piece = snap(RES["xrba0"][1] / strips)
+    low = FIELD + piece + 4.5
+    rows = {"vss": low + 8.9, "vmid": low + 10.65, "vdd": low + 12.4}
+    top = low + 14.9
     for bit in range(columns):
         col = XB + bit * BANK_PITCH
         nets, model = devices[f"xmsw{bit}"]
-        switch = mos(cell, model, nets, MOS[f"xmsw{bit}"], col, -2.2, s_at=s_at, d_at=d_at)
+        switch = mos(cell, model, nets, MOS[f"xmsw{bit}"], col, -wf / 2, s_at=s_at, d_at=d_at)
         (_, gx, gy, _), (_, sx, sy, _), (_, dx, dy, _), (_, bx, by, _) = switch.terminals
-        for x, y in ((gx, gy), (sx, sy), (dx, dy), (bx, by)):
-            cell.via1(x, y)
-        cell.line2(bx, RAIL_VSS - 0.2, by)
-        cell.via2(bx, RAIL_VSS)
+        cell.via1(gx, gy)
+        for x, y in ((sx, sy), (dx, dy)):
+            for offset in (-0.2, 0.2):
+                cell.via1(x + offset, y)
+        cell.via1(bx, 0.0)
+        cell.via2(bx, 0.0)
 
-        # capacitor pair
-        upper = bus_cap(cell, devices[f"xcba{bit}"][0], MIM[f"xcba{bit}"], col - 0.3, 1, dx)
-        lower = bus_cap(cell, devices[f"xcbb{bit}"][0], MIM[f"xcbb{bit}"], col - 0.3, -1, sx)
-        cell.line2(dx, dy - 0.2, resistor_base - 1.0)
-        cell.line2(sx, lower - 0.2, resistor_base - 1.0)
+        # capacitor pair, and the plates' leads to their resistors
+        bus_cap(cell, devices[f"xcba{bit}"][0], MIM[f"xcba{bit}"], col - 0.3, 1, dx)
+        bus_cap(cell, devices[f"xcbb{bit}"][0], MIM[f"xcbb{bit}"], col - 0.3, -1, sx)
+        cell.line2(dx, dy - 0.2, FIELD - 0.8, 0.6)
+        cell.line2(sx, -(FIELD - 0.8), sy + 0.2, 0.6)
 
-        # bias resistors, bb to tb over three strips and tb to ba over three
-        xs = [col + s_at + k * pitch for k in range(strips)]
-        heads = [strip(cell, x, resistor_base, piece, 0.35, (k in (0, strips - 1), k == 2)) for k, x in enumerate(xs)]
-        for k in range(strips - 1):
-            end = 1 if k % 2 == 0 else 0
-            a, b = heads[k][end], heads[k + 1][end]
-            cell.rect(LI, a[0], a[1], b[2], b[3])
-        implants(cell, xs[0] - 0.175, xs[-1] + 0.175, resistor_base, resistor_base + piece)
-        for x in (xs[0], xs[-1]):
-            cell.via1(x, resistor_base - 1.0)
+        # bias resistors: ba up to tb over three strips above, bb down to tb over three below
+        for side, lead, net in ((1, dx, "ba"), (-1, sx, "bb")):
+            xs = [lead + k * pitch for k in range(strips)]
+            base = FIELD if side > 0 else -(FIELD + piece)
+            near, far = (0, 1) if side > 0 else (1, 0)
+            heads = []
+            for k, x in enumerate(xs):
+                metal = [False, False]
+                if k == 0:
+                    metal[near] = True
+                if k == strips - 1:
+                    metal[far] = True
+                heads.append(strip(cell, x, base, piece, 0.35, tuple(metal)))
+            for k in range(strips - 1):
+                end = far if k % 2 == 0 else near
+                a, b = heads[k][end], heads[k + 1][end]
+                cell.rect(LI, a[0], a[1], b[2], b[3])
+            implants(cell, xs[0] - 0.175, xs[-1] + 0.175, base, base + piece)
+            cell.via1(lead, side * (FIELD - 1.0))
+            tip = side * (FIELD + piece + 1.0)
+            cell.rect(MET1, xs[-1], tip - 0.165, col + tb_at, tip + 0.165)
+            cell.via1(col + tb_at, tip)
 
         # driver: nfet below, pfet above, gates on the control line
-        low = 78.2
         nets_n, model_n = devices[f"xmbn{bit}"]
         nets_p, model_p = devices[f"xmbp{bit}"]
-        driver_n = mos(cell, model_n, nets_n, MOS[f"xmbn{bit}"], col, low, s_at=3.5, d_at=xs[2] - col)
-        driver_p = mos(cell, model_p, nets_p, MOS[f"xmbp{bit}"], col, low + 4.3, s_at=0.315, d_at=xs[2] - col)
-        tb = resistor_base + piece + 1.0
-        cell.via1(xs[2], tb)
-        cell.line2(xs[2], tb - 0.2, driver_p.terminals[2][2] + 0.2)
+        driver_n = mos(cell, model_n, nets_n, MOS[f"xmbn{bit}"], col, low, s_at=3.0, d_at=tb_at)
+        driver_p = mos(cell, model_p, nets_p, MOS[f"xmbp{bit}"], col, low + 4.3, s_at=0.315, d_at=tb_at)
+        cell.line2(col + tb_at, -(FIELD + piece + 1.2), driver_p.terminals[2][2] + 0.2)
         for device in (driver_n, driver_p):
             for net, x, y, _ in device.terminals:
                 cell.via1(x, y)
@@ -627,10 +700,12 @@ def bank(cell, devices, router, columns=15):
                     cell.via2(x, rows[net])
         cell.line2(gx, gy - 0.2, top)
         cell.label(f"t{bit}", MET2, gx, top - 0.3)
-    end = XB + (columns - 1) * BANK_PITCH + 6.0
+    end = XB + (columns - 1) * BANK_PITCH + 7.0
+    # the drivers' pfets share one n-well at vdd along the row
+    wf = MOS["xmbp0"][0] / MOS["xmbp0"][2]
+    cell.rect(NWELL, XB - 1.0, low + 4.3 - 1.5, end - 1.0, low + 4.3 + wf + 0.31)
     for net, y in rows.items():
         router.level(net, y, XB - 1.0, end)
-    cell.rect(MET3, 2.0, RAIL_VSS - 0.75, end, RAIL_VSS + 0.75)
     return end
 
 
@@ -646,38 +721,37 @@ def draw():
     # tank region
     lines = core(cell, devices) + varactors(cell, devices)
     end = bank(cell, devices, router)
-    side_caps = [("xcfp", 1.0, 1, 3.0), ("xccp2", XP - 3.5, 1, XP - 3.0), ("xccn2", XN - 3.5, 1, XN - 3.0),
-                 ("xcv1", XV - 2.0, 1, XV - 0.585), ("xcfn", 1.0, -1, 3.0), ("xccp1", XP - 1.0, -1, XP - 0.585),
-                 ("xccn1", XN - 1.0, -1, XN - 0.585), ("xcv2", XV - 2.0, -1, XV - 0.585)]
-    # each bus is a strip over the bank's plates with a tongue over every larger plate, to keep its area
-    # and so its capacitance to the substrate down
-    strip_edge = CAP_IN + MIM["xcba0"][1] + 0.5
+    pmos_width = MOS["xmp1"][2] * MOS["xmp1"][1] + (MOS["xmp1"][2] + 1) * 0.34
+    nmos_width = MOS["xmn1"][2] * MOS["xmn1"][1] + (MOS["xmn1"][2] + 1) * 0.34
+    side_caps = [("xcfp", 1.0, 1, None), ("xccp2", XP + pmos_width - 5.5, 1, XP + pmos_width + 2.2),
+                 ("xccn2", XN + nmos_width - 3.5, 1, XN + nmos_width + 2.2), ("xcv1", XV - 2.0, 1, XV - 0.585),
+                 ("xcfn", 1.0, -1, None), ("xccp1", XP - 1.0, -1, XP - 0.585), ("xccn1", XN - 1.0, -1, XN - 0.585),
+                 ("xcv2", XV - 2.0, -1, XV - 0.585)]
     for name, x0, side, tab in side_caps:
         bus_cap(cell, devices[name][0], MIM[name], x0, side, tab)
-        w, l = MIM[name]
-        cell.rect(MET4, x0 - 0.3, side * BUS_IN, x0 + w + 0.3, side * (CAP_IN + l + 0.3))
+
+    # each bus is a strip over the bank's plates, with a tongue over every larger plate, to keep its area
+    # and so its capacitance to the substrate down
+    strip_edge = CAP_IN + MIM["xcba0"][1] + 0.5
     for side, net in ((1, "outp"), (-1, "outn")):
         cell.rect(MET4, 0.0, side * BUS_IN, end, side * strip_edge)
         cell.label(net, MET4, 0.5, side * (BUS_IN + strip_edge) / 2)
-    cell.rect(MET1, XP - 5.0, -0.3, XP + 0.2, 0.3)
-    cell.via1(XP - 4.5, 0.0)
-    cell.via1(XN + 4.0, 0.0)
-    cell.line2(XN + 4.0, RAIL_VSS - 0.2, 0.2)
-    cell.via2(XN + 4.0, RAIL_VSS)
-    cell.via2(3.0, RAIL_VSS)
-    cell.line2(3.0, -CAP_IN, CAP_IN)
-    lines += [("vss", 3.0, -CAP_IN + 0.8), ("vdd", XP - 4.5, 0.0)]
-    bottom = -BUS_OUT - 1.0
-    terminals = []
-    for net, x, y in lines:
-        if y > bottom:
-            terminals.append((net, x, y, MET2))
-    bottom = router.channel(terminals, bottom - 0.5) - 2.0
+
+    # vss: a rail on the centre line under the core and the bank, joined to the fixed capacitors' plates
+    cell.rect(MET3, 1.0, -RAIL, end, RAIL)
+    cell.rect(MET3, 1.0, -CAP_IN, 3.0, CAP_IN)
+    cell.line2(2.0, -(BUS_IN + 1.0), RAIL, 2.0)
+    cell.cuts(VIA2, 0.2, 1.1, -RAIL + 0.1, 2.9, RAIL - 0.1, 0.5)
+    lines.append(("vss", 2.0, -(BUS_IN + 1.0)))
+
+    bottom = -(FIELD + snap(RES["xrba0"][1] / RES["xrba0"][2]) + 4.0)
+    terminals = [(net, x, y, MET2) for net, x, y in lines]
+    bottom = router.channel(terminals, bottom) - 2.0
 
     # bias network
     mos_names = [name for name in MOS if not re.match(r"xm(n|p|v)[12]$|xmsw|xmbp|xmbn", name)]
     res_names = [name for name in RES if not re.match(r"xrb[ab]\d|xrv|xrf$|xrg", name)]
-    mim_names = [name for name in MIM if not re.match(r"xcb[ab]\d|xcc|xcv|xcf", name)]
+    mim_names = [name for name in MIM if not re.match(r"xcb[ab]?\d*$|xcc|xcv|xcf", name)]
     named = set(NAMED)
     for names in (mos_names, res_names, mim_names):
         bottom = band(cell, router, items_of(cell, devices, names), 0.0, bottom, end, named)
