@@ -21,7 +21,7 @@ MOS = {
     "xmv1": (96, 0.5, 16), "xmv2": (96, 0.5, 16), "xmbf": (40, 0.15, 4), "xmns8": (16, 1, 8),
     "xmps6": (2, 1, 1), "xmml": (4, 0.15, 1), "xmns7": (0.5, 4, 1), "xmmf": (64, 0.15, 4), "xmpm": (32, 1, 4),
 } | {f"{name}{bit}": size for bit in range(15)
-     for name, size in (("xmbp", (1, 0.15, 1)), ("xmbn", (0.5, 0.15, 1)), ("xmsw", (20, 0.15, 2)))}
+     for name, size in (("xmbp", (1, 0.15, 1)), ("xmbn", (0.5, 0.15, 1)), ("xmsw", (20, 0.15, 1)))}
 MIM = {
     "xccn1": (8, 8), "xccn2": (8, 8), "xccp1": (11, 11), "xccp2": (11, 11),
     "xch": (15, 15), "xcr": (20, 20), "xcs1": (25, 25), "xcs2": (25, 25), "xcpf1": (25, 25), "xcpf2": (25, 25),
@@ -47,7 +47,7 @@ MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (68, 20), (68, 44), (69, 20), (69, 44
 CAPM, NSDM, PSDM, NPC, RPM = (89, 44), (93, 44), (94, 20), (95, 20), (86, 20)
 LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
-WIDE = {"vdd": 2.0, "vss": 2.0}
+WIDE = {"vdd": 3.0, "vss": 3.0}
 # the replica nodes of each pair are alike to LVS, so labels give the benches their names
 NAMED = {"dn1", "dn2", "dp1", "dp2"}
 # filtered nodes kept away from the nets that drive their filters and from their followers' outputs, so
@@ -152,7 +152,7 @@ def mos(cell, model, nets, size, x0, y0, flip=False, s_at=0.315, d_at=1.215, str
     tied = body == source
     # long fingers get a tap row above them as well, for the latch-up distance
     crowned = tied and wf > 12
-    bar = wf + (1.1 if crowned else 0.5)
+    bar = wf + (1.1 if crowned or strap else 0.5)
 
     def box(layer, ax, ay, bx, by):
         if flip:
@@ -165,10 +165,10 @@ def mos(cell, model, nets, size, x0, y0, flip=False, s_at=0.315, d_at=1.215, str
     box(DIFF, 0, 0, width, wf)
     box(PSDM if pfet else NSDM, -0.125, -0.125, width + 0.125, wf + 0.125)
 
-    # gates
+    # gates, contacted at both ends where they carry RF current
     for k in range(nf):
         left = sd + k * (l + sd)
-        box(POLY, left, -0.67, left + l, wf + 0.13)
+        box(POLY, left, -0.67, left + l, wf + (0.67 if strap else 0.13))
     bar0, bar1 = sd, width - sd
     if bar1 - bar0 < 0.37:
         middle = (bar0 + bar1) / 2
@@ -182,11 +182,19 @@ def mos(cell, model, nets, size, x0, y0, flip=False, s_at=0.315, d_at=1.215, str
     cell.mcon(gx, gy)
 
     if strap:
-        for j in range(1, nf + 1, 2):
-            x, y = at(j * (l + sd) + sd / 2, -0.485)
-            cell.mcon(x, y)
-            cell.via1(x, y)
+        box(POLY, bar0, wf + 0.3, bar1, wf + 0.67)
+        box(NPC, bar0 - 0.1, wf + 0.2, bar1 + 0.1, wf + 0.77)
+        for x in column(fits(bar1 - bar0, 0.34, 0.17, 0.1), bar1 - bar0, 0.34, 0.17):
+            box(LICON, bar0 + x - 0.085, wf + 0.4, bar0 + x + 0.085, wf + 0.57)
+        box(LI, bar0, wf + 0.3, bar1, wf + 0.67)
+        for j in range(nf + 1):
+            # islands between the sources under the diffusion and between the drains over it
+            x, y = at(j * (l + sd) + sd / 2, -0.485 if j % 2 else wf + 0.485)
+            if 0 < j < nf or j % 2:
+                cell.mcon(x, y)
+                cell.via1(x, y)
         box(MET2, strap[0], -0.685, strap[1], -0.285)
+        box(MET2, strap[0], wf + 0.285, strap[1], wf + 0.685)
 
     # sources and drains
     licons = column(fits(wf, 0.34, 0.17, 0.1), wf, 0.34, 0.17)
@@ -461,7 +469,7 @@ def items_of(cell, devices, names):
 # tank region
 XP, XN, XV, XB = 26.0, 52.0, 74.0, 96.0  # pmos pair, nmos pair, varactors, first bank column
 Y_CORE, BUS_IN, CAP_IN = 1.8, 13.0, 15.0  # device offset from the centre line, bus and plate edges
-RAIL = 1.0  # half height of the vss rail on the centre line
+RAIL = 1.5  # half height of the vss rail on the centre line
 FIELD = 24.0  # bank resistors start this far from the centre line
 
 
@@ -507,12 +515,13 @@ def core(cell, devices):
             strap = (-0.585, width - 0.2) if not flip else (0.29, right - x0)
             mos(cell, model, nets, MOS[name], x0, -Y_CORE if flip else Y_CORE, flip=flip, strap=strap)
             side = -1 if flip else 1
-            drain_stack(cell, x0 + 0.7, x0 + width - 0.7, side * (Y_CORE + w / nf + 0.7), side)
+            drain_stack(cell, x0 + 0.7, x0 + width - 0.7, side * (Y_CORE + w / nf + 1.3), side)
         cell.rect(MET1, x0 + 0.04, -0.6, x0 + width + 0.3, 0.6)
         gate = Y_CORE - 0.485
         cell.via1(left, gate)
-        cell.line2(left, -(CAP_IN - 0.6), gate + 0.2, 0.6)
-        cell.line2(right, -gate - 0.2, CAP_IN - 0.6, 0.6)
+        far = Y_CORE + w / nf + 0.7
+        cell.line2(left, -(CAP_IN - 0.6), far, 0.6)
+        cell.line2(right, -far, CAP_IN - 0.6, 0.6)
         cell.rect(MET2, right - 0.3, -gate - 0.2, right + 0.3, -gate + 0.2)
 
         # gate resistors, one beside each line, the filter node crossing under the lower drain stack
@@ -559,7 +568,7 @@ def varactors(cell, devices):
         nets, model = devices[name]
         mos(cell, model, nets, MOS[name], XV, -Y_CORE if flip else Y_CORE, flip=flip, strap=(-0.585, width - 0.2))
     cell.rect(MET1, XV + 0.04, -0.6, XV + width + 1.7, 0.6)
-    bar = Y_CORE + wf + 0.7
+    bar = Y_CORE + wf + 1.3
     for sign in (1, -1):
         cell.rect(MET1, XV + width - 1.1, sign * bar - 0.2, XV + width + 1.7, sign * bar + 0.2)
     joint = XV + width + 1.5
@@ -643,12 +652,13 @@ def bank(cell, devices, router, columns=15):
     s_at, d_at, tb_at = 0.315, 0.315 + 2 * pitch, 5.0
     piece = snap(RES["xrba0"][1] / strips)
     low = FIELD + piece + 4.5
-    rows = {"vss": low + 8.9, "vmid": low + 10.65, "vdd": low + 12.4}
-    top = low + 14.9
+    rows = {"vss": low + 9.4, "vmid": low + 11.6, "vdd": low + 13.85}
+    top = low + 16.6
     for bit in range(columns):
         col = XB + bit * BANK_PITCH
         nets, model = devices[f"xmsw{bit}"]
-        switch = mos(cell, model, nets, MOS[f"xmsw{bit}"], col, -wf / 2, s_at=s_at, d_at=d_at)
+        switch = mos(cell, model, nets, MOS[f"xmsw{bit}"], col, -wf / 2, s_at=s_at, d_at=d_at,
+                     strap=(-0.585, nf * l + (nf + 1) * 0.34 - 0.2))
         (_, gx, gy, _), (_, sx, sy, _), (_, dx, dy, _), (_, bx, by, _) = switch.terminals
         cell.via1(gx, gy)
         for x, y in ((sx, sy), (dx, dy)):
@@ -739,6 +749,7 @@ def draw():
 
     # vss: a rail on the centre line under the core and the bank, joined to the fixed capacitors' plates
     cell.rect(MET3, 1.0, -RAIL, end, RAIL)
+    router.level("vss", 0.0, end - 1.0, end)
     cell.rect(MET3, 1.0, -CAP_IN, 3.0, CAP_IN)
     cell.line2(2.0, -(BUS_IN + 1.0), RAIL, 2.0)
     cell.cuts(VIA2, 0.2, 1.1, -RAIL + 0.1, 2.9, RAIL - 0.1, 0.5)

@@ -142,105 +142,105 @@ xmbp0 tb0 t0 vmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 xmbn0 tb0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
 xcba0 outp ba0 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 ; about 46 mhz a step at tt
 xcbb0 outn bb0 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
-xmsw0 ba0 t0 bb0 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
+xmsw0 ba0 t0 bb0 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=20.58 ps=20.58
 xrba0 ba0 tb0 vss sky130_fd_pr__res_high_po w=0.35 l=100 ; 100 kohm, so an open plate loads the tank a fifth as much and still reaches vmid in about 6 ns
 xrbb0 bb0 tb0 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xmbp1 tb1 t1 vmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xmbn1 tb1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
 xcba1 outp ba1 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 xcbb1 outn bb1 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
-xmsw1 ba1 t1 bb1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
+xmsw1 ba1 t1 bb1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=20.58 ps=20.58
 xrba1 ba1 tb1 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrbb1 bb1 tb1 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xmbp2 tb2 t2 vmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xmbn2 tb2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
 xcba2 outp ba2 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 xcbb2 outn bb2 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
-xmsw2 ba2 t2 bb2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
+xmsw2 ba2 t2 bb2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=20.58 ps=20.58
 xrba2 ba2 tb2 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrbb2 bb2 tb2 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xmbp3 tb3 t3 vmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xmbn3 tb3 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
 xcba3 outp ba3 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 xcbb3 outn bb3 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
-xmsw3 ba3 t3 bb3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
+xmsw3 ba3 t3 bb3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=20.58 ps=20.58
 xrba3 ba3 tb3 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrbb3 bb3 tb3 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xmbp4 tb4 t4 vmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xmbn4 tb4 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
 xcba4 outp ba4 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 xcbb4 outn bb4 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
-xmsw4 ba4 t4 bb4 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
+xmsw4 ba4 t4 bb4 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=20.58 ps=20.58
 xrba4 ba4 tb4 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrbb4 bb4 tb4 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xmbp5 tb5 t5 vmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xmbn5 tb5 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
 xcba5 outp ba5 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 xcbb5 outn bb5 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
-xmsw5 ba5 t5 bb5 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
+xmsw5 ba5 t5 bb5 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=20.58 ps=20.58
 xrba5 ba5 tb5 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrbb5 bb5 tb5 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xmbp6 tb6 t6 vmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xmbn6 tb6 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
 xcba6 outp ba6 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 xcbb6 outn bb6 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
-xmsw6 ba6 t6 bb6 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
+xmsw6 ba6 t6 bb6 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=20.58 ps=20.58
 xrba6 ba6 tb6 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrbb6 bb6 tb6 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xmbp7 tb7 t7 vmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xmbn7 tb7 t7 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
 xcba7 outp ba7 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 xcbb7 outn bb7 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
-xmsw7 ba7 t7 bb7 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
+xmsw7 ba7 t7 bb7 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=20.58 ps=20.58
 xrba7 ba7 tb7 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrbb7 bb7 tb7 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xmbp8 tb8 t8 vmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xmbn8 tb8 t8 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
 xcba8 outp ba8 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 xcbb8 outn bb8 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
-xmsw8 ba8 t8 bb8 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
+xmsw8 ba8 t8 bb8 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=20.58 ps=20.58
 xrba8 ba8 tb8 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrbb8 bb8 tb8 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xmbp9 tb9 t9 vmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xmbn9 tb9 t9 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
 xcba9 outp ba9 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 xcbb9 outn bb9 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
-xmsw9 ba9 t9 bb9 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
+xmsw9 ba9 t9 bb9 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=20.58 ps=20.58
 xrba9 ba9 tb9 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrbb9 bb9 tb9 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xmbp10 tb10 t10 vmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xmbn10 tb10 t10 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
 xcba10 outp ba10 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 xcbb10 outn bb10 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
-xmsw10 ba10 t10 bb10 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
+xmsw10 ba10 t10 bb10 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=20.58 ps=20.58
 xrba10 ba10 tb10 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrbb10 bb10 tb10 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xmbp11 tb11 t11 vmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xmbn11 tb11 t11 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
 xcba11 outp ba11 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 xcbb11 outn bb11 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
-xmsw11 ba11 t11 bb11 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
+xmsw11 ba11 t11 bb11 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=20.58 ps=20.58
 xrba11 ba11 tb11 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrbb11 bb11 tb11 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xmbp12 tb12 t12 vmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xmbn12 tb12 t12 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
 xcba12 outp ba12 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 xcbb12 outn bb12 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
-xmsw12 ba12 t12 bb12 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
+xmsw12 ba12 t12 bb12 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=20.58 ps=20.58
 xrba12 ba12 tb12 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrbb12 bb12 tb12 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xmbp13 tb13 t13 vmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xmbn13 tb13 t13 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
 xcba13 outp ba13 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 xcbb13 outn bb13 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
-xmsw13 ba13 t13 bb13 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
+xmsw13 ba13 t13 bb13 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=20.58 ps=20.58
 xrba13 ba13 tb13 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrbb13 bb13 tb13 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xmbp14 tb14 t14 vmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xmbn14 tb14 t14 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
 xcba14 outp ba14 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 xcbb14 outn bb14 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
-xmsw14 ba14 t14 bb14 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
+xmsw14 ba14 t14 bb14 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=20.58 ps=20.58
 xrba14 ba14 tb14 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrbb14 bb14 tb14 vss sky130_fd_pr__res_high_po w=0.35 l=100
 .ends tank
