@@ -1,7 +1,9 @@
 PYTHON ?= python3
+# a python with the klayout module, for the layout picture
+PYTHON_EXE ?= python3
 CONFIG := signoff/aubclk.toml
 
-.PHONY: setup build layout test lock full-loop loop-states drift tuning gmid signoff
+.PHONY: setup build layout layout-plot test lock full-loop loop-states drift tuning gmid signoff
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -13,6 +15,10 @@ build: setup
 # the drawn tank, never committed
 layout: setup
 	$(PYTHON) layout/tank.py --out build/layout/tank.gds
+
+# the picture in doc/plots, with KLayout's Python module
+layout-plot: layout
+	$(PYTHON_EXE) bench/plot_layout.py build/layout/tank.gds doc/plots/tank_layout.png
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -764,7 +764,7 @@ def draw():
     res_names = [name for name in RES if not re.match(r"xrb[ab]\d|xrv|xrf$|xrg", name)]
     mim_names = [name for name in MIM if not re.match(r"xcb[ab]?\d*$|xcc|xcv|xcf", name)]
     named = set(NAMED)
-    for names in (mos_names, res_names, mim_names):
+    for names in (mos_names + res_names, mim_names):
         bottom = band(cell, router, items_of(cell, devices, names), 0.0, bottom, end, named)
     router.risers(end + 5.0, ("vdd", "vss", "vctrl", "ibias"), bottom)
     library.add(cell.cell)
