@@ -314,3 +314,147 @@ stays on signoff/pending under crossings, and has a design failure note.
      - tuning figures not judged at that crossing
      - Not fixed.
      - The crossings osc run at ss, -40 C.
+
+Layout review
+-------------
+
+The drawn tank (layout/tank.py) was reviewed once, after it first passed DRC and LVS, by a reviewer who had no
+part in drawing it. The review read the plan's tank row, the schematic, the script, the picture and the
+extracted netlists, and worked each case with the capacitance extraction that the benches simulate, a scratch
+run of Magic's resistance extraction of the same layout (``parasitics = "rc"`` in a copy of
+signoff/tank.toml, not in CI) and short .ac decks of the tank and coil at band 0 and band 15, vctrl at
+vdd - 0.35 V, DAC code 8. Start-up is given as the net differential conductance at the small-signal resonance,
+negative where the tank starts. The fixes were checked again with the same decks on the revised layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 22 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR-1
+     - Each core gate was fed from one li pad at the end of a li bar under 16 or 32 fingers, each finger
+       contacted from one end. The resistance extraction put 182 ohm between each nmos coupling capacitor's
+       plate and its gates (174 ohm for the pmos), and band 0 lost start-up altogether: +2.12 mS at tt and
+       +2.31 mS at ss, against -2.01 and -1.67 mS with capacitance only.
+     - the tank does not start
+     - Gate bars at both ends of every finger, each doubled in met2 through islands between the sources
+       and drains, the lower devices fed from the right end so that no line crosses a gate bar.
+     - Scratch re-check on the revised layout (table below).
+   * - LR-2
+     - The core's supplies reached their ports through one via and a 0.4 um line each (34.1 ohm to vdd,
+       31.5 ohm to vss), which took a third of the core's rest current and 1.2 mS of start-up.
+     - start-up, current density
+     - A 3 um met3 vss rail on the centre line, joined to the nmos sources through via arrays and to its
+       riser, and 3 um supply lines, tracks and risers with via arrays.
+     - Scratch re-check.
+   * - LR-3
+     - The fixed capacitors' bottom plates returned through one via2 and a 0.4 um line, 15.7 ohm plate to
+       plate, a branch Q near 12.
+     - tank Q
+     - A 2 um met3 strap joins both plates to the vss rail.
+     - Scratch re-check.
+   * - LR-4
+     - The varactor coupling capacitors reached the varactor gates through single cuts, a 0.4 um line and a
+       13.8 um bar fed from one end (149 ohm), and each bank plate reached its switch through single cuts.
+     - tank Q
+     - Varactor gate bars as the core's, 0.6 um lines, via pairs on every bank path.
+     - Scratch re-check.
+   * - LR-5
+     - At band 0 outn carried 3.7 % more capacitance than outp (1147 against 1105 fF). The bb lead of each
+       bank element ran 53 um beside its control line, and the four-finger switch gave bb more junction than
+       ba.
+     - balance of the tank nodes and of the outbuf loads
+     - Single-finger switches, each element's two bias resistors mirrored about the centre line (the ba one
+       above the outp bus, the bb one below the outn bus), so that both plates see the same leads; each
+       plate now carries 12.2 and 12.3 fF of wiring.
+     - Extraction (signoff/tank.toml pex) and the scratch re-check.
+   * - LR-6
+     - The varactors' isolated p-well reached its hold capacitor xcb, in the bias network, through 404 ohm,
+       so xcb could not hold vb at twice the oscillator frequency; the p-well had one tap column and the
+       deep n-well ring one contact.
+     - varactor bias
+     - xcb drawn over the varactors, its bottom plate on the vss rail; ring strapped in met1 on three sides;
+       taps contacted at both ends.
+     - Scratch re-check (the varactor nets together cost at most 0.07 mS of start-up).
+   * - LR-7
+     - Each filter's input track ran beside its output in the routing channels: fn to dn1 and dn2 39.5 fF,
+       fp to dp1 and dp2 39.0 fF, vsh to vsl 37.0 fF, vpf to vpr 23.4 fF, which caps those filters near
+       -40 dB above 50 MHz.
+     - bias noise in the jitter band
+     - Filtered nodes go to the far end of each channel and of the riser field from the nets that drive
+       them; the same rule keeps each follower's gate from its output (vbg from vb, which had made vb drift
+       past the osc bench's settling bound).
+     - Extraction: each of those pairs now under 1 fF.
+   * - LR-8
+     - The coil's terminals are at the left edge and the bank runs 92 to 205 um along the buses. By formula
+       that is 0.1 to 0.15 nH in the bank's path, 5 to 7 % of the coil, which lowers the range and makes the
+       step grow with the code. Capacitance extraction holds no inductance.
+     - range, step spread (estimate)
+     - Not fixed. Folding the bank about the core, or feeding the coil at the array's centre, is the tank's
+       next step.
+     - signoff/pending, tank-bus-inductance.
+   * - LR-9
+     - The tank's configuration, the layout fault and the layout's failure notes were not committed.
+     - a clean clone has no tank configuration
+     - Committed.
+     - .ci/run on a clean clone.
+   * - LR-10
+     - With the fixes of LR-1 to LR-4 in, Magic's resistance extraction still leaves band 15 without
+       start-up: +0.06 mS at tt and +0.59 mS at ss, where the capacitance extraction gives -1.00 and
+       -0.43 mS. Zeroing one group of wires at a time at ss, band 15, the supplies cost 0.43 mS (vdd alone
+       0.15, vss alone 0.26), the buses 0.26, the core gates 0.15, the bank 0.15 and the varactor nets
+       0.02. No single group closes the gap, because the margin without wire resistance is only 0.43 mS
+       (the start-up gain of about 1.15 at ss, R4-13).
+     - the tank may not start in band 15 at ss on silicon
+     - Not fixed. A start-up gain of at least 1.5 (R4-13) is the tank's next step; supply pins beside the
+       core and met5 over the buses would take back about half of the wiring's share.
+     - signoff/pending, tank-wire-resistance. Not in CI: the sign-off extracts capacitance only.
+
+The re-check ran the same decks and scripts on the revised layout (commit c4d4011), after running them
+unchanged on the first reviewed netlists reproduced the review's own figures. G is the net differential
+conductance in mS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Quantity
+     - First layout
+     - Revised, capacitance only
+     - Revised, with wire resistance
+   * - G, band 0, tt / ss
+     - -2.01 / -1.67 (c), +2.12 / +2.31 (rc)
+     - -1.75 / -1.45
+     - -0.83 / -0.60
+   * - G, band 15, tt / ss
+     - -1.26 / -0.65 (c), +2.49 / +2.93 (rc)
+     - -1.00 / -0.43
+     - +0.06 / +0.59
+   * - nmos and pmos coupling plate to gates, ohm
+     - 182 / 174
+     -
+     - 39 / 23
+   * - varactor coupling plate to gates, ohm
+     - 149
+     -
+     - 17
+   * - core sources to the vdd and vss ports, ohm
+     - 34.1 / 31.5
+     -
+     - 13.3 / 7.5
+   * - fixed capacitors' return, ohm
+     - 15.7
+     -
+     - 0.7
+   * - varactor well to xcb, ohm
+     - 404
+     -
+     - 341
+   * - C(outp) / C(outn), band 0, tt, fF
+     - 1105 / 1147
+     - 1152 / 1159
+     -
