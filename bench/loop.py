@@ -29,10 +29,13 @@ LEAD = 0.2e-9
 CYCLES = 32
 SOURCE_EDGE = 100e-12
 
-# settling run: first length, then doubled once, until the drift bound is met. The centre point drifts
-# by less than 2 ps at 160 cycles at tt, ss and ff, while the low point at tt drifts by 11 ps there and
-# by 0.5 ps at 224, and the centre's run is the one the transistor runs wait for
+# settling run: first length, then doubled up to twice, until the drift bound is met. The centre point
+# drifts by less than 2 ps at 160 cycles at tt, ss and ff, while the low point at tt drifts by 11 ps there
+# and by 0.5 ps at 224, and the centre's run is the one the transistor runs wait for. With the extracted
+# tank the high point at ff, where the loop is slowest, still rings by 2.7 ps at 448 cycles and settles
+# to 0.1 ps at 896
 SETTLE_CYCLES = {"centre": 160, "low": 224, "high": 224}
+SETTLE_DOUBLINGS = 2
 DRIFT_BOUND = 2e-12
 SETTLE_STEP = 20e-12
 # the stand-in has no fast node between edges, so the step may grow to 100 ps there. The truncation
@@ -397,7 +400,7 @@ def settle(corner, block, name, band, fref, vctrl, plate):
         used, errors = settled_errors(ref_edges, fb_edges, stop, 1 / fref, CYCLES)
         all_errors = measure.phase_error(ref_edges, fb_edges)
         moved = drift(all_errors[ref_edges <= stop - 0.5 / fref], CYCLES)
-        if moved < DRIFT_BOUND or cycles >= 2 * SETTLE_CYCLES[name]:
+        if moved < DRIFT_BOUND or cycles >= SETTLE_CYCLES[name] << SETTLE_DOUBLINGS:
             break
         cycles *= 2
 

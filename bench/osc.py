@@ -19,9 +19,10 @@ VMON_ALLOWANCE = 0.02
 START_NS = 50.0
 
 # Each vctrl step reaches the varactors through the vctrl filter and couples onto their gates, which
-# return to vr through xrv1 and xrv2.
+# return to vr through xrv1 and xrv2. The extracted tank's gate nodes carry more wiring, and at ss they
+# were still 10.2 mV off after 2 ns.
 BAND_SETTLE_NS = 1.5
-LEVEL_SETTLE_NS = 2.0
+LEVEL_SETTLE_NS = 3.0
 LEVEL_MEASURE_NS = 1.5
 EDGE_NS = 0.1
 FMAX_HZ = 4.6e9

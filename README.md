@@ -43,7 +43,7 @@ Every figure below comes from the `.ci/run` of commit d1d9c98 on a clean clone (
 
 The loop bench (bench/loop.py) follows the specification's two-run scheme, because the whole transistor loop takes 35 to 45 minutes a corner. It first measures the blocks at the corner: the vmon trips, the filter, the divider delay, the delays of the feedback and reference buffers, a band search at vdd/2 and the tuning of the four bands around 4.0 GHz at four vctrl levels inside the vmon window.
 
-The settling run keeps the pfd, pump, filter, vmon and vnear as transistors and replaces the oscillator and the feedback divider by a continuous-time stand-in fitted to those runs. The stand-in integrates the oscillator's phase on a capacitor, divides it by 32, delays it by the divider's delay and reaches the pfd through a kit buffer, with a mim capacitor on vctrl for the varactor's load. The run starts from preset codes and voltages with the reference 0.2 ns ahead and runs 160 reference cycles at the centre lock point and 224 at the edge points, and twice as many where the means of the last two 32-cycle spans still differ by 2 ps or more. A run that has not settled then gives no figure. The stand-in follows its fitted cubic between the outer tuning levels and goes on along the end slopes outside them, because a cubic can turn over where a tank only flattens. It runs at the lock point nearest vdd/2 at 125 MHz (phase_error_ps, and agreement_pct against the model's response to the same start) and at lock points 50 mV inside both vmon trips, reached by the choice of band and reference frequency (phase_error_low_ps and phase_error_high_ps).
+The settling run keeps the pfd, pump, filter, vmon and vnear as transistors and replaces the oscillator and the feedback divider by a continuous-time stand-in fitted to those runs. The stand-in integrates the oscillator's phase on a capacitor, divides it by 32, delays it by the divider's delay and reaches the pfd through a kit buffer, with a mim capacitor on vctrl for the varactor's load. The run starts from preset codes and voltages with the reference 0.2 ns ahead and runs 160 reference cycles at the centre lock point and 224 at the edge points, and twice and then four times as many where the means of the last two 32-cycle spans still differ by 2 ps or more. A run that has not settled then gives no figure. The stand-in follows its fitted cubic between the outer tuning levels and goes on along the end slopes outside them, because a cubic can turn over where a tank only flattens. It runs at the lock point nearest vdd/2 at 125 MHz (phase_error_ps, and agreement_pct against the model's response to the same start) and at lock points 50 mV inside both vmon trips, reached by the choice of band and reference frequency (phase_error_low_ps and phase_error_high_ps).
 
 For agreement_pct the model tunes by the stand-in's own polynomials and takes the pump's charge a period against the phase error from a block run at the centre lock point: ten copies of the pfd and pump, each with its own filter, vmon, vnear and varactor load, fed through the settling run's buffers with the reference from 40 ps behind to 260 ps ahead. The model's step response meets the curve's knees from about -10 to 170 ps of pfd error at every corner, so the curve ends one knee beyond them. The static currents alone left out the pump's switching charge, which sets the lock offset (doc/failures/model-agreement-ss.md).
 
