@@ -8,8 +8,9 @@ R2-1 to R2-3), found by reading without simulation. A third review (cases R3-1 t
 netlists, benches and tests of the first closed loop, with a few short single-corner runs of its blocks.
 
 The last column names the run or test that covers each case. Where a fix is not in the committed netlists, or
-its test is not built, the case stands on signoff/pending and says so here. Figures come from the schematic
-(hand-written SPICE of kit devices with estimated wire loads) or from the model fitted to it.
+its test is not built, the case stands on signoff/pending and says so here. Figures in the tables before the
+layout review come from the schematic (hand-written SPICE of kit devices with estimated wire loads) or from the
+model fitted to it; the layout review names its own runs.
 
 .. list-table::
    :header-rows: 1

@@ -85,26 +85,22 @@ class Cell:
         number, kind = LABEL[layer]
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=kind))
 
-    # contacts
+    # contacts: one cut with a pad on the layer below and on the layer above
+    def contact(self, x, y, cut, pads):
+        for layer, half in ((cut[0], cut[1]), *pads):
+            self.rect(layer, x - half, y - half, x + half, y + half)
+
     def mcon(self, x, y):
-        self.rect(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-        self.rect(LI, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-        self.rect(MET1, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+        self.contact(x, y, (MCON, 0.085), ((LI, 0.165), (MET1, 0.165)))
 
     def via1(self, x, y):
-        self.rect(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-        self.rect(MET1, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-        self.rect(MET2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.contact(x, y, (VIA1, 0.075), ((MET1, 0.165), (MET2, 0.2)))
 
     def via2(self, x, y):
-        self.rect(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        self.rect(MET2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        self.rect(MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        self.contact(x, y, (VIA2, 0.1), ((MET2, 0.2), (MET3, 0.25)))
 
     def via3(self, x, y):
-        self.rect(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        self.rect(MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-        self.rect(MET4, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        self.contact(x, y, (VIA3, 0.1), ((MET3, 0.25), (MET4, 0.25)))
 
     def cuts(self, layer, size, x0, y0, x1, y1, pitch):
         """An array of square cuts centred in a box."""
