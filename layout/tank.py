@@ -117,10 +117,9 @@ class Cell:
 
 
 class Placed:
-    """A drawn item: its extent and its terminals as (net, x, y, layer of the anchor)."""
+    """A drawn item's terminals as (net, x, y, layer of the anchor)."""
 
-    def __init__(self, box, terminals):
-        self.box = box
+    def __init__(self, terminals):
         self.terminals = terminals
 
 
@@ -247,10 +246,7 @@ def mos(cell, model, nets, size, x0, y0, flip=False, s_at=0.315, d_at=1.215, str
     terminals = [(gate, gx, gy, MET1), (source, *at(s_at, -1.4), MET1), (drain, *at(d_at, bar + 0.2), MET1)]
     if not tied:
         terminals.append((body, *at(tx, -0.4), MET1))
-    extent = (x0 - 1.0, y0 - 1.6, x0 + tap0 + 0.68, y0 + bar + 0.4)
-    if flip:
-        extent = (extent[0], y0 - (bar + 0.4), extent[2], y0 + 1.6)
-    return Placed(extent, terminals)
+    return Placed(terminals)
 
 
 def strip(cell, cx, y0, length, w, contacts=(True, True)):
@@ -307,36 +303,31 @@ def resistor(cell, nets, size, x0, y0, pitch=0.83):
     terminals = [(first, xs[0], bottom, MET1)]
     if count % 2 == 0:
         terminals.append((last, xs[-1], bottom, MET1))
-        right = xs[-1] + 1.0
     else:
         # the far end is at the top, so its stub leaves from a met1 arm to the right
         top = y0 + piece + 1.0
         arm = xs[-1] + 1.1
         cell.rect(MET1, xs[-1], top - 0.165, arm + 0.165, top + 0.165)
         terminals.append((last, arm, top, MET1))
-        right = arm + 0.6
-    return Placed((x0 - 1.0, y0 - 2.5, right, y0 + piece + 2.5), terminals)
+    return Placed(terminals)
 
 
-def mim(cell, nets, size, x0, y0, pitch=2.0, tabs=True):
-    """A cap_mim_m3_1 with its plate's lower left corner at (x0, y0). With tabs, both plates leave from the
-    bottom edge: the met3 bottom plate on the left, the met4 top plate on the right through a met3 pad."""
+def mim(cell, nets, size, x0, y0, pitch=2.0):
+    """A cap_mim_m3_1 with its plate's lower left corner at (x0, y0). Both plates leave from the bottom
+    edge: the met3 bottom plate on the left, the met4 top plate on the right through a met3 pad."""
     top, bottom = nets
     w, l = size
     cell.rect(CAPM, x0, y0, x0 + w, y0 + l)
     cell.rect(MET3, x0 - 0.2, y0 - 0.2, x0 + w + 0.2, y0 + l + 0.2)
     cell.cuts(VIA3, 0.2, x0 + 0.3, y0 + 0.3, x0 + w - 0.3, y0 + l - 0.3, pitch)
     cell.rect(MET4, x0 + 0.2, y0 + 0.2, x0 + w - 0.2, y0 + l - 0.2)
-    if not tabs:
-        return Placed((x0 - 0.2, y0 - 0.2, x0 + w + 0.2, y0 + l + 0.2), [])
     # bottom plate tab
     cell.rect(MET3, x0 - 0.2, y0 - 1.6, x0 + 0.8, y0)
     # top plate tab, kept 1.6 um clear of the bottom plate's met3
     tx = x0 + w - 0.5
     cell.rect(MET4, tx - 0.3, y0 - 2.5, x0 + w - 0.2, y0 + 0.5)
     cell.via3(tx, y0 - 2.2)
-    return Placed((x0 - 0.2, y0 - 2.5, x0 + w + 0.2, y0 + l + 0.2),
-                  [(bottom, x0 + 0.3, y0 - 1.2, MET3), (top, tx, y0 - 2.2, MET3)])
+    return Placed([(bottom, x0 + 0.3, y0 - 1.2, MET3), (top, tx, y0 - 2.2, MET3)])
 
 
 def apart(order):
