@@ -453,11 +453,11 @@ def main():
             shares = []
             for device, (_, nodes) in tank.core.items():
                 vd, vg, vs, vb = (terminal(table, node, window, corner.vdd, band) for node in nodes)
-                current = column(table, tank.current(device))
+                drain_current = column(table, tank.current(device))
                 stress["sat"].append(measure_osc.saturation_margin(
-                    vd - vs, column(table, tank.vdsat(device))[window], current[window]))
+                    vd - vs, column(table, tank.vdsat(device))[window], drain_current[window]))
                 stress["pair"].append(measure_osc.largest_pair({"d": vd, "g": vg, "s": vs, "b": vb}))
-                shares.append(measure_osc.conduction_share(time, current, edges, CONDUCTING_SHARE))
+                shares.append(measure_osc.conduction_share(time, drain_current, edges, CONDUCTING_SHARE))
             by_band["device"][band] = dict(zip(tank.core, shares))
             by_band["conduction"][band] = max(shares)
 

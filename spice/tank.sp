@@ -110,7 +110,8 @@ xmns8 vb nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=4.64 as=4.64 pd=20.
 xcb vb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; holds vb against the ripple at twice the oscillator frequency
 * The p-well's junction to the deep n-well (about 300 um2 and 70 um around the varactors and their taps)
 * stays reverse-biased by 1.2 to 1.4 V. The kit's pw2dn diode gives it 96, 117 and 72 fF at tt, ss and ff by
-* .ac, against 0.8 pF of xcb on vb, and Magic extracts no device for it, so it is left out.
+* .ac, against 0.8 pF of xcb on vb. Magic extracts no device for it, so the schematic leaves it out, and the
+* extraction carries the well overlap as wiring (about 52 fF from vb to vdd).
 
 * vctrl filter
 * The varactors' charge puts a ripple of up to 150 mV peak to peak at twice the oscillator frequency on
