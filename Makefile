@@ -18,7 +18,7 @@ layout: setup
 
 # the picture in doc/plots, with KLayout's Python module
 layout-plot: layout
-	$(PYTHON_EXE) bench/plot_layout.py build/layout/tank.gds doc/plots/tank_layout.png
+	$(PYTHON_EXE) plots/layout.py build/layout/tank.gds doc/plots/tank_layout.png
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -27,13 +27,13 @@ test: setup
 lock: layout
 	rm -f build/signoff/aubclk.sim.loop/spec/loop/tt/loop_phase.csv
 	signoff sim $(CONFIG) loop --corner tt || echo "signoff sim exited $$?: see the rows above"
-	$(PYTHON) -m bench.plot_lock
+	$(PYTHON) -m plots.lock
 
 # the whole transistor loop for 1.4 us at tt, outside CI because it takes 35 to 45 minutes
 full-loop: layout
 	rm -f build/full_loop/spec/loop/tt/loop_phase.csv
 	signoff sim bench/full_loop.toml loop --corner tt --out build/full_loop || echo "signoff sim exited $$?: see the rows above"
-	$(PYTHON) -m bench.plot_lock --folder build/full_loop/spec/loop/tt --out build/full_loop/lock_full_tt.png
+	$(PYTHON) -m plots.lock --folder build/full_loop/spec/loop/tt --out build/full_loop/lock_full_tt.png
 
 # the transistor run at tt from two divider start states, after the centre settling run, outside CI
 loop-states: layout
@@ -47,7 +47,7 @@ drift: layout
 tuning: layout
 	rm -f build/signoff/aubclk.sim.osc/spec/osc/tt/tuning.csv
 	signoff sim $(CONFIG) osc --corner tt || echo "signoff sim exited $$?: see the rows above"
-	$(PYTHON) -m bench.plot_tuning
+	$(PYTHON) -m plots.tuning
 
 # buffer and divider by default; BENCHES="osc pump" adds other blocks, JOBS=3 runs three at once
 .PHONY: crossings
@@ -63,4 +63,4 @@ signoff: layout
 .PHONY: noise
 noise: layout
 	-signoff sim $(CONFIG) model --corner tt --out build/noise
-	$(PYTHON) -m bench.plot_noise build/noise/spec/model/tt/phase_noise.txt doc/plots/phase_noise_tt.png
+	$(PYTHON) -m plots.noise build/noise/spec/model/tt/phase_noise.txt doc/plots/phase_noise_tt.png

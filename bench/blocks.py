@@ -4,11 +4,10 @@ import re
 
 import numpy as np
 
-from bench import measure
-from bench.measure_loop import (capacitance_fit, divider_delay_from_runs, filter_fit, settled_frequency,
-                                step_delay)
-from bench.measure_pump import trip_point
 from bench.spice import SimulationError, deck, read_table, run
+import measure
+from measure.loop import (capacitance_fit, divider_delay_from_runs, filter_fit, settled_frequency,
+                          step_delay)
 
 RATIO = 32
 BANDS = 16
@@ -374,8 +373,8 @@ def vmon_trips(corner):
     run(corner, "vmon_dc", deck(corner, "vmon trip points", "\n".join(body), control))
     table = read_table(corner.dir / "vmon_dc.dat")
     try:
-        low = trip_point(table["v-sweep"], table["v(vlow)"], vdd / 2, "fall")
-        high = trip_point(table["v-sweep"], table["v(vhigh)"], vdd / 2, "rise")
+        low = measure.trip_point(table["v-sweep"], table["v(vlow)"], vdd / 2, "fall")
+        high = measure.trip_point(table["v-sweep"], table["v(vhigh)"], vdd / 2, "rise")
     except measure.MeasureError as error:
         raise SimulationError(f"vmon trips: {error}") from error
     return float(low), float(high)

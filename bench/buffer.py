@@ -2,9 +2,9 @@
 
 import numpy as np
 
-from bench.measure import crossings
-from bench.measure_buffer import follower_duty
 from bench.spice import Corner, SimulationError, deck, figure, read_table, run
+from measure import crossings
+from measure.buffer import follower_duty
 
 DAC_CODE = 8
 BAND = 8

@@ -2,7 +2,9 @@
 
 import numpy as np
 
-from bench import measure, measure_divider, spice
+from bench import spice
+import measure
+from measure import divider as measure_divider
 
 FREQUENCIES_GHZ = (3.2, 3.5, 4.0, 4.6, 5.0)
 CENTRE_GHZ = 4.0

@@ -11,7 +11,9 @@ import sys
 
 import numpy as np
 
-from bench import measure, measure_drift, measure_osc, measure_pump, measure_window, osc, spice, window
+from bench import osc, spice, window
+import measure
+from measure import drift as measure_drift, osc as measure_osc, window as measure_window
 
 TEMPERATURES = {"cold": -40.0, "hot": 125.0}
 ORDERS = (("cold", "hot"), ("hot", "cold"))
@@ -68,7 +70,7 @@ def window_trips(corner):
     found = {}
     for name, edge in measure_window.EDGES.items():
         try:
-            found[name] = measure_pump.trip_point(table["v-sweep"], table[f"v({name})"], corner.vdd / 2, edge)
+            found[name] = measure.trip_point(table["v-sweep"], table[f"v({name})"], corner.vdd / 2, edge)
         except (KeyError, measure.MeasureError) as error:
             raise spice.SimulationError(f"{corner.temp:g} C: {name} over vctrl 0 to {corner.vdd:g} V: {error}") from error
     return found

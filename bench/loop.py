@@ -12,11 +12,12 @@ from functools import partial
 
 import numpy as np
 
-from bench import blocks, loop_full, measure
-from bench.measure_loop import (agreement_pct, average_power, charge_curve, count_error, drift, edge_lock_point,
-                                fast_ripple, lock_vctrl, net_charge, opposes, pulse_charge, pulse_overlap,
-                                settled_errors, tuning_fit)
+from bench import blocks, loop_full
 from bench.spice import ROOT, Corner, SimulationError, deck, figure, in_folder, run, side_by_side
+import measure
+from measure.loop import (agreement_pct, average_power, charge_curve, count_error, drift, edge_lock_point,
+                          fast_ripple, lock_vctrl, net_charge, opposes, pulse_charge, pulse_overlap,
+                          settled_errors, tuning_fit)
 
 FREF = 125e6
 FREF_RANGE = (121.9e6, 128.1e6)

@@ -7,9 +7,9 @@ import sys
 
 import numpy as np
 
-from bench import measure
-from bench.measure_loop import average_power, settled_errors, solve_lock
 from bench.spice import ROOT, Corner, SimulationError, deck, figure, read_table, run
+import measure
+from measure.loop import average_power, settled_errors, solve_lock
 
 FREF = 125e6
 PERIOD = 1 / FREF

@@ -7,12 +7,13 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from bench import blocks, measure
-from bench.measure_loop import settled_frequency
-from bench.measure_model import (kick_charges, kick_shifts, noise_rms, nodeset_lines, operating_point, pfd_timing,
-                                 settling_constant, slope_at_crossings)
-from bench.window import window_trips
+from bench import blocks
 from bench.spice import PARENTS, Corner, SimulationError, deck, figure, read_table, run
+from bench.window import window_trips
+import measure
+from measure.loop import settled_frequency
+from measure.model import (kick_charges, kick_shifts, noise_rms, nodeset_lines, operating_point, pfd_timing,
+                           settling_constant, slope_at_crossings)
 from model import jitter
 from model.fit import bank_fit
 from model.loop import BANDS, REFERENCES_HZ, lock_cases, lock_points, trim_table

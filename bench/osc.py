@@ -5,8 +5,10 @@ import sys
 
 import numpy as np
 
-from bench import measure, measure_osc, measure_tank, spice
-from bench.measure_tank import Role
+from bench import spice
+import measure
+from measure import osc as measure_osc, tank as measure_tank
+from measure.tank import Role
 
 DAC_CODE = 8
 BANDS = 16

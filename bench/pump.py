@@ -6,13 +6,14 @@ import sys
 
 import numpy as np
 
-from bench import measure
 from bench.blocks import LANE_PIN, pwl, tuning_schedule
-from bench.measure_loop import settled_frequency
-from bench.measure_pump import (bands_near, capacitance, charge_per_period, highest_gain_lock, largest_departure,
-                                largest_step_pct, lock_offset, mismatch_pct, overlap, ripple_amplitude, spur_dbc,
-                                swing_pct, trip_point, value_at)
 from bench.spice import Corner, SimulationError, deck, figure, read_table, run
+import measure
+from measure import trip_point
+from measure.loop import settled_frequency
+from measure.pump import (bands_near, capacitance, charge_per_period, highest_gain_lock, largest_departure,
+                          largest_step_pct, lock_offset, mismatch_pct, overlap, ripple_amplitude, spur_dbc, swing_pct,
+                          value_at)
 
 FREF = 125e6
 FREF_RANGE = (121.9e6, 128.1e6)

@@ -2,7 +2,9 @@
 
 import sys
 
-from bench import measure, measure_osc, osc, spice
+from bench import osc, spice
+import measure
+from measure import osc as measure_osc
 
 BAND = 0
 

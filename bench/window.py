@@ -4,10 +4,10 @@ import sys
 
 import numpy as np
 
-from bench import measure
-from bench.measure_pump import capacitance
-from bench.measure_window import hysteresis, separations, trips, value_at
 from bench.spice import Corner, SimulationError, deck, figure, read_table, run
+import measure
+from measure.pump import capacitance
+from measure.window import hysteresis, separations, trips, value_at
 
 STEP = 0.001
 CAP_FREQUENCY = 1e6

@@ -246,13 +246,13 @@ model fitted to it; the layout review names its own runs.
      - a rule of the specification
      - Every pytest.approx carries rel= and abs=0, because pytest keeps its 1e-12 absolute tolerance beside rel=
        (design failure note, tests hidden by the absolute tolerance). Measurement code of every bench
-       is in bench/measure_*.py with known-answer, both-order and bad-input tests.
-     - ``make test``. The osc and pump measurements are in bench/measure_osc.py and bench/measure_pump.py, and
+       is in measure/ with known-answer, both-order and bad-input tests.
+     - ``make test``. The osc and pump measurements are in measure/osc.py and measure/pump.py, and
        the reach cases use unequal slopes below and above the hold point in both orders.
    * - R3-10
      - The outbuf fault stopped the buffer bench with an error, so it was not caught.
      - a planted fault not caught
-     - A stalled output prints 0 or 100 %, and a miscounting one its worst pulse (bench/measure_buffer.py).
+     - A stalled output prints 0 or 100 %, and a miscounting one its worst pulse (measure/buffer.py).
      - The fault outbuf_feedback_node is caught by spec:duty_cycle in signoff run.
    * - R3-11
      - ``make lock`` stopped on a pending row before it wrote its plot.

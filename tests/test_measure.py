@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bench.measure import MeasureError, crossings, duty_cycle, frequency, paired, phase_error, worst
+from measure import MeasureError, crossings, duty_cycle, frequency, paired, phase_error, trip_point, worst
 
 
 def square(period, high, cycles, edge=10e-12, points=200, delay=0.0):
@@ -253,3 +253,19 @@ def test_worst_of_a_grid():
 def test_worst_garbled_input(values):
     with pytest.raises(MeasureError):
         worst(values)
+
+
+def test_trip_point_edges():
+    sweep = np.linspace(0, 1.8, 181)
+    rising = np.where(sweep > 1.45, 1.8, 0.0)
+    falling = np.where(sweep < 0.35, 1.8, 0.0)
+    assert trip_point(sweep, rising, 0.9, "rise") == pytest.approx(1.455, abs=0.006, rel=1e-6)
+    assert trip_point(sweep, falling, 0.9, "fall") == pytest.approx(0.345, abs=0.006, rel=1e-6)
+    with pytest.raises(MeasureError):
+        trip_point(sweep, rising, 0.9, "fall")
+    with pytest.raises(MeasureError):
+        trip_point(sweep, np.zeros_like(sweep), 0.9, "rise")
+    glitch = rising.copy()
+    glitch[20] = 1.8
+    with pytest.raises(MeasureError):
+        trip_point(sweep, glitch, 0.9, "rise")

@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bench.measure import MeasureError, crossings
-from bench.measure_buffer import follower_duty, pulse_shares, reference_window
+from measure import MeasureError, crossings
+from measure.buffer import follower_duty, pulse_shares, reference_window
 from bench.spice import read_table
 
 CASES = Path(__file__).resolve().parent / "cases"

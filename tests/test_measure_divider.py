@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from bench.measure import MeasureError
-from bench.measure_divider import count_ratios, divides, pass_band, standby
+from measure import MeasureError
+from measure.divider import count_ratios, divides, pass_band, standby
 
 INPUT_HZ = 4e9
 GRID = (3.2, 3.5, 4.0, 4.6, 5.0)

@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from bench.measure import MeasureError
-from bench.measure_drift import (Tuning, frozen_reach, hold_shift, least_reach, locked_bands, reach_left,
-                                 search_results, verdict_band)
+from measure import MeasureError
+from measure.drift import (Tuning, frozen_reach, hold_shift, least_reach, locked_bands, reach_left,
+                           search_results, verdict_band)
 
 # linear bands: 50 MHz apart at the 0.9 V hold point, 150 MHz/V, measured at the five window levels
 WINDOW = {"hold_v": 0.9, "inner_low_v": 0.47, "inner_high_v": 1.33, "low_v": 0.37, "high_v": 1.43}

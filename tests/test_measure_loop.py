@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from bench.measure import MeasureError
-from bench.measure_loop import average_power, settled_errors, solve_lock
+from measure import MeasureError
+from measure.loop import average_power, settled_errors, solve_lock
 
 PERIOD = 8e-9
 
@@ -81,9 +81,9 @@ def test_solve_lock_rejects_bad_curves():
         solve_lock([0.7, 0.9, 1.1], [3.0e9, np.nan, 3.02e9], 4.0e9)
 
 
-from bench.measure_loop import (agreement_pct, capacitance_fit, count_error, divider_delay_from_runs, drift,
-                                edge_lock_point, filter_fit, net_charge, opposes, pulse_overlap,
-                                settled_frequency, step_delay, tuning_fit)
+from measure.loop import (agreement_pct, capacitance_fit, count_error, divider_delay_from_runs, drift,
+                          edge_lock_point, filter_fit, net_charge, opposes, pulse_overlap,
+                          settled_frequency, step_delay, tuning_fit)
 
 
 def sine(frequency, stop, points_per_cycle=50, start_frequency=None):
@@ -261,7 +261,7 @@ def test_opposes_every_sign():
 
 
 def test_lock_vctrl_rising_falling_and_out_of_reach():
-    from bench.measure_loop import lock_vctrl
+    from measure.loop import lock_vctrl
     levels = [0.4, 0.6, 1.2, 1.4]
     rising = [3.9e9 + 170e6 * (v - 0.9) - 30e6 * (v - 0.9) ** 2 for v in levels]
     vctrl, gain = lock_vctrl(levels, rising, 3.9e9 + 170e6 * 0.1 - 30e6 * 0.01)
@@ -290,7 +290,7 @@ def ripple_case(amplitudes, harmonic=2):
 
 
 def test_fast_ripple_known_answer_and_worst_in_either_order():
-    from bench.measure_loop import fast_ripple
+    from measure.loop import fast_ripple
     time, value, ref, oscillator = ripple_case([0.03, 0.10])
     assert fast_ripple(time, value, ref, oscillator, 1e-9, 0.3e-9) == pytest.approx(0.10, rel=0.02, abs=0)
     time, value, ref, oscillator = ripple_case([0.10, 0.03])
@@ -300,7 +300,7 @@ def test_fast_ripple_known_answer_and_worst_in_either_order():
 
 
 def test_fast_ripple_leaves_out_the_reference_rate():
-    from bench.measure_loop import fast_ripple
+    from measure.loop import fast_ripple
     time, value, ref, oscillator = ripple_case([0.0, 0.0])
     assert fast_ripple(time, value, ref, oscillator, 1e-9, 0.3e-9) < 1e-4
     # the pump bump itself lies outside the windows
@@ -310,7 +310,7 @@ def test_fast_ripple_leaves_out_the_reference_rate():
 
 
 def test_fast_ripple_rejects_bad_input():
-    from bench.measure_loop import fast_ripple
+    from measure.loop import fast_ripple
     time, value, ref, oscillator = ripple_case([0.05, 0.05])
     with pytest.raises(MeasureError):
         fast_ripple(time, value[:-1], ref, oscillator, 1e-9, 0.3e-9)
@@ -340,7 +340,7 @@ def pulse_case(error, up=400e-6, down=380e-6, overlap=0.2e-9):
 
 
 def test_pulse_charge_known_answer_either_sign():
-    from bench.measure_loop import pulse_charge
+    from measure.loop import pulse_charge
     time, ref, fb, current = pulse_case(50e-12)
     error, charge = pulse_charge(time, ref, fb, current, 0.9, PERIOD)
     assert error == pytest.approx(50e-12, rel=0.02, abs=0)
@@ -352,7 +352,7 @@ def test_pulse_charge_known_answer_either_sign():
 
 
 def test_pulse_charge_rejects_bad_input():
-    from bench.measure_loop import pulse_charge
+    from measure.loop import pulse_charge
     time, ref, fb, current = pulse_case(50e-12)
     with pytest.raises(MeasureError):
         pulse_charge(time, ref, np.zeros(time.size), current, 0.9, PERIOD)
@@ -363,7 +363,7 @@ def test_pulse_charge_rejects_bad_input():
 
 
 def test_charge_curve_sorted_and_checked():
-    from bench.measure_loop import charge_curve
+    from measure.loop import charge_curve
     errors, charges = charge_curve([50e-12, -100e-12, 0.0], [10e-15, -40e-15, -5e-15])
     assert list(errors) == [-100e-12, 0.0, 50e-12]
     assert list(charges) == [-40e-15, -5e-15, 10e-15]

@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from bench.measure import MeasureError
-from bench.measure_model import (kick_charges, kick_shifts, nodeset_lines, noise_rms, operating_point, pfd_timing, settling_constant,
-                                 slope_at_crossings)
+from measure import MeasureError
+from measure.model import (kick_charges, kick_shifts, nodeset_lines, noise_rms, operating_point, pfd_timing, settling_constant,
+                           slope_at_crossings)
 
 PERIOD = 250e-12
 

@@ -1,11 +1,11 @@
 import numpy as np
 import pytest
 
-from bench.measure import MeasureError
-from bench.measure_osc import (band_points, band_steps, bias_offsets, conduction_share, cycle_edges, cycle_mean,
-                               follow_offsets, kvco, kvco_ratio, largest_pair, oscillation, overlap_pct, pushing, reach_steps,
-                               resonance, saturation_margin, single_trip, startup_gain, tank_q, tuning_range,
-                               worst_device, worst_offset)
+from measure import MeasureError
+from measure.osc import (band_points, band_steps, bias_offsets, conduction_share, cycle_edges, cycle_mean,
+                         follow_offsets, kvco, kvco_ratio, largest_pair, oscillation, overlap_pct, pushing, reach_steps,
+                         resonance, saturation_margin, single_trip, startup_gain, tank_q, tuning_range,
+                         worst_device, worst_offset)
 
 # linear band: 4.0 GHz at 0.9 V, 150 MHz/V
 VCTRL = np.array([0.37, 0.5, 0.7, 0.9, 1.1, 1.3, 1.43])

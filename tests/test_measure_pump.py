@@ -1,10 +1,10 @@
 import numpy as np
 import pytest
 
-from bench.measure import MeasureError, worst
-from bench.measure_pump import (bands_near, capacitance, charge_per_period, highest_gain_lock, largest_departure,
-                                largest_step_pct, lock_offset, mismatch_pct, overlap, ripple_amplitude, spur_dbc,
-                                swing_pct, trip_point, value_at)
+from measure import MeasureError, worst
+from measure.pump import (bands_near, capacitance, charge_per_period, highest_gain_lock, largest_departure,
+                          largest_step_pct, lock_offset, mismatch_pct, overlap, ripple_amplitude, spur_dbc,
+                          swing_pct, value_at)
 
 FREF = 125e6
 PERIOD = 1 / FREF
@@ -138,22 +138,6 @@ def test_highest_gain_lock_rejects_bad_input():
         highest_gain_lock(LEVELS[::-1], {6: good}, 3.9008e9, 4.0992e9)
     with pytest.raises(MeasureError):
         highest_gain_lock(LEVELS, {}, 3.9008e9, 4.0992e9)
-
-
-def test_trip_point_edges():
-    sweep = np.linspace(0, 1.8, 181)
-    rising = np.where(sweep > 1.45, 1.8, 0.0)
-    falling = np.where(sweep < 0.35, 1.8, 0.0)
-    assert trip_point(sweep, rising, 0.9, "rise") == pytest.approx(1.455, abs=0.006, rel=1e-6)
-    assert trip_point(sweep, falling, 0.9, "fall") == pytest.approx(0.345, abs=0.006, rel=1e-6)
-    with pytest.raises(MeasureError):
-        trip_point(sweep, rising, 0.9, "fall")
-    with pytest.raises(MeasureError):
-        trip_point(sweep, np.zeros_like(sweep), 0.9, "rise")
-    glitch = rising.copy()
-    glitch[20] = 1.8
-    with pytest.raises(MeasureError):
-        trip_point(sweep, glitch, 0.9, "rise")
 
 
 def test_largest_step_in_both_orders():

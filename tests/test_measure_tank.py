@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from bench import model
-from bench.measure import MeasureError
-from bench.measure_tank import Role, finger_sum, fingers, number, probe, read_cell, sum_lines
+from measure import MeasureError
+from measure.tank import Role, finger_sum, fingers, number, probe, read_cell, sum_lines
 from bench.osc import CORE, TANK_ROLES
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from bench.measure import MeasureError
-from bench.measure_window import hysteresis, separations, trips, value_at
+from measure import MeasureError
+from measure.window import hysteresis, separations, trips, value_at
 
 VDD = 1.8
 SWEEP = np.linspace(0, VDD, 1801)

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from bench.measure import MeasureError, crossings, paired
+from measure import MeasureError, crossings, paired
 
 
 def pfd_timing(time, reference, up, down, level, skip=1):

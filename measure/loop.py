@@ -3,7 +3,7 @@
 import numpy as np
 from scipy.optimize import least_squares
 
-from bench.measure import MeasureError, crossings, frequency, paired, phase_error
+from measure import MeasureError, crossings, frequency, paired, phase_error
 
 
 def settled_errors(ref_edges, fb_edges, stop, period, cycles=32):

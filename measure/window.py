@@ -2,8 +2,7 @@
 
 import numpy as np
 
-from bench.measure import MeasureError, paired, worst
-from bench.measure_pump import trip_point
+from measure import MeasureError, paired, trip_point, worst
 
 # edge of each output as vctrl rises
 EDGES = {"vlow": "fall", "vnear_low": "fall", "vnear_high": "rise", "vhigh": "rise"}

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from bench.measure import MeasureError, crossings
+from measure import MeasureError, crossings
 
 # A wrong count whose pulses all lie within PLAUSIBLE_POINTS of 50 has no pulse to show for it and raises,
 # so that a miscounting output never prints a passing duty cycle.

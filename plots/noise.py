@@ -13,12 +13,12 @@ import numpy as np
 def main(source, target):
     source = Path(source)
     if not source.exists():
-        sys.exit(f"plot_noise: no table {source}; run the model bench at tt first")
+        sys.exit(f"plots.noise: no table {source}; run the model bench at tt first")
     with open(source) as handle:
         names = handle.readline().split()
         data = np.loadtxt(handle, ndmin=2)
     if data.shape[1] != len(names) or names[0] != "offset_hz":
-        sys.exit(f"plot_noise: {source} is not a phase noise table")
+        sys.exit(f"plots.noise: {source} is not a phase noise table")
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for index, name in enumerate(names[1:], start=1):
         style = dict(color="black", linewidth=2) if name == "locked" else dict(linewidth=1)
@@ -40,5 +40,5 @@ def main(source, target):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit("usage: python3 -m bench.plot_noise TABLE PNG")
+        sys.exit("usage: python3 -m plots.noise TABLE PNG")
     main(sys.argv[1], sys.argv[2])

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from bench.measure import MeasureError, crossings, frequency
+from measure import MeasureError, crossings, frequency
 
 
 def count_ratios(time, fb, fb2, level, input_hz, start):

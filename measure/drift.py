@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from bench.measure import MeasureError, paired
+from measure import MeasureError, paired
 
 # band search: fb2 counted over this many ref2 cycles, a bit kept at a count of one less or more
 SEARCH_CYCLES = 192

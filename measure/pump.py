@@ -4,7 +4,7 @@ port capacitance, overlap, charge a period, lock offset and the settling of vctr
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from bench.measure import MeasureError, crossings, paired
+from measure import MeasureError, crossings, paired
 
 
 def _finite(*arrays):
@@ -115,17 +115,6 @@ def highest_gain_lock(levels, curves, frequency_low, frequency_high, points=801)
     if best is None:
         raise MeasureError(f"no band locks from {frequency_low:g} to {frequency_high:g} Hz inside the levels")
     return best
-
-
-def trip_point(sweep, output, level, edge):
-    """Sweep value at which output crosses level; exactly one crossing of that edge is accepted."""
-    if edge not in ("rise", "fall"):
-        raise MeasureError(f"unknown edge {edge!r}")
-    points = crossings(sweep, output, level, edge)
-    other = crossings(sweep, output, level, "fall" if edge == "rise" else "rise")
-    if points.size != 1 or other.size != 0:
-        raise MeasureError(f"{points.size} {edge} and {other.size} opposite crossings, one {edge} expected")
-    return float(points[0])
 
 
 def largest_step_pct(currents, nominal):

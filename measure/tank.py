@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench.measure import MeasureError
+from measure import MeasureError
 
 KIT = "sky130_fd_pr__"
 MOS = re.compile(rf"{KIT}[np]fet_\w+")

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from bench.measure import MeasureError, crossings, frequency, paired
+from measure import MeasureError, crossings, frequency, paired
 
 
 def _curve(vctrl, freq):

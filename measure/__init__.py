@@ -42,6 +42,17 @@ def crossings(time, value, level, edge="rise"):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def trip_point(sweep, output, level, edge):
+    """Sweep value at which output crosses level; exactly one crossing of that edge is accepted."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"unknown edge {edge!r}")
+    points = crossings(sweep, output, level, edge)
+    other = crossings(sweep, output, level, "fall" if edge == "rise" else "rise")
+    if points.size != 1 or other.size != 0:
+        raise MeasureError(f"{points.size} {edge} and {other.size} opposite crossings, one {edge} expected")
+    return float(points[0])
+
+
 def frequency(time, value, level, start=None, stop=None, least_cycles=4):
     """Mean frequency from the rising crossings inside [start, stop], in Hz."""
     edges = crossings(time, value, level, "rise")
