@@ -1,6 +1,7 @@
 """Loop bench in two runs: the settling run with a fitted oscillator and divider, then ten reference cycles
-of the whole transistor pll started in lock. With the argument states, the ten cycles run from two divider
-start states after the centre settling run alone."""
+of the whole transistor pll started in lock, first with no preset error and then with the reference leading and
+lagging. With the argument states, the ten cycles run from two divider start states after the centre settling
+run alone."""
 
 import itertools
 import json
@@ -15,9 +16,9 @@ import numpy as np
 from bench import blocks, loop_full
 from bench.spice import ROOT, Corner, SimulationError, deck, figure, in_folder, run, side_by_side
 import measure
-from measure.loop import (agreement_pct, average_power, charge_curve, count_error, drift, edge_lock_point,
-                          fast_ripple, lock_vctrl, net_charge, opposes, pulse_charge, pulse_overlap,
-                          settled_errors, tuning_fit)
+from measure.loop import (agreement_pct, average_power, charge_curve, count_error, cycle_charges, drift,
+                          edge_lock_point, fast_ripple, lock_offset, lock_vctrl, opposes, pulse_charge,
+                          pulse_overlap, settled_errors, tuning_fit)
 
 FREF = 125e6
 FREF_RANGE = (121.9e6, 128.1e6)
@@ -83,8 +84,10 @@ TUNING_GRID = 49
 WORKERS = 3
 FIRST, EDGES, CURVE, SPARE = range(4)
 
-# transistor run
+# transistor runs: the control run with no preset error finds the whole pll's own lock offset, and the leading
+# and lagging runs are preset this far either side of it
 PRESET_ERROR = 50e-12
+PRESETS = {"leading": PRESET_ERROR, "lagging": -PRESET_ERROR}
 # divider latch states (div_cml slave high, div_tspc states from the first stage to fb2's): the first is the
 # whole-loop bench's, whose fb first rises after eight clk2g edges, and the second flips div_cml and fb2's
 # stage and lets fb rise after two, about 3 ns earlier in the period
@@ -552,16 +555,38 @@ def ten_cycles(corner, name, centre, schedule, divider=None):
     return Transistor(corner, divider).ten_cycles(name, centre["band"], centre["vctrl"], centre["mid"], schedule)
 
 
-def pre_run(corner, block, centre):
-    return reference_schedules(corner, block, centre, Transistor(corner))
+def pre_run(corner, block, centre, divider=None, folder="pre_run"):
+    return reference_schedules(corner, block, centre, Transistor(in_folder(corner, folder), divider))
 
 
-def ten_cycle_run(corner, name, centre, runs):
-    return ten_cycles(in_folder(corner, name), name, centre, runs[name]["schedule"])
+def ten_cycle_run(corner, name, centre, run, divider=None, folder=None):
+    table = ten_cycles(in_folder(corner, folder or name), name, centre, run["schedule"], divider)
+    return ten_cycle_figures(corner, name, table, run)
+
+
+def control_run(corner, centre, base, divider=None, folder="control"):
+    """Ten cycles from the shared start with the reference at the settling run's lock offset, and the whole
+    pll's own lock offset, where the pump's charge in a cycle fitted against that cycle's error is zero."""
+    result = ten_cycle_run(corner, "control", centre, dict(base, schedule=base["follow"] + base["cycles"],
+                                                           preset_s=0.0), divider, folder)
+    offset, slope = lock_offset(result["errors_s"][:RUN_CYCLES], result["cycle_charges_c"])
+    return dict(result, lock_offset_s=offset, charge_slope=slope)
+
+
+def preset_run(corner, name, centre, base, control, divider=None, folder=None):
+    """Ten cycles from the shared start with the first error preset about the control run's lock offset.
+
+    Up to the first of the ten cycles the run is the control run, so the first feedback edge is the control
+    run's, and the reference moves by the first error's distance from the one wanted.
+    """
+    shift = control["first_error_s"] - (control["lock_offset_s"] + PRESETS[name])
+    run = dict(base, schedule=base["follow"] + [edge + shift for edge in base["cycles"]], preset_s=PRESETS[name])
+    return ten_cycle_run(corner, name, centre, run, divider, folder)
 
 
 def reference_schedules(corner, block, settled, bench):
-    """Pre-run, then the reference source edges of the leading and the lagging run."""
+    """Pre-run, then the reference source edges that every ten-cycle run shares up to its first cycle, and
+    those of the control run's ten cycles."""
     band, vctrl, mid = settled["band"], settled["vctrl"], settled["mid"]
     offset = float(np.mean(settled["errors"]))
     path = block.reference_s
@@ -580,15 +605,11 @@ def reference_schedules(corner, block, settled, bench):
         raise SimulationError(f"pre-run feedback period {period * 1e9:.4f} ns is over 1% from the reference's")
 
     # the reference follows the free-running feedback edges at the lock offset through the pre-run, so the
-    # pump stays near rest, and then runs at that period from the preset error
-    runs = {}
-    for name, error in (("leading", PRESET_ERROR), ("lagging", -PRESET_ERROR)):
-        follow = [edge - offset - path for edge in pre]
-        first = start[0] - offset - error - path
-        runs[name] = {"schedule": follow + [first + index * period for index in range(RUN_CYCLES + 1)],
-                      "preset_s": error, "period_s": period, "pre_run_vctrl": vctrl_end, "offset_s": offset,
-                      "first_feedback_s": float(fb_edges[0])}
-    return runs
+    # pump stays near rest, and then runs at that period
+    first = start[0] - offset - path
+    return {"follow": [edge - offset - path for edge in pre],
+            "cycles": [first + index * period for index in range(RUN_CYCLES + 1)],
+            "period_s": period, "pre_run_vctrl": vctrl_end, "offset_s": offset, "first_feedback_s": float(fb_edges[0])}
 
 
 def ten_cycle_figures(corner, name, table, run):
@@ -603,14 +624,34 @@ def ten_cycle_figures(corner, name, table, run):
         raise SimulationError(f"{name}: {window.size} reference edges in the ten cycles")
     window = window[:RUN_CYCLES + 1]
     errors = measure.phase_error(window, feedback)
+    current = table["i(v.xpll.vpump)"]
+    charges = cycle_charges(time, current, window[:-1], float(np.mean(np.diff(window))))
     inside = feedback[(feedback >= window[0] - PERIOD / 2) & (feedback <= window[-1] + PERIOD / 2)]
     cycles = oscillator[(oscillator >= window[0]) & (oscillator <= window[-1])]
     ripple = fast_ripple(time, table["v(xpll.vctrl)"], window, float(np.mean(np.diff(cycles))), RIPPLE_AFTER,
                          RIPPLE_BEFORE)
-    return dict(run, first_error_s=float(errors[0]), errors_s=errors, ripple_v=ripple,
+    return dict(run, first_error_s=float(errors[0]), errors_s=errors, ripple_v=ripple, cycle_charges_c=charges,
                 count_error=count_error(oscillator, inside, RATIO),
-                charge_c=net_charge(time, table["i(v.xpll.vpump)"], window[0], window[-1]),
+                charge_c=float(np.sum(charges)),
                 power_w=average_power(time, table["i(vpll)"], corner.vdd, window[0], window[-1]))
+
+
+def correction(control, results, gain, label=""):
+    """Print the control run and the preset runs, and whether each preset run's charge opposes its error."""
+    offset = control["lock_offset_s"]
+    print(f"# {label}control: reference period {control['period_s'] * 1e9:.4f} ns, lock offset {offset * 1e12:.1f} ps "
+          f"where the charge in a cycle fitted against its error is zero ({control['charge_slope'] * 1e6:.0f} uA of "
+          f"charge a second of error), settling run's {control['offset_s'] * 1e12:.1f} ps", flush=True)
+    sign = True
+    for name, result in [("control", control)] + list(results.items()):
+        relative = result["first_error_s"] - offset
+        print(f"# {label}{name}: first error {result['first_error_s'] * 1e12:+.1f} ps, {relative * 1e12:+.1f} ps "
+              f"against the lock offset, net pump charge {result['charge_c'] * 1e15:+.1f} fC; errors "
+              + " ".join(f"{value * 1e12:.1f}" for value in result["errors_s"]) + " ps; charge a cycle "
+              + " ".join(f"{value * 1e15:.1f}" for value in result["cycle_charges_c"]) + " fC", flush=True)
+        if name != "control":
+            sign &= opposes(relative, result["charge_c"], gain)
+    return sign
 
 
 def main(settling_only=False):
@@ -643,9 +684,10 @@ def loop_bench(corner, jobs, settling_only):
     pump = jobs.start(EDGES, partial(blocks.pump_current, in_folder(corner, "pump_dc"), list(range(16)), vctrl))
     curve = jobs.start(CURVE, partial(curve_or_error, in_folder(corner, "pump_curve"), vctrl), plates["centre"])
     if not settling_only:
-        schedules = jobs.start(FIRST, partial(pre_run, corner, block), settled["centre"])
-        tables = {name: jobs.start(FIRST, partial(ten_cycle_run, corner, name), settled["centre"], schedules)
-                  for name in ("leading", "lagging")}
+        base = jobs.start(FIRST, partial(pre_run, corner, block), settled["centre"])
+        control = jobs.start(FIRST, partial(control_run, corner), settled["centre"], base)
+        preset = {name: jobs.start(FIRST, partial(preset_run, corner, name), settled["centre"], base, control)
+                  for name in PRESETS}
 
     failed = []
     for name, band, fref, vctrl, how in points:
@@ -688,28 +730,16 @@ def loop_bench(corner, jobs, settling_only):
             raise SimulationError("settling runs not settled: " + " ".join(failed))
         return
 
-    runs = schedules.result()
-    tables = {name: table.result() for name, table in tables.items()}
+    control = control.result()
+    results = {name: run.result() for name, run in preset.items()}
     start_state = "settling run" if centre["settled"] else "unsettled settling run's last 32 cycles"
-    print(f"run: transistor, whole pll, ten reference cycles started in lock from the {start_state}, "
-          f"reference {PRESET_ERROR * 1e12:.0f} ps leading and lagging the lock offset", flush=True)
-    results = {name: ten_cycle_figures(corner, name, table, runs[name]) for name, table in tables.items()}
+    print(f"run: transistor, whole pll, ten reference cycles started in lock from the {start_state}, the "
+          f"control run at the settling run's lock offset, then the reference {PRESET_ERROR * 1e12:.0f} ps leading "
+          f"and lagging the control run's", flush=True)
     _, gain = lock_vctrl(block.levels, block.curves[centre["band"]], TARGET)
-    for name, result in results.items():
-        print(f"# {name}: reference period {result['period_s'] * 1e9:.4f} ns, first error "
-              f"{result['first_error_s'] * 1e12:.1f} ps against a lock offset of {result['offset_s'] * 1e12:.1f} ps, "
-              f"pump charge {result['charge_c'] * 1e15:.1f} fC, errors "
-              + " ".join(f"{value * 1e12:.1f}" for value in result["errors_s"]), flush=True)
+    sign = correction(control, results, gain)
     figure("count_error", max(result["count_error"] for result in results.values()))
-    # both runs share the start state, so what they have in common (a residual frequency offset or a lock offset
-    # off the settling run's) is taken out, and each run's error and charge are judged against the pair's mean
-    error_mean = np.mean([result["first_error_s"] for result in results.values()])
-    charge_mean = np.mean([result["charge_c"] for result in results.values()])
-    for name, result in results.items():
-        print(f"# {name}: error {(result['first_error_s'] - error_mean) * 1e12:+.1f} ps and pump charge "
-              f"{(result['charge_c'] - charge_mean) * 1e15:+.1f} fC against the mean of both runs", flush=True)
-    figure("correction_sign", int(all(opposes(result["first_error_s"] - error_mean, result["charge_c"] - charge_mean,
-                                              gain) for result in results.values())))
+    figure("correction_sign", int(sign))
     figure("power_mw", np.mean([result["power_w"] for result in results.values()]) * 1e3)
     print(f"# vctrl ripple at the harmonics of the oscillator between pump pulses, {RIPPLE_AFTER * 1e9:.1f} ns after "
           f"each reference edge to {RIPPLE_BEFORE * 1e9:.1f} ns before the next, less its mean over one oscillator "
@@ -735,40 +765,33 @@ def divider_states():
           f"{corner.name}; {how}; {centre['cycles']} cycles, lock offset {np.mean(centre['errors']) * 1e12:.1f} ps, "
           f"vctrl {centre['vctrl']:.4f} V", flush=True)
 
-    # both pre-runs side by side, then the four ten-cycle runs
+    # both pre-runs side by side, then both control runs, then the four preset runs
     states = list(DIVIDER_STATES)
-    schedules = dict(zip(states, side_by_side(
-        [partial(reference_schedules, corner, block, centre,
-                 Transistor(in_folder(corner, f"pre_run_{state}"), DIVIDER_STATES[state])) for state in states],
+    bases = dict(zip(states, side_by_side(
+        [partial(pre_run, corner, block, centre, DIVIDER_STATES[state], f"pre_run_{state}") for state in states],
         WORKERS)))
-    jobs = [(state, name) for state in states for name in schedules[state]]
-    tables = side_by_side([partial(ten_cycles, in_folder(corner, f"{name}_{state}"), name, centre,
-                                   schedules[state][name]["schedule"], DIVIDER_STATES[state])
-                           for state, name in jobs], WORKERS)
+    controls = dict(zip(states, side_by_side(
+        [partial(control_run, corner, centre, bases[state], DIVIDER_STATES[state], f"control_{state}")
+         for state in states], WORKERS)))
+    jobs = [(state, name) for state in states for name in PRESETS]
+    runs = side_by_side([partial(preset_run, corner, name, centre, bases[state], controls[state],
+                                 DIVIDER_STATES[state], f"{name}_{state}") for state, name in jobs], WORKERS)
+    results = dict(zip(jobs, runs))
 
-    results = {}
-    for (state, name), table in zip(jobs, tables):
-        results[(state, name)] = ten_cycle_figures(corner, name, table, schedules[state][name])
     _, gain = lock_vctrl(block.levels, block.curves[band], TARGET)
     for state in states:
         cml_high, stages = DIVIDER_STATES[state]
-        pair = {name: results[(state, name)] for name in schedules[state]}
-        error_mean = np.mean([result["first_error_s"] for result in pair.values()])
-        charge_mean = np.mean([result["charge_c"] for result in pair.values()])
-        sign = all(opposes(result["first_error_s"] - error_mean, result["charge_c"] - charge_mean, gain)
-                   for result in pair.values())
+        pair = {name: results[(state, name)] for name in PRESETS}
         print(f"run: transistor, whole pll, ten reference cycles from the {state} divider state (div_cml slave "
               f"{'high' if cml_high else 'low'}, div_tspc states {' '.join(map(str, stages))}), first feedback edge "
-              f"of the pre-run at {pair['leading']['first_feedback_s'] * 1e9:.3f} ns", flush=True)
-        for name, result in pair.items():
-            print(f"# {state} {name}: errors " + " ".join(f"{value * 1e12:.1f}" for value in result["errors_s"])
-                  + f" ps, pump charge {result['charge_c'] * 1e15:.1f} fC", flush=True)
+              f"of the pre-run at {bases[state]['first_feedback_s'] * 1e9:.3f} ns", flush=True)
+        sign = correction(controls[state], pair, gain, f"{state} ")
         figure(f"count_error_{state}", max(result["count_error"] for result in pair.values()))
         figure(f"correction_sign_{state}", int(sign))
         figure(f"vctrl_ripple_{state}_mv", max(result["ripple_v"] for result in pair.values()) * 1e3)
     figure("state_difference_ps", max(np.max(np.abs(results[(states[0], name)]["errors_s"]
                                                      - results[(states[1], name)]["errors_s"]))
-                                      for name in schedules[states[0]]) * 1e12)
+                                      for name in PRESETS) * 1e12)
     figure("cpu_s", loop_full.cpu_seconds())
 
 

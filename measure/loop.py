@@ -281,6 +281,42 @@ def net_charge(time, current, start, stop):
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
 
 
+def cycle_charges(time, current, edges, period):
+    """Charge (C) of current in each cycle about a reference edge, so that every pump pulse falls whole in one.
+
+    A cycle runs from the midpoint after the previous edge to the midpoint before the next one, and the outer
+    cycles reach half a period before the first edge and after the last.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("reference edges must be one increasing list")
+    if not (np.isfinite(period) and period > 0):
+        raise MeasureError("period must be finite and positive")
+    bounds = np.concatenate(([edges[0] - period / 2], 0.5 * (edges[1:] + edges[:-1]), [edges[-1] + period / 2]))
+    return np.array([net_charge(time, current, start, stop) for start, stop in zip(bounds[:-1], bounds[1:])])
+
+
+def lock_offset(errors, charges):
+    """Error (s) at which the pump's charge in a cycle is zero, and the charge a second of error (C/s) there.
+
+    A straight line is fitted through each cycle's error and charge. It must rise, and its zero must lie
+    within the span of the errors widened by that span on either side, because a line through errors that
+    hardly move is no guide to where the charge turns over.
+    """
+    errors, charges = paired(errors, charges, 3, "errors and charges")
+    span = float(np.ptp(errors))
+    if span == 0:
+        raise MeasureError("the errors do not move, so the charge has no slope")
+    slope, intercept = np.polyfit(errors, charges, 1)
+    if not slope > 0:
+        raise MeasureError(f"the pump's charge falls with the error ({slope:.3g} C/s)")
+    offset = -intercept / slope
+    if not errors.min() - span <= offset <= errors.max() + span:
+        raise MeasureError(f"no charge at {offset * 1e12:.1f} ps, far outside the errors "
+                           f"{errors.min() * 1e12:.1f} to {errors.max() * 1e12:.1f} ps")
+    return float(offset), float(slope)
+
+
 def opposes(error, charge, gain):
     """True when charge into vctrl moves the oscillator so as to shrink error (fb minus ref)."""
     for name, value in (("error", error), ("charge", charge), ("gain", gain)):

@@ -82,7 +82,7 @@ def test_solve_lock_rejects_bad_curves():
 
 
 from measure.loop import (agreement_pct, capacitance_fit, count_error, divider_delay_from_runs, drift,
-                          edge_lock_point, filter_fit, net_charge, opposes, pulse_overlap,
+                          edge_lock_point, filter_fit, net_charge, opposes, pulse_overlap, cycle_charges, lock_offset,
                           settled_frequency, step_delay, tuning_fit)
 
 
@@ -247,6 +247,65 @@ def test_net_charge_known_answer():
     assert net_charge(time, -current, 0, 8e-9) == pytest.approx(-80e-15, rel=0.03, abs=0)
     with pytest.raises(MeasureError):
         net_charge(time, current, 0, 9e-9)
+
+
+def test_cycle_charges_keep_each_pulse_whole():
+    time = np.linspace(0, 40e-9, 400001)
+    reference = np.array([4e-9, 12e-9, 20e-9, 28e-9])
+    current = np.zeros_like(time)
+
+    # a dn pulse of 60 ps that ends 10 ps after its edge, then up pulses after theirs
+    current[(time > 3.95e-9) & (time < 4.01e-9)] = -500e-6
+    current[(time > 12e-9) & (time < 12.08e-9)] = 500e-6
+    current[(time > 20e-9) & (time < 20.02e-9)] = 500e-6
+    charges = cycle_charges(time, current, reference, 8e-9)
+    assert charges == pytest.approx([-30e-15, 40e-15, 10e-15, 0.0], rel=0.03, abs=1e-18)
+
+    # the edge-to-edge window loses the dn pulse that starts ahead of its edge
+    assert net_charge(time, current, reference[0], reference[-1]) == pytest.approx(45e-15, rel=0.03, abs=0)
+    assert np.sum(charges) == pytest.approx(20e-15, rel=0.03, abs=0)
+
+
+def test_cycle_charges_reject_bad_input():
+    time = np.linspace(0, 40e-9, 4001)
+    current = np.zeros_like(time)
+    with pytest.raises(MeasureError):
+        cycle_charges(time, current, [12e-9, 4e-9], 8e-9)
+    with pytest.raises(MeasureError):
+        cycle_charges(time, current, [4e-9, np.nan], 8e-9)
+    with pytest.raises(MeasureError):
+        cycle_charges(time, current, [4e-9, 12e-9], 0.0)
+    with pytest.raises(MeasureError):
+        cycle_charges(time, current, [2e-9, 10e-9], 8e-9)
+    with pytest.raises(MeasureError):
+        cycle_charges(time, current[:-1], [4e-9, 12e-9], 8e-9)
+
+
+def test_lock_offset_known_answer_in_either_order():
+    errors = np.array([7.0, 12.0, 18.0, 24.0, 27.0]) * 1e-12
+    charges = 0.6e-3 * (errors - 9e-12)
+    for order in (slice(None), slice(None, None, -1)):
+        offset, gain = lock_offset(errors[order], charges[order])
+        assert offset == pytest.approx(9e-12, rel=1e-6, abs=0)
+        assert gain == pytest.approx(0.6e-3, rel=1e-6, abs=0)
+
+    # a negative offset keeps its sign
+    offset, _ = lock_offset(errors - 30e-12, 0.6e-3 * (errors - 21e-12))
+    assert offset == pytest.approx(-9e-12, rel=1e-6, abs=0)
+
+
+def test_lock_offset_rejects_what_gives_no_offset():
+    errors = np.array([7.0, 12.0, 18.0, 24.0]) * 1e-12
+    with pytest.raises(MeasureError):
+        lock_offset(errors, -0.6e-3 * (errors - 9e-12))
+    with pytest.raises(MeasureError):
+        lock_offset(np.full(4, 8e-12), [1e-15, 2e-15, 3e-15, 4e-15])
+    with pytest.raises(MeasureError):
+        lock_offset(errors, 0.6e-3 * (errors - 200e-12))
+    with pytest.raises(MeasureError):
+        lock_offset(errors[:2], [1e-15, 2e-15])
+    with pytest.raises(MeasureError):
+        lock_offset(errors, [1e-15, np.nan, 3e-15, 4e-15])
 
 
 def test_opposes_every_sign():
