@@ -17,8 +17,8 @@ from bench import blocks, loop_full
 from bench.spice import ROOT, Corner, SimulationError, deck, figure, in_folder, run, side_by_side
 import measure
 from measure.loop import (agreement_pct, average_power, charge_curve, count_error, cycle_charges, drift,
-                          edge_lock_point, fast_ripple, lock_offset, lock_vctrl, opposes, pulse_charge,
-                          pulse_overlap, settled_errors, tuning_fit)
+                          edge_lock_point, fast_ripple, lock_offset, lock_vctrl, opposes, period_at,
+                          pulse_charge, pulse_overlap, settled_errors, tuning_fit)
 
 FREF = 125e6
 FREF_RANGE = (121.9e6, 128.1e6)
@@ -505,7 +505,7 @@ class Transistor(loop_full.Bench):
         table = self.simulate("pre_run", "loop bench pre-run, pump off",
                               body, f"tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}\nwrdata pre_run.dat " + " ".join(saves))
         fb_edges = measure.crossings(table["time"], table["v(xpll.fb)"], self.vdd / 2, "rise")
-        return fb_edges, float(table["v(xpll.vctrl)"][-1])
+        return fb_edges, table["time"], table["v(xpll.vctrl)"]
 
     def ten_cycles(self, name, band, vctrl, mid, schedule):
         """Pump on, the reference edges at the given source times, ten cycles after the pre-run."""
@@ -590,7 +590,7 @@ def reference_schedules(corner, block, settled, bench):
     band, vctrl, mid = settled["band"], settled["vctrl"], settled["mid"]
     offset = float(np.mean(settled["errors"]))
     path = block.reference_s
-    fb_edges, vctrl_end = bench.feedback_edges(band, vctrl, mid)
+    fb_edges, time, vctrl_run = bench.feedback_edges(band, vctrl, mid)
     pre = fb_edges[fb_edges < PRE_RUN]
     if pre.size < PRE_CYCLES:
         raise SimulationError(f"pre-run gave {pre.size} feedback edges, {PRE_CYCLES} needed")
@@ -599,8 +599,11 @@ def reference_schedules(corner, block, settled, bench):
         raise SimulationError("no feedback edge after the pre-run")
 
     # the whole pll runs a little off the fitted oscillator at the same vctrl, so the reference takes the
-    # pre-run's feedback period to start in lock rather than in a frequency error
-    period = float(np.mean(np.diff(fb_edges[1:])))
+    # pre-run's feedback period to start in lock rather than in a frequency error. Those periods pass while
+    # vctrl still falls from the tank's start-up kick, 9.5 mV above the filter's preset at tt, which made the
+    # reference 4 ps a period too fast, so the period is moved to the preset by the fitted tuning slope
+    _, slope = lock_vctrl(block.levels, block.curves[band], TARGET)
+    period, held = period_at(fb_edges[1:], time, vctrl_run, mid, slope, RATIO)
     if abs(period * settled["fref"] - 1) > 0.01:
         raise SimulationError(f"pre-run feedback period {period * 1e9:.4f} ns is over 1% from the reference's")
 
@@ -609,7 +612,7 @@ def reference_schedules(corner, block, settled, bench):
     first = start[0] - offset - path
     return {"follow": [edge - offset - path for edge in pre],
             "cycles": [first + index * period for index in range(RUN_CYCLES + 1)],
-            "period_s": period, "pre_run_vctrl": vctrl_end, "offset_s": offset, "first_feedback_s": float(fb_edges[0])}
+            "period_s": period, "pre_run_vctrl": held, "offset_s": offset, "first_feedback_s": float(fb_edges[0])}
 
 
 def ten_cycle_figures(corner, name, table, run):
@@ -639,7 +642,8 @@ def ten_cycle_figures(corner, name, table, run):
 def correction(control, results, gain, label=""):
     """Print the control run and the preset runs, and whether each preset run's charge opposes its error."""
     offset = control["lock_offset_s"]
-    print(f"# {label}control: reference period {control['period_s'] * 1e9:.4f} ns, lock offset {offset * 1e12:.1f} ps "
+    print(f"# {label}control: reference period {control['period_s'] * 1e9:.4f} ns at the filter's preset, moved from "
+          f"the pre-run's mean vctrl of {control['pre_run_vctrl']:.4f} V, lock offset {offset * 1e12:.1f} ps "
           f"where the charge in a cycle fitted against its error is zero ({control['charge_slope'] * 1e6:.0f} uA of "
           f"charge a second of error), settling run's {control['offset_s'] * 1e12:.1f} ps", flush=True)
     sign = True

@@ -317,6 +317,23 @@ def lock_offset(errors, charges):
     return float(offset), float(slope)
 
 
+def period_at(edges, time, value, level, gain, ratio):
+    """Mean period (s) of successive edges moved to the control voltage level, and the mean of value over them.
+
+    gain is the oscillator's tuning slope (Hz/V) and ratio the divide from the oscillator to the edges.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("two or more increasing edges are needed")
+    if not (np.isfinite(level) and np.isfinite(gain) and ratio > 0):
+        raise MeasureError("level, gain and ratio must be finite, the ratio positive")
+    mean = net_charge(time, value, edges[0], edges[-1]) / (edges[-1] - edges[0])
+    frequency = ratio * (edges.size - 1) / (edges[-1] - edges[0]) + gain * (level - mean)
+    if not frequency > 0:
+        raise MeasureError(f"the oscillator would stop at {level:.4f} V")
+    return float(ratio / frequency), float(mean)
+
+
 def opposes(error, charge, gain):
     """True when charge into vctrl moves the oscillator so as to shrink error (fb minus ref)."""
     for name, value in (("error", error), ("charge", charge), ("gain", gain)):

@@ -82,7 +82,7 @@ def test_solve_lock_rejects_bad_curves():
 
 
 from measure.loop import (agreement_pct, capacitance_fit, count_error, divider_delay_from_runs, drift,
-                          edge_lock_point, filter_fit, net_charge, opposes, pulse_overlap, cycle_charges, lock_offset,
+                          edge_lock_point, filter_fit, net_charge, opposes, pulse_overlap, cycle_charges, lock_offset, period_at,
                           settled_frequency, step_delay, tuning_fit)
 
 
@@ -306,6 +306,38 @@ def test_lock_offset_rejects_what_gives_no_offset():
         lock_offset(errors[:2], [1e-15, 2e-15])
     with pytest.raises(MeasureError):
         lock_offset(errors, [1e-15, np.nan, 3e-15, 4e-15])
+
+
+def test_period_at_moves_the_period_by_the_tuning_slope():
+    time = np.linspace(0, 40e-9, 4001)
+    edges = 4e-9 + 8e-9 * np.arange(5)
+
+    # 4 GHz at a mean of 1.0 V; 10 mV lower at 200 MHz/V is 2 MHz slower
+    period, mean = period_at(edges, time, np.full_like(time, 1.0), 0.99, 200e6, 32)
+    assert mean == pytest.approx(1.0, rel=1e-9)
+    assert period == pytest.approx(32 / 3.998e9, rel=1e-9, abs=0)
+    period, _ = period_at(edges, time, np.full_like(time, 1.0), 1.01, 200e6, 32)
+    assert period == pytest.approx(32 / 4.002e9, rel=1e-9, abs=0)
+
+    # the mean is taken between the first and last edge only
+    ramp = np.where(time < 4e-9, 2.0, 1.0 + (time - 4e-9) / 32e-9 * 0.02)
+    _, mean = period_at(edges, time, ramp, 0.99, 200e6, 32)
+    assert mean == pytest.approx(1.01, rel=1e-6)
+
+
+def test_period_at_rejects_bad_input():
+    time = np.linspace(0, 40e-9, 401)
+    value = np.ones_like(time)
+    with pytest.raises(MeasureError):
+        period_at([4e-9], time, value, 1.0, 200e6, 32)
+    with pytest.raises(MeasureError):
+        period_at([12e-9, 4e-9], time, value, 1.0, 200e6, 32)
+    with pytest.raises(MeasureError):
+        period_at([4e-9, 44e-9], time, value, 1.0, 200e6, 32)
+    with pytest.raises(MeasureError):
+        period_at([4e-9, 12e-9], time, value, np.nan, 200e6, 32)
+    with pytest.raises(MeasureError):
+        period_at([4e-9, 12e-9], time, value, -30.0, 200e6, 32)
 
 
 def test_opposes_every_sign():
