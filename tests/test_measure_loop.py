@@ -82,8 +82,8 @@ def test_solve_lock_rejects_bad_curves():
 
 
 from measure.loop import (agreement_pct, capacitance_fit, count_error, divider_delay_from_runs, drift,
-                          edge_lock_point, filter_fit, net_charge, opposes, pulse_overlap, cycle_charges, lock_offset, period_at,
-                          settled_frequency, step_delay, tuning_fit)
+                          edge_lock_point, filter_fit, net_charge, opposes, pulse_overlap, cycle_charges,
+                          lock_offset, period_at, settled_frequency, step_delay, tuning_fit)
 
 
 def sine(frequency, stop, points_per_cycle=50, start_frequency=None):

@@ -23,7 +23,7 @@ The control runs show a frequency error rather than a phase offset. From the fir
 
 The reference period was the mean of the pre-run's last three feedback periods. They pass while vctrl still falls from the tank's start-up kick, so the periods grew from 7.9790 to 7.9952 ns and the mean vctrl over them was 0.8814 V, 12.6 mV above the preset. The reference therefore ran faster than the whole pll at the preset by a few ps a period.
 
-Every ten-cycle run carries the same ramp on top of its response to the preset error. The first state's lagging run crossed the lock offset in its fourth cycle and went on to 33.8 ps, and its charge was positive in the last six cycles (+8.3 to +18.2 fC, 92.8 fC in all), which outweighed the -78.0 fC of the first four. The first ten-cycle runs on transistors failed the same way (lagging run +6.3 fC, both runs drifting towards +20 ps), and judging each run against the mean of the two hid the ramp because it is common to both.
+Every ten-cycle run carries the same ramp on top of its response to the preset error. The first state's lagging run crossed the lock offset in its fourth cycle and went on to 33.8 ps, and its charge was positive in the last six cycles (+8.3 to +18.2 fC, 92.8 fC in all), which outweighed the -78.0 fC of the first four. The first ten-cycle runs on transistors failed the same way, with the lagging run at +6.3 fC and both runs drifting towards +20 ps (Correction sign confounded by the start state). Judging each run against the mean of the two then hid the ramp, because it is common to both.
 
 Each run's charge is now the sum over whole cycles, each from the midpoint before a reference edge to the midpoint after it. The edge-to-edge window used before left out the part of a dn pulse ahead of the first reference edge (0.6 fC in the lagging run at tt).
 
