@@ -36,3 +36,16 @@ The pre-run's mean feedback period is now moved to the filter's preset by the st
 | control | +1.1 ps | -6.1 fC | 4.7 ps |
 | leading | +50.0 ps | +86.3 fC | -1.5 ps |
 | lagging | -50.0 ps | -96.2 fC | 10.9 ps |
+
+The transistor run from two divider start states (`signoff sim bench/full_loop.toml states --corner tt`, schematic) then met correction_sign from both, with reference periods of 7.9971 and 7.9986 ns in place of 7.9911 and 7.9913 ns.
+
+| Divider state | Run | First error against the lock offset | Net pump charge | Error after ten cycles |
+|---|---|---|---|---|
+| first (lock offset 7.7 ps) | control | +0.7 ps | +4.2 fC | 9.6 ps |
+| | leading | +50.0 ps | +81.3 fC | 5.0 ps |
+| | lagging | -50.0 ps | -70.9 fC | 13.9 ps |
+| second (lock offset 7.2 ps) | control | +1.4 ps | -24.2 fC | 9.8 ps |
+| | leading | +50.0 ps | +51.0 fC | 5.5 ps |
+| | lagging | -50.0 ps | -100.4 fC | 14.2 ps |
+
+From the second state the errors alternate by about 5 ps from one reference period to the next (Half-rate timing on ref and fb from the ref2 and fb2 dividers), and the control run's mean error sits below its lock offset, which is why it draws -24.2 fC. The correction then rests on a margin of about 51 fC in the leading run. The slope of the tuning fit leaves about 1 ps a period of frequency error at tt, and neither the loop bench nor the divider-state runs with this fix have been run at ss or ff.
