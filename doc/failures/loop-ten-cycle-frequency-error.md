@@ -48,4 +48,4 @@ The transistor run from two divider start states (`signoff sim bench/full_loop.t
 | | leading | +50.0 ps | +51.0 fC | 5.5 ps |
 | | lagging | -50.0 ps | -100.4 fC | 14.2 ps |
 
-From the second state the errors alternate by about 5 ps from one reference period to the next (Half-rate timing on ref and fb from the ref2 and fb2 dividers), and the control run's mean error sits below its lock offset, which is why it draws -24.2 fC. The correction then rests on a margin of about 51 fC in the leading run. The slope of the tuning fit leaves about 1 ps a period of frequency error at tt, and neither the loop bench nor the divider-state runs with this fix have been run at ss or ff.
+From the second state the errors alternate by about 5 ps from one reference period to the next (Half-rate timing on ref and fb from the ref2 and fb2 dividers), and the control run's mean error sits below its lock offset, which is why it draws -24.2 fC. The correction then rests on a margin of about 51 fC in the leading run. The divider-state runs with this fix have been run at tt alone.
