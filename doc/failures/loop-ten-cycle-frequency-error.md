@@ -29,7 +29,7 @@ Each run's charge is now the sum over whole cycles, each from the midpoint befor
 
 ## Fix
 
-The pre-run's mean feedback period is now moved to the filter's preset by the stand-in's tuning slope at the lock point, from the mean vctrl over those periods. At tt with the extracted tank (`signoff sim signoff/aubclk.toml loop --corner tt`) this moved the reference period from 7.9934 to 7.9974 ns, from a mean vctrl of 0.9979 V to the preset of 0.9882 V at 211.4 MHz/V. The control run then held its error between 3.9 and 6.4 ps and drew -6.1 fC in ten cycles, against +60.5 fC before. correction_sign stayed 1, with the two preset runs now nearly mirror images.
+The pre-run's mean feedback period is now moved to the filter's preset by the stand-in's tuning slope at the lock point, from the mean vctrl over those periods. At tt with the extracted tank (`signoff sim signoff/aubclk.toml loop --corner tt`) this moved the reference period from 7.9934 to 7.9974 ns, from a mean vctrl of 0.9979 V to the preset of 0.9882 V at 211.4 MHz/V. The control run then held its error between 3.9 and 6.4 ps and drew -6.1 fC in ten cycles, against +60.5 fC before. correction_sign stayed 1, with the two preset runs now nearly mirror images. At ss (`signoff sim signoff/aubclk.toml loop --corner ss`, extracted tank) the control run drew +9.5 fC about a lock offset of 16.7 ps, and the leading and lagging runs +79.2 and -57.3 fC, so correction_sign was 1 there too.
 
 | Run | First error against the lock offset (5.3 ps) | Net pump charge | Error after ten cycles |
 |---|---|---|---|
