@@ -318,7 +318,7 @@ def main():
     figure("pm_min_deg", min(margins))
 
     try:
-        from tb.lock_time import LockTimeError, measure as lock_time
+        from tb.lock_time import LockTimeError, measure as lock_time, report as lock_report
     except ImportError as error:
         raise SimulationError(f"the lock time bench cannot be loaded: {error}") from error
 
@@ -336,14 +336,16 @@ def main():
     log(f"oscillator power {result['power'] * 1e3:.2f} mW at {result['f0'] / 1e9:.4f} GHz")
     log(f"ngspice cpu {ngspice_cpu():.1f} s")
 
-    # cold start of the logic around this corner's fit, worst of the three references
+    # lock of the logic around this corner's fit: cold starts, retries from vlow and a relock after a loss
     try:
-        times = lock_time(path, corner.dir / "lock_time")
-    except LockTimeError as error:
+        cases, failures = lock_time(path, corner.dir / "lock_time")
+        case, seconds = lock_report(cases, failures, log)
+    except (LockTimeError, ValueError) as error:
         raise SimulationError(f"lock time: {error}") from error
-    for fref, seconds in sorted(times.items()):
-        log(f"lock from cold start at {fref / 1e6:.1f} MHz: {seconds * 1e6:.2f} us")
-    figure("lock_us", max(times.values()) * 1e6)
+    log(f"latest lock, the later of flag and settling: {seconds * 1e6:.3f} us ({case})")
+    if failures:
+        raise SimulationError(f"lock time: checks failed in {', '.join(failures)}")
+    figure("lock_us", seconds * 1e6)
 
 
 

@@ -36,7 +36,7 @@ package aubclk_ctrl_pkg;
   localparam int STARTUP_CYCLES = 64;
   localparam int SETTLE_CYCLES  = 8;
   localparam int SEARCH_CYCLES  = 192;
-  localparam int ACQUIRE_CYCLES = 128;
+  localparam int ACQUIRE_CYCLES = 176;
 
   // verdicts after release before search_failed
   localparam int VERDICT_LIMIT = 8;

@@ -55,3 +55,40 @@ def lock_time(times, flags, start):
 def held(times, flags):
     """Seconds the lock flag has stayed set at the end of the trace."""
     return times[-1] - lock_rise(times, flags)
+
+
+def settling(times, errors, start, tolerance=50e-12):
+    """Seconds from start to the sample after which every phase error stays within tolerance."""
+    if len(times) != len(errors) or not times:
+        raise ValueError("a phase error trace needs as many times as errors, and at least one")
+    for value in list(times) + list(errors) + [start, tolerance]:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{value!r} is not a number")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("sample times must increase")
+    if tolerance <= 0:
+        raise ValueError("the tolerance must be positive")
+    if abs(errors[-1]) > tolerance:
+        raise ValueError(f"the phase error ends at {errors[-1] * 1e12:.1f} ps, outside {tolerance * 1e12:.0f} ps")
+    index = len(errors) - 1
+    while index > 0 and abs(errors[index - 1]) <= tolerance and times[index - 1] >= start:
+        index -= 1
+    if times[index] < start:
+        raise ValueError("no sample at or after the start")
+    return times[index] - start
+
+
+def worst(cases):
+    """(case, seconds) of the latest lock, the later of flag and settling in each case."""
+    if not isinstance(cases, dict) or not cases:
+        raise ValueError("no lock times to compare")
+    later = {}
+    for case, times in cases.items():
+        if not isinstance(times, (tuple, list)) or len(times) != 2:
+            raise ValueError(f"{case} needs a flag time and a settling time")
+        for value in times:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+                raise ValueError(f"{case} has a lock time of {value!r}")
+        later[case] = max(times)
+    case = max(later, key=lambda name: (later[name], name))
+    return case, later[case]

@@ -8,6 +8,7 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from model.loop import REFERENCES_HZ, trim_table
 from model.params import LoopParams
+from model.trim import TRIM_TABLE
 from tb import regmap
 from tb.edges import STEP_S
 from tb.plant import Plant
@@ -92,11 +93,10 @@ class Bench:
         dut.rst_n.value = 1
         await FallingEdge(dut.ref2)
 
-    async def bring_up(self, params, fref_hz, relock=False, table=None):
+    async def bring_up(self, relock=False, table=None):
         """BIAS and TRIM_TABLE as the bring-up routine writes them, then CTRL.start; returns the start time."""
         await self.bus.write(regmap.BIAS, BIAS_CODE)
-        # the table the model bench applies: fitted over the whole reference range
-        for band, code in enumerate(table or trim_table(params, REFERENCES_HZ)):
+        for band, code in enumerate(table or TRIM_TABLE):
             await self.bus.write(regmap.TRIM_TABLE + band, code)
         ctrl = regmap.ENABLE | regmap.START | (regmap.RELOCK_ON_LOSS if relock else 0)
         return await self.bus.write(regmap.CTRL, ctrl)

@@ -1,26 +1,20 @@
-"""Logic bench: lint, synthesis read, reset test and the cases closed around the loop model."""
+"""Logic bench: lint, synthesis read, reset test and the cases closed around the plan's loop model."""
 
 import os
 import sys
 from pathlib import Path
 
-from model.params import LoopParams, ParamsError
-from tb import simulate, vnear
+from tb import simulate
 from tb.harness import PARAMS_ENV
 
 RESET_CASES = ["reset_fb2_undriven", "reset_fb2_low", "reset_fb2_high", "reset_fb2_toggling", "reset_ref2_still"]
 LOOP_CASES = [
-    "cold_121m9", "cold_125m", "cold_128m1",
+    "cold_121m9", "cold_125m", "cold_128m1", "retry_low_125m", "retry_high_125m",
     "band0_reaches", "band15_reaches", "band0_beyond", "band15_beyond",
     "dead_oscillator", "reference_above_bank", "reference_below_bank",
     "loss_without_relock", "loss_and_relock", "registers", "verdict_restart", "window_offsets",
 ]
-COLD_CASES = ["cold_121m9", "cold_125m", "cold_128m1"]
-
-# sets fitted by the model bench at each corner, each in its own simulator process
-FITTED_CORNERS = ("tt", "ss", "ff")
-FITTED_CASES = COLD_CASES + ["loss_and_relock"]
-CASES_DIR = simulate.ROOT / "tests" / "cases"
+TIMED_CASES = ["cold_121m9", "cold_125m", "cold_128m1", "retry_low_125m", "retry_high_125m"]
 
 
 class CannotRun(RuntimeError):
@@ -49,35 +43,11 @@ def figure(records, case, name):
     return values[-1] if values else None
 
 
-def fitted_set(corner, trips):
-    """Path of the set fitted at corner, once its vmon and vnear trips agree with the window bench's."""
-    path = CASES_DIR / f"loop_params_{corner}.json"
-    try:
-        params = LoopParams.from_json(path)
-    except ParamsError as error:
-        raise CannotRun(str(error)) from None
-    if params.corner != corner:
-        raise CannotRun(f"{path.name} holds the {params.corner} set")
-    if params.vnear_low_v is None:
-        raise CannotRun(f"{path.name} carries no vnear trips")
-    gap = vnear.disagreement(params, trips)
-    if gap > vnear.AGREEMENT_V:
-        raise CannotRun(f"the window trips of {path.name} lie {gap * 1e3:.1f} mV from the window bench's")
-    return path, params
-
-
 def run(work):
     start_cpu = simulate.cpu_seconds()
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     failures = 0
-
-    # fitted sets first, so that a missing one stops the bench before any simulation
-    try:
-        trips, trips_run = vnear.load()
-    except vnear.TripsError as error:
-        raise CannotRun(str(error)) from None
-    sets = {corner: fitted_set(corner, trips) for corner in FITTED_CORNERS}
 
     # lint, read and compile
     for tool, check in (("verilator", simulate.lint), ("yosys", simulate.read), ("iverilog", simulate.compile_check)):
@@ -106,42 +76,21 @@ def run(work):
     failures += tally(outcomes, records, print)
     cases = len(RESET_CASES) + len(outcomes)
 
-    # cold starts and a relock on the sets fitted at each corner
-    fitted = {}
-    for corner, (path, params) in sets.items():
-        found, entries = simulate.run(runner, work, "tb.loop_cases", FITTED_CASES, f"fitted_{corner}", params=path)
-        if not (work / f"fitted_{corner}.xml").exists():
-            raise CannotRun(f"the cases on the {corner} set left no results")
-        failures += tally(found, entries, print, f" on the {corner} set")
-        cases += len(found)
-        fitted[corner] = (params, entries)
-
     print(f"failures = {failures}")
     print(f"unknown_outputs = {len(unknown)}")
     print("lock times below come from the model: the z-domain loop model closed around the RTL in cocotb on Icarus")
-    print(f"window trips typed in from the {trips_run}")
-    print("plan: the plan's parameters, vnear trips inside its vmon trips by the window bench's separations at tt")
-    for case in COLD_CASES:
-        seconds = figure(records, case, "lock_s")
-        if seconds is not None:
-            print(f"lock_us_{case.removeprefix('cold_')} = {seconds * 1e6:.3f}")
+    print("plan: the plan's parameters, vnear trips 0.1 V inside its vmon trips, the bring-up's trim table")
+    for case in TIMED_CASES:
+        flag = figure(records, case, "lock_s")
+        settled = figure(records, case, "settle_s")
+        if flag is not None and settled is not None:
+            name = case.removeprefix("cold_")
+            print(f"lock_us_{name} = {max(flag, settled) * 1e6:.3f}")
+            print(f"flag_us_{name} = {flag * 1e6:.3f}")
+            print(f"settle_us_{name} = {settled * 1e6:.3f}")
     worst = figure(records, "window_offsets", "lock_s_worst")
     if worst:
         print(f"lock_us_window_worst = {worst * 1e6:.3f}")
-    for corner, (params, entries) in fitted.items():
-        print(f"{corner}: {params.source}, with its own vnear trips, "
-              f"within {vnear.AGREEMENT_V * 1e3:.0f} mV of the window bench's")
-        for case in COLD_CASES:
-            seconds = figure(entries, case, "lock_s")
-            reference = case.removeprefix("cold_")
-            if seconds is not None:
-                print(f"lock_us_{reference}_{corner} = {seconds * 1e6:.3f}")
-                print(f"band_{reference}_{corner} = {figure(entries, case, 'band')}")
-                print(f"vctrl_v_{reference}_{corner} = {figure(entries, case, 'vctrl_v'):.3f}")
-        seconds = figure(entries, "loss_and_relock", "relock_s")
-        if seconds is not None:
-            print(f"relock_us_{corner} = {seconds * 1e6:.3f}")
-            print(f"relock_band_{corner} = {figure(entries, 'loss_and_relock', 'band')}")
     print(f"cases = {cases}")
     print(f"cpu_s = {simulate.cpu_seconds() - start_cpu:.1f}")
 

@@ -5,7 +5,7 @@ from cocotb.simtime import get_sim_time
 
 from tb import regmap, variants
 from tb.edges import STEP_S
-from tb.figures import lock_rise, lock_time
+from tb.figures import lock_rise, lock_time, settling
 from tb.harness import Bench, base_params, bit, range_table
 from tb.record import Record
 
@@ -16,11 +16,18 @@ FAIL_BOUND = 1600
 DROP_BOUND = 16
 
 LOCK_LIMIT_S = 25e-6
+SETTLED_S = 50e-12
 
 # the drift of the loss cases leaves the lock point this far below the vlow trip
 LOSS_PAST_V = 0.015
 
 COLD_REFERENCES = {"121m9": 121.9e6, "125m": 125e6, "128m1": 128.1e6}
+
+# a retry's target lies this far past its first band's reach at the rail, so that vctrl rails, and
+# the next band holds a step from it, as far as the search can leave a target from its chosen band
+RETRY_PAST_STEPS = 0.2
+RETRY_STEPS = 1.0
+RETRY_SEARCH_STEPS = 0.5
 
 
 def now_s():
@@ -28,7 +35,10 @@ def now_s():
 
 
 async def expect_lock(bench, record, start, bound=LOCK_BOUND, hold=HOLD_CYCLES):
-    """Lock within bound, held for hold cycles without loss; the lock time in seconds, or None."""
+    """Lock within bound, held for hold cycles without loss; (flag, settling) in seconds from start, or None.
+
+    Settling is the time from which the phase error stays within 50 ps to the end of the hold.
+    """
     dut = bench.dut
     cycles = await bench.until(lambda: bit(dut.lock), bound)
     if not record.check("lock within bound", cycles is not None, f"no lock in {bound} ref2 cycles"):
@@ -37,18 +47,45 @@ async def expect_lock(bench, record, start, bound=LOCK_BOUND, hold=HOLD_CYCLES):
     await bench.cycles(hold)
     plant = bench.plant
     try:
-        seconds = lock_time(plant.times, plant.lock, start)
+        flag = lock_time(plant.times, plant.lock, start)
         final = lock_rise(plant.times, plant.lock)
     except ValueError as error:
         record.check("lock held", False, error)
         return None
     record.check("lock held", abs(final - rise) <= bench.period_s, f"lock dropped and rose again at {final * 1e6:.3f} us")
     record.check("no loss_of_lock", max(plant.loss) == 0, "loss_of_lock was raised")
-    record.check("lock time within 25 us", seconds <= LOCK_LIMIT_S, f"{seconds * 1e6:.3f} us")
+    try:
+        settled = settling(plant.times, plant.errors, start, SETTLED_S)
+    except ValueError as error:
+        record.check("phase error settled within 50 ps", False, error)
+        return None
+    record.check("lock time within 25 us", max(flag, settled) <= LOCK_LIMIT_S,
+                 f"flag {flag * 1e6:.3f} us, settled {settled * 1e6:.3f} us")
     vctrl = plant.vctrl[-1]
     params = plant.params
     record.check("vctrl inside the vmon window", params.vlow_v < vctrl < params.vhigh_v, f"{vctrl:.3f} V")
-    return seconds
+    return flag, settled
+
+
+def last_change(plant):
+    """Time of the last release or band change."""
+    changes = [index for index in range(1, len(plant.bands))
+               if plant.bands[index] != plant.bands[index - 1] or plant.released[index] != plant.released[index - 1]]
+    if not changes:
+        raise ValueError("the loop was never released")
+    return plant.times[changes[-1]]
+
+
+def record_lock(record, bench, start, times):
+    """Flag, settling, settling after the last release or band change, band and vctrl."""
+    flag, settled = times
+    record.figure("lock_s", flag)
+    record.figure("settle_s", settled)
+    try:
+        record.figure("settle_after_change_s", start + settled - last_change(bench.plant))
+    except ValueError as error:
+        record.check("released", False, error)
+    record.figure("vctrl_v", bench.plant.vctrl[-1])
 
 
 async def expect_failure(bench, record, start, bound=FAIL_BOUND, limit_s=None):
@@ -70,12 +107,11 @@ async def cold_start(dut, name, fref_hz):
     params = base_params()
     bench = Bench(dut)
     await bench.start(params, fref_hz)
-    start = await bench.bring_up(params, fref_hz)
-    seconds = await expect_lock(bench, record, start)
-    if seconds is not None:
-        record.figure("lock_s", seconds)
+    start = await bench.bring_up()
+    times = await expect_lock(bench, record, start)
+    if times is not None:
+        record_lock(record, bench, start, times)
         record.figure("band", await read_band(bench))
-        record.figure("vctrl_v", bench.plant.vctrl[-1])
     bench.stop()
     record.verdict()
 
@@ -95,6 +131,79 @@ async def cold_128m1(dut):
     await cold_start(dut, "128m1", COLD_REFERENCES["128m1"])
 
 
+async def retry(dut, name, fref_hz, low):
+    """A first band whose lock point lies beyond a rail, so that the first verdict moves one code.
+
+    The search runs on curves that leave the target half a step below the chosen band, and the
+    curves of the retry are put in place at release, so that the search never decides the case.
+    """
+    record = Record(f"retry_{'low' if low else 'high'}_{name}")
+    base = base_params()
+    band = variants.search_band(base, fref_hz)
+    if low:
+        params = variants.past_low_rail(base, fref_hz, band, RETRY_PAST_STEPS, RETRY_STEPS)
+        step = 1
+    else:
+        band = max(band, 1)
+        params = variants.past_high_rail(base, fref_hz, band, RETRY_PAST_STEPS, RETRY_STEPS)
+        step = -1
+    searched = variants.placed_below(base, fref_hz, band, RETRY_SEARCH_STEPS)
+    bench = Bench(dut)
+    await bench.start(searched, fref_hz)
+    start = await bench.bring_up()
+    released = await bench.until(lambda: bit(dut.cp_en), LOCK_BOUND)
+    if not record.check("released within bound", released is not None, f"no release in {LOCK_BOUND} ref2 cycles"):
+        bench.stop()
+        record.verdict()
+        return
+    bench.plant.loop.params = bench.plant.params = params
+    times = await expect_lock(bench, record, start)
+    plant = bench.plant
+    first = plant.released.index(True)
+    left = plant.bands[first]
+    record.figure("band_left", left)
+    record.check(f"search kept band {band}", left == band, f"band {left}")
+    found = await read_band(bench)
+    record.figure("band", found)
+    record.check(f"locked in band {band + step}", found == band + step, f"band {found}")
+    changes = sum(1 for before, after in zip(plant.bands[first:], plant.bands[first + 1:]) if before != after)
+    record.check("one retry", changes == 1, f"{changes} band changes after release")
+    if times is not None:
+        record_lock(record, bench, start, times)
+    bench.stop()
+    record.verdict()
+
+
+@cocotb.test()
+async def retry_low_121m9(dut):
+    await retry(dut, "121m9", COLD_REFERENCES["121m9"], True)
+
+
+@cocotb.test()
+async def retry_low_125m(dut):
+    await retry(dut, "125m", COLD_REFERENCES["125m"], True)
+
+
+@cocotb.test()
+async def retry_low_128m1(dut):
+    await retry(dut, "128m1", COLD_REFERENCES["128m1"], True)
+
+
+@cocotb.test()
+async def retry_high_121m9(dut):
+    await retry(dut, "121m9", COLD_REFERENCES["121m9"], False)
+
+
+@cocotb.test()
+async def retry_high_125m(dut):
+    await retry(dut, "125m", COLD_REFERENCES["125m"], False)
+
+
+@cocotb.test()
+async def retry_high_128m1(dut):
+    await retry(dut, "128m1", COLD_REFERENCES["128m1"], False)
+
+
 async def end_band(dut, name, band, fref_hz, reachable):
     record = Record(name)
     base = base_params()
@@ -104,7 +213,7 @@ async def end_band(dut, name, band, fref_hz, reachable):
         params = variants.beyond_reach(base, fref_hz, band, 0.3)
     bench = Bench(dut)
     await bench.start(params, fref_hz)
-    start = await bench.bring_up(params, fref_hz, table=None if reachable else range_table())
+    start = await bench.bring_up(table=None if reachable else range_table())
     if reachable:
         if await expect_lock(bench, record, start) is not None:
             found = await read_band(bench)
@@ -143,7 +252,7 @@ async def dead_oscillator(dut):
     params = base_params()
     bench = Bench(dut)
     await bench.start(params, 125e6, dead=True)
-    start = await bench.bring_up(params, 125e6)
+    start = await bench.bring_up()
     await expect_failure(bench, record, start, limit_s=LOCK_LIMIT_S)
     record.check("no fb2 edge", bench.plant.fb2_edges == 0, f"{bench.plant.fb2_edges} edges")
     bench.stop()
@@ -155,7 +264,7 @@ async def reference_out_of_reach(dut, name, fref_hz):
     params = base_params()
     bench = Bench(dut)
     await bench.start(params, fref_hz)
-    start = await bench.bring_up(params, fref_hz, table=range_table())
+    start = await bench.bring_up(table=range_table())
     await expect_failure(bench, record, start)
     bench.stop()
     record.verdict()
@@ -185,7 +294,7 @@ async def loss_of_lock(dut, name, relock):
     bench = Bench(dut)
     await bench.start(params, fref_hz)
     await bench.bus.write(regmap.BAND, regmap.OVERRIDE_ENABLE | band << regmap.OVERRIDE_SHIFT)
-    start = await bench.bring_up(params, fref_hz)
+    start = await bench.bring_up()
     if await expect_lock(bench, record, start, hold=64) is None:
         bench.stop()
         record.verdict()
@@ -227,10 +336,18 @@ async def expect_lock_after_loss(bench, record, lost):
     if not record.check("relock within bound", cycles is not None, f"no relock in {LOCK_BOUND} ref2 cycles"):
         return False
     seconds = now_s() - lost
-    record.check("relock within 25 us", seconds <= LOCK_LIMIT_S, f"{seconds * 1e6:.3f} us")
     record.figure("relock_s", seconds)
     await bench.cycles(HOLD_CYCLES)
     record.check("relock held", bit(dut.lock), "lock dropped")
+    plant = bench.plant
+    try:
+        settled = settling(plant.times, plant.errors, lost, SETTLED_S)
+    except ValueError as error:
+        record.check("phase error settled within 50 ps after the relock", False, error)
+        return True
+    record.figure("relock_settle_s", settled)
+    record.check("relock within 25 us", max(seconds, settled) <= LOCK_LIMIT_S,
+                 f"flag {seconds * 1e6:.3f} us, settled {settled * 1e6:.3f} us")
     return True
 
 
@@ -308,7 +425,7 @@ async def registers(dut):
     await bus.write(regmap.BAND, 0)
     await bus.write(regmap.TRIM, 0)
     await bus.write(regmap.LOCK, 128)
-    start = await bench.bring_up(params, fref_hz)
+    start = await bench.bring_up()
     await bench.cycles(200)
     status = await bus.read(regmap.STATUS)
     record.check("searching", status & regmap.SEARCHING, f"STATUS {status:#06x}")
@@ -316,14 +433,14 @@ async def registers(dut):
     await bus.write(regmap.BAND, regmap.OVERRIDE_ENABLE | 3 << regmap.OVERRIDE_SHIFT)
     await bus.write(regmap.BIAS, 9)
     record.check("dac follows BIAS while searching", str(dut.dac.value) == "1001", f"dac {dut.dac.value}")
-    seconds = await expect_lock(bench, record, start, hold=32)
+    times = await expect_lock(bench, record, start, hold=32)
     released = bench.plant.released
     releases = sum(1 for before, after in zip(released, released[1:]) if after and not before)
     record.check("one release, so the second start was ignored", releases == 1, f"{releases} releases")
     band = await read_band(bench)
     record.check("override written while searching not applied", band != 3, f"band {band}")
-    if seconds is not None:
-        record.check("lock time as a cold start", seconds <= LOCK_LIMIT_S, f"{seconds * 1e6:.3f} us")
+    if times is not None:
+        record.check("lock time as a cold start", max(times) <= LOCK_LIMIT_S, f"{max(times) * 1e6:.3f} us")
 
     # a trim change restarts the verdict, so lock drops and returns
     trim = int(str(dut.trim.value), 2)
@@ -358,7 +475,7 @@ async def verdict_restart(dut):
     fref_hz = 125e6
     bench = Bench(dut)
     await bench.start(params, fref_hz)
-    start = await bench.bring_up(params, fref_hz)
+    start = await bench.bring_up()
     released = await bench.until(lambda: bit(dut.cp_en), LOCK_BOUND)
     if record.check("released within bound", released is not None, f"no release in {LOCK_BOUND} ref2 cycles"):
         await bench.cycles(regmap.ACQUIRE_CYCLES + 40)
@@ -394,11 +511,11 @@ async def window_offsets(dut):
     for offset in WINDOW_OFFSETS:
         await bench.start(params, fref_hz, phase_error_s=offset / len(WINDOW_OFFSETS) / fref_hz / 8)
         await bench.cycles(offset)
-        start = await bench.bring_up(params, fref_hz)
-        seconds = await expect_lock(bench, record, start, hold=32)
-        if seconds is None:
+        start = await bench.bring_up()
+        times = await expect_lock(bench, record, start, hold=32)
+        if times is None:
             continue
-        worst = max(worst, seconds)
+        worst = max(worst, *times)
         plant = bench.plant
         first = plant.released.index(True)
         changes = sum(1 for before, after in zip(plant.bands[first:], plant.bands[first + 1:]) if before != after)

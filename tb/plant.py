@@ -31,8 +31,6 @@ class Plant:
         self.dead = dead
         vctrl = params.vdd / 2 if vctrl is None else vctrl
         self.loop = Loop(params, fref_hz, band, trim, vctrl, phase_error_s)
-        # only a set without vnear trips of its own needs the window bench's
-        self.trips = None if params.vnear_low_v is not None else vnear.load()[0]
         self.index = 0
         self.origin = get_sim_time("step")
         self.ref2 = 0
@@ -41,6 +39,7 @@ class Plant:
         self.lock = []
         self.loss = []
         self.vctrl = []
+        self.errors = []
         self.bands = []
         self.released = []
         self.fb2_edges = 0
@@ -54,7 +53,7 @@ class Plant:
 
     def drive_monitor(self):
         vctrl = self.loop.vctrl
-        near_low, near_high = vnear.inner_window(self.params, self.trips)
+        near_low, near_high = vnear.inner_window(self.params)
         levels = {
             "vlow": self.loop.vlow,
             "vhigh": self.loop.vhigh,
@@ -97,6 +96,7 @@ class Plant:
             self.lock.append(int(level(self.dut.lock, "lock")))
             self.loss.append(int(level(self.dut.loss_of_lock, "loss_of_lock")))
             self.vctrl.append(self.loop.vctrl)
+            self.errors.append(self.loop.phase_error_s)
             self.bands.append(self.loop.band)
             self.released.append(self.loop.pump_on and not self.loop.hold)
             changes, self.fb2 = divide_by_two(edges, start * STEP_S, self.fb2)

@@ -27,5 +27,5 @@ TABLE_RESET = 0x0008
 MAPPED = set(RESET) | {TRIM_TABLE + band for band in range(16)}
 
 # sequence lengths in ref2 cycles
-ACQUIRE_CYCLES = 128
+ACQUIRE_CYCLES = 176
 WINDOW_CYCLES = 128

@@ -60,3 +60,38 @@ def placed_below(params, fref_hz, band, steps):
     offset = params.ratio * fref_hz + steps * step - hold_hz(params, band)
     placed = moved(params, offset, note=f"target {steps} steps below the hold point of band {band}")
     return moved(placed, -step, bands=range(band + 1, LAST_BAND + 1), note="lower bands a step further down")
+
+
+def search_band(params, fref_hz):
+    """The highest code whose hold point is at or above the target, or code 0 when none is, short of the last band."""
+    target = params.ratio * fref_hz
+    above = [band for band in params.bands if hold_hz(params, band) >= target]
+    return min(max(above, default=0), LAST_BAND - 1)
+
+
+def past_low_rail(params, fref_hz, band, past, below):
+    """Target past steps beyond the reach of band at 0 V, and band + 1 holding below steps under it.
+
+    The search keeps band, the loop drives vctrl to the low rail, and the first verdict moves to
+    band + 1.  Every code above band is moved down together, so that the search passes them over.
+    """
+    if not 0 <= band < LAST_BAND:
+        raise ValueError(f"band {band} has no next higher code")
+    step = step_hz(params, band)
+    target = params.ratio * fref_hz
+    offset = target + past * step - params.frequency(band, 0.0)
+    placed = moved(params, offset, note=f"target {past} steps past the reach of band {band} at 0 V")
+    drop = target - below * step - hold_hz(placed, band + 1)
+    return moved(placed, drop, bands=range(band + 1, LAST_BAND + 1), note=f"band {band + 1} holds {below} steps below the target")
+
+
+def past_high_rail(params, fref_hz, band, past, above):
+    """Target past steps beyond the reach of band at vdd, and band - 1 holding above steps over it."""
+    if not 0 < band <= LAST_BAND:
+        raise ValueError(f"band {band} has no next lower code")
+    step = step_hz(params, band)
+    target = params.ratio * fref_hz
+    offset = target - past * step - params.frequency(band, params.vdd)
+    placed = moved(params, offset, note=f"target {past} steps past the reach of band {band} at vdd")
+    rise = target + above * step - hold_hz(placed, band - 1)
+    return moved(placed, rise, bands=range(band), note=f"band {band - 1} holds {above} steps above the target")

@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from tb import record
+from tb.lock_time import CASES as LOCK_CASES, LockTimeError, lock_times, report, summary
 from tb.logic import figure, tally
 from tb.simulate import outcomes
 
@@ -71,3 +72,63 @@ def test_lock_time_refuses_missing_parameters(tmp_path):
 
     with pytest.raises(LockTimeError):
         measure(tmp_path / "no_such_params.json", tmp_path / "work")
+
+
+# lock time cases of the model bench
+
+def lock_records(flag=18e-6, settled=15e-6, limit_passed=True):
+    records = []
+    for case in LOCK_CASES:
+        records.append({"case": case, "check": "lock within bound", "passed": True, "detail": ""})
+        if case == "loss_and_relock":
+            records += [{"case": case, "figure": "relock_s", "value": 17e-6},
+                        {"case": case, "figure": "relock_settle_s", "value": 14e-6}]
+            continue
+        records.append({"case": case, "check": "lock time within 25 us", "passed": True, "detail": ""})
+        records += [{"case": case, "figure": "lock_s", "value": flag}, {"case": case, "figure": "settle_s", "value": settled}]
+    if not limit_passed:
+        records.append({"case": "retry_high_125m", "check": "lock time within 25 us", "passed": False, "detail": "26 us"})
+    return records
+
+
+def test_lock_time_summary_of_passing_cases():
+    cases, failures = summary(lock_records(), dict.fromkeys(LOCK_CASES, True))
+    assert failures == {}
+    times = lock_times(cases)
+    assert times["cold_125m"] == (pytest.approx(18e-6, rel=1e-12, abs=0), pytest.approx(15e-6, rel=1e-12, abs=0))
+    assert "loss_and_relock" not in times
+
+
+def test_lock_time_over_the_limit_keeps_its_figure_and_is_no_other_failure():
+    records = lock_records(limit_passed=False)
+    outcomes = dict.fromkeys(LOCK_CASES, True)
+    outcomes["retry_high_125m"] = False
+    cases, failures = summary(records, outcomes)
+    assert failures == {}
+    assert cases["retry_high_125m"]["lock_s"] == pytest.approx(18e-6, rel=1e-12, abs=0)
+
+
+def test_lock_time_counts_a_silent_or_missing_case():
+    outcomes = dict.fromkeys(LOCK_CASES, True)
+    outcomes["retry_low_121m9"] = False
+    records = [entry for entry in lock_records() if entry["case"] != "cold_128m1"]
+    _, failures = summary(records, outcomes)
+    assert set(failures) == {"retry_low_121m9", "cold_128m1"}
+
+
+def test_lock_time_report_logs_both_times_and_takes_the_later():
+    lines = []
+    records = lock_records(flag=18e-6, settled=15e-6)
+    records.append({"case": "retry_low_125m", "figure": "settle_s", "value": 24e-6})
+    cases, failures = summary(records, dict.fromkeys(LOCK_CASES, True))
+    case, seconds = report(cases, failures, lines.append)
+    assert (case, seconds) == ("retry_low_125m", pytest.approx(24e-6, rel=1e-12, abs=0))
+    assert len(lines) == len(LOCK_CASES)
+    assert "flag 18.000 us, settled to 50 ps 24.000 us" in next(line for line in lines if line.startswith("retry_low_125m"))
+
+
+def test_lock_time_refuses_a_case_without_a_time():
+    records = [entry for entry in lock_records() if not (entry["case"] == "cold_125m" and entry.get("figure") == "settle_s")]
+    cases, _ = summary(records, dict.fromkeys(LOCK_CASES, True))
+    with pytest.raises(LockTimeError):
+        lock_times(cases)

@@ -45,3 +45,38 @@ def test_moved_leaves_the_original_alone():
 def test_only_the_ends_have_an_outward_direction(band):
     with pytest.raises(ValueError):
         variants.end_reach(PLAN, 125e6, band, 1.2)
+
+
+def test_search_band_is_the_lowest_hold_at_or_above_the_target():
+    # the plan holds band 6 at 4.09 GHz and band 7 at 4.0467 GHz
+    assert variants.search_band(PLAN, 4.06e9 / 32) == 6
+    assert variants.search_band(PLAN, 4.04e9 / 32) == 7
+
+
+def test_search_band_stays_inside_the_bank():
+    assert variants.search_band(PLAN, 4.5e9 / 32) == 0
+    assert variants.search_band(PLAN, 3.5e9 / 32) == 14
+
+
+def test_past_low_rail_places_the_target_beyond_the_rail_and_the_next_band_below_it():
+    moved = variants.past_low_rail(PLAN, 125e6, 6, 0.2, 1.0)
+    target = 32 * 125e6
+    assert moved.frequency(6, 0.0) - target == pytest.approx(0.2 * STEP, rel=1e-6, abs=0)
+    assert target - variants.hold_hz(moved, 7) == pytest.approx(1.0 * STEP, rel=1e-6, abs=0)
+    assert variants.hold_hz(moved, 7) - variants.hold_hz(moved, 8) == pytest.approx(STEP, rel=1e-6, abs=0)
+    assert variants.hold_hz(moved, 5) - variants.hold_hz(moved, 6) == pytest.approx(STEP, rel=1e-6, abs=0)
+
+
+def test_past_high_rail_places_the_target_beyond_the_rail_and_the_next_band_above_it():
+    moved = variants.past_high_rail(PLAN, 125e6, 6, 0.2, 1.0)
+    target = 32 * 125e6
+    assert target - moved.frequency(6, PLAN.vdd) == pytest.approx(0.2 * STEP, rel=1e-6, abs=0)
+    assert variants.hold_hz(moved, 5) - target == pytest.approx(1.0 * STEP, rel=1e-6, abs=0)
+    assert variants.hold_hz(moved, 4) - variants.hold_hz(moved, 5) == pytest.approx(STEP, rel=1e-6, abs=0)
+    assert variants.hold_hz(moved, 6) - variants.hold_hz(moved, 7) == pytest.approx(STEP, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("function, band", [(variants.past_low_rail, 15), (variants.past_high_rail, 0)])
+def test_a_retry_needs_a_band_beyond_the_first(function, band):
+    with pytest.raises(ValueError):
+        function(PLAN, 125e6, band, 0.2, 1.0)

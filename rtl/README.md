@@ -28,7 +28,7 @@ The control logic brings the loop up and watches it. It is clocked by ref2 (refe
 | vco_en, cp_en, hold | out | oscillator and feedback divider enable, pump enable, vctrl held at vdd/2 |
 | lock, loss_of_lock | out | as in STATUS |
 
-vnear_low and vnear_high come from vnear, a second window comparator on vctrl whose trips sit about 0.1 V inside those of vmon. In the cocotb bench they are derived from the model's vctrl.
+vnear_low and vnear_high come from vnear, a second window comparator on vctrl whose trips sit about 0.1 V inside those of vmon. In the cocotb bench they are derived from the model's vctrl, at the vnear trips of a fitted set or 0.1 V inside the vmon trips of the plan's set.
 
 ## Registers
 
@@ -60,16 +60,19 @@ A write of CTRL with enable clear stops the oscillator and the pump at once and 
 
 After BIAS, TRIM_TABLE and CTRL (enable and start) are written, the oscillator and divider are enabled with vctrl held at vdd/2 and the logic waits 64 cycles. The search then sets one band bit at a time from the MSB, waits 8 cycles and counts fb2 over 192 cycles. A bit is kept when the count is at least 191. After four bits the trim of the chosen band is applied, hold is released and the pump is enabled.
 
-The verdict window opens only after an acquisition wait of 128 cycles following release and every band or trim change. Lock is flagged when none of vlow, vhigh, vnear_low and vnear_high was set during the window and the fb2 count differs from the window by at most 1. Once locked, the loop is watched over back-to-back windows, and loss_of_lock is raised on vlow, vhigh or a difference of 2 counts or more.
+The verdict window opens only after an acquisition wait of 176 cycles following release and every band or trim change. Lock is flagged when none of vlow, vhigh, vnear_low and vnear_high was set during the window and the fb2 count differs from the window by at most 1. Once locked, the loop is watched over back-to-back windows, and loss_of_lock is raised on vlow, vhigh or a difference of 2 counts or more.
 
 | Step | Cycles | At 121.9 MHz |
 |---|---|---|
 | start-up wait | 64 | 1.05 us |
 | search, 4 x (8 + 192) | 800 | 13.13 us |
-| acquisition wait | 128 | 2.10 us |
+| acquisition wait | 176 | 2.89 us |
 | verdict | 128 | 2.10 us |
-| lock flagged, no retry | 1120 | 18.38 us |
-| one retry, acquisition and verdict again | 256 | 4.20 us |
+| lock flagged, no retry | 1168 | 19.16 us |
+| one retry, acquisition and verdict again | 304 | 4.99 us |
+| lock flagged, one retry | 1472 | 24.15 us |
+
+The acquisition wait is sized by the slowest settling of the phase error to 50 ps after a band change. Over the cold starts and the retries from both rails on the sets fitted by the model bench at tt, ss and ff (commit fd0069c), the slowest is 2.14 us, on the ss set after a retry from the high rail at 125 MHz (band 1 to 0), against a wait of 2.75 us at 128.1 MHz (model, `python3 -m tb.lock_time tests/cases/loop_params_ss.json build/sim/lock-ss`).
 
 ## Verdicts that do not lock
 
