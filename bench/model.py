@@ -319,6 +319,7 @@ def main():
 
     try:
         from tb.lock_time import LockTimeError, measure as lock_time, report as lock_report
+        from tb.simulate import SimulationError as LogicSimulationError
     except ImportError as error:
         raise SimulationError(f"the lock time bench cannot be loaded: {error}") from error
 
@@ -336,11 +337,11 @@ def main():
     log(f"oscillator power {result['power'] * 1e3:.2f} mW at {result['f0'] / 1e9:.4f} GHz")
     log(f"ngspice cpu {ngspice_cpu():.1f} s")
 
-    # lock of the logic around this corner's fit: cold starts, retries from vlow and a relock after a loss
+    # lock of the logic around this corner's fit: cold starts, retries from both rails and a relock after a loss
     try:
         cases, failures = lock_time(path, corner.dir / "lock_time")
         case, seconds = lock_report(cases, failures, log)
-    except (LockTimeError, ValueError) as error:
+    except (LockTimeError, LogicSimulationError, ValueError) as error:
         raise SimulationError(f"lock time: {error}") from error
     log(f"latest lock, the later of flag and settling: {seconds * 1e6:.3f} us ({case})")
     if failures:
