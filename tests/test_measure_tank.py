@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bench import model
+from bench import noise
 from measure import MeasureError
 from measure.tank import Role, finger_sum, fingers, number, probe, read_cell, sum_lines
 from bench.osc import CORE, TANK_ROLES
@@ -147,7 +147,7 @@ def test_model_bench_coupled_gates_ignore_wiring():
     expected = {"vco_tank_gn1": False, "vco_tank_gn2": False, "vco_tank_gp1": False, "vco_tank_gp2": False,
                 "vco_tank_gv1": True, "vco_tank_gv2": True}
     for path in (SCHEMATIC, EXTRACTED):
-        cells = model.subcircuits(path)
+        cells = noise.subcircuits(path)
         ports = cells["tank"][0]
         mapping = ["vddo" if port == "vdd" else "0" if port == "vss" else port for port in ports]
-        assert model.coupled_gates(model.flatten(cells, "tank", mapping, "vco_tank_")) == expected
+        assert noise.coupled_gates(noise.flatten(cells, "tank", mapping, "vco_tank_")) == expected
