@@ -272,23 +272,29 @@ def weighted_sum(name, weights):
     return lines, previous
 
 
-def bias_noise(corner, lines, gates, sensitivities):
-    """Noise voltage density (V^2/Hz) on each coupled gate at the oscillator's dc point, of the core gates'
-    sum weighted by their sensitivities (1/V, giving the edge-time rate density), and of the varactor
-    gates' mean.  The sums are single analyses, so gates that share a filter node add as they should."""
+def bias_noise(corner, lines, gates, sensitivities, varactor_weight):
+    """Noise voltage density (V^2/Hz) on each coupled gate at the oscillator's dc point, and three sums, each
+    from a single analysis so that gates that share a bias node add as they should: the core gates weighted
+    by their sensitivities (1/V, giving the edge-time rate density), the varactor gates' mean, and the
+    core sum plus varactor_weight (Kvco/f0 at the point) times that mean."""
     core, core_node = weighted_sum("core", sensitivities)
     varactors = [gate for gate, is_varactor in gates.items() if is_varactor]
     mean, mean_node = weighted_sum("varactor", {gate: 1 / len(varactors) for gate in varactors})
+    both, both_node = weighted_sum("both", {core_node: 1.0, mean_node: varactor_weight})
     outputs = {gate: gate for gate in gates}
     if sensitivities:
         outputs["core_sum"] = core_node
     if varactors:
         outputs["varactor_mean"] = mean_node
+    if sensitivities and varactors:
+        outputs["core_varactor"] = both_node
+    else:
+        both = []
     control = []
     for plot, (name, node) in enumerate(outputs.items(), start=1):
         control += [f"noise v({node}) vctrl {SWEEP}", f"setplot noise{2 * plot - 1}",
                     f"wrdata bias_{name}.dat onoise_spectrum"]
-    run(corner, "bias_noise", deck(corner, "oscillator bias network noise", "\n".join(lines + core + mean),
+    run(corner, "bias_noise", deck(corner, "oscillator bias network noise", "\n".join(lines + core + mean + both),
                                    "\n".join(control)))
     found = {}
     for name in outputs:
@@ -415,7 +421,10 @@ def point_noise(corner, params, band, vctrl):
         into_n = np.array([entry[gate][1] for entry in frozen])
         sensitivities[gate] = jitter.cycle_mean(phases, isf_p * into_p + isf_n * into_n)
         notes.append(f"gate {gate}: {sensitivities[gate] * f0 / 1e6:.1f} MHz/V")
-    bias = bias_noise(corner, lines, gates, sensitivities)
+    # a varactor gate moves the frequency against vctrl, which sets its other plate, so its rate has
+    # the sign of +Kvco/f0 in the convention of the core sensitivities (positive when edges come later)
+    varactor_weight = float(params.kvco(band, vctrl)) / f0
+    bias = bias_noise(corner, lines, gates, sensitivities, varactor_weight)
 
     # edge jitter of the first stage of the divider and of the buffer: gate noise over the gate's slope
     swing = data[probes[0]]
@@ -435,6 +444,7 @@ def point_noise(corner, params, band, vctrl):
     point = dict(band=band, vctrl=vctrl, f0=f0, power=power, kvco=params.kvco(band, vctrl), diffusion=diffusion,
                  flicker_rate=flicker_rate, apart_diffusion=apart_diffusion, apart_flicker_rate=apart_flicker,
                  bias=bias, sensitivities=sensitivities, varactors=[gate for gate in gates if gates[gate]],
+                 varactor_weight=varactor_weight,
                  divider=divider, buffer=buffer, notes=notes)
     grid = np.geomspace(1e4, 1e7, 61)
     free_running = free_running_noise(point, grid, point["kvco"], f0)
@@ -447,21 +457,26 @@ def oscillator_sources(point, grid, kvco, f0, correlated=True):
     """S_tau of the free-running oscillator's own noise and of its bias network, at a lock case's Kvco and f0.
 
     The core gates keep their sensitivities from the point, and the varactor's share scales with Kvco.
-    correlated=False sums outp and outn, and the core gates, as if they were independent.
+    correlated=False sums outp and outn, and the bias gates, as if they were independent.
     """
     if correlated:
         diffusion, flicker_rate = point["diffusion"], point["flicker_rate"]
     else:
         diffusion, flicker_rate = point["apart_diffusion"], point["apart_flicker_rate"]
     own = jitter.random_walk(grid, diffusion) + jitter.rate_noise(grid, flicker_rate * FLICKER_HZ / grid)
-    rate = np.zeros_like(grid)
-    if point["sensitivities"] and correlated:
-        rate += loglog(*point["bias"]["core_sum"], grid)
-    elif point["sensitivities"]:
-        for gate, sensitivity in point["sensitivities"].items():
-            rate += sensitivity ** 2 * loglog(*point["bias"][gate], grid)
-    if point["varactors"]:
-        rate += jitter.voltage_to_rate(loglog(*point["bias"]["varactor_mean"], grid), kvco, f0)
+
+    bias = {name: loglog(*density, grid) for name, density in point["bias"].items()}
+    weight = kvco / f0
+    if correlated and "core_varactor" in bias:
+        rate = jitter.shared_density(bias["core_sum"], bias["varactor_mean"], bias["core_varactor"],
+                                     point["varactor_weight"], weight)
+    elif correlated:
+        rate = bias.get("core_sum", np.zeros_like(grid))
+    else:
+        rate = sum((sensitivity ** 2 * bias[gate] for gate, sensitivity in point["sensitivities"].items()),
+                   np.zeros_like(grid))
+    if "varactor_mean" in bias and not (correlated and "core_varactor" in bias):
+        rate = rate + jitter.voltage_to_rate(bias["varactor_mean"], kvco, f0)
     return own, jitter.rate_noise(grid, rate)
 
 
@@ -542,9 +557,9 @@ def jitter_estimate(corner, params, cases):
     worst = jitter.worst_case([result["total"] for result in results])
     case, result = picked[worst], results[worst]
     point = found[jitter.nearest_point(points, case["vctrl"])]
-    # the same runs with outp and outn, and the core gates, summed as if independent
+    # the same runs with outp and outn, and the core and varactor gates, summed as if independent
     apart = case_sources(params, case, point, *runs[worst], correlated=False)["rms"]
-    for name, label in (("oscillator", "outp and outn"), ("bias", "the core gates")):
+    for name, label in (("oscillator", "outp and outn"), ("bias", "the bias gates")):
         total = np.sqrt(result["total"] ** 2 - result["rms"][name] ** 2 + apart[name] ** 2)
         log(f"worst case with {label} summed as independent: {name} {apart[name] * 1e15:.2f} fs against "
             f"{result['rms'][name] * 1e15:.2f}, total {total * 1e12:.4f} ps against {result['total'] * 1e12:.4f}")

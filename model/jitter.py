@@ -124,6 +124,21 @@ def voltage_to_rate(voltage_density, kvco_hz_v, f0_hz):
     return (kvco_hz_v / f0_hz) ** 2 * voltage_density
 
 
+def shared_density(core, varactor, both, reference_weight, weight):
+    """Density of core + weight * varactor, from the densities of core, of varactor and of
+    core + reference_weight * varactor, so that a source that moves both keeps its correlation
+    when the varactor's weight (Kvco/f0) changes from case to case."""
+    core, varactor, both = _array(core, "core"), _array(varactor, "varactor"), _array(both, "both")
+    if not core.shape == varactor.shape == both.shape:
+        raise JitterError("the three densities must have one value a frequency")
+    if np.any(core < 0) or np.any(varactor < 0) or np.any(both < 0):
+        raise JitterError("a noise density is negative")
+    if not (np.isfinite(reference_weight) and reference_weight != 0 and np.isfinite(weight)):
+        raise JitterError("the reference weight must be finite and not zero")
+    share = weight / reference_weight
+    return np.maximum(core * (1 - share) + both * share + varactor * (weight ** 2 - weight * reference_weight), 0.0)
+
+
 def pump_to_time(current_density, gain_a, fref_hz):
     """S_tau at the pfd input of a pump noise current (A^2/Hz).
 

@@ -4,7 +4,7 @@ import pytest
 from model.jitter import (JitterError, cycle_mean, figure_of_merit, frequency_grid, integrate, isf_diffusion,
                           jitter_cases, loop_shaping, nearest_point, oscillator_points, oscillator_shaping,
                           periodic_shift, phase_density, phase_noise_dbc, pulsed_density, pump_to_time,
-                          random_walk, rate_noise, reference_shaping, sampled_white, summed_amplitude,
+                          random_walk, rate_noise, reference_shaping, sampled_white, shared_density, summed_amplitude,
                           upconverted_gain, voltage_to_rate, weighted_diffusion, worst_case)
 from model.params import LoopParams
 from model.zdomain import crossover, open_loop_gain
@@ -247,3 +247,20 @@ def test_nearest_point_and_worst_case():
     assert worst_case([0.5e-12, 0.55e-12, 0.4e-12][::-1]) == 1
     with pytest.raises(JitterError):
         worst_case([])
+
+
+def test_shared_density_keeps_the_correlation():
+    # one source n in both: core = n, varactor = n, so core + w varactor has (1 + w)^2 of its density
+    core, varactor = np.array([1.0]), np.array([1.0])
+    both = np.array([9.0])
+    for weight in (1.0, -1.0, 0.5, 2.0, 0.0):
+        assert shared_density(core, varactor, both, 2.0, weight)[0] == pytest.approx(
+            (1 + weight) ** 2, rel=1e-12, abs=1e-12)
+    # independent: the densities add whatever the weight's sign
+    for weight in (3.0, -3.0):
+        assert shared_density(np.array([1.0]), np.array([4.0]), np.array([1 + 4 * 4.0]), 2.0, weight)[0] == (
+            pytest.approx(1 + 4 * 9.0, rel=1e-12, abs=0))
+    with pytest.raises(JitterError):
+        shared_density(core, varactor, both, 0.0, 1.0)
+    with pytest.raises(JitterError):
+        shared_density(core, -varactor, both, 2.0, 1.0)
