@@ -423,7 +423,8 @@ def point_noise(corner, params, band, vctrl):
         notes.append(f"gate {gate}: {sensitivities[gate] * f0 / 1e6:.1f} MHz/V")
     # a varactor gate moves the frequency against vctrl, which sets its other plate, so its rate has
     # the sign of +Kvco/f0 in the convention of the core sensitivities (positive when edges come later)
-    varactor_weight = float(params.kvco(band, vctrl)) / f0
+    kvco = float(params.kvco(band, vctrl))
+    varactor_weight = kvco / f0
     bias = bias_noise(corner, lines, gates, sensitivities, varactor_weight)
 
     # edge jitter of the first stage of the divider and of the buffer: gate noise over the gate's slope
@@ -441,13 +442,12 @@ def point_noise(corner, params, band, vctrl):
     notes.append(f"edge jitter: cml2cmos {divider * 1e15:.1f} fs ({converter_rms * 1e6:.0f} uV), "
                  f"outbuf {buffer * 1e15:.1f} fs ({buffer_rms * 1e6:.0f} uV)")
 
-    point = dict(band=band, vctrl=vctrl, f0=f0, power=power, kvco=params.kvco(band, vctrl), diffusion=diffusion,
-                 flicker_rate=flicker_rate, apart_diffusion=apart_diffusion, apart_flicker_rate=apart_flicker,
-                 bias=bias, sensitivities=sensitivities, varactors=[gate for gate in gates if gates[gate]],
-                 varactor_weight=varactor_weight,
-                 divider=divider, buffer=buffer, notes=notes)
+    point = dict(band=band, vctrl=vctrl, f0=f0, power=power, diffusion=diffusion, flicker_rate=flicker_rate,
+                 apart_diffusion=apart_diffusion, apart_flicker_rate=apart_flicker, bias=bias,
+                 sensitivities=sensitivities, varactor_weight=varactor_weight, divider=divider, buffer=buffer,
+                 notes=notes)
     grid = np.geomspace(1e4, 1e7, 61)
-    free_running = free_running_noise(point, grid, point["kvco"], f0)
+    free_running = free_running_noise(point, grid, kvco, f0)
     point["pn"] = float(jitter.phase_noise_dbc(f0, np.interp(PN_OFFSET_HZ, grid, free_running)))
     point["fom"] = jitter.figure_of_merit(point["pn"], f0, PN_OFFSET_HZ, power)
     return point
@@ -466,16 +466,16 @@ def oscillator_sources(point, grid, kvco, f0, correlated=True):
     own = jitter.random_walk(grid, diffusion) + jitter.rate_noise(grid, flicker_rate * FLICKER_HZ / grid)
 
     bias = {name: loglog(*density, grid) for name, density in point["bias"].items()}
-    weight = kvco / f0
-    if correlated and "core_varactor" in bias:
+    shared = correlated and "core_varactor" in bias
+    if shared:
         rate = jitter.shared_density(bias["core_sum"], bias["varactor_mean"], bias["core_varactor"],
-                                     point["varactor_weight"], weight)
+                                     point["varactor_weight"], kvco / f0)
     elif correlated:
         rate = bias.get("core_sum", np.zeros_like(grid))
     else:
         rate = sum((sensitivity ** 2 * bias[gate] for gate, sensitivity in point["sensitivities"].items()),
                    np.zeros_like(grid))
-    if "varactor_mean" in bias and not (correlated and "core_varactor" in bias):
+    if "varactor_mean" in bias and not shared:
         rate = rate + jitter.voltage_to_rate(bias["varactor_mean"], kvco, f0)
     return own, jitter.rate_noise(grid, rate)
 
