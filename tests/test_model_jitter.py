@@ -154,6 +154,10 @@ def test_time_noise_to_phase():
     # 1e-33 s^2/Hz at 4 GHz: (2 pi 4e9)^2 1e-33 = 6.3165e-13 rad^2/Hz
     assert rate_noise(np.array([1e6]), np.array([1e-20]))[0] == pytest.approx(2.5330e-34, rel=1e-4, abs=0)
     assert phase_density(4e9, np.array([1e-33]))[0] == pytest.approx(6.3165e-13, rel=1e-4, abs=0)
+    with pytest.raises(JitterError):
+        phase_density(0.0, np.array([1e-33]))
+    with pytest.raises(JitterError):
+        phase_density(4e9, np.array([]))
 
 
 def test_shaping_of_known_loop_gains():
