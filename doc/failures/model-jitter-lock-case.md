@@ -17,6 +17,14 @@ At tt (model bench, `signoff sim signoff/aubclk.toml model --corner tt --out bui
 | band 2, 128.1 MHz, 0.639 V, trim 10 | 4.917 | band 8, 0.900 V | 219.4 | 387.9 | 0.4540 |
 | band 5, 128.1 MHz, 1.360 V, trim 11 | 1.758 | band 9, 1.449 V | 538.3 | 228.6 | 0.5891 |
 
-The worst case is the narrowest loop. The bias network's noise on the core gates lies mostly below 1 MHz, behind the two-section gate filters, and a loop of 1.06 MHz leaves it in. This share is not fixed; the jitter row is met at tt (0.891 ps, at most 1.5 ps, and at most 1.2 ps as the stretch goal).
+The worst case is the narrowest loop at every corner. The bias network's noise on the core gates lies mostly below 1 MHz, behind the two-section gate filters, and a loop of about 1 MHz leaves it in.
 
-The model bench took 716 s of ngspice CPU and 9.9 minutes at tt before (build/sim/noise-tt-before) and 1179 s and 9.3 minutes with the three points side by side.
+| Corner | Worst case | Bandwidth (MHz) | Bias (fs) | jitter_ps | One case before | Run |
+|---|---|---|---|---|---|---|
+| tt | band 9, 122.84 MHz, 1.449 V, trim 15 | 1.055 | 869.5 | 0.891 | 0.4193 | build/sim/noise-tt2 |
+| ss | band 5, 123.05 MHz, 1.377 V, trim 15 | 1.342 | 606.3 | 0.6535 | 0.5066 | build/sim/noise-ss |
+| ff | band 14, 122.90 MHz, 1.522 V, trim 15 | 0.895 | 1303 | 1.312 | 0.3508 | build/sim/noise-ff |
+
+These runs take the trim table fitted at each corner and the pump's static current as its loop gain. The jitter row (at most 1.5 ps) is met at every corner, and the stretch goal (at most 1.2 ps) is missed at ff. This is not fixed. A wider least bandwidth, a lower corner of the core gates' filters or a quieter ibias would each reduce the bias network's share.
+
+The model bench took 716 s of ngspice CPU and 9.9 minutes at tt before (build/sim/noise-tt-before) and 1179 s and 9.3 minutes with the three points side by side. At ss it takes 1055 s and 7.7 minutes, at ff 1384 s and 10.5 minutes.
