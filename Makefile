@@ -39,9 +39,10 @@ full-loop: layout
 loop-states: layout
 	signoff sim bench/full_loop.toml states --corner tt --out build/loop_states
 
-# the drift bench at tt, ss and ff, outside CI because it takes 10 to 13 minutes of CPU a corner
+# the drift bench at one corner, CORNER=tt by default
+CORNER ?= tt
 drift: layout
-	for corner in tt ss ff; do signoff sim bench/drift.toml drift --corner $$corner --out build/drift-$$corner || echo "signoff sim exited $$?: see the rows above"; done
+	signoff sim $(CONFIG) drift --corner $(CORNER) --out build/drift-$(CORNER)
 
 # the plot is drawn whenever the run left its tuning data, even with a row missed or pending
 tuning: layout

@@ -1,13 +1,21 @@
 """Feedback divider bench."""
 
+import resource
+
 import numpy as np
 
 from bench import spice
 import measure
 from measure import divider as measure_divider
 
-FREQUENCIES_GHZ = (3.2, 3.5, 4.0, 4.6, 5.0)
+# The sweep goes out from the centre in 0.5 GHz steps to the first failure on each side and then halves
+# the gap to 62.5 MHz, so it takes at most 17 count runs. Steps of a binary fraction keep every frequency
+# exact.
 CENTRE_GHZ = 4.0
+LOW_BOUND_GHZ = 2.0
+HIGH_BOUND_GHZ = 7.0
+STEP_GHZ = 0.5
+RESOLUTION_GHZ = 0.0625
 AMPLITUDE = 0.5
 COMMON_MODE = 0.9
 SOURCE_OHMS = 300
@@ -155,7 +163,7 @@ wrdata disabled.dat v(ref2) v(fb) i(vdiv)
 
 def counts_right(corner, frequency):
     """Run one input frequency; returns (divides correctly, mean divider current in A)."""
-    name = f"count_{frequency / 1e9:.2f}ghz".replace(".", "p")
+    name = f"count_{frequency / 1e9:.4f}ghz".replace(".", "p")
     text = count_deck(corner, frequency).replace("count.dat", f"{name}.dat")
     spice.run(corner, name, text)
     table = spice.read_table(corner.dir / f"{name}.dat")
@@ -167,23 +175,54 @@ def counts_right(corner, frequency):
         ratios = measure_divider.count_ratios(time, table["v(fb)"], table["v(fb2)"], corner.vdd / 2,
                                               frequency, SETTLE)
     except measure.MeasureError as error:
-        print(f"{frequency / 1e9:.2f} GHz: {error}", flush=True)
+        print(f"{frequency / 1e9:.4f} GHz: {error}", flush=True)
         return False, current
-    print(f"{frequency / 1e9:.2f} GHz: fin/fb = {ratios[0]:.4f}, fb/fb2 = {ratios[1]:.4f}", flush=True)
-    return measure_divider.divides(ratios, RATIO, TOLERANCE), current
+    passed = measure_divider.divides(ratios, RATIO, TOLERANCE)
+    print(f"{frequency / 1e9:.4f} GHz: fin/fb = {ratios[0]:.4f}, fb/fb2 = {ratios[1]:.4f}, "
+          f"{'divides' if passed else 'fails'}", flush=True)
+    return passed, current
+
+
+def sweep(corner):
+    """Count runs outwards from the centre to the edge on each side; returns passes and currents by GHz."""
+    tried, currents = {}, {}
+    for bound in (LOW_BOUND_GHZ, HIGH_BOUND_GHZ):
+        while True:
+            ghz = measure_divider.next_trial(tried, CENTRE_GHZ, bound, STEP_GHZ, RESOLUTION_GHZ)
+            if ghz is None:
+                break
+            tried[ghz], currents[ghz] = counts_right(corner, ghz * 1e9)
+    return tried, currents
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
     corner = spice.Corner()
 
-    # count check over frequency
-    results = [counts_right(corner, ghz * 1e9) for ghz in FREQUENCIES_GHZ]
-    low, high = measure_divider.pass_band(FREQUENCIES_GHZ, [passed for passed, _ in results], CENTRE_GHZ)
+    # count check, swept out to the edges
+    tried, currents = sweep(corner)
+    low, high, low_failed, high_failed = measure_divider.pass_band(tried, CENTRE_GHZ, LOW_BOUND_GHZ, HIGH_BOUND_GHZ)
     if low > high:
         print(f"the divider does not divide by {RATIO} at {CENTRE_GHZ} GHz", flush=True)
+    else:
+        for name, last, failed in (("div_fmin_ok_ghz", low, low_failed), ("div_fmax_ok_ghz", high, high_failed)):
+            if failed is None:
+                print(f"{name}: {last:g} GHz is the sweep's bound, not a failure point", flush=True)
+            else:
+                print(f"{name}: divides at {last:g} GHz, fails at {failed:g} GHz", flush=True)
     spice.figure("div_fmin_ok_ghz", low)
     spice.figure("div_fmax_ok_ghz", high)
-    spice.figure("div_ma", results[FREQUENCIES_GHZ.index(CENTRE_GHZ)][1] * 1e3)
+    if low_failed is not None and low <= high:
+        spice.figure("div_fmin_fail_ghz", low_failed)
+    if high_failed is not None and low <= high:
+        spice.figure("div_fmax_fail_ghz", high_failed)
+    spice.figure("div_runs", len(tried))
+    spice.figure("div_ma", currents[CENTRE_GHZ] * 1e3)
 
     # preset states
     # a divider that stalls leaves these out and goes on to the standby rows
@@ -203,6 +242,7 @@ def main():
     ref2_hz, fb_edges = measure_divider.standby(time, table["v(ref2)"], table["v(fb)"], corner.vdd / 2, SETTLE)
     spice.figure("ref2_mhz_en_low", ref2_hz / 1e6)
     spice.figure("div_off_ua", -np.mean(table["i(vdiv)"][time >= SETTLE]) * 1e6)
+    spice.figure("cpu_s", cpu_seconds())
     if fb_edges:
         raise spice.SimulationError(f"fb crosses {fb_edges} times with en low")
 

@@ -25,12 +25,12 @@ TARGETS_HZ = {"ref121": 3.9008e9, "ref125": 4.0e9, "ref128": 4.0992e9}
 RANGE_STEP_HZ = 1e6
 
 # The bands to simulate are predicted from the small-signal resonance at rest, which lies above the
-# oscillation by about 1.55 % at -40 C and 0.8 % at 125 C (tt and ss, every band within 0.2 %). Every band
-# that the search can end on with the prediction off by this many steps is swept at every level, and one
-# more band either side at the hold point gives their steps and the search's next trial. The measurement
-# fails if a band that it needs is missing.
-RESONANCE_RATIO = {-40.0: 1.0155, 125.0: 1.008}
-PLAN_MARGIN_STEPS = 0.25
+# oscillation on the extracted tank by 1.07 to 1.44 % at -40 C and 0.43 to 0.68 % at 125 C (tt, bands 2 to
+# 9, falling with the band code). Every band that the search can end on with the prediction off by this
+# many steps is swept at every level, and one more band either side at the hold point gives their steps
+# and the search's next trial. The measurement fails if a band that it needs is missing.
+RESONANCE_RATIO = {-40.0: 1.0125, 125.0: 1.0055}
+PLAN_MARGIN_STEPS = 0.5
 
 # The osc bench settles 2.0 ns after a vctrl step of at most 0.2 V. The steps between window levels reach
 # 0.45 V and kick vr by about 35 mV, which decays with about 2.4 ns (tt at -40 C), so the settle grows in

@@ -155,7 +155,10 @@ def levels(corner, low, high):
     hold = corner.vdd / 2
     inner = [hold + offset for offset in (-0.4, -0.2, 0.0, 0.2, 0.4)]
     inner = [v for v in inner if low + 0.05 < v < high - 0.05]
-    return [low] + inner + [high], hold
+
+    # Kvco falls fastest near the trips, so one more level sits halfway in from each end.
+    near_low, near_high = 0.5 * (low + inner[0]), 0.5 * (inner[-1] + high)
+    return [low, near_low] + inner + [near_high, high], hold
 
 
 def schedule(bands, vlevels):
@@ -516,11 +519,12 @@ def main():
         spice.figure("overlap_pct", np.min(overlaps))
         spice.figure("step_mhz", np.mean(steps) / 1e6)
 
-    below_all, above_all, ratios, gains = [], [], [], []
+    # Kvco over the whole vmon window, the outer segments' slopes held out to the trips
+    below_all, above_all, ratios, gains, spreads = [], [], [], [], []
     for band, (v, f) in enumerate(per_band):
         try:
             below, above = measure_osc.reach_steps(v, f, hold_v, low, high, steps[band])
-            ratio = measure_osc.kvco_ratio(v, f, hold_v, steps[band])
+            ratio, greatest, least = measure_osc.kvco_ratio(v, f, low_trip, high_trip, VMON_ALLOWANCE)
             gain = measure_osc.kvco(v, f, hold_v)
         except measure.MeasureError as error:
             raise spice.SimulationError(f"band {band}: {error}") from error
@@ -528,6 +532,7 @@ def main():
         above_all.append(above)
         ratios.append(ratio)
         gains.append(gain)
+        spreads.append((greatest, least))
         if band in unsettled:
             continue
         spice.figure(f"hold_ghz_b{band}", hold_f[band] / 1e9)
@@ -535,10 +540,18 @@ def main():
         spice.figure(f"reach_above_steps_b{band}", above)
         spice.figure(f"kvco_mhz_per_v_b{band}", gain / 1e6)
         spice.figure(f"kvco_ratio_b{band}", ratio)
+    worst = int(np.argmax(ratios))
+    greatest, least = spreads[worst]
+    print(f"kvco_ratio: band {worst} over {low_trip:.3f} to {high_trip:.3f} V, greatest {greatest[2] / 1e6:.1f} MHz/V "
+          f"from {greatest[0]:.3f} to {greatest[1]:.3f} V, least {least[2] / 1e6:.1f} MHz/V "
+          f"from {least[0]:.3f} to {least[1]:.3f} V", flush=True)
     if settled_sweep:
         spice.figure("reach_min_below_steps", np.min(below_all))
         spice.figure("reach_min_above_steps", np.min(above_all))
         spice.figure("kvco_ratio", np.max(ratios))
+        spice.figure("kvco_ratio_band", worst)
+        spice.figure("kvco_window_max_mhz_per_v", max(pair[0][2] for pair in spreads) / 1e6)
+        spice.figure("kvco_window_min_mhz_per_v", min(pair[1][2] for pair in spreads) / 1e6)
         spice.figure("kvco_mhz_per_v", np.min(gains) / 1e6)
         spice.figure("kvco_max_mhz_per_v", np.max(gains) / 1e6)
     with open(corner.dir / "tuning_figures.csv", "w") as handle:

@@ -130,26 +130,33 @@ def kvco(vctrl, freq, v):
     return (_at(vctrl, freq, above) - _at(vctrl, freq, below)) / (above - below)
 
 
-def kvco_ratio(vctrl, freq, hold_v, step, reach=1.1):
-    """Largest over smallest Kvco across the lock range, reach steps either side of the hold point.
+def kvco_ratio(vctrl, freq, low_v, high_v, beyond=0.0):
+    """Greatest over least Kvco across the window [low_v, high_v], with the two segments that set it.
 
-    Each segment's slope is placed at its midpoint, and the slope at either end of the lock range is
-    interpolated between midpoints, so a segment that the range only touches counts in proportion.
+    Each segment between adjacent levels that the window covers gives one chord slope. The window may
+    pass the outer levels by at most beyond (V), and the outer segments' slopes are then held out to
+    its ends. Returns (ratio, greatest, least), each segment as (start_v, stop_v, slope in Hz/V).
     """
     vctrl, freq = _curve(vctrl, freq)
-    if vctrl.size < 3:
-        raise MeasureError("need three levels or more")
-    if not step > 0:
-        raise MeasureError("band step must be positive")
+    if not (np.isfinite(low_v) and np.isfinite(high_v) and low_v < high_v):
+        raise MeasureError("window must be two finite ends, low below high")
+    if not 0 <= beyond:
+        raise MeasureError("window allowance beyond the levels must not be negative")
+    if low_v < vctrl[0] - beyond - 1e-9 or high_v > vctrl[-1] + beyond + 1e-9:
+        raise MeasureError(f"window {low_v:.3f} to {high_v:.3f} V reaches past the levels "
+                           f"{vctrl[0]:.3f} to {vctrl[-1]:.3f} V by more than {beyond:.3f} V")
     slope = np.diff(freq) / np.diff(vctrl)
     if np.any(slope <= 0):
         raise MeasureError("tuning curve is not rising")
-    middle = 0.5 * (vctrl[1:] + vctrl[:-1])
-    hold = _at(vctrl, freq, hold_v)
-    ends = np.interp([hold - reach * step, hold + reach * step], freq, vctrl)
-    inside = slope[(middle > ends[0]) & (middle < ends[1])]
-    gains = np.concatenate([np.interp(ends, middle, slope), inside])
-    return float(np.max(gains) / np.min(gains))
+
+    covered = (vctrl[1:] > low_v + 1e-9) & (vctrl[:-1] < high_v - 1e-9)
+    if not np.any(covered):
+        raise MeasureError("window covers no segment")
+    segments = [(float(vctrl[index]), float(vctrl[index + 1]), float(slope[index]))
+                for index in np.flatnonzero(covered)]
+    greatest = max(segments, key=lambda segment: segment[2])
+    least = min(segments, key=lambda segment: segment[2])
+    return greatest[2] / least[2], greatest, least
 
 
 def bias_offsets(means, settled):

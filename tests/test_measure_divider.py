@@ -2,10 +2,9 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.divider import count_ratios, divides, pass_band, standby
+from measure.divider import count_ratios, divides, next_trial, pass_band, standby
 
 INPUT_HZ = 4e9
-GRID = (3.2, 3.5, 4.0, 4.6, 5.0)
 
 
 def clock_on(time, frequency_hz, delay=0.0):
@@ -95,46 +94,94 @@ def test_divides_other_ratio():
     assert not divides((32.0, 2.0), ratio=16)
 
 
-# pass band
+# sweep and pass band
 
-@pytest.mark.parametrize("passed, expected", [
-    ([True, True, True, True, True], (3.2, 5.0)),
-    ([False, True, True, True, False], (3.5, 4.6)),
-    ([False, True, True, False, False], (3.5, 4.0)),
-    ([False, False, True, True, False], (4.0, 4.6)),
-    ([True, False, True, True, True], (4.0, 5.0)),
-    ([True, True, True, False, True], (3.2, 4.0)),
-    ([False, False, True, False, False], (4.0, 4.0)),
+def swept(divides, centre=4.0, bounds=(2.0, 7.0), step=0.5, resolution=0.0625, most=40):
+    """The runs that next_trial asks for against a divider that passes where divides(ghz) is true."""
+    tried = {}
+    for bound in bounds:
+        for _ in range(most):
+            ghz = next_trial(tried, centre, bound, step, resolution)
+            if ghz is None:
+                break
+            tried[ghz] = divides(ghz)
+        else:
+            raise AssertionError("sweep did not end")
+    return tried
+
+
+def test_sweep_known_edges():
+    tried = swept(lambda ghz: 3.03 <= ghz <= 5.61)
+    low, high, low_failed, high_failed = pass_band(tried, 4.0, 2.0, 7.0)
+    assert (low, low_failed) == pytest.approx((3.0625, 3.0), rel=1e-12, abs=0)
+    assert (high, high_failed) == pytest.approx((5.5625, 5.625), rel=1e-12, abs=0)
+    # the centre, 2 steps down and 3 halvings, 4 steps up and 3 halvings
+    assert len(tried) == 13
+
+
+@pytest.mark.parametrize("divides, expected", [
+    (lambda ghz: ghz >= 3.3, (3.3125, 7.0, 3.25, None)),
+    (lambda ghz: ghz <= 4.7, (2.0, 4.6875, None, 4.75)),
 ])
-def test_pass_band(passed, expected):
-    assert pass_band(GRID, passed, 4.0) == pytest.approx(expected, rel=1e-12, abs=0)
+def test_sweep_failure_on_one_side(divides, expected):
+    found = pass_band(swept(divides), 4.0, 2.0, 7.0)
+    assert found[:2] == pytest.approx(expected[:2], rel=1e-12, abs=0)
+    assert found[2:] == expected[2:]
 
 
-def test_pass_band_empty_at_centre():
-    low, high = pass_band(GRID, [True, True, False, True, True], 4.0)
-    assert (low, high) == pytest.approx((5.0, 3.2), rel=1e-12, abs=0)
+def test_sweep_without_failure_gives_bounds():
+    tried = swept(lambda ghz: True)
+    assert pass_band(tried, 4.0, 2.0, 7.0) == (2.0, 7.0, None, None)
+    assert sorted(tried) == [2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0, 5.5, 6.0, 6.5, 7.0]
+
+
+def test_sweep_stops_at_a_failing_centre():
+    tried = swept(lambda ghz: ghz != 4.0)
+    assert tried == {4.0: False}
+    low, high, low_failed, high_failed = pass_band(tried, 4.0, 2.0, 7.0)
+    assert (low, high) == (7.0, 2.0)
     assert low > 3.5 and high < 4.6
+    assert low_failed == high_failed == 4.0
 
 
-def test_pass_band_follows_centre():
-    passed = [True, False, True, True, False]
-    assert pass_band(GRID, passed, 3.2) == pytest.approx((3.2, 3.2), rel=1e-12, abs=0)
-    assert pass_band(GRID, passed, 4.6) == pytest.approx((4.0, 4.6), rel=1e-12, abs=0)
+def test_pass_band_takes_the_unbroken_run():
+    tried = {2.0: True, 3.0: False, 3.5: True, 4.0: True, 4.5: True, 5.0: False, 6.0: True}
+    assert pass_band(tried, 4.0, 2.0, 7.0) == (3.5, 4.5, 3.0, 5.0)
+    assert pass_band({3.0: True, 4.0: True, 5.0: True}, 4.0, 2.0, 7.0) == (3.0, 5.0, None, None)
 
 
-@pytest.mark.parametrize("frequencies, passed, centre", [
-    (GRID, [True] * 4, 4.0),
-    ((), [], 4.0),
-    (GRID, [True] * 5, 4.1),
-    ((3.2, 4.0, 3.5, 4.6, 5.0), [True] * 5, 4.0),
-    ((3.2, 3.5, 4.0, 4.0, 5.0), [True] * 5, 4.0),
-    ((3.2, 3.5, 4.0, np.nan, 5.0), [True] * 5, 4.0),
-    (GRID, [1, 1, 1, 1, 1], 4.0),
-    (GRID, ["yes"] * 5, 4.0),
+def test_next_trial_steps_clip_and_halve():
+    assert next_trial({}, 4.0, 2.0, 0.5, 0.0625) == 4.0
+    assert next_trial({4.0: True}, 4.0, 2.0, 0.5, 0.0625) == 3.5
+    assert next_trial({4.0: True}, 4.0, 7.0, 0.5, 0.0625) == 4.5
+    assert next_trial({4.0: True, 2.5: True}, 4.0, 2.2, 0.5, 0.0625) == 2.2
+    assert next_trial({4.0: True, 3.5: True, 3.0: False}, 4.0, 2.0, 0.5, 0.0625) == 3.25
+    assert next_trial({4.0: True, 3.5: True, 3.0: False}, 4.0, 7.0, 0.5, 0.0625) == 4.5
+    assert next_trial({4.0: True, 3.5: True, 3.4375: False}, 4.0, 2.0, 0.5, 0.0625) is None
+
+
+@pytest.mark.parametrize("tried, centre, low_bound, high_bound", [
+    ({}, 4.0, 2.0, 7.0),
+    ({3.5: True, 4.5: True}, 4.0, 2.0, 7.0),
+    ({4.0: True, 8.0: True}, 4.0, 2.0, 7.0),
+    ({4.0: True}, 4.0, 5.0, 7.0),
+    ({4.0: True}, 4.0, 2.0, np.nan),
+    ({4.0: True, np.nan: True}, 4.0, 2.0, 7.0),
+    ({4.0: 1, 4.5: 1}, 4.0, 2.0, 7.0),
+    ({4.0: "yes"}, 4.0, 2.0, 7.0),
+    ([(4.0, True)], 4.0, 2.0, 7.0),
 ])
-def test_pass_band_garbled(frequencies, passed, centre):
+def test_pass_band_garbled(tried, centre, low_bound, high_bound):
     with pytest.raises(MeasureError):
-        pass_band(frequencies, passed, centre)
+        pass_band(tried, centre, low_bound, high_bound)
+
+
+@pytest.mark.parametrize("step, resolution, bound", [
+    (0.0, 0.0625, 2.0), (0.5, 0.0, 2.0), (0.5, 1.0, 2.0), (np.nan, 0.0625, 2.0), (0.5, 0.0625, 4.0),
+])
+def test_next_trial_garbled(step, resolution, bound):
+    with pytest.raises(MeasureError):
+        next_trial({4.0: True}, 4.0, bound, step, resolution)
 
 
 # standby

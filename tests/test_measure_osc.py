@@ -172,22 +172,65 @@ def test_kvco_at_sweep_edge_raises():
         kvco(VCTRL, LINEAR, 0.37)
 
 
-def test_kvco_ratio_flat_and_bent_in_both_orders():
-    assert kvco_ratio(VCTRL, LINEAR, 0.9, 46e6) == pytest.approx(1.0, abs=0, rel=1e-6)
-    slopes = np.array([100e6, 120e6, 150e6, 200e6, 150e6, 120e6])
-    freq = 4.0e9 + np.concatenate([[0.0], np.cumsum(slopes * np.diff(VCTRL))])
-    # lock range 0.528 to 1.171 V: 111.3 MHz/V at its low end, 200 MHz/V at the 1.0 V midpoint
-    low_end = 0.7 - (1.1 * 46e6 - 30e6) / 120e6
-    low_gain = 100e6 + 20e6 * (low_end - 0.435) / 0.165
-    assert kvco_ratio(VCTRL, freq, 0.9, 46e6) == pytest.approx(200e6 / low_gain, abs=0, rel=1e-6)
-    assert kvco_ratio(VCTRL, freq, 0.9, 46e6, reach=3.0) == pytest.approx(2.0, abs=0, rel=1e-6)
-    mirrored = 4.0e9 + np.concatenate([[0.0], np.cumsum(slopes[::-1] * np.diff(VCTRL))])
-    assert kvco_ratio(VCTRL, mirrored, 0.9, 46e6, reach=3.0) == pytest.approx(2.0, abs=0, rel=1e-6)
+def curve(slopes, levels=VCTRL):
+    return 4.0e9 + np.concatenate([[0.0], np.cumsum(np.asarray(slopes) * np.diff(levels))])
 
 
-def test_kvco_ratio_falling_curve_raises():
+def test_kvco_ratio_known_answer():
+    ratio, greatest, least = kvco_ratio(VCTRL, LINEAR, 0.35, 1.45, beyond=0.02)
+    assert ratio == pytest.approx(1.0, rel=1e-9, abs=0)
+    assert greatest[2] == pytest.approx(150e6, rel=1e-9, abs=0)
+
+    ratio, greatest, least = kvco_ratio(VCTRL, BENT, 0.35, 1.45, beyond=0.02)
+    assert ratio == pytest.approx(2.0, rel=1e-9, abs=0)
+    assert greatest[2] == pytest.approx(200e6, rel=1e-9, abs=0)
+    assert greatest[0] >= 0.9
+    assert least[2] == pytest.approx(100e6, rel=1e-9, abs=0)
+    assert least[1] <= 0.9
+
+
+def test_kvco_ratio_least_at_either_window_end():
+    slopes = [40e6, 200e6, 275e6, 250e6, 160e6, 60e6]
+    ratio, greatest, least = kvco_ratio(VCTRL, curve(slopes), 0.35, 1.45, beyond=0.02)
+    assert ratio == pytest.approx(275 / 40, rel=1e-9, abs=0)
+    assert greatest == pytest.approx((0.7, 0.9, 275e6), rel=1e-9, abs=0)
+    assert least == pytest.approx((0.37, 0.5, 40e6), rel=1e-9, abs=0)
+
+    mirrored = [60e6, 160e6, 250e6, 275e6, 200e6, 40e6]
+    ratio, greatest, least = kvco_ratio(VCTRL, curve(mirrored), 0.35, 1.45, beyond=0.02)
+    assert ratio == pytest.approx(275 / 40, rel=1e-9, abs=0)
+    assert greatest == pytest.approx((0.9, 1.1, 275e6), rel=1e-9, abs=0)
+    assert least == pytest.approx((1.3, 1.43, 40e6), rel=1e-9, abs=0)
+
+
+def test_kvco_ratio_takes_only_the_window():
+    slopes = [40e6, 200e6, 275e6, 250e6, 160e6, 60e6]
+    # a window from 0.5 to 1.3 V leaves both end segments out
+    ratio, greatest, least = kvco_ratio(VCTRL, curve(slopes), 0.5, 1.3)
+    assert ratio == pytest.approx(275 / 160, rel=1e-9, abs=0)
+    assert least == pytest.approx((1.1, 1.3, 160e6), rel=1e-9, abs=0)
+
+
+def test_kvco_ratio_garbled_input_raises():
     with pytest.raises(MeasureError):
-        kvco_ratio(VCTRL, LINEAR[::-1], 0.9, 46e6)
+        kvco_ratio(VCTRL, LINEAR[::-1], 0.37, 1.43)
+    with pytest.raises(MeasureError):
+        kvco_ratio(VCTRL, np.where(VCTRL == 0.9, np.nan, LINEAR), 0.37, 1.43)
+    with pytest.raises(MeasureError):
+        kvco_ratio(VCTRL[:-1], LINEAR, 0.37, 1.3)
+    with pytest.raises(MeasureError):
+        kvco_ratio(np.array([0.37, 0.5, 0.5, 0.9]), LINEAR[:4], 0.37, 0.9)
+    # window past the levels by more than the allowance, reversed or not finite
+    with pytest.raises(MeasureError):
+        kvco_ratio(VCTRL, LINEAR, 0.35, 1.45)
+    with pytest.raises(MeasureError):
+        kvco_ratio(VCTRL, LINEAR, 0.30, 1.45, beyond=0.02)
+    with pytest.raises(MeasureError):
+        kvco_ratio(VCTRL, LINEAR, 1.43, 0.37)
+    with pytest.raises(MeasureError):
+        kvco_ratio(VCTRL, LINEAR, np.nan, 1.43)
+    with pytest.raises(MeasureError):
+        kvco_ratio(VCTRL, LINEAR, 0.37, 1.43, beyond=-0.01)
 
 
 def test_bias_offsets_and_worst_in_both_orders():
