@@ -8,13 +8,13 @@ from bench import spice
 import measure
 from measure import divider as measure_divider
 
-# The sweep goes out from the centre in 0.5 GHz steps to the first failure on each side and then halves
-# the gap to 62.5 MHz, so it takes at most 17 count runs. Steps of a binary fraction keep every frequency
+# The sweep goes out from the centre in 1 GHz steps to the first failure on each side and then halves
+# the gap to 62.5 MHz, so it takes at most 20 count runs. Steps of a binary fraction keep every frequency
 # exact.
 CENTRE_GHZ = 4.0
-LOW_BOUND_GHZ = 2.0
-HIGH_BOUND_GHZ = 7.0
-STEP_GHZ = 0.5
+LOW_BOUND_GHZ = 1.0
+HIGH_BOUND_GHZ = 12.0
+STEP_GHZ = 1.0
 RESOLUTION_GHZ = 0.0625
 AMPLITUDE = 0.5
 COMMON_MODE = 0.9
@@ -215,12 +215,12 @@ def main():
                 print(f"{name}: {last:g} GHz is the sweep's bound, not a failure point", flush=True)
             else:
                 print(f"{name}: divides at {last:g} GHz, fails at {failed:g} GHz", flush=True)
-    spice.figure("div_fmin_ok_ghz", low)
-    spice.figure("div_fmax_ok_ghz", high)
+    spice.figure("div_fmin_ok_ghz", low, digits=6)
+    spice.figure("div_fmax_ok_ghz", high, digits=6)
     if low_failed is not None and low <= high:
-        spice.figure("div_fmin_fail_ghz", low_failed)
+        spice.figure("div_fmin_fail_ghz", low_failed, digits=6)
     if high_failed is not None and low <= high:
-        spice.figure("div_fmax_fail_ghz", high_failed)
+        spice.figure("div_fmax_fail_ghz", high_failed, digits=6)
     spice.figure("div_runs", len(tried))
     spice.figure("div_ma", currents[CENTRE_GHZ] * 1e3)
 

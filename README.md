@@ -150,7 +150,7 @@ It also needs ngspice 45, the sky130A PDK under $PDK_ROOT, GNU make, Icarus Veri
 | `make full-loop` | The whole transistor loop for 1.4 us at tt (`signoff sim bench/full_loop.toml loop --corner tt`), outside CI, and its lock plot under build/full_loop/ |
 | `make tuning` | Runs the osc bench at tt and writes doc/plots/tuning_tt.png |
 | `make noise` | Runs the model bench at tt and writes doc/plots/phase_noise_tt.png |
-| `make drift` | Runs the drift bench at tt, ss and ff (`signoff sim bench/drift.toml drift --corner CORNER`), outside CI: the band is chosen as the search and the lock verdicts would at -40 C and held at 125 C, and the reverse, at 121.9, 125 and 128.1 MHz, and the row temperature_drift holds the least reach left inside the vmon window (at least 0 steps). Last recorded result, `signoff sim bench/drift.toml drift --corner CORNER` on the netlists of commit fd0069c (schematic): 0.898 steps at tt, 1.042 at ss and 0.9832 at ff, met at every corner, in 640, 503 and 786 s of CPU (pending only because it runs outside CI) |
+| `make drift` | Runs the drift bench at one corner (`signoff sim signoff/aubclk.toml drift --corner CORNER`, CORNER=tt by default), which `signoff run` also runs at tt, ss and ff: the band is chosen as the search and the lock verdicts would at -40 C and held at 125 C, and the reverse, at 121.9, 125 and 128.1 MHz, and the row temperature_drift holds the least reach left inside the vmon window (at least 0 steps). On the extracted tank at tt it gives 0.802 steps (band 9, 121.9 MHz) in 836 s of CPU and 7.5 minutes with its two decks side by side (`signoff sim signoff/aubclk.toml drift --corner tt` on the netlists of commit e81e319) |
 | `make crossings` | Runs the buffer and divider benches (BENCHES="osc pump" adds more, JOBS=3 runs three at once) at the crossing corners, outside CI; results in doc/crossings.rst |
 | `make build` | Regenerates the gm/ID tables into build/ and compares them with the committed ones |
 | `make layout` | Draws the tank into build/layout/tank.gds, which every sign-off run extracts; the targets that run signoff call it first |
