@@ -8,14 +8,14 @@ from bench import spice
 import measure
 from measure import divider as measure_divider
 
-# The sweep goes out from the centre in 1 GHz steps to the first failure on each side and then halves
-# the gap to 62.5 MHz, so it takes at most 20 count runs. Steps of a binary fraction keep every frequency
+# The sweep goes out from the centre in 2 GHz steps to the first failure on each side and then halves
+# the gap to 125 MHz, so it takes at most 17 count runs. Steps of a binary fraction keep every frequency
 # exact.
 CENTRE_GHZ = 4.0
 LOW_BOUND_GHZ = 1.0
-HIGH_BOUND_GHZ = 12.0
-STEP_GHZ = 1.0
-RESOLUTION_GHZ = 0.0625
+HIGH_BOUND_GHZ = 16.0
+STEP_GHZ = 2.0
+RESOLUTION_GHZ = 0.125
 AMPLITUDE = 0.5
 COMMON_MODE = 0.9
 SOURCE_OHMS = 300
