@@ -60,6 +60,19 @@ gmid:
 signoff: layout
 	signoff run $(CONFIG)
 
+# the model bench's fits at tt, ss and ff into tests/cases, and the common trim table for model/trim.py;
+# make -j2 fits runs two corners at once
+FITS := tt ss ff
+.PHONY: fits $(addprefix fit-,$(FITS))
+fits: $(addprefix fit-,$(FITS))
+	$(PYTHON) -c "from model.loop import REFERENCES_HZ, common_table; from model.params import LoopParams; \
+	print('TRIM_TABLE =', common_table([LoopParams.from_json(f'tests/cases/loop_params_{c}.json') for c in '$(FITS)'.split()], REFERENCES_HZ))"
+
+$(addprefix fit-,$(FITS)): fit-%: layout
+	rm -f build/fits/$*/spec/model/$*/loop_params.json
+	signoff sim $(CONFIG) model --corner $* --out build/fits/$* || echo "signoff sim exited $$?: see the rows above"
+	cp build/fits/$*/spec/model/$*/loop_params.json tests/cases/loop_params_$*.json
+
 .PHONY: noise
 noise: layout
 	-signoff sim $(CONFIG) model --corner tt --out build/noise

@@ -6,8 +6,8 @@ import numpy as np
 
 from bench.spice import SimulationError, deck, read_table, run
 import measure
-from measure.loop import (capacitance_fit, divider_delay_from_runs, filter_fit, settled_frequency,
-                          step_delay)
+from measure.loop import (capacitance_fit, charge_curve, divider_delay_from_runs, filter_fit, pulse_charge,
+                          pulse_overlap, settled_frequency, step_delay)
 
 RATIO = 32
 BANDS = 16
@@ -35,6 +35,18 @@ DRIVE_AMPLITUDE = 0.8
 DRIVE_SOURCE = 50
 SECOND_FREQUENCY = 0.9
 DIVIDER_EDGES = 4
+
+# pump charge curve: the source lead of fb behind ref in each copy of the pfd and pump. The pfd sees about
+# 20 ps less, because the ref path carries the larger load. Knees sit closest near the lock offset. The loop
+# model's step response meets knees from about -10 to 170 ps of pfd error at tt, ss and ff, so the full curve
+# ends one knee beyond them. Leaving out the copies at -250, -150 and -80 ps moved agreement_pct by 0.03,
+# 0.01 and 0.17 points at tt, ss and ff through the time steps the copies shared, less than a 5 ps step
+# moves it at tt (0.21)
+CURVE_LEADS = (-40e-12, -10e-12, 10e-12, 25e-12, 40e-12, 55e-12, 80e-12, 130e-12, 190e-12, 260e-12)
+CURVE_STEP = 10e-12
+CURVE_START = 2e-9
+CURVE_PERIOD = 8e-9
+CURVE_EDGE = 100e-12
 
 # 1 kohm of res_high_po (two 2 kohm units), and the filter's c2 plate, feed vctrl in the tuning deck
 FEED_RESISTOR = "sky130_fd_pr__res_high_po w=0.35 l=1.82"
@@ -395,3 +407,82 @@ def hold_resistance(corner, step=0.1):
     if not resistance > 0:
         raise SimulationError(f"hold path resistance {resistance:g} ohm")
     return float(resistance)
+
+
+def read_run(path):
+    """A wrdata table with repeated time points removed; the printed digits can merge very short steps."""
+    table = read_table(path)
+    keep = np.concatenate(([True], np.diff(table["time"]) > 0))
+    return {name: values[keep] for name, values in table.items()}
+
+
+def pump_curve(corner, vctrl, plate_side, leads=CURVE_LEADS, trim=TRIM_CODE, name="pump_curve",
+               max_step=CURVE_STEP):
+    """Net charge into vctrl a period against the pfd's error, and the pfd overlap, at a lock point.
+
+    Each copy of the pfd and pump sees ref and fb through the settling run's buffers and loads and drives
+    its own filter, vmon, vnear and varactor plate from vctrl, so the pump meets the same vctrl excursion
+    in a pulse as in the loop. A 0 V source between pump and filter carries the charge.
+    """
+    vdd = corner.vdd
+    period = CURVE_PERIOD
+    with_near = "vnear" in vctrl_parts(corner)
+    lines = [f"vdd vdd 0 {vdd:g}", f"ven en 0 {vdd:g}", "vhold hold 0 0"] + code_sources("tr", trim, 4, vdd)
+    presets = []
+    for index, lead in enumerate(leads):
+        for side, node, delay in (("r", "ref", max(0.0, -lead)), ("f", "fb", max(0.0, lead))):
+            lines += [f"v{side}{index} {side}source{index} 0 pulse(0 {vdd:g} {CURVE_START + delay:.4e} "
+                      f"{CURVE_EDGE:.4e} {CURVE_EDGE:.4e} {period / 2 - CURVE_EDGE:.6e} {period:.6e})",
+                      f"r{side}{index} {side}source{index} {side}pad{index} 50",
+                      f"x{side}buffer{index} {side}pad{index} 0 0 vdd vdd {node}{index} sky130_fd_sc_hd__buf_2"]
+        lines += [f"xref2_{index} vdd 0 ref{index} ref2_{index} div_tspc", f"cw_ref{index} ref{index} 0 10f",
+                  f"cref2_{index} ref2_{index} 0 2f",
+                  f"xfb2_{index} vdd 0 fb{index} fb2_{index} div_tspc", f"cw_fb{index} fb{index} 0 5f",
+                  f"cfb2_{index} fb2_{index} 0 2f",
+                  f"xpfd{index} vdd 0 ref{index} fb{index} up{index} upb{index} dn{index} dnb{index} pfd",
+                  f"xcp{index} vdd 0 en hold up{index} upb{index} dn{index} dnb{index} tr0 tr1 tr2 tr3 "
+                  f"pump{index} cp",
+                  f"vpump{index} pump{index} vctrl{index} 0",
+                  f"xlf{index} vctrl{index} 0 lf",
+                  f"xvmon{index} vdd 0 vctrl{index} vlow{index} vhigh{index} vmon",
+                  f"cvlow{index} vlow{index} 0 2f", f"cvhigh{index} vhigh{index} 0 2f",
+                  f"xvaractor{index} vctrl{index} 0 sky130_fd_pr__cap_mim_m3_1 w={plate_side:.3f} l={plate_side:.3f}"]
+        if with_near:
+            lines += [f"xvnear{index} vdd 0 vctrl{index} near_low{index} near_high{index} vnear",
+                      f"cnear_low{index} near_low{index} 0 2f", f"cnear_high{index} near_high{index} 0 2f"]
+        presets += [f"v(vctrl{index})={vctrl:.4f}", f"v(xlf{index}.mid)={vctrl:.4f}",
+                    f"v(xpfd{index}.up_n)={vdd:.4f}", f"v(xpfd{index}.dn_n)={vdd:.4f}"]
+    lines.append(".ic " + " ".join(presets))
+
+    # the first period settles the pumps, the second is measured
+    stop = CURVE_START + 2 * period
+    saves = [f"{kind}({node}{index})" for index in range(len(leads))
+             for kind, node in (("v", "ref"), ("v", "fb"), ("v", "up"), ("v", "dn"), ("i", "vpump"))]
+    control = f"tran {CURVE_STEP:.4e} {stop:.6e} 0 {max_step:.4e}\nwrdata {name}.dat " + " ".join(saves)
+    run(corner, name, deck(corner, "pump charge against the pfd error", "\n".join(lines), control))
+    table = read_run(corner.dir / f"{name}.dat")
+    time = table["time"]
+    errors, charges = [], []
+    try:
+        for index in range(len(leads)):
+            error, charge = pulse_charge(time, table[f"v(ref{index})"], table[f"v(fb{index})"],
+                                         table[f"i(vpump{index})"], vdd / 2, period)
+            errors.append(error)
+            charges.append(charge)
+
+        # overlap from the copy that runs nearest the lock offset
+        index = int(np.argmin(np.abs(charges)))
+        errors, charges = charge_curve(errors, charges)
+        late = time >= CURVE_START + period / 2
+        overlap = pulse_overlap(time[late], table[f"v(up{index})"][late], table[f"v(dn{index})"][late], vdd / 2)
+    except measure.MeasureError as error:
+        raise SimulationError(f"{name}: {error}") from error
+    return errors, charges, overlap
+
+
+def curve_or_error(corner, vctrl, plate):
+    # a failed curve costs only agreement_pct, so it is returned rather than raised
+    try:
+        return pump_curve(corner, vctrl, plate[1])
+    except (SimulationError, measure.MeasureError) as error:
+        return error

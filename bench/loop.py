@@ -15,9 +15,8 @@ import numpy as np
 from bench import blocks, loop_full
 from bench.spice import ROOT, Corner, SimulationError, deck, figure, in_folder, run, side_by_side
 import measure
-from measure.loop import (agreement_pct, average_power, charge_curve, count_error, drift, edge_lock_point,
-                          fast_ripple, lock_vctrl, net_charge, opposes, pulse_charge, pulse_overlap,
-                          settled_errors, tuning_fit)
+from measure.loop import (agreement_pct, average_power, count_error, drift, edge_lock_point, fast_ripple,
+                          lock_vctrl, net_charge, opposes, settled_errors, tuning_fit)
 
 FREF = 125e6
 FREF_RANGE = (121.9e6, 128.1e6)
@@ -65,18 +64,6 @@ TUNING_START_NS = 40.0
 # a level of the tuning fit settles for 16 ns before its frequency is read. Read after 10 ns it still sits
 # up to 3.3e-4 (ss) from the value at 16 ns, and after 14 ns within 5e-5
 FIT_LEVEL_NS = 16.0
-
-# pump curve for the model: the source lead of fb behind ref in each copy of the pfd and pump. The pfd sees
-# about 20 ps less, because the ref path carries the larger load. Knees sit closest near the lock offset.
-# The model's step response meets knees from about -10 to 170 ps of pfd error at tt, ss and ff, so the curve
-# ends one knee beyond them. Leaving out the copies at -250, -150 and -80 ps moved agreement_pct by 0.03,
-# 0.01 and 0.17 points at tt, ss and ff through the time steps the copies shared, less than a 5 ps step
-# moves it at tt (0.21)
-CURVE_LEADS = (-40e-12, -10e-12, 10e-12, 25e-12, 40e-12, 55e-12, 80e-12, 130e-12, 190e-12, 260e-12)
-CURVE_STEP = 10e-12
-CURVE_START = 2e-9
-# the model's tuning curve is the stand-in's polynomial sampled this finely, so that its spline follows it
-TUNING_GRID = 49
 
 # ngspice runs at once at one corner, each in its own folder, because signoff runs the three corners side by
 # side. A run starts as soon as what it needs is there, those on the way to the ten-cycle runs first
@@ -319,73 +306,6 @@ def varactor_plate(corner, band, vctrl):
     return full - own, blocks.mim_plate(corner, full - own), full
 
 
-def pump_curve(corner, vctrl, plate_side):
-    """Net charge into vctrl a period against the pfd's error, and the pfd overlap, at the lock point.
-
-    Each copy of the pfd and pump sees ref and fb through the settling run's buffers and loads and drives
-    its own filter, vmon, vnear and varactor plate from vctrl, so the pump meets the same vctrl excursion
-    in a pulse as in the loop. A 0 V source between pump and filter carries the charge.
-    """
-    vdd = corner.vdd
-    with_near = "vnear" in blocks.vctrl_parts(corner)
-    lines = [f"vdd vdd 0 {vdd:g}", f"ven en 0 {vdd:g}", "vhold hold 0 0"] + blocks.code_sources("tr", TRIM_CODE, 4, vdd)
-    presets = []
-    for index, lead in enumerate(CURVE_LEADS):
-        for side, node, delay in (("r", "ref", max(0.0, -lead)), ("f", "fb", max(0.0, lead))):
-            lines += [f"v{side}{index} {side}source{index} 0 pulse(0 {vdd:g} {CURVE_START + delay:.4e} "
-                      f"{SOURCE_EDGE:.4e} {SOURCE_EDGE:.4e} {PERIOD / 2 - SOURCE_EDGE:.6e} {PERIOD:.6e})",
-                      f"r{side}{index} {side}source{index} {side}pad{index} 50",
-                      f"x{side}buffer{index} {side}pad{index} 0 0 vdd vdd {node}{index} sky130_fd_sc_hd__buf_2"]
-        lines += [f"xref2_{index} vdd 0 ref{index} ref2_{index} div_tspc", f"cw_ref{index} ref{index} 0 10f",
-                  f"cref2_{index} ref2_{index} 0 2f",
-                  f"xfb2_{index} vdd 0 fb{index} fb2_{index} div_tspc", f"cw_fb{index} fb{index} 0 5f",
-                  f"cfb2_{index} fb2_{index} 0 2f",
-                  f"xpfd{index} vdd 0 ref{index} fb{index} up{index} upb{index} dn{index} dnb{index} pfd",
-                  f"xcp{index} vdd 0 en hold up{index} upb{index} dn{index} dnb{index} tr0 tr1 tr2 tr3 "
-                  f"pump{index} cp",
-                  f"vpump{index} pump{index} vctrl{index} 0",
-                  f"xlf{index} vctrl{index} 0 lf",
-                  f"xvmon{index} vdd 0 vctrl{index} vlow{index} vhigh{index} vmon",
-                  f"cvlow{index} vlow{index} 0 2f", f"cvhigh{index} vhigh{index} 0 2f",
-                  f"xvaractor{index} vctrl{index} 0 sky130_fd_pr__cap_mim_m3_1 w={plate_side:.3f} l={plate_side:.3f}"]
-        if with_near:
-            lines += [f"xvnear{index} vdd 0 vctrl{index} near_low{index} near_high{index} vnear",
-                      f"cnear_low{index} near_low{index} 0 2f", f"cnear_high{index} near_high{index} 0 2f"]
-        presets += [f"v(vctrl{index})={vctrl:.4f}", f"v(xlf{index}.mid)={vctrl:.4f}",
-                    f"v(xpfd{index}.up_n)={vdd:.4f}", f"v(xpfd{index}.dn_n)={vdd:.4f}"]
-    lines.append(".ic " + " ".join(presets))
-
-    # the first period settles the pumps, the second is measured
-    stop = CURVE_START + 2 * PERIOD
-    saves = [f"{kind}({node}{index})" for index in range(len(CURVE_LEADS))
-             for kind, node in (("v", "ref"), ("v", "fb"), ("v", "up"), ("v", "dn"), ("i", "vpump"))]
-    control = f"tran {CURVE_STEP:.4e} {stop:.6e} 0 {CURVE_STEP:.4e}\nwrdata pump_curve.dat " + " ".join(saves)
-    run(corner, "pump_curve", deck(corner, "pump charge against the pfd error", "\n".join(lines), control))
-    table = loop_full.read_run(corner.dir / "pump_curve.dat")
-    time = table["time"]
-    errors, charges = [], []
-    for index in range(len(CURVE_LEADS)):
-        error, charge = pulse_charge(time, table[f"v(ref{index})"], table[f"v(fb{index})"],
-                                     table[f"i(vpump{index})"], vdd / 2, PERIOD)
-        errors.append(error)
-        charges.append(charge)
-
-    # overlap from the copy that runs nearest the lock offset
-    index = int(np.argmin(np.abs(charges)))
-    errors, charges = charge_curve(errors, charges)
-    late = time >= CURVE_START + PERIOD / 2
-    overlap = pulse_overlap(time[late], table[f"v(up{index})"][late], table[f"v(dn{index})"][late], vdd / 2)
-    return errors, charges, overlap
-
-
-def curve_or_error(corner, vctrl, plate):
-    # a failed curve costs only agreement_pct, so it is returned rather than raised
-    try:
-        return pump_curve(corner, vctrl, plate[1])
-    except (SimulationError, measure.MeasureError) as error:
-        return error
-
-
 def settle(corner, block, name, band, fref, vctrl, plate):
     """The settling run at one lock point, lengthened until the phase error stops drifting."""
     varactor, side, _ = plate
@@ -420,39 +340,28 @@ def model_agreement(corner, block, result, curve, pump, hold, load):
     resistance and load the capacitance on vctrl besides the filter there.
     """
     try:
-        from model.loop import step_response
-        from model.params import LoopParams
+        from model.pump import stand_in_params, stand_in_response
     except ImportError:
         return None
     if isinstance(curve, Exception):
         print(f"# no agreement_pct: the pump curve for the model is not measured ({curve})", flush=True)
         return None
     errors, charges, overlap = curve
-    vdd = corner.vdd
     up, down = pump
-    currents = (up + down) / 2
-
-    # the model tunes by the stand-in's own polynomials, because a spline through the four levels alone
-    # parts from them by up to 1 MHz between the middle levels (ss), which is a frequency step at the start
-    grid = np.linspace(block.levels[0], block.levels[-1], TUNING_GRID)
-    curves = {band: list(np.polyval(tuning_fit(block.levels, block.curves[band], 0.0)[::-1], grid))
-              for band in block.bands}
-    params = LoopParams(corner=corner.name, source="loop bench block runs", vdd=vdd, vctrl_v=list(grid),
-                        band_hz=curves, icp_a=list(currents),
-                        mismatch=float((down[TRIM_CODE] - up[TRIM_CODE]) / currents[TRIM_CODE]),
-                        r_ohm=block.r_ohm, c1_f=block.c1_f, c2_f=block.c2_f + load,
-                        vlow_v=block.low_trip, vhigh_v=block.high_trip, delay_s=block.delay_s,
-                        overlap_s=overlap, hold_tau_s=hold * (block.c1_f + block.c2_f + load))
-    offset = float(np.interp(0.0, charges, errors))
-    near = np.argsort(np.abs(errors - offset))[:2]
-    gain = float(np.ptp(charges[near]) / np.ptp(errors[near]))
-    print(f"# pump curve at {result['vctrl_preset']:.4f} V: no net charge at {offset * 1e12:.1f} ps, "
-          f"{gain * 1e6:.0f} uA of charge a second of error there against {currents[TRIM_CODE] * 1e6:.0f} uA "
-          f"static, {charges[-1] * 1e15:.1f} fC at {errors[-1] * 1e12:.0f} ps, overlap {overlap * 1e12:.0f} ps",
-          flush=True)
+    vctrl = result["vctrl_preset"]
+    params = stand_in_params(corner.name, corner.vdd, block.levels, {band: block.curves[band] for band in block.bands},
+                             up, down, TRIM_CODE, (block.r_ohm, block.c1_f, block.c2_f),
+                             (block.low_trip, block.high_trip), block.delay_s,
+                             hold * (block.c1_f + block.c2_f + load), load, overlap, vctrl, (errors, charges),
+                             run="pump_curve/pump_curve")
+    static = (up[TRIM_CODE] + down[TRIM_CODE]) / 2
+    print(f"# pump curve at {vctrl:.4f} V: no net charge at {params.gain_offset_s[0][0] * 1e12:.1f} ps, "
+          f"{params.gain(TRIM_CODE, vctrl) * 1e6:.0f} uA of charge a second of error there against "
+          f"{static * 1e6:.0f} uA static, {charges[-1] * 1e15:.1f} fC at {errors[-1] * 1e12:.0f} ps, "
+          f"overlap {overlap * 1e12:.0f} ps", flush=True)
     simulated = result["all_errors"]
-    modelled = step_response(params, result["fref"], result["band"], TRIM_CODE, result["vctrl_preset"],
-                             simulated[0], simulated.size, pump_curve=(errors, charges))
+    modelled = stand_in_response(params, result["fref"], result["band"], TRIM_CODE, vctrl, simulated[0],
+                                 simulated.size, (errors, charges))
     return agreement_pct(simulated, modelled, simulated[0])
 
 
@@ -641,7 +550,7 @@ def loop_bench(corner, jobs, settling_only):
         settled[name] = jobs.start(rank, partial(settle, folder, block, name, band, fref, vctrl), plates[name])
     _, _, _, vctrl, _ = points[0]
     pump = jobs.start(EDGES, partial(blocks.pump_current, in_folder(corner, "pump_dc"), list(range(16)), vctrl))
-    curve = jobs.start(CURVE, partial(curve_or_error, in_folder(corner, "pump_curve"), vctrl), plates["centre"])
+    curve = jobs.start(CURVE, partial(blocks.curve_or_error, in_folder(corner, "pump_curve"), vctrl), plates["centre"])
     if not settling_only:
         schedules = jobs.start(FIRST, partial(pre_run, corner, block), settled["centre"])
         tables = {name: jobs.start(FIRST, partial(ten_cycle_run, corner, name), settled["centre"], schedules)

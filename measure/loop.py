@@ -373,3 +373,14 @@ def charge_curve(errors, charges):
     if not (charges[0] < 0 < charges[-1]):
         raise MeasureError("the errors do not straddle the lock offset")
     return errors, charges
+
+
+def lock_gain(errors, charges):
+    """Lock offset (s), where the net charge of a pump curve crosses zero, and the curve's slope there (A)."""
+    errors, charges = charge_curve(errors, charges)
+    index = int(np.searchsorted(charges, 0.0))
+    if charges[index] == 0.0:
+        return float(errors[index]), float(np.diff(charges)[min(index, charges.size - 2)]
+                                           / np.diff(errors)[min(index, charges.size - 2)])
+    slope = (charges[index] - charges[index - 1]) / (errors[index] - errors[index - 1])
+    return float(errors[index - 1] - charges[index - 1] / slope), float(slope)

@@ -18,7 +18,8 @@ class Loop:
     Every period starts with a reference rising edge and lasts exactly 1 / fref_hz.  band,
     trim, pump_on, hold, vco_on, fref_hz, offset_hz (added to the oscillator frequency of
     every band) and params may be changed between periods; vctrl and the phase carry over.
-    vctrl is held between 0 and vdd.  Times are in seconds.
+    vctrl is held between 0 and vdd.  Times are in seconds.  The pump's pulse current is its
+    charge gain at the present trim and vctrl, split by the measured mismatch of up and down.
     """
 
     def __init__(self, params, fref_hz, band, trim, vctrl, phase_error_s=0.0):
@@ -124,7 +125,7 @@ class Loop:
     def _current(self):
         if not self.pump_on or self.hold:
             return 0.0
-        mean = self.params.icp_a[int(self.trim)]
+        mean = self.params.gain(self.trim, self._v2)
         current = 0.0
         if self._up and self._v2 < self.params.vdd:
             current += mean * (1 - self.params.mismatch / 2)
@@ -350,3 +351,20 @@ def common_table(corners, fref_hz):
         raise LoopError("no band locks inside the vmon window")
     known = sorted(chosen)
     return [chosen[min(known, key=lambda other: (abs(other - band), other))] for band in range(BANDS)]
+
+
+def evaluate_cases(params, table, references=REFERENCES_HZ):
+    """Every lock case of lock_cases with the trim that table applies to its band: a dict each of band, fref,
+    vctrl, trim, kvco (Hz/V), gain (A), bandwidth (Hz) and margin (degrees)."""
+    if len(table) != BANDS:
+        raise LoopError(f"a trim table holds {BANDS} codes, not {len(table)}")
+    cases = lock_cases(params, references)
+    if not cases:
+        raise LoopError("no band locks inside the vmon window at any reference")
+    results = []
+    for band, fref, vctrl in cases:
+        trim = int(table[band])
+        bandwidth, margin = open_loop(params, fref, band, trim, vctrl)
+        results.append(dict(band=band, fref=fref, vctrl=vctrl, trim=trim, kvco=params.kvco(band, vctrl),
+                            gain=params.gain(trim, vctrl), bandwidth=bandwidth, margin=margin))
+    return results

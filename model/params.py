@@ -1,6 +1,7 @@
 """Loop parameters fitted to the block benches at one corner."""
 
 import json
+import re
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -23,6 +24,11 @@ class LoopParams:
     frequency at each vctrl_v point.  mismatch is (down - up) / mean pump current.  c2_f
     holds the plate and every load on vctrl.  delay_s is the divider and pfd delay that
     the feedback edge sees, overlap_s the time both pump sources conduct after a reset.
+
+    gain_a is the pump's small-signal charge a second of phase error at its lock offset
+    (gain_offset_s), one row for each gain_vctrl_v point and one column for each gain_trim
+    code, and gain_runs names the block run of each entry.  netlist_sha256 is the hash of
+    the netlists that the fit came from (model.netlists.digest).
     """
 
     corner: str
@@ -45,7 +51,14 @@ class LoopParams:
     c2_by_vctrl_f: list = field(default_factory=list)
     vnear_low_v: float = None
     vnear_high_v: float = None
+    gain_vctrl_v: list = field(default_factory=list)
+    gain_trim: list = field(default_factory=list)
+    gain_a: list = field(default_factory=list)
+    gain_offset_s: list = field(default_factory=list)
+    gain_runs: list = field(default_factory=list)
+    netlist_sha256: str = ""
     _curves: dict = field(default=None, init=False, repr=False, compare=False)
+    _gains: dict = field(default=None, init=False, repr=False, compare=False)
 
     def __post_init__(self):
         self.validate()
@@ -109,7 +122,42 @@ class LoopParams:
                 raise ParamsError(f"band {band} needs {grid.size} positive frequencies")
             bands[band] = [float(value) for value in values]
         self.band_hz = dict(sorted(bands.items()))
+        self._validate_gain()
+        if not isinstance(self.netlist_sha256, str) or (
+                self.netlist_sha256 and not re.fullmatch(r"[0-9a-f]{64}", self.netlist_sha256)):
+            raise ParamsError("netlist_sha256 must be empty or 64 hex digits")
         self._curves = {}
+        self._gains = {}
+
+    def _validate_gain(self):
+        points = np.asarray(self.gain_vctrl_v, dtype=float)
+        if points.size == 0 and not (self.gain_trim or self.gain_a or self.gain_offset_s or self.gain_runs):
+            self.gain_vctrl_v = []
+            return
+        if points.ndim != 1 or not np.all(np.isfinite(points)) or np.any(np.diff(points) <= 0):
+            raise ParamsError("gain_vctrl_v must be an increasing list of voltages")
+        codes = self.gain_trim
+        if (not isinstance(codes, list) or not codes
+                or any(isinstance(code, bool) or not isinstance(code, int) for code in codes)
+                or any(not 0 <= code < TRIM_CODES for code in codes) or codes != sorted(set(codes))):
+            raise ParamsError(f"gain_trim must be increasing trim codes in 0..{TRIM_CODES - 1}")
+        shape = (points.size, len(codes))
+        for name in ("gain_a", "gain_offset_s"):
+            try:
+                values = np.asarray(getattr(self, name), dtype=float)
+            except (TypeError, ValueError):
+                raise ParamsError(f"{name} must be a table of numbers") from None
+            if values.shape != shape or not np.all(np.isfinite(values)):
+                raise ParamsError(f"{name} must hold {shape[0]} rows of {shape[1]} finite values")
+            setattr(self, name, [[float(value) for value in row] for row in values])
+        if np.any(np.asarray(self.gain_a) <= 0):
+            raise ParamsError("gain_a must be positive")
+        runs = self.gain_runs
+        if (not isinstance(runs, list) or len(runs) != shape[0]
+                or any(not isinstance(row, list) or len(row) != shape[1] for row in runs)
+                or any(not isinstance(name, str) or not name for row in runs for name in row)):
+            raise ParamsError(f"gain_runs must hold {shape[0]} rows of {shape[1]} run names")
+        self.gain_vctrl_v = [float(value) for value in points]
 
     def _curve(self, band):
         """The curve of band, its slope and both end points, built once."""
@@ -138,6 +186,38 @@ class LoopParams:
         _, slope, low, high = self._curve(band)[:4]
         result = slope(np.clip(np.asarray(vctrl, dtype=float), low, high))
         return float(result) if result.ndim == 0 else result
+
+    def gain(self, trim, vctrl):
+        """Pump charge gain (A) at trim and vctrl.
+
+        Linear in vctrl between the gain points and held beyond them.  Between the two measured codes
+        that bracket trim it is linear in the codes' static currents, and beyond them it follows the
+        static current from the nearest measured code.
+        """
+        if not self.gain_vctrl_v:
+            raise ParamsError("no charge gain table in the loop parameters")
+        trim = int(trim)
+        if not 0 <= trim < TRIM_CODES:
+            raise ParamsError(f"trim {trim} is not a code")
+        if trim not in self._gains:
+            codes = self.gain_trim
+            table = np.asarray(self.gain_a)
+            current = self.icp_a[trim]
+            if trim <= codes[0] or len(codes) == 1:
+                nearest = 0 if trim <= codes[0] else len(codes) - 1
+                column = table[:, nearest] * current / self.icp_a[codes[nearest]]
+            elif trim >= codes[-1]:
+                column = table[:, -1] * current / self.icp_a[codes[-1]]
+            else:
+                upper = int(np.searchsorted(codes, trim))
+                lower = upper - 1
+                low, high = self.icp_a[codes[lower]], self.icp_a[codes[upper]]
+                weight = (current - low) / (high - low)
+                column = (1 - weight) * table[:, lower] + weight * table[:, upper]
+            self._gains[trim] = (np.asarray(self.gain_vctrl_v), column)
+        points, column = self._gains[trim]
+        result = np.interp(vctrl, points, column)
+        return float(result) if np.ndim(result) == 0 else result
 
     def c2_at(self, vctrl):
         """c2 with the vctrl load at vctrl, held at the end values beyond the measured points."""
@@ -174,6 +254,7 @@ class LoopParams:
     def to_dict(self):
         data = asdict(self)
         data.pop("_curves")
+        data.pop("_gains")
         data["band_hz"] = {str(band): values for band, values in self.band_hz.items()}
         return data
 
@@ -185,7 +266,7 @@ class LoopParams:
         if not isinstance(data, dict):
             raise ParamsError("loop parameters must be a JSON object")
         names = [name for name in cls.__dataclass_fields__ if not name.startswith("_")]
-        optional = ("c2_vctrl_v", "c2_by_vctrl_f", "vnear_low_v", "vnear_high_v")
+        optional = ("c2_vctrl_v", "c2_by_vctrl_f", "vnear_low_v", "vnear_high_v", "netlist_sha256")
         missing = [name for name in names if name not in data and name not in optional]
         unknown = [name for name in data if name not in names]
         if missing or unknown:
@@ -205,7 +286,8 @@ class LoopParams:
         """The plan's first cut at tt, for tests and first runs, not a measurement.
 
         Band centres at vdd/2 run from 4.35 GHz (code 0) down to 3.70 GHz (code 15), each
-        band straight at 130 MHz/V.  The pump gives 430 uA at trim 8 in 5% steps.
+        band straight at 130 MHz/V.  The pump gives 430 uA at trim 8 in 5% steps, and its charge
+        gain is taken as the static current, marked as the plan's value in gain_runs.
         """
         vdd = 1.8
         grid = [round(0.1 * index, 3) for index in range(19)]
@@ -216,4 +298,6 @@ class LoopParams:
         return cls(corner="tt", source="plan first cut", vdd=vdd, vctrl_v=grid, band_hz=bands,
                    icp_a=currents, mismatch=0.0, r_ohm=10e3, c1_f=30e-12, c2_f=1.15e-12,
                    vlow_v=0.35, vhigh_v=vdd - 0.35, delay_s=0.7e-9, overlap_s=0.15e-9,
-                   hold_tau_s=0.3e-6, ratio=32)
+                   hold_tau_s=0.3e-6, ratio=32, gain_vctrl_v=[vdd / 2], gain_trim=[0, TRIM_CODES - 1],
+                   gain_a=[[currents[0], currents[-1]]], gain_offset_s=[[0.0, 0.0]],
+                   gain_runs=[["plan, static current", "plan, static current"]])

@@ -74,10 +74,11 @@ def crossover(gain, low_hz, high_hz, points=400):
 
 
 def open_loop(params, fref_hz, band, trim, vctrl):
-    """Bandwidth (Hz) and phase margin (degrees) of the sampled loop at one lock point."""
+    """Bandwidth (Hz) and phase margin (degrees) of the sampled loop at one lock point, with the pump's
+    charge gain there."""
     if not (np.isfinite(fref_hz) and fref_hz > 0):
         raise LoopError("fref_hz must be positive")
-    icp = params.icp_a[int(trim)]
+    icp = params.gain(trim, vctrl)
     kvco = params.kvco(band, vctrl)
     c2 = params.c2_at(vctrl)
     return crossover(lambda f: open_loop_gain(params, fref_hz, icp, kvco, f, c2), 1e3, 0.5 * fref_hz)

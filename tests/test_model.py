@@ -268,8 +268,8 @@ def test_bank_fit_rejects_bad_input(bands, rows):
 
 
 def test_common_table_sits_between_corners(plan):
-    slow = dataclasses.replace(plan, icp_a=[value * 0.8 for value in plan.icp_a])
-    fast = dataclasses.replace(plan, icp_a=[value * 1.25 for value in plan.icp_a])
+    slow = dataclasses.replace(plan, gain_a=[[value * 0.8 for value in row] for row in plan.gain_a])
+    fast = dataclasses.replace(plan, gain_a=[[value * 1.25 for value in row] for row in plan.gain_a])
     low, high = trim_table(fast, 125e6)[8], trim_table(slow, 125e6)[8]
     both = common_table([slow, fast], 125e6)[8]
     assert low < both < high
