@@ -427,7 +427,11 @@ def pump_curve(corner, vctrl, plate_side, leads=CURVE_LEADS, trim=TRIM_CODE, nam
     vdd = corner.vdd
     period = CURVE_PERIOD
     with_near = "vnear" in vctrl_parts(corner)
-    lines = [f"vdd vdd 0 {vdd:g}", f"ven en 0 {vdd:g}", "vhold hold 0 0"] + code_sources("tr", trim, 4, vdd)
+    # Gmin and source stepping ran out of iterations at 1.40 V and trim 8 (tt), and the transient op that
+    # ngspice falls back to drops the .ic presets, so vctrl started at 0 V. Three times the default
+    # iteration limit finds the operating point, and a fall-back is taken as a failed run
+    lines = [".options itl1=300", f"vdd vdd 0 {vdd:g}", f"ven en 0 {vdd:g}", "vhold hold 0 0"]
+    lines += code_sources("tr", trim, 4, vdd)
     presets = []
     for index, lead in enumerate(leads):
         for side, node, delay in (("r", "ref", max(0.0, -lead)), ("f", "fb", max(0.0, lead))):
@@ -459,7 +463,9 @@ def pump_curve(corner, vctrl, plate_side, leads=CURVE_LEADS, trim=TRIM_CODE, nam
     saves = [f"{kind}({node}{index})" for index in range(len(leads))
              for kind, node in (("v", "ref"), ("v", "fb"), ("v", "up"), ("v", "dn"), ("i", "vpump"))]
     control = f"tran {CURVE_STEP:.4e} {stop:.6e} 0 {max_step:.4e}\nwrdata {name}.dat " + " ".join(saves)
-    run(corner, name, deck(corner, "pump charge against the pfd error", "\n".join(lines), control))
+    log = run(corner, name, deck(corner, "pump charge against the pfd error", "\n".join(lines), control))
+    if "Transient op started" in log:
+        raise SimulationError(f"{name}: no operating point, so the vctrl presets were not applied")
     table = read_run(corner.dir / f"{name}.dat")
     time = table["time"]
     errors, charges = [], []
