@@ -26,7 +26,7 @@ xmhn vhalf hold vctrl vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=8.7 as=8.7
 xmhp vhalf hold_n vctrl vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
 
 * reference voltage
-xrv1 vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=107.78 ; vref just under vdd/2 sets 430 uA at code 8
+xrv1 vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=97.9 ; vref just over vdd/2 sets 452 uA at code 8, so that the trim table with the charge gain sits inside the codes
 xrv2 vref vss vss sky130_fd_pr__res_high_po w=0.35 l=99.53
 xcv vref vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
