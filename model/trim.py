@@ -4,4 +4,4 @@
 # (signoff sim signoff/aubclk.toml model --corner CORNER), which the target copies to
 # tests/cases/loop_params_*.json; tests/test_model_trim.py holds this table to those fits and
 # the fits to the netlists in the tree
-TRIM_TABLE = [0, 2, 2, 2, 3, 4, 4, 4, 5, 7, 7, 10, 10, 10, 15, 15]
+TRIM_TABLE = [1, 3, 2, 2, 3, 4, 4, 4, 5, 7, 7, 10, 10, 10, 15, 15]

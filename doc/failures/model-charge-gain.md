@@ -4,17 +4,17 @@ The loop model takes the pump's gain at each lock case from its charge curve: th
 
 ## Gain table
 
-The model bench measures charge curves at three vctrl points (50 mV inside each vmon trip and the lock point nearest vdd/2) and at the two trim codes that bracket what TRIM_TABLE applies to the bands that lock at the corner. Each curve is one deck of four or five copies of the pfd and pump with the loop bench's buffers and loads, each copy driving its own filter, vmon, vnear and a mim plate for the oscillator's share of the vctrl load. The leads sit around the lock offset, which the pfd sees about 20 ps earlier than the source lead. The offsets met at tt, ss and ff were 5 to 37 ps near the low trip, 0 to 16 ps at the lock point and -9 to 4 ps near the high trip, so the leads are 10 to 80 ps near the low trip and -10 to 40 ps elsewhere. Between the points the gain is linear in vctrl and in the codes' static currents, and beyond them it is held in vctrl and follows the static current in trim.
+The model bench measures charge curves at three vctrl points (50 mV inside each vmon trip and the lock point nearest vdd/2) and at the two trim codes that bracket what TRIM_TABLE applies to the bands that lock at the corner. Each curve is one deck of four or five copies of the pfd and pump with the loop bench's buffers and loads, each copy driving its own filter, vmon, vnear and a mim plate for the oscillator's share of the vctrl load. The leads sit around the lock offset, and the pfd sees an error about 20 ps smaller than the source lead. The offsets met at tt, ss and ff were 5 to 37 ps near the low trip, 0 to 16 ps at the lock point and -9 to 4 ps near the high trip, so the leads are 10 to 80 ps near the low trip and -10 to 40 ps elsewhere. Between the points the gain is linear in vctrl and in the codes' static currents, and beyond them it is held in vctrl and follows the static current in trim. The slope is taken on the straight segment of the curve that holds the zero crossing, as in the agreement run's model, so the gain can step by about 10 % when the offset crosses a knee (near the low trip at tt, trim 2, the segments either side of the 21 ps knee differ by 11 %).
 
 Gain over static current at each curve point (model bench on the extracted tank, `signoff sim signoff/aubclk.toml model --corner CORNER`, the runs of the fits in tests/cases):
 
 | Corner | Codes | near low trip | lock point | near high trip |
 |---|---|---|---|---|
 | tt | 2, 7 | 1.396, 1.355 | 1.914, 1.781 | 1.629, 1.519 |
-| ss | 1, 4 | 1.439, 1.401 | 1.963, 1.889 | 1.597, 1.533 |
-| ff | 4, 14 | 1.153, 1.240 | 1.765, 1.617 | 1.564, 1.382 |
+| ss | 0, 4 | 1.266, 1.401 | 1.991, 1.889 | 1.621, 1.533 |
+| ff | 4, 15 | 1.153, 1.237 | 1.765, 1.609 | 1.564, 1.369 |
 
-The ratio is largest at the lock point nearest vdd/2 and falls with the code, because the switching charge grows less than the current. The static current alone therefore put the bandwidth 1.2 to 2 times too low in the trim fit, and the margin of the widest lock cases several degrees too high.
+The ratio is largest at the lock point nearest vdd/2 and mostly falls with the code, because the switching charge grows less than the current. The static current alone therefore put the bandwidth 1.2 to 2 times too low in the trim fit, and the margin of the widest lock cases several degrees too high.
 
 ## Curve decks
 
@@ -27,24 +27,22 @@ Two faults of the curve decks were met while the bench was built:
 
 ## Pump reference
 
-With the charge gain the trim fit asks for less current than with the static current. On the first fits of this revision the common table put band 14, which locks only at ff, at code 15 with the middle of its bandwidths at 2.72 MHz, where code 16 would have centred it. The pump's reference voltage was raised by 5 % (xrv1 from 107.78 to 97.9 um), so that code 8 gives 452 uA in place of 430 uA at tt and every code scales alike. The common table then sits inside the codes, with band 0 (ss alone) at code 0 and the middle of its bandwidths 1.5 % above 2.8 MHz. The pump bench gives trim_step_max_pct of 4.957, 5.052 and 5.061 % and spur_dbc of -70.34, -64.98 and -70.69 dBc at tt, ss and ff (`signoff sim signoff/aubclk.toml pump`, extracted tank), against 4.957, 5.059 and 5.063 % and -70.94, -65.11 and -72.02 dBc before.
+With the charge gain the trim fit asks for less current than with the static current. On the first fits of this revision the common table put band 14, which locks only at ff, at code 15 with the middle of its bandwidths at 2.72 MHz, where code 16 would have centred it. The pump's reference voltage was raised by 5 % (xrv1 from 107.78 to 97.9 um), so that code 8 gives 452 uA in place of 430 uA at tt and every code scales alike. The common table then sits inside the codes: band 0 (ss alone) takes code 1, between middles of 2.69 and 2.90 MHz at codes 0 and 1, and band 14 takes code 15 with its middle at 2.82 MHz. Because band 0 sits so near the boundary, its code flips between 0 and 1 with the code that the ss curves are measured at, so the ss fit in tests/cases measures codes 0 and 4 and the table applies 1 to 4 there. The pump bench gives trim_step_max_pct of 4.957, 5.052 and 5.061 % and spur_dbc of -70.34, -64.98 and -70.69 dBc at tt, ss and ff (`signoff sim signoff/aubclk.toml pump`, extracted tank), against 4.957, 5.059 and 5.063 % and -70.94, -65.11 and -72.02 dBc before.
 
 ## Rows with TRIM_TABLE
 
-The rows take TRIM_TABLE, the common fit of the three corner fits in tests/cases, and the bench prints each corner's own fit beside them (`*_fitted_*`). Model bench on the extracted tank, the runs that made the fits:
+The rows take TRIM_TABLE, the common fit of the three corner fits in tests/cases, and the bench prints each corner's own fit beside them (`*_fitted_*`). Model bench on the extracted tank, from the runs that made the fits:
 
 | Corner | bw_min_mhz | bw_max_mhz | pm_min_deg | Own fit: bw_min, bw_max, pm_min |
 |---|---|---|---|---|
 | tt | 1.142 (band 8, 124.13 MHz, 1.449 V, trim 5) | 6.513 (band 6, 125 MHz, 0.979 V, trim 4) | 57.29 (band 5, 125 MHz, 0.789 V, trim 4) | 1.204, 6.599, 56.95 |
-| ss | 1.300 (band 5, 123.05 MHz, 1.377 V, trim 4) | 5.993 (band 2, 125 MHz, 0.818 V, trim 2) | 54.18 (band 4, 121.9 MHz, 0.811 V, trim 3) | 1.312, 5.993, 54.18 |
-| ff | 1.080 (band 13, 123.99 MHz, 1.522 V, trim 10) | 7.303 (band 13, 121.9 MHz, 0.949 V, trim 10) | 57.72 (band 12, 121.9 MHz, 0.786 V, trim 10) | 1.080, 7.303, 57.72 |
+| ss | 1.300 (band 5, 123.05 MHz, 1.377 V, trim 4) | 6.061 (band 0, 128.1 MHz, 0.797 V, trim 1) | 53.52 (band 0, 128.1 MHz, 0.797 V, trim 1) | 1.311, 6.061, 53.52 |
+| ff | 1.079 (band 13, 123.99 MHz, 1.522 V, trim 10) | 7.306 (band 13, 121.9 MHz, 0.949 V, trim 10) | 57.73 (band 12, 121.9 MHz, 0.786 V, trim 10) | 1.079, 7.306, 57.73 |
 
-The figures are the model evaluated on the committed fits with the committed TRIM_TABLE (model.loop.evaluate_cases); the bench runs that made the fits applied the table before its last refit, which differs in bands 0 to 3, 14 and 15, and printed 1.142, 6.513 and 57.29 at tt, 1.300, 6.085 and 53.42 at ss and 1.080, 7.303 and 57.72 at ff. phase_margin misses the specification's 55 degrees at ss by 0.8 degrees.
+The tt and ff runs applied this table to every band that locks there and printed these figures. The ss run applied code 0 to band 0 and 2 to band 1 and printed 1.256, 5.989 and 54.2, so the ss figures above are the model evaluated on its fit with the committed table (model.loop.evaluate_cases). phase_margin misses the specification's 55 degrees at ss by 1.5 degrees.
 
 The margin falls below the specification's 55 degrees where the bandwidth is highest, near 6 MHz at ss, because the crossover moves up towards the filter's pole there. The bandwidth rows stay missed for the reason given in the note on bandwidth and margin over the lock range: Kvco at the lock cases spans about 35 to 250 MHz/V, and one code a band cannot hold 2 to 4 MHz. Not fixed.
 
 ## Cost
 
 The six curve decks run three at a time and add 330 to 430 s of ngspice CPU to the model bench at a corner. At tt the bench took 1118 s of ngspice CPU and 749 s of wall time, against 716 s and about 590 s before, both on a machine shared with other runs.
-
-The slope is taken on the straight segment of the curve that holds the zero crossing, as the agreement run's model uses the curve. When the lock offset moves across a knee of the curve the gain can step by about 10 % (near the low trip at tt, trim 2, the segments either side of the 21 ps knee differ by 11 %).
