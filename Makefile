@@ -39,9 +39,10 @@ full-loop: layout
 loop-states: layout
 	signoff sim bench/full_loop.toml states --corner tt --out build/loop_states
 
-# the drift bench at tt, ss and ff, outside CI because it takes 10 to 13 minutes of CPU a corner
+# the drift bench at one corner, CORNER=tt by default
+CORNER ?= tt
 drift: layout
-	for corner in tt ss ff; do signoff sim bench/drift.toml drift --corner $$corner --out build/drift-$$corner || echo "signoff sim exited $$?: see the rows above"; done
+	signoff sim $(CONFIG) drift --corner $(CORNER) --out build/drift-$(CORNER)
 
 # the plot is drawn whenever the run left its tuning data, even with a row missed or pending
 tuning: layout
@@ -59,6 +60,19 @@ gmid:
 
 signoff: layout
 	signoff run $(CONFIG)
+
+# the model bench's fits at tt, ss and ff into tests/cases, and the common trim table for model/trim.py;
+# make -j2 fits runs two corners at once
+FITS := tt ss ff
+.PHONY: fits $(addprefix fit-,$(FITS))
+fits: $(addprefix fit-,$(FITS))
+	$(PYTHON) -c "from model.loop import REFERENCES_HZ, common_table; from model.params import LoopParams; \
+	print('TRIM_TABLE =', common_table([LoopParams.from_json(f'tests/cases/loop_params_{c}.json') for c in '$(FITS)'.split()], REFERENCES_HZ))"
+
+$(addprefix fit-,$(FITS)): fit-%: layout
+	rm -f build/fits/$*/spec/model/$*/loop_params.json
+	signoff sim $(CONFIG) model --corner $* --out build/fits/$* || echo "signoff sim exited $$?: see the rows above"
+	cp build/fits/$*/spec/model/$*/loop_params.json tests/cases/loop_params_$*.json
 
 .PHONY: noise
 noise: layout
