@@ -75,6 +75,10 @@ FIRST, EDGES, CURVE, SPARE = range(4)
 # and lagging runs are preset this far either side of it
 PRESET_ERROR = 50e-12
 PRESETS = {"leading": PRESET_ERROR, "lagging": -PRESET_ERROR}
+# the preset runs start beside the control run, about the lock offset that the pre-run aims at, and run again
+# about the control run's own offset only where the control run's first error lies further than this from it.
+# Waiting for the control run put 5 to 7.5 minutes of wall time on the bench's critical path at tt
+PRESET_TOLERANCE = 2e-12
 # divider latch states (div_cml slave high, div_tspc states from the first stage to fb2's): the first is the
 # whole-loop bench's, whose fb first rises after eight clk2g edges, and the second flips div_cml and fb2's
 # stage and lets fb rise after two, about 3 ns earlier in the period
@@ -493,6 +497,12 @@ def preset_run(corner, name, centre, base, control, divider=None, folder=None):
     return ten_cycle_run(corner, name, centre, run, divider, folder)
 
 
+def aimed_control(base):
+    """The control run as the pre-run aims it, first error at the settling run's lock offset, for the preset
+    runs that start beside it."""
+    return {"first_error_s": base["offset_s"], "lock_offset_s": base["offset_s"]}
+
+
 def reference_schedules(corner, block, settled, bench):
     """Pre-run, then the reference source edges that every ten-cycle run shares up to its first cycle, and
     those of the control run's ten cycles."""
@@ -599,7 +609,8 @@ def loop_bench(corner, jobs, settling_only):
     if not settling_only:
         base = jobs.start(FIRST, partial(pre_run, corner, block), settled["centre"])
         control = jobs.start(FIRST, partial(control_run, corner), settled["centre"], base)
-        preset = {name: jobs.start(FIRST, partial(preset_run, corner, name), settled["centre"], base, control)
+        preset = {name: jobs.start(FIRST, lambda centre, aimed, name=name: preset_run(
+                      corner, name, centre, aimed, aimed_control(aimed)), settled["centre"], base)
                   for name in PRESETS}
 
     failed = []
@@ -645,10 +656,17 @@ def loop_bench(corner, jobs, settling_only):
 
     control = control.result()
     results = {name: run.result() for name, run in preset.items()}
+    apart = control["first_error_s"] - control["lock_offset_s"]
     start_state = "settling run" if centre["settled"] else "unsettled settling run's last 32 cycles"
     print(f"run: transistor, whole pll, ten reference cycles started in lock from the {start_state}, the "
-          f"control run at the settling run's lock offset, then the reference {PRESET_ERROR * 1e12:.0f} ps leading "
-          f"and lagging the control run's", flush=True)
+          f"control run at the settling run's lock offset, and beside it the reference {PRESET_ERROR * 1e12:.0f} ps "
+          f"leading and lagging that offset, which lies {apart * 1e12:+.1f} ps from the control run's own "
+          f"(run again about the control run's offset beyond {PRESET_TOLERANCE * 1e12:.0f} ps)", flush=True)
+    if abs(apart) > PRESET_TOLERANCE:
+        base = base.result()
+        results = dict(zip(PRESETS, side_by_side(
+            [partial(preset_run, corner, name, centre, base, control, folder=f"{name}_again") for name in PRESETS],
+            2)))
     _, gain = lock_vctrl(block.levels, block.curves[centre["band"]], TARGET)
     sign = correction(control, results, gain)
     figure("count_error", max(result["count_error"] for result in results.values()))

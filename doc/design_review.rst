@@ -133,14 +133,14 @@ model fitted to it; the layout review names its own runs.
      - vnear, a second window comparator at about 0.1 V inside the vmon trips, drives vnear_low and
        vnear_high, and the logic changes band at that inner window while loss of lock stays at the vmon trips.
        The window bench holds each inner trip 60 to 140 mV inside its outer one at tt, ss and ff (101, 96 and
-       107 mV low, 105, 87 and 125 mV high). The cocotb plant sets vnear at each fitted set's own trips, which
-       the logic bench checks against the window bench's within 2 mV, and at the window bench's tt
-       separations for the plan's parameters. The drift bench chooses the band by the search's count rule and
+       107 mV low, 105, 87 and 125 mV high). The cocotb plant sets vnear at the trips of the model bench's own
+       fit in the model bench's lock cases, and 0.1 V inside the vmon trips for the plan's parameters in the
+       logic bench. The drift bench chooses the band by the search's count rule and
        the lock verdicts at -40 C and holds it at 125 C, and the reverse, at 121.9, 125 and 128.1 MHz. The least
-       reach left inside the vmon window is the row temperature_drift (at least 0 steps), met at tt, ss and ff
-       by ``make drift`` outside CI (0.898, 1.042 and 0.9832 steps). vmon's high comparator now trips within
-       1 mV of its tap from -40 to 125 C at every corner (design failure note, vmon: high comparator does not
-       trip at ff and 125 C). The case stays on the pending list only because the drift bench runs outside CI.
+       reach left inside the vmon window is the row temperature_drift (at least 0 steps), which signoff judges
+       at tt, ss and ff in CI (DRIFT_FIGURES). vmon's high comparator now trips within 1 mV of its tap from
+       -40 to 125 C at every corner (design failure note, vmon: high comparator does not trip at ff and
+       125 C).
    * - R2-2
      - A lock verdict window that opens at release sees vctrl's acquisition excursion past the vmon
        threshold, refuses lock and defines no next step.
@@ -459,3 +459,134 @@ conductance in mS.
      - 1105 / 1147
      - 1152 / 1159
      -
+
+Review of the logic, model and corners
+--------------------------------------
+
+A fourth review (cases R4-1 to R4-16) read the landed logic, loop model, benches, tests and netlists, with the
+committed fitted sets re-evaluated in Python, a pump charge deck and two operating-point decks of the oscillator
+at tt, and the window bench at tt and ss. R4-1 to R4-9 are repairs of what was built. R4-10 to R4-16 belong to
+the tank's next design step, and those not repaired here stand on signoff/pending. Model figures below come from
+the model fitted to the extracted tank (tank extracted, other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - Bandwidth and phase margin used the pump's static current, while the model that agreement_pct checks
+       used its charge curve, whose slope near lock is 1.4 to 1.8 times the static current.
+     - phase_margin printed as met could be missed
+     - One loop model under model/. The model bench measures six charge curves a corner (three vctrl points,
+       two trim codes) and the loop gain at each lock case is the curve's slope at its lock offset. Bandwidth,
+       margin, the trim fit, the cocotb plant and the agreement run's model all take it (design failure note,
+       loop gain from the pump's charge curve). Gain over static current is 1.15 to 1.99.
+     - The model bench prints the gain, the static current and the curve runs of every lock case.
+       tests/test_model_gain.py holds that doubling the slope doubles the crossover. phase_margin is now
+       missed at ss (pending).
+   * - R4-2
+     - The rows used a trim table fitted at each corner, which the chip never gets, and the product's table
+       asked for code 15 in 10 of 16 bands at tt.
+     - rows did not describe the product
+     - Every row and the cocotb cases take TRIM_TABLE, the common fit of the tt, ss and ff fits of this
+       revision (``make fits``), and each corner's own fit is printed beside it. The pump's reference was raised
+       by 5 % so that the table sits inside the codes.
+     - tests/test_model_trim.py holds TRIM_TABLE to the committed fits and the fits to the netlists' hash.
+       trim_step stays met (pump bench).
+   * - R4-3
+     - Jitter was taken at the widest loop, and correlated noise currents and gate noise were summed as
+       independent.
+     - jitter not at its worst case
+     - jitter_ps is the worst over the lock cases of least and greatest bandwidth and nearest each vmon trip at
+       each reference. outp and outn, and the core gates, are each one .noise of their weighted sum, and the
+       varactor gates keep their correlation with the core gates (design failure notes on jitter at the widest
+       loop and on correlated noise summed apart). The referrals are in model/jitter.py.
+     - Model bench, with the worst case and its sources printed. tests/test_model_jitter.py fails on a factor
+       of 2 or 2 pi in each referral.
+   * - R4-4
+     - A stopped reference leaves lock asserted, because every flip-flop runs on ref2.
+     - the link keeps a drifting clock flagged as locked
+     - Not built yet: a watchdog in the fb2 domain that drops lock and sets a sticky status bit.
+     - signoff/pending (lost-reference).
+   * - R4-5
+     - lock_us was a fixed count of cycles and could not fail on a wrong loop. A retry from a rail settled
+       after the acquisition wait.
+     - lock flagged before the phase settles
+     - lock_us is the later of the flag and the phase error settling within 50 ps, worst over three cold starts,
+       retries from both rails at each reference and a relock, on the model bench's own fit. The acquisition
+       wait grew from 128 to 176 cycles, which covers the slowest retry (2.14 us at ss) (design failure note,
+       acquisition wait).
+     - Model bench prints both times for every case. tests/test_tb_figures.py tests the settling time.
+   * - R4-6
+     - The register map is typed three times, BIAS can be written while locked, LOCK accepts 16 cycles and a
+       wide write wraps.
+     - bring-up code and RTL can disagree
+     - Not built yet: one register description with a generator, BIAS only while idle, a least window of 64
+       and saturating writes.
+     - signoff/pending (register-description).
+   * - R4-7
+     - correction_sign judged each run against the mean of both, and an earlier wrong-sign charge was taken
+       out with the mean, not explained.
+     - the row's meaning changed
+     - A control run with no preset error finds the whole pll's own lock offset, the two runs are preset 50 ps
+       either side of it and each run's net charge is judged against its own error. The wrong-sign charge was
+       a frequency error of the reference period, taken from a pre-run still settling from the tank's start-up
+       kick, and the period is now moved to the filter's preset by the tuning slope (design failure note,
+       ten-cycle runs started with a frequency error).
+     - Loop bench prints the control run and each run's raw error and charge.
+   * - R4-8
+     - The logic bench's fitted-set cases and the vnear trips read JSON made on an earlier commit.
+     - stale figures
+     - The cold starts, retries and relock run in the model bench on the fit of the same run. The logic bench
+       runs on the plan alone with vnear trips 0.1 V inside its vmon trips. The committed fits that hold
+       TRIM_TABLE carry the hash of the netlists they came from.
+     - Model and logic benches. tests/test_model_trim.py fails on a hash mismatch.
+   * - R4-9
+     - The halved pump-mirror fault could not fail a passing row.
+     - a planted fault left uncaught
+     - The fault stays out of signoff/aubclk.toml, because phase_margin is missed at ss on the checked model.
+     - signoff/pending (fault-cp-mirror-halved).
+   * - R4-10
+     - Supply pushing is -129 to -159 MHz/V, as large as Kvco, because the bias references follow vdd.
+     - a jitter source larger than the limit
+     - The tank's next step: a supply-independent bias or a local regulator, with a row of at most 30 MHz/V.
+     - Osc bench prints pushing_mhz_per_v. signoff/pending (supply-pushing).
+   * - R4-11
+     - Class C is not reached as built, and a replica bias loop slower than the envelope squegs.
+     - the product's defining technique is missing
+     - The tank's next step.
+     - Osc bench rows tank_amplitude and tank_saturation. signoff/pending (class-c-core).
+   * - R4-12
+     - kvco_flatness was taken within 1.1 steps of the hold point, while the loop lives in the whole vmon
+       window.
+     - the row did not look where bandwidth is set
+     - kvco_flatness is now taken over the whole vmon window of every band, with a level halfway in from each
+       end (design failure note, Kvco over the vmon window). The limit stays, and the row is missed.
+     - Osc bench. signoff/pending (kvco_flatness).
+   * - R4-13
+     - Start-up gain is 1.07 at ss, so a coil Q 10 % low may not start.
+     - oscillator may not start on a real coil
+     - The tank's next step, to at least 1.5 at every corner.
+     - Osc bench startup_gain_min. signoff/pending (startup-gain).
+   * - R4-14
+     - The 0.76 kohm varactor gate resistors take about 12 % of the tank's Q.
+     - costs noise, start-up and power
+     - The tank's next step, 5 to 10 kohm with a longer settle read.
+     - Osc bench tank_q_min. signoff/pending (bias-loading).
+   * - R4-15
+     - div_fmin_ok_ghz and div_fmax_ok_ghz were the ends of the sweep's grid.
+     - figures claimed more than was measured
+     - The divider bench sweeps out from 4.0 GHz in 2 GHz steps and halves to 125 MHz at the first failure,
+       between bounds of 1 and 16 GHz. A side that reaches its bound prints the bound and says so.
+     - Divider bench, tests/test_measure_divider.py.
+   * - R4-16
+     - The well junction was an ideal capacitor at its tt value in every corner.
+     - a corner not applied
+     - The ideal capacitor left the schematic with the layout, but the capacitance extraction carries the
+       well overlap as a fixed capacitance. The tank's next step.
+     - signoff/pending (well-junction).
