@@ -138,7 +138,7 @@ model fitted to it; the layout review names its own runs.
        logic bench. The drift bench chooses the band by the search's count rule and
        the lock verdicts at -40 C and holds it at 125 C, and the reverse, at 121.9, 125 and 128.1 MHz. The least
        reach left inside the vmon window is the row temperature_drift (at least 0 steps), which signoff judges
-       at tt, ss and ff in CI (DRIFT_FIGURES). vmon's high comparator now trips within 1 mV of its tap from
+       at tt, ss and ff in CI (0.802, 0.8847 and 1.092 steps on the extracted tank, ``signoff sim signoff/aubclk.toml drift --corner CORNER``). vmon's high comparator now trips within 1 mV of its tap from
        -40 to 125 C at every corner (design failure note, vmon: high comparator does not trip at ff and
        125 C).
    * - R2-2

@@ -1,6 +1,6 @@
 # Ten-cycle runs started with a frequency error
 
-The loop bench's ten-cycle runs start the whole transistor pll from the centre settling run's vctrl and filter voltages. A pre-run with the pump off gives the free-running feedback edges. In each run the reference follows them for four cycles at the settling run's lock offset and then runs at a fixed period taken from the pre-run. A control run with no preset error finds the whole pll's own lock offset, the error at which the pump's charge in a cycle, fitted against that cycle's error, is zero. The leading and lagging runs are preset 50 ps either side of it, and each run's net charge over ten whole cycles is judged against its own first error less that offset.
+The loop bench's ten-cycle runs start the whole transistor pll from the centre settling run's vctrl and filter voltages. A pre-run with the pump off gives the free-running feedback edges. In each run the reference follows them for four cycles at the settling run's lock offset and then runs at a fixed period taken from the pre-run. A control run with no preset error finds the whole pll's own lock offset, the error at which the pump's charge in a cycle, fitted against that cycle's error, is zero. The leading and lagging runs are preset 50 ps either side of it, and each run's net charge over ten whole cycles is judged against its own first error less that offset. In the loop bench they start beside the control run, 50 ps either side of the settling run's offset, and run again about the control run's offset only where the control run's first error lies more than 2 ps from it, so that the control run does not add a ten-cycle run to the bench's wall time.
 
 ## Failure
 
