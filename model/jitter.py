@@ -294,16 +294,16 @@ def jitter_cases(cases, vlow, vhigh, references=REFERENCES_HZ):
     return chosen
 
 
-def oscillator_points(cases, vlow, vhigh, vdd):
-    """At most three (band, vctrl) lock points for the oscillator's own noise: those nearest the low
-    trip, vdd/2 and the high trip, each once.
+def oscillator_points(cases, targets):
+    """The (band, vctrl) lock point nearest each target vctrl, each once.
 
     Several bands lock exactly at a trip, at the ends of their lock ranges, and of those the one of
     least bandwidth is taken, since its loop leaves the most oscillator noise in.
     """
     cases = _checked_cases(cases)
+    targets = _array(targets, "targets")
     points = []
-    for target in (vlow, vdd / 2, vhigh):
+    for target in targets:
         case = min(cases, key=lambda case: (round(abs(case["vctrl"] - target), 9), case["bandwidth"],
                                             case["band"], case["vctrl"]))
         point = (int(case["band"]), float(case["vctrl"]))

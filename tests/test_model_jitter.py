@@ -231,13 +231,16 @@ def test_jitter_cases_refuse_bad_input():
         jitter_cases(CASES, 1.449, 0.351)
 
 
-def test_oscillator_points_near_trips_and_middle():
-    points = oscillator_points(CASES, 0.351, 1.449, 1.8)
+def test_oscillator_points_near_targets():
+    points = oscillator_points(CASES, (0.351, 0.9, 1.449))
     # of the bands that lock at a trip, the narrowest loop
     assert points == [(5, 0.351), (6, 0.979), (9, 1.449)]
-    assert oscillator_points(CASES[::-1], 0.351, 1.449, 1.8) == points
-    assert oscillator_points([lock_case(6, 125e6, 0.9, 5e6), lock_case(7, 125e6, 1.2, 3e6)], 0.351, 1.449,
-                             1.8) == [(6, 0.9), (7, 1.2)]
+    assert oscillator_points(CASES[::-1], (0.351, 0.9, 1.449)) == points
+    assert oscillator_points(CASES, (1.449,)) == [(9, 1.449)]
+    assert oscillator_points([lock_case(6, 125e6, 0.9, 5e6), lock_case(7, 125e6, 1.2, 3e6)],
+                             (0.351, 0.9, 1.449)) == [(6, 0.9), (7, 1.2)]
+    with pytest.raises(JitterError):
+        oscillator_points(CASES, ())
 
 
 def test_nearest_point_and_worst_case():
