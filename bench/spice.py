@@ -2,6 +2,7 @@
 
 import copy
 import os
+import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -51,13 +52,25 @@ def side_by_side(jobs, workers):
         return [future.result() for future in futures]
 
 
+# ngspice's KLU solver takes the same time points as its default sparse solver and agrees with it to about 1e-5
+# of a swing, in 15 to 20 % less CPU on the tank and whole-pll decks (a tuning deck at tt, 78 against 92 s, and the
+# loop bench's pre-run, 43 against 54 s, run side by side). ngspice 45 refuses a noise analysis with KLU, so a deck
+# that has one keeps the sparse solver
+NOISE_ANALYSIS = re.compile(r"^\s*noise\b", re.IGNORECASE | re.MULTILINE)
+
+
+def solver(control):
+    """The linear solver for a control block: sparse where it runs a noise analysis, KLU otherwise."""
+    return "sparse" if NOISE_ANALYSIS.search(control) else "klu"
+
+
 def deck(corner, title, body, control, parents=()):
     """A whole deck: the corner's models and cells, the parents asked for, the body and a control block."""
     lines = [f"* {title}",
              f".include {corner.header}",
              f".include {corner.netlist}"]
     lines += [f".include {PARENTS[name]}" for name in parents]
-    lines += [".options method=trap",
+    lines += [f".options method=trap {solver(control)}",
               body.strip(),
               ".control",
               "set num_threads=1",

@@ -124,10 +124,24 @@ def test_deck_holds_models_options_and_parents(tmp_path):
     assert f".include {corner.header}" in lines
     assert f".include {corner.netlist}" in lines
     assert f".include {spice.PARENTS['vco']}" in lines
-    assert ".options method=trap" in lines
+    assert ".options method=trap klu" in lines
     assert "set num_threads=1" in lines
     assert lines.index(".control") < lines.index("tran 1p 1n") < lines.index("quit") < lines.index(".endc")
     assert lines[-1] == ".end"
+
+
+def test_deck_noise_analysis_keeps_sparse_solver(tmp_path):
+    corner = Corner(signoff_environment(tmp_path))
+    control = "op\n  NOISE v(out) vin dec 10 1e4 1e8\nsetplot noise1\nwrdata out_noise.dat onoise_spectrum"
+    lines = deck(corner, "noise", "", control).splitlines()
+    assert ".options method=trap sparse" in lines
+    assert not any("klu" in line for line in lines)
+
+
+@pytest.mark.parametrize("control", ["tran 1p 1n\nwrdata pump_noise.dat v(out)", "ac dec 10 1e6 1e9", "op"])
+def test_solver_klu_without_noise_analysis(control):
+    # a file or vector named noise is not a noise analysis
+    assert spice.solver(control) == "klu"
 
 
 def test_deck_keeps_parent_order(tmp_path):
