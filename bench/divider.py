@@ -10,8 +10,8 @@ from measure import divider as measure_divider
 
 # The sweep goes out from the centre in 2 GHz steps to the first failure on each side and then halves
 # the gap to 125 MHz, so it takes at most 8 count runs. Steps of a binary fraction keep every frequency
-# exact. The bounds are twice the band and more than half its top; a wider sweep (1 to 16 GHz, 9 to 13 runs)
-# cost three times the CPU in CI
+# exact. The bounds lie at half and twice the 4.0 GHz centre; the sweep between 1 and 16 GHz took 9 to 13 count
+# runs a corner, which the CI run could not afford
 CENTRE_GHZ = 4.0
 LOW_BOUND_GHZ = 2.0
 HIGH_BOUND_GHZ = 8.0

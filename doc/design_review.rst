@@ -505,7 +505,8 @@ the model fitted to the extracted tank (tank extracted, other blocks schematic).
      - jitter_ps is the worst over the lock cases of least and greatest bandwidth and nearest each vmon trip at
        each reference. outp and outn, and the core gates, are each one .noise of their weighted sum, and the
        varactor gates keep their correlation with the core gates (design failure notes on jitter at the widest
-       loop and on correlated noise summed apart). The referrals are in model/jitter.py.
+       loop and on correlated noise summed apart). The oscillator's own noise is simulated at the lock point
+       nearest the high trip, where the worst case fell at every corner. The referrals are in model/jitter.py.
      - Model bench, with the worst case and its sources printed. tests/test_model_jitter.py fails on a factor
        of 2 or 2 pi in each referral.
    * - R4-4
@@ -582,7 +583,8 @@ the model fitted to the extracted tank (tank extracted, other blocks schematic).
      - div_fmin_ok_ghz and div_fmax_ok_ghz were the ends of the sweep's grid.
      - figures claimed more than was measured
      - The divider bench sweeps out from 4.0 GHz in 2 GHz steps and halves to 125 MHz at the first failure,
-       between bounds of 1 and 16 GHz. A side that reaches its bound prints the bound and says so.
+       between bounds of 2 and 8 GHz (between 1 and 16 GHz it took 9 to 13 count runs a corner). A side that
+       reaches its bound prints the bound and says so.
      - Divider bench, tests/test_measure_divider.py.
    * - R4-16
      - The well junction was an ideal capacitor at its tt value in every corner.

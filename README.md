@@ -16,90 +16,103 @@ aubclk is a 4.0 GHz integer-N charge-pump PLL in sky130 at 1.8 V. It makes the f
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit 877230f on a clean clone (2026-12-22, `signoff run signoff/aubclk.toml`: spec in 1784 s and faults in 101 s; the whole `.ci/run` took 33.4 minutes on 8 cores), from the bench in the last column at tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). `signoff sim signoff/aubclk.toml BENCH --corner CORNER` gives the same figures for one bench and corner. Every bench simulates the tank extracted from its layout (Magic, wiring capacitance only) and the other blocks as schematics (hand-written SPICE of kit devices with estimated wire loads), which signoff reports as run on the schematic because not every block is drawn. Model figures come from the z-domain loop fitted at that corner to the model bench's own block runs. Jitter and phase noise are estimates from .noise at the oscillator cycle's bias points and the ISF of 20 charge kicks in one transient, not from a noise transient. The loop rows name the run of the loop bench that made them (settling or transistor).
+Every figure below comes from the `.ci/run` of commit 16a9fe7 on a clean clone (2026-12-22, empty HOME, `signoff run signoff/aubclk.toml`: spec in 1701 s and faults in 57 s; the whole `.ci/run` took 30.4 minutes on 8 cores), from the bench in the last column at tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). The commits after it change only docs, plots, a comment and the reasons on the pending list. `signoff sim signoff/aubclk.toml BENCH --corner CORNER` gives the same figures for one bench and corner. Every bench simulates the tank extracted from its layout (Magic, wiring capacitance only) and the other blocks as schematics (hand-written SPICE of kit devices with estimated wire loads), which signoff reports as run on the schematic because not every block is drawn. The decks take ngspice's KLU solver, and its default sparse solver where they run a noise analysis, which KLU refuses; KLU takes the same time points and agreed with the sparse solver to about 1e-5 of a swing on a tuning deck and a whole-pll deck, in 15 to 20 % less CPU. Model figures come from the z-domain loop fitted at that corner to the model bench's own block runs. Jitter and phase noise are estimates from .noise at the oscillator cycle's bias points and the ISF of 20 charge kicks in one transient, not from a noise transient. The loop bench's rows name the run that made them (settling or transistor).
 
 | Row (figure) | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| range_low (fmin_ghz) | at most 3.90 GHz | 3.579 | 3.415 | 3.756 | osc |
+| range_low (fmin_ghz) | at most 3.90 GHz | 3.578 | 3.415 | 3.756 | osc |
 | range_high (fmax_ghz) | at least 4.10 GHz | 4.362 | 4.205 | 4.532 | osc |
-| band_overlap (overlap_pct) | at least 30 % | 283.0 | 229.6 | 342.1 | osc |
-| bandwidth_low (bw_min_mhz), pending | at least 2 MHz | 1.055 | 1.342 | 0.8951 | model |
-| bandwidth_high (bw_max_mhz), pending | at most 4 MHz | 5.693 | 5.413 | 5.888 | model |
-| phase_margin (pm_min_deg) | at least 55 deg | 59.64 | 55.89 | 55.58 | model |
-| lock_time (lock_us) | at most 25 us | 18.42 | 18.42 | 18.42 | model |
-| jitter (jitter_ps), estimate | at most 1.5 ps (stretch 1.2) | 0.4193 | 0.5066 | 0.3508 | model |
-| vco_phase_noise (vco_pn_1mhz_dbc), estimate | reported | -101.4 | -102.1 | -99.73 | model |
-| vco_fom (vco_fom_dbc), estimate | reported | -165.0 | -166.2 | -162.8 | model |
-| ref_spur (spur_dbc) | at most -40 dBc | -70.94 | -65.11 | -72.02 | pump |
+| band_overlap (overlap_pct) | at least 30 % | 283 | 229.6 | 341.7 | osc |
+| vco_phase_noise (vco_pn_1mhz_dbc), estimate | reported | -100.9 | -101.8 | -97.47 | model, at the oscillator point nearest the high trip |
+| vco_fom (vco_fom_dbc), estimate | reported | -164.4 | -165.7 | -160.4 | model, as vco_phase_noise |
+| ref_spur (spur_dbc) | at most -40 dBc | -70.34 | -64.98 | -70.69 | pump |
 | duty_cycle (duty_pct, clk_out_p and clk_out_n) | 45 to 55 % | 49.98, 50.04 | 49.78, 49.84 | 49.13, 49.17 | buffer |
 | duty_cycle_mismatch (30 samples at tt, 60 values) | 45 to 55 % | 48.93 to 50.83 | | | buffer |
-| power (power_mw), whole loop locked | at most 30 mW at tt (stretch 20) | 12.89 | 11.13 | 15.07 | loop, transistor run |
-| lock_typical, lock_corners (phase_error_ps) | at most 50 ps | 6.379 | 14.91 | 4.119 | loop, settling run |
+| power (power_mw), whole loop locked | at most 30 mW at tt (stretch 20) | 12.93 | 11.16 | 15.13 | loop, transistor run |
+| lock_typical, lock_corners (phase_error_ps) | at most 50 ps | 6.336 | 16.61 | 4.743 | loop, settling run |
 | lock_count (count_error) | 0 cycles | 0 | 0 | 0 | loop, transistor run |
 | lock_correction (correction_sign) | 1 | 1 | 1 | 1 | loop, transistor run |
-| model_agreement (agreement_pct) | at most 20 % | 4.117 | 5.816 | 3.335 | loop, settling run against the model |
+| model_agreement (agreement_pct) | at most 20 % | 3.885 | 5.611 | 3.892 | loop, settling run against the model |
 | logic_bench (failures) | 0 | 0 |  |  | logic |
 | logic_reset (unknown_outputs) | 0 | 0 |  |  | logic |
+
+The loop rows come from the loop model (model/) fitted at each corner in the model bench, with the pump's charge gain and TRIM_TABLE, as the worst over the lock cases; each cell names the lock case that set it (band, reference, vctrl and trim code), and the paragraphs below say how the model is fitted and checked:
+
+| Row (figure) | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| bandwidth_low (bw_min_mhz), pending | at least 2 MHz | 1.142 (band 8, 124.13 MHz, 1.449 V, trim 5) | 1.3 (band 5, 123.05 MHz, 1.377 V, trim 4) | 1.079 (band 13, 123.99 MHz, 1.522 V, trim 10) | model bench, TRIM_TABLE, least over the lock cases |
+| bandwidth_high (bw_max_mhz), pending | at most 4 MHz | 6.513 (band 6, 125.00 MHz, 0.979 V, trim 4) | 6.085 (band 0, 128.10 MHz, 0.797 V, trim 1) | 7.306 (band 13, 121.90 MHz, 0.949 V, trim 10) | model bench, TRIM_TABLE, greatest over the lock cases |
+| phase_margin (pm_min_deg), pending at ss | at least 55 deg | 57.29 (band 5, 125.00 MHz, 0.789 V, trim 4) | 53.42 (band 0, 128.10 MHz, 0.797 V, trim 1) | 57.73 (band 12, 121.90 MHz, 0.786 V, trim 10) | model bench, TRIM_TABLE, least over the lock cases |
+| lock_time (lock_us) | at most 25 us | 24.21 (the flag of a retry from the low rail at 121.9 MHz) | 24.21 (as at tt) | 24.19 (the flag of a retry from the high rail at 121.9 MHz) | model bench, TRIM_TABLE, the logic's RTL in Icarus around the model, latest of the flag and the 50 ps settling over cold starts, retries and a relock |
+| jitter (jitter_ps), estimate | at most 1.5 ps (stretch 1.2) | 0.7359 (band 8, 124.1 MHz, 1.449 V, trim 5) | 0.6563 (band 5, 123.1 MHz, 1.377 V, trim 4) | 1.061 (band 13, 124 MHz, 1.522 V, trim 10) | model bench, TRIM_TABLE, worst over the lock cases of least and greatest bandwidth and nearest each vmon trip at each reference |
 
 The loop bench (bench/loop.py) follows the specification's two-run scheme, because the whole transistor loop takes 35 to 45 minutes a corner. It first measures the blocks at the corner: the vmon trips, the filter, the divider delay, the delays of the feedback and reference buffers, a band search at vdd/2 and the tuning of the four bands around 4.0 GHz at four vctrl levels inside the vmon window.
 
 The settling run keeps the pfd, pump, filter, vmon and vnear as transistors and replaces the oscillator and the feedback divider by a continuous-time stand-in fitted to those runs. The stand-in integrates the oscillator's phase on a capacitor, divides it by 32, delays it by the divider's delay and reaches the pfd through a kit buffer, with a mim capacitor on vctrl for the varactor's load. The run starts from preset codes and voltages with the reference 0.2 ns ahead and runs 160 reference cycles at the centre lock point and 224 at the edge points, and twice and then four times as many where the means of the last two 32-cycle spans still differ by 2 ps or more. A run that has not settled then gives no figure. The stand-in follows its fitted cubic between the outer tuning levels and goes on along the end slopes outside them, because a cubic can turn over where a tank only flattens. It runs at the lock point nearest vdd/2 at 125 MHz (phase_error_ps, and agreement_pct against the model's response to the same start) and at lock points 50 mV inside both vmon trips, reached by the choice of band and reference frequency (phase_error_low_ps and phase_error_high_ps).
 
-For agreement_pct the model tunes by the stand-in's own polynomials and takes the pump's charge a period against the phase error from a block run at the centre lock point: ten copies of the pfd and pump, each with its own filter, vmon, vnear and varactor load, fed through the settling run's buffers with the reference from 40 ps behind to 260 ps ahead. The model's step response meets the curve's knees from about -10 to 170 ps of pfd error at every corner, so the curve ends one knee beyond them. The static currents alone left out the pump's switching charge, which sets the lock offset (doc/failures/model-agreement-ss.md).
+For agreement_pct the loop model of model/ (model/pump.py, the same model that prints the model bench's rows) tunes by the stand-in's own polynomials and takes the pump's charge a period against the phase error from a block run at the centre lock point (the curve deck is in bench/blocks.py, which the model bench shares): ten copies of the pfd and pump, each with its own filter, vmon, vnear and varactor load, fed through the settling run's buffers with the reference from 40 ps behind to 260 ps ahead. The model's step response meets the curve's knees from about -10 to 170 ps of pfd error at every corner, so the curve ends one knee beyond them. The static currents alone left out the pump's switching charge, which sets the lock offset (doc/failures/model-agreement-ss.md).
 
-The transistor run takes the whole pll, every block as transistors, from the centre settling run's vctrl and filter voltages. A 30 ns pre-run with the pump off finds the feedback edges and period, and two runs of ten reference cycles follow with the reference 50 ps ahead of and behind the settling run's lock offset. They give count_error, correction_sign and power_mw, and vctrl_ripple_mv, the largest peak-to-peak ripple on vctrl between pump pulses once its mean over one oscillator period is taken out (vmon and vnear sit on the same net). Both runs start from one state, so what they share (the whole pll's small frequency offset from the stand-in at the same vctrl) is taken out, and each run's first error and pump charge are judged against the mean of the two. The reference of these runs comes from a behavioural source with the same corners as a pwl, because ngspice stopped the whole pll at a pwl breakpoint in one run or another (doc/failures/loop-transient-breakpoints.md). The bench runs its decks side by side, each in a folder of its own and at most three at once. A run starts as soon as the runs it needs have ended, and a freed slot goes first to the runs on the way to the ten-cycle runs (band search, tuning fit, centre settling run, pre-run). Every figure's run is printed beside it.
+The transistor run takes the whole pll, every block as transistors, from the centre settling run's vctrl and filter voltages. A 30 ns pre-run with the pump off finds the feedback edges. The reference period is the pre-run's feedback period moved to the filter's preset vctrl by the fitted tuning slope, because during the pre-run vctrl still falls from the tank's start-up kick, which had made the reference about 4 ps a period too fast (doc/failures/loop-ten-cycle-frequency-error.md). Three runs of ten reference cycles follow from the pre-run's state. The control run starts at the settling run's lock offset, and the zero of its charges in each cycle fitted against that cycle's error is the whole pll's own lock offset. The leading and lagging runs start with the reference 50 ps ahead of and behind that offset. They run beside the control run, about the offset that the pre-run aims at, and run again about the control run's own offset only where the two lie more than 2 ps apart. correction_sign is 1 when each preset run's net pump charge opposes its own first error taken from the lock offset. The bench prints the raw errors and the charge of every cycle of the three runs. The runs also give count_error, power_mw (the mean of the two preset runs) and vctrl_ripple_mv, the largest peak-to-peak ripple on vctrl between pump pulses once its mean over one oscillator period is taken out (vmon and vnear sit on the same net). The reference of these runs comes from a behavioural source with the same corners as a pwl, because ngspice stopped the whole pll at a pwl breakpoint in one run or another (doc/failures/loop-transient-breakpoints.md). The bench runs its decks side by side, each in a folder of its own and at most three at once. A run starts as soon as the runs it needs have ended, and a freed slot goes first to the runs on the way to the ten-cycle runs (band search, tuning fit, centre settling run, pre-run). Every figure's run is printed beside it.
 
 `make full-loop` runs the whole transistor loop for 1.4 us at tt (bench/loop_full.py in the configuration bench/full_loop.toml), outside CI. Its last recorded result is a phase error of 26.73 ps at tt, 45.06 ps at ss and 12.72 ps at ff (largest error over the last 32 reference cycles of 1.4 us), from the CI run of commit 0f3b94e, on the first-cut tank, PFD and pump and before vnear and the 1.09 kohm div_cml loads. It has not been run on the netlists of this revision. `make loop-states` ran at tt on the netlists of commit 101fdd4: count_error 0 and correction_sign 1 from both divider start states, first errors within 0.2 ps, and steps that differ by up to 5.2 ps with the phase of fb2 against ref2. Its last run, in a clean clone of commit bb94a32 (1043 s, schematic), gave count_error 0 and correction_sign 1 from both states, vctrl ripple of 16.5 and 16.47 mV and a state difference of 5.182 ps (doc/failures/divider-half-rate-kickback.md).
 
-The bandwidth rows are not met. Kvco at the model's lock cases runs from about 29 MHz/V at vmon's high trip at ff to about 275 MHz/V near 0.7 V (kvco_flatness, pending), so one trim code a band cannot hold 2 to 4 MHz. The least bandwidth sits at the high trip at every corner. The model bench applies the trim table fitted at each corner (tt: 10 10 10 10 12 11 15 15 15 15 15 15 15 15 15 15). A pump reference that follows 1/Kvco met 2 to 4 MHz in the model at every corner once the up source was widened, but it missed lock_edge_high at ss by 2.8 ps and lost about 10 dB of spur margin, so it was not taken (doc/failures/model-bandwidth-margin.md, commit 263fa2b). The table for the bring-up routine, the common fit over tt, ss and ff, is in model/trim.py. It was fitted on the schematic netlists of commit fd0069c, and it has not been refitted on the extracted tank:
+The model rows (bandwidth_low, bandwidth_high, phase_margin, lock_time and jitter) come from one loop model, the one that agreement_pct checks against the transistors. The model bench (bench/model.py) fits it at each corner to its own block runs: the vmon and vnear trips, the filter, the pump's static currents at every trim code, the divider and pfd delays, the tuning of bands 3 and 12 at seven vctrl levels with the bank fitted between them, the vctrl load and the hold path. The pump's gain at each lock case is its small-signal charge per second of phase error at its lock offset, taken from charge-curve decks (bench/blocks.py) at 50 mV inside each vmon trip and at the lock point nearest vdd/2, at the two trim codes that bracket those applied at the corner, and interpolated between them. Near lock it is 1.2 to 2.0 times the static current (doc/failures/model-charge-gain.md), and the bench prints the gain that it used at each lock case beside the static current and the curve runs. The lock cases are every band at each of 121.9, 125 and 128.1 MHz where it locks inside the vmon window, and at both ends of its lock range where these fall inside the reference range. Every row takes TRIM_TABLE, the table that the bring-up writes, and is the worst over those cases. The corner's own fit is printed beside it (bw_min_fitted_mhz, bw_max_fitted_mhz and pm_min_fitted_deg: 1.204, 6.599 and 56.95 at tt, 1.312, 5.993 and 54.18 at ss, 1.079, 7.306 and 57.73 at ff).
+
+TRIM_TABLE (model/trim.py) is the common fit of the three corner fits in tests/cases/loop_params_{tt,ss,ff}.json, each of which carries the sha256 of spice/*.sp and layout/tank.py that it came from. `make fits` reruns the model bench at tt, ss and ff, copies the fits into tests/cases and prints the common table, and a test holds TRIM_TABLE equal to it and the fits' hashes equal to the netlists'. The table asked for code 15 in most bands before the model took the charge gain, and the pump's reference was raised by 5 % (xrv1 in spice/cp.sp, code 8 now 451.5 uA at tt), so that the table sits inside the codes. Band 0 sits between codes 0 and 1 at ss, so `make fits` is not an exact fixed point there (doc/failures/model-charge-gain.md):
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| TRIM_TABLE | 7 | 8 | 12 | 12 | 14 | 14 | 15 | 14 | 15 | 15 | 15 | 15 | 15 | 15 | 15 | 15 |
+| TRIM_TABLE | 1 | 3 | 2 | 2 | 3 | 4 | 4 | 4 | 5 | 7 | 7 | 10 | 10 | 10 | 15 | 15 |
 
-The jitter estimate by source, in fs rms from 10 kHz to 62.5 MHz (model bench):
+The bandwidth rows are not met. Kvco at the lock cases runs from about 35 MHz/V at vmon's high trip to about 270 MHz/V near 0.8 V (kvco_flatness, pending), so one trim code a band cannot hold 2 to 4 MHz. The least bandwidth lies at a lock point at the high trip and the greatest near 0.8 to 1.0 V at every corner. A pump reference that follows 1/Kvco met 2 to 4 MHz in the model at every corner on static currents, but it missed lock_edge_high at ss by 2.8 ps and lost about 10 dB of spur margin, so it was not taken (doc/failures/model-bandwidth-margin.md, commit 263fa2b). phase_margin is missed at ss, where the widest loop's crossover nears the filter's pole.
+
+lock_us is the later of the lock flag and the moment the model's phase error stays within 50 ps, worst over cold starts at 121.9, 125 and 128.1 MHz, retries from both rails at each reference, and a relock after a loss of lock, all with the logic's RTL in Icarus closed around the model of the same run (tb/lock_time.py) and with TRIM_TABLE. The acquisition wait in the logic is 176 reference cycles, so that it covers the slowest settling of a retry (doc/failures/logic-acquisition-wait.md).
+
+jitter_ps is the worst over lock cases chosen at each reference: those of least and greatest bandwidth and those nearest each vmon trip. The oscillator's own noise is simulated at the lock point nearest the high trip, where the narrowest loops lie and where the worst case fell at tt, ss and ff, and every case takes it from there with its own Kvco and loop. The pump's and the filter's noise are simulated at each case's own trim and vctrl. The noise currents of outp and outn are summed by one .noise run on their ISF-weighted sum, and the core gates that share filter nodes likewise, and the varactor's noise is taken with its correlation to the core's (doc/failures/model-jitter-correlated-noise.md). The referrals (pump current to time, oscillator and bias noise to phase, the loop's shaping) are in model/jitter.py with their tests. The estimate by source at the worst case, in fs rms from 10 kHz to 62.5 MHz (model bench, estimate from sensitivities and device noise):
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| oscillator | 36.78 | 45.7 | 34.83 |
-| bias network (replicas, filters and followers) | 133.5 | 139.9 | 141.0 |
-| pump | 390.4 | 475.1 | 315.2 |
-| filter resistor | 64.64 | 95.9 | 51.23 |
-| dividers | 5.77 | 8.069 | 4.441 |
-| output buffer | 2.111 | 2.462 | 1.919 |
-| total (jitter_ps), ps | 0.4193 | 0.5066 | 0.3508 |
+| worst lock case | band 8, 124.1 MHz, 1.449 V, trim 5, 1.142 MHz | band 5, 123.1 MHz, 1.377 V, trim 4, 1.3 MHz | band 13, 124 MHz, 1.522 V, trim 10, 1.079 MHz |
+| oscillator | 76.77 | 85.13 | 74.38 |
+| bias network (replicas, filters and followers) | 718.7 | 626.1 | 1053 |
+| pump | 136 | 173.5 | 109.5 |
+| filter resistor | 23.57 | 36.34 | 14.6 |
+| dividers | 2.728 | 4.015 | 2.06 |
+| output buffer | 2.11 | 2.522 | 1.898 |
+| total (jitter_ps), ps | 0.7359 | 0.6563 | 1.061 |
 
-The pump's share fell from 1053 fs at tt with the first-cut PFD's 0.85 ns of up and dn overlap to about 400 fs with the revised PFD's 153 ps (first loop's review, R3-2). The bias network's share fell from 497 to 149 fs at tt once the core gates of each polarity shared a two-section filter near 0.8 MHz, the vr follower's gates sat behind 0.2 us filters and the nb mirrors on the varactor bias grew to 2.8 by 8 um (R3-5, doc/failures/tank-bias-filters.md). The model bench's kicks come from a behavioural source, and each kick's charge is read back from the run. The model bench takes 557 to 617 s of ngspice CPU a corner on the extracted tank and prints the CPU of each deck.
+At the narrowest loop the bias network's noise, which the loop passes up to its bandwidth, is the largest share. The pump's share fell from 1053 fs at tt with the first-cut PFD's 0.85 ns of up and dn overlap to about 400 fs with the revised PFD's 153 ps (first loop's review, R3-2), and the bias network's fell once the core gates of each polarity shared a two-section filter near 0.8 MHz (R3-5, doc/failures/tank-bias-filters.md); both figures were taken at the widest loop, before the worst case was sought. The model bench's kicks come from a behavioural source, and each kick's charge is read back from the run. The bench prints the ngspice CPU of each step; at tt it took 619.6 s in the CI run.
 
-The logic bench (`signoff sim signoff/aubclk.toml logic`) runs the RTL in Icarus around the loop model with the plan's parameters: Verilator lint, the Yosys read, a reset test in five cases and 20 cocotb cases, among them cold starts at 121.9, 125 and 128.1 MHz (lock in 18.42, 17.96 and 17.53 us), both ends of the bank, a dead oscillator, a reference out of reach, loss of lock and relock, and every verdict window offset. The model bench's lock_us closes the same RTL around the corner's fitted model. It also runs the three cold starts and loss_and_relock on the parameter sets fitted at tt, ss and ff (tests/cases/loop_params_*.json), which lock in the same times without a retry, with vnear at each set's own trips, checked against the window bench's (tests/cases/window_trips.json). The registers are described in rtl/README.md.
+The logic bench (`signoff sim signoff/aubclk.toml logic`) runs the RTL in Icarus around the loop model with the plan's parameters: Verilator lint, the Yosys read, a reset test in five cases and 17 cocotb cases, among them cold starts at 121.9, 125 and 128.1 MHz, retries from both rails, both ends of the bank, a dead oscillator, references out of reach, loss of lock with and without relock, the registers, a restarted verdict and every verdict window offset, with vnear's trips 0.1 V inside vmon's. The lock cases on the fitted models of each corner run in the model bench, on the fit of the same run, so no committed fit can go stale. The registers are described in rtl/README.md.
 
-The project's own configuration adds rows from the design review, the pump and the window comparator:
+The project's own configuration adds rows from the design review, the pump, the window comparator and the temperature drift:
 
 | Row (figure) | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| band_reach_below (reach_min_below_steps) | at least 1.1 steps | 2.156 | 1.795 | 2.488 | osc |
-| band_reach_above (reach_min_above_steps) | at least 1.1 steps | 1.746 | 1.587 | 1.981 | osc |
-| kvco_least (kvco_mhz_per_v) | at least 120 MHz/V | 171.5 | 165.2 | 184.2 | osc |
-| kvco_flatness (kvco_ratio), pending | at most 1.27 | 1.569 | 1.746 | 1.383 | osc |
-| tank_amplitude (amplitude_max_vpk_diff), pending | at most 1.3 V | 1.677 | 1.524 | 1.792 | osc |
-| tank_saturation (sat_margin_v), pending | at least 0 V | -0.2394 | -0.2661 | -0.1748 | osc |
+| band_reach_below (reach_min_below_steps) | at least 1.1 steps | 2.153 | 1.791 | 2.486 | osc |
+| band_reach_above (reach_min_above_steps) | at least 1.1 steps | 1.743 | 1.588 | 1.98 | osc |
+| kvco_least (kvco_mhz_per_v) | at least 120 MHz/V | 171.6 | 165.6 | 184.2 | osc |
+| kvco_flatness (kvco_ratio), pending, greatest over least Kvco over the whole vmon window of each band | at most 1.27 | 5.095 | 4.879 | 5.844 | osc |
+| tank_amplitude (amplitude_max_vpk_diff), pending | at most 1.3 V | 1.676 | 1.523 | 1.792 | osc |
+| tank_saturation (sat_margin_v), pending | at least 0 V | -0.2394 | -0.2658 | -0.1746 | osc |
 | tank_stress (vmax_pair_v), core | at most 1.95 V | 1.808 | 1.69 | 1.922 | osc |
-| tank_stress_all (vmax_pair_tank_v), every fet on the tank nodes | at most 1.95 V | 1.829 | 1.745 | 1.922 | osc |
+| tank_stress_all (vmax_pair_tank_v), every fet on the tank nodes | at most 1.95 V | 1.829 | 1.746 | 1.922 | osc |
 | tank_startup (startup_gain_min) | at least 1 | 1.243 | 1.072 | 1.685 | osc |
-| trim_step (trim_step_max_pct) | at most 6 % | 4.957 | 5.059 | 5.063 | pump |
-| pfd_overlap (overlap_ps) | 100 to 250 ps | 152.9 | 192.8 | 126.7 | pump |
-| pump_gate_swing (gate_swing_pct) | at least 90 % | 92.04 | 94.17 | 91.39 | pump |
+| trim_step (trim_step_max_pct) | at most 6 % | 4.957 | 5.052 | 5.061 | pump |
+| pfd_overlap (overlap_ps) | 100 to 250 ps | 152.9 | 192.9 | 126.7 | pump |
+| pump_gate_swing (gate_swing_pct) | at least 90 % | 92.03 | 94.16 | 91.39 | pump |
 | pump_disabled (disabled_mv) | at most 2 mV | 0.03756 | 0.1289 | 0.04277 | pump |
 | hold_settling (hold_error_mv) | at most 10 mV | 4.752 | 8.967 | 3.789 | pump |
-| lock_edge_low (phase_error_low_ps) | at most 50 ps | 15.52 | 25.63 | 10.36 | loop, settling run |
-| lock_edge_high (phase_error_high_ps) | at most 50 ps | 3.631 | 3.591 | 5.64 | loop, settling run |
-| divider_low (div_fmin_ok_ghz) | at most 3.5 GHz | 3.2 | 3.2 | 3.2 | divider |
-| divider_high (div_fmax_ok_ghz) | at least 4.6 GHz | 5 | 5 | 5 | divider |
+| lock_edge_low (phase_error_low_ps) | at most 50 ps | 15.53 | 25.04 | 9.609 | loop, settling run |
+| lock_edge_high (phase_error_high_ps) | at most 50 ps | 2.59 | 5.212 | 3.79 | loop, settling run |
+| divider_low (div_fmin_ok_ghz), the sweep's 2 GHz bound at every corner, no failure down to it | at most 3.5 GHz | 2 | 2 | 2 | divider |
+| divider_high (div_fmax_ok_ghz), the sweep's 8 GHz bound at tt and ff; at ss it fails at 7.875 GHz | at least 4.6 GHz | 8 | 7.75 | 8 | divider |
 | ref2_standby (ref2_mhz_en_low) | 62 to 63 MHz | 62.5 | 62.5 | 62.5 | divider |
 | window_inner_low (inner_low_mv) | 60 to 140 mV | 101 | 96 | 107 | window |
 | window_inner_high (inner_high_mv) | 60 to 140 mV | 105 | 87 | 125 | window |
+| temperature_drift (reach_min_steps), the least reach left inside the vmon window with the band frozen from -40 to 125 C and back | at least 0 steps | 0.802 | 0.8847 | 1.092 | drift |
 
-The tank is voltage-limited rather than current-limited. Its core devices conduct for up to 54.5, 59.3 and 55.5 % of the period at tt, ss and ff (osc bench, conduction_pct, largest device over the bands), and the tank draws about 3.8 mA at tt. Of that, about 0.3 mA feeds the two pmos followers that hold the varactor gate bias and the bank supply and the 44 uA reference of the varactor follower's pull-up, and about 0.15 mA the nmos follower that holds the varactors' isolated p-well near 0.42 V. The well keeps every fet on the tank nodes under 1.95 V (tank_stress_all), and the replicas run at 0.65 of the bias current so that every band starts from rest at every corner (tank_startup). A 0.5 kohm resistor between vctrl and the varactors takes the ripple at twice the oscillator frequency on vctrl, which vmon and vnear share, from 98 mV to 14.2 mV peak to peak at tt (loop bench, vctrl_ripple_mv: 14.21, 9.101 and 20.51 mV at tt, ss and ff), and the filter's c2 plate was cut to 0.36 pF for the larger vctrl load. A third attempt at a current-limited class-C core was built and measured but withdrawn, because it broke rows of the loop that are met here. Its netlist is in commit 06c5600, and its figures and the reasons are in doc/failures/vco-class-c-third-attempt.md. The PFD and pump carry a reset chain of two minimum-length inverters with full-swing tapered drivers, switches parked when the pump is disabled, hold by a switched divider, and a two-stage dump buffer that follows vctrl over the whole vmon window. The pump bench's lock offset stays within 8.9 ps at 0.35 V, vdd/2 and vdd - 0.35 V at every corner, though the static up and down currents still part by about 6 % at the window ends (doc/failures/pump-dump-buffer-range.md, pending). The pump bench takes ref_spur at the lock point of highest gain, with the oscillator running and the feedback at the pump's lock offset. The osc bench also prints the supply pushing (-136.5, -129.5 and -150.4 MHz/V at the band nearest 4.0 GHz at tt, ss and ff) and the loaded Q of everything but the core (6.85, 6.47 and 7.02 at its lowest, held down by the varactor gate resistors, pending as bias-loading). vmon's high comparator, an nfet pair under an lvt pfet mirror with a gain stage, trips within 1 mV of its tap, vdd - 0.35 V, at every corner from -40 to 125 C (doc/failures/vmon-high-hot.md). At ff that puts the top of the window where Kvco falls to about 29 MHz/V, and the loop filter's C1 was raised from 30 to 37.5 pF to keep the phase margin there (doc/failures/loop-filter-high-trip-margin.md). The review's cases and their status are in doc/design_review.rst, and the crossing runs in doc/crossings.rst. The plots are doc/plots/tuning_tt.png (osc bench at tt), doc/plots/lock_tt.png (the loop bench's centre settling run at tt) and doc/plots/phase_noise_tt.png (model bench at tt, estimate), all from the CI run above.
+The tank is voltage-limited rather than current-limited. Its core devices conduct for up to 54.49, 59.43 and 55.52 % of the period at tt, ss and ff (osc bench, conduction_pct, largest device over the bands), and the tank draws 3.811 mA at tt. Of that, about 0.3 mA feeds the two pmos followers that hold the varactor gate bias and the bank supply and the 44 uA reference of the varactor follower's pull-up, and about 0.15 mA the nmos follower that holds the varactors' isolated p-well near 0.42 V. The well keeps every fet on the tank nodes under 1.95 V (tank_stress_all), and the replicas run at 0.65 of the bias current so that every band starts from rest at every corner (tank_startup). A 0.5 kohm resistor between vctrl and the varactors takes the ripple at twice the oscillator frequency on vctrl, which vmon and vnear share, from 98 mV to 14.23 mV peak to peak at tt (loop bench, vctrl_ripple_mv: 14.23, 9.075 and 20.52 mV at tt, ss and ff), and the filter's c2 plate was cut to 0.36 pF for the larger vctrl load. A third attempt at a current-limited class-C core was built and measured but withdrawn, because it broke rows of the loop that are met here. Its netlist is in commit 06c5600, and its figures and the reasons are in doc/failures/vco-class-c-third-attempt.md. The PFD and pump carry a reset chain of two minimum-length inverters with full-swing tapered drivers, switches parked when the pump is disabled, hold by a switched divider, and a two-stage dump buffer that follows vctrl over the whole vmon window. The pump bench's lock offset stays within 9.9 ps at 0.35 V, vdd/2 and vdd - 0.35 V at every corner (static_offset_ps, 9.854 ps at ss), though the static up and down currents still part by about 6 % at the window ends (doc/failures/pump-dump-buffer-range.md, pending). The pump bench takes ref_spur at the lock point of highest gain, with the oscillator running and the feedback at the pump's lock offset. The osc bench also prints the supply pushing (-136.5, -129.5 and -150.4 MHz/V at the band nearest 4.0 GHz at tt, ss and ff) and the loaded Q of everything but the core (6.845, 6.473 and 7.015 at its lowest, held down by the varactor gate resistors, pending as bias-loading). vmon's high comparator, an nfet pair under an lvt pfet mirror with a gain stage, trips within 1 mV of its tap, vdd - 0.35 V, at every corner from -40 to 125 C (doc/failures/vmon-high-hot.md). At ff that puts the top of the window where Kvco falls to about 29 MHz/V, and the loop filter's C1 was raised from 30 to 37.5 pF to keep the phase margin there (doc/failures/loop-filter-high-trip-margin.md). The review's cases and their status are in doc/design_review.rst, and the crossing runs in doc/crossings.rst. The plots are doc/plots/tuning_tt.png (osc bench at tt), doc/plots/lock_tt.png (the loop bench's centre settling run at tt) and doc/plots/phase_noise_tt.png (model bench at tt, estimate), all from the CI run above.
 
 ## Layout
 
@@ -109,7 +122,7 @@ The two tank nodes are met4 buses that run from the coil's terminals at the left
 
 signoff/tank.toml is the tank's configuration of kind analog. It lists the tank with its layout and the coil, bias DAC, output buffers, div_cml and cml2cmos as schematics, and its one row, tank_range_high, holds band 0 at vctrl = vdd - 0.35 V to at least 4.10 GHz. The bench tank_osc (bench/tank_osc.py) runs that band with the osc bench's loads and DAC code for 51.5 ns and withholds fmax_ghz unless every slow bias node sits within the osc bench's tolerance of its operating point. The benches find the tank's fets by role in the netlist that signoff hands them (kit model and the nets of drain, gate, source and body), so the same benches run on the schematic and on the extraction, where each finger is a device of its own. The two pairs of replica nodes that LVS cannot tell apart (dn1 and dn2, dp1 and dp2) carry labels, so that the extraction keeps their names.
 
-| Check (signoff/tank.toml, `.ci/run` of commit 877230f) | Result |
+| Check (signoff/tank.toml, `.ci/run` of commit 16a9fe7) | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
 | LVS, Magic and netgen | match |
@@ -119,7 +132,7 @@ signoff/tank.toml is the tank's configuration of kind analog. It lists the tank 
 
 Extraction moved the oscillator by about 9 %, mostly through the wiring on the tank nodes and Magic's plate-to-plate overlap across every MIM (about 28 fF on a 17.5 um plate, on the kit's own generated cell too). The fixed capacitors xcfp and xcfn went from 17.5 to 14 um to bring the range back (doc/failures/tank-layout-fixed-capacitance.md), so the schematic alone no longer meets range_low at ff. The same netlists, run both ways at tt, ss and ff (schematic: `signoff sim ... --schematic` in the clone of the CI run; extracted: the CI run):
 
-| Figure | schematic tt / ss / ff | extracted tt / ss / ff |
+| Figure (runs of commit 877230f, before the loop model took the charge gain and TRIM_TABLE and before kvco_ratio took the whole vmon window) | schematic tt / ss / ff | extracted tt / ss / ff |
 |---|---|---|
 | tank_osc fmax_ghz | 4.798 / 4.595 / 5.021 | 4.364 / 4.205 / 4.534 |
 | osc fmin_ghz | 3.748 / 3.563 / 3.952 | 3.579 / 3.415 / 3.756 |
@@ -132,7 +145,7 @@ Extraction moved the oscillator by about 9 %, mostly through the wiring on the t
 | model jitter_ps, tt (estimate) | 0.4399 | 0.4193 |
 | loop power_mw and phase_error_ps, tt | 13.28 and 8.156 | 12.89 and 6.379 |
 
-The start-up gain lost most, because the extraction adds wiring to the core's gates and drains. A review of the layout against the plan, with a scratch run of Magic's resistance extraction that the sign-off does not make, found that with wire resistance band 15 still does not start at tt or ss; that and the bus inductance stand on signoff/pending (doc/design_review.rst, layout review). The osc bench waits 3 ns at each level and the loop bench's settling run may double twice on the extracted tank (doc/failures/tank-extracted-settling.md). Each finger being a device of its own, the extracted tank took the osc bench at tt from 327 s to 737 s of CPU and the loop bench at tt from 940 s to 1802 s (the schematic runs above against the CI run), and the whole `.ci/run` took 33.4 minutes.
+The start-up gain lost most, because the extraction adds wiring to the core's gates and drains. A review of the layout against the plan, with a scratch run of Magic's resistance extraction that the sign-off does not make, found that with wire resistance band 15 still does not start at tt or ss; that and the bus inductance stand on signoff/pending (doc/design_review.rst, layout review). The osc bench waits 3 ns at each level and the loop bench's settling run may double twice on the extracted tank (doc/failures/tank-extracted-settling.md). Each finger being a device of its own, the extracted tank took the osc bench at tt from 327 s to 737 s of CPU and the loop bench at tt from 940 s to 1802 s (the schematic runs above against the `.ci/run` of 877230f, which took 33.4 minutes in all). With the model bench's charge curves and jitter cases, the osc bench's whole-window levels, the loop bench's control run and the drift bench added, the `.ci/run` of a8326e3 took 56 minutes on this machine. The oscillator's own noise at one lock point in place of three, the divider sweep between 2 and 8 GHz and the KLU solver brought the `.ci/run` of 16a9fe7 to 30.4 minutes, with the loop bench at tt taking 1390 s of ngspice CPU and the osc bench 663.9 s.
 
 ## Tools
 
@@ -144,13 +157,14 @@ It also needs ngspice 45, the sky130A PDK under $PDK_ROOT, GNU make, Icarus Veri
 
 | Command | What it does |
 |---|---|
-| `make lock` | Installs the Python packages, runs the loop bench at tt (`signoff sim signoff/aubclk.toml loop --corner tt`, the two-run scheme, about 15 minutes), prints the lock result and writes doc/plots/lock_tt.png from the settling run, also while loop rows are pending |
+| `make lock` | Installs the Python packages, runs the loop bench at tt (`signoff sim signoff/aubclk.toml loop --corner tt`, the two-run scheme, 10.5 minutes and 1471 s of ngspice CPU at tt on commit e720d9a, on a machine shared with other bench runs), prints the lock result and writes doc/plots/lock_tt.png from the settling run, also while loop rows are pending |
 | `make test` | Installs the Python packages and runs the tests of the project's own measurement, model and logic-bench code |
 | `make loop-states` | The loop bench's transistor run at tt from two divider start states (`signoff sim bench/full_loop.toml states --corner tt`), outside CI |
 | `make full-loop` | The whole transistor loop for 1.4 us at tt (`signoff sim bench/full_loop.toml loop --corner tt`), outside CI, and its lock plot under build/full_loop/ |
 | `make tuning` | Runs the osc bench at tt and writes doc/plots/tuning_tt.png |
 | `make noise` | Runs the model bench at tt and writes doc/plots/phase_noise_tt.png |
-| `make drift` | Runs the drift bench at one corner (`signoff sim signoff/aubclk.toml drift --corner CORNER`, CORNER=tt by default), which `signoff run` also runs at tt, ss and ff: the band is chosen as the search and the lock verdicts would at -40 C and held at 125 C, and the reverse, at 121.9, 125 and 128.1 MHz, and the row temperature_drift holds the least reach left inside the vmon window (at least 0 steps). On the extracted tank at tt it gives 0.802 steps (band 9, 121.9 MHz) in 836 s of CPU and 7.5 minutes with its two decks side by side (`signoff sim signoff/aubclk.toml drift --corner tt` on the netlists of commit e81e319) |
+| `make fits` | Runs the model bench at tt, ss and ff (`make -j2 fits` two at once), copies each corner's fit (loop_params.json, with the sha256 of the netlists it came from) into tests/cases and prints the common trim table, which model/trim.py's TRIM_TABLE must equal; a test fails while it does not |
+| `make drift` | Runs the drift bench at one corner (`signoff sim signoff/aubclk.toml drift --corner CORNER`, CORNER=tt by default), which `signoff run` also runs at tt, ss and ff: the band is chosen as the search and the lock verdicts would at -40 C and held at 125 C, and the reverse, at 121.9, 125 and 128.1 MHz, and the row temperature_drift holds the least reach left inside the vmon window (at least 0 steps). At tt it gave 0.802 steps (band 9, 121.9 MHz) in 583 s of ngspice CPU and 5.0 minutes, its two decks side by side (`signoff sim signoff/aubclk.toml drift --corner tt` on commit e720d9a, extracted tank, on a machine shared with other bench runs) |
 | `make crossings` | Runs the buffer and divider benches (BENCHES="osc pump" adds more, JOBS=3 runs three at once) at the crossing corners, outside CI; results in doc/crossings.rst |
 | `make build` | Regenerates the gm/ID tables into build/ and compares them with the committed ones |
 | `make layout` | Draws the tank into build/layout/tank.gds, which every sign-off run extracts; the targets that run signoff call it first |
