@@ -32,7 +32,7 @@ FLICKER_REFERENCE_HZ = 1e7
 SWEEP = "dec 10 1e4 1e8"
 GATE_STEP = 1e-3
 
-# the lock cases' own runs (pump and filter noise) side by side
+# the oscillator points, and then the lock cases' own runs (pump and filter noise), side by side
 WORKERS = 3
 # the row integrates to 62.5 MHz, and no further than half the reference, where the sampled loop ends
 BAND_HIGH_HZ = 62.5e6
@@ -523,9 +523,10 @@ def jitter_estimate(corner, params, cases):
     cases are the evaluated lock cases as dicts (band, fref, vctrl, trim, kvco, gain, bandwidth, margin).
     """
     picked = jitter.jitter_cases(cases, params.vlow_v, params.vhigh_v)
-    # the oscillator's own noise at the lock point nearest the high trip alone, where the narrowest loops lie
-    # and the worst case fell at tt, ss and ff. Three points (both trips and vdd/2) took about 840 s of CPU a
-    # corner and put the CI run over its time
+    # the oscillator's own noise and its bias network's noise and sensitivities at the lock point nearest the
+    # high trip alone, where the narrowest loops lie and the worst case fell at tt, ss and ff; every case takes
+    # them from there. Three points (both trips and vdd/2) took about 840 s of CPU a corner and put the CI run
+    # over its time
     points = jitter.oscillator_points(cases, (params.vhigh_v,))
     log("oscillator noise at " + ", ".join(f"band {band} vctrl {vctrl:.3f} V" for band, vctrl in points))
 

@@ -505,8 +505,9 @@ the model fitted to the extracted tank (tank extracted, other blocks schematic).
      - jitter_ps is the worst over the lock cases of least and greatest bandwidth and nearest each vmon trip at
        each reference. outp and outn, and the core gates, are each one .noise of their weighted sum, and the
        varactor gates keep their correlation with the core gates (design failure notes on jitter at the widest
-       loop and on correlated noise summed apart). The oscillator's own noise is simulated at the lock point
-       nearest the high trip, where the worst case fell at every corner. The referrals are in model/jitter.py.
+       loop and on correlated noise summed apart). The oscillator's own and its bias network's noise are
+       simulated at the lock point nearest the high trip, where the worst case fell at every corner, and the
+       other cases take them from there. The referrals are in model/jitter.py.
      - Model bench, with the worst case and its sources printed. tests/test_model_jitter.py fails on a factor
        of 2 or 2 pi in each referral.
    * - R4-4

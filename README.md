@@ -68,7 +68,7 @@ The bandwidth rows are not met. Kvco at the lock cases runs from about 35 MHz/V 
 
 lock_us is the later of the lock flag and the moment the model's phase error stays within 50 ps, worst over cold starts at 121.9, 125 and 128.1 MHz, retries from both rails at each reference, and a relock after a loss of lock, all with the logic's RTL in Icarus closed around the model of the same run (tb/lock_time.py) and with TRIM_TABLE. The acquisition wait in the logic is 176 reference cycles, so that it covers the slowest settling of a retry (doc/failures/logic-acquisition-wait.md).
 
-jitter_ps is the worst over lock cases chosen at each reference: those of least and greatest bandwidth and those nearest each vmon trip. The oscillator's own noise is simulated at the lock point nearest the high trip, where the narrowest loops lie and where the worst case fell at tt, ss and ff, and every case takes it from there with its own Kvco and loop. The pump's and the filter's noise are simulated at each case's own trim and vctrl. The noise currents of outp and outn are summed by one .noise run on their ISF-weighted sum, and the core gates that share filter nodes likewise, and the varactor's noise is taken with its correlation to the core's (doc/failures/model-jitter-correlated-noise.md). The referrals (pump current to time, oscillator and bias noise to phase, the loop's shaping) are in model/jitter.py with their tests. The estimate by source at the worst case, in fs rms from 10 kHz to 62.5 MHz (model bench, estimate from sensitivities and device noise):
+jitter_ps is the worst over lock cases chosen at each reference: those of least and greatest bandwidth and those nearest each vmon trip. The oscillator's own noise, and its bias network's noise with the core gates' sensitivities, are simulated at the lock point nearest the high trip, where the narrowest loops lie and where the worst case fell at tt, ss and ff, and every case takes them from there with its own Kvco and loop. For the cases near the low trip and mid-window this is an approximation: in the CI run above their totals are 0.29 to 0.63 ps against the worst case's 0.66 to 1.06 ps, with the bias network at 170 to 610 fs, so the bias share there would have to roughly double before another case became the worst. The pump's and the filter's noise are simulated at each case's own trim and vctrl. The noise currents of outp and outn are summed by one .noise run on their ISF-weighted sum, and the core gates that share filter nodes likewise, and the varactor's noise is taken with its correlation to the core's (doc/failures/model-jitter-correlated-noise.md). The referrals (pump current to time, oscillator and bias noise to phase, the loop's shaping) are in model/jitter.py with their tests. The estimate by source at the worst case, in fs rms from 10 kHz to 62.5 MHz (model bench, estimate from sensitivities and device noise):
 
 | Source | tt | ss | ff |
 |---|---|---|---|

@@ -4,7 +4,7 @@ The `.ci/run` of commit a8326e3 on a clean clone took 56 minutes (3371 s) on 8 c
 
 Three changes, none to a circuit or a limit:
 
-- The oscillator's own noise is simulated at one lock point, the one nearest the high trip, where the narrowest loops lie and where the worst jitter case fell at tt, ss and ff; every lock case takes it from there with its own Kvco and loop.
+- The oscillator's own noise, and its bias network's noise and sensitivities, are simulated at one lock point, the one nearest the high trip, where the narrowest loops lie and where the worst jitter case fell at tt, ss and ff; every lock case takes them from there with its own Kvco and loop. For the other cases this is an approximation: their totals in the run of 16a9fe7 were 0.29 to 0.63 ps against the worst case's 0.66 to 1.06 ps.
 - The divider sweep runs between 2 and 8 GHz, half and twice the centre, in at most 8 count runs; a side that reaches its bound prints it as a bound.
 - The decks take ngspice's KLU solver. Run side by side on the same decks, KLU took 42.8 s against 53.6 s for the default sparse solver on the loop bench's whole-pll pre-run and 78 s against 92 s on a model-bench tuning deck of the extracted tank, with the same time points, edges within 0.02 fs and the tank swing within 16 uV. ngspice 45 refuses a noise analysis with KLU ("Noise simulation is not (yet) supported with 'option KLU'"), so a deck with one keeps the sparse solver (bench/spice.py, with tests). An earlier trial (loop-cpu-time.md) found KLU slower, on a different deck of the schematic tank; the extracted tank's many fingers make the matrix larger.
 
