@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from bench.spice import Corner, SimulationError, deck, figure, read_table, run
+from bench.spice import Corner, SimulationError, cpu_seconds, deck, figure, read_table, run
 from measure import crossings
 from measure.buffer import follower_duty
 
@@ -88,6 +88,7 @@ def main():
         figure("outbuf_ma", current * 1e3)
     figure("tank_ghz", tank_rate / 1e9)
     figure("tank_peak_v", min(swing))
+    figure("cpu_s", cpu_seconds())
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 """Feedback divider bench."""
 
-import resource
 
 import numpy as np
 
@@ -196,12 +195,6 @@ def sweep(corner):
     return tried, currents
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main():
     corner = spice.Corner()
 
@@ -243,7 +236,7 @@ def main():
     ref2_hz, fb_edges = measure_divider.standby(time, table["v(ref2)"], table["v(fb)"], corner.vdd / 2, SETTLE)
     spice.figure("ref2_mhz_en_low", ref2_hz / 1e6)
     spice.figure("div_off_ua", -np.mean(table["i(vdiv)"][time >= SETTLE]) * 1e6)
-    spice.figure("cpu_s", cpu_seconds())
+    spice.figure("cpu_s", spice.cpu_seconds())
     if fb_edges:
         raise spice.SimulationError(f"fb crosses {fb_edges} times with en low")
 

@@ -268,7 +268,7 @@ def main():
         spice.figure("reach_min_steps", steps)
         spice.figure("reach_any_ref_steps", least_any[2])
         spice.figure("reach_any_ref_mhz", least_any[0][2] / 32e6)
-    spice.figure("cpu_s", osc.cpu_seconds())
+    spice.figure("cpu_s", spice.cpu_seconds())
 
 
 if __name__ == "__main__":

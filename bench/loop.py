@@ -14,7 +14,7 @@ from functools import partial
 import numpy as np
 
 from bench import blocks, loop_full
-from bench.spice import ROOT, Corner, SimulationError, deck, figure, in_folder, run, side_by_side
+from bench.spice import ROOT, Corner, SimulationError, cpu_seconds, deck, figure, in_folder, run, side_by_side
 import measure
 from measure.loop import (agreement_pct, average_power, count_error, cycle_charges, drift, edge_lock_point,
                           fast_ripple, lock_offset, lock_vctrl, opposes, period_at, settled_errors, tuning_fit)
@@ -589,7 +589,7 @@ def main(settling_only=False):
 def loop_bench(corner, jobs, settling_only):
     block = Blocks(corner, jobs)
     points = block.lock_points()
-    cpu_blocks = loop_full.cpu_seconds()
+    cpu_blocks = cpu_seconds()
     print(f"blocks: vmon trips {block.low_trip:.4f} and {block.high_trip:.4f} V, filter {block.r_ohm:.0f} ohm "
           f"{block.c1_f * 1e12:.2f} pF {block.c2_f * 1e12:.3f} pF, divider delay {block.delay_s * 1e12:.1f} ps, "
           f"bands {block.bands[0]} to {block.bands[-1]} at {', '.join(f'{v:.3f}' for v in block.levels)} V",
@@ -649,7 +649,7 @@ def loop_bench(corner, jobs, settling_only):
     (corner.dir / "loop_run.json").write_text(json.dumps(summary, indent=1) + "\n")
     figure("cpu_blocks_s", cpu_blocks)
     if settling_only:
-        figure("cpu_s", loop_full.cpu_seconds())
+        figure("cpu_s", cpu_seconds())
         if failed:
             raise SimulationError("settling runs not settled: " + " ".join(failed))
         return
@@ -676,7 +676,7 @@ def loop_bench(corner, jobs, settling_only):
           f"each reference edge to {RIPPLE_BEFORE * 1e9:.1f} ns before the next, less its mean over one oscillator "
           f"period; vmon and vnear sit on the same net", flush=True)
     figure("vctrl_ripple_mv", max(result["ripple_v"] for result in results.values()) * 1e3)
-    figure("cpu_s", loop_full.cpu_seconds())
+    figure("cpu_s", cpu_seconds())
     if failed:
         raise SimulationError("settling runs not settled: " + " ".join(failed))
 
@@ -723,7 +723,7 @@ def divider_states():
     figure("state_difference_ps", max(np.max(np.abs(results[(states[0], name)]["errors_s"]
                                                      - results[(states[1], name)]["errors_s"]))
                                       for name in PRESETS) * 1e12)
-    figure("cpu_s", loop_full.cpu_seconds())
+    figure("cpu_s", cpu_seconds())
 
 
 if __name__ == "__main__":

@@ -2,12 +2,11 @@
 
 import json
 import re
-import resource
 import sys
 
 import numpy as np
 
-from bench.spice import ROOT, Corner, SimulationError, deck, figure, read_table, run
+from bench.spice import ROOT, Corner, SimulationError, cpu_seconds, deck, figure, read_table, run
 import measure
 from measure.loop import average_power, settled_errors, solve_lock
 
@@ -224,12 +223,6 @@ def write_plot_data(folder, time, vctrl, ref_edges, errors):
                header="time_s,vctrl_mean_v,vctrl_min_v,vctrl_max_v", comments="")
     np.savetxt(folder / "loop_phase.csv", np.column_stack((ref_edges, errors)), delimiter=",",
                header="ref_edge_s,phase_error_s", comments="")
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():

@@ -9,7 +9,7 @@ from scipy.interpolate import PchipInterpolator
 from bench import blocks
 from bench.loop import varactor_plate
 from bench.noise import jitter_estimate, log, ngspice_cpu, oscillator_point, report, timed
-from bench.spice import Corner, SimulationError, deck, figure, in_folder, read_table, run
+from bench.spice import Corner, SimulationError, cpu_seconds, deck, figure, in_folder, read_table, run
 from bench.window import window_trips
 import measure
 from measure.loop import settled_frequency
@@ -385,6 +385,7 @@ def main():
     if failures:
         raise SimulationError(f"lock time: checks failed in {', '.join(failures)}")
     figure("lock_us", seconds * 1e6)
+    figure("cpu_s", cpu_seconds())
 
 
 

@@ -1,7 +1,7 @@
 """The oscillator at one corner: tuning of every band, bias settling, stress, start-up and pushing."""
 
-import resource
 import sys
+from functools import partial
 
 import numpy as np
 
@@ -12,7 +12,11 @@ from measure.tank import Role
 
 DAC_CODE = 8
 BANDS = 16
-BANDS_PER_DECK = 16
+
+# The sweep runs as two decks side by side. One deck of sixteen bands took 11 to 13 minutes of CPU and timed
+# out on slower machines. Each deck starts from rest and the core-gate filters take about 200 ns to settle, so
+# a deck that started at band 12 left its first windows outside the settle tolerance at ss.
+BANDS_PER_DECK = 8
 
 # vmon offset allowance, an estimate: the window is narrowed by this much at each end
 VMON_ALLOWANCE = 0.02
@@ -124,12 +128,6 @@ class TankDevices:
                 f"core fingers {counts}")
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def vmon_trips(corner):
     body = f"""
 vdd vdd 0 {corner.vdd}
@@ -165,12 +163,14 @@ def schedule(bands, vlevels):
     """Band and vctrl segments (start, stop, band, vctrl, measured) of one deck, serpentine over vctrl.
 
     The bands only rise, because a bank element that opens must charge its plates to vmid from the
-    22 ua pull-up of the vmid follower, which takes about 5 ns an element.
+    22 ua pull-up of the vmid follower, which takes about 5 ns an element. Even bands take the levels
+    upwards and odd bands downwards, so every band meets its levels in the same order however the
+    sweep is cut into decks.
     """
     segments = []
     time = START_NS
-    for index, band in enumerate(bands):
-        order = vlevels if index % 2 == 0 else vlevels[::-1]
+    for band in bands:
+        order = vlevels if band % 2 == 0 else vlevels[::-1]
         for position, v in enumerate(order):
             settle = LEVEL_SETTLE_NS + (BAND_SETTLE_NS if position == 0 else 0.0)
             segments.append((time, time + settle + LEVEL_MEASURE_NS, band, v, time + settle))
@@ -407,9 +407,17 @@ def main():
     stress = {"sat": [], "pair": [], "amplitude": [], "current": []}
     by_band = {"current": {}, "conduction": {}, "device": {}}
     tank_pairs = {edge: {group: [] for group in tank.groups} for edge in edge_levels}
+
+    # band decks and the tank at rest side by side, each in a folder of its own
+    jobs = []
     for first in range(0, BANDS, BANDS_PER_DECK):
-        bands = list(range(first, first + BANDS_PER_DECK))
-        table, segments = run_deck(corner, f"osc_{first}", bands, vlevels, tank)
+        name = f"osc_{first}"
+        bands = list(range(first, min(first + BANDS_PER_DECK, BANDS)))
+        jobs.append(partial(run_deck, spice.in_folder(corner, name), name, bands, vlevels, tank))
+    jobs.append(partial(rest_deck, spice.in_folder(corner, "rest"), hold_v, tank))
+    *sweeps, rest = spice.side_by_side(jobs, len(jobs))
+
+    for table, segments in sweeps:
         time = column(table, "time")
         vdiff = column(table, "v(outp)") - column(table, "v(outn)")
         settled = settled_values(table)
@@ -488,16 +496,14 @@ def main():
     overlaps = measure_osc.overlap_pct(band_low, band_high, hold_f)
     fmin, fmax = measure_osc.tuning_range(band_low, band_high)
 
-    # small-signal tank at rest
-    rest = rest_deck(corner, hold_v, tank)
-
     # supply pushing at the band nearest 4.0 GHz
     # Both runs start the same way, so their bias nodes carry nearly the same start-up offset. The slope
     # needs only that the two offsets agree, and it is withheld when they do not.
     push_band = int(np.argmin(np.abs(np.array(hold_f) - PUSHING_TARGET_HZ)))
     supplies = [corner.vdd - PUSHING_STEP_V, corner.vdd + PUSHING_STEP_V]
-    pushed = [pushing_deck(corner, push_band, hold_v, supply, f"pushing_{index}")
-              for index, supply in enumerate(supplies)]
+    names = [f"pushing_{index}" for index in range(len(supplies))]
+    pushed = spice.side_by_side([partial(pushing_deck, spice.in_folder(corner, name), push_band, hold_v, supply, name)
+                                 for name, supply in zip(names, supplies)], len(supplies))
     push_f = [f for f, _ in pushed]
     push_difference = {node: pushed[1][1][node] - pushed[0][1][node] for node in TOLERANCE_V}
     push_node, push_offset, push_share = measure_osc.worst_offset(push_difference, TOLERANCE_V)
@@ -601,7 +607,7 @@ def main():
     spice.figure("pushing_settle_vr_mv", push_difference["xtank.vr"] * 1e3)
     if push_share <= 1:
         spice.figure("pushing_mhz_per_v", measure_osc.pushing(supplies, push_f) / 1e6)
-    spice.figure("cpu_s", cpu_seconds())
+    spice.figure("cpu_s", spice.cpu_seconds())
 
     # the withheld figures leave their rows unmeasured, and the other figures stand
     problems = [f"band {band} at vctrl {v:.3f} V: {node} {offset * 1e3:+.1f} mV from its operating point"

@@ -1,13 +1,12 @@
 """Pump bench: currents and trim over the vmon window, PFD overlap and lock offset, disabled pump, hold, vmon
 trip points, and the reference spur at the lock point of highest oscillator gain."""
 
-import resource
 import sys
 
 import numpy as np
 
 from bench.blocks import LANE_PIN, pwl, tuning_schedule
-from bench.spice import Corner, SimulationError, deck, figure, read_table, run
+from bench.spice import Corner, SimulationError, cpu_seconds, deck, figure, read_table, run
 import measure
 from measure import trip_point
 from measure.loop import settled_frequency
@@ -366,8 +365,7 @@ def main():
     figure("ripple_uv", amplitude * 1e6)
     figure("spur_dbc", spur_dbc(kvco, amplitude, fref))
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# ngspice cpu {usage.ru_utime + usage.ru_stime:.1f} s", file=sys.stderr)
+    figure("cpu_s", cpu_seconds())
 
 
 if __name__ == "__main__":

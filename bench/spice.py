@@ -3,6 +3,7 @@
 import copy
 import os
 import re
+import resource
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -112,6 +113,13 @@ def read_table(path):
     if data.size == 0 or data.shape[1] != len(names):
         raise SimulationError(f"{path}: {data.shape[1] if data.size else 0} columns for {len(names)} names")
     return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def cpu_seconds():
+    """CPU time of this bench and of every ngspice run it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def figure(name, value, digits=4):

@@ -25,7 +25,7 @@ def main():
 
     spice.figure("amplitude_vpk_diff", peak)
     spice.figure("settle_worst_mv", offset * 1e3)
-    spice.figure("cpu_s", osc.cpu_seconds())
+    spice.figure("cpu_s", spice.cpu_seconds())
     # a frequency taken off the bias point leaves the row unmeasured, as in the osc bench
     if share > 1:
         print(f"tank_osc: {node} {offset * 1e3:+.1f} mV from its operating point, fmax_ghz withheld "

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from bench.spice import Corner, SimulationError, deck, figure, read_table, run
+from bench.spice import Corner, SimulationError, cpu_seconds, deck, figure, read_table, run
 import measure
 from measure.pump import capacitance
 from measure.window import hysteresis, separations, trips, value_at
@@ -84,6 +84,7 @@ def main():
     figure("vmon_ua", currents["vmon"] * 1e6)
     figure("vnear_ua", currents["vnear"] * 1e6)
     figure("vnear_cvctrl_ff", input_capacitance(corner) * 1e15)
+    figure("cpu_s", cpu_seconds())
 
 
 if __name__ == "__main__":

@@ -593,3 +593,110 @@ the model fitted to the extracted tank (tank extracted, other blocks schematic).
      - The ideal capacitor left the schematic with the layout, but the capacitance extraction carries the
        well overlap as a fixed capacitance. The tank's next step.
      - signoff/pending (well-junction).
+
+Review of the drawn tank and the checked loop figures
+-----------------------------------------------------
+
+A fifth review (cases R5-1 to R5-14) read the layout script and its GDS, the capacitance extraction of a
+clean-clone CI run, the loop model with its committed fits, the lock-time runs, the benches and the documents.
+It re-evaluated the committed fits in Python and took wire resistance, current density and inductance from the
+GDS by measure and formula, without new circuit simulation. The figures in the failing cases are the review's.
+R5-1 to R5-5, R5-11 and R5-12 belong to the tank's next step. Every case not repaired stands on signoff/pending
+under the key named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
+     - With wire resistance, start-up fails in bands that the range needs, not only band 15.
+     - oscillator may not start at ss after extraction
+     - Not built yet: the layout repairs of R5-2 and R5-3, the start-up step of R5-12, and the start-up gain
+       taken on a tank extracted with resistance.
+     - signoff/pending (tank-wire-resistance).
+   * - R5-2
+     - The core's supply enters at the far corner of the cell (about 70 mV lost at 3.4 mA), the replicas tap
+       the rails about 200 um away, and there is no decoupling near the core.
+     - a bias error and a supply path no bench sees
+     - Not built yet: supply pins or a wide pair beside the core, replica rails from the core's source straps,
+       at least 20 pF of decoupling within about 20 um.
+     - signoff/pending (supply-route).
+   * - R5-3
+     - The pmos pair's current runs along a 1.2 um met1 strap and one row of 6 via2 at or above the kit's
+       average current limit at 90 C.
+     - a reliability failure at temperature
+     - Not built yet: straps and via arrays sized for the core's current at 125 C, the worst density printed
+       by the layout script.
+     - signoff/pending (electromigration).
+   * - R5-4
+     - The coil's leads and the bus pair add about 0.09 to 0.13 nH in series with the coil, while
+       tank_range_high has 2.5 % of margin at ss.
+     - range_high may fail on silicon
+     - Not built yet: the lead and bus inductance in spice/coil.sp and at least 4 % of range margin at ss.
+     - signoff/pending (coil-lead-inductance, tank-bus-inductance).
+   * - R5-5
+     - The replicas sit 100 to 110 um from the core as single narrow fingers with no dummies, and nothing
+       runs the start-up gain over mismatch.
+     - the bias ratio drifts
+     - Not built yet: replicas beside their core pairs with dummies, and a fixed-seed mismatch run.
+     - signoff/pending (replica-matching).
+   * - R5-6
+     - The lock cases take each band at three reference frequencies and the two trips, and miss the worst
+       case between them.
+     - the rows miss their own worst case
+     - Not built yet: evaluation and trim fit over a sweep of every band's whole lock range.
+     - signoff/pending (lock-range-sweep).
+   * - R5-7
+     - No trim code gives 55 deg in band 0 at ss, and the trim table has no fixed point.
+     - phase_margin cannot be met by any table
+     - Not built yet: the gain spread cured at its source (R5-11), curve codes fixed or iterated.
+     - signoff/pending (trim-fixed-point).
+   * - R5-8
+     - lock_us is the logic's cycle count, 0.79 us under the limit, and cannot fail on a slow loop.
+     - a lock-time row blind to the loop
+     - Not built yet: acquisition wait back to 128 cycles, lock_us with its parts, a slow-loop case.
+     - signoff/pending (lock-time-margin).
+   * - R5-9
+     - The jitter search never takes the narrowest loops at the low trip.
+     - jitter not at the worst case
+     - Not built yet: oscillator and bias noise at the narrowest case near each trip.
+     - signoff/pending (jitter-low-trip).
+   * - R5-10
+     - agreement_pct checks trim 8 at the centre lock point only.
+     - the rows' extreme cases are never checked on transistors
+     - Not built yet: settling and agreement runs at TRIM_TABLE's code at the centre and widest-loop cases.
+     - signoff/pending (agreement-cases).
+   * - R5-11
+     - Within a band, pump gain times Kvco spreads 4.7 to 8.8 to 1, more than a second-order filter holds
+       at 55 deg.
+     - bandwidth_low, bandwidth_high and phase_margin
+     - Not built yet: staggered varactor slices for a Kvco flat within 1.27 over the window.
+     - signoff/pending (kvco_flatness, bandwidth_low, bandwidth_high, phase_margin).
+   * - R5-12
+     - Neither class-C route reaches a start-up gain of 1.5 at ss at its steady current.
+     - tank_startup margin
+     - Not built yet: a start-up step during the start-up wait.
+     - signoff/pending (startup-gain).
+   * - R5-13
+     - CI had no margin for a slower machine. On an 8-core machine about 2 to 2.7 times slower per process,
+       a clean-clone CI run ended SIGNOFF FAIL after 79 minutes, with the osc bench (16 bands in one deck of
+       11 to 13 minutes of CPU, 30 minutes declared) timed out at every corner, the pump bench at two and the
+       model bench at ff.
+     - CI refuses good work
+     - Each bench declares minutes of at least three times its CPU at its slowest corner in the CI run that
+       the README quotes, and every bench prints its CPU as cpu_s. The osc bench's sweep runs as two decks
+       of eight bands side by side with the tank-at-rest run, and the two pushing runs side by side (design
+       failure note, CI on a slower machine).
+     - Two clean-clone CI runs, one as CI runs it and one restricted to four cores, with each bench's CPU
+       and the whole run's CPU in the README (CI time).
+   * - R5-14
+     - Records that are not true: fit stamps, the lock plot's label, the full-loop configuration on the
+       schematic tank, the fb2 reset, and three failure notes without fix or pending row.
+     - a reader is misled
+     - Not built yet.
+     - signoff/pending (records).

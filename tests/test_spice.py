@@ -1,5 +1,8 @@
 import os
 import stat
+import subprocess
+import sys
+import time
 import warnings
 from pathlib import Path
 
@@ -245,3 +248,29 @@ def test_side_by_side_raises_a_failed_job():
 
     with pytest.raises(SimulationError, match="no data file"):
         spice.side_by_side([lambda: 1, fails], 2)
+
+
+# cpu_seconds
+
+BURN_CHILD = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.4:\n    pass\n"
+
+
+def burn(seconds):
+    start = time.process_time()
+    while time.process_time() - start < seconds:
+        pass
+
+
+def test_cpu_seconds_counts_finished_children():
+    before = spice.cpu_seconds()
+    subprocess.run([sys.executable, "-c", BURN_CHILD], check=True)
+    spent = spice.cpu_seconds() - before
+    assert 0.4 <= spent < 0.8
+
+
+def test_cpu_seconds_counts_own_time():
+    before = spice.cpu_seconds()
+    burn(0.3)
+    spent = spice.cpu_seconds() - before
+    assert 0.3 <= spent < 0.5
+
