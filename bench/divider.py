@@ -1,6 +1,5 @@
 """Feedback divider bench."""
 
-
 import numpy as np
 
 from bench import spice

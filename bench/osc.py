@@ -14,8 +14,8 @@ DAC_CODE = 8
 BANDS = 16
 
 # The sweep runs as two decks side by side. One deck of sixteen bands took 11 to 13 minutes of CPU and timed
-# out on slower machines. Each deck starts from rest and the core-gate filters take about 200 ns to settle, so
-# a deck that started at band 12 left its first windows outside the settle tolerance at ss.
+# out on slower machines. Each deck starts from rest, and the core gates' shared filter nodes fn and fp settle
+# in about 200 ns, so a deck that started at band 12 left its first windows outside the settle tolerance at ss.
 BANDS_PER_DECK = 8
 
 # vmon offset allowance, an estimate: the window is narrowed by this much at each end
@@ -176,6 +176,11 @@ def schedule(bands, vlevels):
             segments.append((time, time + settle + LEVEL_MEASURE_NS, band, v, time + settle))
             time += settle + LEVEL_MEASURE_NS
     return segments, time
+
+
+def sweep_decks():
+    """The bands of each deck of the sweep, in order."""
+    return [list(range(first, min(first + BANDS_PER_DECK, BANDS))) for first in range(0, BANDS, BANDS_PER_DECK)]
 
 
 def pwl(points):
@@ -410,9 +415,8 @@ def main():
 
     # band decks and the tank at rest side by side, each in a folder of its own
     jobs = []
-    for first in range(0, BANDS, BANDS_PER_DECK):
-        name = f"osc_{first}"
-        bands = list(range(first, min(first + BANDS_PER_DECK, BANDS)))
+    for bands in sweep_decks():
+        name = f"osc_{bands[0]}"
         jobs.append(partial(run_deck, spice.in_folder(corner, name), name, bands, vlevels, tank))
     jobs.append(partial(rest_deck, spice.in_folder(corner, "rest"), hold_v, tank))
     *sweeps, rest = spice.side_by_side(jobs, len(jobs))

@@ -116,7 +116,7 @@ def read_table(path):
 
 
 def cpu_seconds():
-    """CPU time of this bench and of every ngspice run it has waited for."""
+    """CPU time of this process and of every child process it has waited for."""
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

@@ -2,8 +2,6 @@
 
 import sys
 
-import numpy as np
-
 from bench.spice import Corner, SimulationError, cpu_seconds, deck, figure, read_table, run
 import measure
 from measure.pump import capacitance

@@ -669,7 +669,8 @@ under the key named in the last column.
    * - R5-10
      - agreement_pct checks trim 8 at the centre lock point only.
      - the rows' extreme cases are never checked on transistors
-     - Not built yet: settling and agreement runs at TRIM_TABLE's code at the centre and widest-loop cases.
+     - Not built yet: settling and agreement runs at TRIM_TABLE's code at the centre lock point and at the
+       pm_min and bw_max cases.
      - signoff/pending (agreement-cases).
    * - R5-11
      - Within a band, pump gain times Kvco spreads 4.7 to 8.8 to 1, more than a second-order filter holds

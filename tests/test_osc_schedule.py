@@ -12,11 +12,13 @@ def level_orders(segments):
     return orders
 
 
-def test_split_decks_keep_each_band_level_order():
+@pytest.mark.parametrize("per_deck", [osc.BANDS_PER_DECK, 5, 3])
+def test_split_decks_keep_each_band_level_order(monkeypatch, per_deck):
+    monkeypatch.setattr(osc, "BANDS_PER_DECK", per_deck)
     whole, _ = osc.schedule(list(range(osc.BANDS)), LEVELS)
     split = {}
-    for first in range(0, osc.BANDS, osc.BANDS_PER_DECK):
-        segments, _ = osc.schedule(list(range(first, first + osc.BANDS_PER_DECK)), LEVELS)
+    for bands in osc.sweep_decks():
+        segments, _ = osc.schedule(bands, LEVELS)
         split |= level_orders(segments)
     assert split == level_orders(whole)
     assert split[4] == LEVELS
@@ -46,7 +48,12 @@ def test_deck_timing():
         2 * (osc.BAND_SETTLE_NS + len(LEVELS) * (osc.LEVEL_SETTLE_NS + osc.LEVEL_MEASURE_NS)), rel=1e-12, abs=0)
 
 
-def test_decks_cover_every_band_once():
-    bands = [band for first in range(0, osc.BANDS, osc.BANDS_PER_DECK)
-             for band in range(first, min(first + osc.BANDS_PER_DECK, osc.BANDS))]
-    assert bands == list(range(osc.BANDS))
+def test_decks_cover_every_band_once_in_order():
+    decks = osc.sweep_decks()
+    assert [band for bands in decks for band in bands] == list(range(osc.BANDS))
+    assert [bands[0] for bands in decks] == [0, 8]
+
+
+def test_uneven_decks_end_at_the_last_band(monkeypatch):
+    monkeypatch.setattr(osc, "BANDS_PER_DECK", 5)
+    assert osc.sweep_decks() == [[0, 1, 2, 3, 4], [5, 6, 7, 8, 9], [10, 11, 12, 13, 14], [15]]

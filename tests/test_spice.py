@@ -233,8 +233,6 @@ def test_in_folder_moves_only_the_folder(tmp_path):
 
 
 def test_side_by_side_keeps_the_order_of_the_jobs():
-    import time
-
     def job(value, pause):
         time.sleep(pause)
         return value

@@ -16,7 +16,7 @@ aubclk is a 4.0 GHz integer-N charge-pump PLL in sky130 at 1.8 V. It makes the f
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit 16a9fe7 on a clean clone (2026-12-22, empty HOME, `signoff run signoff/aubclk.toml`: spec in 1701 s and faults in 57 s; the whole `.ci/run` took 30.4 minutes on 8 cores), from the bench in the last column at tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). The commits after it change only docs, plots, a comment and the reasons on the pending list. `signoff sim signoff/aubclk.toml BENCH --corner CORNER` gives the same figures for one bench and corner. Every bench simulates the tank extracted from its layout (Magic, wiring capacitance only) and the other blocks as schematics (hand-written SPICE of kit devices with estimated wire loads), which signoff reports as run on the schematic because not every block is drawn. The decks take ngspice's KLU solver, and its default sparse solver where they run a noise analysis, which KLU refuses; KLU takes the same time points and agreed with the sparse solver to about 1e-5 of a swing on a tuning deck and a whole-pll deck, in 15 to 20 % less CPU. Model figures come from the z-domain loop fitted at that corner to the model bench's own block runs. Jitter and phase noise are estimates from .noise at the oscillator cycle's bias points and the ISF of 20 charge kicks in one transient, not from a noise transient. The loop bench's rows name the run that made them (settling or transistor).
+Every figure below comes from the `.ci/run` of commit 31c8c89 on a clean clone (2026-12-22, empty HOME, `signoff run signoff/aubclk.toml`: spec in 2349 s and faults in 60 s; the whole `.ci/run` took 41.4 minutes on 8 cores), from the bench in the last column at tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). Its values.csv is the same as that of the `.ci/run` of cdd289d before it, row for row, except three osc rows (band_reach_above, kvco_least and kvco_flatness), which moved in the fourth digit when the osc sweep was cut into two decks (CI time, below). The commits after it change no deck. `signoff sim signoff/aubclk.toml BENCH --corner CORNER` gives the same figures for one bench and corner. Every bench simulates the tank extracted from its layout (Magic, wiring capacitance only) and the other blocks as schematics (hand-written SPICE of kit devices with estimated wire loads), which signoff reports as run on the schematic because not every block is drawn. The decks take ngspice's KLU solver, and its default sparse solver where they run a noise analysis, which KLU refuses; KLU takes the same time points and agreed with the sparse solver to about 1e-5 of a swing on a tuning deck and a whole-pll deck, in 15 to 20 % less CPU. Model figures come from the z-domain loop fitted at that corner to the model bench's own block runs. Jitter and phase noise are estimates from .noise at the oscillator cycle's bias points and the ISF of 20 charge kicks in one transient, not from a noise transient. The loop bench's rows name the run that made them (settling or transistor).
 
 | Row (figure) | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -90,9 +90,9 @@ The project's own configuration adds rows from the design review, the pump, the 
 | Row (figure) | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | band_reach_below (reach_min_below_steps) | at least 1.1 steps | 2.153 | 1.791 | 2.486 | osc |
-| band_reach_above (reach_min_above_steps) | at least 1.1 steps | 1.743 | 1.588 | 1.98 | osc |
-| kvco_least (kvco_mhz_per_v) | at least 120 MHz/V | 171.6 | 165.6 | 184.2 | osc |
-| kvco_flatness (kvco_ratio), pending, greatest over least Kvco over the whole vmon window of each band | at most 1.27 | 5.095 | 4.879 | 5.844 | osc |
+| band_reach_above (reach_min_above_steps) | at least 1.1 steps | 1.744 | 1.585 | 1.978 | osc |
+| kvco_least (kvco_mhz_per_v) | at least 120 MHz/V | 171.4 | 164.8 | 184.1 | osc |
+| kvco_flatness (kvco_ratio), pending, greatest over least Kvco over the whole vmon window of each band | at most 1.27 | 5.056 | 4.812 | 5.802 | osc |
 | tank_amplitude (amplitude_max_vpk_diff), pending | at most 1.3 V | 1.676 | 1.523 | 1.792 | osc |
 | tank_saturation (sat_margin_v), pending | at least 0 V | -0.2394 | -0.2658 | -0.1746 | osc |
 | tank_stress (vmax_pair_v), core | at most 1.95 V | 1.808 | 1.69 | 1.922 | osc |
@@ -112,7 +112,7 @@ The project's own configuration adds rows from the design review, the pump, the 
 | window_inner_high (inner_high_mv) | 60 to 140 mV | 105 | 87 | 125 | window |
 | temperature_drift (reach_min_steps), the least reach left inside the vmon window with the band frozen from -40 to 125 C and back | at least 0 steps | 0.802 | 0.8847 | 1.092 | drift |
 
-The tank is voltage-limited rather than current-limited. Its core devices conduct for up to 54.49, 59.43 and 55.52 % of the period at tt, ss and ff (osc bench, conduction_pct, largest device over the bands), and the tank draws 3.811 mA at tt. Of that, about 0.3 mA feeds the two pmos followers that hold the varactor gate bias and the bank supply and the 44 uA reference of the varactor follower's pull-up, and about 0.15 mA the nmos follower that holds the varactors' isolated p-well near 0.42 V. The well keeps every fet on the tank nodes under 1.95 V (tank_stress_all), and the replicas run at 0.65 of the bias current so that every band starts from rest at every corner (tank_startup). A 0.5 kohm resistor between vctrl and the varactors takes the ripple at twice the oscillator frequency on vctrl, which vmon and vnear share, from 98 mV to 14.23 mV peak to peak at tt (loop bench, vctrl_ripple_mv: 14.23, 9.075 and 20.52 mV at tt, ss and ff), and the filter's c2 plate was cut to 0.36 pF for the larger vctrl load. A third attempt at a current-limited class-C core was built and measured but withdrawn, because it broke rows of the loop that are met here. Its netlist is in commit 06c5600, and its figures and the reasons are in doc/failures/vco-class-c-third-attempt.md. The PFD and pump carry a reset chain of two minimum-length inverters with full-swing tapered drivers, switches parked when the pump is disabled, hold by a switched divider, and a two-stage dump buffer that follows vctrl over the whole vmon window. The pump bench's lock offset stays within 9.9 ps at 0.35 V, vdd/2 and vdd - 0.35 V at every corner (static_offset_ps, 9.854 ps at ss), though the static up and down currents still part by about 6 % at the window ends (doc/failures/pump-dump-buffer-range.md, pending). The pump bench takes ref_spur at the lock point of highest gain, with the oscillator running and the feedback at the pump's lock offset. The osc bench also prints the supply pushing (-136.5, -129.5 and -150.4 MHz/V at the band nearest 4.0 GHz at tt, ss and ff) and the loaded Q of everything but the core (6.845, 6.473 and 7.015 at its lowest, held down by the varactor gate resistors, pending as bias-loading). vmon's high comparator, an nfet pair under an lvt pfet mirror with a gain stage, trips within 1 mV of its tap, vdd - 0.35 V, at every corner from -40 to 125 C (doc/failures/vmon-high-hot.md). At ff that puts the top of the window where Kvco falls to about 29 MHz/V, and the loop filter's C1 was raised from 30 to 37.5 pF to keep the phase margin there (doc/failures/loop-filter-high-trip-margin.md). The review's cases and their status are in doc/design_review.rst, and the crossing runs in doc/crossings.rst. The plots are doc/plots/tuning_tt.png (osc bench at tt), doc/plots/lock_tt.png (the loop bench's centre settling run at tt) and doc/plots/phase_noise_tt.png (model bench at tt, estimate), all from the CI run above.
+The tank is voltage-limited rather than current-limited. Its core devices conduct for up to 54.55, 59.25 and 55.53 % of the period at tt, ss and ff (osc bench, conduction_pct, largest device over the bands), and the tank draws 3.812 mA at tt. Of that, about 0.3 mA feeds the two pmos followers that hold the varactor gate bias and the bank supply and the 44 uA reference of the varactor follower's pull-up, and about 0.15 mA the nmos follower that holds the varactors' isolated p-well near 0.42 V. The well keeps every fet on the tank nodes under 1.95 V (tank_stress_all), and the replicas run at 0.65 of the bias current so that every band starts from rest at every corner (tank_startup). A 0.5 kohm resistor between vctrl and the varactors takes the ripple at twice the oscillator frequency on vctrl, which vmon and vnear share, from 98 mV to 14.23 mV peak to peak at tt (loop bench, vctrl_ripple_mv: 14.23, 9.075 and 20.52 mV at tt, ss and ff), and the filter's c2 plate was cut to 0.36 pF for the larger vctrl load. A third attempt at a current-limited class-C core was built and measured but withdrawn, because it broke rows of the loop that are met here. Its netlist is in commit 06c5600, and its figures and the reasons are in doc/failures/vco-class-c-third-attempt.md. The PFD and pump carry a reset chain of two minimum-length inverters with full-swing tapered drivers, switches parked when the pump is disabled, hold by a switched divider, and a two-stage dump buffer that follows vctrl over the whole vmon window. The pump bench's lock offset stays within 9.9 ps at 0.35 V, vdd/2 and vdd - 0.35 V at every corner (static_offset_ps, 9.854 ps at ss), though the static up and down currents still part by about 6 % at the window ends (doc/failures/pump-dump-buffer-range.md, pending). The pump bench takes ref_spur at the lock point of highest gain, with the oscillator running and the feedback at the pump's lock offset. The osc bench also prints the supply pushing (-136.5, -129.5 and -150.4 MHz/V at the band nearest 4.0 GHz at tt, ss and ff) and the loaded Q of everything but the core (6.845, 6.473 and 7.015 at its lowest, held down by the varactor gate resistors, pending as bias-loading). vmon's high comparator, an nfet pair under an lvt pfet mirror with a gain stage, trips within 1 mV of its tap, vdd - 0.35 V, at every corner from -40 to 125 C (doc/failures/vmon-high-hot.md). At ff that puts the top of the window where Kvco falls to about 29 MHz/V, and the loop filter's C1 was raised from 30 to 37.5 pF to keep the phase margin there (doc/failures/loop-filter-high-trip-margin.md). The review's cases and their status are in doc/design_review.rst, and the crossing runs in doc/crossings.rst. The plots are doc/plots/tuning_tt.png (osc bench at tt), doc/plots/lock_tt.png (the loop bench's centre settling run at tt) and doc/plots/phase_noise_tt.png (model bench at tt, estimate), all from the CI run above.
 
 ## Layout
 
@@ -122,7 +122,7 @@ The two tank nodes are met4 buses that run from the coil's terminals at the left
 
 signoff/tank.toml is the tank's configuration of kind analog. It lists the tank with its layout and the coil, bias DAC, output buffers, div_cml and cml2cmos as schematics, and its one row, tank_range_high, holds band 0 at vctrl = vdd - 0.35 V to at least 4.10 GHz. The bench tank_osc (bench/tank_osc.py) runs that band with the osc bench's loads and DAC code for 51.5 ns and withholds fmax_ghz unless every slow bias node sits within the osc bench's tolerance of its operating point. The benches find the tank's fets by role in the netlist that signoff hands them (kit model and the nets of drain, gate, source and body), so the same benches run on the schematic and on the extraction, where each finger is a device of its own. The two pairs of replica nodes that LVS cannot tell apart (dn1 and dn2, dp1 and dp2) carry labels, so that the extraction keeps their names.
 
-| Check (signoff/tank.toml, `.ci/run` of commit 16a9fe7) | Result |
+| Check (signoff/tank.toml, `.ci/run` of commit 31c8c89) | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
 | LVS, Magic and netgen | match |
@@ -146,6 +146,27 @@ Extraction moved the oscillator by about 9 %, mostly through the wiring on the t
 | loop power_mw and phase_error_ps, tt | 13.28 and 8.156 | 12.89 and 6.379 |
 
 The start-up gain lost most, because the extraction adds wiring to the core's gates and drains. A review of the layout against the plan, with a scratch run of Magic's resistance extraction that the sign-off does not make, found that with wire resistance band 15 still does not start at tt or ss; that and the bus inductance stand on signoff/pending (doc/design_review.rst, layout review). The osc bench waits 3 ns at each level and the loop bench's settling run may double twice on the extracted tank (doc/failures/tank-extracted-settling.md). Each finger being a device of its own, the extracted tank took the osc bench at tt from 327 s to 737 s of CPU and the loop bench at tt from 940 s to 1802 s (the schematic runs above against the `.ci/run` of 877230f, which took 33.4 minutes in all). With the model bench's charge curves and jitter cases, the osc bench's whole-window levels, the loop bench's control run and the drift bench added, the `.ci/run` of a8326e3 took 56 minutes on this machine. The oscillator's own noise at one lock point in place of three, the divider sweep between 2 and 8 GHz and the KLU solver brought the `.ci/run` of 16a9fe7 to 30.4 minutes, with the loop bench at tt taking 1390 s of ngspice CPU and the osc bench 663.9 s.
+
+## CI time
+
+signoff runs as many benches at once as it may use cores, and each bench runs its independent decks side by side, one ngspice thread a deck and a folder each. A bench's minutes in signoff/aubclk.toml is a wall-clock time-out. It is at least three times the CPU of the bench's slowest corner in the run below, so a machine three times slower still finishes it, and no less than about four times the most that any CI run here has taken. Every bench prints its CPU as cpu_s, its own and its child processes' (the logic bench from its own start). The osc bench runs its sixteen bands as two decks of eight side by side with the tank-at-rest run, and its two supply-pushing runs side by side. More cuts would start the upper bands from rest too soon after the start-up kick, which the core gates' filter nodes fn and fp hold for about 200 ns, and at ss the bench then withheld its frequency figures (doc/failures/ci-slower-machine.md).
+
+| Bench | CPU at tt, s | ss | ff | wall at the slowest corner, s | minutes |
+|---|---|---|---|---|---|
+| loop | 1593 | 1394 | 2161 | 1239 | 165 |
+| osc | 1234 | 1151 | 1395 | 1031 | 95 |
+| model | 998.8 | 972.6 | 1104 | 1101 | 75 |
+| drift | 686.9 | 542.1 | 805.6 | 726 | 75 |
+| pump | 712.6 | 589.7 | 648.3 | 1079 | 50 |
+| divider | 86.1 | 151.8 | 85.3 | 211 | 15 |
+| logic (tt only) | 48.8 | | | 58 | 15 |
+| buffer, a run (3 corners and 30 samples at tt, the samples 11.6 to 20.0 s) | 15.1 | 13.0 | 15.9 | 29 | 10 |
+| window | 14.0 | 15.7 | 16.1 | 21 | 5 |
+| tank_osc (signoff/tank.toml) | 45.7 | 40.9 | 46.0 | 46 | 10 |
+
+The figures come from the `.ci/run` of commit 31c8c89 quoted above (cpu_s, and wall time from each command's log). The whole `.ci/run` took 41.4 minutes and 286.7 minutes of CPU (283.7 user and 3.0 system, from bash's `times` after it), against 38.4 minutes and 270.5 minutes for cdd289d with the osc bench in one deck on the same machine the same day. The wall time of a run is set by the loop bench, which signoff starts only after the osc, model, pump and buffer runs that come before it in the rows, 18.4 minutes in, and which then took 20.7 minutes at ff. Machines of this kind differ two to three times in speed from one run to the next, and within that run too: the pump bench at tt took 713 s of CPU against 504 s of ngspice CPU in the run of cdd289d, while the loop and drift benches, which ran later, took 20 and 26 % less than there.
+
+Two cores would need at least 143 minutes for 286.7 minutes of CPU even with neither core ever idle, so CI does not fit two cores in 120 minutes on a machine of this speed. It would need about 16 % less CPU here, and on a machine 2 to 2.7 times slower per process 2.4 to 3.2 times less. The loop bench (86 minutes of CPU over three corners), the osc bench (63) and the model bench (51) are the largest shares.
 
 ## Tools
 
