@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/aubclk.toml
 
-.PHONY: setup build layout layout-plot test lock full-loop loop-states drift tuning gmid signoff
+.PHONY: setup build layout layout-plot test lock full-loop loop-states drift tuning gmid signoff flow registers
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -22,6 +22,11 @@ layout-plot: layout
 
 test: setup
 	$(PYTHON) -m pytest -q tests
+
+# the C bring-up routine as a shared library, with the flags of the logic bench's own build
+.PHONY: sw
+sw:
+	$(PYTHON) -m tb.bringup build/sw
 
 # signoff sim exits 1 while a loop row is pending, so the plot is drawn whenever the run left its data
 lock: layout
@@ -57,6 +62,14 @@ crossings: layout
 
 gmid:
 	$(PYTHON) gmid/sweep.py --out gmid/tables
+
+# the logic through the OpenROAD flow into build/flow, timed at the slow and fast corners
+flow: setup
+	$(PYTHON) -m flow.run
+
+# the register package, the bench's map, the C header and the datasheet's table from rtl/registers.toml
+registers:
+	$(PYTHON) rtl/registers.py
 
 signoff: layout
 	signoff run $(CONFIG)

@@ -30,6 +30,7 @@ CROSSINGS = {
 BLOCKS = [
     ("output buffer", "buffer", list(CROSSINGS)),
     ("feedback divider", "divider", ["ss_cold", "ff_hot_low", "tt_rc_high", "tt_rc_low"]),
+    ("vctrl window comparators", "window", ["ss_cold", "ff_hot_low", "tt_rc_high", "tt_rc_low"]),
     ("oscillator", "osc", ["ss_cold", "ff_hot_low", "tt_rc_high", "tt_rc_low"]),
     ("pump", "pump", ["ss_cold", "ff_hot_low", "tt_rc_high", "tt_rc_low"]),
     ("loop", "loop", ["ss_cold", "ff_hot_low", "tt_rc_high", "tt_rc_low"]),

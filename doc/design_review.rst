@@ -283,8 +283,9 @@ model fitted to it; the layout review names its own runs.
 Crossing runs
 -------------
 
-The crossing runs (doc/crossings.rst) found three cases that the sign-off corners cannot show. Each is minor,
-stays on signoff/pending under crossings, and has a design failure note.
+The crossing runs (doc/crossings.rst) found four cases that the sign-off corners cannot show. Each is minor,
+and each that still stands is on signoff/pending under crossings. The runs of commit a2a19a2 take the extracted
+tank.
 
 .. list-table::
    :header-rows: 1
@@ -296,8 +297,9 @@ stays on signoff/pending under crossings, and has a design failure note.
      - Fix
      - Covered by
    * - CR-1
-     - At ss, 1.71 V and -40 C the hold leaves vctrl 22.28 mV off vdd/2 at the end of the 1.05 us start-up
-       wait, still settling (about 0.13 band step at the search's first count). It was 11.88 mV before C1 grew
+     - At ss, 1.71 V and -40 C the hold leaves vctrl 22.28 mV off vdd/2 after the 64 ref2 cycles of the
+       start-up wait at 128.1 MHz (0.999 us), still settling (about 0.14 band step at the search's first
+       count). It was 11.88 mV before C1 grew
        from 30 to 37.5 pF for the phase margin at the vmon high trip.
      - placement margin
      - Not fixed.
@@ -313,8 +315,16 @@ stays on signoff/pending under crossings, and has a design failure note.
        bench's measuring windows, so the bench withholds its frequency figures there. The withheld values
        meet range, overlap and reach.
      - tuning figures not judged at that crossing
+     - Not seen on the extracted tank with the sweep in two decks: every window settled (the varactor bias
+       within 6.945 mV) and every osc row was measured at ss, -40 C.
+     - The crossings osc run at ss, -40 C (netlists of a2a19a2).
+   * - CR-4
+     - At ss, 1.71 V and -40 C vnear's high trip falls to 1.232 V while vmon's stays at its tap, so the inner
+       window ends 146 mV below vhigh against 60 to 140 mV (window_inner_high). A locked band keeps less reach
+       before the verdict moves it, and the lock verdict needs vctrl further from the high trip.
+     - placement margin at the top of the window
      - Not fixed.
-     - The crossings osc run at ss, -40 C.
+     - The crossings window run at ss, -40 C.
 
 Layout review
 -------------
@@ -511,10 +521,15 @@ the model fitted to the extracted tank (tank extracted, other blocks schematic).
      - Model bench, with the worst case and its sources printed. tests/test_model_jitter.py fails on a factor
        of 2 or 2 pi in each referral.
    * - R4-4
-     - A stopped reference leaves lock asserted, because every flip-flop runs on ref2.
+     - A stopped reference leaves lock asserted, because every flip-flop that decides lock runs on ref2 (only
+       the Gray counter runs on fb2).
      - the link keeps a drifting clock flagged as locked
-     - Not built yet: a watchdog in the fb2 domain that drops lock and sets a sticky status bit.
-     - signoff/pending (lost-reference).
+     - Repaired. A beat flip-flop toggles on every ref2 edge, and a watchdog in the fb2 domain (with its own
+       reset synchroniser) counts 16 fb2 cycles without a change, then drops the lock output and raises
+       loss_of_lock at once. It holds the flag for 8 beats after the reference returns, so the ref2 domain
+       samples it, sets the sticky STATUS.reference_lost and repeats the bring-up with relock_on_loss.
+     - Logic bench cases reference_lost_hold and reference_lost_relock: the reference stops for 2 us after
+       lock, lock falls 324 ns later, and the loop stays unlocked or relocks as set.
    * - R4-5
      - lock_us was a fixed count of cycles and could not fail on a wrong loop. A retry from a rail settled
        after the acquisition wait.
@@ -528,9 +543,12 @@ the model fitted to the extracted tank (tank extracted, other blocks schematic).
      - The register map is typed three times, BIAS can be written while locked, LOCK accepts 16 cycles and a
        wide write wraps.
      - bring-up code and RTL can disagree
-     - Not built yet: one register description with a generator, BIAS only while idle, a least window of 64
-       and saturating writes.
-     - signoff/pending (register-description).
+     - Repaired. rtl/registers.toml describes the map once, and rtl/registers.py writes the SystemVerilog
+       package, the bench's Python map, the C header and the datasheet's register table from it. BIAS is
+       taken only while the oscillator is off, the least window is 64 cycles, and every wider write
+       saturates at its field's range.
+     - tests/test_registers.py regenerates every file and fails on a difference; the logic bench's registers
+       case writes each bad value and checks the read-back, the dac pins and a 64-cycle verdict.
    * - R4-7
      - correction_sign judged each run against the mean of both, and an earlier wrong-sign charge was taken
        out with the mean, not explained.
@@ -699,5 +717,6 @@ under the key named in the last column.
      - Records that are not true: fit stamps, the lock plot's label, the full-loop configuration on the
        schematic tank, the fb2 reset, and three failure notes without fix or pending row.
      - a reader is misled
-     - Not built yet.
-     - signoff/pending (records).
+     - The fb2 domain's reset (Gray counter and reference watchdog) is released through a synchroniser of its
+       own, and the R4-4 row says what the RTL holds. The rest is not built yet.
+     - signoff/pending (records); the logic bench's reset cases for the fb2 reset.

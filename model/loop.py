@@ -77,8 +77,11 @@ class Loop:
     def phase_error_s(self):
         return self._phase_error
 
-    def period(self):
-        """Advance one reference period; the fb rising edges in it, from its start."""
+    def period(self, reference=True):
+        """Advance one reference period; the fb rising edges in it, from its start.
+
+        With reference False the period has no reference edge, as when the reference stops.
+        """
         if not (math.isfinite(self.fref_hz) and self.fref_hz > 0):
             raise LoopError("fref_hz must be positive")
         if not 0 <= int(self.trim) < TRIM_CODES:
@@ -86,7 +89,8 @@ class Loop:
         if not self.vco_on:
             self._pending = []
         start = self._time
-        self._reference_edge(start)
+        if reference:
+            self._reference_edge(start)
         self._fb_edges = []
         self._advance(start + 1.0 / self.fref_hz)
         return [edge - start for edge in self._fb_edges]

@@ -34,14 +34,23 @@ module aubclk_ctrl
     .rst_n_sync (rst_n_sync)
   );
 
-  // fb2 domain, sampled by ref2 without a handshake
+  // fb2 domain, with its own reset release
+  logic fb2_rst_n;
+
+  aubclk_reset_sync u_fb2_reset_sync (
+    .clk        (fb2),
+    .rst_n      (rst_n),
+    .rst_n_sync (fb2_rst_n)
+  );
+
+  // fb2 count, sampled by ref2 without a handshake
   logic [COUNT_BITS-1:0] gray;
   logic [COUNT_BITS-1:0] gray_sampled;
   logic [COUNT_BITS-1:0] fb_count;
 
   aubclk_gray_counter #(.WIDTH(COUNT_BITS)) u_gray_counter (
     .clk   (fb2),
-    .rst_n (rst_n),
+    .rst_n (fb2_rst_n),
     .gray  (gray)
   );
 
@@ -61,6 +70,30 @@ module aubclk_ctrl
 
   assign fb_count = gray_to_binary(gray_sampled);
 
+  // reference watchdog: fb2 listens for a beat that toggles on every ref2 edge
+  logic beat;
+  logic reference_missing;
+  logic missing_sampled;
+
+  always_ff @(posedge ref2 or negedge rst_n_sync) begin
+    if (!rst_n_sync) beat <= 1'b0;
+    else beat <= !beat;
+  end
+
+  aubclk_watchdog u_watchdog (
+    .clk     (fb2),
+    .rst_n   (fb2_rst_n),
+    .beat    (beat),
+    .missing (reference_missing)
+  );
+
+  aubclk_sync #(.WIDTH(1)) u_missing_sync (
+    .clk   (ref2),
+    .rst_n (rst_n_sync),
+    .in    (reference_missing),
+    .out   (missing_sampled)
+  );
+
   // vctrl monitor levels
   logic [3:0] monitor;
 
@@ -72,12 +105,12 @@ module aubclk_ctrl
   );
 
   // registers
-  logic        enable, start, relock_on_loss, loss_clear;
+  logic        enable, start, relock_on_loss, loss_clear, reference_clear;
   logic        band_override_en, trim_override_en;
   logic [3:0]  band_override, trim_override;
   logic [9:0]  window;
   logic [63:0] trim_table;
-  logic        searching, search_failed, locked;
+  logic        idle, searching, search_failed, locked, loss_sticky, reference_lost;
   logic [11:0] last_count;
   logic [3:0]  band;
 
@@ -89,10 +122,12 @@ module aubclk_ctrl
     .write            (write),
     .read             (read),
     .rdata            (rdata),
+    .idle             (idle),
     .searching        (searching),
     .search_failed    (search_failed),
     .locked           (locked),
-    .loss_of_lock     (loss_of_lock),
+    .loss_of_lock     (loss_sticky),
+    .reference_lost   (reference_lost),
     .last_count       (last_count),
     .band             (band),
     .trim             (trim),
@@ -100,6 +135,7 @@ module aubclk_ctrl
     .start            (start),
     .relock_on_loss   (relock_on_loss),
     .loss_clear       (loss_clear),
+    .reference_clear  (reference_clear),
     .dac              (dac),
     .band_override_en (band_override_en),
     .band_override    (band_override),
@@ -116,6 +152,7 @@ module aubclk_ctrl
     .start            (start),
     .relock_on_loss   (relock_on_loss),
     .loss_clear       (loss_clear),
+    .reference_clear  (reference_clear),
     .band_override_en (band_override_en),
     .band_override    (band_override),
     .trim_override_en (trim_override_en),
@@ -127,15 +164,18 @@ module aubclk_ctrl
     .vhigh            (monitor[1]),
     .near_low         (monitor[2]),
     .near_high        (monitor[3]),
+    .reference_missing(missing_sampled),
     .band             (band),
     .trim             (trim),
     .vco_en           (vco_en),
     .cp_en            (cp_en),
     .hold             (hold),
+    .idle             (idle),
     .searching        (searching),
     .search_failed    (search_failed),
     .locked           (locked),
-    .loss_of_lock     (loss_of_lock),
+    .loss_of_lock     (loss_sticky),
+    .reference_lost   (reference_lost),
     .last_count       (last_count)
   );
 
@@ -144,6 +184,8 @@ module aubclk_ctrl
     assign therm[i] = (4'(i) < band);
   end
 
-  assign lock = locked;
+  // the ref2 domain stands still without its reference, so the watchdog drops lock directly
+  assign lock         = locked && !reference_missing;
+  assign loss_of_lock = loss_sticky || (reference_missing && vco_en);
 
 endmodule

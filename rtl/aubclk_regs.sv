@@ -10,10 +10,12 @@ module aubclk_regs
   input  logic        read,
   output logic [15:0] rdata,
 
+  input  logic        idle,
   input  logic        searching,
   input  logic        search_failed,
   input  logic        locked,
   input  logic        loss_of_lock,
+  input  logic        reference_lost,
   input  logic [11:0] last_count,
   input  logic [3:0]  band,
   input  logic [3:0]  trim,
@@ -22,6 +24,7 @@ module aubclk_regs
   output logic        start,
   output logic        relock_on_loss,
   output logic        loss_clear,
+  output logic        reference_clear,
   output logic [3:0]  dac,
   output logic        band_override_en,
   output logic [3:0]  band_override,
@@ -31,13 +34,25 @@ module aubclk_regs
   output logic [63:0] trim_table
 );
 
-  function automatic logic [3:0] clamp_code(input logic [7:0] value);
-    return (value > 8'd15) ? 4'd15 : value[3:0];
+  // a value wider than its field's range saturates at the range's end
+  function automatic logic [15:0] saturated(input logic [15:0] data, input int lsb, input int width,
+                                            input logic [15:0] low, input logic [15:0] high);
+    logic [15:0] value;
+    value = (data >> lsb) & 16'((32'd1 << width) - 1);
+    if (value < low) return low;
+    if (value > high) return high;
+    return value;
   endfunction
 
-  function automatic logic [9:0] clamp_window(input logic [9:0] value);
-    return (value < WINDOW_LEAST) ? WINDOW_LEAST : value;
-  endfunction
+  logic [3:0] dac_value, band_value, trim_value, table_value;
+  logic [9:0] window_value;
+
+  assign dac_value    = 4'(saturated(wdata, BIAS_DAC_LSB, BIAS_DAC_WIDTH, 16'(BIAS_DAC_MIN), 16'(BIAS_DAC_MAX)));
+  assign band_value   = 4'(saturated(wdata, BAND_OVERRIDE_LSB, BAND_OVERRIDE_WIDTH, 16'(BAND_OVERRIDE_MIN), 16'(BAND_OVERRIDE_MAX)));
+  assign trim_value   = 4'(saturated(wdata, TRIM_OVERRIDE_LSB, TRIM_OVERRIDE_WIDTH, 16'(TRIM_OVERRIDE_MIN), 16'(TRIM_OVERRIDE_MAX)));
+  assign window_value = 10'(saturated(wdata, LOCK_WINDOW_LSB, LOCK_WINDOW_WIDTH, 16'(LOCK_WINDOW_MIN), 16'(LOCK_WINDOW_MAX)));
+  assign table_value  = 4'(saturated(wdata, TRIM_TABLE_CODE_LSB, TRIM_TABLE_CODE_WIDTH, 16'(TRIM_TABLE_CODE_MIN),
+                                     16'(TRIM_TABLE_CODE_MAX)));
 
   logic       table_selected;
   logic [3:0] table_entry;
@@ -57,41 +72,47 @@ module aubclk_regs
   // control and configuration
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      enable           <= 1'b0;
-      start            <= 1'b0;
-      relock_on_loss   <= 1'b0;
+      enable           <= CTRL_ENABLE_RESET;
+      start            <= CTRL_START_RESET;
+      relock_on_loss   <= CTRL_RELOCK_ON_LOSS_RESET;
       loss_clear       <= 1'b0;
-      dac              <= BIAS_RESET;
-      band_override_en <= 1'b0;
-      band_override    <= '0;
-      trim_override_en <= 1'b0;
-      trim_override    <= TRIM_RESET;
-      window           <= WINDOW_RESET;
+      reference_clear  <= 1'b0;
+      dac              <= BIAS_DAC_RESET;
+      band_override_en <= BAND_OVERRIDE_ENABLE_RESET;
+      band_override    <= BAND_OVERRIDE_RESET;
+      trim_override_en <= TRIM_OVERRIDE_ENABLE_RESET;
+      trim_override    <= TRIM_OVERRIDE_RESET;
+      window           <= LOCK_WINDOW_RESET;
     end else begin
-      start      <= write_ctrl && wdata[CTRL_START];
-      loss_clear <= write_status && wdata[STATUS_LOSS];
+      start           <= write_ctrl && wdata[CTRL_START_LSB];
+      loss_clear      <= write_status && wdata[STATUS_LOSS_OF_LOCK_LSB];
+      reference_clear <= write_status && wdata[STATUS_REFERENCE_LOST_LSB];
       if (write_ctrl) begin
-        enable         <= wdata[CTRL_ENABLE];
-        relock_on_loss <= wdata[CTRL_RELOCK];
+        enable         <= wdata[CTRL_ENABLE_LSB];
+        relock_on_loss <= wdata[CTRL_RELOCK_ON_LOSS_LSB];
       end
-      if (write_bias) dac <= wdata[3:0];
+
+      // the replica current moves the tank's amplitude and frequency, so it is never changed under a
+      // running loop; with enable clear the sequencer goes idle on the same edge
+      if (write_bias && (idle || !enable)) dac <= dac_value;
+
       if (write_band) begin
-        band_override_en <= wdata[OVERRIDE_EN];
-        band_override    <= clamp_code(wdata[OVERRIDE_LSB +: 8]);
+        band_override_en <= wdata[BAND_OVERRIDE_ENABLE_LSB];
+        band_override    <= band_value;
       end
       if (write_trim) begin
-        trim_override_en <= wdata[OVERRIDE_EN];
-        trim_override    <= clamp_code(wdata[OVERRIDE_LSB +: 8]);
+        trim_override_en <= wdata[TRIM_OVERRIDE_ENABLE_LSB];
+        trim_override    <= trim_value;
       end
-      if (write_lock) window <= clamp_window(wdata[9:0]);
+      if (write_lock) window <= window_value;
     end
   end
 
   // trim table
-  for (genvar entry = 0; entry < 16; entry++) begin : g_table
+  for (genvar entry = 0; entry < TRIM_TABLE_COUNT; entry++) begin : g_table
     always_ff @(posedge clk or negedge rst_n) begin
-      if (!rst_n) trim_table[entry*4 +: 4] <= TRIM_RESET;
-      else if (write_table && (addr[3:0] == 4'(entry))) trim_table[entry*4 +: 4] <= wdata[3:0];
+      if (!rst_n) trim_table[entry*4 +: 4] <= TRIM_TABLE_CODE_RESET;
+      else if (write_table && (addr[3:0] == 4'(entry))) trim_table[entry*4 +: 4] <= table_value;
     end
   end
 
@@ -102,29 +123,30 @@ module aubclk_regs
     read_value = '0;
     case (addr)
       ADDR_CTRL: begin
-        read_value[CTRL_ENABLE] = enable;
-        read_value[CTRL_RELOCK] = relock_on_loss;
+        read_value[CTRL_ENABLE_LSB]         = enable;
+        read_value[CTRL_RELOCK_ON_LOSS_LSB] = relock_on_loss;
       end
-      ADDR_BIAS: read_value[3:0] = dac;
+      ADDR_BIAS: read_value[BIAS_DAC_LSB +: 4] = dac;
       ADDR_BAND: begin
-        read_value[CODE_LSB +: 4]     = band;
-        read_value[OVERRIDE_EN]       = band_override_en;
-        read_value[OVERRIDE_LSB +: 4] = band_override;
+        read_value[BAND_BAND_LSB +: 4]         = band;
+        read_value[BAND_OVERRIDE_ENABLE_LSB]   = band_override_en;
+        read_value[BAND_OVERRIDE_LSB +: 4]     = band_override;
       end
       ADDR_TRIM: begin
-        read_value[CODE_LSB +: 4]     = trim;
-        read_value[OVERRIDE_EN]       = trim_override_en;
-        read_value[OVERRIDE_LSB +: 4] = trim_override;
+        read_value[TRIM_TRIM_LSB +: 4]         = trim;
+        read_value[TRIM_OVERRIDE_ENABLE_LSB]   = trim_override_en;
+        read_value[TRIM_OVERRIDE_LSB +: 4]     = trim_override;
       end
-      ADDR_LOCK: read_value[9:0] = window;
+      ADDR_LOCK: read_value[LOCK_WINDOW_LSB +: 10] = window;
       ADDR_STATUS: begin
-        read_value[STATUS_SEARCHING]      = searching;
-        read_value[STATUS_FAILED]         = search_failed;
-        read_value[STATUS_LOCKED]         = locked;
-        read_value[STATUS_LOSS]           = loss_of_lock;
-        read_value[STATUS_COUNT_LSB +: 12] = last_count;
+        read_value[STATUS_SEARCHING_LSB]      = searching;
+        read_value[STATUS_SEARCH_FAILED_LSB]  = search_failed;
+        read_value[STATUS_LOCKED_LSB]         = locked;
+        read_value[STATUS_LOSS_OF_LOCK_LSB]   = loss_of_lock;
+        read_value[STATUS_REFERENCE_LOST_LSB] = reference_lost;
       end
-      default: if (table_selected) read_value[3:0] = table_entry;
+      ADDR_COUNT: read_value[COUNT_COUNT_LSB +: 12] = last_count;
+      default: if (table_selected) read_value[TRIM_TABLE_CODE_LSB +: 4] = table_entry;
     endcase
   end
 

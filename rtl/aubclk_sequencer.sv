@@ -8,6 +8,7 @@ module aubclk_sequencer
   input  logic                  start,
   input  logic                  relock_on_loss,
   input  logic                  loss_clear,
+  input  logic                  reference_clear,
   input  logic                  band_override_en,
   input  logic [3:0]            band_override,
   input  logic                  trim_override_en,
@@ -20,16 +21,19 @@ module aubclk_sequencer
   input  logic                  vhigh,
   input  logic                  near_low,
   input  logic                  near_high,
+  input  logic                  reference_missing,
 
   output logic [3:0]            band,
   output logic [3:0]            trim,
   output logic                  vco_en,
   output logic                  cp_en,
   output logic                  hold,
+  output logic                  idle,
   output logic                  searching,
   output logic                  search_failed,
   output logic                  locked,
   output logic                  loss_of_lock,
+  output logic                  reference_lost,
   output logic [COUNT_BITS-1:0] last_count
 );
 
@@ -54,6 +58,7 @@ module aubclk_sequencer
   logic                  override_run;
   logic                  seen_outer;
   logic                  seen_near;
+  logic                  missing_seen;
 
   // window count against the ref2 cycles it spans
   logic [COUNT_BITS-1:0] count;
@@ -98,12 +103,15 @@ module aubclk_sequencer
   assign can_move_down = !override_run && (band != 4'd15);
   assign can_move_up   = !override_run && (band != 4'd0);
 
+  // a stopped reference, as the fb2 watchdog saw it, counts once while the oscillator runs
+  logic reference_event;
   logic loss_event;
   logic restart;
 
-  assign loss_event = (state == LOCKED) && (vlow || vhigh || (timer_done && !drift_ok));
-  assign restart    = (start && (state == IDLE || state == LOCKED || state == LOST || state == FAILED))
-                   || (loss_event && relock_on_loss);
+  assign reference_event = reference_missing && !missing_seen && vco_en;
+  assign loss_event      = (state == LOCKED) && (vlow || vhigh || (timer_done && !drift_ok) || reference_event);
+  assign restart         = (start && (state == IDLE || state == LOCKED || state == LOST || state == FAILED))
+                        || ((loss_event || reference_event) && relock_on_loss);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -111,19 +119,26 @@ module aubclk_sequencer
       timer         <= '0;
       bit_index     <= '0;
       band          <= '0;
-      trim          <= TRIM_RESET;
+      trim          <= TRIM_TRIM_RESET;
       window_start  <= '0;
-      span          <= WINDOW_RESET;
+      span          <= LOCK_WINDOW_RESET;
       verdicts      <= '0;
       override_run  <= 1'b0;
       seen_outer    <= 1'b0;
       seen_near     <= 1'b0;
-      search_failed <= 1'b0;
-      loss_of_lock  <= 1'b0;
-      last_count    <= '0;
+      search_failed  <= 1'b0;
+      loss_of_lock   <= 1'b0;
+      reference_lost <= 1'b0;
+      missing_seen   <= 1'b0;
+      last_count     <= '0;
     end else begin
+      missing_seen <= reference_missing;
+
       if (loss_event) loss_of_lock <= 1'b1;
       else if (loss_clear) loss_of_lock <= 1'b0;
+
+      if (reference_event) reference_lost <= 1'b1;
+      else if (reference_clear) reference_lost <= 1'b0;
 
       if (released) trim <= trim_select;
 
@@ -139,7 +154,10 @@ module aubclk_sequencer
         if (start) begin
           search_failed <= 1'b0;
           if (!loss_event) loss_of_lock <= 1'b0;
+          if (!reference_event) reference_lost <= 1'b0;
         end
+      end else if (reference_event) begin
+        state <= LOST;
       end else begin
         case (state)
           STARTUP: begin
@@ -263,7 +281,8 @@ module aubclk_sequencer
     end
   end
 
-  assign vco_en    = (state != IDLE) && (state != FAILED);
+  assign idle      = (state == IDLE) || (state == FAILED);
+  assign vco_en    = !idle;
   assign cp_en     = released;
   assign hold      = !released;
   assign searching = (state == STARTUP) || (state == SETTLE) || (state == COUNT);

@@ -17,6 +17,7 @@ PARAMS_ENV = "AUBCLK_PARAMS"
 
 BIAS_CODE = 8
 RESET_CYCLES = 4
+PIN_POLL_S = 4e-9
 
 
 def base_params():
@@ -98,7 +99,7 @@ class Bench:
         await self.bus.write(regmap.BIAS, BIAS_CODE)
         for band, code in enumerate(table or TRIM_TABLE):
             await self.bus.write(regmap.TRIM_TABLE + band, code)
-        ctrl = regmap.ENABLE | regmap.START | (regmap.RELOCK_ON_LOSS if relock else 0)
+        ctrl = regmap.CTRL_ENABLE | regmap.CTRL_START | (regmap.CTRL_RELOCK_ON_LOSS if relock else 0)
         return await self.bus.write(regmap.CTRL, ctrl)
 
     async def cycles(self, count):
@@ -132,3 +133,14 @@ def bit(signal):
     if text not in ("0", "1"):
         raise AssertionError(f"{signal._name} is {text!r}")
     return text == "1"
+
+
+async def lock_drop(dut, bound_s):
+    """Seconds until the lock pin falls, or None; polled on a timer, since ref2 may be stopped."""
+    waited = 0.0
+    while waited < bound_s:
+        if not bit(dut.lock):
+            return waited
+        await Timer(round(PIN_POLL_S / STEP_S), "step")
+        waited += PIN_POLL_S
+    return None

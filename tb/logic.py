@@ -1,10 +1,10 @@
-"""Logic bench: lint, synthesis read, reset test and the cases closed around the plan's loop model."""
+"""Logic bench: lint, synthesis read, reset test, the cases closed around the plan's loop model and the C bring-up."""
 
 import os
 import sys
 from pathlib import Path
 
-from tb import simulate
+from tb import bringup, simulate
 from tb.harness import PARAMS_ENV
 
 RESET_CASES = ["reset_fb2_undriven", "reset_fb2_low", "reset_fb2_high", "reset_fb2_toggling", "reset_ref2_still"]
@@ -12,9 +12,15 @@ LOOP_CASES = [
     "cold_121m9", "cold_125m", "cold_128m1", "retry_low_125m", "retry_high_125m",
     "band0_reaches", "band15_reaches", "band0_beyond", "band15_beyond",
     "dead_oscillator", "reference_above_bank", "reference_below_bank",
-    "loss_without_relock", "loss_and_relock", "registers", "verdict_restart", "window_offsets",
+    "loss_without_relock", "loss_and_relock", "reference_lost_hold", "reference_lost_relock",
+    "registers", "verdict_restart", "window_offsets",
 ]
 TIMED_CASES = ["cold_121m9", "cold_125m", "cold_128m1", "retry_low_125m", "retry_high_125m"]
+BRINGUP_REFERENCES = ["121m9", "125m", "128m1"]
+BRINGUP_CASES = [
+    *(f"bringup_cold_{name}" for name in BRINGUP_REFERENCES),
+    "bringup_dead_oscillator", "bringup_short_bound", "bringup_bad_inputs", "bringup_reference_lost",
+]
 
 
 class CannotRun(RuntimeError):
@@ -57,6 +63,12 @@ def run(work):
         print(f"{tool} complaints: {len(complaints)}")
         failures += len(complaints)
 
+    # the C routine, before any simulator
+    try:
+        library = bringup.build(work / "sw")
+    except bringup.BuildError as error:
+        raise CannotRun(f"the bring-up routine did not build: {error}") from None
+
     runner = simulate.build(work)
 
     # reset test, each scenario from power-up in its own simulator process
@@ -76,6 +88,14 @@ def run(work):
     failures += tally(outcomes, records, print)
     cases = len(RESET_CASES) + len(outcomes)
 
+    # the C routine on the register port, in a simulator process of its own
+    outcomes, routine_records = simulate.run(runner, work, "tb.bringup_cases", BRINGUP_CASES, "bringup",
+                                             extra_env={bringup.LIBRARY_ENV: str(library)})
+    if not (work / "bringup.xml").exists():
+        raise CannotRun("the bring-up cases left no results")
+    failures += tally(outcomes, routine_records, print)
+    cases += len(outcomes)
+
     print(f"failures = {failures}")
     print(f"unknown_outputs = {len(unknown)}")
     print("lock times below come from the model: the z-domain loop model closed around the RTL in cocotb on Icarus")
@@ -91,6 +111,18 @@ def run(work):
     worst = figure(records, "window_offsets", "lock_s_worst")
     if worst:
         print(f"lock_us_window_worst = {worst * 1e6:.3f}")
+    for case in ("reference_lost_hold", "reference_lost_relock"):
+        dropped = figure(records, case, "drop_s")
+        if dropped is not None:
+            print(f"{case.removeprefix('reference_lost_')}_reference_drop_ns = {dropped * 1e9:.1f}")
+    relocked = figure(records, "reference_lost_relock", "relock_s")
+    if relocked is not None:
+        print(f"relock_us_reference_returned = {relocked * 1e6:.3f}")
+    print("lock times below come from the C bring-up routine: its start write to its first STATUS read that shows lock")
+    for name in BRINGUP_REFERENCES:
+        seconds = figure(routine_records, f"bringup_cold_{name}", "lock_s")
+        if seconds is not None:
+            print(f"bringup_lock_us_{name} = {seconds * 1e6:.3f}")
     print(f"cases = {cases}")
     print(f"cpu_s = {simulate.cpu_seconds() - start_cpu:.1f}")
 

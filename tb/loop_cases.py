@@ -2,11 +2,12 @@
 
 import cocotb
 from cocotb.simtime import get_sim_time
+from cocotb.triggers import Timer
 
 from tb import regmap, variants
 from tb.edges import STEP_S
 from tb.figures import lock_rise, lock_time, settling
-from tb.harness import Bench, base_params, bit, range_table
+from tb.harness import BIAS_CODE, Bench, base_params, bit, lock_drop, range_table
 from tb.record import Record
 
 # bounds in ref2 cycles
@@ -89,7 +90,7 @@ def record_lock(record, bench, start, times):
 
 
 async def expect_failure(bench, record, start, bound=FAIL_BOUND, limit_s=None):
-    status = await bench.status_until(regmap.SEARCH_FAILED, bound)
+    status = await bench.status_until(regmap.STATUS_SEARCH_FAILED, bound)
     record.check("search_failed within bound", status is not None, f"no search_failed in {bound} ref2 cycles")
     if status is not None and limit_s is not None:
         seconds = now_s() - start
@@ -99,7 +100,7 @@ async def expect_failure(bench, record, start, bound=FAIL_BOUND, limit_s=None):
 
 
 async def read_band(bench):
-    return (await bench.bus.read(regmap.BAND)) & 0xF
+    return (await bench.bus.read(regmap.BAND)) & regmap.BAND_BAND_MASK
 
 
 async def cold_start(dut, name, fref_hz):
@@ -293,7 +294,7 @@ async def loss_of_lock(dut, name, relock):
     drift = params.ratio * fref_hz - params.frequency(band, params.vlow_v - LOSS_PAST_V)
     bench = Bench(dut)
     await bench.start(params, fref_hz)
-    await bench.bus.write(regmap.BAND, regmap.OVERRIDE_ENABLE | band << regmap.OVERRIDE_SHIFT)
+    await bench.bus.write(regmap.BAND, regmap.BAND_OVERRIDE_ENABLE | band << regmap.BAND_OVERRIDE_SHIFT)
     start = await bench.bring_up()
     if await expect_lock(bench, record, start, hold=64) is None:
         bench.stop()
@@ -303,7 +304,7 @@ async def loss_of_lock(dut, name, relock):
     # the override is taken only at a start, so the relock searches
     await bench.bus.write(regmap.BAND, 0)
     if relock:
-        await bench.bus.write(regmap.CTRL, regmap.ENABLE | regmap.RELOCK_ON_LOSS)
+        await bench.bus.write(regmap.CTRL, regmap.CTRL_ENABLE | regmap.CTRL_RELOCK_ON_LOSS)
     bench.plant.loop.params = variants.moved(params, drift, note=f"drifted {drift / 1e6:.1f} MHz up after lock")
     bench.plant.params = bench.plant.loop.params
     cycles = await bench.until(lambda: bit(dut.loss_of_lock), FAIL_BOUND)
@@ -316,16 +317,16 @@ async def loss_of_lock(dut, name, relock):
             record.figure("band", found)
             record.check("relocked in another band", found != band, f"band {found}")
             status = await bench.bus.read(regmap.STATUS)
-            record.check("loss_of_lock sticky after relock", status & regmap.LOSS_OF_LOCK, f"STATUS {status:#06x}")
-            await bench.bus.write(regmap.STATUS, regmap.LOSS_OF_LOCK)
+            record.check("loss_of_lock sticky after relock", status & regmap.STATUS_LOSS_OF_LOCK, f"STATUS {status:#06x}")
+            await bench.bus.write(regmap.STATUS, regmap.STATUS_LOSS_OF_LOCK)
             status = await bench.bus.read(regmap.STATUS)
-            record.check("loss_of_lock cleared by a write of 1", not status & regmap.LOSS_OF_LOCK, f"STATUS {status:#06x}")
-            record.check("lock kept over the clear", status & regmap.LOCKED, f"STATUS {status:#06x}")
+            record.check("loss_of_lock cleared by a write of 1", not status & regmap.STATUS_LOSS_OF_LOCK, f"STATUS {status:#06x}")
+            record.check("lock kept over the clear", status & regmap.STATUS_LOCKED, f"STATUS {status:#06x}")
     else:
         relocked = await bench.until(lambda: bit(dut.lock), HOLD_CYCLES)
         record.check("no relock without relock_on_loss", relocked is None, f"relocked after {relocked} cycles")
         status = await bench.bus.read(regmap.STATUS)
-        record.check("STATUS shows loss_of_lock", status & regmap.LOSS_OF_LOCK, f"STATUS {status:#06x}")
+        record.check("STATUS shows loss_of_lock", status & regmap.STATUS_LOSS_OF_LOCK, f"STATUS {status:#06x}")
     bench.stop()
     record.verdict()
 
@@ -361,6 +362,29 @@ async def loss_and_relock(dut):
     await loss_of_lock(dut, "loss_and_relock", True)
 
 
+def field(value, shift, mask):
+    return (value & mask) >> shift
+
+
+async def write_read(bus, address, value):
+    await bus.write(address, value)
+    return await bus.read(address)
+
+
+# each written value and the value the field must hold after it, written while idle
+SATURATING = [
+    ("BIAS", regmap.BIAS, regmap.BIAS_DAC_SHIFT, regmap.BIAS_DAC_MASK, [(5, 5), (15, 15), (16, 15), (0xFFF5, 15), (0, 0)]),
+    ("LOCK", regmap.LOCK, regmap.LOCK_WINDOW_SHIFT, regmap.LOCK_WINDOW_MASK,
+     [(200, 200), (3, 64), (0, 64), (63, 64), (64, 64), (1023, 1023), (1024, 1023), (0xFFFF, 1023)]),
+    ("TRIM_TABLE5", regmap.TRIM_TABLE + 5, regmap.TRIM_TABLE_CODE_SHIFT, regmap.TRIM_TABLE_CODE_MASK,
+     [(7, 7), (16, 15), (0x8003, 15), (0, 0)]),
+    ("BAND override", regmap.BAND, regmap.BAND_OVERRIDE_SHIFT, regmap.BAND_OVERRIDE_MASK,
+     [(3 << 8, 3), (0x10 << 8, 15), (0xFF << 8, 15), (0, 0)]),
+    ("TRIM override", regmap.TRIM, regmap.TRIM_OVERRIDE_SHIFT, regmap.TRIM_OVERRIDE_MASK,
+     [(9 << 8, 9), (0x10 << 8, 15), (0xFFFF, 15), (8 << 8, 8)]),
+]
+
+
 @cocotb.test()
 async def registers(dut):
     record = Record("registers")
@@ -374,34 +398,28 @@ async def registers(dut):
     for address, value in regmap.RESET.items():
         found = await bus.read(address)
         record.check(f"reset value of {address:#04x}", found == value, f"{found:#06x}, not {value:#06x}")
-    for band in range(16):
+    for band in range(regmap.TRIM_TABLE_COUNT):
         found = await bus.read(regmap.TRIM_TABLE + band)
-        record.check(f"reset value of TRIM_TABLE{band}", found == regmap.TABLE_RESET, f"{found:#06x}")
+        record.check(f"reset value of TRIM_TABLE{band}", found == regmap.TRIM_TABLE_RESET, f"{found:#06x}")
 
     # write and read back
-    for band in range(16):
+    for band in range(regmap.TRIM_TABLE_COUNT):
         await bus.write(regmap.TRIM_TABLE + band, 15 - band)
-    for band in range(16):
+    for band in range(regmap.TRIM_TABLE_COUNT):
         found = await bus.read(regmap.TRIM_TABLE + band)
         record.check(f"TRIM_TABLE{band} read back", found == 15 - band, f"{found:#06x}")
-    await bus.write(regmap.BIAS, 0xFFF5)
-    found = await bus.read(regmap.BIAS)
-    record.check("BIAS keeps dac[3:0] only", found == 5, f"{found:#06x}")
-    record.check("dac follows BIAS", str(dut.dac.value) == "0101", f"dac {dut.dac.value}")
-    await bus.write(regmap.LOCK, 200)
-    found = await bus.read(regmap.LOCK)
-    record.check("LOCK read back", found == 200, f"{found}")
 
-    # out of range values are clamped
-    await bus.write(regmap.BAND, regmap.OVERRIDE_ENABLE | 0xFF << regmap.OVERRIDE_SHIFT)
-    found = await bus.read(regmap.BAND)
-    record.check("BAND override clamped to 15", found == (regmap.OVERRIDE_ENABLE | 15 << regmap.OVERRIDE_SHIFT), f"{found:#06x}")
-    await bus.write(regmap.TRIM, regmap.OVERRIDE_ENABLE | 0x10 << regmap.OVERRIDE_SHIFT)
-    found = await bus.read(regmap.TRIM)
-    record.check("TRIM override clamped to 15", found == (regmap.OVERRIDE_ENABLE | 15 << regmap.OVERRIDE_SHIFT | 8), f"{found:#06x}")
-    await bus.write(regmap.LOCK, 3)
-    found = await bus.read(regmap.LOCK)
-    record.check("LOCK window raised to 16", found == 16, f"{found}")
+    # values wider than a field saturate
+    for name, address, shift, mask, cases in SATURATING:
+        for written, held in cases:
+            found = field(await write_read(bus, address, written), shift, mask)
+            record.check(f"{name} written {written:#06x} holds {held}", found == held, f"holds {found}")
+    await bus.write(regmap.BIAS, 0xFFF5)
+    record.check("dac saturates with BIAS", str(dut.dac.value) == "1111", f"dac {dut.dac.value}")
+    await bus.write(regmap.BIAS, 5)
+    record.check("dac follows BIAS while idle", str(dut.dac.value) == "0101", f"dac {dut.dac.value}")
+    found = await write_read(bus, regmap.BAND, 0xFFFF)
+    record.check("BAND result ignores writes", field(found, regmap.BAND_BAND_SHIFT, regmap.BAND_BAND_MASK) == 0, f"{found:#06x}")
 
     # unmapped addresses take no write and read zero
     before = {address: await bus.read(address) for address in sorted(regmap.MAPPED)}
@@ -416,55 +434,148 @@ async def registers(dut):
             record.check(f"unmapped {address:#04x} reads zero", found == 0, f"{found:#06x}")
     record.check("no start from unmapped writes", not bit(dut.vco_en), "vco_en set")
 
-    # STATUS ignores writes but the clear of loss_of_lock
-    await bus.write(regmap.STATUS, 0xFFFF)
-    found = await bus.read(regmap.STATUS)
-    record.check("STATUS unchanged by writes", found == 0, f"{found:#06x}")
+    # STATUS and COUNT ignore writes but the clears of the sticky bits
+    for address in (regmap.STATUS, regmap.COUNT):
+        found = await write_read(bus, address, 0xFFFF)
+        record.check(f"{address:#04x} unchanged by writes", found == 0, f"{found:#06x}")
 
-    # writes while searching: a second start, a band override and a new BIAS change nothing of the search
+    # the least window: a write of 3 gives a verdict over 64 cycles
     await bus.write(regmap.BAND, 0)
     await bus.write(regmap.TRIM, 0)
-    await bus.write(regmap.LOCK, 128)
+    await bus.write(regmap.LOCK, 3)
     start = await bench.bring_up()
     await bench.cycles(200)
     status = await bus.read(regmap.STATUS)
-    record.check("searching", status & regmap.SEARCHING, f"STATUS {status:#06x}")
-    await bus.write(regmap.CTRL, regmap.ENABLE | regmap.START)
-    await bus.write(regmap.BAND, regmap.OVERRIDE_ENABLE | 3 << regmap.OVERRIDE_SHIFT)
-    await bus.write(regmap.BIAS, 9)
-    record.check("dac follows BIAS while searching", str(dut.dac.value) == "1001", f"dac {dut.dac.value}")
+    record.check("searching", status & regmap.STATUS_SEARCHING, f"STATUS {status:#06x}")
+
+    # writes while searching: a second start, a band override and a new BIAS change nothing of the search
+    await bus.write(regmap.CTRL, regmap.CTRL_ENABLE | regmap.CTRL_START)
+    await bus.write(regmap.BAND, regmap.BAND_OVERRIDE_ENABLE | 3 << regmap.BAND_OVERRIDE_SHIFT)
+    bias = await write_read(bus, regmap.BIAS, 9)
+    record.check("BIAS not taken while searching", bias == BIAS_CODE, f"reads {bias}")
+    record.check("dac kept while searching", int(str(dut.dac.value), 2) == BIAS_CODE, f"dac {dut.dac.value}")
     times = await expect_lock(bench, record, start, hold=32)
-    released = bench.plant.released
+    plant = bench.plant
+    released = plant.released
     releases = sum(1 for before, after in zip(released, released[1:]) if after and not before)
     record.check("one release, so the second start was ignored", releases == 1, f"{releases} releases")
     band = await read_band(bench)
     record.check("override written while searching not applied", band != 3, f"band {band}")
     if times is not None:
         record.check("lock time as a cold start", max(times) <= LOCK_LIMIT_S, f"{max(times) * 1e6:.3f} us")
+        first = released.index(True)
+        changes = sum(1 for before, after in zip(plant.bands[first:], plant.bands[first + 1:]) if before != after)
+        cycles = (plant.lock.index(1) - first) / 2
+        expected = regmap.ACQUIRE_CYCLES + regmap.LOCK_WINDOW_MIN
+        record.figure("release_to_lock_cycles", cycles)
+        if changes == 0:
+            record.check("verdict over the least window of 64", abs(cycles - expected) <= 4,
+                         f"{cycles:.0f} ref2 cycles from release to lock, not {expected}")
+
+    # BIAS is not taken while locked, and lock holds
+    bias = await write_read(bus, regmap.BIAS, 2)
+    record.check("BIAS not taken while locked", bias == BIAS_CODE, f"reads {bias}")
+    await bench.cycles(HOLD_CYCLES)
+    record.check("lock kept over a BIAS write", bit(dut.lock) and not bit(dut.loss_of_lock),
+                 f"lock {dut.lock.value}, loss_of_lock {dut.loss_of_lock.value}")
 
     # a trim change restarts the verdict, so lock drops and returns
     trim = int(str(dut.trim.value), 2)
     changed = (trim + 1) % 16
-    await bus.write(regmap.TRIM, regmap.OVERRIDE_ENABLE | changed << regmap.OVERRIDE_SHIFT)
+    await bus.write(regmap.TRIM, regmap.TRIM_OVERRIDE_ENABLE | changed << regmap.TRIM_OVERRIDE_SHIFT)
     dropped = await bench.until(lambda: not bit(dut.lock), DROP_BOUND)
     record.check("lock drops on a trim change", dropped is not None, "lock kept")
     record.check("trim follows the override", int(str(dut.trim.value), 2) == changed, f"trim {dut.trim.value}")
     back = await bench.until(lambda: bit(dut.lock), 400)
     record.check("lock returns after a trim change", back is not None, "no lock in 400 ref2 cycles")
 
-    # a new window length while locked is taken at the next window without a false loss
-    await bus.write(regmap.LOCK, 64)
-    await bench.cycles(HOLD_CYCLES)
+    # a new window while locked is taken at the next window without a false loss
+    window = field(await write_read(bus, regmap.LOCK, 0xFFFF), regmap.LOCK_WINDOW_SHIFT, regmap.LOCK_WINDOW_MASK)
+    record.check("LOCK saturates while locked", window == regmap.LOCK_WINDOW_MAX, f"{window}")
+    await bench.cycles(2 * regmap.LOCK_WINDOW_MAX + 16)
     record.check("lock kept over a LOCK write", bit(dut.lock) and not bit(dut.loss_of_lock),
                  f"lock {dut.lock.value}, loss_of_lock {dut.loss_of_lock.value}")
 
-    # disable turns everything off
+    # disable turns everything off, and BIAS is taken again
     await bus.write(regmap.CTRL, 0)
     await bench.cycles(2)
     off = (not bit(dut.vco_en), not bit(dut.cp_en), bit(dut.hold), not bit(dut.lock))
     record.check("disable stops the oscillator and pump and holds vctrl", all(off), f"{off}")
+    bias = await write_read(bus, regmap.BIAS, 2)
+    record.check("BIAS taken once idle", bias == 2 and str(dut.dac.value) == "0010", f"reads {bias}, dac {dut.dac.value}")
     bench.stop()
     record.verdict()
+
+
+# the reference stops for this long, about 120 ref2 cycles
+STOP_S = 2e-6
+
+
+async def reference_lost(dut, name, relock):
+    """The reference stops after lock and returns after STOP_S."""
+    record = Record(name)
+    fref_hz = 125e6
+    bench = Bench(dut)
+    await bench.start(base_params(), fref_hz)
+    start = await bench.bring_up(relock=relock)
+    if await expect_lock(bench, record, start, hold=64) is None:
+        bench.stop()
+        record.verdict()
+        return
+    band = await read_band(bench)
+
+    # the ref2 domain stands still, so only the fb2 watchdog can drop lock
+    bench.plant.reference_on = False
+    stopped = now_s()
+    dropped = await lock_drop(dut, STOP_S)
+    if record.check("lock drops without the reference", dropped is not None, f"lock held for {STOP_S * 1e6:.1f} us"):
+        record.figure("drop_s", dropped)
+        bound = (regmap.WATCHDOG_CYCLES + 4) * 2 / fref_hz * 1.3
+        record.check("lock drops within the watchdog's count", dropped <= bound,
+                     f"{dropped * 1e9:.0f} ns, bound {bound * 1e9:.0f} ns")
+    record.check("loss_of_lock raised without the reference", bit(dut.loss_of_lock), "loss_of_lock low")
+    await Timer(max(1, round((stopped + STOP_S - now_s()) / STEP_S)), "step")
+    record.check("lock stays low while the reference is stopped", not bit(dut.lock), "lock high")
+    record.figure("vctrl_stopped_v", bench.plant.loop.vctrl)
+    bench.plant.reference_on = True
+    returned = now_s()
+
+    if relock:
+        if await expect_lock_after_loss(bench, record, returned):
+            record.figure("band", await read_band(bench))
+            status = await bench.bus.read(regmap.STATUS)
+            record.check("reference_lost sticky after relock", status & regmap.STATUS_REFERENCE_LOST, f"STATUS {status:#06x}")
+            record.check("loss_of_lock sticky after relock", status & regmap.STATUS_LOSS_OF_LOCK, f"STATUS {status:#06x}")
+    else:
+        relocked = await bench.until(lambda: bit(dut.lock), HOLD_CYCLES)
+        record.check("no relock without relock_on_loss", relocked is None, f"relocked after {relocked} cycles")
+        status = await bench.bus.read(regmap.STATUS)
+        record.check("STATUS shows reference_lost", status & regmap.STATUS_REFERENCE_LOST, f"STATUS {status:#06x}")
+        record.check("STATUS shows loss_of_lock", status & regmap.STATUS_LOSS_OF_LOCK, f"STATUS {status:#06x}")
+        record.check("STATUS not locked", not status & regmap.STATUS_LOCKED, f"STATUS {status:#06x}")
+        status = await write_read(bench.bus, regmap.STATUS, regmap.STATUS_REFERENCE_LOST)
+        record.check("reference_lost cleared by a write of 1", not status & regmap.STATUS_REFERENCE_LOST, f"STATUS {status:#06x}")
+        record.check("loss_of_lock kept over that clear", status & regmap.STATUS_LOSS_OF_LOCK, f"STATUS {status:#06x}")
+
+        # a new start brings the loop back to its band
+        await bench.bring_up()
+        cycles = await bench.until(lambda: bit(dut.lock), LOCK_BOUND)
+        if record.check("lock after a new start", cycles is not None, f"no lock in {LOCK_BOUND} ref2 cycles"):
+            found = await read_band(bench)
+            record.figure("band_after_start", found)
+            record.check("relocked in the band it left or its neighbour", abs(found - band) <= 1, f"band {found}, was {band}")
+    bench.stop()
+    record.verdict()
+
+
+@cocotb.test()
+async def reference_lost_hold(dut):
+    await reference_lost(dut, "reference_lost_hold", False)
+
+
+@cocotb.test()
+async def reference_lost_relock(dut):
+    await reference_lost(dut, "reference_lost_relock", True)
 
 
 @cocotb.test()
@@ -488,7 +599,7 @@ async def verdict_restart(dut):
             plant = bench.plant
             first = plant.released.index(True)
             cycles = (plant.lock.index(1) - first) / 2
-            expected = regmap.ACQUIRE_CYCLES + 2 * regmap.WINDOW_CYCLES
+            expected = regmap.ACQUIRE_CYCLES + 2 * (regmap.RESET[regmap.LOCK] >> regmap.LOCK_WINDOW_SHIFT)
             record.check("lock one window late", abs(cycles - expected) <= 4, f"{cycles:.0f} ref2 cycles from release, not {expected}")
             changes = sum(1 for before, after in zip(plant.bands[first:], plant.bands[first + 1:]) if before != after)
             record.check("no band change on an inconclusive verdict", changes == 0, f"{changes} band changes")

@@ -44,6 +44,7 @@ class Plant:
         self.released = []
         self.fb2_edges = 0
         self.forced = {}
+        self.reference_on = True
         dut.ref2.value = 0
         dut.fb2.value = 0
         self.drive_monitor()
@@ -89,9 +90,10 @@ class Plant:
             start = self.origin + period_start(self.index, self.fref_hz)
             await self.wait_until(start)
             self.apply()
-            edges = self.loop.period()
-            self.ref2 ^= 1
-            self.dut.ref2.value = self.ref2
+            edges = self.loop.period(self.reference_on)
+            if self.reference_on:
+                self.ref2 ^= 1
+                self.dut.ref2.value = self.ref2
             self.times.append(start * STEP_S)
             self.lock.append(int(level(self.dut.lock, "lock")))
             self.loss.append(int(level(self.dut.loss_of_lock, "loss_of_lock")))

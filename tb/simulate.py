@@ -17,6 +17,7 @@ SOURCES = [ROOT / "rtl" / name for name in (
     "aubclk_gray_counter.sv",
     "aubclk_sync.sv",
     "aubclk_reset_sync.sv",
+    "aubclk_watchdog.sv",
     "aubclk_regs.sv",
     "aubclk_sequencer.sv",
     "aubclk_ctrl.sv",
@@ -93,7 +94,7 @@ def build(work):
     return runner
 
 
-def run(runner, work, module, cases, name, params=None):
+def run(runner, work, module, cases, name, params=None, extra_env=None):
     """One simulator process for cases of module; returns {case: passed} from its results and the records."""
     work = Path(work).resolve()
     records = work / f"{name}.jsonl"
@@ -103,6 +104,7 @@ def run(runner, work, module, cases, name, params=None):
     env = {record.RECORD_ENV: str(records), **({"COCOTB_ENABLE_PROFILING": "1"} if os.environ.get("LOGIC_PROFILE") else {})}
     if params is not None:
         env[PARAMS_ENV] = str(Path(params).resolve())
+    env.update(extra_env or {})
     try:
         runner.test(test_module=module, hdl_toplevel=TOP, testcase=list(cases), extra_env=env,
                     build_dir=work / "sim", test_dir=work, results_xml=str(results.resolve()),

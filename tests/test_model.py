@@ -296,3 +296,15 @@ def test_vnear_trips_inside_the_window(plan):
     for low, high in ((0.30, 1.35), (0.45, None), (1.35, 0.45)):
         with pytest.raises(ParamsError):
             dataclasses.replace(plan, vnear_low_v=low, vnear_high_v=high)
+
+
+def test_stopped_reference_pumps_down_while_fb_runs(plan):
+    loop = Loop(plan, 125e6, 8, 8, lock_point(plan))
+    for _ in range(50):
+        loop.period()
+    start = loop.vctrl
+    counts = [len(loop.period(reference=False)) for _ in range(40)]
+    # only down pulses are left, so vctrl falls to ground and the oscillator slows but keeps running
+    assert loop.vctrl < start - 0.3
+    assert 0.7 * len(counts) < sum(counts) < len(counts)
+    assert sum(counts[-10:]) >= 7

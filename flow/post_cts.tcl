@@ -1,0 +1,8 @@
+# port budgets are taken again from the built tree
+set ::clock_tree_built 1
+source $::env(CTRL_SDC)
+
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose

@@ -1,14 +1,15 @@
 # Control logic
 
-The control logic brings the loop up and watches it. It is clocked by ref2 (reference/2, about 62.5 MHz), which runs from the reference alone, and reset by the active-low asynchronous rst_n, whose release is synchronised to ref2. fb2 clocks only a free-running 12-bit Gray counter with an asynchronous reset. ref2 samples the counter through two flip-flops without a handshake, so a stopped fb2 reads as a zero count. vlow, vhigh, vnear_low and vnear_high are synchronised the same way.
+The control logic brings the loop up and watches it. It is clocked by ref2 (reference/2, about 62.5 MHz), which runs from the reference alone, and reset by the active-low asynchronous rst_n, whose release is synchronised to ref2. fb2 clocks a free-running 12-bit Gray counter and the reference watchdog, and the fb2 domain's reset release goes through a synchroniser of its own. ref2 samples the counter through two flip-flops without a handshake, so a stopped fb2 reads as a zero count. vlow, vhigh, vnear_low and vnear_high are synchronised the same way.
 
 | Module | Contents |
 |---|---|
 | aubclk_ctrl | top level, Gray-to-binary conversion, thermometer decode |
-| aubclk_ctrl_pkg | register addresses, field positions, reset values and sequence lengths |
+| aubclk_ctrl_pkg | register addresses, fields, reset values, ranges and sequence lengths, generated from registers.toml |
 | aubclk_sequencer | start-up, band search, release, lock verdict, loss of lock |
 | aubclk_regs | register block and read port |
 | aubclk_gray_counter | fb2 counter |
+| aubclk_watchdog | fb2-domain watchdog of the reference |
 | aubclk_sync, aubclk_reset_sync | two-stage synchronisers |
 
 ## Ports
@@ -32,29 +33,9 @@ vnear_low and vnear_high come from vnear, a second window comparator on vctrl wh
 
 ## Registers
 
-Every register is 16 bits wide. Unmapped addresses ignore writes and read as zero.
+The register map is described once, in registers.toml. `make registers` (rtl/registers.py) writes from it the package aubclk_ctrl_pkg.sv, the cocotb bench's map tb/regmap.py, the C header sw/aubclk_regs.h and the register table of the datasheet, and tests/test_registers.py fails when any of them differs from what the description gives. Every register is 16 bits wide. Unmapped addresses ignore writes and read as zero. A written value outside a field's range is held at the nearer end of the range, so a verdict window written as 3 is 64 cycles and one written as 1024 is 1023.
 
-| Address | Register | Field | Bits | Reset | Access |
-|---|---|---|---|---|---|
-| 0x00 | CTRL | enable | 0 | 0 | read/write |
-| | | start | 1 | 0 | write 1 to start, reads 0 |
-| | | relock_on_loss | 2 | 0 | read/write |
-| 0x01 | BIAS | dac | 3:0 | 8 | read/write |
-| 0x02 | BAND | band (result) | 3:0 | 0 | read only |
-| | | override enable | 4 | 0 | read/write |
-| | | override value | 15:8 | 0 | written as 0 to 255, kept clamped to 15 |
-| 0x03 | TRIM | trim (result) | 3:0 | 8 | read only |
-| | | override enable | 4 | 0 | read/write |
-| | | override value | 15:8 | 8 | written as 0 to 255, kept clamped to 15 |
-| 0x04 | LOCK | verdict window in ref2 cycles | 9:0 | 128 | read/write, raised to 16 if written lower |
-| 0x05 | STATUS | searching | 0 | 0 | read only |
-| | | search_failed | 1 | 0 | read only |
-| | | locked | 2 | 0 | read only |
-| | | loss_of_lock | 3 | 0 | sticky, write 1 to clear |
-| | | last count | 15:4 | 0 | read only |
-| 0x10 to 0x1F | TRIM_TABLE0 to 15 | trim code of the band | 3:0 | 8 | read/write |
-
-A write of CTRL with enable clear stops the oscillator and the pump at once and holds vctrl. start is taken only when the logic is idle, locked, lost or failed, so a second start during a bring-up is ignored. The band override is taken at start and then skips the search and the neighbour retry. The trim override applies at once, and a trim change while the loop is released restarts the acquisition wait, so lock drops and returns after a new verdict. A new LOCK value is taken when the next window starts.
+A write of CTRL with enable clear stops the oscillator and the pump at once and holds vctrl. start is taken only when the logic is idle, locked, lost or failed, so a second start during a bring-up is ignored. BIAS is taken only while the oscillator is off (idle or failed), because the replica current moves the tank's amplitude and frequency under a running loop. The band override is taken at start and then skips the search and the neighbour retry. The trim override applies at once, and a trim change while the loop is released restarts the acquisition wait, so lock drops and returns after a new verdict. A new LOCK value is taken when the next window starts.
 
 ## Bring-up
 
@@ -81,3 +62,7 @@ A verdict that does not lock moves the band one step in the direction that vctrl
 The ends of the bank are judged in closed loop. At band 0 or 15, with no band left in the direction shown, search_failed is set only if vlow or vhigh is set at the end of the window. With only the inner flag set and the count within 1, the loop is locked where it is. Codes never wrap. A dead oscillator gives a zero count, the search ends at band 0 and the verdict there finds vhigh, so it ends in search_failed. After 8 verdicts without lock search_failed is set, and a failed search turns the oscillator and the pump off.
 
 On a loss with relock_on_loss set, the whole bring-up is repeated from the start-up wait. Without it the loop keeps its codes and stays unlocked until the next start.
+
+## Lost reference
+
+Every ref2 flip-flop stops with the reference, so the ref2 domain cannot see its own clock stop. A beat flip-flop toggles on every ref2 edge, and the watchdog in the fb2 domain synchronises it and counts fb2 cycles without a change. After 16 such cycles it asserts missing, which drops the lock output and raises the loss_of_lock output at once. missing is held until 8 beats have been heard after the reference returns, so that the ref2 domain samples it through its synchroniser. The ref2 domain then sets the sticky reference_lost bit of STATUS, sets loss_of_lock if the loop was locked, and either repeats the bring-up (relock_on_loss) or stays unlocked until the next start. The watchdog runs only while fb2 does, so it guards a running oscillator, which is the only state in which lock can be asserted.
