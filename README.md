@@ -18,7 +18,7 @@ Every analog block is a hand-written SPICE subcircuit of kit devices under spice
 
 ## Results
 
-Worst figure over tt, ss and ff (`.ci/run` of commit a2a19a2, extracted tank and schematic other blocks; model rows from the loop model fitted at each corner; the flow and logic rows from their benches on this revision):
+Worst figure over tt, ss and ff (`.ci/run` of commit a2a19a2, extracted tank and schematic other blocks; model rows from the loop model fitted at each corner; the flow and logic rows from the `.ci/run` of commit 9f2aa5d, which gave the same values for every other row):
 
 | Requirement | Limit | Worst | Status |
 |---|---|---|---|

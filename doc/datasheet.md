@@ -120,7 +120,7 @@ aubclk_bring_up checks its arguments before any bus access, writes CTRL = 0 so t
 | 6 | AUBCLK_ERROR_LOSS_OF_LOCK | STATUS.loss_of_lock, or (aubclk_check_lock) the locked bit clear |
 | 7 | AUBCLK_ERROR_POLL_BOUND | poll_bound reads without lock; the search goes on |
 
-The register port stops with the reference, so a read issued while the reference is stopped never completes, and the bus must give up on it. STATUS shows a stopped reference from the third ref2 cycle after the reference returns, because the fb2 watchdog's flag reaches the register block through a two-stage synchroniser, while the lock pin falls at once. The routine is checked in the logic bench, where cocotb calls it through ctypes (tb/bringup.py) and its reads and writes drive the RTL around the loop model:
+The register port stops with the reference, so a read issued while the reference is stopped never completes, and the bus must give up on it. STATUS shows a stopped reference from the third ref2 cycle after the reference returns, because the fb2 watchdog's flag reaches the register block through a two-stage synchroniser, while the lock pin falls at once. The routine is checked in the logic bench (figures below from the `.ci/run` of 9f2aa5d), where cocotb calls it through ctypes (tb/bringup.py) and its reads and writes drive the RTL around the loop model:
 
 | Case (logic bench, model around the RTL) | Result |
 |---|---|
@@ -134,7 +134,7 @@ tests/test_bringup_c.py builds the routine with gcc and runs it against a regist
 
 ## Electrical characteristics
 
-Every figure comes from the `.ci/run` of commit a2a19a2 on a clean clone (2026-12-22, 8 cores, empty HOME), whose values.csv is the same, row for row, as that of the `.ci/run` of commit 31c8c89. The rows marked osc, pump, buffer, divider, window, drift and loop come from transistor runs in which the tank is extracted from its layout (Magic, wiring capacitance only) and every other block is its schematic (hand-written SPICE of kit devices with estimated wire loads). The rows marked model come from the z-domain loop model fitted at each corner to the model bench's own block runs. Jitter and phase noise are estimates from simulated sensitivities and device noise. A row marked pending is not met and stands on signoff/pending.
+Every figure comes from the `.ci/run` of commit a2a19a2 on a clean clone (2026-12-22, 8 cores, empty HOME), whose values.csv is the same, row for row, as those of the `.ci/run` of commit 31c8c89 before it and of commit 9f2aa5d after it, except the flow rows, which only 9f2aa5d has. The rows marked osc, pump, buffer, divider, window, drift and loop come from transistor runs in which the tank is extracted from its layout (Magic, wiring capacitance only) and every other block is its schematic (hand-written SPICE of kit devices with estimated wire loads). The rows marked model come from the z-domain loop model fitted at each corner to the model bench's own block runs. Jitter and phase noise are estimates from simulated sensitivities and device noise. A row marked pending is not met and stands on signoff/pending.
 
 ### Specification rows
 
@@ -204,7 +204,7 @@ The control logic goes through the stock OpenROAD flow on sky130_fd_sc_hd (`pyth
 | setup_slack (setup_slack_ns) | at least 0 ns | 2.728 ns | slow corner, ref2, u_gray_sync.out[11] to u_sequencer.span[9] |
 | hold_slack (hold_slack_ns) | at least 0 ns | 0.1006 ns | fast corner, removal on ref2, u_reset_sync.rst_n_sync to u_gray_sync.stage[1] |
 
-The fast corner's worst setup slack is 8.788 ns and the slow corner's worst hold slack 0.2802 ns. The figures come from `signoff sim signoff/aubclk.toml flow --corner tt` on the working tree of this revision (407 s of CPU).
+The fast corner's worst setup slack is 8.788 ns and the slow corner's worst hold slack 0.2802 ns. The figures come from the `.ci/run` of commit 9f2aa5d on a clean clone (2026-12-23, 8 cores, empty HOME), in which the flow bench took 493 s of CPU.
 
 ## Power by block
 
@@ -226,7 +226,7 @@ The pump's output current at trim code 8 is 451.5, 371.8 and 550.2 uA at tt, ss 
 | Part | Area | Source |
 |---|---|---|
 | tank (core, replicas, bank, varactor and bias network), coil excluded | 94044 um2, its bounding box (tank.area_um2) | extracted layout, the same run |
-| control logic, routed | 16356 um2 of standard cells (1634 cells) in a core of 36347 um2 and a die of 38113 um2 | flow bench, as above |
+| control logic, routed | 16356 um2 of standard cells (1634 cells) in a core of 36347 um2 and a die of 38113 um2 | flow bench, `.ci/run` of 9f2aa5d |
 
 The routed logic draws 1.734 mW at the typical corner (tt, 1.8 V, 25 C) with its clocks at their constraint periods and every input toggling 0.1 times a ref2 cycle (flow bench, OpenSTA's power report). It runs from the 1.8 V digital supply (VDD and VSS of the flow's power grid), which the whole-loop power above does not include.
 

@@ -45,7 +45,7 @@ At the narrowest loop the bias network's noise, which the loop passes up to its 
 
 ## Logic bench
 
-The logic bench (`signoff sim signoff/aubclk.toml logic`) runs the RTL in Icarus around the loop model with the plan's parameters: Verilator lint, the Yosys read, an Icarus compile, a reset test in five cases, 19 cocotb cases around the model and 7 cases of the C bring-up routine. The model cases cover cold starts at 121.9, 125 and 128.1 MHz, retries from both rails, both ends of the bank, a dead oscillator, references out of reach, loss of lock with and without relock, a reference that stops for 2 us after lock with and without relock, the registers (reset values, read-back, every saturating write, BIAS refused while the oscillator runs and a verdict over the least window of 64 cycles), a restarted verdict and every verdict window offset, with vnear's trips 0.1 V inside vmon's. The bring-up cases call sw/aubclk_bringup.c through ctypes, with cocotb's bridge turning its register callbacks into bus cycles: cold starts at the three references, a dead oscillator, a short poll bound, bad inputs and a stopped reference. The lock cases on the fitted models of each corner run in the model bench, on the fit of the same run, so no committed fit can go stale. The bench took 63 s of CPU at tt (`signoff sim signoff/aubclk.toml logic --corner tt` on the working tree of this revision).
+The logic bench (`signoff sim signoff/aubclk.toml logic`) runs the RTL in Icarus around the loop model with the plan's parameters: Verilator lint, the Yosys read, an Icarus compile, a reset test in five cases, 19 cocotb cases around the model and 7 cases of the C bring-up routine. The model cases cover cold starts at 121.9, 125 and 128.1 MHz, retries from both rails, both ends of the bank, a dead oscillator, references out of reach, loss of lock with and without relock, a reference that stops for 2 us after lock with and without relock, the registers (reset values, read-back, every saturating write, BIAS refused while the oscillator runs and a verdict over the least window of 64 cycles), a restarted verdict and every verdict window offset, with vnear's trips 0.1 V inside vmon's. The bring-up cases call sw/aubclk_bringup.c through ctypes, with cocotb's bridge turning its register callbacks into bus cycles: cold starts at the three references, a dead oscillator, a short poll bound, bad inputs and a stopped reference. The lock cases on the fitted models of each corner run in the model bench, on the fit of the same run, so no committed fit can go stale. The bench took 50.8 s of CPU in the `.ci/run` of commit 9f2aa5d, and the flow bench 493 s.
 
 ## Oscillator, pump and window
 
@@ -69,5 +69,7 @@ signoff runs as many benches at once as it may use cores, and each bench runs it
 | tank_osc (signoff/tank.toml) | 45.7 | 40.9 | 46.0 | 46 | 10 |
 
 The figures come from the `.ci/run` of commit 31c8c89 quoted above (cpu_s, and wall time from each command's log). The whole `.ci/run` took 41.4 minutes and 286.7 minutes of CPU (283.7 user and 3.0 system, from bash's `times` after it), against 38.4 minutes and 270.5 minutes for cdd289d with the osc bench in one deck on the same machine the same day. The wall time of a run is set by the loop bench, which signoff starts only after the osc, model, pump and buffer runs that come before it in the rows, 18.4 minutes in, and which then took 20.7 minutes at ff. Machines of this kind differ two to three times in speed from one run to the next, and within that run too: the pump bench at tt took 713 s of CPU against 504 s of ngspice CPU in the run of cdd289d, while the loop and drift benches, which ran later, took 20 and 26 % less than there.
+
+The `.ci/run` of commit 9f2aa5d, which added the flow bench (493 s of CPU, 40 minutes declared) and the bring-up cases of the logic bench, took 38.0 minutes and 261.4 minutes of CPU (258.2 user and 3.1 system) on a clean clone on 8 cores, with the loop bench at 1747, 1518 and 2264 s of CPU at tt, ss and ff.
 
 Two cores would need at least 143 minutes for 286.7 minutes of CPU even with neither core ever idle, so CI does not fit two cores in 120 minutes on a machine of this speed. It would need about 16 % less CPU here, and on a machine 2 to 2.7 times slower per process 2.4 to 3.2 times less. The loop bench (86 minutes of CPU over three corners), the osc bench (63) and the model bench (51) are the largest shares.
