@@ -526,8 +526,8 @@ the model fitted to the extracted tank (tank extracted, other blocks schematic).
      - the link keeps a drifting clock flagged as locked
      - Repaired. A beat flip-flop toggles on every ref2 edge, and a watchdog in the fb2 domain (with its own
        reset synchroniser) counts 16 fb2 cycles without a change, then drops the lock output and raises
-       loss_of_lock at once. It holds the flag for 8 beats after the reference returns, so the ref2 domain
-       samples it, sets the sticky STATUS.reference_lost and repeats the bring-up with relock_on_loss.
+       loss_of_lock at once. It holds the flag until the ninth beat after the reference returns, so the ref2
+       domain samples it, sets the sticky STATUS.reference_lost and repeats the bring-up with relock_on_loss.
      - Logic bench cases reference_lost_hold and reference_lost_relock: the reference stops for 2 us after
        lock, lock falls 324 ns later, and the loop stays unlocked or relocks as set.
    * - R4-5

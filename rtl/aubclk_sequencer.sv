@@ -115,17 +115,17 @@ module aubclk_sequencer
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state         <= IDLE;
-      timer         <= '0;
-      bit_index     <= '0;
-      band          <= '0;
-      trim          <= TRIM_TRIM_RESET;
-      window_start  <= '0;
-      span          <= LOCK_WINDOW_RESET;
-      verdicts      <= '0;
-      override_run  <= 1'b0;
-      seen_outer    <= 1'b0;
-      seen_near     <= 1'b0;
+      state          <= IDLE;
+      timer          <= '0;
+      bit_index      <= '0;
+      band           <= '0;
+      trim           <= TRIM_TRIM_RESET;
+      window_start   <= '0;
+      span           <= LOCK_WINDOW_RESET;
+      verdicts       <= '0;
+      override_run   <= 1'b0;
+      seen_outer     <= 1'b0;
+      seen_near      <= 1'b0;
       search_failed  <= 1'b0;
       loss_of_lock   <= 1'b0;
       reference_lost <= 1'b0;

@@ -65,4 +65,4 @@ On a loss with relock_on_loss set, the whole bring-up is repeated from the start
 
 ## Lost reference
 
-Every ref2 flip-flop stops with the reference, so the ref2 domain cannot see its own clock stop. A beat flip-flop toggles on every ref2 edge, and the watchdog in the fb2 domain synchronises it and counts fb2 cycles without a change. After 16 such cycles it asserts missing, which drops the lock output and raises the loss_of_lock output at once. missing is held until 8 beats have been heard after the reference returns, so that the ref2 domain samples it through its synchroniser. The ref2 domain then sets the sticky reference_lost bit of STATUS, sets loss_of_lock if the loop was locked, and either repeats the bring-up (relock_on_loss) or stays unlocked until the next start. The watchdog runs only while fb2 does, so it guards a running oscillator, which is the only state in which lock can be asserted.
+Every ref2 flip-flop stops with the reference, so the ref2 domain cannot see its own clock stop. A beat flip-flop toggles on every ref2 edge, and the watchdog in the fb2 domain synchronises it and counts fb2 cycles without a change. After 16 such cycles it asserts missing, which drops the lock output and raises the loss_of_lock output at once. missing is held until the ninth beat heard after the reference returns (the first ends the quiet count, and 8 more are counted), so that the ref2 domain samples it through its synchroniser. The ref2 domain then sets the sticky reference_lost bit of STATUS, sets loss_of_lock if the loop was locked, and either repeats the bring-up (relock_on_loss) or stays unlocked until the next start. The watchdog runs only while fb2 does, so it guards a running oscillator, which is the only state in which lock can be asserted.
