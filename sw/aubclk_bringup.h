@@ -31,7 +31,9 @@ struct aubclk_lock {
     unsigned polls;
 };
 
-/* lock->polls is set on every return but an argument error, and an error leaves the logic as it
+/* bias is the BIAS code to write: 8, the code at which every datasheet figure holds, as a lower code can leave
+   the oscillator dead at the slow corner.
+   lock->polls is set on every return but an argument error, and an error leaves the logic as it
    stands, so a search that reaches the poll bound keeps running */
 int aubclk_bring_up(const struct aubclk_io *io, unsigned bias, const unsigned table[AUBCLK_TRIM_TABLE_COUNT],
                     bool relock_on_loss, unsigned poll_bound, struct aubclk_lock *lock);

@@ -54,7 +54,7 @@ The register port is clocked by ref2, so no register can be read or written whil
 | 0x00 | CTRL | enable | 0 |  | 0 | read/write | oscillator, feedback divider and pump may run; a write of 0 stops them and holds vctrl |
 |  |  | start | 1 |  | 0 | write 1 to start, reads 0 | runs the bring-up from the start-up wait; taken while idle, locked, lost or failed |
 |  |  | relock_on_loss | 2 |  | 0 | read/write | a loss of lock or of the reference repeats the bring-up |
-| 0x01 | BIAS | dac | 15:0 | 0 to 15 | 8 | read/write | replica current DAC code; taken only while the oscillator is off (enable clear, idle or failed) |
+| 0x01 | BIAS | dac | 15:0 | 0 to 15 | 8 | read/write | replica current DAC code; the bring-up writes 8, the code at which every datasheet figure holds, as a lower code can leave the oscillator dead at the slow corner; taken only while the oscillator is off (enable clear, idle or failed) |
 | 0x02 | BAND | band | 3:0 | 0 to 15 | 0 | read only | band in use; a larger code lowers the frequency |
 |  |  | override_enable | 4 |  | 0 | read/write | the next start takes the override value and skips the search and the neighbour retry |
 |  |  | override | 15:8 | 0 to 15 | 0 | read/write | band taken at start when override_enable is set |
@@ -73,7 +73,7 @@ The register port is clocked by ref2, so no register can be read or written whil
 
 ## Bring-up
 
-After reset the bring-up routine writes BIAS and the sixteen TRIM_TABLE entries and sets CTRL.enable and CTRL.start. The logic enables the oscillator and the feedback divider with vctrl held at vdd/2 and waits 64 ref2 cycles. The band search then sets one band bit at a time from the MSB, waits 8 cycles and counts fb2 edges over 192 ref2 cycles, keeping the bit when the count reaches 191. After four bits the band's trim from TRIM_TABLE is applied, hold is released and the pump is enabled. After an acquisition wait of 176 cycles a verdict window (LOCK, 128 cycles after reset) opens, and lock is flagged when vctrl stayed inside the inner window of vnear and the fb2 count is within 1 of the window. A verdict that finds vctrl near a vmon trip moves to the neighbouring band and tries again, up to eight verdicts. Band code n switches n bank elements on, so a larger code lowers the frequency.
+After reset the bring-up routine writes BIAS code 8, the code at which every figure of this datasheet holds (a lower code can leave the oscillator dead at the slow corner), writes the sixteen TRIM_TABLE entries and sets CTRL.enable and CTRL.start. The logic enables the oscillator and the feedback divider with vctrl held at vdd/2 and waits 64 ref2 cycles. The band search then sets one band bit at a time from the MSB, waits 8 cycles and counts fb2 edges over 192 ref2 cycles, keeping the bit when the count reaches 191. After four bits the band's trim from TRIM_TABLE is applied, hold is released and the pump is enabled. After an acquisition wait of 176 cycles a verdict window (LOCK, 128 cycles after reset) opens, and lock is flagged when vctrl stayed inside the inner window of vnear and the fb2 count is within 1 of the window. A verdict that finds vctrl near a vmon trip moves to the neighbouring band and tries again, up to eight verdicts. Band code n switches n bank elements on, so a larger code lowers the frequency.
 
 | Step | ref2 cycles | At 121.9 MHz |
 |---|---|---|
